@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""holdpll vco tuning bench"""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from meas import edges, ngspice, plots, tuning, waves  # noqa: E402
+
+VPOINTS = [0.50, 0.675, 0.85, 1.025, 1.20]
+BANDS = tuning.BANDS
+F_TARGET = 0.8e9
+
+# Probe guesses, wide enough for every corner
+F_SLOWEST_GUESS = 0.25e9
+F_FASTEST_GUESS = 1.6e9
+PROBE_PERIODS = 6
+PROBE_STEPS_PER_PERIOD = 20
+
+ENABLE_AT = 0.5e-9
+SETTLE = 4e-9
+HOLD_PERIODS = 10
+STEPS_PER_PERIOD = 50
+PLAN_LOW = 0.85         # margins on the expected frequency of a point
+PLAN_HIGH = 1.15
+
+DECK = """\
+* holdpll vco tuning bench
+.include "{header}"
+.include "{netlist}"
+.options method=trap
+
+* supplies, the link driver on its own
+Vdd vdd 0 {{vdd}}
+Vdriver vdd_driver 0 {{vdd}}
+
+* static codes through the output resistance of a register, enable through a kit buffer
+Vhigh bias_en_in 0 {{vdd}}
+Vlow div_rst_in 0 0
+Venable enable_in 0 PWL(0 0 {enable_at} 0 {enable_edge} {{vdd}})
+Vband3 band3_in 0 0
+Vband2 band2_in 0 0
+Vband1 band1_in 0 0
+Vband0 band0_in 0 0
+Rbias_en bias_en_in bias_en 1k
+Rdiv_rst div_rst_in div_rst 1k
+Rband3 band3_in band3 1k
+Rband2 band2_in band2 1k
+Rband1 band1_in band1 1k
+Rband0 band0_in band0 1k
+Xbuf_en enable_in 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
+Vvctrl vctrl 0 0.85
+
+* oscillator, buffer and loads, with a matching div2 on outn
+Xbias bias_en ibp ibn vdd 0 bias
+Xvco vctrl band3 band2 band1 band0 vco_en ibp outp outn vdd 0 vco
+Xdcbuf outp outn dcout vdd 0 dcbuf
+Xdriver dcout 0 0 vdd_driver vdd_driver clkout sky130_fd_sc_hd__clkbuf_16
+Cdriver clkout 0 200f
+Xdiv2 outp div_rst q qb vdd 0 div2
+Xdummy outn div_rst dummy_q dummy_qb vdd 0 div2
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{points}
+.endc
+.end
+"""
+
+
+def write_deck(path, header, netlist, vdd, points):
+    """Write one deck that runs each (band, vctrl, file, stop, step) point in turn."""
+    lines = []
+    for band, vctrl, name, stop, max_step in points:
+        for bit in range(4):
+            level = vdd if band >> bit & 1 else 0.0
+            lines.append(f"alter vband{bit} dc = {level:g}")
+        lines.append(f"alter vvctrl dc = {vctrl:g}")
+        lines.append(f"tran {max_step:.4g} {stop:.4g} 0 {max_step:.4g}")
+        lines.append(f"wrdata {name} clkout")
+        lines.append("destroy all")
+    Path(path).write_text(DECK.format(
+        header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+        enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}",
+        points="\n".join(lines)))
+
+
+def measure_point(path, vdd):
+    """Return (frequency, whole periods) at the driver output after settling."""
+    wave = waves.read_wrdata(path)
+    rises = edges.crossings(wave["time"], wave["clkout"], vdd / 2, "rise")
+    rises = rises[rises >= SETTLE]
+    if rises.size < 5:
+        raise RuntimeError(f"{path.name}: {rises.size} rising edges after {SETTLE * 1e9:g} ns, no oscillation")
+
+    # Compare the halves of the hold window to catch a point still settling
+    middle = rises.size // 2
+    first = middle / (rises[middle] - rises[0])
+    second = (rises.size - 1 - middle) / (rises[-1] - rises[middle])
+    if abs(second - first) > 0.01 * second:
+        raise RuntimeError(f"{path.name}: still settling ({first / 1e9:.4f} then {second / 1e9:.4f} GHz)")
+    return (rises.size - 1) / (rises[-1] - rises[0]), rises.size - 1
+
+
+def simulate(workdir, name, header, netlist, vdd, points):
+    deck = workdir / f"{name}.sp"
+    write_deck(deck, header, netlist, vdd, points)
+    longest = max(point[3] for point in points)
+    print(f"vco: {name}, {len(points)} points of up to {longest * 1e9:.1f} ns",
+          file=sys.stderr, flush=True)
+    ngspice.run(deck.name, workdir, workdir / f"{name}.log")
+    return [measure_point(workdir / point[2], vdd) for point in points]
+
+
+def run_plan(band, index, vctrl, expected):
+    """Length and step of one point from the frequency it is expected to run at."""
+    stop = SETTLE + (HOLD_PERIODS + 1.05) / (PLAN_LOW * expected)
+    return (band, vctrl, f"point_b{band:02d}_{index:02d}.txt", stop,
+            1 / (STEPS_PER_PERIOD * PLAN_HIGH * expected))
+
+
+def measure_points(workdir, header, netlist, vdd, pairs):
+    """Frequency in Hz of each (band, vctrl) pair, as a dict keyed by the pair."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # Probe three corners of the band set with a coarse step
+    probe_stop = SETTLE + PROBE_PERIODS / F_SLOWEST_GUESS
+    probe_step = 1 / (PROBE_STEPS_PER_PERIOD * F_FASTEST_GUESS)
+    probe = [(0, VPOINTS[0], "probe_slowest.txt", probe_stop, probe_step),
+             (0, VPOINTS[-1], "probe_tuned.txt", probe_stop, probe_step),
+             (BANDS - 1, VPOINTS[-1], "probe_fastest.txt", probe_stop, probe_step)]
+    (low, _), (tuned, _), (high, _) = simulate(workdir, "probe", header, netlist, vdd, probe)
+
+    # Expect a geometric spread over bands and over vctrl
+    band_ratio = (high / tuned) ** (1 / (BANDS - 1))
+    vctrl_ratio = (tuned / low) ** (1 / (VPOINTS[-1] - VPOINTS[0]))
+    expected = {(band, vctrl): low * band_ratio ** band * vctrl_ratio ** (vctrl - VPOINTS[0])
+                for band, vctrl in pairs}
+
+    # Run, then run again the points that left their planned length or step
+    found = {}
+    todo = list(pairs)
+    for attempt in range(2):
+        points = [run_plan(band, index, vctrl, expected[band, vctrl])
+                  for index, (band, vctrl) in enumerate(todo)]
+        results = simulate(workdir, "vco" if attempt == 0 else "vco_again", header, netlist, vdd, points)
+        again = []
+        for pair, point, (frequency, periods) in zip(todo, points, results):
+            found[pair] = frequency
+            if periods < HOLD_PERIODS or frequency * point[4] * STEPS_PER_PERIOD > 1:
+                again.append(pair)
+                expected[pair] = frequency
+        if not again:
+            return found
+        print(f"vco: {len(again)} points outside their planned length or step, running them again",
+              file=sys.stderr, flush=True)
+        todo = again
+    raise RuntimeError("points still outside their planned length or step")
+
+
+def sweep(workdir, header, netlist, vdd):
+    """Frequency of every band (rows) at every vctrl point (columns), in Hz."""
+    pairs = [(band, vctrl) for band in range(BANDS) for vctrl in VPOINTS]
+    found = measure_points(workdir, header, netlist, vdd, pairs)
+    freqs = np.array([[found[band, vctrl] for vctrl in VPOINTS] for band in range(BANDS)])
+    for band in range(BANDS):
+        row = " ".join(f"{f / 1e9:.4f}" for f in freqs[band])
+        print(f"vco: band {band:2d}: {row} GHz", file=sys.stderr, flush=True)
+    return freqs
+
+
+def preset(workdir, header, netlist, vdd, f_target):
+    """Band nearest f_target at vmid, and the vctrl that gives f_target on it.
+
+    Runs every band at vmid and then the kept band across the window, 21 points
+    in all, which is what a loop start needs from the band set.
+    """
+    workdir = Path(workdir)
+    vmid = tuning.middle(VPOINTS)
+    column = measure_points(workdir / "vmid", header, netlist, vdd, [(band, vmid) for band in range(BANDS)])
+    band = tuning.nearest_band([column[k, vmid] for k in range(BANDS)], f_target)
+    found = measure_points(workdir / f"band{band}", header, netlist, vdd, [(band, v) for v in VPOINTS])
+    row = np.array([found[band, v] for v in VPOINTS])
+    print(f"vco: band {band:2d}: " + " ".join(f"{f / 1e9:.4f}" for f in row) + " GHz",
+          file=sys.stderr, flush=True)
+    vctrls = tuning.reaches(row, np.array(VPOINTS), f_target)
+    if not vctrls:
+        raise ValueError(f"band {band} does not reach {f_target / 1e9:g} GHz over the window")
+    return band, float(min(vctrls, key=lambda v: abs(v - vmid)))
+
+
+def write_table(path, freqs):
+    heading = ",".join(["band"] + [f"f_{v:.3f}v_ghz" for v in VPOINTS])
+    rows = [heading] + [",".join([str(band)] + [f"{f / 1e9:.5f}" for f in freqs[band]]) for band in range(BANDS)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def main():
+    started = time.monotonic()
+    parser = argparse.ArgumentParser(description="holdpll vco tuning bench")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "dev"))
+    args = parser.parse_args()
+    for name in ("header", "netlist", "workdir"):
+        if not getattr(args, name):
+            parser.error(f"--{name} is needed outside signoff")
+    for name in ("header", "netlist"):
+        if not Path(getattr(args, name)).is_file():
+            parser.error(f"no file {getattr(args, name)}")
+
+    # Sweep and measure
+    workdir = Path(args.workdir)
+    try:
+        freqs = sweep(workdir, args.header, args.netlist, args.vdd)
+        figures = tuning.tuning_figures(freqs, VPOINTS)
+        band, vctrl = tuning.pick_band(freqs, VPOINTS, F_TARGET)
+        gain = tuning.gain_pct_per_v(freqs, VPOINTS, band, vctrl)
+    except (ngspice.SimulationError, RuntimeError, ValueError, OSError) as error:
+        print(f"vco: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    # Report flags and outputs
+    for k in figures["falling_bands"]:
+        print(f"vco: warning: band {k} does not rise with vctrl", file=sys.stderr)
+    for k in figures["misordered_bands"]:
+        print(f"vco: warning: band {k} is not above band {k - 1} everywhere", file=sys.stderr)
+    print(f"vco: {F_TARGET / 1e9:g} GHz on band {band} at vctrl {vctrl:.3f} V", file=sys.stderr)
+    write_table(workdir / "tuning.csv", freqs)
+    plots.plot_tuning(freqs, VPOINTS, workdir / "vco_tuning.png", f"vco tuning, {args.corner}")
+
+    print(f"fmin_ghz = {figures['fmin'] / 1e9:.4f}")
+    print(f"fmax_ghz = {figures['fmax'] / 1e9:.4f}")
+    print(f"overlap_pct = {figures['overlap_pct']:.2f}")
+    print(f"step_max_pct = {figures['step_max_pct']:.2f}")
+    print(f"f_vmid_slowest_ghz = {figures['f_vmid_slowest'] / 1e9:.4f}")
+    print(f"f_vmid_fastest_ghz = {figures['f_vmid_fastest'] / 1e9:.4f}")
+    print(f"kvco_pct_per_v = {gain:.2f}")
+    print(f"vco_seconds = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

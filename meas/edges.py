@@ -1,0 +1,57 @@
+"""Edges, frequency and duty cycle"""
+
+import numpy as np
+
+
+def _check_wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value must be 1-D of one length, got {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise ValueError("need at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level on a "rise" or "fall" edge, linearly interpolated."""
+    t, v = _check_wave(t, v)
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, t_start):
+    """Mean frequency from the rising crossings after t_start."""
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= t_start]
+    if rises.size < 3:
+        raise ValueError(f"only {rises.size} rising edges after {t_start:g} s, need 3")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def duty_cycle(t, v, level, t_start):
+    """High time over period (0 to 1), over the whole periods after t_start."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[rises >= t_start]
+    if rises.size < 3:
+        raise ValueError(f"only {rises.size} rising edges after {t_start:g} s, need 3")
+
+    # Pair each period with the fall inside it
+    high = 0.0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges between rises at {start:g} and {stop:g} s")
+        high += inside[0] - start
+    return high / (rises[-1] - rises[0])

@@ -1,0 +1,48 @@
+"""ngspice runs"""
+
+import re
+import subprocess
+from pathlib import Path
+
+SAFETY_TIMEOUT = 3600
+
+FAILURES = [
+    re.compile(r"^\s*Error\b"),
+    re.compile(r"error:", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"Timestep too small"),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, workdir, log, timeout=SAFETY_TIMEOUT):
+    """Run `ngspice -b deck` in workdir, write its output to log and return it.
+
+    The timeout only stops a hung run. Raises SimulationError on a non-zero
+    exit or on any line that reports a failed simulation.
+    """
+    workdir = Path(workdir)
+    deck = Path(deck)
+    if not (workdir / deck).is_file():
+        raise FileNotFoundError(f"no deck {workdir / deck}")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        partial = error.stdout or ""
+        if isinstance(partial, bytes):
+            partial = partial.decode(errors="replace")
+        Path(log).write_text(partial)
+        raise SimulationError(f"{deck}: ngspice still running after {timeout} s") from None
+    output = result.stdout + result.stderr
+    Path(log).write_text(output)
+
+    # Scan the log, since ngspice exits 0 after errors in a control block
+    bad = [line.strip() for line in output.splitlines() if any(p.search(line) for p in FAILURES)]
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or "no error line"
+        raise SimulationError(f"{deck}: ngspice exit {result.returncode}: {detail} (log {log})")
+    return output

@@ -1,0 +1,30 @@
+* holdpll top level
+.subckt holdpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp2 icp1 icp0 ratio
++ band3 band2 band1 band0 clk_out fb slip vdd vss
+
+* bias
+Xbias bias_en ibp ibn vdd vss bias
+
+* phase detector and pump
+Xpfd ref fb pfd_rst up upb dn dnb slip vdd vss pfd
+Xcp up upb dn dnb cp_en pre pre_sel1 pre_sel0 icp2 icp1 icp0 ibp ibn vctrl vdd vss cpump
+Xlpf vctrl vss lpf
+
+* oscillator and output buffer
+Xvco vctrl band3 band2 band1 band0 vco_en ibp outp outn vdd vss vco
+Xbuf outp outn clk_out vdd vss dcbuf
+
+* feedback divider
+Xdiv2 outp div_rst div2q div2qb vdd vss div2
+Xdiv34 div2qb div_rst ratio fb vdd vss div34
+
+* wire loads between blocks
+Cw_vctrl vctrl vss 10f   $ 100 um of met2, pump to filter to oscillator
+Cw_fb fb vss 8f          $ 80 um of met1, divider to phase detector
+Cw_ibp ibp vdd 10f       $ 100 um of met2, bias to pump and oscillator
+Cw_ibn ibn vss 6f        $ 60 um of met2, bias to pump
+Cw_up up vss 2f          $ 20 um of met1 for each pump control
+Cw_upb upb vss 2f
+Cw_dn dn vss 2f
+Cw_dnb dnb vss 2f
+.ends holdpll
