@@ -66,7 +66,9 @@ Xdcbuf outp outn dcout vdd 0 dcbuf
 Xdriver dcout 0 0 vdd_driver vdd_driver clkout sky130_fd_sc_hd__clkbuf_16
 Cdriver clkout 0 200f
 Xdiv2 outp div_rst q qb vdd 0 div2
-Xdummy outn div_rst dummy_q dummy_qb vdd 0 div2
+Xdummy outn vdd dummy_q dummy_qb vdd 0 div2
+Cw_outp outp 0 3f
+Cw_outn outn 0 3f
 .control
 set num_threads=1
 set wr_singlescale

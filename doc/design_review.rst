@@ -55,7 +55,8 @@ plan, and the test or run that covers it. A second review of the plan and the sp
      - The CPU budget left out the duty bench (60 mismatch runs).
      - medium
      - Budget recomputed to about 115 CPU minutes.
-     - Bench times of the whole sign-off run, recorded in the README.
+     - Bench times of the whole sign-off run, recorded in the README. The first transistor loop runs about 45
+       minutes a corner on one core, three times the plan's 15, and is listed as open.
    * - R1
      - The search counts at vmid, but the range rows use the ends of the control window. On slow silicon at
        -40 °C and 1.71 V the fastest band can reach 0.84 GHz at 1.20 V yet run 6.8% slow at vmid, so SEARCH

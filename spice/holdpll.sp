@@ -14,13 +14,16 @@ Xlpf vctrl vss lpf
 Xvco vctrl band3 band2 band1 band0 vco_en ibp outp outn vdd vss vco
 Xbuf outp outn clk_out vdd vss dcbuf
 
-* feedback divider
+* feedback divider, with a matching load on outn
 Xdiv2 outp div_rst div2q div2qb vdd vss div2
 Xdiv34 div2qb div_rst ratio fb vdd vss div34
+Xdummy outn vdd dummy_q dummy_qb vdd vss div2
 
 * wire loads between blocks
 Cw_vctrl vctrl vss 10f   $ 100 um of met2, pump to filter to oscillator
 Cw_fb fb vss 8f          $ 80 um of met1, divider to phase detector
+Cw_outp outp vss 3f      $ 30 um of met1, oscillator to divider
+Cw_outn outn vss 3f      $ 30 um of met1, oscillator to dummy
 Cw_ibp ibp vdd 10f       $ 100 um of met2, bias to pump and oscillator
 Cw_ibn ibn vss 6f        $ 60 um of met2, bias to pump
 Cw_up up vss 2f          $ 20 um of met1 for each pump control

@@ -39,6 +39,7 @@ XMna0 a0 a2 a0_s vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.32 ad=1.061 as=1.061 pd=
 XMna0en a0_s en tail0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide so the series switch costs little delay
 XMda0 a0 a2 a0_d vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ direct half, keeps the starving light
 XMda0en a0_d en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as XMna0en
+
 * Hold a0 with an nfet follower when stopped. It rests near 1.4 V instead of vdd, so its first
 * fall after en is short and the first outp edge leaves about 90 ps sooner.
 XMholda0 vdd en_b a0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leakage-limited follower, off while running
