@@ -4,7 +4,9 @@ import re
 import subprocess
 from pathlib import Path
 
-SAFETY_TIMEOUT = 3600
+# Stop only a hung run. The bench limits of the sign-off configuration are shorter, so this never ends a run that
+# signoff would wait for.
+SAFETY_TIMEOUT = 6 * 3600
 
 FAILURES = [
     re.compile(r"^\s*Error\b"),

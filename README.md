@@ -26,19 +26,37 @@ given beside the device.
 ## Results
 
 Every figure below comes from the schematic (with estimated wire loads), not from an extracted layout, and names
-the run that made it. No figure comes from the model yet.
+the run that made it. No figure comes from the model yet. "CI run" is one whole `.ci/run` on a clean clone of this
+tree (benches at tt, ss_hot and ff_cold in one `signoff run`); "standby run" is one run of `benches/standby.py` at
+tt with the same blocks.
 
-| Figure | Value | Specification | Run |
-|---|---|---|---|
-| Loop locked at 0.8 GHz, tt | PENDING | locked | loop bench, tt |
-| Power at 0.8 GHz, tt | PENDING | ≤ 10 mW | loop bench, tt |
-| Reference spur, tt | PENDING | ≤ −35 dBc | loop bench, tt |
-| Static phase error, tt | PENDING | ≤ 200 ps | loop bench, tt |
-| Lowest and highest oscillator frequency, tt | PENDING | ≤ 0.6 and ≥ 0.8 GHz | vco bench, tt |
-| Overlap of neighbouring bands, tt | PENDING | ≥ 10% of a band | vco bench, tt |
-| Standby exit: first feedback edge against its reference edge | PENDING | | standby run, tt |
-| Standby exit: cycles to the lock window | PENDING | | standby run, tt |
-| Loop bench run time, one corner | PENDING | | loop bench |
+| Figure | tt | ss_hot | ff_cold | Specification | Run |
+|---|---|---|---|---|---|
+| Loop locked at 0.8 GHz (N = 8) | yes | yes | FFCOLD_LOCKED | locked | loop bench, CI run |
+| Power at 0.8 GHz (IP supply, last 1 µs) | 2.06 mW | 1.70 mW | FFCOLD_POWER | ≤ 10 mW at tt | loop bench, CI run |
+| Reference spur at clk_out | −81.6 dBc | −74.4 dBc | FFCOLD_SPUR | ≤ −35 dBc | loop bench, CI run |
+| Static phase error (mean of the last 32 cycles) | 12.0 ps | 23.3 ps | FFCOLD_SPE | ≤ 200 ps | loop bench, CI run |
+| Band and vctrl preset for 0.8 GHz | 12, 0.935 V | 15, 0.925 V | 7, 0.840 V | | loop bench, CI run |
+| Lowest frequency (band 0, 0.50 V) | 0.382 GHz | 0.263 GHz | 0.553 GHz | ≤ 0.6 GHz | vco bench, CI run |
+| Highest frequency (band 15, 1.20 V) | 1.073 GHz | 0.863 GHz | 1.359 GHz | ≥ 0.8 GHz | vco bench, CI run |
+| Overlap of neighbouring bands | 61.0% | 61.8% | 65.2% | ≥ 10% of a band | vco bench, CI run |
+| Largest band step at vmid | 8.3% | 10.0% | 6.7% | | vco bench, CI run |
+| Slowest and fastest band at vmid | 0.430, 0.977 GHz | 0.306, 0.781 GHz | 0.613, 1.240 GHz | ≤ 0.624, ≥ 0.768 GHz (own rows) | vco bench, CI run |
+| Kvco/f at 0.8 GHz | 28.2 %/V | 31.8 %/V | 24.7 %/V | | vco bench, CI run |
+
+The tt range misses the plan's 1.18 GHz top (1.07 GHz), because the bank was centred so that the corner rows hold.
+Phase noise and random jitter have not been estimated yet.
+
+Standby exit at tt (standby run, 20 reference cycles of standby from lock, schematic):
+
+| Figure | Value |
+|---|---|
+| Phase error before standby | −12 ps |
+| First feedback edge against its reference edge | +8 ps |
+| Largest phase error after the exit | +241 ps, 3 cycles after the exit |
+| Cycles until 16 consecutive cycles are inside ±0.5 ns | 0 (inside from the first compared cycle) |
+| Cycles until within 20 ps of the final error | 40 |
+| vctrl change over the standby | −0.08 mV |
 
 The corner figures and what is still open are in `signoff/pending`, which CI prints.
 
@@ -92,7 +110,17 @@ loop parameters and the measurements before the blocks existed. It is never judg
 
 ## Bench times
 
-PENDING
+From the CI run on this 8-core machine, with every bench at every corner started together:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco | 446 s | 388 s | 547 s |
+| loop | 3,145 s | 2,931 s | LOOP_FF |
+| fault (loop at tt, UP and DN swapped; stops when vctrl reaches a rail) | 336 s | | |
+
+The loop bench spends 4 to 5 minutes on the band preset and the rest on the 3.06 µs transistor transient, about
+14 ms a time point at a 25 ps maximum step. That is three times the plan's 15 minutes a corner and is listed as
+open. The whole `signoff run` took CI_TOTAL.
 
 ## Design review and failures
 

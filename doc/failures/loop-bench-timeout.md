@@ -1,0 +1,11 @@
+# Loop bench ran past its time limits
+
+The first `signoff sim` of the loop bench at tt stopped at its 45-minute limit before the 3 µs transient ended,
+with three other runs sharing the machine. The transient of about 650 transistors at a 25 ps maximum step takes
+about 14 ms a time point, four Newton iterations each, so 3.06 µs needs 45 to 50 minutes of one core; the band
+preset before it takes 4 to 5 minutes. In the first whole CI run, tt and ss_hot then finished (3,145 s and
+2,931 s), but ff_cold was ended by the bench's own one-hour stop on ngspice: at ff_cold the loop needs about 5.7
+Newton iterations a time point instead of 4.2 (250 ns trial decks at tt and ff_cold), so it runs about a third
+longer. The stop in the measurement code now only catches a hung run (6 hours), the bench limit is 110 minutes,
+and the run time is listed as open against the plan's 15 minutes. A trial with `.options bypass=1` ran 19% faster
+but moved the pump's internal bias by 0.13 V in 150 ns at tt, so it was not used.
