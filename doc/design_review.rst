@@ -30,8 +30,8 @@ plan, and the test or run that covers it. A second review of the plan and the sp
        0.57 to 0.84 GHz at ss_hot and ff_cold needs 2.4 to 2.5×.
      - high
      - Union at tt of at least 0.44 to 1.18 GHz (2.7×), largest step 8.5%, each band tuning ±9%.
-     - Rows range_low, range_high, band_overlap (vco bench, every corner). Crossing runs before the corners close:
-       not yet run.
+     - Rows range_low, range_high, band_overlap (vco bench, every corner), met at all three. The vco bench at the
+       slow-cold and fast-hot crossings meets them too, but slow and cold the gain falls to 8.7 %/V (open).
    * - DR3
      - The search keeps band 6 but judges cal_fail on band 7's count, so a working part goes to FAULT. A 64-cycle
        count is too coarse.
@@ -64,7 +64,8 @@ plan, and the test or run that covers it. A second review of the plan and the sp
      - high
      - The vco bench prints the slowest and the fastest band at vmid. The project's own rows ask for at most
        0.624 GHz and at least 0.768 GHz at every corner.
-     - Rows search_reach_slow and search_reach_fast (vco bench, every corner). The crossings: not yet run.
+     - Rows search_reach_slow and search_reach_fast (vco bench, every corner), met at tt, ss_hot and ff_cold.
+       One vco bench run at ss, -40 °C, 1.71 V and at ff, 125 °C, 1.71 V also meets both (0.807 and 0.479 GHz).
    * - R2
      - After standby the PFD is released on the edge after vco_en, about 0.7 ns late, so it misses that reference
        edge and catches the first feedback edge alone. DN then runs for about 8 ns and pulls vctrl about 0.6 V

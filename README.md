@@ -45,7 +45,9 @@ tt with the same blocks.
 | Kvco/f at 0.8 GHz | 28.2 %/V | 31.8 %/V | 24.7 %/V | | vco bench, CI run |
 
 The tt range misses the plan's 1.18 GHz top (1.07 GHz), because the bank was centred so that the corner rows hold.
-Phase noise and random jitter have not been estimated yet.
+One vco bench run at the crossings (ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V, outside CI) meets every vco row, but
+slow and cold Kvco/f at 0.8 GHz falls to 8.7 %/V, which is listed as open. Phase noise and random jitter have not
+been estimated yet.
 
 Standby exit at tt (standby run, 20 reference cycles of standby from lock, schematic):
 
