@@ -28,14 +28,15 @@ given beside the device.
 Every figure below comes from the schematic (with estimated wire loads), not from an extracted layout, and names
 the run that made it. No figure comes from the model yet. "CI run" is one whole `.ci/run` on a clean clone of this
 tree (benches at tt, ss_hot and ff_cold in one `signoff run`); "standby run" is one run of `benches/standby.py` at
-tt with the same blocks.
+tt with the same blocks. The loop figures at ff_cold come from the CI run's own ff_cold loop deck, run again alone
+to its end (49 minutes of ngspice), because the CI run stopped it at an hour.
 
 | Figure | tt | ss_hot | ff_cold | Specification | Run |
 |---|---|---|---|---|---|
-| Loop locked at 0.8 GHz (N = 8) | yes | yes | FFCOLD_LOCKED | locked | loop bench, CI run |
-| Power at 0.8 GHz (IP supply, last 1 µs) | 2.06 mW | 1.70 mW | FFCOLD_POWER | ≤ 10 mW at tt | loop bench, CI run |
-| Reference spur at clk_out | −81.6 dBc | −74.4 dBc | FFCOLD_SPUR | ≤ −35 dBc | loop bench, CI run |
-| Static phase error (mean of the last 32 cycles) | 12.0 ps | 23.3 ps | FFCOLD_SPE | ≤ 200 ps | loop bench, CI run |
+| Loop locked at 0.8 GHz (N = 8) | yes | yes | yes | locked | loop bench, CI run |
+| Power at 0.8 GHz (IP supply, last 1 µs) | 2.06 mW | 1.70 mW | 2.56 mW | ≤ 10 mW at tt | loop bench, CI run |
+| Reference spur at clk_out | −81.6 dBc | −74.4 dBc | −70.9 dBc | ≤ −35 dBc | loop bench, CI run |
+| Static phase error (mean of the last 32 cycles) | 12.0 ps | 23.3 ps | 12.3 ps | ≤ 200 ps | loop bench, CI run |
 | Band and vctrl preset for 0.8 GHz | 12, 0.935 V | 15, 0.925 V | 7, 0.840 V | | loop bench, CI run |
 | Lowest frequency (band 0, 0.50 V) | 0.382 GHz | 0.263 GHz | 0.553 GHz | ≤ 0.6 GHz | vco bench, CI run |
 | Highest frequency (band 15, 1.20 V) | 1.073 GHz | 0.863 GHz | 1.359 GHz | ≥ 0.8 GHz | vco bench, CI run |
@@ -117,12 +118,13 @@ From the CI run on this 8-core machine, with every bench at every corner started
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | vco | 446 s | 388 s | 547 s |
-| loop | 3,145 s | 2,931 s | LOOP_FF |
+| loop | 3,145 s | 2,931 s | stopped after 3,600 s of ngspice (see below) |
 | fault (loop at tt, UP and DN swapped; stops when vctrl reaches a rail) | 336 s | | |
 
 The loop bench spends 4 to 5 minutes on the band preset and the rest on the 3.06 µs transistor transient, about
 14 ms a time point at a 25 ps maximum step. That is three times the plan's 15 minutes a corner and is listed as
-open. The whole `signoff run` took CI_TOTAL.
+open. In that CI run the measurement code's own one-hour stop ended the ff_cold loop; that stop now only catches a
+hung run, and the bench limit is 110 minutes. The whole CI run took 69 minutes in all (63 for the benches, 6 for the fault).
 
 ## Design review and failures
 
