@@ -5,13 +5,22 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/holdpll.sim
 
-.PHONY: test unit signoff loop vco standby clean
+.PHONY: test unit lint synth signoff loop vco standby phase-noise clean
 
-# Run the tests, then sign off every configuration
-test: unit signoff
+# Run the tests, build the logic, then sign off every configuration
+test: unit lint synth signoff
 
 unit:
 	$(PYTHON) -m pytest tests -q
+
+# Lint and synthesise the control logic
+lint:
+	verilator --lint-only -Wall rtl/holdpll_ctrl.sv
+
+synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p 'read_slang rtl/holdpll_ctrl.sv; synth -top holdpll_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_* t:$$sr; tee -o build/logic/synth_stat.txt stat'
+	grep -E '^ +[0-9]+ cells$$' build/logic/synth_stat.txt
 
 signoff:
 	@mkdir -p build
@@ -23,7 +32,7 @@ signoff:
 	cat signoff/pending; \
 	exit $$status
 
-# Transistor loop at the typical corner, with its plots
+# Transistor loop at the typical corner, with its plot
 loop:
 	signoff sim signoff/holdpll.toml loop --corner tt
 	@mkdir -p doc/plots
@@ -35,11 +44,20 @@ vco:
 	@mkdir -p doc/plots
 	cp $(SIM).vco/spec/vco/tt/vco_tuning.png doc/plots/vco_tuning_tt.png
 
-# Standby exit from lock at the typical corner (not gated)
-standby:
-	signoff sim signoff/holdpll.toml standby --corner tt
+# Phase noise by source from the model bench at the typical corner
+phase-noise:
+	signoff sim signoff/holdpll.toml model --corner tt
 	@mkdir -p doc/plots
-	cp $(SIM).standby/spec/standby/tt/standby_exit.png doc/plots/standby_exit_tt.png
+	cp $(SIM).model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
+
+# Standby exit from lock at tt and ss_hot, both ratios (recorded, not gated)
+standby:
+	@mkdir -p doc/plots build/standby
+	for corner in tt ss_hot; do for ratio in 6 8; do \
+	  HOLDPLL_RATIO=$$ratio signoff sim signoff/holdpll.toml standby --corner $$corner \
+	    2>&1 | tee build/standby/$$corner.n$$ratio.log; \
+	  cp $(SIM).standby/spec/standby/$$corner/standby_exit.png doc/plots/standby_exit_$${corner}_n$$ratio.png; \
+	done; done
 
 clean:
 	rm -rf build

@@ -1,65 +1,131 @@
 """holdpll loop bench"""
 
 import argparse
+import dataclasses
 import os
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loopdeck, vco                                  # noqa: E402
-from meas import edges, ngspice, phase, plots, power, spur, waves  # noqa: E402
+from benches import loopdeck, model as model_bench                    # noqa: E402
+from meas import edges, ngspice, phase, plots, power, spur, waves     # noqa: E402
+from model import holdpll_model as model                               # noqa: E402
 
-F_REF = 100e6
+F_REF = model.F_REF
 RATIO = 8
-LAST_WINDOW = 1e-6
+LOCK_CYCLES = 32          # the lock decision's window, which power and spur share
+MARGIN_CYCLES = 20
+SETTLE_TOLERANCE = 20e-12
+MODEL_CYCLES = 400
+FREQUENCY_TOLERANCE = 1e-3
 
 
 def say(text):
     print(f"loop: {text}", flush=True)
 
 
+def model_errors(fit, seq, vctrl, offset, cycles):
+    """Phase error at each reference edge after the release, from the model on the bench's start.
+
+    The oscillator starts ref_late ahead of the reference edge that releases the PFD, which the model
+    takes as a negative restart offset added to the one measured at the corner.
+    """
+    params = dataclasses.replace(fit.params, ratio=seq.ratio, restart_offset=offset)
+    loop = model.CycleLoop(params, fit.oscillator, vctrl=vctrl)
+    controls = model.running_controls(band=seq.band, icp_code=seq.icp, ratio=seq.ratio)
+    results = [loop.step(controls) for _ in range(cycles + 1)]
+    errors = [result.phase_error for result in results[1:]]
+    if any(error is None for error in errors):
+        raise ValueError("the model lost a feedback edge after the release")
+    return np.array(errors)
+
+
+def bench_offset(fit, seq):
+    return fit.params.restart_offset - (seq.ref_late - loopdeck.LOGIC_DELAY)
+
+
+def settle_cycles(errors, tolerance=SETTLE_TOLERANCE, tail=LOCK_CYCLES):
+    """Cycles until every later error stays within tolerance of the final one."""
+    final = errors[-tail:].mean()
+    outside = np.nonzero(np.abs(errors - final) >= tolerance)[0]
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
+
+
+def run_length(fit, seq, vdd):
+    """Stop time: the model's settling from this start, then the lock decision and a margin."""
+    errors = model_errors(fit, seq, model.tap_voltage("mid", vdd), bench_offset(fit, seq), MODEL_CYCLES)
+    cycles = settle_cycles(errors)
+    if cycles > MODEL_CYCLES - 2 * LOCK_CYCLES:
+        raise ValueError(f"the model does not settle within {MODEL_CYCLES} cycles of this start")
+    release = loopdeck.ref_edge(seq.start_edge, seq)
+    return release + (cycles + LOCK_CYCLES + MARGIN_CYCLES) / F_REF, cycles / F_REF
+
+
 def settle(args):
-    """Tune, preset and run the transistor loop; return the figures."""
+    """Start as the product does, run the transistor loop and compare it with the model."""
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(args.vdd)
 
-    # Tune the bands at this corner
-    say("running the band set at vmid and the kept band")
-    band, vpre = vco.preset(workdir / "tuning", args.header, args.netlist, vdd, RATIO * F_REF)
-    say(f"band {band}, vctrl preset {vpre:.3f} V for {RATIO * F_REF / 1e9:.1f} GHz")
+    # Fit the model at this corner from the product start
+    say("running the band search, the GAIN counts and the block fits")
+    fit = model_bench.fit_corner(workdir / "model", args.header, args.netlist, vdd, RATIO)
+    start = fit.start
+    say(f"band {start.band}, pump code {start.code}, vmid tap {model.tap_voltage('mid', vdd):.3f} V")
 
-    # Run the loop from the preset
-    seq = loopdeck.Sequence(band=band, vctrl=vpre, ratio=RATIO, stop=args.stop)
+    # Run the loop from the preset for as long as the model says it needs
+    seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=RATIO)
+    seq.stop, predicted = run_length(fit, seq, vdd)
     data = loopdeck.write_deck(workdir / "loop.sp", args.header, args.netlist, seq, vdd)
-    say(f"running the transistor loop to {seq.stop * 1e6:.1f} us")
+    say(f"model settles within {SETTLE_TOLERANCE * 1e12:.0f} ps in {predicted * 1e6:.2f} us; "
+        f"running the transistor loop to {seq.stop * 1e6:.2f} us")
+    began = time.time()
     ngspice.run("loop.sp", workdir, workdir / "loop.log")
+    transistor_seconds = time.time() - began
     wave = waves.read_wrdata(workdir / data)
+    figures = {"band": start.band, "icp_code": start.code, "run_us": seq.stop * 1e6,
+               "transistor_seconds": round(transistor_seconds)}
     if wave["time"][-1] < 0.999 * seq.stop:
         say(f"vctrl reached {wave['v(xpll.vctrl)'][-1]:.3f} V at "
             f"{wave['time'][-1] * 1e9:.0f} ns and the run stopped there: no lock")
-        return {"locked": 0, "band": band, "vctrl_preset_v": vpre,
-                "stopped_ns": wave["time"][-1] * 1e9}
-    return measure(wave, seq, vdd, workdir)
+        figures.update({"locked": 0, "stopped_ns": wave["time"][-1] * 1e9})
+        return figures
+    figures.update(measure(wave, seq, vdd, workdir))
+
+    # Compare with the model on the same start, its first error matched to the transistors'
+    cycles, measured = figures.pop("_cycles"), figures.pop("_errors")
+    vctrl = figures["vctrl_release_v"]
+    offset = bench_offset(fit, seq)
+    for _ in range(3):
+        predicted_errors = model_errors(fit, seq, vctrl, offset, cycles.max() + 1)[cycles]
+        offset += measured[0] - predicted_errors[0]
+    figures["model_first_error_ns"] = predicted_errors[0] * 1e9
+    figures["step_error_pct"] = phase.step_deviation_pct(measured, predicted_errors, seq.ref_late)
+    return figures
 
 
 def measure(wave, seq, vdd, workdir):
     t = wave["time"]
+    period = 1 / F_REF
     ref_edges = edges.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fb_edges = edges.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    start = loopdeck.ref_edge(seq.start_edge, seq)
-    ref_edges = ref_edges[ref_edges > start + 1e-9]
-    ref_times, errors = phase.phase_errors(ref_edges, fb_edges, 1 / F_REF)
-    locked, static = phase.lock_decision(errors)
+    release = loopdeck.ref_edge(seq.start_edge, seq)
+    ref_edges = ref_edges[(ref_edges > release + period / 2) & (ref_edges < t[-1] - period / 2)]
+    missing = phase.unmatched_references(ref_edges, fb_edges, period)
+    ref_times, errors = phase.phase_errors(ref_edges, fb_edges, period)
+    locked, static = phase.lock_decision(errors, last=LOCK_CYCLES)
 
-    # Window of the last microsecond, whole reference cycles
-    t1 = t[-1]
-    t0 = t1 - LAST_WINDOW
+    # Power, spur and output frequency over the lock decision's window
+    t1 = ref_edges[-1]
+    t0 = t1 - LOCK_CYCLES * period
     supply = power.average_power(t, wave["i(vdd)"], vdd, t0, t1)
-    spur_dbc = spur.sideband_dbc(t, wave["v(clk_out)"], seq.ratio * F_REF, F_REF, t0,
-                                 round(LAST_WINDOW * F_REF), F_REF)
+    spur_dbc = spur.sideband_dbc(t, wave["v(clk_out)"], seq.ratio * F_REF, F_REF, t0, LOCK_CYCLES, F_REF)
+    f_out = edges.frequency(t[t <= t1], wave["v(clk_out)"][t <= t1], vdd / 2, t0)
+    on_frequency = abs(f_out / (seq.ratio * F_REF) - 1) < FREQUENCY_TOLERANCE
 
     # Cycles until the phase error stays inside the lock window
     inside = abs(errors) < 0.5e-9
@@ -67,17 +133,22 @@ def measure(wave, seq, vdd, workdir):
 
     plots.plot_lock(t, wave["v(xpll.vctrl)"], ref_times, errors, workdir / "loop_lock.png",
                     f"holdpll transistor loop, {os.environ.get('SIGNOFF_CORNER', 'dev')}, "
-                    f"N = {seq.ratio}, band {seq.band}")
+                    f"N = {seq.ratio}, band {seq.band}, code {seq.icp}")
     return {
-        "locked": int(locked),
+        "locked": int(locked and missing == 0 and on_frequency),
         "power_mw": supply * 1e3,
         "spur_dbc": spur_dbc,
         "static_phase_error_ps": static * 1e12,
+        "window_start_us": t0 * 1e6,
+        "window_stop_us": t1 * 1e6,
+        "clk_out_ghz": f_out / 1e9,
+        "missing_fb_edges": missing,
         "first_error_ns": errors[0] * 1e9,
         "lock_cycles": lock_cycle,
-        "band": seq.band,
-        "vctrl_preset_v": seq.vctrl,
+        "vctrl_release_v": float(np.interp(release, t, wave["v(xpll.vctrl)"])),
         "vctrl_final_v": float(wave["v(xpll.vctrl)"][-1]),
+        "_cycles": np.round((ref_times - release) / period).astype(int) - 1,
+        "_errors": errors,
     }
 
 
@@ -87,7 +158,6 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD", "1.8"))
-    parser.add_argument("--stop", type=float, default=3.06e-6)
     args = parser.parse_args()
     if not args.header or not args.netlist:
         sys.exit("loop: need --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")

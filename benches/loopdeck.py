@@ -16,10 +16,10 @@ SAVED = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clk_out)", "v(slip)", "i(vdd)"]
 class Sequence:
     """Control timing of one loop run, in seconds and reference edges."""
     band: int
-    vctrl: float
+    icp: int
     ratio: int = 8
-    icp: int = 4
-    start_edge: int = 5         # reference edge on which the oscillator starts
+    pre_sel: int = 0            # preset tap held until the release (0: vmid)
+    start_edge: int = 3         # reference edge on which the oscillator starts
     ref_late: float = 2e-9      # reference lag behind the oscillator start
     stop: float = 3.06e-6
     standby: list = field(default_factory=list)   # (enter edge, exit edge) pairs
@@ -50,6 +50,7 @@ def control_waves(seq):
     pfd_release = ref_edge(start, seq) + LOGIC_DELAY
     vco_en = [(0, 0), (run, 1)]
     cp_en = [(0, 0), (run, 1)]
+    pre = [(0, 1), (run, 0)]
     div_rst = [(0, 1), (div_release, 0)]
     pfd_rst = [(0, 1), (pfd_release, 0)]
 
@@ -61,16 +62,16 @@ def control_waves(seq):
         cp_en += [(stop, 0), (release, 1)]
         pfd_rst += [(stop, 1), (release, 0)]
         div_rst += [(stop, 1), (release - REF_PERIOD / 2, 0)]
-    return {"vco_en": vco_en, "cp_en": cp_en, "div_rst": div_rst, "pfd_rst": pfd_rst}
+    return {"vco_en": vco_en, "cp_en": cp_en, "div_rst": div_rst, "pfd_rst": pfd_rst, "pre": pre}
 
 
 def write_deck(path, header, netlist, seq, vdd):
     """Write the loop deck; returns the wrdata file name it will write."""
     data = "loop.txt"
     bits = {f"band{i}": (seq.band >> i) & 1 for i in range(4)}
-    bits.update({f"icp{i}": (seq.icp >> i) & 1 for i in range(3)})
-    bits.update({"ratio": 1 if seq.ratio == 8 else 0, "bias_en": 1, "pre": 0,
-                 "pre_sel1": 0, "pre_sel0": 0})
+    bits.update({f"icp{i}": (seq.icp >> i) & 1 for i in range(4)})
+    bits.update({"ratio": 1 if seq.ratio == 8 else 0, "bias_en": 1,
+                 "pre_sel1": (seq.pre_sel >> 1) & 1, "pre_sel0": seq.pre_sel & 1})
 
     lines = [
         "* holdpll transistor loop",
@@ -102,7 +103,7 @@ def write_deck(path, header, netlist, seq, vdd):
     lines += [
         "",
         "* the loop",
-        "Xpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp2 icp1 icp0 ratio",
+        "Xpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio",
         "+ band3 band2 band1 band0 clk_out fb slip vdd 0 holdpll",
         "Cslip slip 0 2f",
         "",
@@ -110,9 +111,9 @@ def write_deck(path, header, netlist, seq, vdd):
         "Xlink clk_out 0 0 vlink vlink clk_link sky130_fd_sc_hd__clkbuf_16",
         "Clink clk_link 0 200f",
         "",
-        "* preset filter voltage",
-        f".ic v(xpll.vctrl)={seq.vctrl:.4f} v(xpll.xlpf.vc1)={seq.vctrl:.4f}",
-        ".options method=trap",
+        "* The operating point holds vctrl at the preset tap through the pump's preset switch, with the",
+        "* oscillator stopped, which is where the logic leaves it after the band search.",
+        ".options method=trap klu",
         f".tran 10p {seq.stop:.6e} 0 25p",
         "",
         ".control",

@@ -10,11 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loopdeck, vco                                  # noqa: E402
-from meas import edges, ngspice, phase, plots, waves      # noqa: E402
+from benches import loopdeck, model as model_bench                 # noqa: E402
+from meas import edges, ngspice, phase, plots, waves               # noqa: E402
 
 F_REF = 100e6
-RATIO = 8
 WINDOW = 0.5e-9
 WINDOW_CYCLES = 16
 
@@ -38,7 +37,8 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/standby"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD", "1.8"))
-    parser.add_argument("--enter", type=int, default=250, help="reference edge that enters standby")
+    parser.add_argument("--ratio", type=int, choices=(6, 8), default=int(os.environ.get("HOLDPLL_RATIO", "8")))
+    parser.add_argument("--enter", type=int, default=150, help="reference edge that enters standby")
     parser.add_argument("--hold", type=int, default=20, help="standby length in reference cycles")
     parser.add_argument("--after", type=float, default=1.5e-6, help="run time after the exit")
     args = parser.parse_args()
@@ -50,16 +50,18 @@ def main():
     began = time.time()
 
     try:
-        # Tune and preset as the loop bench does
-        say("running the band set at vmid and the kept band")
-        band, vpre = vco.preset(workdir / "tuning", args.header, args.netlist, vdd, RATIO * F_REF)
+        # Start as the loop bench does
+        say(f"running the band search and the GAIN counts at N = {args.ratio}")
+        start = model_bench.fit_corner(workdir / "model", args.header, args.netlist, vdd, args.ratio).start
+        band = start.band
 
         # Lock, hold standby, exit
         leave = args.enter + args.hold
-        seq = loopdeck.Sequence(band=band, vctrl=vpre, ratio=RATIO, standby=[(args.enter, leave)])
+        seq = loopdeck.Sequence(band=band, icp=start.icp_code, ratio=args.ratio, standby=[(args.enter, leave)])
         seq.stop = loopdeck.ref_edge(leave, seq) + args.after
         data = loopdeck.write_deck(workdir / "standby.sp", args.header, args.netlist, seq, vdd)
-        say(f"band {band}, standby from edge {args.enter} to {leave}, run to {seq.stop * 1e6:.2f} us")
+        say(f"band {band}, code {start.icp_code}, standby from edge {args.enter} to {leave}, "
+            f"run to {seq.stop * 1e6:.2f} us")
         ngspice.run("standby.sp", workdir, workdir / "standby.log")
         wave = waves.read_wrdata(workdir / data)
 
@@ -87,6 +89,10 @@ def main():
         print(f"standby: failed: {error}", flush=True)
         sys.exit(1)
 
+    print(f"band = {band}")
+    print(f"icp_code = {start.icp_code}")
+    print(f"peak_error_after_exit_ps = {errors[np.argmax(np.abs(errors))] * 1e12:.1f}")
+    print(f"peak_error_cycle = {int(np.argmax(np.abs(errors)))}")
     print(f"error_before_standby_ps = {np.mean(errors_before[-16:]) * 1e12:.1f}")
     print(f"first_fb_error_ns = {(first_fb - nearest) * 1e9:.3f}")
     print(f"cycles_to_window = {cycles}")

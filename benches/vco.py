@@ -18,6 +18,7 @@ from meas import edges, ngspice, plots, tuning, waves  # noqa: E402
 VPOINTS = [0.50, 0.675, 0.85, 1.025, 1.20]
 BANDS = tuning.BANDS
 F_TARGET = 0.8e9
+F_LOW = 0.6e9
 
 # Probe guesses, wide enough for every corner
 F_SLOWEST_GUESS = 0.25e9
@@ -26,8 +27,8 @@ PROBE_PERIODS = 6
 PROBE_STEPS_PER_PERIOD = 20
 
 ENABLE_AT = 0.5e-9
-SETTLE = 4e-9
-HOLD_PERIODS = 10
+SETTLE = 3e-9
+HOLD_PERIODS = 8
 STEPS_PER_PERIOD = 50
 PLAN_LOW = 0.85         # margins on the expected frequency of a point
 PLAN_HIGH = 1.15
@@ -60,8 +61,8 @@ Xbuf_en enable_in 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
 Vvctrl vctrl 0 0.85
 
 * oscillator, buffer and loads, with a matching div2 on outn
-Xbias bias_en ibp ibn vdd 0 bias
-Xvco vctrl band3 band2 band1 band0 vco_en ibp outp outn vdd 0 vco
+Xbias bias_en ibp ibn ibv vdd 0 bias
+Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vdd 0 vco
 Xdcbuf outp outn dcout vdd 0 dcbuf
 Xdriver dcout 0 0 vdd_driver vdd_driver clkout sky130_fd_sc_hd__clkbuf_16
 Cdriver clkout 0 200f
@@ -148,10 +149,18 @@ def measure_points(workdir, header, netlist, vdd, pairs):
     vctrl_ratio = (tuned / low) ** (1 / (VPOINTS[-1] - VPOINTS[0]))
     expected = {(band, vctrl): low * band_ratio ** band * vctrl_ratio ** (vctrl - VPOINTS[0])
                 for band, vctrl in pairs}
+    return measure_planned(workdir, header, netlist, vdd, expected)
+
+
+def measure_planned(workdir, header, netlist, vdd, expected):
+    """Frequency in Hz of each (band, vctrl) pair, planned from a dict of expected frequencies."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    expected = dict(expected)
 
     # Run, then run again the points that left their planned length or step
     found = {}
-    todo = list(pairs)
+    todo = list(expected)
     for attempt in range(2):
         points = [run_plan(band, index, vctrl, expected[band, vctrl])
                   for index, (band, vctrl) in enumerate(todo)]
@@ -181,24 +190,49 @@ def sweep(workdir, header, netlist, vdd):
     return freqs
 
 
-def preset(workdir, header, netlist, vdd, f_target):
-    """Band nearest f_target at vmid, and the vctrl that gives f_target on it.
+def at_taps(workdir, header, netlist, vdd, freqs):
+    """Search reach and the lock point at the preset taps of this supply.
 
-    Runs every band at vmid and then the kept band across the window, 21 points
-    in all, which is what a loop start needs from the band set.
+    Runs the kept band (the one reaching F_TARGET nearest vmid on the window sweep) at the three
+    taps, and bands 0 and 15 at vmid. Returns a dict of figures.
     """
-    workdir = Path(workdir)
-    vmid = tuning.middle(VPOINTS)
-    column = measure_points(workdir / "vmid", header, netlist, vdd, [(band, vmid) for band in range(BANDS)])
-    band = tuning.nearest_band([column[k, vmid] for k in range(BANDS)], f_target)
-    found = measure_points(workdir / f"band{band}", header, netlist, vdd, [(band, v) for v in VPOINTS])
-    row = np.array([found[band, v] for v in VPOINTS])
-    print(f"vco: band {band:2d}: " + " ".join(f"{f / 1e9:.4f}" for f in row) + " GHz",
-          file=sys.stderr, flush=True)
-    vctrls = tuning.reaches(row, np.array(VPOINTS), f_target)
-    if not vctrls:
-        raise ValueError(f"band {band} does not reach {f_target / 1e9:g} GHz over the window")
-    return band, float(min(vctrls, key=lambda v: abs(v - vmid)))
+    taps = tuning.tap_voltages(vdd)
+    vmid = taps["mid"]
+    band, _ = tuning.pick_band(freqs, VPOINTS, F_TARGET, centre=vmid)
+
+    # Plan the tap points from the window sweep, skipping any that the sweep already holds
+    wanted = [(band, taps[name]) for name in ("low", "mid", "high")] + [(0, vmid), (BANDS - 1, vmid)]
+    known = {}
+    expected = {}
+    for pair in dict.fromkeys(wanted):
+        k, vctrl = pair
+        same = [i for i, v in enumerate(VPOINTS) if abs(v - vctrl) < 1e-9]
+        if same:
+            known[pair] = freqs[k, same[0]]
+        else:
+            expected[pair] = float(np.interp(vctrl, VPOINTS, freqs[k]))
+    if expected:
+        known.update(measure_planned(Path(workdir) / "taps", header, netlist, vdd, expected))
+
+    # Merge the kept band's taps into its window curve
+    merged = {v: f for v, f in zip(VPOINTS, freqs[band])}
+    for name in ("low", "mid", "high"):
+        if min(abs(v - taps[name]) for v in VPOINTS) >= 1e-9:
+            merged[taps[name]] = known[band, taps[name]]
+    vpoints = np.array(sorted(merged))
+    row = np.array([merged[v] for v in vpoints])
+    vlock = tuning.lock_point(row, vpoints, F_TARGET, vmid)
+    for name in ("low", "mid", "high"):
+        print(f"vco: band {band} at the {name} tap {taps[name]:.4f} V: {known[band, taps[name]] / 1e9:.4f} GHz",
+              file=sys.stderr, flush=True)
+    return {
+        "vmid": vmid,
+        "band": band,
+        "vctrl": vlock,
+        "gain": tuning.row_gain_pct_per_v(row, vpoints, vlock),
+        "slowest": known[0, vmid],
+        "fastest": known[BANDS - 1, vmid],
+    }
 
 
 def write_table(path, freqs):
@@ -223,13 +257,13 @@ def main():
         if not Path(getattr(args, name)).is_file():
             parser.error(f"no file {getattr(args, name)}")
 
-    # Sweep and measure
+    # Sweep the window, then the taps of this supply
     workdir = Path(args.workdir)
     try:
         freqs = sweep(workdir, args.header, args.netlist, args.vdd)
         figures = tuning.tuning_figures(freqs, VPOINTS)
-        band, vctrl = tuning.pick_band(freqs, VPOINTS, F_TARGET)
-        gain = tuning.gain_pct_per_v(freqs, VPOINTS, band, vctrl)
+        lock = at_taps(workdir, args.header, args.netlist, args.vdd, freqs)
+        low_band, low_vctrl = tuning.pick_band(freqs, VPOINTS, F_LOW, centre=lock["vmid"])
     except (ngspice.SimulationError, RuntimeError, ValueError, OSError) as error:
         print(f"vco: FAILED: {error}", file=sys.stderr)
         return 1
@@ -239,7 +273,7 @@ def main():
         print(f"vco: warning: band {k} does not rise with vctrl", file=sys.stderr)
     for k in figures["misordered_bands"]:
         print(f"vco: warning: band {k} is not above band {k - 1} everywhere", file=sys.stderr)
-    print(f"vco: {F_TARGET / 1e9:g} GHz on band {band} at vctrl {vctrl:.3f} V", file=sys.stderr)
+    print(f"vco: {F_LOW / 1e9:g} GHz on band {low_band} at vctrl {low_vctrl:.3f} V (window sweep)", file=sys.stderr)
     write_table(workdir / "tuning.csv", freqs)
     plots.plot_tuning(freqs, VPOINTS, workdir / "vco_tuning.png", f"vco tuning, {args.corner}")
 
@@ -247,9 +281,12 @@ def main():
     print(f"fmax_ghz = {figures['fmax'] / 1e9:.4f}")
     print(f"overlap_pct = {figures['overlap_pct']:.2f}")
     print(f"step_max_pct = {figures['step_max_pct']:.2f}")
-    print(f"f_vmid_slowest_ghz = {figures['f_vmid_slowest'] / 1e9:.4f}")
-    print(f"f_vmid_fastest_ghz = {figures['f_vmid_fastest'] / 1e9:.4f}")
-    print(f"kvco_pct_per_v = {gain:.2f}")
+    print(f"vmid_v = {lock['vmid']:.4f}")
+    print(f"f_vmid_slowest_ghz = {lock['slowest'] / 1e9:.4f}")
+    print(f"f_vmid_fastest_ghz = {lock['fastest'] / 1e9:.4f}")
+    print(f"lock_band = {lock['band']}")
+    print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
+    print(f"kvco_pct_per_v = {lock['gain']:.2f}")
     print(f"vco_seconds = {time.monotonic() - started:.1f}")
     return 0
 

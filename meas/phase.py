@@ -58,3 +58,26 @@ def lock_decision(errors, window=0.5e-9, last=32, half=16, drift=20e-12):
     inside = bool(np.all(np.abs(tail) < window))
     settled = abs(tail[-half:].mean() - tail[-2 * half:-half].mean()) < drift
     return inside and bool(settled), float(abs(tail.mean()))
+
+
+def unmatched_references(ref_edges, fb_edges, period):
+    """Number of reference edges with no feedback edge within half a period."""
+    ref_edges = _edge_array(ref_edges, "reference edges")
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size == 0:
+        return int(ref_edges.size)
+    matched, _ = phase_errors(ref_edges, fb_edges, period)
+    return int(ref_edges.size - matched.size)
+
+
+def step_deviation_pct(measured, predicted, step):
+    """Largest |measured - predicted| over the cycles after a phase step, as a share of the step in %."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.shape != predicted.shape or measured.size == 0:
+        raise ValueError(f"need two 1-D error sequences of one length, got {measured.shape} and {predicted.shape}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise ValueError("non-finite phase error")
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError(f"step must be non-zero, got {step}")
+    return float(100 * np.max(np.abs(measured - predicted)) / abs(step))

@@ -3,6 +3,7 @@
 import numpy as np
 
 BANDS = 16
+TAP_FRACTIONS = {"low": 15 / 36, "mid": 17 / 36, "high": 19 / 36}
 
 
 def _check(freqs, vpoints):
@@ -24,6 +25,13 @@ def _check(freqs, vpoints):
 def middle(vpoints):
     """Middle of the control window."""
     return 0.5 * (vpoints[0] + vpoints[-1])
+
+
+def tap_voltages(vdd):
+    """Preset tap voltages at a supply, keyed low, mid and high."""
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd!r} is not a positive voltage")
+    return {name: fraction * vdd for name, fraction in TAP_FRACTIONS.items()}
 
 
 def tuning_figures(freqs, vpoints):
@@ -83,16 +91,17 @@ def nearest_band(column, f_target):
     return int(np.argmin(np.abs(column - f_target)))
 
 
-def pick_band(freqs, vpoints, f_target):
-    """Return (band, vctrl) reaching f_target with vctrl nearest the middle.
+def pick_band(freqs, vpoints, f_target, centre=None):
+    """Return (band, vctrl) reaching f_target with vctrl nearest centre.
 
-    On a tie the lower band is kept.
+    The centre is the middle of the window unless given. On a tie the lower band is kept.
     """
     freqs, vpoints = _check(freqs, vpoints)
+    centre = middle(vpoints) if centre is None else centre
     best = None
     for band in range(BANDS):
         for vctrl in reaches(freqs[band], vpoints, f_target):
-            distance = abs(vctrl - middle(vpoints))
+            distance = abs(vctrl - centre)
             if best is None or distance < best[0]:
                 best = (distance, band, float(vctrl))
     if best is None:
@@ -105,9 +114,35 @@ def gain_pct_per_v(freqs, vpoints, band, vctrl):
     freqs, vpoints = _check(freqs, vpoints)
     if not 0 <= band < BANDS:
         raise ValueError(f"no band {band}")
+    return row_gain_pct_per_v(freqs[band], vpoints, vctrl)
+
+
+def _check_row(row, vpoints):
+    row = np.asarray(row, dtype=float)
+    vpoints = np.asarray(vpoints, dtype=float)
+    if row.ndim != 1 or vpoints.ndim != 1 or row.size != vpoints.size or row.size < 2:
+        raise ValueError(f"need one frequency per vctrl point (at least 2), got {row.shape} and {vpoints.shape}")
+    if not (np.all(np.isfinite(row)) and np.all(np.isfinite(vpoints))) or np.any(row <= 0):
+        raise ValueError("frequency not finite and positive, or vctrl not finite")
+    if np.any(np.diff(vpoints) <= 0):
+        raise ValueError("vctrl points do not increase")
+    return row, vpoints
+
+
+def lock_point(row, vpoints, f_target, centre):
+    """vctrl where one band's piecewise-linear curve meets f_target nearest centre."""
+    row, vpoints = _check_row(row, vpoints)
+    found = reaches(row, vpoints, f_target)
+    if not found:
+        raise ValueError(f"the band does not reach {f_target:g} Hz between {vpoints[0]} and {vpoints[-1]} V")
+    return float(min(found, key=lambda v: abs(v - centre)))
+
+
+def row_gain_pct_per_v(row, vpoints, vctrl):
+    """Kvco/f of one band's curve at vctrl, in %/V, from the segment holding vctrl."""
+    row, vpoints = _check_row(row, vpoints)
     if not vpoints[0] <= vctrl <= vpoints[-1]:
         raise ValueError(f"vctrl {vctrl} is outside [{vpoints[0]}, {vpoints[-1]}]")
-    row = freqs[band]
 
     # Take the chord across a point that falls exactly on a sample
     i = min(int(np.searchsorted(vpoints, vctrl, side="right")) - 1, vpoints.size - 2)

@@ -1,5 +1,5 @@
 * holdpll bias
-.subckt bias en ibp ibn vdd vss
+.subckt bias en ibp ibn ibv vdd vss
 
 * enable inverter
 Xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic size
@@ -54,6 +54,19 @@ Xibnsource6 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 Xibnsource7 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
 Xibnsource8 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
 
+* 8 uA into the oscillator floor diode, its own leg from the core
+* Keep this leg apart from ibp and ibn, so that nothing the pump does reaches the oscillator's floor.
+Xibvsource1 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight copies of the core diode
+Xibvsource2 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvsource3 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvsource4 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvsource5 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvsource6 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvsource7 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvsource8 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvdiode ibv ibv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit at 8 uA, as ibn
+Xoffibv ibv enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls ibv down when disabled
+
 * ibn diode
 Xibndiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit at 8 uA
 
@@ -70,4 +83,5 @@ Xdecn vss ibn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * wiring
 Cw_ibp ibp vss 40f   $ 400 um of met2 to the pump and oscillator
 Cw_ibn ibn vss 40f   $ 400 um of met2 to the pump
+Cw_ibv ibv vss 30f   $ 300 um of met2 to the oscillator
 .ends bias

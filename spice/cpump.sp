@@ -1,15 +1,9 @@
 * holdpll charge pump
-.subckt cpump up upb dn dnb en pre pre_sel1 pre_sel0 icp2 icp1 icp0 ibp ibn vctrl vdd vss
+.subckt cpump up upb dn dnb en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss
 
-* invert enables and code
+* invert enable and preset selects
 Xinvenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xinvicp0bp icp0b icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
-Xinvicp0bn icp0b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xinvicp1bp icp1b icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
-Xinvicp1bn icp1b icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xinvicp2bp icp2b icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
-Xinvicp2bn icp2b icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 Xinvprebp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvprebn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 Xinvpresel1bp presel1b pre_sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
@@ -17,63 +11,49 @@ Xinvpresel1bn presel1b pre_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 Xinvpresel0bp presel0b pre_sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvpresel0bn presel0b pre_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 
-* decode current code
-Xnor1pa nor1mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pull-up, twice the inverter pfet
-Xnor1pb sel1 icp0b nor1mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pull-up, twice the inverter pfet
-Xnor1na sel1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xnor1nb sel1 icp0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xinvsel1bp sel1b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
-Xinvsel1bn sel1b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xnor2pa nor2mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pull-up, twice the inverter pfet
-Xnor2pb sel2 icp1b nor2mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pull-up, twice the inverter pfet
-Xnor2na sel2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xnor2nb sel2 icp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xinvsel2bp sel2b sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
-Xinvsel2bn sel2b sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xnor3pa nor3mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pull-up, twice the inverter pfet
-Xnor3pb sel3 icp2b nor3mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pull-up, twice the inverter pfet
-Xnor3na sel3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xnor3nb sel3 icp2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
-Xinvsel3bp sel3b sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
-Xinvsel3bn sel3b sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
+* local reference from the shared bias
+Xref nref ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, the 8 uA that feeds every local mirror
+Xnrefdiode nref nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide, so the fine fingers stay near the base's current density
 
-* switch source group gates
-Xpassp0 gatep0 en ibp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass is enough, ibp sits near 0.6 V
-Xoffp0 gatep0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ turns the group off
-Xpassn0 gaten0 en ibn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass, ibn sits near 0.76 V
-Xoffn0 gaten0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group gate at vss, off
-Xpassp1 gatep1 sel1 ibp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass is enough, ibp sits near 0.6 V
-Xoffp1 gatep1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group gate at vdd, off
-Xpassn1 gaten1 sel1 ibn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass, ibn sits near 0.76 V
-Xoffn1 gaten1 sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group gate at vss, off
-Xpassp2 gatep2 sel2 ibp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass is enough, ibp sits near 0.6 V
-Xoffp2 gatep2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group gate at vdd, off
-Xpassn2 gaten2 sel2 ibn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass, ibn sits near 0.76 V
-Xoffn2 gaten2 sel2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group gate at vss, off
-Xpassp3 gatep3 sel3 ibp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass is enough, ibp sits near 0.6 V
-Xoffp3 gatep3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group gate at vdd, off
-Xpassn3 gaten3 sel3 ibn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet pass, ibn sits near 0.76 V
-Xoffn3 gaten3 sel3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group gate at vss, off
+* fine step, one and two tenths
+* Narrow fingers carry less current for their width than the base, so they are a few percent wider than a tenth.
+Xfinebase pfine nref vss vss sky130_fd_pr__nfet_01v8 w=19.75 l=1 ad=5.7275 as=5.7275 pd=40.08 ps=40.08  $ 1.25% under the diode, centres the code error between slow cold and fast hot
+Xfine0 fine0 nref vss vss sky130_fd_pr__nfet_01v8 w=2.16 l=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9  $ one tenth of the base
+Xfine1 fine1 nref vss vss sky130_fd_pr__nfet_01v8 w=4.24 l=1 ad=1.2296 as=1.2296 pd=9.06 ps=9.06  $ two tenths of the base
+Xfinesw0 pfine icp0 fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch only, under 1 uA
+Xfinesw1 pfine icp1 fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch only, under 2 uA
+Xpfinediode pfine pfine vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ wide, so every segment finger is at least 9 um
 
-* up sources, code + 1 units
-Xsrcp0a xp gatep0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
-Xsrcp1a xp gatep1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
-Xsrcp2a xp gatep2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
-Xsrcp2b xp gatep2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
-Xsrcp3a xp gatep3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
-Xsrcp3b xp gatep3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
-Xsrcp3c xp gatep3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
-Xsrcp3d xp gatep3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA from ibp
+* coarse segment, steps of 1.4
+* The last finger needs both code bits high, so it sits behind two series switches. The finger gates never move
+* when the code changes, only their drains.
+Xsegbase nseg pfine vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 1:1 with the fine diode
+Xsega sega pfine vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58  $ 0.4 of the base, icp2
+Xsegb segb pfine vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 0.96 of the base, icp3
+Xsegc segc pfine vdd vdd sky130_fd_pr__pfet_01v8 w=9.1 l=1 ad=2.639 as=2.639 pd=18.78 ps=18.78  $ 0.384 of the base, icp3 and icp2
+Xsegswa nseg icp2 sega vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so it passes the 0.8 V segment node at ss, -40 C and 1.71 V
+Xsegswb nseg icp3 segb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so it passes the 0.8 V segment node at ss, -40 C and 1.71 V
+Xsegswc segcm icp3 segc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so it passes the 0.8 V segment node at ss, -40 C and 1.71 V
+Xsegswd nseg icp2 segcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so it passes the 0.8 V segment node at ss, -40 C and 1.71 V
 
-* down sources, code + 1 units
-Xsrcn0a xn gaten0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
-Xsrcn1a xn gaten1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
-Xsrcn2a xn gaten2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
-Xsrcn2b xn gaten2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
-Xsrcn3a xn gaten3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
-Xsrcn3b xn gaten3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
-Xsrcn3c xn gaten3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
-Xsrcn3d xn gaten3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit, 8 uA from ibn
+* segment mirror
+* The diode, the down source and the copy each sit under a cascode on ncas, so all three see the same drain
+* voltage and the down current stays flat across the window. The cascode bias comes from upstream of the cascodes,
+* since a bias fed by the up mirror has a stable state with no current at all.
+Xnsegdiode nsegd nseg vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8 to 28.5 uA, under the unit density
+Xcasdiode nseg ncas nsegd vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ cascode of the diode, gate loop closed at its drain
+Xcasbiasp ncas pfine vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ 2.9 to 3.7 uA from the fine diode, which the cascodes do not feed
+Xcasbiasn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak long diode puts ncas about 0.3 V above the mirror gate at tt
+
+* down source
+Xsrcdn xnc nseg vss vss sky130_fd_pr__nfet_01v8 w=38.8 l=1 ad=11.252 as=11.252 pd=78.18 ps=78.18  $ 2.5 times the diode less 3%, trimmed on the pump bench at tt to match the up source
+Xcasdn xn ncas xnc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 2.5 times the diode's cascode, about 0.2 V across it at vctrl = 0.5 V at tt
+
+* up source
+Xcopy pgatec nseg vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:1 with the segment diode
+Xcascopy pgate ncas pgatec vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same cascode as the diode
+Xpgatediode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=17.4 l=1 ad=5.046 as=5.046 pd=35.38 ps=35.38  $ 8 to 28.5 uA, wide enough that its density matches the source's
+Xsrcup xp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=44.2 l=1 ad=12.818 as=12.818 pd=88.98 ps=88.98  $ 2.5 times the diode and 2%, trimmed on the pump bench at tt
 
 * drive switches
 Xuponpa uponb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand sized to switch the 8 um pfet gate in about 30 ps
@@ -214,6 +194,6 @@ Cw_xp xp vss 3f  $ 30 um of met1 across the up sources
 Cw_xn xn vss 3f  $ 30 um of met1 across the down sources
 Cw_dump dump vss 4f  $ 40 um of met1
 Cw_presetnode presetnode vss 2f  $ 20 um of met1
-Cw_gatep3 gatep3 vss 3f  $ 30 um of met1 across four sources
-Cw_gaten3 gaten3 vss 3f  $ 30 um of met1 across four sources
+Cw_pgate pgate vss 2f  $ 20 um of met1 to the up source
+Cw_nseg nseg vss 3f  $ 30 um of met1 to the down source and the copy
 .ends cpump

@@ -1,17 +1,17 @@
 * holdpll top level
-.subckt holdpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp2 icp1 icp0 ratio
+.subckt holdpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio
 + band3 band2 band1 band0 clk_out fb slip vdd vss
 
 * bias
-Xbias bias_en ibp ibn vdd vss bias
+Xbias bias_en ibp ibn ibv vdd vss bias
 
 * phase detector and pump
 Xpfd ref fb pfd_rst up upb dn dnb slip vdd vss pfd
-Xcp up upb dn dnb cp_en pre pre_sel1 pre_sel0 icp2 icp1 icp0 ibp ibn vctrl vdd vss cpump
+Xcp up upb dn dnb cp_en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss cpump
 Xlpf vctrl vss lpf
 
 * oscillator and output buffer
-Xvco vctrl band3 band2 band1 band0 vco_en ibp outp outn vdd vss vco
+Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vdd vss vco
 Xbuf outp outn clk_out vdd vss dcbuf
 
 * feedback divider, with a matching load on outn
@@ -20,12 +20,10 @@ Xdiv34 div2qb div_rst ratio fb vdd vss div34
 Xdummy outn vdd dummy_q dummy_qb vdd vss div2
 
 * wire loads between blocks
-Cw_vctrl vctrl vss 10f   $ 100 um of met2, pump to filter to oscillator
+* The bias, pump and filter carry their own loads on ibp, ibn, ibv and vctrl.
 Cw_fb fb vss 8f          $ 80 um of met1, divider to phase detector
 Cw_outp outp vss 3f      $ 30 um of met1, oscillator to divider
 Cw_outn outn vss 3f      $ 30 um of met1, oscillator to dummy
-Cw_ibp ibp vdd 10f       $ 100 um of met2, bias to pump and oscillator
-Cw_ibn ibn vss 6f        $ 60 um of met2, bias to pump
 Cw_up up vss 2f          $ 20 um of met1 for each pump control
 Cw_upb upb vss 2f
 Cw_dn dn vss 2f

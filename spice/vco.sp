@@ -1,6 +1,6 @@
 * holdpll ring oscillator
 
-.subckt vco vctrl band3 band2 band1 band0 en ibp outp outn vdd vss
+.subckt vco vctrl band3 band2 band1 band0 en ibv outp outn vdd vss
 
 * Invert enable and band bits
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMenn
@@ -14,30 +14,26 @@ XMseln2 sel2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 XMselp3 sel3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static level
 XMseln3 sel3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static level
 
-* Mirror the bias to the tail floor
-XMref bias_n ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one bias unit, 8 uA
-XMdio bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode at the tail length
-
 * Tail of stage pair 0
-XMctl0 tail0 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.3857 as=0.3857 pd=3.24 ps=3.24  $ gain above 0.7 V, sets Kvco/f with XMbrk0
-XMflr0 tail0 bias_n vss vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.5 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ about 15 uA, keeps the ring running at any vctrl
-XMbrk0 tail0 vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=3.47 l=0.3 ad=1.006 as=1.006 pd=7.52 ps=7.52  $ brake below 0.9 V, linearises the gain
+XMctl0 tail0 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4.86 l=1 ad=1.409 as=1.409 pd=10.3 ps=10.3  $ sets Kvco/f, 1 um keeps the slope at ss and -40 C, where it is barely above threshold at vmid
+XMflr0 tail0 ibv vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ about 2 uA, a quarter of the ibv unit, so vctrl owns the tail at every corner
+XMbrk0 tail0 vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak brake, spreads the tuning below the low tap where the vctrl device is off
 
 * Tail of stage pair 1
-XMctl1 tail1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.3857 as=0.3857 pd=3.24 ps=3.24  $ as XMctl0
-XMflr1 tail1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.5 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ as XMflr0
-XMbrk1 tail1 vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=3.47 l=0.3 ad=1.006 as=1.006 pd=7.52 ps=7.52  $ as XMbrk0
+XMctl1 tail1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4.86 l=1 ad=1.409 as=1.409 pd=10.3 ps=10.3  $ as XMctl0
+XMflr1 tail1 ibv vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ as XMflr0
+XMbrk1 tail1 vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMbrk0
 
 * Tail of stage pair 2
-XMctl2 tail2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.3857 as=0.3857 pd=3.24 ps=3.24  $ as XMctl0
-XMflr2 tail2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.5 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ as XMflr0
-XMbrk2 tail2 vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=3.47 l=0.3 ad=1.006 as=1.006 pd=7.52 ps=7.52  $ as XMbrk0
+XMctl2 tail2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=4.86 l=1 ad=1.409 as=1.409 pd=10.3 ps=10.3  $ as XMctl0
+XMflr2 tail2 ibv vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ as XMflr0
+XMbrk2 tail2 vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMbrk0
 
 * Ring a, stage 0 gated by en
-XMpa0 a0 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.68 l=0.32 ad=2.517 as=2.517 pd=17.94 ps=17.94  $ 0.32 um for flicker noise and for the ff_cold reach of band 0
-XMna0 a0 a2 a0_s vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.32 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ starved half of the pull-down
+XMpa0 a0 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.32 ad=1.357 as=1.357 pd=9.94 ps=9.94  $ 0.32 um for flicker noise, width sets the ff_cold reach of band 0
+XMna0 a0 a2 a0_s vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.32 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ starved part of the pull-down, about 39%
 XMna0en a0_s en tail0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide so the series switch costs little delay
-XMda0 a0 a2 a0_d vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ direct half, keeps the starving light
+XMda0 a0 a2 a0_d vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ direct part, keeps the starving light and Kvco/f near 26 %/V
 XMda0en a0_d en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as XMna0en
 
 * Hold a0 with an nfet follower when stopped. It rests near 1.4 V instead of vdd, so its first
@@ -45,39 +41,39 @@ XMda0en a0_d en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=2
 XMholda0 vdd en_b a0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leakage-limited follower, off while running
 
 * Ring a, stages 1 and 2
-XMpa1 a1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=8.68 l=0.32 ad=2.517 as=2.517 pd=17.94 ps=17.94  $ as XMpa0
-XMna1 a1 a0 tail1 vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.32 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ as XMna0
+XMpa1 a1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.32 ad=1.357 as=1.357 pd=9.94 ps=9.94  $ as XMpa0
+XMna1 a1 a0 tail1 vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.32 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ as XMna0
 XMda1 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ as XMda0
-XMpa2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.68 l=0.32 ad=2.517 as=2.517 pd=17.94 ps=17.94  $ as XMpa0
-XMna2 a2 a1 tail2 vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.32 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ as XMna0
+XMpa2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.32 ad=1.357 as=1.357 pd=9.94 ps=9.94  $ as XMpa0
+XMna2 a2 a1 tail2 vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.32 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ as XMna0
 XMda2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ as XMda0
 
 * Ring b, stage 0 gated by en_b
 XMpb0en b0_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide so the series switch costs little delay
-XMpb0 b0 b2 b0_s vdd sky130_fd_pr__pfet_01v8 w=8.68 l=0.32 ad=2.517 as=2.517 pd=17.94 ps=17.94  $ as XMpa0
-XMnb0 b0 b2 tail0 vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.32 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ as XMna0
+XMpb0 b0 b2 b0_s vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.32 ad=1.357 as=1.357 pd=9.94 ps=9.94  $ as XMpa0
+XMnb0 b0 b2 tail0 vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.32 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ as XMna0
 XMdb0 b0 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ as XMda0
 XMnb0en b0 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds b0 low when stopped
 
 * Ring b, stages 1 and 2
-XMpb1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=8.68 l=0.32 ad=2.517 as=2.517 pd=17.94 ps=17.94  $ as XMpa0
-XMnb1 b1 b0 tail1 vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.32 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ as XMna0
+XMpb1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.32 ad=1.357 as=1.357 pd=9.94 ps=9.94  $ as XMpa0
+XMnb1 b1 b0 tail1 vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.32 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ as XMna0
 XMdb1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ as XMda0
-XMpb2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.68 l=0.32 ad=2.517 as=2.517 pd=17.94 ps=17.94  $ as XMpa0
-XMnb2 b2 b1 tail2 vss sky130_fd_pr__nfet_01v8 w=3.66 l=0.32 ad=1.061 as=1.061 pd=7.9 ps=7.9  $ as XMna0
+XMpb2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.32 ad=1.357 as=1.357 pd=9.94 ps=9.94  $ as XMpa0
+XMnb2 b2 b1 tail2 vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.32 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ as XMna0
 XMdb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.32 ad=0.5307 as=0.5307 pd=4.24 ps=4.24  $ as XMda0
 
 * Couple the rings in antiphase
 * Leave stage 0 uncoupled. Coupling there fought the first transition after en and delayed
 * the first edge by about 30 ps, and stages 1 and 2 hold the antiphase alone.
-XMxpa1 b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.19 l=0.32 ad=0.6351 as=0.6351 pd=4.96 ps=4.96  $ about 25% of a ring stage, locks antiphase without stalling
-XMxna1 b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.32 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ half the pfet, same strength
-XMxpb1 a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.19 l=0.32 ad=0.6351 as=0.6351 pd=4.96 ps=4.96  $ as XMxpa1
-XMxnb1 a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.32 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ as XMxna1
-XMxpa2 b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.19 l=0.32 ad=0.6351 as=0.6351 pd=4.96 ps=4.96  $ as XMxpa1
-XMxna2 b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.32 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ as XMxna1
-XMxpb2 a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.19 l=0.32 ad=0.6351 as=0.6351 pd=4.96 ps=4.96  $ as XMxpa1
-XMxnb2 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.32 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ as XMxna1
+XMxpa1 b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.18 l=0.32 ad=0.3422 as=0.3422 pd=2.94 ps=2.94  $ about 25% of a ring stage, locks antiphase without stalling
+XMxna1 b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.32 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the pfet, same strength
+XMxpb1 a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.18 l=0.32 ad=0.3422 as=0.3422 pd=2.94 ps=2.94  $ as XMxpa1
+XMxnb1 a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.32 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as XMxna1
+XMxpa2 b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.18 l=0.32 ad=0.3422 as=0.3422 pd=2.94 ps=2.94  $ as XMxpa1
+XMxna2 b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.32 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as XMxna1
+XMxpb2 a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.18 l=0.32 ad=0.3422 as=0.3422 pd=2.94 ps=2.94  $ as XMxpa1
+XMxnb2 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.32 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as XMxna1
 
 * Band bank on every ring node
 * Build each bit from 1.51 x 1.51 um units (about 5.5 fF) so the binary ratio holds
@@ -208,6 +204,35 @@ XCb2_3_6 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 XCb2_3_7 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 XMswb2_3 b2_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 Cw_b2 b2 vss 2f  $ 20 um of met2 across the bank
+
+* Tie each off bit node to its ring node
+* A sink to vss pulled the floating node below ground, so the off switch conducted on every cycle and
+* band 15 lost 14% at ss_hot. Across the capacitor the path carries no signal current, and the
+* shortest device adds the least gate capacitance to the node (band 15 is 8% slower, band 0 1%).
+XMdca0_0 a0 band0 a0_bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on while its switch is off, smallest device
+XMdca0_1 a0 band1 a0_bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca0_2 a0 band2 a0_bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca0_3 a0 band3 a0_bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca1_0 a1 band0 a1_bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca1_1 a1 band1 a1_bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca1_2 a1 band2 a1_bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca1_3 a1 band3 a1_bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca2_0 a2 band0 a2_bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca2_1 a2 band1 a2_bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca2_2 a2 band2 a2_bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdca2_3 a2 band3 a2_bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb0_0 b0 band0 b0_bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb0_1 b0 band1 b0_bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb0_2 b0 band2 b0_bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb0_3 b0 band3 b0_bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb1_0 b1 band0 b1_bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb1_1 b1 band1 b1_bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb1_2 b1 band2 b1_bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb1_3 b1 band3 b1_bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb2_0 b2 band0 b2_bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb2_1 b2 band1 b2_bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb2_2 b2 band2 b2_bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdcb2_3 b2 band3 b2_bit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Buffer ring nodes to outp and outn
 * Keep equal pfet and nfet widths. The threshold then sits near the crossing of a0 and b0, so

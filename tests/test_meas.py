@@ -398,6 +398,59 @@ def test_gain_known():
         tuning.gain_pct_per_v(freqs, VPOINTS, 16, 0.85)
 
 
+@pytest.mark.parametrize("vdd, expected", [(1.71, (0.7125, 0.8075, 0.9025)), (1.8, (0.75, 0.85, 0.95))])
+def test_tap_voltages_follow_supply(vdd, expected):
+    taps = tuning.tap_voltages(vdd)
+    assert (taps["low"], taps["mid"], taps["high"]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8, float("nan")])
+def test_tap_voltages_bad_supply(vdd):
+    with pytest.raises(ValueError):
+        tuning.tap_voltages(vdd)
+
+
+@pytest.mark.parametrize("centre, band", [(1.0, 5), (0.85, 6), (0.71, 7)])
+def test_pick_band_about_centre(centre, band):
+    freqs = band_set(ratio=1.04)
+    assert tuning.pick_band(freqs, VPOINTS, freqs[6, 2], centre=centre)[0] == band
+
+
+def test_lock_point_known():
+    row = np.array([0.70e9, 0.75e9, 0.80e9, 0.90e9, 1.00e9])
+    assert tuning.lock_point(row, VPOINTS, 0.85e9, 0.85) == pytest.approx(0.85 + 0.175 / 2)
+    assert tuning.lock_point(row, VPOINTS, 0.725e9, 1.2) == pytest.approx(0.50 + 0.175 / 2)
+
+
+@pytest.mark.parametrize("centre, expected", [(0.6, 0.50 + 0.175 / 2), (1.1, 1.025 + 0.175 / 2)])
+def test_lock_point_nearest_centre(centre, expected):
+    row = np.array([0.70e9, 0.90e9, 0.95e9, 0.90e9, 0.70e9])
+    assert tuning.lock_point(row, VPOINTS, 0.80e9, centre) == pytest.approx(expected)
+
+
+def test_lock_point_bad_input():
+    row = np.array([0.70e9, 0.75e9, 0.80e9, 0.90e9, 1.00e9])
+    with pytest.raises(ValueError, match="does not reach"):
+        tuning.lock_point(row, VPOINTS, 1.1e9, 0.85)
+    with pytest.raises(ValueError):
+        tuning.lock_point(row[:4], VPOINTS, 0.8e9, 0.85)
+    with pytest.raises(ValueError):
+        tuning.lock_point(row, VPOINTS[::-1], 0.8e9, 0.85)
+    with pytest.raises(ValueError):
+        tuning.lock_point(-row, VPOINTS, 0.8e9, 0.85)
+
+
+def test_row_gain_known():
+    row = band_set()[7]
+    assert tuning.row_gain_pct_per_v(row, VPOINTS, 0.85) == pytest.approx(26.0)
+    rising = np.array([1.0, 1.1, 1.3, 1.6, 2.0]) * 1e9
+    assert tuning.row_gain_pct_per_v(rising, VPOINTS, 0.9) == pytest.approx(100 * 0.3e9 / 0.175 / 1.3857e9, rel=1e-3)
+    with pytest.raises(ValueError):
+        tuning.row_gain_pct_per_v(row, VPOINTS, 0.4)
+    with pytest.raises(ValueError):
+        tuning.row_gain_pct_per_v(row[:3], VPOINTS, 0.85)
+
+
 # Plots
 
 def png_size(path):
@@ -513,3 +566,39 @@ def test_nearest_band_rejects_garbled_column():
     column[3] = np.nan
     with pytest.raises(ValueError):
         tuning.nearest_band(column, 0.8e9)
+
+
+# Missing feedback edges and model agreement
+
+def test_unmatched_references_counts_gaps():
+    ref = np.arange(10) * 10e-9
+    fb = np.delete(ref + 0.2e-9, [3, 7])
+    print("two feedback edges dropped")
+    assert phase.unmatched_references(ref, fb, 10e-9) == 2
+    assert phase.unmatched_references(ref, ref - 0.1e-9, 10e-9) == 0
+    assert phase.unmatched_references(ref, [], 10e-9) == 10
+
+
+def test_unmatched_references_far_edge():
+    ref = np.arange(5) * 10e-9
+    fb = ref + np.array([0.1e-9, 0.1e-9, 6e-9, 0.1e-9, 0.1e-9])
+    assert phase.unmatched_references(ref, fb, 10e-9) == 1
+
+
+def test_step_deviation_known():
+    measured = np.array([2e-9, 1.0e-9, 0.4e-9, 0.1e-9])
+    predicted = np.array([2e-9, 1.2e-9, 0.3e-9, 0.1e-9])
+    assert phase.step_deviation_pct(measured, predicted, 2e-9) == pytest.approx(10.0)
+    assert phase.step_deviation_pct(predicted, measured, -2e-9) == pytest.approx(10.0)
+    assert phase.step_deviation_pct(measured, measured, 2e-9) == 0.0
+
+
+def test_step_deviation_bad_input():
+    with pytest.raises(ValueError):
+        phase.step_deviation_pct([1e-9], [1e-9, 0.0], 2e-9)
+    with pytest.raises(ValueError):
+        phase.step_deviation_pct([], [], 2e-9)
+    with pytest.raises(ValueError):
+        phase.step_deviation_pct([np.nan], [0.0], 2e-9)
+    with pytest.raises(ValueError):
+        phase.step_deviation_pct([1e-9], [0.0], 0.0)

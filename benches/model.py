@@ -1,0 +1,659 @@
+#!/usr/bin/env python3
+"""holdpll model bench"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# Drop this folder from the path, since this file's name would hide the model package
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benches"]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import loopdeck, start as product  # noqa: E402
+from meas import edges, ngspice, waves  # noqa: E402
+from model import holdpll_model as model  # noqa: E402
+
+RATIOS = (6, 8)
+JITTER_RATIO = 8
+RELOCK_STANDBY = 100e-6
+BOLTZMANN = 1.380649e-23
+
+# Ring noise runs
+KICKS = 20
+KICK_SPACING = 5            # oscillator periods between kicks
+KICK_GUARD = 2              # periods after a kick left out of the phase fit
+KICK_DRIFT_ORDER = 4
+KICK_CHARGE = 2e-15         # about 4% of the charge a ring node swings
+KICK_RISE = 10e-12
+KICK_WIDTH = 20e-12
+KICK_NODE = "a1"
+RING_NODES = ["a0", "a1", "a2", "b0", "b1", "b2"]
+NOISE_PHASES = 12
+ISF_SETTLE = 12e-9
+
+# Pump and divider estimates
+PFD_RESET_DELAY = 250e-12   # both pump sources on for the reset pulse each cycle in lock
+DIVIDER_NODE_CAP = 10e-15   # an output node of div2 and div34 with its wire and next gates
+DIVIDER_STAGES = 2
+REF_NOISE = {"at_10k_dbc": -130.0, "floor_dbc": -150.0}   # assumed reference source
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+# Deck pieces
+
+def head(title, header, netlist, vdd):
+    return [f"* holdpll model bench, {title}", f'.include "{Path(header).resolve()}"',
+            f'.include "{Path(netlist).resolve()}"', ".options method=trap", "",
+            "* supplies", f"Vdd vdd 0 {vdd:g}", f"Vdrv vdrv 0 {vdd:g}", ""]
+
+
+def static(name, level):
+    """A static logic level through the output resistance of a register."""
+    return [f"V{name}_src {name}_src 0 {level:g}", f"R{name}_out {name}_src {name} 1k"]
+
+
+def band_levels(band, vdd, suffix=""):
+    lines = []
+    for bit in range(4):
+        lines += static(f"band{bit}{suffix}", vdd if band >> bit & 1 else 0.0)
+    return lines
+
+
+class Cells:
+    """Port lists of the blocks in this run's netlist."""
+
+    def __init__(self, netlist):
+        self.ports = {cell: product.subckt_ports(netlist, cell)
+                      for cell in ("bias", "cpump", "lpf", "vco", "dcbuf", "div2", "div34")}
+        self.code_bits = sorted((p for p in self.ports["cpump"] if re.fullmatch(r"icp\d", p)), reverse=True)
+        if not self.code_bits:
+            raise ValueError("cpump has no icp ports")
+
+    def pump_code(self, code):
+        """The pump's own code for a model code; a narrower pump takes the low bits."""
+        return code & (2 ** len(self.code_bits) - 1)
+
+    def line(self, name, cell, **nodes):
+        nodes.setdefault("vdd", "vdd")
+        nodes.setdefault("vss", "0")
+        return product.instance(name, cell, self.ports[cell], nodes)
+
+    def bias(self, name="bias"):
+        return self.line(name, "bias", en="bias_en", ibp="ibp", ibn="ibn", ibv="ibv")
+
+    def vco(self, name, vctrl, enable, outp, outn, suffix=""):
+        bands = {f"band{bit}": f"band{bit}{suffix}" for bit in range(4)}
+        return self.line(name, "vco", vctrl=vctrl, en=enable, ibp="ibp", ibv="ibv", outp=outp, outn=outn,
+                         **bands)
+
+    def cpump(self, name, vctrl, suffix=""):
+        nodes = {port: f"{port}{suffix}" for port in
+                 ("up", "upb", "dn", "dnb", "pre", "pre_sel1", "pre_sel0", *self.code_bits)}
+        return self.line(name, "cpump", en=f"cp_en{suffix}", ibp="ibp", ibn="ibn", vctrl=vctrl, **nodes)
+
+    def output_loads(self, outp, outn, rst):
+        """dcbuf into the link driver, div2 on outp and its dummy on outn, as in the top level."""
+        return [self.line("dcbuf", "dcbuf", inp=outp, inn=outn, out="clk_out"),
+                "Xlink clk_out 0 0 vdrv vdrv clk_link sky130_fd_sc_hd__clkbuf_16", "Clink clk_link 0 200f",
+                self.line("div2", "div2", clk=outp, rst=rst, q="div2q", qb="div2qb"),
+                self.line("dummy", "div2", clk=outn, rst="vdd", q="dummy_q", qb="dummy_qb"),
+                f"Cw_outp {outp} 0 3f", f"Cw_outn {outn} 0 3f"]
+
+
+def pump_bits(cells, code, vdd, suffix=""):
+    lines = []
+    for port in cells.code_bits:
+        lines += static(f"{port}{suffix}", vdd if cells.pump_code(code) >> int(port[3:]) & 1 else 0.0)
+    return lines
+
+
+def alter_bits(cells, code, vdd):
+    return [f"alter v{port}_src dc = {vdd if cells.pump_code(code) >> int(port[3:]) & 1 else 0.0:g}"
+            for port in cells.code_bits]
+
+
+def alter_switches(vdd, up, dn, enable=True):
+    levels = {"up": up, "upb": not up, "dn": dn, "dnb": not dn, "cp_en": enable}
+    return [f"alter v{name}_src dc = {vdd if on else 0.0:g}" for name, on in levels.items()]
+
+
+def blocks_deck(cells, header, netlist, vdd, starts):
+    """Pump currents and leakage (DC), pump noise, filter admittance bare and loaded (AC)."""
+    jitter = starts[JITTER_RATIO]
+    lines = head("pump and filter", header, netlist, vdd)
+    lines += ["* bias and the pump on a held vctrl, with the stopped oscillator on it",
+              cells.bias(), *static("bias_en", vdd), *static("vco_en", 0.0),
+              cells.cpump("cp", "vctrl"), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
+              *band_levels(jitter.band, vdd)]
+    for name in ("up", "upb", "dn", "dnb", "cp_en", "pre", "pre_sel1", "pre_sel0"):
+        lines += static(name, 0.0)
+    lines += pump_bits(cells, jitter.code, vdd)
+    lines += [f"Vvctrl vctrl 0 dc {jitter.vlock:.4f} ac 1", "Hsense pump_noise 0 Vvctrl 1", ""]
+
+    # Filter alone, and filter with a second idle pump and stopped oscillator
+    lines += ["* filter admittance", "Xlpfbare fbare 0 lpf", f"Vfbare fbare 0 dc {jitter.vlock:.4f} ac 1",
+              "Xlpfload fload 0 lpf", f"Vfload fload 0 dc {jitter.vlock:.4f} ac 1",
+              cells.cpump("cpload", "fload", "_l"), cells.vco("vcoload", "fload", "vco_en", "outp_l", "outn_l"),
+              *static("cp_en_l", vdd), *pump_bits(cells, jitter.code, vdd, "_l")]
+    for name in ("up", "dn", "pre", "pre_sel1", "pre_sel0"):
+        lines += static(f"{name}_l", 0.0)
+    lines += static("upb_l", vdd) + static("dnb_l", vdd)
+
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for ratio, begin in starts.items():
+        control.append(f"alter vvctrl dc = {begin.vlock:.4f}")
+        for code in sorted({begin.code, *begin.worst_codes.values()}):
+            control += alter_bits(cells, code, vdd)
+            control += alter_switches(vdd, True, False) + ["op", f'echo "RESULT up {ratio} {code} $&i(vvctrl)"']
+            control += alter_switches(vdd, False, True) + ["op", f'echo "RESULT dn {ratio} {code} $&i(vvctrl)"']
+        control += alter_switches(vdd, False, False, enable=False)
+        control += ["op", f'echo "RESULT leak {ratio} 0 $&i(vvctrl)"']
+
+    # Pump noise with both sources on, as in the reset pulse
+    control += [f"alter vvctrl dc = {jitter.vlock:.4f}", *alter_bits(cells, jitter.code, vdd),
+                *alter_switches(vdd, True, True),
+                "noise v(pump_noise) vvctrl dec 5 1e3 1e9", "setplot previous",
+                "wrdata pump_noise.txt onoise_spectrum",
+                "ac dec 10 1e3 1e10", "let bare_re = real(-i(vfbare))", "let bare_im = imag(-i(vfbare))",
+                "let load_re = real(-i(vfload))", "let load_im = imag(-i(vfload))",
+                "wrdata filter_ac.txt bare_re bare_im load_re load_im", ".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n"
+
+
+def pwl(name, node, points, vdd):
+    """PWL source from (time, level 0 or 1) steps with real edges."""
+    text = [f"0 {vdd * points[0][1]:g}"]
+    for moment, level in points[1:]:
+        text += [f"{moment:.6e} {text[-1].split()[1]}", f"{moment + loopdeck.EDGE:.6e} {vdd * level:g}"]
+    return f"V{name} {node} 0 pwl({' '.join(text)})"
+
+
+def restart_deck(cells, header, netlist, vdd, begin):
+    """Divider released half a cycle before vco_en, as the product restarts."""
+    period = loopdeck.REF_PERIOD
+    first_edge = 6e-9
+    launch = first_edge
+    stop = launch + period + 2.5e-9
+    step = 1 / (50 * begin.ratio * model.F_REF)
+    waves_on = {"vco_en": [(0, 0), (launch + loopdeck.LOGIC_DELAY, 1)],
+                "div_rst": [(0, 1), (launch - period / 2 + loopdeck.LOGIC_DELAY, 0)]}
+
+    lines = head(f"restart at N = {begin.ratio}", header, netlist, vdd)
+    lines += ["* reference through a kit clock buffer",
+              f"Vrefsrc refsrc 0 pulse(0 {vdd:g} {first_edge:.6e} {loopdeck.EDGE} {loopdeck.EDGE} "
+              f"{period / 2 - loopdeck.EDGE:.6e} {period:.6e})",
+              "Xrefbuf refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4", "",
+              "* controls through kit buffers"]
+    for name, points in waves_on.items():
+        lines += [pwl(f"{name}_src", f"{name}_src", points, vdd),
+                  f"X{name}_buf {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
+    lines += ["", "* oscillator on the filter, divider and loads", *static("bias_en", vdd),
+              *static("ratio", vdd if begin.ratio == 8 else 0.0), *band_levels(begin.band, vdd),
+              cells.bias(), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
+              cells.line("lpf", "lpf", vctrl="vctrl"), "Cw_vctrl vctrl 0 10f",
+              *cells.output_loads("outp", "outn", "div_rst"),
+              cells.line("div34", "div34", clk="div2qb", rst="div_rst", sel="ratio", out="fb"), "Cw_fb fb 0 8f",
+              f".ic v(vctrl)={begin.vlock:.4f} v(xlpf.vc1)={begin.vlock:.4f}",
+              f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10", "wrdata restart.txt v(ref) v(fb) v(div2q) v(outp)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", launch
+
+
+def kick_times(period):
+    """Kick centres that walk across the cycle, KICK_SPACING periods apart."""
+    return np.array([ISF_SETTLE + k * (KICK_SPACING + 1 / KICKS) * period for k in range(KICKS)])
+
+
+def isf_deck(cells, header, netlist, vdd, begin):
+    """Running oscillator with small charge kicks on one ring node."""
+    period = 1 / (begin.ratio * model.F_REF)
+    centres = kick_times(period)
+    stop = centres[-1] + (KICK_SPACING + 1) * period
+    step = 1 / (100 * begin.ratio * model.F_REF)
+    current = KICK_CHARGE / (KICK_WIDTH + KICK_RISE)
+    points = ["0 0"]
+    for centre in centres:
+        begin_at = centre - KICK_WIDTH / 2 - KICK_RISE
+        points += [f"{begin_at:.6e} 0", f"{begin_at + KICK_RISE:.6e} {current:.6e}",
+                   f"{begin_at + KICK_RISE + KICK_WIDTH:.6e} {current:.6e}",
+                   f"{begin_at + 2 * KICK_RISE + KICK_WIDTH:.6e} 0"]
+    saved = ["v(outp)"] + [f"v(xvco.{node})" for node in RING_NODES]
+    lines = head("ring kicks", header, netlist, vdd)
+    lines += [*static("bias_en", vdd), *band_levels(begin.band, vdd), "Venable enable_in 0 PWL(0 0 0.5n 0 0.55n "
+              f"{vdd:g})", "Xbuf_en enable_in 0 0 vdrv vdrv vco_en sky130_fd_sc_hd__buf_2",
+              f"Vvctrl vctrl 0 {begin.vlock:.4f}", cells.bias(), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
+              *cells.output_loads("outp", "outn", "vdd"),
+              f"Ikick 0 xvco.{KICK_NODE} PWL({' '.join(points)})",
+              f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+              ".control", "set num_threads=1", f"save {' '.join(saved)}", "run", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12", f"wrdata isf.txt {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", centres
+
+
+def ring_noise_deck(cells, header, netlist, vdd, begin, bias_points):
+    """Short-circuit noise current into the kicked node with the ring held at points of its cycle."""
+    lines = head("ring noise", header, netlist, vdd)
+    lines += [*static("bias_en", vdd), *static("vco_en", vdd), *band_levels(begin.band, vdd),
+              f"Vvctrl vctrl 0 dc {begin.vlock:.4f} ac 1", cells.bias(),
+              cells.vco("vco", "vctrl", "vco_en", "outp", "outn"), *cells.output_loads("outp", "outn", "vdd")]
+    for node, level in zip(RING_NODES, bias_points[0]):
+        lines.append(f"Vhold{node} xvco.{node} 0 {level:.4f}")
+    lines.append(f"Hsense ring_noise 0 Vhold{KICK_NODE} 1")
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, levels in enumerate(bias_points):
+        control += [f"alter vhold{node} dc = {level:.4f}" for node, level in zip(RING_NODES, levels)]
+        control += ["noise v(ring_noise) vvctrl dec 5 1e3 1e9", "setplot previous",
+                    f"wrdata ring_noise_{index:02d}.txt onoise_spectrum", "destroy all"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+# Arithmetic on the runs
+
+def parse_results(log):
+    """RESULT lines of a log: (kind, ratio, code) -> value."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["RESULT"]:
+            if len(words) != 5:
+                raise ValueError(f"garbled result line {line!r}")
+            value = float(words[4])
+            if not math.isfinite(value):
+                raise ValueError(f"non-finite result {line!r}")
+            found[words[1], int(words[2]), int(words[3])] = value
+    if not found:
+        raise ValueError("no RESULT lines in the log")
+    return found
+
+
+def filter_model(freq, r, c1, c2):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def fit_filter(freq, admittance):
+    """R, C1 and C2 of the series R-C1 with C2 across, from its input admittance."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != admittance.shape or freq.size < 6:
+        raise ValueError("need six or more admittance points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))) or np.any(freq <= 0):
+        raise ValueError("frequency or admittance not finite and positive")
+    s = 2j * np.pi * freq
+    weight = 1 / np.abs(admittance)
+
+    def solve(tau):
+        columns = np.stack([s, s / (1 + s * tau)], axis=1) * weight[:, None]
+        target = admittance * weight
+        real = np.concatenate([columns.real, columns.imag])
+        wanted = np.concatenate([target.real, target.imag])
+        (c2, c1), *_ = np.linalg.lstsq(real, wanted, rcond=None)
+        return c1, c2, float(np.sum((real @ np.array([c2, c1]) - wanted) ** 2))
+
+    # Search the time constant on a log grid, then narrow it
+    taus = np.logspace(-12, -3, 181)
+    errors = [solve(tau)[2] for tau in taus]
+    best = int(np.argmin(errors))
+    low, high = math.log(taus[max(best - 1, 0)]), math.log(taus[min(best + 1, taus.size - 1)])
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if solve(math.exp(first))[2] < solve(math.exp(second))[2]:
+            high = second
+        else:
+            low = first
+    tau = math.exp(0.5 * (low + high))
+    c1, c2, _ = solve(tau)
+    if c1 <= 0 or c2 <= 0:
+        raise ValueError(f"filter fit gave C1 {c1:g} and C2 {c2:g}")
+    fitted = filter_model(freq, tau / c1, c1, c2)
+    if np.max(np.abs(fitted - admittance) / np.abs(admittance)) > 0.05:
+        raise ValueError("admittance is not an R-C1 branch with C2 across (fit off by over 5%)")
+    return tau / c1, c1, c2
+
+
+def kick_shifts(edge_times, kicks, guard, drift_order=0):
+    """Period and edge-time step of each kick, from one edge train with steps at the kicks.
+
+    Fits e_i = t0 + i*T + a polynomial drift of i + the steps of the kicks
+    before edge i, leaving out the edges within `guard` after a kick. The
+    drift terms take up an oscillator still settling from its enable, whose
+    period creeps by a few ps over a hundred cycles. Returns (t0, T, steps,
+    phases), phases in cycles (0 to 1) of each kick after the last rising edge.
+    """
+    edge_times = np.asarray(edge_times, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if edge_times.ndim != 1 or kicks.ndim != 1 or kicks.size < 1:
+        raise ValueError("need 1-D edge and kick times")
+    if np.any(np.diff(edge_times) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise ValueError("edge or kick times do not increase")
+    if not (edge_times[0] < kicks[0] and edge_times[-1] > kicks[-1]):
+        raise ValueError("kicks must lie inside the edge train")
+    period = np.median(np.diff(edge_times))
+
+    # Number the edges by whole periods, so a missed edge shows
+    index = np.round((edge_times - edge_times[0]) / period).astype(int)
+    if np.any(np.diff(index) != 1):
+        raise ValueError("edge train has a missing or extra edge")
+    keep = np.ones(edge_times.size, dtype=bool)
+    for kick in kicks:
+        keep &= ~((edge_times > kick) & (edge_times < kick + guard * period))
+    after = (edge_times[:, None] > kicks[None, :]).astype(float)
+    scaled = index / index[-1]
+    drift = [scaled ** power for power in range(2, drift_order + 2)]
+    design = np.column_stack([np.ones(edge_times.size), index, *drift, after])[keep]
+    counts = after[keep].sum(axis=0)
+    if np.any(np.diff(np.concatenate([[0], counts, [keep.sum()]])) == 0):
+        raise ValueError("a kick has no clean edge before the next one")
+    solution, *_ = np.linalg.lstsq(design, edge_times[keep], rcond=None)
+    t0, fitted_period, steps = solution[0], solution[1], solution[2 + drift_order:]
+
+    # Phase of each kick on the grid moved by the drift and the kicks before it
+    at = np.interp(kicks, edge_times, index)
+    moved = t0 + sum(c * (at / index[-1]) ** (k + 2) for k, c in enumerate(solution[2:2 + drift_order]))
+    moved = moved + np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    phases = np.mod((kicks - moved) / fitted_period, 1.0)
+    return float(t0), float(fitted_period), steps, phases
+
+
+def isf_from_steps(steps, period, charge):
+    """Phase shift per charge (rad/C); an earlier edge is a phase advance."""
+    return -2 * np.pi * np.asarray(steps) / period / charge
+
+
+def fit_white_flicker(freq, density):
+    """White level and flicker coefficient of S(f) = white + k/f, from a density in units/sqrt(Hz)."""
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if freq.ndim != 1 or freq.shape != power.shape or freq.size < 3:
+        raise ValueError("need three or more noise points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(power))) or np.any(freq <= 0):
+        raise ValueError("noise points not finite and positive")
+    design = np.column_stack([np.ones_like(freq), 1 / freq]) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(freq), rcond=None)
+    if white <= 0:
+        raise ValueError(f"white noise level {white:g} is not positive")
+    return float(white), float(max(flicker, 0.0))
+
+
+def ring_phase_noise(isf_phases, isf, noise_phases, white, flicker, nodes):
+    """White coefficient (L = n0/f^2, linear) and 1/f^3 corner of a ring with `nodes` equal nodes."""
+    isf_phases = np.asarray(isf_phases, dtype=float)
+    order = np.argsort(isf_phases)
+    gamma = np.interp(np.asarray(noise_phases, dtype=float), isf_phases[order], np.asarray(isf)[order], period=1.0)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    white_term = np.mean(gamma ** 2 * white)
+    flicker_term = np.mean(gamma * np.sqrt(flicker)) ** 2
+    n0 = nodes * white_term / (8 * np.pi ** 2)
+    return float(n0), float(flicker_term / white_term)
+
+
+def divider_noise(slews, temp):
+    """White phase noise (rad^2/Hz at fb, single-sided) from kT/C on each divider output edge."""
+    slews = np.asarray(slews, dtype=float)
+    if slews.size != DIVIDER_STAGES or np.any(slews <= 0):
+        raise ValueError(f"need {DIVIDER_STAGES} positive slews")
+    sigma2 = np.sum(BOLTZMANN * (temp + 273.15) / DIVIDER_NODE_CAP / slews ** 2)
+    return float((2 * np.pi * model.F_REF) ** 2 * 2 * sigma2 / model.F_REF)
+
+
+def slew_at(t, v, level, edge_time):
+    """dv/dt at one crossing."""
+    index = int(np.searchsorted(t, edge_time))
+    if index < 1 or index >= t.size:
+        raise ValueError("edge outside the wave")
+    return float(abs(v[index] - v[index - 1]) / (t[index] - t[index - 1]))
+
+
+# Corner fit
+
+@dataclass
+class Fit:
+    """Loop parameters, oscillator table and product start at one ratio."""
+    start: object
+    params: object
+    oscillator: object
+    pump: dict                  # code -> (I_up, I_dn) at vlock
+    worst: dict = field(default_factory=dict)   # "low", "high" -> LoopParams at the worst counts
+
+
+def run_deck(workdir, name, text):
+    folder = Path(workdir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    say(f"running {name}")
+    return folder, ngspice.run(f"{name}.sp", folder, folder / f"{name}.log")
+
+
+def measure_restart(folder, launch, vdd):
+    wave = waves.read_wrdata(folder / "restart.txt")
+    t = wave["time"]
+    refs = edges.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    fbs = edges.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fbs = fbs[fbs > launch]
+    if fbs.size < 1:
+        raise ValueError(f"{folder.name}: {fbs.size} feedback edges after the restart")
+    first = fbs[0]
+    offset = first - refs[np.argmin(np.abs(refs - first))]
+    q_rises = edges.crossings(t, wave["v(div2q)"], vdd / 2, "rise")
+    q_rises = q_rises[q_rises > launch]
+    if q_rises.size < 1:
+        raise ValueError(f"{folder.name}: div2 never toggled")
+    slews = [slew_at(t, wave["v(div2q)"], vdd / 2, q_rises[0]), slew_at(t, wave["v(fb)"], vdd / 2, first)]
+    return float(offset), slews
+
+
+def fit_corner(workdir, header, netlist, vdd, ratio, temp=27.0):
+    """Loop parameters, oscillator and start at one ratio, for the loop bench."""
+    return fit_ratios(workdir, header, netlist, vdd, [ratio], temp=temp)[0][ratio]
+
+
+def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
+    """Fit at each ratio; with noise, also the noise inputs at JITTER_RATIO."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    cells = Cells(netlist)
+    if len(cells.code_bits) < 4:
+        say(f"warning: cpump has {len(cells.code_bits)} code bits, codes take the low bits")
+    starts = product.product_starts(workdir / "start", header, netlist, vdd, ratios)
+
+    # Block runs, two at a time
+    jobs = {"blocks": blocks_deck(cells, header, netlist, vdd, starts)}
+    launches = {}
+    for ratio in ratios:
+        jobs[f"restart_n{ratio}"], launches[ratio] = restart_deck(cells, header, netlist, vdd, starts[ratio])
+    if noise:
+        jobs["isf"], centres = isf_deck(cells, header, netlist, vdd, starts[JITTER_RATIO])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run_deck, workdir, name, text) for name, text in jobs.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    # Pump and leakage
+    results = parse_results(runs["blocks"][1])
+    pumps = {ratio: {code: (results["up", ratio, code], -results["dn", ratio, code])
+                     for code in {starts[ratio].code, *starts[ratio].worst_codes.values()}} for ratio in ratios}
+    leakage = {ratio: results["leak", ratio, 0] for ratio in ratios}
+
+    # Filter
+    ac = waves.read_wrdata(runs["blocks"][0] / "filter_ac.txt")
+    band_limit = ac["time"] <= 1e9
+    freq = ac["time"][band_limit]
+    r, c1, c2 = fit_filter(freq, (ac["bare_re"] + 1j * ac["bare_im"])[band_limit])
+    _, _, c2_loaded = fit_filter(freq, (ac["load_re"] + 1j * ac["load_im"])[band_limit])
+    say(f"filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
+        f"with the vctrl load {c2_loaded * 1e12:.3f} pF")
+
+    fits = {}
+    restart = {}
+    for ratio in ratios:
+        begin = starts[ratio]
+        offset, slews = measure_restart(runs[f"restart_n{ratio}"][0], launches[ratio], vdd)
+        restart[ratio] = (offset, slews)
+        pump = pumps[ratio]
+
+        def params_at(code):
+            up, down = pump[code]
+            icp = 0.5 * (up + down)
+            if not icp > 0:
+                raise ValueError(f"pump code {code} gives no current ({up:g}, {down:g})")
+            return model.LoopParams(ratio=ratio, f_ref=model.F_REF, icp=icp, mismatch=(up - down) / icp, r=r,
+                                    c1=c1, c2=c2_loaded, kvco=begin.kvco, vdd=vdd, leakage=leakage[ratio],
+                                    restart_offset=offset, reset_delay=PFD_RESET_DELAY,
+                                    temperature=temp + 273.15)
+
+        vpoints, table = product.band_table(begin.column, begin.band, begin.taps, begin.freqs)
+        fits[ratio] = Fit(start=begin, params=params_at(begin.code), oscillator=model.Oscillator(vpoints, table),
+                          pump=pump, worst={name: params_at(code) for name, code in begin.worst_codes.items()})
+        say(f"N = {ratio}: Icp {fits[ratio].params.icp * 1e6:.2f} uA at code {begin.code}, mismatch "
+            f"{fits[ratio].params.mismatch * 100:.2f}%, leakage {leakage[ratio] * 1e9:.4f} nA, "
+            f"restart offset {offset * 1e9:.3f} ns")
+    if not noise:
+        return fits, None
+
+    # Ring noise at points of one clean cycle before the first kick
+    begin = starts[JITTER_RATIO]
+    wave = waves.read_wrdata(runs["isf"][0] / "isf.txt")
+    t = wave["time"]
+    rises = edges.crossings(t, wave["v(outp)"], vdd / 2, "rise")
+    rises = rises[rises > 4e-9]
+    _, period, steps, phases = kick_shifts(rises, centres, KICK_GUARD, KICK_DRIFT_ORDER)
+    isf = isf_from_steps(steps, period, KICK_CHARGE)
+    cycle_start = rises[rises < centres[0] - period][-1]
+    noise_phases = np.arange(NOISE_PHASES) / NOISE_PHASES
+    sample_times = cycle_start + noise_phases * period
+    bias_points = [[float(np.interp(time_point, t, wave[f"v(xvco.{node})"])) for node in RING_NODES]
+                   for time_point in sample_times]
+    folder, _ = run_deck(workdir, "ring_noise",
+                         ring_noise_deck(cells, header, netlist, vdd, begin, bias_points))
+    whites, flickers = [], []
+    for index in range(NOISE_PHASES):
+        spectrum = waves.read_wrdata(folder / f"ring_noise_{index:02d}.txt")
+        white, flicker = fit_white_flicker(spectrum["time"], spectrum["onoise_spectrum"])
+        whites.append(white)
+        flickers.append(flicker)
+    n0, corner = ring_phase_noise(phases, isf, noise_phases, whites, flickers, len(RING_NODES))
+
+    # Pump, resistor, divider and reference
+    spectrum = waves.read_wrdata(runs["blocks"][0] / "pump_noise.txt")
+    pump_white, pump_flicker = fit_white_flicker(spectrum["time"], spectrum["onoise_spectrum"])
+    noise_inputs = {
+        "vco_n0": n0, "vco_corner_hz": corner, "isf_phases": phases, "isf": isf,
+        "isf_rms": float(np.sqrt(np.mean(isf ** 2))), "isf_dc": float(np.mean(isf)),
+        "pump_white": pump_white, "pump_corner_hz": pump_flicker / pump_white,
+        "divider_level": divider_noise(restart[JITTER_RATIO][1], temp) / 2,
+    }
+    say(f"ring: ISF rms {noise_inputs['isf_rms']:.3g} rad/C, dc {noise_inputs['isf_dc']:.3g} rad/C, "
+        f"n0 {n0:.3g} Hz^2, 1/f^3 corner {corner / 1e3:.1f} kHz")
+    return fits, noise_inputs
+
+
+# Figures
+
+def worst_bandwidth(values):
+    """The bandwidth farther from the window's geometric centre, in log terms."""
+    centre = math.sqrt(2e6 * 6e6)
+    return max(values, key=lambda value: abs(math.log(value / centre)))
+
+
+def main():
+    began = time.monotonic()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    args = parser.parse_args()
+    for name in ("header", "netlist"):
+        if not getattr(args, name) or not Path(getattr(args, name)).is_file():
+            parser.error(f"--{name} (or SIGNOFF_{name.upper()}) must name a file")
+
+    try:
+        fits, noise = fit_ratios(args.workdir, args.header, args.netlist, args.vdd, RATIOS, noise=True,
+                                 temp=args.temp)
+        figures = figures_of(fits, noise)
+    except (ngspice.SimulationError, ValueError, RuntimeError, OSError, IndexError) as error:
+        print(f"model: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"model_seconds = {time.monotonic() - began:.1f}")
+    return 0
+
+
+def figures_of(fits, noise):
+    figures = []
+
+    # Bound figures at each ratio, worst count stack
+    for ratio in RATIOS:
+        stacks = fits[ratio].worst
+        bandwidths = [model.crossover_hz(stacks[name]) for name in ("low", "high")]
+        margins = [model.phase_margin_deg(stacks[name]) for name in ("low", "high")]
+        say(f"N = {ratio}: crossover {bandwidths[0] / 1e6:.3f} and {bandwidths[1] / 1e6:.3f} MHz, margin "
+            f"{margins[0]:.1f} and {margins[1]:.1f} deg at the low and high stacks (codes "
+            f"{fits[ratio].start.worst_codes['low']}, {fits[ratio].start.worst_codes['high']})")
+        figures += [("bw_mhz", worst_bandwidth(bandwidths) / 1e6), ("pm_deg", min(margins))]
+
+    fit = fits[JITTER_RATIO]
+    params = fit.params
+    budget = model.noise_budget(params, noise_sources(params, noise))
+    relock = model.relock_time(params, fit.oscillator, fit.start.band, fit.start.vlock,
+                               standby_s=RELOCK_STANDBY, lock_count=model.LOCK_CYCLES, icp_code=fit.start.code)
+    figures += [("jitter_ps", budget["total"] * 1e12), ("relock_us", relock * 1e6)]
+
+    # Unbound figures
+    figures += [("closed_loop_3db_mhz", model.closed_loop_3db_hz(params) / 1e6),
+                ("crossover_mhz", model.crossover_hz(params) / 1e6),
+                ("phase_margin_at_code_deg", model.phase_margin_deg(params)),
+                ("l_1mhz_dbc", float(model.oscillator_phase_noise(np.array([1e6]), noise["vco_n0"],
+                                                                  noise["vco_corner_hz"], 0.0)[0])),
+                ("corner_1f3_khz", noise["vco_corner_hz"] / 1e3)]
+    for name, source in (("vco", "vco"), ("pump", "pump"), ("r", "resistor"), ("div", "divider"),
+                         ("ref", "reference")):
+        figures.append((f"jitter_{name}_ps", budget[source] * 1e12))
+    for ratio in RATIOS:
+        suffix = "" if ratio == JITTER_RATIO else f"_n{ratio}"
+        begin = fits[ratio].start
+        figures += [(f"band{suffix}", begin.band), (f"icp_code{suffix}", begin.code),
+                    (f"cal_fail{suffix}", int(begin.cal_fail)),
+                    (f"count_search{suffix}", begin.counts["search"]),
+                    (f"count_low{suffix}", begin.counts["low"]), (f"count_high{suffix}", begin.counts["high"]),
+                    (f"vlock_v{suffix}", begin.vlock),
+                    (f"kvco_pct_per_v{suffix}", 100 * begin.kvco / (ratio * model.F_REF)),
+                    (f"icp_ua{suffix}", fits[ratio].params.icp * 1e6),
+                    (f"mismatch_pct{suffix}", fits[ratio].params.mismatch * 100),
+                    (f"restart_offset_ns{suffix}", fits[ratio].params.restart_offset * 1e9)]
+    figures += [("leakage_na", params.leakage * 1e9), ("r_kohm", params.r / 1e3), ("c1_pf", params.c1 * 1e12),
+                ("c2_pf", params.c2 * 1e12)]
+    return figures
+
+
+def noise_sources(params, noise):
+    """Sources of the model's budget; it adds the resistor itself."""
+    return {"vco": model.oscillator_source(noise["vco_n0"], noise["vco_corner_hz"], 0.0),
+            "pump": model.pump_source(params.icp, noise["pump_white"], params.reset_delay * params.f_ref,
+                                      noise["pump_corner_hz"]),
+            "divider": model.divider_source(noise["divider_level"], 0.0),
+            "reference": model.reference_source(REF_NOISE["at_10k_dbc"], REF_NOISE["floor_dbc"])}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""holdpll loop model"""

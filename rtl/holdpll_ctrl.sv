@@ -1,0 +1,667 @@
+// holdpll control logic
+
+module holdpll_ctrl (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       fb,
+    input  logic       slip,
+
+    input  logic       psel,
+    input  logic       penable,
+    input  logic       pwrite,
+    input  logic [3:0] paddr,
+    input  logic [7:0] pwdata,
+    output logic [7:0] prdata,
+    output logic       pready,
+
+    output logic       bias_en,
+    output logic       vco_en,
+    output logic       cp_en,
+    output logic       pfd_rst,
+    output logic       div_rst,
+    output logic       pre,
+    output logic [1:0] pre_sel,
+    output logic [3:0] band,
+    output logic [3:0] icp,
+    output logic       ratio,
+    output logic       lock,
+    output logic       cal_fail
+);
+
+  // Shared with the loop model
+  localparam int BIAS_CYCLES = 256;
+  localparam int SEARCH_CYCLES = 256;
+  localparam int GAIN_CYCLES = 1024;
+  localparam int GAIN_SETTLE_CYCLES = 300;
+  localparam int CAL_TOLERANCE_COUNTS = 12;  // 5% of 256 is 12.8, so 13 counts off fails
+  localparam int LOCK_CYCLES = 16;
+  localparam int ACQUIRE_CYCLES = 512;
+  localparam int SLIP_CYCLES = 4;
+  localparam int STOP_TIMEOUT_CYCLES = 64;
+  localparam logic [1:0] PRE_SEL_MID = 2'b00;
+  localparam logic [1:0] PRE_SEL_LOW = 2'b01;
+  localparam logic [1:0] PRE_SEL_HIGH = 2'b10;
+  localparam int THRESHOLD_COUNT = 15;
+  localparam logic [12*THRESHOLD_COUNT-1:0] GAIN_THRESHOLDS = {
+      12'd101, 12'd92, 12'd85, 12'd78, 12'd72, 12'd66, 12'd61, 12'd56,
+      12'd52, 12'd47, 12'd43, 12'd40, 12'd37, 12'd34, 12'd31
+  };
+
+  // Register addresses
+  localparam logic [3:0] ADDR_CONTROL = 4'h0;
+  localparam logic [3:0] ADDR_STATUS = 4'h1;
+  localparam logic [3:0] ADDR_BAND = 4'h2;
+  localparam logic [3:0] ADDR_ICP = 4'h3;
+  localparam logic [3:0] ADDR_SEARCH_COUNT_LOW = 4'h4;
+  localparam logic [3:0] ADDR_SEARCH_COUNT_HIGH = 4'h5;
+  localparam logic [3:0] ADDR_GAIN_LOW_LOW = 4'h6;
+  localparam logic [3:0] ADDR_GAIN_LOW_HIGH = 4'h7;
+  localparam logic [3:0] ADDR_GAIN_HIGH_LOW = 4'h8;
+  localparam logic [3:0] ADDR_GAIN_HIGH_HIGH = 4'h9;
+
+  typedef enum logic [2:0] {
+    OFF     = 3'd0,
+    BIAS    = 3'd1,
+    SEARCH  = 3'd2,
+    GAIN    = 3'd3,
+    ACQUIRE = 3'd4,
+    LOCKED  = 3'd5,
+    STANDBY = 3'd6,
+    FAULT   = 3'd7
+  } state_t;
+
+  typedef enum logic [2:0] {
+    STEP_SETTLE    = 3'd0,
+    STEP_TRIAL     = 3'd1,
+    STEP_OWN       = 3'd2,
+    STEP_NEIGHBOUR = 3'd3,
+    STEP_COUNT     = 3'd4,
+    STEP_RESET     = 3'd5,
+    STEP_RUN       = 3'd6,
+    STEP_EXIT      = 3'd7
+  } step_t;
+
+  typedef enum logic [1:0] {
+    TAP_LOW  = 2'd0,
+    TAP_HIGH = 2'd1,
+    TAP_MID  = 2'd2
+  } tap_t;
+
+  typedef enum logic [1:0] {
+    COUNT_IDLE = 2'd0,
+    COUNT_RUN  = 2'd1,
+    COUNT_STOP = 2'd2
+  } count_phase_t;
+
+  // Reset release on the reference
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) reset_pipe <= 2'b00;
+    else reset_pipe <= {reset_pipe[0], 1'b1};
+  end
+
+  assign reset_n = reset_pipe[1];
+
+  // Registers
+  logic       enable;
+  logic       standby_request;
+  logic       ratio_eight;
+  logic       auto_search;
+  logic       manual;
+  logic [3:0] manual_band;
+  logic       restart_request;
+  logic       apb_write;
+
+  assign apb_write = psel && penable && pwrite;
+  assign pready = 1'b1;
+
+  logic unused_pwdata;
+  assign unused_pwdata = &{1'b0, pwdata[7:5]};
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      enable <= 1'b0;
+      standby_request <= 1'b0;
+      ratio_eight <= 1'b1;
+      auto_search <= 1'b0;
+      manual <= 1'b0;
+      manual_band <= 4'd0;
+      restart_request <= 1'b0;
+    end else begin
+      restart_request <= 1'b0;
+      if (apb_write && paddr == ADDR_CONTROL) begin
+        enable <= pwdata[0];
+        standby_request <= pwdata[1];
+        ratio_eight <= pwdata[2];
+        auto_search <= pwdata[3];
+        manual <= pwdata[4];
+        restart_request <= pwdata[2] != ratio_eight;
+      end
+      if (apb_write && paddr == ADDR_BAND) begin
+        manual_band <= pwdata[3:0];
+        restart_request <= 1'b1;
+      end
+    end
+  end
+
+  // Slip sampled on the falling reference edge
+  // The PFD moves slip up to 1.4 ns after the rising edge, so the falling edge samples a settled level.
+  logic slip_fall;
+  logic slip_seen;
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) slip_fall <= 1'b0;
+    else slip_fall <= slip;
+  end
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) slip_seen <= 1'b0;
+    else slip_seen <= slip_fall;
+  end
+
+  // Feedback counter
+  logic        count_run;
+  logic        run_meta;
+  logic        run_fb;
+  logic [11:0] fb_count;
+
+  always_ff @(posedge fb or negedge reset_n) begin
+    if (!reset_n) begin
+      run_meta <= 1'b0;
+      run_fb <= 1'b0;
+      fb_count <= '0;
+    end else begin
+      run_meta <= count_run;
+      run_fb <= run_meta;
+      if (run_meta && !run_fb) fb_count <= '0;
+      else if (run_fb && fb_count != '1) fb_count <= fb_count + 12'd1;
+    end
+  end
+
+  // Count window and handshake
+  logic         count_start;
+  logic         count_long;
+  logic         count_done;
+  logic [11:0]  count_value;
+  logic         ack_meta;
+  logic         count_ack;
+  logic         count_seen;
+  logic [10:0]  count_timer;
+  count_phase_t count_phase;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      ack_meta <= 1'b0;
+      count_ack <= 1'b0;
+    end else begin
+      ack_meta <= run_fb;
+      count_ack <= ack_meta;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      count_phase <= COUNT_IDLE;
+      count_run <= 1'b0;
+      count_seen <= 1'b0;
+      count_timer <= '0;
+      count_done <= 1'b0;
+      count_value <= '0;
+    end else begin
+      count_done <= 1'b0;
+      case (count_phase)
+        COUNT_IDLE: begin
+          if (count_start) begin
+            count_phase <= COUNT_RUN;
+            count_run <= 1'b1;
+            count_seen <= 1'b0;
+            count_timer <= count_long ? 11'(GAIN_CYCLES - 1) : 11'(SEARCH_CYCLES - 1);
+          end
+        end
+
+        COUNT_RUN: begin
+          if (count_ack) count_seen <= 1'b1;
+          if (count_timer == '0) begin
+            count_phase <= COUNT_STOP;
+            count_run <= 1'b0;
+            count_timer <= 11'(STOP_TIMEOUT_CYCLES);
+          end else begin
+            count_timer <= count_timer - 11'd1;
+          end
+        end
+
+        // A count whose feedback never answered, or never stopped, reads zero
+        COUNT_STOP: begin
+          if (!count_seen || count_timer == '0) begin
+            count_phase <= COUNT_IDLE;
+            count_done <= 1'b1;
+            count_value <= '0;
+          end else if (!count_ack) begin
+            count_phase <= COUNT_IDLE;
+            count_done <= 1'b1;
+            count_value <= fb_count;
+          end else begin
+            count_timer <= count_timer - 11'd1;
+          end
+        end
+
+        default: count_phase <= COUNT_IDLE;
+      endcase
+    end
+  end
+
+  // Gain code from the count difference
+  function automatic logic [3:0] gain_code(input logic [11:0] low_count, input logic [11:0] high_count);
+    logic signed [12:0] difference;
+    logic [3:0] code;
+    difference = $signed({1'b0, high_count}) - $signed({1'b0, low_count});
+    code = 4'd0;
+    if (difference <= 0) begin
+      code = 4'd15;
+    end else begin
+      for (int i = 0; i < THRESHOLD_COUNT; i++) begin
+        if (difference < $signed({1'b0, GAIN_THRESHOLDS[12*(THRESHOLD_COUNT-1-i) +: 12]})) code = code + 4'd1;
+      end
+    end
+    return code;
+  endfunction
+
+  // Distance of a count from the search target
+  function automatic logic [11:0] target_distance(input logic [11:0] value);
+    if (value >= 12'(SEARCH_CYCLES)) return value - 12'(SEARCH_CYCLES);
+    else return 12'(SEARCH_CYCLES) - value;
+  endfunction
+
+  // Sequencer state
+  state_t      state, state_next;
+  step_t       step, step_next;
+  tap_t        tap, tap_next;
+  logic [9:0]  timer, timer_next;
+  logic [1:0]  bit_index, bit_index_next;
+  logic [3:0]  band_next;
+  logic [3:0]  icp_next;
+  logic [3:0]  kept, kept_next;
+  logic [11:0] kept_count, kept_count_next;
+  logic [11:0] search_count, search_count_next;
+  logic [11:0] gain_low, gain_low_next;
+  logic [11:0] gain_high, gain_high_next;
+  logic [4:0]  lock_run, lock_run_next;
+  logic [2:0]  slip_run, slip_run_next;
+  logic        retried, retried_next;
+  logic        cal_fail_next;
+  logic        restart_pending, restart_pending_next;
+  logic [3:0]  neighbour;
+  logic        neighbour_nearer;
+  logic        trial_kept;
+
+  // Keep a trial bit while the band is not too fast
+  assign trial_kept = count_value <= 12'(SEARCH_CYCLES);
+
+  assign neighbour = (kept == 4'd15) ? 4'd14 : kept + 4'd1;
+  assign neighbour_nearer = (target_distance(count_value) < target_distance(kept_count))
+                         || (target_distance(count_value) == target_distance(kept_count) && neighbour < kept);
+
+  always_comb begin
+    state_next = state;
+    step_next = step;
+    tap_next = tap;
+    timer_next = (timer == '0) ? timer : timer - 10'd1;
+    bit_index_next = bit_index;
+    band_next = band;
+    icp_next = icp;
+    kept_next = kept;
+    kept_count_next = kept_count;
+    search_count_next = search_count;
+    gain_low_next = gain_low;
+    gain_high_next = gain_high;
+    lock_run_next = lock_run;
+    slip_run_next = slip_run;
+    retried_next = retried;
+    cal_fail_next = cal_fail;
+    restart_pending_next = restart_pending || restart_request;
+    count_start = 1'b0;
+    count_long = 1'b0;
+
+    case (state)
+      OFF: begin
+        restart_pending_next = 1'b0;
+        if (enable) begin
+          state_next = BIAS;
+          timer_next = 10'(BIAS_CYCLES - 1);
+          cal_fail_next = 1'b0;
+          retried_next = 1'b0;
+        end
+      end
+
+      BIAS: begin
+        restart_pending_next = 1'b0;
+        if (timer == '0) begin
+          state_next = SEARCH;
+          step_next = STEP_SETTLE;
+          timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+        end
+      end
+
+      // Binary search MSB first, then the kept band against its neighbour
+      SEARCH: begin
+        case (step)
+          STEP_SETTLE: begin
+            band_next = manual ? manual_band : 4'b1000;
+            kept_next = 4'd0;
+            bit_index_next = 2'd3;
+            if (timer == '0) begin
+              count_start = 1'b1;
+              if (manual) step_next = STEP_OWN;
+              else step_next = STEP_TRIAL;
+            end
+          end
+
+          STEP_TRIAL: begin
+            if (count_done) begin
+              count_start = 1'b1;
+              kept_next = trial_kept ? band : band & ~(4'd1 << bit_index);
+              if (bit_index == 2'd0) begin
+                band_next = kept_next;
+                step_next = STEP_OWN;
+              end else begin
+                bit_index_next = bit_index - 2'd1;
+                band_next = kept_next | (4'd1 << (bit_index - 2'd1));
+              end
+            end
+          end
+
+          STEP_OWN: begin
+            if (count_done) begin
+              kept_next = band;
+              kept_count_next = count_value;
+              if (manual) begin
+                search_count_next = count_value;
+                if (count_value == '0 || target_distance(count_value) > 12'(CAL_TOLERANCE_COUNTS)) begin
+                  cal_fail_next = 1'b1;
+                  state_next = FAULT;
+                end else begin
+                  state_next = GAIN;
+                  step_next = STEP_SETTLE;
+                  tap_next = TAP_LOW;
+                  timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+                end
+              end else begin
+                band_next = (band == 4'd15) ? 4'd14 : band + 4'd1;
+                count_start = 1'b1;
+                step_next = STEP_NEIGHBOUR;
+              end
+            end
+          end
+
+          STEP_NEIGHBOUR: begin
+            if (count_done) begin
+              if (neighbour_nearer) begin
+                kept_next = neighbour;
+                kept_count_next = count_value;
+              end
+              band_next = kept_next;
+              search_count_next = kept_count_next;
+              if (kept_count_next == '0 || target_distance(kept_count_next) > 12'(CAL_TOLERANCE_COUNTS)) begin
+                cal_fail_next = 1'b1;
+                state_next = FAULT;
+              end else begin
+                state_next = GAIN;
+                step_next = STEP_SETTLE;
+                tap_next = TAP_LOW;
+                timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+              end
+            end
+          end
+
+          default: step_next = STEP_SETTLE;
+        endcase
+      end
+
+      // Counts at the low and high taps, then back to vmid
+      GAIN: begin
+        case (step)
+          STEP_SETTLE: begin
+            if (timer == '0) begin
+              if (tap == TAP_MID) begin
+                state_next = ACQUIRE;
+                step_next = STEP_RESET;
+              end else begin
+                count_start = 1'b1;
+                count_long = 1'b1;
+                step_next = STEP_COUNT;
+              end
+            end
+          end
+
+          STEP_COUNT: begin
+            count_long = 1'b1;
+            if (count_done) begin
+              step_next = STEP_SETTLE;
+              timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+              if (tap == TAP_LOW) begin
+                gain_low_next = count_value;
+                tap_next = TAP_HIGH;
+              end else begin
+                gain_high_next = count_value;
+                icp_next = gain_code(gain_low, count_value);
+                tap_next = TAP_MID;
+              end
+            end
+          end
+
+          default: step_next = STEP_SETTLE;
+        endcase
+      end
+
+      // Divider realigned to a reference edge, then the lock count
+      ACQUIRE: begin
+        case (step)
+          STEP_RESET: begin
+            step_next = STEP_RUN;
+            timer_next = 10'(ACQUIRE_CYCLES - 1);
+            lock_run_next = '0;
+          end
+
+          STEP_RUN: begin
+            if (timer < 10'(ACQUIRE_CYCLES - 2)) begin
+              lock_run_next = slip_seen ? 5'd0 : lock_run + 5'd1;
+            end
+            if (lock_run_next == 5'(LOCK_CYCLES)) begin
+              state_next = LOCKED;
+              slip_run_next = '0;
+              retried_next = 1'b0;
+            end else if (timer == '0) begin
+              if (retried) begin
+                state_next = FAULT;
+              end else begin
+                retried_next = 1'b1;
+                state_next = SEARCH;
+                step_next = STEP_SETTLE;
+                timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+              end
+            end
+          end
+
+          default: step_next = STEP_RESET;
+        endcase
+      end
+
+      LOCKED: begin
+        slip_run_next = slip_seen ? slip_run + 3'd1 : 3'd0;
+        if (slip_run_next == 3'(SLIP_CYCLES)) begin
+          if (auto_search) begin
+            state_next = SEARCH;
+            step_next = STEP_SETTLE;
+            timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+          end else begin
+            state_next = ACQUIRE;
+            step_next = STEP_RESET;
+          end
+        end else if (standby_request) begin
+          state_next = STANDBY;
+          step_next = STEP_RUN;
+        end
+      end
+
+      // Divider released half a cycle before the oscillator restarts
+      STANDBY: begin
+        case (step)
+          STEP_EXIT: begin
+            state_next = ACQUIRE;
+            step_next = STEP_RUN;
+            timer_next = 10'(ACQUIRE_CYCLES - 1);
+            lock_run_next = '0;
+          end
+
+          default: begin
+            if (!standby_request) step_next = STEP_EXIT;
+          end
+        endcase
+      end
+
+      FAULT: begin
+        restart_pending_next = 1'b0;
+      end
+
+      default: state_next = OFF;
+    endcase
+
+    // Re-search after a ratio change or a band write
+    if (restart_pending_next && (state_next == SEARCH || state_next == GAIN
+                                 || state_next == ACQUIRE || state_next == LOCKED)) begin
+      state_next = SEARCH;
+      step_next = STEP_SETTLE;
+      timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+      restart_pending_next = 1'b0;
+      count_start = 1'b0;
+    end
+
+    if (!enable) begin
+      state_next = OFF;
+      count_start = 1'b0;
+    end
+  end
+
+  // Let a count cut off by a restart finish, and hold the next search until it has
+  logic count_busy;
+  assign count_busy = count_phase != COUNT_IDLE;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= OFF;
+      step <= STEP_SETTLE;
+      tap <= TAP_MID;
+      timer <= '0;
+      bit_index <= 2'd3;
+      band <= 4'd0;
+      icp <= 4'd0;
+      kept <= 4'd0;
+      kept_count <= '0;
+      search_count <= '0;
+      gain_low <= '0;
+      gain_high <= '0;
+      lock_run <= '0;
+      slip_run <= '0;
+      retried <= 1'b0;
+      cal_fail <= 1'b0;
+      restart_pending <= 1'b0;
+    end else begin
+      state <= state_next;
+      step <= step_next;
+      tap <= tap_next;
+      timer <= (state_next == SEARCH && step_next == STEP_SETTLE && count_busy && timer_next == '0)
+             ? 10'd1 : timer_next;
+      bit_index <= bit_index_next;
+      band <= band_next;
+      icp <= icp_next;
+      kept <= kept_next;
+      kept_count <= kept_count_next;
+      search_count <= search_count_next;
+      gain_low <= gain_low_next;
+      gain_high <= gain_high_next;
+      lock_run <= lock_run_next;
+      slip_run <= slip_run_next;
+      retried <= retried_next;
+      cal_fail <= cal_fail_next;
+      restart_pending <= restart_pending_next;
+    end
+  end
+
+  // Outputs from the next state, so that each leaves a flip-flop
+  logic div_rst_rise;
+  logic div_rst_hold;
+  logic div_rst_fall;
+  logic divider_held;
+
+  assign divider_held = state_next == OFF || state_next == BIAS || state_next == FAULT
+                     || (state_next == STANDBY && step_next != STEP_EXIT);
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      bias_en <= 1'b0;
+      vco_en <= 1'b0;
+      cp_en <= 1'b0;
+      pfd_rst <= 1'b1;
+      div_rst_rise <= 1'b1;
+      div_rst_hold <= 1'b1;
+      pre <= 1'b0;
+      pre_sel <= PRE_SEL_MID;
+      ratio <= 1'b1;
+      lock <= 1'b0;
+    end else begin
+      bias_en <= state_next != OFF;
+      vco_en <= state_next == SEARCH || state_next == GAIN || state_next == ACQUIRE || state_next == LOCKED;
+      cp_en <= (state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED;
+      pfd_rst <= !((state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED);
+      div_rst_hold <= divider_held;
+      div_rst_rise <= divider_held || (state_next == ACQUIRE && step_next == STEP_RESET);
+      pre <= state_next == SEARCH || state_next == GAIN;
+      pre_sel <= (state_next == GAIN && tap_next == TAP_LOW) ? PRE_SEL_LOW
+               : (state_next == GAIN && tap_next == TAP_HIGH) ? PRE_SEL_HIGH : PRE_SEL_MID;
+      ratio <= ratio_eight;
+      lock <= state_next == LOCKED;
+    end
+  end
+
+  // Standby exit releases the divider on the falling edge
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) div_rst_fall <= 1'b1;
+    else div_rst_fall <= div_rst_hold;
+  end
+
+  assign div_rst = div_rst_rise || div_rst_fall;
+
+  // Register reads
+  logic [7:0] search_count_low, search_count_high;
+  logic [7:0] gain_low_low, gain_low_high;
+  logic [7:0] gain_high_low, gain_high_high;
+
+  assign search_count_low = search_count[7:0];
+  assign search_count_high = {4'h0, search_count[11:8]};
+  assign gain_low_low = gain_low[7:0];
+  assign gain_low_high = {4'h0, gain_low[11:8]};
+  assign gain_high_low = gain_high[7:0];
+  assign gain_high_high = {4'h0, gain_high[11:8]};
+
+  always_comb begin
+    prdata = 8'h00;
+    if (psel) begin
+      case (paddr)
+        ADDR_CONTROL: prdata = {3'b000, manual, auto_search, ratio_eight, standby_request, enable};
+        ADDR_STATUS: prdata = {3'b000, cal_fail, lock, state};
+        ADDR_BAND: prdata = {manual_band, band};
+        ADDR_ICP: prdata = {4'h0, icp};
+        ADDR_SEARCH_COUNT_LOW: prdata = search_count_low;
+        ADDR_SEARCH_COUNT_HIGH: prdata = search_count_high;
+        ADDR_GAIN_LOW_LOW: prdata = gain_low_low;
+        ADDR_GAIN_LOW_HIGH: prdata = gain_low_high;
+        ADDR_GAIN_HIGH_LOW: prdata = gain_high_low;
+        ADDR_GAIN_HIGH_HIGH: prdata = gain_high_high;
+        default: prdata = 8'h00;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,699 @@
+"""holdpll_ctrl cases around the loop model"""
+
+import re
+import sys
+import time
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import holdpll_model as model  # noqa: E402
+
+PERIOD_PS = 10_000
+SLIP_DELAY_PS = 700
+
+OFF, BIAS, SEARCH, GAIN, ACQUIRE, LOCKED, STANDBY, FAULT = range(8)
+STATE_NAMES = ["OFF", "BIAS", "SEARCH", "GAIN", "ACQUIRE", "LOCKED", "STANDBY", "FAULT"]
+
+CONTROL, STATUS, BAND, ICP = 0x0, 0x1, 0x2, 0x3
+SEARCH_COUNT, GAIN_LOW, GAIN_HIGH = 0x4, 0x6, 0x8
+ENABLE, STANDBY_BIT, RATIO_EIGHT, AUTO_SEARCH, MANUAL = 0x01, 0x02, 0x04, 0x08, 0x10
+
+# Cold start from enable to the lock flag, with a generous margin
+COLD_START_CYCLES = 8_000
+RELOCK_CYCLES = 100
+
+# Corner band tables typed from the vco bench of the CI run recorded in the README at commit da8f906
+# (schematic): slowest and fastest band at vmid and Kvco/f at 0.8 GHz. Fitted tables replace them later.
+CORNERS = {
+    "tt": dict(vdd=1.8, f_slowest=0.430e9, f_fastest=0.977e9, gain=0.282),
+    "ss_hot": dict(vdd=1.71, f_slowest=0.306e9, f_fastest=0.781e9, gain=0.318),
+    "ff_cold": dict(vdd=1.89, f_slowest=0.613e9, f_fastest=1.240e9, gain=0.247),
+}
+
+# Pump leakage budget at 125 C, drooping vctrl during standby
+STANDBY_LEAKAGE = -2e-9
+
+
+def corner_oscillator(corner):
+    figures = CORNERS[corner]
+    return model.banded_oscillator(figures["f_slowest"], figures["f_fastest"], figures["gain"], figures["vdd"])
+
+
+def vmid(vdd):
+    return model.tap_voltage("mid", vdd)
+
+
+def expected_search(oscillator, ratio, vdd):
+    return model.band_search(
+        lambda band: model.count_cycles(oscillator.frequency(band, vmid(vdd)), ratio, model.SEARCH_CYCLES))
+
+
+class Rig:
+    """Closes the logic's loop around CycleLoop, one reference cycle a step."""
+
+    def __init__(self, dut, oscillator, vdd=1.8, leakage=0.0, vctrl=0.0):
+        self.dut = dut
+        self.oscillator = oscillator
+        self.vdd = vdd
+        params = model.LoopParams(vdd=vdd, leakage=leakage)
+        self.loop = model.CycleLoop(params, oscillator, vctrl=vctrl, pump_current=model.pump_ladder())
+        self.cycle = 0
+        self.dead = False
+        self.slip_force = None
+        self.slip_delay_ps = SLIP_DELAY_PS
+        self.trace = []
+        self.last = None
+        self.controls = None
+        self.running = True
+        self.watch = None
+        self.model_seconds = 0.0
+        self.strobe = 0
+        self.slip_level = 0
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        self.observed = dut.observed
+        self.events = dut.cycle_events
+        self.clock_origin = get_sim_time(unit="ps")
+        cocotb.start_soon(Clock(dut.ref_clk, PERIOD_PS, unit="ps").start())
+        await Timer(3 * PERIOD_PS, unit="ps")
+        dut.rst_n.value = 1
+        cocotb.start_soon(self._run())
+        for _ in range(4):
+            await RisingEdge(dut.ref_clk)
+
+    def read_observed(self):
+        word = int(self.observed.value)
+        controls = model.Controls(band=word & 0xF, icp_code=word >> 4 & 0xF, pre=bool(word >> 8 & 1),
+                                  pre_sel=word >> 9 & 3, vco_en=bool(word >> 11 & 1), cp_en=bool(word >> 12 & 1),
+                                  div_rst=bool(word >> 13 & 1), pfd_rst=bool(word >> 14 & 1),
+                                  ratio=8 if word >> 15 & 1 else 6)
+        return controls, word >> 17 & 7, word >> 16 & 1
+
+    async def _run(self):
+        dut = self.dut
+        while self.running:
+            await ValueChange(dut.sample)
+            controls, state, lock = self.read_observed()
+            began = time.process_time()
+            result = self.loop.step(controls)
+            self.model_seconds += time.process_time() - began
+            self.controls = controls
+            self.last = result
+            self.trace.append((state, lock, controls, result))
+            self.cycle += 1
+            if self.watch is not None and state in self.watch[0]:
+                self.watch[1].set()
+
+            # Hand this cycle's slip level and feedback pulses to the harness
+            slip = int(result.slip if self.slip_force is None else self.slip_force(self))
+            edges = [] if self.dead else [max(0, int(round(edge * 1e12)) - 1) for edge in result.fb_edges]
+            if not edges and slip == self.slip_level:
+                continue
+            if len(edges) > 3:
+                raise RuntimeError(f"{len(edges)} feedback edges in one cycle")
+            edges += [0xFFFF] * (3 - len(edges))
+            self.strobe ^= 1
+            word = self.strobe << 63 | slip << 62 | max(self.slip_delay_ps - 1, 0) << 48
+            word |= edges[0] << 32 | edges[1] << 16 | edges[2]
+            self.events.value = word
+            self.slip_level = slip
+
+    def state(self):
+        return int(self.dut.ctrl.state.value)
+
+    async def cycles(self, count):
+        await Timer(count * PERIOD_PS, unit="ps")
+
+    async def wait_state(self, states, limit):
+        """Cycles until the state is one of `states`, or None past `limit`; returns at a falling edge."""
+        states = {states} if isinstance(states, int) else set(states)
+        start = self.cycle
+        if self.state() not in states:
+            event = Event()
+            self.watch = (states, event)
+            await First(event.wait(), Timer(limit * PERIOD_PS, unit="ps"))
+            self.watch = None
+        await FallingEdge(self.dut.ref_clk)
+        if self.state() not in states:
+            return None
+        return max(self.cycle - start, 1)
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = address
+        dut.pwdata.value = data
+        await FallingEdge(dut.ref_clk)
+        dut.penable.value = 1
+        assert int(dut.pready.value) == 1, "pready low in the access phase"
+        await FallingEdge(dut.ref_clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        await FallingEdge(dut.ref_clk)
+        dut.penable.value = 1
+        await Timer(1, unit="ps")
+        value = int(dut.prdata.value)
+        await FallingEdge(dut.ref_clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value
+
+    async def read_count(self, address):
+        return await self.read(address) | (await self.read(address + 1)) << 8
+
+    async def enable(self, ratio=8, extra=0):
+        await self.write(CONTROL, ENABLE | (RATIO_EIGHT if ratio == 8 else 0) | extra)
+
+    async def cold_start(self, ratio=8, extra=0):
+        await self.enable(ratio, extra)
+        return await self.wait_state(LOCKED, COLD_START_CYCLES)
+
+
+async def make_rig(dut, corner="tt", oscillator=None, leakage=0.0):
+    figures = CORNERS[corner]
+    rig = Rig(dut, oscillator or corner_oscillator(corner), vdd=figures["vdd"], leakage=leakage)
+    await rig.start()
+    return rig
+
+
+def check(condition, message):
+    assert condition, message
+
+
+async def check_search_result(rig, ratio, expected=None):
+    """Compare the logic's band and its kept count with the model's search."""
+    expected = expected or expected_search(rig.oscillator, ratio, rig.vdd)
+    band = int(rig.dut.band.value)
+    count = await rig.read_count(SEARCH_COUNT)
+    rig.dut._log.info("search: logic band %d count %d, model band %d count %d", band, count, expected.band,
+                      expected.count)
+    check(band == expected.band, f"band {band}, model {expected.band}")
+    check(abs(count - expected.count) <= 1, f"kept count {count}, model {expected.count}")
+    return expected
+
+
+async def check_gain_code(rig):
+    low = await rig.read_count(GAIN_LOW)
+    high = await rig.read_count(GAIN_HIGH)
+    icp = int(rig.dut.icp.value)
+    check(icp == model.gain_code(low, high), f"icp {icp} from counts {low}, {high}; model {model.gain_code(low, high)}")
+    return low, high, icp
+
+
+async def cold_start_case(dut, corner, ratio):
+    rig = await make_rig(dut, corner)
+    waited = await rig.cold_start(ratio)
+    check(waited is not None, f"no lock within {COLD_START_CYCLES} cycles, state {STATE_NAMES[rig.state()]}")
+    dut._log.info("%s N = %d: lock after %d cycles, vctrl %.3f V, model %.1f s", corner, ratio, waited,
+                  rig.last.vctrl, rig.model_seconds)
+    check(int(dut.lock.value) == 1 and int(dut.cal_fail.value) == 0, "lock low or cal_fail high in LOCKED")
+    await check_search_result(rig, ratio)
+    low, high, icp = await check_gain_code(rig)
+
+    # Compare the code with the counts the model expects at the taps
+    band = int(dut.band.value)
+    model_low = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage("low", rig.vdd)), ratio,
+                                   model.GAIN_CYCLES)
+    model_high = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage("high", rig.vdd)), ratio,
+                                    model.GAIN_CYCLES)
+    check(abs(low - model_low) <= 1 and abs(high - model_high) <= 1,
+          f"gain counts {low}, {high}; model {model_low}, {model_high}")
+    dut._log.info("gain counts %d, %d, code %d", low, high, icp)
+
+    # Hold lock
+    await rig.cycles(300)
+    check(rig.state() == LOCKED, f"lock lost, state {STATE_NAMES[rig.state()]}")
+    errors = [abs(result.phase_error) for _, _, _, result in rig.trace[-100:] if result.phase_error is not None]
+    check(len(errors) > 90 and max(errors) < model.LOCK_WINDOW, "phase error outside the lock window in lock")
+
+
+# Constants
+
+@cocotb.test()
+async def constants_match_model(dut):
+    text = (ROOT / "rtl" / "holdpll_ctrl.sv").read_text()
+
+    def parameter(name):
+        found = re.search(rf"localparam int {name} = (\d+);", text)
+        check(found is not None, f"{name} missing from the logic")
+        return int(found.group(1))
+
+    check(parameter("SEARCH_CYCLES") == model.SEARCH_CYCLES, "SEARCH_CYCLES differs")
+    check(parameter("GAIN_CYCLES") == model.GAIN_CYCLES, "GAIN_CYCLES differs")
+    check(parameter("GAIN_SETTLE_CYCLES") == model.GAIN_SETTLE_CYCLES, "GAIN_SETTLE_CYCLES differs")
+    check(parameter("LOCK_CYCLES") == model.LOCK_CYCLES, "LOCK_CYCLES differs")
+    tolerance = parameter("CAL_TOLERANCE_COUNTS")
+    check(tolerance <= model.CAL_TOLERANCE * model.SEARCH_CYCLES < tolerance + 1, "CAL_TOLERANCE differs")
+    block = re.search(r"GAIN_THRESHOLDS = \{([^}]*)\}", text)
+    thresholds = tuple(int(value) for value in re.findall(r"12'd(\d+)", block.group(1)))
+    check(thresholds == tuple(model.GAIN_THRESHOLDS), f"thresholds {thresholds}, model {model.GAIN_THRESHOLDS}")
+    for tap in ("mid", "low", "high"):
+        found = re.search(rf"PRE_SEL_{tap.upper()} = 2'b([01]{{2}});", text)
+        check(int(found.group(1), 2) == model.PRE_SEL[tap], f"pre_sel of the {tap} tap differs")
+
+
+# Registers
+
+@cocotb.test()
+async def registers_written_and_read(dut):
+    rig = await make_rig(dut)
+    check(await rig.read(CONTROL) == RATIO_EIGHT, "CONTROL reset value")
+    check(await rig.read(STATUS) == OFF, "STATUS reset value")
+    for address in (ICP, SEARCH_COUNT, SEARCH_COUNT + 1, GAIN_LOW, GAIN_LOW + 1, GAIN_HIGH, GAIN_HIGH + 1):
+        check(await rig.read(address) == 0, f"register {address} not zero after reset")
+
+    # Read back what was written
+    for value in (0x00, 0x02, 0x04, 0x08, 0x10, 0x1E):
+        await rig.write(CONTROL, value)
+        check(await rig.read(CONTROL) == value, f"CONTROL wrote {value:#x}")
+    for value in (0x0, 0x5, 0xA, 0xF):
+        await rig.write(BAND, value)
+        check(await rig.read(BAND) >> 4 == value, f"BAND wrote {value:#x}")
+
+    # Read-only registers ignore writes
+    for address in (STATUS, ICP, SEARCH_COUNT, SEARCH_COUNT + 1, GAIN_LOW, GAIN_LOW + 1, GAIN_HIGH,
+                    GAIN_HIGH + 1, 0xA, 0xF):
+        before = await rig.read(address)
+        await rig.write(address, 0xFF)
+        check(await rig.read(address) == before, f"read-only register {address} changed")
+
+    # Status, band, code and counts after a lock
+    await rig.write(BAND, 0)
+    waited = await rig.cold_start(8)
+    check(waited is not None, "no lock")
+    status = await rig.read(STATUS)
+    check(status == (LOCKED | 0x08), f"STATUS {status:#x} in lock")
+    check(await rig.read(BAND) & 0xF == int(dut.band.value), "BAND reads the band in use")
+    check(await rig.read(ICP) == int(dut.icp.value), "ICP reads the code in use")
+    check(abs(await rig.read_count(SEARCH_COUNT) - 256) <= 12, "search count")
+    low, high = await rig.read_count(GAIN_LOW), await rig.read_count(GAIN_HIGH)
+    check(0 < low < high, f"gain counts {low}, {high}")
+    await Timer(1, unit="ps")
+    check(int(dut.prdata.value) == 0, "prdata not zero with psel low")
+
+
+# Cold start
+
+@cocotb.test()
+async def cold_start_tt_ratio8(dut):
+    await cold_start_case(dut, "tt", 8)
+
+
+@cocotb.test()
+async def cold_start_tt_ratio6(dut):
+    await cold_start_case(dut, "tt", 6)
+
+
+@cocotb.test()
+async def cold_start_ss_hot_ratio8(dut):
+    await cold_start_case(dut, "ss_hot", 8)
+
+
+@cocotb.test()
+async def cold_start_ss_hot_ratio6(dut):
+    await cold_start_case(dut, "ss_hot", 6)
+
+
+@cocotb.test()
+async def cold_start_ff_cold_ratio8(dut):
+    await cold_start_case(dut, "ff_cold", 8)
+
+
+@cocotb.test()
+async def cold_start_ff_cold_ratio6(dut):
+    await cold_start_case(dut, "ff_cold", 6)
+
+
+# Pump code at both ratios
+
+@cocotb.test()
+async def same_code_both_ratios(dut):
+    # Bands 7.5% apart put 0.6 GHz on band 5 and 0.8 GHz on band 9 exactly, and the gain sits between two
+    # thresholds, so a one-count error cannot move the code.
+    step = (4 / 3) ** 0.25
+    difference = (model.GAIN_THRESHOLDS[7] * model.GAIN_THRESHOLDS[8]) ** 0.5
+    gain = difference / model.gain_count_difference(1.0, 1.8)
+    oscillator = model.banded_oscillator(0.6e9 / step ** 5, 0.6e9 * step ** 10, gain, 1.8)
+    expected = 8
+    codes = {}
+    rig = await make_rig(dut, "tt", oscillator)
+    for ratio in (8, 6):
+        await rig.write(CONTROL, 0)
+        await rig.cycles(4)
+        await rig.enable(ratio)
+        waited = await rig.wait_state(ACQUIRE, COLD_START_CYCLES)
+        check(waited is not None, f"no ACQUIRE at N = {ratio}")
+        check(int(dut.band.value) == {6: 5, 8: 9}[ratio], f"band {int(dut.band.value)} at N = {ratio}")
+        low, high, codes[ratio] = await check_gain_code(rig)
+        dut._log.info("N = %d: counts %d, %d, code %d", ratio, low, high, codes[ratio])
+    check(codes[6] == codes[8] == expected, f"codes {codes}, expected {expected} at both")
+
+
+# Band edges
+
+async def band_edge_case(dut, own_offset, neighbour_offset, expected_band):
+    # Band 6 runs at 0.8 GHz * own_offset and band 7 at 0.8 GHz * neighbour_offset at vmid
+    step = neighbour_offset / own_offset
+    slowest = 0.8e9 * own_offset / step ** 6
+    oscillator = model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8)
+    rig = await make_rig(dut, "tt", oscillator)
+    expected = expected_search(oscillator, 8, 1.8)
+    check(expected.band == expected_band and not expected.cal_fail, f"model picks {expected.band}")
+    await rig.enable(8)
+    waited = await rig.wait_state(GAIN, 4000)
+    check(waited is not None, f"search did not finish, state {STATE_NAMES[rig.state()]}")
+    await check_search_result(rig, 8, expected)
+    check(int(dut.cal_fail.value) == 0, "cal_fail high")
+
+
+@cocotb.test()
+async def band_edge_target_just_above_keeps_own(dut):
+    # Target 1.2% above band 6, band 7 is 6% above the target
+    await band_edge_case(dut, 0.988, 1.06, 6)
+
+
+@cocotb.test()
+async def band_edge_target_just_below_takes_neighbour(dut):
+    # Target 1.2% below band 7, band 6 is 5.5% below the target
+    await band_edge_case(dut, 0.945, 1.012, 7)
+
+
+@cocotb.test()
+async def band_edge_fastest_band_against_lower_neighbour(dut):
+    # Every band is slow enough, so the search keeps band 15 and compares band 14
+    oscillator = model.banded_oscillator(0.42e9, 0.80e9 * 1.003, 0.26, 1.8)
+    rig = await make_rig(dut, "tt", oscillator)
+    expected = expected_search(oscillator, 8, 1.8)
+    check(expected.band == 15 and [band for band, _ in expected.visited][-1] == 14, "model path")
+    await rig.enable(8)
+    check(await rig.wait_state(GAIN, 4000) is not None, "search did not finish")
+    await check_search_result(rig, 8, expected)
+
+
+# Calibration that cannot succeed
+
+@cocotb.test()
+async def range_too_low_ends_in_fault(dut):
+    oscillator = model.banded_oscillator(0.30e9, 0.70e9, 0.26, 1.8)
+    rig = await make_rig(dut, "tt", oscillator)
+    check(expected_search(oscillator, 8, 1.8).cal_fail, "model passes the calibration")
+    await rig.enable(8)
+    waited = await rig.wait_state(FAULT, 4000)
+    check(waited is not None, f"no FAULT, state {STATE_NAMES[rig.state()]}")
+    check(int(dut.cal_fail.value) == 1, "cal_fail low in FAULT")
+    await rig.cycles(1000)
+    check(rig.state() == FAULT and int(dut.cp_en.value) == 0 and int(dut.lock.value) == 0, "FAULT not held")
+    check(await rig.read(STATUS) == (FAULT | 0x10), "STATUS in FAULT")
+
+    # Leave FAULT on the next enable rising edge only
+    await rig.write(CONTROL, 0)
+    check(await rig.wait_state(OFF, 4) is not None, "FAULT kept with enable low")
+    await rig.enable(8)
+    await rig.cycles(3)
+    check(rig.state() == BIAS and int(dut.cal_fail.value) == 0, "enable did not restart from BIAS")
+
+
+@cocotb.test()
+async def dead_oscillator_ends_in_cal_fail(dut):
+    rig = await make_rig(dut, "tt")
+    rig.dead = True
+    await rig.enable(8)
+    waited = await rig.wait_state(FAULT, 4000)
+    check(waited is not None, f"hung in {STATE_NAMES[rig.state()]}")
+    check(int(dut.cal_fail.value) == 1, "cal_fail low")
+    check(await rig.read_count(SEARCH_COUNT) == 0, "kept count not zero")
+    dut._log.info("dead oscillator: FAULT after %d cycles", waited)
+
+
+# Standby
+
+async def standby_case(dut, corner, ratio, cycles):
+    rig = await make_rig(dut, corner, leakage=STANDBY_LEAKAGE)
+    check(await rig.cold_start(ratio) is not None, "no lock before standby")
+    await rig.cycles(200)
+    band, icp = int(dut.band.value), int(dut.icp.value)
+
+    await rig.write(CONTROL, ENABLE | STANDBY_BIT | (RATIO_EIGHT if ratio == 8 else 0))
+    check(await rig.wait_state(STANDBY, 4) is not None, "STANDBY not taken from LOCKED")
+    await rig.cycles(2)
+    outputs = (int(dut.vco_en.value), int(dut.cp_en.value), int(dut.div_rst.value), int(dut.pfd_rst.value))
+    check(outputs == (0, 0, 1, 1), f"standby outputs vco_en, cp_en, div_rst, pfd_rst = {outputs}")
+    vctrl_before = rig.last.vctrl
+    await rig.cycles(cycles)
+    check((int(dut.band.value), int(dut.icp.value)) == (band, icp), "band or code not held")
+    droop = vctrl_before - rig.last.vctrl
+    dut._log.info("%s N = %d: droop %.1f mV over %d cycles", corner, ratio, droop * 1e3, cycles)
+
+    # Exit order: div_rst on a falling edge, then vco_en, cp_en and the PFD on the next rising edge
+    times = {}
+
+    async def watch(name, level):
+        signal = getattr(dut, name)
+        while int(signal.value) != level:
+            await (RisingEdge(signal) if level else FallingEdge(signal))
+        times[name] = get_sim_time(unit="ps")
+
+    watchers = [cocotb.start_soon(watch(name, level))
+                for name, level in (("div_rst", 0), ("vco_en", 1), ("cp_en", 1), ("pfd_rst", 0))]
+    exit_start = rig.cycle
+    await rig.write(CONTROL, ENABLE | (RATIO_EIGHT if ratio == 8 else 0))
+    waited = await rig.wait_state(LOCKED, 400)
+    for watcher in watchers:
+        watcher.cancel()
+    relock = rig.cycle - exit_start
+    dut._log.info("exit to lock flag: %d cycles", relock)
+    check(len(times) == 4, f"exit edges seen: {sorted(times)}")
+    check(times["vco_en"] - times["div_rst"] == PERIOD_PS // 2, f"div_rst falls {times['vco_en'] - times['div_rst']} ps "
+          "before vco_en")
+    check((times["vco_en"] - rig.clock_origin) % PERIOD_PS == 0, "vco_en off the rising edge")
+    check(times["cp_en"] == times["vco_en"] == times["pfd_rst"], "cp_en or pfd_rst apart from vco_en")
+    exit_trace = rig.trace[exit_start:]
+    check(not any(controls.div_rst for state, _, controls, _ in exit_trace if state == ACQUIRE),
+          "divider reset again in ACQUIRE after standby")
+    check(waited is not None and relock <= RELOCK_CYCLES, f"lock flag {relock} cycles after the exit request")
+
+
+@cocotb.test()
+async def standby_100us_ss_hot_ratio8(dut):
+    await standby_case(dut, "ss_hot", 8, 10_000)
+
+
+@cocotb.test()
+async def standby_100us_ss_hot_ratio6(dut):
+    await standby_case(dut, "ss_hot", 6, 10_000)
+
+
+@cocotb.test()
+async def standby_request_outside_locked_waits(dut):
+    rig = await make_rig(dut, "tt")
+    start = len(rig.trace)
+    await rig.enable(8, STANDBY_BIT)
+    await rig.wait_state(STANDBY, COLD_START_CYCLES)
+    states = []
+    for state, _, _, _ in rig.trace[start:]:
+        if not states or states[-1] != state:
+            states.append(state)
+    check(states == [OFF, BIAS, SEARCH, GAIN, ACQUIRE, LOCKED, STANDBY],
+          f"states {[STATE_NAMES[state] for state in states]}")
+
+    # Leave standby and lock again
+    await rig.enable(8)
+    check(await rig.wait_state(LOCKED, RELOCK_CYCLES) is not None, "no relock after standby")
+
+
+# Re-search
+
+@cocotb.test()
+async def ratio_change_searches_again(dut):
+    rig = await make_rig(dut, "tt")
+    check(await rig.cold_start(8) is not None, "no lock at N = 8")
+    await rig.enable(6)
+    check(await rig.wait_state(SEARCH, 3) is not None, "ratio change left the loop in lock")
+    check(await rig.wait_state(LOCKED, COLD_START_CYCLES) is not None, "no lock at N = 6")
+    check(int(dut.ratio.value) == 0, "ratio output not 6")
+    await check_search_result(rig, 6)
+
+    # Rewriting the same ratio is no change
+    await rig.enable(6)
+    await rig.cycles(20)
+    check(rig.state() == LOCKED, "same ratio restarted the search")
+
+
+@cocotb.test()
+async def band_write_searches_again(dut):
+    rig = await make_rig(dut, "tt")
+    check(await rig.cold_start(8) is not None, "no lock")
+    searched = int(dut.band.value)
+
+    # Automatic search again on a band write
+    await rig.write(BAND, 3)
+    check(await rig.wait_state(SEARCH, 3) is not None, "band write left the loop in lock")
+    check(await rig.wait_state(GAIN, COLD_START_CYCLES) is not None, "no search after the band write")
+    check(int(dut.band.value) == searched, "search result changed")
+
+    # Manual band, its own count judged
+    await rig.write(CONTROL, ENABLE | RATIO_EIGHT | MANUAL)
+    await rig.write(BAND, searched - 1)
+    check(await rig.wait_state(SEARCH, 3) is not None, "manual band write left GAIN")
+    check(await rig.wait_state((GAIN, FAULT), COLD_START_CYCLES) is not None, "manual band not counted")
+    count = model.count_cycles(rig.oscillator.frequency(searched - 1, vmid(1.8)), 8, model.SEARCH_CYCLES)
+    expected_fail = abs(count - model.SEARCH_CYCLES) > model.CAL_TOLERANCE * model.SEARCH_CYCLES
+    check(int(dut.band.value) == searched - 1, "manual band not used")
+    check(int(dut.cal_fail.value) == int(expected_fail), f"cal_fail {int(dut.cal_fail.value)}, count {count}")
+
+
+# Loss of lock
+
+@cocotb.test()
+async def loss_of_lock_and_recovery(dut):
+    rig = await make_rig(dut, "tt")
+    check(await rig.cold_start(8) is not None, "no lock")
+
+    # Three slips in a row keep lock, alternate slips too
+    for pattern in ([1, 1, 1, 0], [1, 0] * 6):
+        sequence = iter(pattern)
+        rig.slip_force = lambda rig, sequence=sequence: next(sequence, 0)
+        await rig.cycles(len(pattern) + 6)
+        check(rig.state() == LOCKED, f"lock lost on {pattern}")
+    rig.slip_force = None
+
+    # Four slips in a row go back to ACQUIRE, which realigns the divider and locks
+    rig.loop.delay_feedback(3e-9)
+    sequence = iter([1, 1, 1, 1])
+    rig.slip_force = lambda rig: next(sequence, rig.last.slip)
+    check(await rig.wait_state(ACQUIRE, 10) is not None, "four slips kept lock")
+    await rig.cycles(3)
+    check(any(controls.div_rst for state, _, controls, _ in rig.trace[-4:]), "divider not realigned")
+    rig.slip_force = None
+    check(await rig.wait_state(LOCKED, 512) is not None, "no recovery")
+
+    # With auto_search the loss goes to SEARCH
+    await rig.write(CONTROL, ENABLE | RATIO_EIGHT | AUTO_SEARCH)
+    rig.slip_force = lambda rig: 1
+    check(await rig.wait_state(SEARCH, 10) is not None, "auto_search did not search")
+    rig.slip_force = None
+    check(await rig.wait_state(GAIN, COLD_START_CYCLES) is not None, "search after the loss did not finish")
+
+
+@cocotb.test()
+async def slip_near_the_reference_edge(dut):
+    rig = await make_rig(dut, "tt")
+    check(await rig.cold_start(8) is not None, "no lock")
+    for delay_ps in (1, 1400):
+        rig.slip_delay_ps = delay_ps
+        pattern = iter([1, 1, 1, 0, 1, 1, 1, 0, 1, 0])
+        rig.slip_force = lambda rig, pattern=pattern: next(pattern, 0)
+        await rig.cycles(16)
+        check(rig.state() == LOCKED, f"slips 3 at a time lost lock (slip {delay_ps} ps after the edge)")
+        pattern = iter([1, 1, 1, 1])
+        rig.slip_force = lambda rig, pattern=pattern: next(pattern, 0)
+        check(await rig.wait_state(ACQUIRE, 8) is not None, f"four slips missed (slip {delay_ps} ps after the edge)")
+        rig.slip_force = None
+        rig.slip_delay_ps = SLIP_DELAY_PS
+        check(await rig.wait_state(LOCKED, RELOCK_CYCLES) is not None, "no relock after the slips")
+
+
+@cocotb.test()
+async def acquire_timeout_searches_once_then_faults(dut):
+    rig = await make_rig(dut, "tt")
+    rig.slip_force = lambda rig: 1
+    await rig.enable(8)
+    check(await rig.wait_state(ACQUIRE, COLD_START_CYCLES) is not None, "no ACQUIRE")
+    start = rig.cycle
+    check(await rig.wait_state(SEARCH, 520) is not None, "ACQUIRE did not give up")
+    check(510 <= rig.cycle - start <= 516, f"ACQUIRE gave up after {rig.cycle - start} cycles")
+    check(await rig.wait_state(ACQUIRE, COLD_START_CYCLES) is not None, "second search did not finish")
+    check(await rig.wait_state(FAULT, 520) is not None, "second ACQUIRE did not fault")
+    check(int(dut.cp_en.value) == 0, "pump enabled in FAULT")
+
+
+# Reset in the middle of each state
+
+RESET_VALUES = dict(bias_en=0, vco_en=0, cp_en=0, pfd_rst=1, div_rst=1, pre=0, pre_sel=0, band=0, icp=0, ratio=1,
+                    lock=0, cal_fail=0)
+
+
+async def reset_case(dut, target, **options):
+    rig = await make_rig(dut, "tt")
+    rig.dead = options.get("dead", False)
+    await rig.enable(8)
+    if target == STANDBY:
+        check(await rig.wait_state(LOCKED, COLD_START_CYCLES) is not None, "no lock")
+        await rig.write(CONTROL, ENABLE | RATIO_EIGHT | STANDBY_BIT)
+    check(await rig.wait_state(target, COLD_START_CYCLES) is not None, f"{STATE_NAMES[target]} not reached")
+    await rig.cycles(options.get("into", 5))
+
+    # Assert reset between edges and check the outputs at once
+    await Timer(2_300, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(100, unit="ps")
+    values = {name: int(getattr(dut, name).value) for name in RESET_VALUES}
+    check(values == RESET_VALUES, f"outputs in reset {values}")
+    await rig.cycles(3)
+    dut.rst_n.value = 1
+    await rig.cycles(4)
+    check(rig.state() == OFF and await rig.read(CONTROL) == RATIO_EIGHT, "not OFF with enable clear after reset")
+
+    # Start again from the reset
+    rig.dead = False
+    await rig.enable(8)
+    check(await rig.wait_state(SEARCH, 300) is not None, "no restart after reset")
+
+
+@cocotb.test()
+async def reset_in_bias(dut):
+    await reset_case(dut, BIAS, into=100)
+
+
+@cocotb.test()
+async def reset_in_search(dut):
+    await reset_case(dut, SEARCH, into=700)
+
+
+@cocotb.test()
+async def reset_in_gain(dut):
+    await reset_case(dut, GAIN, into=800)
+
+
+@cocotb.test()
+async def reset_in_acquire(dut):
+    await reset_case(dut, ACQUIRE, into=3)
+
+
+@cocotb.test()
+async def reset_in_locked(dut):
+    await reset_case(dut, LOCKED, into=50)
+
+
+@cocotb.test()
+async def reset_in_standby(dut):
+    await reset_case(dut, STANDBY, into=50)
+
+
+@cocotb.test()
+async def reset_in_fault(dut):
+    await reset_case(dut, FAULT, into=50, dead=True)

@@ -1,0 +1,71 @@
+// holdpll_ctrl harness for the cocotb cases
+
+`timescale 1ps / 1ps
+
+module ctrl_harness (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       psel,
+    input  logic       penable,
+    input  logic       pwrite,
+    input  logic [3:0] paddr,
+    input  logic [7:0] pwdata,
+    output logic [7:0] prdata,
+    output logic       pready,
+    output logic       bias_en,
+    output logic       vco_en,
+    output logic       cp_en,
+    output logic       pfd_rst,
+    output logic       div_rst,
+    output logic       pre,
+    output logic [1:0] pre_sel,
+    output logic [3:0] band,
+    output logic [3:0] icp,
+    output logic       ratio,
+    output logic       lock,
+    output logic       cal_fail
+);
+
+  // One cycle's events from Python in one word: a toggle, the slip level and its delay, and up to three
+  // feedback edges, each in ps after the word is written (all ones for none)
+  localparam int FB_PULSE = 1000;
+  localparam logic [15:0] NONE = 16'hFFFF;
+
+  logic [63:0] cycle_events = {2'b00, 14'd0, NONE, NONE, NONE};
+  logic        fb = 1'b0;
+  logic        slip = 1'b0;
+
+  // Wake Python once a cycle, 1 ps after the reference edge, when the registers have settled
+  logic sample = 1'b0;
+
+  always @(posedge ref_clk) sample <= #1 !sample;
+
+  holdpll_ctrl ctrl (.*);
+
+  // Everything the model reads, in one word for one read a cycle
+  logic [19:0] observed;
+  assign observed = {ctrl.state, lock, ratio, pfd_rst, div_rst, cp_en, vco_en, pre_sel, pre, icp, band};
+
+  // Play one cycle's events without waking Python for each edge
+  task automatic pulse(input logic [15:0] at);
+    if (at != NONE) begin
+      #(at) fb = 1'b1;
+      #(FB_PULSE) fb = 1'b0;
+    end
+  endtask
+
+  task automatic settle_slip(input logic [13:0] delay, input logic level);
+    #(delay) slip = level;
+  endtask
+
+  // Words are at least a reference cycle apart, so each fork reads settled values
+  always @(cycle_events) begin
+    fork
+      pulse(cycle_events[47:32]);
+      pulse(cycle_events[31:16]);
+      pulse(cycle_events[15:0]);
+      settle_slip(cycle_events[61:48], cycle_events[62]);
+    join_none
+  end
+
+endmodule

@@ -1,0 +1,118 @@
+// holdpll_ctrl reset test
+
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  logic       ref_clk = 1'b0;
+  logic       rst_n = 1'bx;
+  logic       fb = 1'b0;
+  logic       slip = 1'b0;
+  logic       psel = 1'b0;
+  logic       penable = 1'b0;
+  logic       pwrite = 1'b0;
+  logic [3:0] paddr = 4'h0;
+  logic [7:0] pwdata = 8'h00;
+
+  logic [7:0] prdata;
+  logic       pready;
+  logic       bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, ratio, lock, cal_fail;
+  logic [1:0] pre_sel;
+  logic [3:0] band, icp;
+
+  int unknowns = 0;
+  int checks = 0;
+
+  holdpll_ctrl dut (.*);
+
+  always #5 ref_clk = !ref_clk;
+
+  // Feedback at 100 MHz once the oscillator runs
+  always begin
+    #3.7;
+    if (vco_en === 1'b1 && div_rst === 1'b0) fb = 1'b1;
+    #5;
+    fb = 1'b0;
+    #1.3;
+  end
+
+  // Count unknown output bits
+  task automatic check(input string label);
+    logic [28:0] outputs;
+    int found;
+    outputs = {prdata, pready, bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, pre_sel, band, icp, ratio, lock,
+               cal_fail};
+    found = 0;
+    for (int i = 0; i < 29; i++) begin
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
+    end
+    checks++;
+    unknowns += found;
+    if (found != 0) $display("# %s: %0d unknown output bits (%b)", label, found, outputs);
+  endtask
+
+  // Read every address
+  task automatic check_reads(input string label);
+    psel = 1'b1;
+    for (int address = 0; address < 16; address++) begin
+      paddr = 4'(address);
+      #0.1;
+      check($sformatf("%s, read of address %0d", label, address));
+    end
+    psel = 1'b0;
+    paddr = 4'h0;
+  endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ref_clk);
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(negedge ref_clk);
+    penable = 1'b1;
+    @(negedge ref_clk);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  initial begin
+    $display("# reset test: reset from power-up");
+    #0.1;
+    rst_n = 1'b0;
+    #0.9;
+    check("power-up reset, before any clock edge");
+    repeat (4) @(posedge ref_clk);
+    #1;
+    check("power-up reset, after clock edges");
+    check_reads("power-up reset");
+
+    rst_n = 1'b1;
+    repeat (8) @(posedge ref_clk);
+    #1;
+    check("after release");
+    check_reads("after release");
+
+    // Reset once the loop runs
+    $display("# reset test: reset while searching");
+    write_register(4'h0, 8'h05);
+    repeat (900) @(posedge ref_clk);
+    #2.1;
+    rst_n = 1'b0;
+    #0.5;
+    check("reset asserted while searching");
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check_reads("reset while searching");
+    rst_n = 1'b1;
+    repeat (8) @(posedge ref_clk);
+    #1;
+    check("after second release");
+
+    $display("# reset test: %0d checks", checks);
+    $display("reset_unknowns = %0d", unknowns);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,78 @@
+"""Tests of the logic bench's result reading"""
+
+import pytest
+
+from benches import logic
+
+RESULTS = """<?xml version="1.0" encoding="utf-8"?>
+<testsuites name="results">
+  <testsuite name="all" package="all">
+    <testcase name="first" classname="ctrl_cases" time="1.0" />
+    <testcase name="second" classname="ctrl_cases" time="1.0"><failure message="band 7, model 6" /></testcase>
+    <testcase name="third" classname="ctrl_cases" time="1.0"><error message="crash" /></testcase>
+  </testsuite>
+</testsuites>
+"""
+
+
+def write(tmp_path, text, name="results.xml"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# Cocotb results
+
+def test_failing_cases_known_answer(tmp_path):
+    path = write(tmp_path, RESULTS)
+    assert logic.parse_results(path, ["first", "second", "third"]) == ["second", "third"]
+    assert logic.parse_results(path, ["third", "first"]) == ["third"]
+
+
+def test_case_without_result_fails(tmp_path):
+    path = write(tmp_path, RESULTS)
+    with pytest.raises(logic.BenchError, match="fourth"):
+        logic.parse_results(path, ["first", "fourth"])
+
+
+def test_missing_results_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="no results file"):
+        logic.parse_results(tmp_path / "absent.xml", ["first"])
+
+
+def test_garbled_results_file_fails(tmp_path):
+    path = write(tmp_path, RESULTS[:200])
+    with pytest.raises(logic.BenchError, match="garbled"):
+        logic.parse_results(path, ["first"])
+
+
+def test_expected_cases_read_from_module(tmp_path):
+    path = write(tmp_path, "@cocotb.test()\nasync def alpha(dut):\n    pass\n\n\n@cocotb.test()\nasync def beta(dut):\n"
+                           "    pass\n\n\nasync def helper(dut):\n    pass\n", "cases.py")
+    assert logic.expected_cases(path) == ["alpha", "beta"]
+    with pytest.raises(logic.BenchError):
+        logic.expected_cases(write(tmp_path, "def nothing():\n    pass\n", "empty.py"))
+
+
+# Reset test output
+
+def test_reset_unknowns_known_answer():
+    assert logic.parse_reset_log("# reset test: 53 checks\nreset_unknowns = 7\n") == 7
+    assert logic.parse_reset_log("reset_unknowns = 0\n") == 0
+
+
+def test_reset_log_without_figure_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset_log("# reset test: 53 checks\n")
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset_log("reset_unknowns = x\n")
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset_log("reset_unknowns = 1\nreset_unknowns = 0\n")
+
+
+def test_reset_test_counts_a_register_without_reset(tmp_path, monkeypatch):
+    text = logic.RTL.read_text()
+    assert "      icp <= 4'd0;\n" in text
+    broken = write(tmp_path, text.replace("      icp <= 4'd0;\n", ""), "holdpll_ctrl.sv")
+    monkeypatch.setattr(logic, "RTL", broken)
+    assert logic.run_reset_test(tmp_path) > 0

@@ -87,7 +87,7 @@ run from lock at the typical corner; it is recorded here and not gated.
 | pfd | `spice/pfd.sp` | ref fb rst up upb dn dnb slip vdd vss | Three-state PFD of TSPC flip-flops, 250 ps reset delay through a balanced NAND pair, complementary outputs, slip flag with a 0.49 ns window at tt |
 | cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel1 pre_sel0 icp2 icp1 icp0 ibp ibn vctrl vdd vss | Single-ended pump, (code + 1) × 8 µA, dump node held at vctrl by a follower, tristate on en low, preset ladder on pre |
 | lpf | `spice/lpf.sp` | vctrl vss | 21 kΩ in series with 11 pF, 0.3 pF across |
-| vco | `spice/vco.sp` | vctrl band3 band2 band1 band0 en ibp outp outn vdd vss | Two cross-coupled three-stage rings, starved from vctrl with a bias floor, 4-bit MIM band bank on all six nodes; band 15 is fastest; en low stops it with outp low |
+| vco | `spice/vco.sp` | vctrl band3 band2 band1 band0 en ibv outp outn vdd vss | Two cross-coupled three-stage rings, lightly starved from vctrl with a small floor mirrored from ibv and a weak pfet brake, 4-bit MIM band bank on all six nodes, each bit node tied across its capacitor while its switch is off; band 15 is fastest; en low stops it with outp low |
 | dcbuf | `spice/dcbuf.sp` | inp inn out vdd vss | Differential-to-CMOS converter into the link's clkbuf_16 |
 | div2 | `spice/div2.sp` | clk rst q qb vdd vss | Resettable TSPC divide-by-2; qb drives div34 |
 | div34 | `spice/div34.sp` | clk rst sel out vdd vss | Static divide-by-3 or 4 (sel high: 4); after reset the chain's first fb edge comes on the N-th oscillator edge |
@@ -97,7 +97,7 @@ run from lock at the typical corner; it is recorded here and not gated.
 
 | Bench | Script | What it prints |
 |---|---|---|
-| vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step, the slowest and fastest band at vmid, Kvco/f |
+| vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step; then the preset taps of the corner's supply (15/36, 17/36 and 19/36 of vdd): the slowest and fastest band at the vmid tap, and Kvco/f at the lock point on the band that reaches 0.8 GHz nearest vmid |
 | loop | `benches/loop.py` | Band and vctrl for 0.8 GHz from the bands at vmid and the kept band across the window, then the transistor loop from those presets with the reference 2 ns late, for 3 µs: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, its own run time |
 | standby | `benches/standby.py` | The same start, then standby for 200 ns from lock and the exit: the first feedback edge against its reference edge and the cycles to the lock window |
 

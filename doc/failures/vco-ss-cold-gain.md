@@ -1,10 +1,16 @@
 # Oscillator gain collapses slow and cold
 
-The vco bench run once at the slow-cold crossing (ss, -40 °C, 1.71 V, resistors and capacitors high) still covers
-0.29 to 0.89 GHz with 26% band overlap, and every band reaches 0.8 GHz at vmid or above, but each band's curve is
-almost flat from 0.50 to 0.85 V (band 15: 0.775 to 0.807 GHz) and Kvco/f at 0.8 GHz is 8.7 %/V against the plan's
-18 to 36 %/V. The vctrl nfet of the starving tail is barely on below 0.85 V when its threshold is raised by the slow,
-cold corner, and the pfet brake alone sets the slope there. The loop bandwidth at that point would be about a third of
-nominal, which the 3-bit pump code cannot make up. The fix is not made yet: the tail must keep its slope over the
-whole window at this crossing (a lower-threshold or wider vctrl device, or a tail referred to the bias), and the
-crossing is listed as open. At the fast-hot crossing (ff, 125 °C, 1.71 V) every vco row holds and Kvco/f is 36 %/V.
+The vco bench run once at the slow-cold crossing (ss, -40 °C, 1.71 V, resistors and capacitors high) still covered
+0.29 to 0.89 GHz with 26% band overlap, but each band's curve was almost flat from 0.50 to 0.85 V (band 15: 0.775 to
+0.807 GHz) and Kvco/f at 0.8 GHz was 8.7 %/V against the plan's 18 to 36 %/V. The bias floor dominated the starving
+tail there. At vctrl 0.8 V each tail carried about 3 µA through the vctrl device against 10.5 µA of floor, and the
+pfet brake, whose threshold is near -1.06 V slow and cold, was off over the whole tap range, so nothing but the weak
+vctrl device moved the tail current.
+
+The floor now mirrors the oscillator's own bias leg at a quarter of the unit (about 2 µA a tail at tt), the brake is
+cut to 1 µm (it is off slow and cold whatever its size), and the vctrl device is 4.86 µm by 1 µm. The long channel
+matters as much as the width: at 1 µm the device's current rises 5.5 times per 100 mV near threshold slow and cold,
+against 8 times at 0.3 µm, which keeps the lower tap segment from flattening. With the starved share of the pull-
+down cut to about 39%, development sweeps of the tap voltages gave 19 to 38 %/V on bands 0 and 15 at all five
+conditions (the highest on band 0, which is never the lock band fast and hot), and the vco bench runs at the corners
+and crossings give the lock-point figures.
