@@ -104,6 +104,10 @@ def settle(args):
         predicted_errors = model_errors(fit, seq, vctrl, offset, cycles.max() + 1)[cycles]
         offset += measured[0] - predicted_errors[0]
     figures["model_first_error_ns"] = predicted_errors[0] * 1e9
+    t, vctrl_wave, ref_times = figures.pop("_plot")
+    plots.plot_lock(t, vctrl_wave, ref_times, measured, workdir / "loop_lock.png",
+                    f"holdpll loop, {os.environ.get('SIGNOFF_CORNER', 'dev')}, N = {seq.ratio}, band {seq.band}, "
+                    f"code {seq.icp}", model_errors=predicted_errors)
     figures["step_error_pct"] = phase.step_deviation_pct(measured, predicted_errors, seq.ref_late)
     return figures
 
@@ -131,9 +135,6 @@ def measure(wave, seq, vdd, workdir):
     inside = abs(errors) < 0.5e-9
     lock_cycle = next((k for k in range(len(inside) - 15) if inside[k:k + 16].all()), -1)
 
-    plots.plot_lock(t, wave["v(xpll.vctrl)"], ref_times, errors, workdir / "loop_lock.png",
-                    f"holdpll transistor loop, {os.environ.get('SIGNOFF_CORNER', 'dev')}, "
-                    f"N = {seq.ratio}, band {seq.band}, code {seq.icp}")
     return {
         "locked": int(locked and missing == 0 and on_frequency),
         "power_mw": supply * 1e3,
@@ -149,6 +150,7 @@ def measure(wave, seq, vdd, workdir):
         "vctrl_final_v": float(wave["v(xpll.vctrl)"][-1]),
         "_cycles": np.round((ref_times - release) / period).astype(int) - 1,
         "_errors": errors,
+        "_plot": (t, wave["v(xpll.vctrl)"], ref_times),
     }
 
 

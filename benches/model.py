@@ -491,7 +491,9 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
 
     # Filter
     ac = waves.read_wrdata(runs["blocks"][0] / "filter_ac.txt")
-    band_limit = ac["time"] <= 1e9
+    # Fit below 100 MHz, five times the ripple pole. Above it the stopped oscillator's tail devices make
+    # the vctrl load frequency dependent at ss_hot, far outside anything the loop sees.
+    band_limit = ac["time"] <= 1e8
     freq = ac["time"][band_limit]
     r, c1, c2 = fit_filter(freq, (ac["bare_re"] + 1j * ac["bare_im"])[band_limit])
     _, _, c2_loaded = fit_filter(freq, (ac["load_re"] + 1j * ac["load_im"])[band_limit])
@@ -586,7 +588,7 @@ def main():
     try:
         fits, noise = fit_ratios(args.workdir, args.header, args.netlist, args.vdd, RATIOS, noise=True,
                                  temp=args.temp)
-        figures = figures_of(fits, noise)
+        figures = figures_of(fits, noise, Path(args.workdir) / "phase_noise.png")
     except (ngspice.SimulationError, ValueError, RuntimeError, OSError, IndexError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
@@ -599,7 +601,7 @@ def main():
     return 0
 
 
-def figures_of(fits, noise):
+def figures_of(fits, noise, plot_path=None):
     figures = []
 
     # Bound figures at each ratio, worst count stack
@@ -615,6 +617,9 @@ def figures_of(fits, noise):
     fit = fits[JITTER_RATIO]
     params = fit.params
     budget = model.noise_budget(params, noise_sources(params, noise))
+    if plot_path is not None:
+        corner = os.environ.get("SIGNOFF_CORNER", "dev")
+        model.plot_phase_noise(budget, plot_path, f"Phase noise at 0.8 GHz by source, model at {corner} (estimate)")
     relock = model.relock_time(params, fit.oscillator, fit.start.band, fit.start.vlock,
                                standby_s=RELOCK_STANDBY, lock_count=model.LOCK_CYCLES, icp_code=fit.start.code)
     figures += [("jitter_ps", budget["total"] * 1e12), ("relock_us", relock * 1e6)]

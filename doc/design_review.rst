@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and arithmetic against the kit's model cards and
 Liberty tables. Each row below is a fault that the review could show with a failing case, the fix taken into the
 plan, and the test or run that covers it. A second review of the plan and the specification added the rows R1 to R3.
-"Not yet built" means the part that carries the test does not exist yet, and the item is listed in
-``signoff/pending``.
+A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. "Not yet
+built" means the part that carries the test does not exist yet, and the item is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,8 @@ plan, and the test or run that covers it. A second review of the plan and the sp
      - Crossover defined as in Section 2.2.3 of the 1.244 GHz low-power PLL paper. Bias is a weak-inversion beta
        multiplier on res_high_po, so Icp·R is PTAT only. A GAIN step sets the 3-bit pump code. Filter re-centred at
        21 kΩ, 11 pF, 0.3 pF plus load.
-     - Rows loop_bandwidth and phase_margin (model bench): not yet built.
+     - Rows loop_bandwidth and phase_margin (model bench, every corner, N = 6 and 8, at the worst GAIN count
+       error). The GAIN step and its code choice are tested in ``tests/test_model.py`` and by the logic bench.
    * - DR2
      - Band union too narrow for the corner spread. Sixteen bands 4.5% apart tuning ±6.5% span 2.2×, but covering
        0.57 to 0.84 GHz at ss_hot and ff_cold needs 2.4 to 2.5×.
@@ -37,20 +38,21 @@ plan, and the test or run that covers it. A second review of the plan and the sp
        count is too coarse.
      - high
      - 256-cycle counts, neighbour recount, cal_fail on the kept band's own count.
-     - Logic bench cases at band edges: not yet built.
+     - Logic bench cases with the target just above and just below a band edge, and the neighbour compare in
+       both orders. The model's band-search tests.
    * - DR4
      - SEARCH counts a divider held in reset, so the count hangs or reads zero at every start.
      - high
      - Oscillator and divider run in SEARCH with the PFD held. Every count has a timeout. ACQUIRE gives up after
        512 cycles, searches once more, then goes to FAULT.
-     - Logic bench cold start, dead oscillator and range-too-low cases: not yet built.
+     - Logic bench cold start at N = 6 and 8, dead oscillator and range-too-low cases.
    * - DR5
      - Restart race at standby exit. The divider's reset fell after the oscillator's enable, so div2 could miss the
        first edge and add 1.25 ns.
      - medium
      - div_rst falls on the falling reference edge half a cycle before vco_en rises. Restart budget 2.5 ns.
-     - Transistor standby-exit run at tt (``make standby``), figures in the README. Row relock (model): not yet
-       built.
+     - Transistor standby-exit runs (``make standby``), figures in the README. Row relock (model bench at
+       125 °C, restart offset from the transistor restart run). Logic bench standby-exit order case.
    * - DR6
      - The CPU budget left out the duty bench (60 mismatch runs).
      - medium
@@ -73,7 +75,9 @@ plan, and the test or run that covers it. A second review of the plan and the sp
      - high
      - The PFD is released and the pump enabled on the same reference edge as vco_en, before the first feedback
        edge. ACQUIRE entered from STANDBY skips its divider reset.
-     - The loop bench and the standby-exit run use this order. The logic that must keep it: not yet built.
+     - The loop bench and the standby-exit run use this order, and the logic bench checks that the logic keeps
+       it (``div_rst`` falls on the falling edge, ``vco_en``, ``cp_en`` and the PFD release on the next rising
+       edge, no divider reset in that ACQUIRE).
    * - R3
      - Pump steps of 8 µA cannot hold Icp·Kvco within ±7%: a gain of 29 %/V asks for 36 µA, and 32 or 40 µA is
        11% off. Two asynchronous counts of 13 over 0.2 V can read 15, leaving Icp·Kvco 22% low and the bandwidth
@@ -81,4 +85,72 @@ plan, and the test or run that covers it. A second review of the plan and the sp
      - medium
      - Count over at least 1024 cycles in GAIN, use finer steps near-geometric in size, and have the model bench
        report bandwidth and margin at the worst count error.
-     - Model bench and logic: not yet built. The pump keeps its 3-bit binary code for now.
+     - The pump has a 4-bit code in steps of at most 10% over 3.6× (pump bench rows). GAIN counts over 1024
+       cycles. The model bench prints bandwidth and margin at the worst count error.
+   * - R4
+     - Enabling the pump moved the shared bias. ``cp_en`` switched the source gates between the rails, ibp rose
+       by about 80 mV, the oscillator's floor current halved for 50 to 100 ns and UP and DN differed by up to
+       40% just after enable.
+     - high
+     - The pump's sources stay biased from a local mirror, and ``en`` steers both into the dump node. The
+       oscillator's floor has its own leg (``ibv``) from the bias core.
+     - Rows pump_enable, pump_enable_ibp and pump_enable_ibn (pump bench, every corner).
+   * - R5
+     - The preset taps follow vdd, but the benches took them as 0.75, 0.85 and 0.95 V. At 1.71 V the GAIN span
+       is 5% short and the search reach at vmid had almost no margin.
+     - high
+     - Taps are fractions of vdd, and every bench takes them from the corner's supply or from the pump's own
+       preset path.
+     - Row pump_taps. The vco bench prints search reach and Kvco/f at the corner's taps, and the product start
+       reads the taps through the pump's preset switch.
+   * - R6
+     - The loop bench could not catch a wrong preset or pump code. It set vctrl by ``.ic``, used one code at
+       every corner, dropped reference edges without a feedback edge silently and never checked the output
+       frequency.
+     - high
+     - The loop bench starts as the product does. It searches the band at vmid, runs GAIN on counts from
+       short frequency runs at the pump's taps, holds vctrl at the vmid tap through the preset switch at the
+       operating point, counts unmatched reference edges and checks clk_out against N·f_ref.
+     - Rows lock_typical and lock_corners on that start. The fault that swaps the tap decode must fail
+       loop_bandwidth.
+   * - R7
+     - Kvco collapses slow and cold. At ss, −40 °C, 1.71 V the floor carried most of each tail current and the
+       brake was off, so Kvco/f at 0.8 GHz was 8.7 %/V.
+     - high
+     - Floor cut to about a quarter of the bias unit on its own leg, vctrl device widened and lengthened.
+     - Row kvco_lock at every corner, and the crossing rows cross_slow_cold_* and cross_fast_hot_* (vco bench
+       through ``at``).
+   * - R8
+     - slip changes up to 1.4 ns after the reference edge, inside the capture window of reference-clocked
+       flip-flops, and a PFD released before the reference arrives drives UP for a whole cycle.
+     - medium
+     - slip is sampled on the falling reference edge. The release outputs leave registers on the reference
+       edge, after it has reached the PFD.
+     - Logic bench cases for slip 1 ps and 1.4 ns after the edge. The flow's constraints are not written yet.
+   * - R9
+     - The first loop bench took 50 to 75 CPU minutes a corner and a whole CI run 69 to 103 minutes.
+     - high
+     - The loop runs only as long as the model predicts, with KLU.
+     - Bench times of the whole CI run in the README.
+   * - R10
+     - A fixed 1.5 µs run is too short for ss_hot from the vmid tap and too long for the CPU budget.
+     - high
+     - The run length follows the model's settling prediction at the corner, plus the 32-cycle lock decision
+       and 20 cycles of margin.
+     - Loop bench, every corner; its run length and CPU time are printed and recorded in the README.
+   * - R11
+     - Holding Icp·Kvco constant leaves the crossover at N = 6 a third higher than at N = 8.
+     - high
+     - GAIN holds Icp times the count difference, which is Icp·Kvco/N.
+     - Model bench at N = 6 and 8. Logic bench case where both ratios with equal Kvco/f pick the same code.
+   * - R12
+     - Power and spur over the last microsecond of a short run measure acquisition, not lock.
+     - medium
+     - Power and spur are taken over the lock decision's 32 cycles, and the bench prints the window.
+     - Rows power and ref_spur.
+   * - R13
+     - The GAIN tolerance of ±7% cannot be met. Code rounding, two counts in the difference and the tap span
+       stack to about +16/−13%.
+     - low
+     - The model holds the rows at the worst stack, with each count started 300 cycles after its tap change.
+     - Model bench, bandwidth and margin at the worst count error, every corner and both ratios.

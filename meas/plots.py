@@ -27,8 +27,8 @@ def plot_tuning(freqs, vpoints, path, title):
     plt.close(figure)
 
 
-def plot_lock(time, vctrl, ref_times, errors, path, title):
-    """vctrl and phase error against time, in two panels."""
+def plot_lock(time, vctrl, ref_times, errors, path, title, model_errors=None):
+    """vctrl and phase error against time, in two panels, with the model's errors if given."""
     time = np.asarray(time, dtype=float)
     vctrl = np.asarray(vctrl, dtype=float)
     ref_times = np.asarray(ref_times, dtype=float)
@@ -40,7 +40,13 @@ def plot_lock(time, vctrl, ref_times, errors, path, title):
     upper.set_ylabel("vctrl (V)")
     upper.set_title(title)
     upper.grid(True, alpha=0.3)
-    lower.plot(ref_times * 1e6, errors * 1e9, marker=".", linestyle="-")
+    lower.plot(ref_times * 1e6, errors * 1e9, marker=".", linestyle="-", label="transistors")
+    if model_errors is not None:
+        model_errors = np.asarray(model_errors, dtype=float)
+        if model_errors.shape != errors.shape:
+            raise ValueError("model errors differ in length from the measured ones")
+        lower.plot(ref_times * 1e6, model_errors * 1e9, linestyle="--", label="model")
+        lower.legend()
     lower.set_xlabel("time (us)")
     lower.set_ylabel("phase error (ns)")
     lower.grid(True, alpha=0.3)

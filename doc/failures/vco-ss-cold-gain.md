@@ -14,3 +14,8 @@ against 8 times at 0.3 µm, which keeps the lower tap segment from flattening. W
 down cut to about 39%, development sweeps of the tap voltages gave 19 to 38 %/V on bands 0 and 15 at all five
 conditions (the highest on band 0, which is never the lock band fast and hot), and the vco bench runs at the corners
 and crossings give the lock-point figures.
+
+The vco bench run at the slow-cold crossing after the change still gives 10.2 %/V at the lock point, but for another
+reason. At the vmid tap band 15 runs at 0.819 GHz and band 14 near 0.72 GHz, a 14% top step, so 0.8 GHz lies on band
+15 at 0.668 V, below the low tap, where the vctrl device is off and the brake is off. On the taps themselves band 15
+tunes at 19 to 26 %/V. The top step is in the note on the top-band overlap, and this crossing stays open.

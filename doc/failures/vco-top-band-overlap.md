@@ -16,3 +16,6 @@ a development sweep of bands 14 and 15 then gave 26% overlap at tt, 17% at ss_ho
 hot. Slow and cold the brake stays off, and that pair still gapped by 18% in the same sweep, so the slow-cold
 crossing's overlap remains open. The bank itself needs smaller top steps for that, for instance a least significant
 unit that is a smaller share of the fixed node load.
+
+The vco bench with the brake gives an overlap of 24.1% at tt, 17.1% at ss_hot, 35.7% at ff_cold and 44.3% fast and
+hot, and -17.7% slow and cold (vco bench, the three corners and both crossings, schematic).
