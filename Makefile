@@ -50,14 +50,18 @@ phase-noise:
 	@mkdir -p doc/plots
 	cp $(SIM).model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
 
-# Standby exit from lock at tt and ss_hot, both ratios (recorded, not gated)
-standby:
-	@mkdir -p doc/plots build/standby
-	for corner in tt ss_hot; do for ratio in 6 8; do \
-	  HOLDPLL_RATIO=$$ratio signoff sim signoff/holdpll.toml standby --corner $$corner \
-	    2>&1 | tee build/standby/$$corner.n$$ratio.log; \
-	  cp $(SIM).standby/spec/standby/$$corner/standby_exit.png doc/plots/standby_exit_$${corner}_n$$ratio.png; \
-	done; done
+# Standby exit from lock at tt and ss_hot, both ratios, four runs side by side (recorded, not gated)
+STANDBY_RUNS := tt.6 tt.8 ss_hot.6 ss_hot.8
+
+standby: $(addprefix standby-,$(STANDBY_RUNS))
+
+standby-%:
+	@mkdir -p build/standby doc/plots
+	cp signoff/holdpll.toml build/standby/standby_$(subst .,_,$*).toml
+	HOLDPLL_RATIO=$(lastword $(subst ., ,$*)) signoff sim build/standby/standby_$(subst .,_,$*).toml standby \
+	  --corner $(firstword $(subst ., ,$*)) 2>&1 | tee build/standby/$*.log
+	cp build/signoff/standby_$(subst .,_,$*).sim.standby/spec/standby/$(firstword $(subst ., ,$*))/standby_exit.png \
+	  doc/plots/standby_exit_$(subst .,_n,$*).png
 
 clean:
 	rm -rf build

@@ -133,7 +133,7 @@ def alter_switches(vdd, up, dn, enable=True):
 
 def blocks_deck(cells, header, netlist, vdd, starts):
     """Pump currents and leakage (DC), pump noise, filter admittance bare and loaded (AC)."""
-    jitter = starts[JITTER_RATIO]
+    jitter = starts.get(JITTER_RATIO, next(iter(starts.values())))
     lines = head("pump and filter", header, netlist, vdd)
     lines += ["* bias and the pump on a held vctrl, with the stopped oscillator on it",
               cells.bias(), *static("bias_en", vdd), *static("vco_en", 0.0),

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loopdeck, model as model_bench                 # noqa: E402
+from benches import loop, loopdeck, model as model_bench           # noqa: E402
 from meas import edges, ngspice, phase, plots, waves               # noqa: E402
 
 F_REF = 100e6
@@ -38,9 +38,10 @@ def main():
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/standby"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD", "1.8"))
     parser.add_argument("--ratio", type=int, choices=(6, 8), default=int(os.environ.get("HOLDPLL_RATIO", "8")))
-    parser.add_argument("--enter", type=int, default=150, help="reference edge that enters standby")
+    parser.add_argument("--enter", type=int, default=0,
+                        help="reference edge that enters standby (default: 40 cycles after the model settles)")
     parser.add_argument("--hold", type=int, default=20, help="standby length in reference cycles")
-    parser.add_argument("--after", type=float, default=1.5e-6, help="run time after the exit")
+    parser.add_argument("--after", type=float, default=0.8e-6, help="run time after the exit")
     args = parser.parse_args()
     if not args.header or not args.netlist:
         sys.exit("standby: need --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")
@@ -52,15 +53,22 @@ def main():
     try:
         # Start as the loop bench does
         say(f"running the band search and the GAIN counts at N = {args.ratio}")
-        start = model_bench.fit_corner(workdir / "model", args.header, args.netlist, vdd, args.ratio).start
+        fit = model_bench.fit_corner(workdir / "model", args.header, args.netlist, vdd, args.ratio)
+        start = fit.start
         band = start.band
+
+        # Enter standby once the model says the loop has settled
+        seq = loopdeck.Sequence(band=band, icp=start.code, ratio=args.ratio)
+        if not args.enter:
+            errors = loop.model_errors(fit, seq, start.taps["mid"], loop.bench_offset(fit, seq), loop.MODEL_CYCLES)
+            args.enter = seq.start_edge + loop.settle_cycles(errors) + 40
 
         # Lock, hold standby, exit
         leave = args.enter + args.hold
-        seq = loopdeck.Sequence(band=band, icp=start.icp_code, ratio=args.ratio, standby=[(args.enter, leave)])
+        seq.standby = [(args.enter, leave)]
         seq.stop = loopdeck.ref_edge(leave, seq) + args.after
         data = loopdeck.write_deck(workdir / "standby.sp", args.header, args.netlist, seq, vdd)
-        say(f"band {band}, code {start.icp_code}, standby from edge {args.enter} to {leave}, "
+        say(f"band {band}, code {start.code}, standby from edge {args.enter} to {leave}, "
             f"run to {seq.stop * 1e6:.2f} us")
         ngspice.run("standby.sp", workdir, workdir / "standby.log")
         wave = waves.read_wrdata(workdir / data)
@@ -90,7 +98,8 @@ def main():
         sys.exit(1)
 
     print(f"band = {band}")
-    print(f"icp_code = {start.icp_code}")
+    print(f"icp_code = {start.code}")
+    print(f"enter_edge = {args.enter}")
     print(f"peak_error_after_exit_ps = {errors[np.argmax(np.abs(errors))] * 1e12:.1f}")
     print(f"peak_error_cycle = {int(np.argmax(np.abs(errors)))}")
     print(f"error_before_standby_ps = {np.mean(errors_before[-16:]) * 1e12:.1f}")

@@ -2,129 +2,185 @@
 
 holdpll is an integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 100 MHz reference by 6 or 8 and gives
 the 0.6 or 0.8 GHz forwarded transmit clock of a chiplet die-to-die link. A 4-bit band bank sets the ring
-oscillator's range and the loop tunes it within the band. In standby the oscillator is stopped, the pump is
-tristated, and the band code and the filter voltage are kept, so the loop relocks within about a microsecond of
-standby exit instead of searching the bands again.
+oscillator's range, and the loop tunes it within the band. After a band search the control logic measures the
+oscillator gain at two preset taps and picks the pump current that holds the loop bandwidth near 3.3 MHz at either
+ratio. In standby the oscillator is stopped, the pump is tristated, and the band code, the pump code and the filter
+voltage are kept, so the loop relocks within about a microsecond of standby exit instead of searching the bands
+again.
 
 ```
  ref ──►┌─────┐ up/upb ┌───────┐ vctrl ┌──────────────┐ outp/outn ┌───────┐ clk_out
         │ pfd ├───────►│ cpump ├──┬───►│ vco, 6 nodes ├──────────►│ dcbuf ├────► link clock driver
   fb ┌─►│     ├dn/dnb─►│ + pre │  │    │ 4-bit bands  │           └───────┘
      │  └──┬──┘        └───▲───┘ ┌┴──┐ └──────┬───────┘
-     │     │ slip          │ ibp │lpf│        │ outp
-     │     ▼               │ ibn └───┘  ┌─────▼────┐ qb ┌──────────┐
-     │  control logic    ┌─┴──┐         │ div2     ├───►│ div34    ├─┐
-     │  (not built yet)  │bias│         │ TSPC ÷2  │    │ ÷3 or ÷4 │ │ fb, 100 MHz
-     │                   └────┘         └──────────┘    └──────────┘ │
+     │     │ slip   ibp ibn│     │lpf│        │ outp
+     │     ▼             ┌─┴──┐  └───┘  ┌─────▼────┐ qb ┌──────────┐
+     │  ┌─────────────┐  │bias├─ibv──►  │ div2     ├───►│ div34    ├─┐
+     │  │holdpll_ctrl │  └────┘         │ TSPC ÷2  │    │ ÷3 or ÷4 │ │ fb, 100 MHz
+     │  │(SV, ref_clk)│ band, icp, pre, pre_sel, vco_en, cp_en,      │
+     │  └─────────────┘ div_rst, pfd_rst, ratio, bias_en             │
      └───────────────────────────────────────────────────────────────┘
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the kit's nfet_01v8 and pfet_01v8, with res_high_po
 resistors and cap_mim_m3_1 capacitors, junction areas and estimated wire loads. The reason for each device size is
-given beside the device.
+given beside the device. The control logic is synthesisable SystemVerilog clocked by the reference, and one Python
+model carries the loop's transfer functions, a cycle-by-cycle loop and the noise budget.
 
 ## Results
 
-Every figure below comes from the schematic (with estimated wire loads), not from an extracted layout, and names
-the run that made it. No figure comes from the model yet. "CI run" is one whole `.ci/run` on a clean clone of this
-tree (benches at tt, ss_hot and ff_cold in one `signoff run`); "standby run" is one run of `benches/standby.py` at
-tt with the same blocks. The loop figures at ff_cold come from the CI run's own ff_cold loop deck, run again alone
-to its end (49 minutes of ngspice), because the CI run stopped it at an hour.
+Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet. "CI run" is one
+whole `.ci/run` on a clean clone of this tree, with every bench at tt, ss_hot and ff_cold in one `signoff run`. Loop
+figures are from the transistor loop, bandwidth, margin, jitter and relock from the loop model fitted to the block
+benches at the same corner. Jitter and phase noise are estimates from the oscillator's simulated impulse sensitivity
+and the devices' `.noise`, because ngspice's devices are silent in a transient.
 
-| Figure | tt | ss_hot | ff_cold | Specification | Run |
+| Figure | tt | ss_hot | ff_cold | Specification | Source, run |
 |---|---|---|---|---|---|
-| Loop locked at 0.8 GHz (N = 8) | yes | yes | yes | locked | loop bench, CI run |
-| Power at 0.8 GHz (IP supply, last 1 µs) | 2.06 mW | 1.70 mW | 2.56 mW | ≤ 10 mW at tt | loop bench, CI run |
-| Reference spur at clk_out | −81.6 dBc | −74.4 dBc | −70.9 dBc | ≤ −35 dBc | loop bench, CI run |
-| Static phase error (mean of the last 32 cycles) | 12.0 ps | 23.3 ps | 12.3 ps | ≤ 200 ps | loop bench, CI run |
-| Band and vctrl preset for 0.8 GHz | 12, 0.935 V | 15, 0.925 V | 7, 0.840 V | | loop bench, CI run |
-| Lowest frequency (band 0, 0.50 V) | 0.382 GHz | 0.263 GHz | 0.553 GHz | ≤ 0.6 GHz | vco bench, CI run |
-| Highest frequency (band 15, 1.20 V) | 1.073 GHz | 0.863 GHz | 1.359 GHz | ≥ 0.8 GHz | vco bench, CI run |
-| Overlap of neighbouring bands | 61.0% | 61.8% | 65.2% | ≥ 10% of a band | vco bench, CI run |
-| Largest band step at vmid | 8.3% | 10.0% | 6.7% | | vco bench, CI run |
-| Slowest and fastest band at vmid | 0.430, 0.977 GHz | 0.306, 0.781 GHz | 0.613, 1.240 GHz | ≤ 0.624, ≥ 0.768 GHz (own rows) | vco bench, CI run |
-| Kvco/f at 0.8 GHz | 28.2 %/V | 31.8 %/V | 24.7 %/V | | vco bench, CI run |
+⟨RESULTS⟩
 
-The tt range misses the plan's 1.18 GHz top (1.07 GHz), because the bank was centred so that the corner rows hold.
-One vco bench run at the crossings (ss, −40 °C, 1.71 V and ff, 125 °C, 1.71 V, outside CI) meets every vco row, but
-slow and cold Kvco/f at 0.8 GHz falls to 8.7 %/V, which is listed as open. Phase noise and random jitter have not
-been estimated yet.
+The crossings are rows of the project's own configuration on the vco bench (CI run, schematic):
 
-Standby exit at tt (standby run, 20 reference cycles of standby from lock, schematic):
+| Figure | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | Row |
+|---|---|---|---|
+⟨CROSSINGS⟩
 
-| Figure | Value |
-|---|---|
-| Phase error before standby | −12 ps |
-| First feedback edge against its reference edge | +8 ps |
-| Largest phase error after the exit | +241 ps, 3 cycles after the exit |
-| Cycles until 16 consecutive cycles are inside ±0.5 ns | 0 (inside from the first compared cycle) |
-| Cycles until within 20 ps of the final error | 40 |
-| vctrl change over the standby | −0.08 mV |
+The duty rows run 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. ⟨DUTY⟩
 
-The corner figures and what is still open are in `signoff/pending`, which CI prints.
+Standby exit (`make standby`, transistor loop, 20 reference cycles of standby from lock, schematic, run once
+outside CI). The pump code is the one GAIN picks at that corner and ratio.
+
+| Figure | tt, N = 6 | tt, N = 8 | ss_hot, N = 6 | ss_hot, N = 8 |
+|---|---|---|---|---|
+⟨STANDBY⟩
+
+What is not met or not built yet is in `signoff/pending`, which CI prints.
 
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice 45, the SKY130 PDK
-under `$PDK_ROOT`, GNU make and Python 3 with numpy, matplotlib and pytest. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-
-Two commands do all the work on a fresh machine:
+under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with `read_slang`, GNU make and Python 3 with numpy, matplotlib,
+pytest and cocotb. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the transistor loop at the typical corner and writes `doc/plots/lock_tt.png` |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-
-`make vco` runs the band sweep alone and writes `doc/plots/vco_tuning_tt.png`. `make standby` runs the standby-exit
-run from lock at the typical corner; it is recorded here and not gated.
+| `make test` | Runs the unit tests, lints and synthesises the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make loop` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` |
+| `make vco` | Runs the band sweep at tt and writes `doc/plots/vco_tuning_tt.png` |
+| `make phase-noise` | Runs the model bench at tt and writes `doc/plots/phase_noise_tt.png` |
+| `make standby` | Runs the standby exit at tt and ss_hot, N = 6 and 8, four runs side by side (not gated) |
+| `make lint`, `make synth` | Verilator `-Wall` lint and a Yosys synthesis of `holdpll_ctrl` that fails on any latch |
 
 ## Blocks
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | en ibp ibn vdd vss | Weak-inversion beta multiplier on res_high_po with a start-up branch; a consumer's pfet W = 4 µm, L = 1 µm on ibp sources 8 µA, an nfet W = 2 µm, L = 1 µm on ibn sinks 8 µA (tt, 27 °C) |
+| bias | `spice/bias.sp` | en ibp ibn ibv vdd vss | Weak-inversion beta multiplier on res_high_po with a start-up branch. A pfet W = 4 µm, L = 1 µm on ibp sources the 8 µA unit, an nfet W = 2 µm, L = 1 µm on ibn or ibv sinks it (tt, 27 °C). ibv is the oscillator's own leg from the core |
 | pfd | `spice/pfd.sp` | ref fb rst up upb dn dnb slip vdd vss | Three-state PFD of TSPC flip-flops, 250 ps reset delay through a balanced NAND pair, complementary outputs, slip flag with a 0.49 ns window at tt |
-| cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel1 pre_sel0 icp2 icp1 icp0 ibp ibn vctrl vdd vss | Single-ended pump, (code + 1) × 8 µA, dump node held at vctrl by a follower, tristate on en low, preset ladder on pre |
+| cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss | Single-ended pump. Code k gives 2.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (19.8 to 70.6 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to a ladder tap (pre_sel 00 vmid 17/36, 01 low 15/36, 10 high 19/36 of vdd) |
 | lpf | `spice/lpf.sp` | vctrl vss | 21 kΩ in series with 11 pF, 0.3 pF across |
-| vco | `spice/vco.sp` | vctrl band3 band2 band1 band0 en ibv outp outn vdd vss | Two cross-coupled three-stage rings, lightly starved from vctrl with a small floor mirrored from ibv and a weak pfet brake, 4-bit MIM band bank on all six nodes, each bit node tied across its capacitor while its switch is off; band 15 is fastest; en low stops it with outp low |
+| vco | `spice/vco.sp` | vctrl band3 band2 band1 band0 en ibv outp outn vdd vss | Two cross-coupled three-stage rings, lightly starved from vctrl with a small floor mirrored from ibv and a weak pfet brake, 4-bit MIM band bank on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. en low stops it with outp low |
 | dcbuf | `spice/dcbuf.sp` | inp inn out vdd vss | Differential-to-CMOS converter into the link's clkbuf_16 |
-| div2 | `spice/div2.sp` | clk rst q qb vdd vss | Resettable TSPC divide-by-2; qb drives div34 |
-| div34 | `spice/div34.sp` | clk rst sel out vdd vss | Static divide-by-3 or 4 (sel high: 4); after reset the chain's first fb edge comes on the N-th oscillator edge |
-| holdpll | `spice/holdpll.sp` | see the file | Top level that joins the blocks; included by the loop decks |
+| div2 | `spice/div2.sp` | clk rst q qb vdd vss | Resettable TSPC divide-by-2. qb drives div34 |
+| div34 | `spice/div34.sp` | clk rst sel out vdd vss | Static divide-by-3 or 4 (sel high: 4). After reset the chain's first fb edge comes on the N-th oscillator edge |
+| holdpll | `spice/holdpll.sp` | see the file | Top level that joins the blocks, included by the loop decks |
+| holdpll_ctrl | `rtl/holdpll_ctrl.sv` | ref_clk rst_n fb slip, APB (psel penable pwrite paddr pwdata prdata pready), bias_en vco_en cp_en pfd_rst div_rst pre pre_sel band icp ratio lock cal_fail | Control logic clocked by the reference |
+
+## Control logic
+
+`holdpll_ctrl` starts the bias, searches the band at the vmid tap, measures the gain, acquires and then holds lock.
+The band search counts feedback cycles over 256 reference cycles against 256, MSB first, and then counts the kept
+band and its neighbour again and keeps the nearer. GAIN counts over 1024 cycles at the low and the high tap, each
+count 300 cycles after the tap changes, and sets the pump code from the count difference so that Icp times the
+difference, which is Icp·Kvco/N, stays at its target at both ratios. The feedback-domain counter is started and
+stopped by a two-flop handshake, and every count has a timeout that returns zero. slip is sampled on the falling
+reference edge. Verilator lint with `-Wall` is clean, and Yosys maps it to ⟨CELLS⟩ generic cells, 167 of them
+flip-flops, with no latch.
+
+| Code | State | Outputs | Leaves when |
+|---|---|---|---|
+| 0 | OFF | bias, oscillator and pump off, div_rst and pfd_rst high | enable set |
+| 1 | BIAS | bias_en high | after 256 cycles |
+| 2 | SEARCH | oscillator and divider running, pre high at vmid, pump off, PFD in reset | after a 300-cycle settle, four binary steps and the neighbour compare; FAULT with cal_fail if the kept count is 0 or more than 12 from 256 |
+| 3 | GAIN | as SEARCH, at the low tap, then the high tap, then vmid | after a 300-cycle wait before each 1024-cycle count and before leaving |
+| 4 | ACQUIRE | pre low, one cycle of divider reset (not after STANDBY), then PFD released and pump on | 16 cycles without slip: LOCKED. 512 cycles: SEARCH once, then FAULT |
+| 5 | LOCKED | lock high | 4 slip cycles in a row: ACQUIRE (SEARCH with auto_search). Standby request: STANDBY |
+| 6 | STANDBY | oscillator and pump off, div_rst and pfd_rst high, band and code held | standby cleared: div_rst falls on the falling edge, then ACQUIRE with vco_en, cp_en and the PFD release on the next rising edge |
+| 7 | FAULT | bias on, oscillator and pump off, cal_fail kept | enable cleared; the next enable starts again from BIAS |
+
+Standby is taken only from LOCKED, and a request in any other state waits. A write that changes the ratio, or any
+write to BAND, restarts the search from any state after BIAS; during STANDBY the restart waits for the exit.
+
+The registers are 8 bits wide behind an APB port on ref_clk. pready is always high, prdata reads 0 while psel is
+low, and writes to read-only or unused addresses are ignored.
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | read/write | 0 enable, 1 standby, 2 ratio (1: divide by 8), 3 auto_search, 4 manual band | 0x04 |
+| 0x1 | STATUS | read | 2:0 state, 3 lock, 4 cal_fail | 0x00 |
+| 0x2 | BAND | read/write | write 3:0: manual band, and search again. Read 3:0: band in use, 7:4: manual band | 0x00 |
+| 0x3 | ICP | read | 3:0 pump code from GAIN | 0x00 |
+| 0x4, 0x5 | SEARCH_COUNT | read | kept band's own 256-cycle count, bits 7:0 and 11:8 | 0 |
+| 0x6, 0x7 | GAIN_LOW | read | 1024-cycle count at the low tap | 0 |
+| 0x8, 0x9 | GAIN_HIGH | read | 1024-cycle count at the high tap | 0 |
+
+## Loop model
+
+`model/holdpll_model.py` holds one set of loop parameters and three views of it. The open loop is
+Icp/(2π)·Z(s)·2πKvco/(N·s) with the half-cycle sampling delay, from which the crossover (the loop bandwidth of the
+specification), the phase margin and the closed-loop −3 dB frequency follow. The cycle-by-cycle loop steps the PFD,
+the filter states, the oscillator phase, the divider, the lock counter, standby droop and the restart offset, and
+the logic's cocotb bench closes its loops around it. The noise budget fits the oscillator's form N0/f²·(1 + fc/f)
+from its impulse sensitivity (20 charge kicks on one ring node in one transient) and `.noise` of the ring at 12
+points of the cycle, adds the pump, R, divider and reference (−130 dBc/Hz at 10 kHz, −150 dBc/Hz floor, assumed),
+carries each through its closed-loop transfer and integrates from 10 kHz to 50 MHz. The divider's part is a smaller
+kT/C estimate from its edge slews, not kicks. Its tests include a second-order type-II loop with a closed-form
+crossover, step response and integrated noise.
+
+The GAIN target is 2,100 µA·count, which puts the tt crossover near 3.3 MHz, the geometric mean of the window.
+Code rounding (up to ±4.9% between codes), two counts in a difference of 35 to 77 and the tap span's ±5% with vdd
+stack to about +17/−14% of Icp·Kvco/N. The model bench prints bandwidth and margin at both ends of the count error
+at each ratio and keeps the worse. Relock is the model's time from standby exit to the lock flag after 100 µs of
+standby at 125 °C, with the droop from the pump's own leakage run and the restart offset from a transistor restart
+run at the same corner.
+
+⟨PHASE_NOISE⟩
 
 ## Benches
 
 | Bench | Script | What it prints |
 |---|---|---|
-| vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step; then the preset taps of the corner's supply (15/36, 17/36 and 19/36 of vdd): the slowest and fastest band at the vmid tap, and Kvco/f at the lock point on the band that reaches 0.8 GHz nearest vmid |
-| loop | `benches/loop.py` | Band and vctrl for 0.8 GHz from the bands at vmid and the kept band across the window, then the transistor loop from those presets with the reference 2 ns late, for 3 µs: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, its own run time |
-| standby | `benches/standby.py` | The same start, then standby for 200 ns from lock and the exit: the first feedback edge against its reference edge and the cycles to the lock window |
+| vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step. Then at the preset taps of the corner's supply: the slowest and fastest band at vmid, and Kvco/f at the 0.8 GHz lock point |
+| pump | `benches/pump.py` | Every code over the window: `icp_error_pct` against its ratio times the bias unit, `icp_monotonic`, `mismatch_pct`. The first cycle after enable against settled, `ibp_step_mv`, `ibn_step_mv`, the three taps and `tap_error_mv`, `leakage_na` in tristate |
+| duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz` |
+| model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg` at N = 6 and 8, `jitter_ps`, `relock_us` and the unbound figures |
+| loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges` |
+| logic | `benches/logic.py` | The cocotb cases around the model on Icarus and the Icarus reset test: `failures`, `reset_unknowns` |
+| standby | `benches/standby.py` | The loop bench's start, lock, standby for 20 cycles and the exit: error before standby, first feedback edge, largest error after the exit, cycles to the lock window |
 
-The loop bench starts the oscillator as a standby exit does: div_rst falls on the falling reference edge, then
-vco_en, cp_en and the release of the PFD come together on the next rising edge, before the first feedback edge.
-The oscillator is started 2 ns ahead of the reference edge, so the loop sees a 2 ns phase step. Locked means that
-over the last 32 reference cycles every phase error at the PFD inputs is inside ±0.5 ns and the mean of the last 16
-differs from the mean of the 16 before by under 20 ps. A run whose vctrl reaches 0.15 V from a rail is stopped there
-and reported as not locked.
+The loop starts as the product does. The band is the logic's search on counts from one run of every band at the
+vmid tap, and the pump code is GAIN's choice on counts from short runs at the low and high taps, whose voltages
+are read through the pump's own preset switch. The transient starts from the operating point with pre high, so
+vctrl sits at the vmid tap through the preset switch with the oscillator stopped. Then div_rst falls on the
+falling reference edge, and pre falls and vco_en and cp_en rise together on the next rising edge, 2 ns ahead of the
+reference edge that the PFD is released on, so the loop sees a 2 ns phase step and the frequency error of the vmid
+tap. The run lasts as long as the model, fitted at the corner, predicts for every later error to stay within 20 ps,
+plus the 32-cycle lock decision and 20 cycles of margin. Locked means that over the last 32 reference cycles every
+phase error is inside ±0.5 ns, the mean of the last 16 differs from the mean of the 16 before by under 20 ps, no
+reference edge lacks its feedback edge, and clk_out runs within 0.1% of 0.8 GHz. Power and spur are taken over the
+same 32 cycles. step_error_pct is the largest difference between the transistors' and the model's phase error,
+cycle by cycle from the release, as a share of the 2 ns step, with the model's first error matched to the
+transistors'.
 
-`benches/dev/loop_behavioural.sp` is a behavioural loop (ideal pump, oscillator and divider) used only to check the
-loop parameters and the measurements before the blocks existed. It is never judged.
+![Lock at tt](doc/plots/lock_tt.png)
 
 ## Bench times
 
-From the CI run on this 8-core machine, with every bench at every corner started together:
+From the CI run on this 8-core machine, with every bench started together (wall time of each run, one ngspice
+thread a run):
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| vco | 446 s | 388 s | 547 s |
-| loop | 3,145 s | 2,931 s | stopped after 3,600 s of ngspice (see below) |
-| fault (loop at tt, UP and DN swapped; stops when vctrl reaches a rail) | 336 s | | |
-
-The loop bench spends 4 to 5 minutes on the band preset and the rest on the 3.06 µs transistor transient, about
-14 ms a time point at a 25 ps maximum step. That is three times the plan's 15 minutes a corner and is listed as
-open. In that CI run the measurement code's own one-hour stop ended the ff_cold loop; that stop now only catches a
-hung run, and the bench limit is 110 minutes. The whole CI run took 69 minutes in all (63 for the benches, 6 for the fault).
+⟨TIMES⟩
 
 ## Design review and failures
 

@@ -9,3 +9,9 @@ Newton iterations a time point instead of 4.2 (250 ns trial decks at tt and ff_c
 longer. The stop in the measurement code now only catches a hung run (6 hours), the bench limit is 110 minutes,
 and the run time is listed as open against the plan's 15 minutes. A trial with `.options bypass=1` ran 19% faster
 but moved the pump's internal bias by 0.13 V in 150 ns at tt, so it was not used.
+
+That landed tree's whole CI run then took about 103 minutes, so the loop bench was rebuilt around the product's
+own start. It now runs only as long as the loop model, fitted at the corner first, predicts for settling within
+20 ps, plus the 32-cycle lock decision and 20 cycles of margin, and it uses KLU, which gave identical edge times
+to 0.01 ps and about 10% less CPU in a 150 ns trial at tt. A trial with a 50 ps maximum step saved about 22% but
+moved vctrl by 5.6 mV and the feedback edges by about 50 ps after 250 ns, so the step stays at 25 ps.

@@ -18,4 +18,13 @@ and crossings give the lock-point figures.
 The vco bench run at the slow-cold crossing after the change still gives 10.2 %/V at the lock point, but for another
 reason. At the vmid tap band 15 runs at 0.819 GHz and band 14 near 0.72 GHz, a 14% top step, so 0.8 GHz lies on band
 15 at 0.668 V, below the low tap, where the vctrl device is off and the brake is off. On the taps themselves band 15
-tunes at 19 to 26 %/V. The top step is in the note on the top-band overlap, and this crossing stays open.
+tunes at 19 to 26 %/V. The top step is in the note on the top-band overlap.
+
+A second attempt raised the starved share of the pull-down to about 45% (1.35 µm starved, 1.63 µm direct), cut the
+band-bank unit to 1.38 µm by 1.38 µm and the brake to 0.42 µm by 0.4 µm. Slow and cold each top band now tunes over
+13 to 15% instead of 11%, and the top step falls to about 12%. The whole ring runs about 4% slower, so band 15 sits
+at 0.787 GHz at vmid and reaches 0.8 GHz at 0.862 V, above vmid, where the curve is steep. The vco bench at the
+slow-cold crossing then gives 12.3% overlap and 32.5 %/V at the lock point. The brake balances the two crossings. At
+0.5 µm it lifted the fast-hot gain at the lock to 36.7 %/V, and without it the slow-cold overlap fell to 8.8%. The
+same bench meets every vco row at tt, ss_hot, ff_cold and fast and hot (33.7 %/V there). These are schematic runs of
+the vco bench at the three corners and both crossings, made before the final CI run.

@@ -19,3 +19,6 @@ unit that is a smaller share of the fixed node load.
 
 The vco bench with the brake gives an overlap of 24.1% at tt, 17.1% at ss_hot, 35.7% at ff_cold and 44.3% fast and
 hot, and -17.7% slow and cold (vco bench, the three corners and both crossings, schematic).
+
+The bank unit was then cut to 1.38 µm by 1.38 µm with the starved share raised to about 45%, which closes the
+slow-cold crossing (12.3%), as the note on the slow-cold gain describes.
