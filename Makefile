@@ -57,7 +57,7 @@ standby: $(addprefix standby-,$(STANDBY_RUNS))
 
 standby-%:
 	@mkdir -p build/standby doc/plots
-	cp signoff/holdpll.toml build/standby/standby_$(subst .,_,$*).toml
+	cat signoff/holdpll.toml benches/standby.toml > build/standby/standby_$(subst .,_,$*).toml
 	HOLDPLL_RATIO=$(lastword $(subst ., ,$*)) signoff sim build/standby/standby_$(subst .,_,$*).toml standby \
 	  --corner $(firstword $(subst ., ,$*)) 2>&1 | tee build/standby/$*.log
 	cp build/signoff/standby_$(subst .,_,$*).sim.standby/spec/standby/$(firstword $(subst ., ,$*))/standby_exit.png \

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import vco  # noqa: E402
 from meas import duty, edges, ngspice, waves  # noqa: E402
 
 TARGETS = (0.6e9, 0.8e9)
@@ -35,52 +36,6 @@ STEPS_PER_PERIOD = 50
 PLAN_LOW = 0.95
 PLAN_HIGH = 1.03
 
-DECK = """\
-* holdpll output duty bench
-.include "{header}"
-.include "{netlist}"
-.options method=trap
-
-* supplies, the link driver on its own
-Vdd vdd 0 {{vdd}}
-Vdriver vdd_driver 0 {{vdd}}
-
-* static codes through the output resistance of a register, enable through a kit buffer
-Vhigh bias_en_in 0 {{vdd}}
-Vlow div_rst_in 0 0
-Venable enable_in 0 PWL(0 0 {enable_at} 0 {enable_edge} {{vdd}})
-Vband3 band3_in 0 0
-Vband2 band2_in 0 0
-Vband1 band1_in 0 0
-Vband0 band0_in 0 0
-Rbias_en bias_en_in bias_en 1k
-Rdiv_rst div_rst_in div_rst 1k
-Rband3 band3_in band3 1k
-Rband2 band2_in band2 1k
-Rband1 band1_in band1 1k
-Rband0 band0_in band0 1k
-Xbuf_en enable_in 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
-Vvctrl vctrl 0 {vctrl}
-
-* oscillator, buffer and loads, with a matching div2 on outn
-Xbias bias_en ibp ibn ibv vdd 0 bias
-Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vdd 0 vco
-Xdcbuf outp outn dcout vdd 0 dcbuf
-Xdriver dcout 0 0 vdd_driver vdd_driver clkout sky130_fd_sc_hd__clkbuf_16
-Cdriver clkout 0 200f
-Xdiv2 outp div_rst q qb vdd 0 div2
-Xdummy outn vdd dummy_q dummy_qb vdd 0 div2
-Cw_outp outp 0 3f
-Cw_outn outn 0 3f
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{runs}
-.endc
-.end
-"""
-
 
 def write_deck(path, header, netlist, vdd, runs):
     """Write one deck that runs each (band, file, stop, step) in turn.
@@ -96,10 +51,10 @@ def write_deck(path, header, netlist, vdd, runs):
         lines.append(f"tran {max_step:.4g} {stop:.4g} 0 {max_step:.4g}")
         lines.append(f"wrdata {name} dcout clkout outp outn")
         lines.append("destroy all")
-    Path(path).write_text(DECK.format(
-        header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+    Path(path).write_text(vco.DECK.format(
+        title="output duty bench", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
         enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}",
-        vctrl=f"{VMID_SHARE * vdd:.6g}", runs="\n".join(lines)))
+        vctrl=f"{VMID_SHARE * vdd:.6g}", points="\n".join(lines)))
 
 
 def simulate(workdir, name, header, netlist, vdd, runs):

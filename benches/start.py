@@ -201,27 +201,7 @@ def vmid_column(workdir, header, netlist, vdd, vmid):
 def tap_points(workdir, header, netlist, vdd, pairs, expected):
     """Frequencies of (band, vctrl) pairs planned from expected ones, without the band-set probe."""
     from benches import vco
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    expected = dict(expected)
-    found = {}
-    todo = list(pairs)
-
-    # Run, then run again the points that left their planned length or step
-    for attempt in range(2):
-        points = [vco.run_plan(band, index, vctrl, expected[band, vctrl])
-                  for index, (band, vctrl) in enumerate(todo)]
-        results = vco.simulate(workdir, "taps" if attempt == 0 else "taps_again", header, netlist, vdd, points)
-        again = []
-        for pair, point, (frequency, periods) in zip(todo, points, results):
-            found[pair] = frequency
-            if periods < vco.HOLD_PERIODS or frequency * point[4] * vco.STEPS_PER_PERIOD > 1:
-                again.append(pair)
-                expected[pair] = frequency
-        if not again:
-            return found
-        todo = again
-    raise RuntimeError("tap points still outside their planned length or step")
+    return vco.measure_planned(workdir, header, netlist, vdd, {pair: expected[pair] for pair in pairs})
 
 
 def product_starts(workdir, header, netlist, vdd, ratios):

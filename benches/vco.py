@@ -34,7 +34,7 @@ PLAN_LOW = 0.85         # margins on the expected frequency of a point
 PLAN_HIGH = 1.15
 
 DECK = """\
-* holdpll vco tuning bench
+* holdpll {title}
 .include "{header}"
 .include "{netlist}"
 .options method=trap
@@ -58,7 +58,7 @@ Rband2 band2_in band2 1k
 Rband1 band1_in band1 1k
 Rband0 band0_in band0 1k
 Xbuf_en enable_in 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
-Vvctrl vctrl 0 0.85
+Vvctrl vctrl 0 {vctrl}
 
 * oscillator, buffer and loads, with a matching div2 on outn
 Xbias bias_en ibp ibn ibv vdd 0 bias
@@ -92,8 +92,8 @@ def write_deck(path, header, netlist, vdd, points):
         lines.append(f"wrdata {name} clkout")
         lines.append("destroy all")
     Path(path).write_text(DECK.format(
-        header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-        enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}",
+        title="vco tuning bench", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+        enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}", vctrl="0.85",
         points="\n".join(lines)))
 
 
