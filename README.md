@@ -47,12 +47,21 @@ The crossings are rows of the project's own configuration on the vco bench (CI r
 
 The duty rows run 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. ⟨DUTY⟩
 
-Standby exit (`make standby`, transistor loop, 20 reference cycles of standby from lock, schematic, run once
-outside CI). The pump code is the one GAIN picks at that corner and ratio.
+Standby exit (`make standby`, transistor loop, 20 reference cycles of standby from lock, schematic, one run of each
+outside CI with the tree of the CI run). The pump code is the one GAIN picks at that corner and ratio, and standby
+is entered 40 cycles after the model says the loop has settled. With the pump's sources kept biased, the largest
+error after the exit at tt and N = 8 is −67 ps, against +241 ps with the first pump. At N = 6 the divider's first
+edge after the release comes about 0.4 ns earlier than at N = 8, which sets the largest error there.
 
 | Figure | tt, N = 6 | tt, N = 8 | ss_hot, N = 6 | ss_hot, N = 8 |
 |---|---|---|---|---|
-⟨STANDBY⟩
+| Band, pump code | 8, 5 | 12, 6 | 12, 6 | 15, 7 |
+| Phase error before standby (mean of 16 cycles) | −13.6 ps | −11.2 ps | −15.4 ps | −20.4 ps |
+| First feedback edge against its reference edge | −0.440 ns | −0.066 ns | −0.237 ns | +0.144 ns |
+| Largest phase error after the exit | −440 ps, first cycle | −67 ps, second cycle | −237 ps, first cycle | +144 ps, first cycle |
+| Cycles until 16 consecutive cycles are inside ±0.5 ns | 0 | 0 | 0 | 0 |
+| vctrl change over the standby | −1.18 mV | +0.84 mV | +0.17 mV | +1.08 mV |
+| Run time (wall, with other runs sharing the machine) | 2,142 s | 2,398 s | 2,153 s | 1,488 s |
 
 What is not met or not built yet is in `signoff/pending`, which CI prints.
 
