@@ -37,18 +37,48 @@ and the devices' `.noise`, because ngspice's devices are silent in a transient.
 
 | Figure | tt | ss_hot | ff_cold | Specification | Source, run |
 |---|---|---|---|---|---|
-⟨RESULTS⟩
+| Lowest frequency (band 0 at 0.50 V) | 0.372 GHz | 0.259 GHz | 0.545 GHz | ≤ 0.6 GHz | schematic, vco bench, CI run |
+| Highest frequency (band 15 at 1.20 V) | 1.075 GHz | 0.860 GHz | 1.375 GHz | ≥ 0.8 GHz | schematic, vco bench, CI run |
+| Overlap of neighbouring bands | 34.6% | 26.2% | 44.9% | ≥ 10% of a band | schematic, vco bench, CI run |
+| Largest band step at vmid | 9.6% | 11.4% | 8.2% | | schematic, vco bench, CI run |
+| Slowest and fastest band at the vmid tap | 0.401, 1.006 GHz | 0.281, 0.805 GHz | 0.588, 1.290 GHz | ≤ 0.624, ≥ 0.768 GHz (own rows) | schematic, vco bench, CI run |
+| Kvco/f at the 0.8 GHz lock point | 29.7 %/V | 31.5 %/V | 32.1 %/V | 18 to 36 %/V (own row) | schematic, vco bench, CI run |
+| Duty cycle at the clkbuf_16 output, 0.6 and 0.8 GHz, 20 samples | 49.2 to 50.7% | 49.4 to 52.1% | 48.9 to 49.9% | 47 to 53% | schematic, duty bench, CI run |
+| Pump code error, worst code over 0.5 to 1.2 V | 1.0% | 2.8% | 1.2% | ≤ 10% (own row) | schematic, pump bench, CI run |
+| UP/DN mismatch, worst code over the window | 1.1% | 1.6% | 1.0% | ≤ 5% (own row) | schematic, pump bench, CI run |
+| UP and DN on the first cycle after enable | 1.0% | 0.8% | 1.6% | ≤ 5% of settled (own row) | schematic, pump bench, CI run |
+| Tristate leakage into vctrl at 125 °C | 0.008 nA | 0.008 nA | 0.008 nA | ≤ 2 nA (own row) | schematic, pump bench at 125 °C, CI run |
+| Band and pump code at N = 8 | 12, 6 | 15, 7 | 7, 5 | | schematic, product start, CI run |
+| Loop bandwidth (crossover), N = 6 and N = 8, worst count error | 3.18, 3.21 MHz | 4.23, 4.94 MHz | 2.54, 2.67 MHz | 2 to 6 MHz | model fitted at the corner, model bench, CI run |
+| Phase margin, N = 6 and N = 8, worst count error | 61.0°, 61.0° | 57.6°, 54.5° | 58.7°, 59.1° | ≥ 50° | model, model bench, CI run |
+| Closed-loop −3 dB, N = 8 | 5.26 MHz | 8.32 MHz | 4.19 MHz | | model, model bench, CI run |
+| Random jitter, 10 kHz to 50 MHz, N = 8 | 2.00 ps | 2.28 ps | 1.87 ps | ≤ 10 ps (stretch 7) | model noise-budget estimate, model bench, CI run |
+| Oscillator L(1 MHz) and 1/f³ corner | −103.3 dBc/Hz, 183 kHz | −100.5 dBc/Hz, 273 kHz | −105.1 dBc/Hz, 174 kHz | | model fit to ISF and `.noise` (estimate), model bench, CI run |
+| Relock after 100 µs of standby at 125 °C | 0.19 µs | 0.19 µs | 0.19 µs | ≤ 1 µs | model, model bench at 125 °C, CI run |
+| Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | transistor loop (schematic), loop bench, CI run |
+| Power at 0.8 GHz (IP supply, lock window) | 1.73 mW | 1.48 mW | 2.13 mW | ≤ 10 mW at tt | transistor loop, loop bench, CI run |
+| Reference spur at clk_out | −80.1 dBc | −79.1 dBc | −72.5 dBc | ≤ −35 dBc | transistor loop, loop bench, CI run |
+| Static phase error (mean of the last 32 cycles) | 11.5 ps | 20.7 ps | 15.3 ps | ≤ 200 ps | transistor loop, loop bench, CI run |
+| Model against transistors after the 2 ns step | 4.7% | 7.2% | 9.3% | ≤ 20% of the step | model and transistor loop, loop bench, CI run |
+| Transistor run length and lock window | 1.38 µs, 1.05 to 1.37 µs | 0.65 µs, 0.32 to 0.64 µs | 1.10 µs, 0.77 to 1.09 µs | | loop bench, CI run |
 
 The crossings are rows of the project's own configuration on the vco bench (CI run, schematic):
 
 | Figure | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | Row |
 |---|---|---|---|
-⟨CROSSINGS⟩
+| Lowest frequency | 0.255 GHz | 0.426 GHz | ≤ 0.6 GHz |
+| Highest frequency | 0.859 GHz | 1.063 GHz | ≥ 0.8 GHz |
+| Overlap of neighbouring bands | 12.3% | 49.1% | ≥ 10% |
+| Slowest and fastest band at the vmid tap | 0.265, 0.787 GHz | 0.464, 1.000 GHz | ≤ 0.624, ≥ 0.768 GHz |
+| Kvco/f at the 0.8 GHz lock point | 32.5 %/V | 33.7 %/V | 18 to 36 %/V |
+| Pump code error, worst code (pump bench) | 8.8% (one run outside CI) | not run at 1.71 V; 7.8% at ff, 125 °C, 1.89 V (CI run) | ≤ 10% |
 
-The duty rows run 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. ⟨DUTY⟩
+The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Mismatch reaches
+the devices: across the samples duty spreads over 1.4 points at tt, 2.7 at ss_hot and 1.0 at ff_cold, and the
+outp-to-outn skew over −65 to −39 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
 
 Standby exit (`make standby`, transistor loop, 20 reference cycles of standby from lock, schematic, one run of each
-outside CI with the tree of the CI run). The pump code is the one GAIN picks at that corner and ratio, and standby
+outside CI with the circuits and benches of the CI run). The pump code is the one GAIN picks at that corner and ratio, and standby
 is entered 40 cycles after the model says the loop has settled. With the pump's sources kept biased, the largest
 error after the exit at tt and N = 8 is −67 ps, against +241 ps with the first pump. At N = 6 the divider's first
 edge after the release comes about 0.4 ns earlier than at N = 8, which sets the largest error there.
@@ -62,6 +92,8 @@ edge after the release comes about 0.4 ns earlier than at N = 8, which sets the 
 | Cycles until 16 consecutive cycles are inside ±0.5 ns | 0 | 0 | 0 | 0 |
 | vctrl change over the standby | −1.18 mV | +0.84 mV | +0.17 mV | +1.08 mV |
 | Run time (wall, with other runs sharing the machine) | 2,142 s | 2,398 s | 2,153 s | 1,488 s |
+
+![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
 What is not met or not built yet is in `signoff/pending`, which CI prints.
 
@@ -104,7 +136,7 @@ band and its neighbour again and keeps the nearer. GAIN counts over 1024 cycles 
 count 300 cycles after the tap changes, and sets the pump code from the count difference so that Icp times the
 difference, which is Icp·Kvco/N, stays at its target at both ratios. The feedback-domain counter is started and
 stopped by a two-flop handshake, and every count has a timeout that returns zero. slip is sampled on the falling
-reference edge. Verilator lint with `-Wall` is clean, and Yosys maps it to ⟨CELLS⟩ generic cells, 167 of them
+reference edge. Verilator lint with `-Wall` is clean, and Yosys maps it to 1,340 generic cells, 167 of them
 flip-flops, with no latch.
 
 | Code | State | Outputs | Leaves when |
@@ -154,7 +186,7 @@ at each ratio and keeps the worse. Relock is the model's time from standby exit 
 standby at 125 °C, with the droop from the pump's own leakage run and the restart offset from a transistor restart
 run at the same corner.
 
-⟨PHASE_NOISE⟩
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## Benches
 
@@ -189,7 +221,19 @@ transistors'.
 From the CI run on this 8-core machine, with every bench started together (wall time of each run, one ngspice
 thread a run):
 
-⟨TIMES⟩
+| Bench | tt | ss_hot | ff_cold | Other runs | Plan |
+|---|---|---|---|---|---|
+| vco | 480 s | 417 s | 662 s | 472 s slow and cold, 435 s fast and hot | 8 min a run |
+| pump | 101 s | 75 s | 104 s | 79 to 103 s at 125 °C | |
+| duty (a sample, 20 a corner) | 19 to 24 s | 12 to 22 s | 25 to 37 s | | 30 s a sample |
+| model | 243 s | 214 s | 317 s | 240 to 242 s at 125 °C | 5 min a run |
+| loop (start and fit, then the transistor loop) | 1,248 s (1,107 s transistor) | 659 s (517 s) | 1,472 s (1,277 s) | | 30 min a corner |
+| logic | 110 s | | | | 3 min |
+
+The sign-off run took 1,997 s (33 minutes) for the benches and 608 s for the three faults, and the whole `.ci/run` took 44 minutes.
+signoff schedules the vco, duty and model runs before the loops, so the loops start about 12 minutes into the run
+and set its length. The vco bench at ff_cold, the model bench at ff_cold and the slowest duty samples at ff_cold
+are over their plan budgets, which is listed in `signoff/pending`.
 
 ## Design review and failures
 
