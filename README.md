@@ -216,6 +216,9 @@ transistors'.
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
+`benches/dev/loop_behavioural.sp` is a behavioural loop (ideal pump, oscillator and divider) that was used only to
+check the loop parameters and the measurements before the blocks existed. No row judges it.
+
 ## Bench times
 
 From the CI run on this 8-core machine, with every bench started together (wall time of each run, one ngspice
