@@ -57,8 +57,8 @@ built" means the part that carries the test does not exist yet, and the item is 
      - The CPU budget left out the duty bench (60 mismatch runs).
      - medium
      - Budget recomputed to about 115 CPU minutes.
-     - Bench times of the whole sign-off run, recorded in the README. The first transistor loop runs about 45
-       minutes a corner on one core, three times the plan's 15, and is listed as open.
+     - Bench times of the whole sign-off run, recorded in the README. The duty bench takes 12 to 37 s a sample;
+       the slowest ff_cold samples are over the plan's 30 s and listed in ``signoff/pending``.
    * - R1
      - The search counts at vmid, but the range rows use the ends of the control window. On slow silicon at
        -40 °C and 1.71 V the fastest band can reach 0.84 GHz at 1.20 V yet run 6.8% slow at vmid, so SEARCH
@@ -111,7 +111,7 @@ built" means the part that carries the test does not exist yet, and the item is 
      - The loop bench starts as the product does. It searches the band at vmid, runs GAIN on counts from
        short frequency runs at the pump's taps, holds vctrl at the vmid tap through the preset switch at the
        operating point, counts unmatched reference edges and checks clk_out against N·f_ref.
-     - Rows lock_typical and lock_corners on that start. The fault that swaps the tap decode must fail
+     - Rows lock_typical and lock_corners on that start. The fault that swaps the tap decode fails
        loop_bandwidth.
    * - R7
      - Kvco collapses slow and cold. At ss, −40 °C, 1.71 V the floor carried most of each tail current and the
@@ -124,9 +124,10 @@ built" means the part that carries the test does not exist yet, and the item is 
      - slip changes up to 1.4 ns after the reference edge, inside the capture window of reference-clocked
        flip-flops, and a PFD released before the reference arrives drives UP for a whole cycle.
      - medium
-     - slip is sampled on the falling reference edge. The release outputs leave registers on the reference
-       edge, after it has reached the PFD.
-     - Logic bench cases for slip 1 ps and 1.4 ns after the edge. The flow's constraints are not written yet.
+     - slip is sampled on the falling reference edge. The release outputs leave registers clocked by the
+       reference, and their delay against the PFD's reference input is to be bounded in the flow's SDC.
+     - Logic bench cases for slip 1 ps and 1.4 ns after the edge. The SDC and the flow are not written yet
+       (``signoff/pending``), so the release timing is checked only in the transistor loop's own sequence.
    * - R9
      - The first loop bench took 50 to 75 CPU minutes a corner and a whole CI run 69 to 103 minutes.
      - high
