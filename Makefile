@@ -2,13 +2,15 @@
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/holdpll.sim
 
-.PHONY: test unit lint synth signoff loop vco standby phase-noise clean
+.PHONY: test unit lint synth layout layout-plot signoff loop vco standby phase-noise clean
 
-# Run the tests, build the logic, then sign off every configuration
-test: unit lint synth signoff
+# Run the tests, build the logic and the layout, then sign off every configuration
+test: unit lint synth layout signoff
 
 unit:
 	$(PYTHON) -m pytest tests -q
@@ -21,6 +23,14 @@ synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p 'read_slang rtl/holdpll_ctrl.sv; synth -top holdpll_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_* t:$$sr; tee -o build/logic/synth_stat.txt stat'
 	grep -E '^ +[0-9]+ cells$$' build/logic/synth_stat.txt
+
+# Draw the oscillator from its schematic's sizes
+layout:
+	$(PYTHON_EXE) layout/vco.py build/layout/vco.gds --schematic spice/vco.sp
+
+layout-plot: layout
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png --cell vco
 
 signoff:
 	@mkdir -p build

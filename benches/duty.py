@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """holdpll output duty bench"""
 
-import argparse
 import os
 import sys
 import time
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import vco  # noqa: E402
+from benches import cli, vco  # noqa: E402
 from meas import duty, edges, ngspice, waves  # noqa: E402
 
 TARGETS = (0.6e9, 0.8e9)
@@ -147,18 +146,7 @@ def run_bands(workdir, header, netlist, vdd, expected):
 
 def main():
     started = time.monotonic()
-    parser = argparse.ArgumentParser(description="holdpll output duty bench")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    args = parser.parse_args()
-    for name in ("header", "netlist", "workdir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} is needed outside signoff")
-    for name in ("header", "netlist"):
-        if not Path(getattr(args, name)).is_file():
-            parser.error(f"no file {getattr(args, name)}")
+    args = cli.parse("holdpll output duty bench")
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 

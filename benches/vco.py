@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """holdpll vco tuning bench"""
 
-import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -13,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import cli  # noqa: E402
 from meas import edges, ngspice, plots, tuning, waves  # noqa: E402
 
 VPOINTS = [0.50, 0.675, 0.85, 1.025, 1.20]
@@ -243,19 +242,7 @@ def write_table(path, freqs):
 
 def main():
     started = time.monotonic()
-    parser = argparse.ArgumentParser(description="holdpll vco tuning bench")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "dev"))
-    args = parser.parse_args()
-    for name in ("header", "netlist", "workdir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} is needed outside signoff")
-    for name in ("header", "netlist"):
-        if not Path(getattr(args, name)).is_file():
-            parser.error(f"no file {getattr(args, name)}")
+    args = cli.parse("holdpll vco tuning bench", corner=True)
 
     # Sweep the window, then the taps of this supply
     workdir = Path(args.workdir)

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and arithmetic against the kit's model cards and
 Liberty tables. Each row below is a fault that the review could show with a failing case, the fix taken into the
 plan, and the test or run that covers it. A second review of the plan and the specification added the rows R1 to R3.
-A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. "Not yet
+A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. The drawn
+oscillator added R14. "Not yet
 built" means the part that carries the test does not exist yet, and the item is listed in ``signoff/pending``.
 
 .. list-table::
@@ -155,3 +156,12 @@ built" means the part that carries the test does not exist yet, and the item is 
      - low
      - The model holds the rows at the worst stack, with each count started 300 cycles after its tap change.
      - Model bench, bandwidth and margin at the worst count error, every corner and both ratios.
+   * - R14
+     - The drawn ring runs at about half its schematic speed. Each ring node carries 25 to 36 fF of wiring,
+       against about 35 fF of devices in band 15 and 2 fF in the schematic's estimate, so band 15 at 1.2 V
+       falls to 0.47 GHz at ss_hot with the 0.32 µm ring.
+     - high
+     - Ring and coupling devices at the minimum length, starved share raised to about 53%, band-bank unit 2.05 µm,
+       and a 2.5 µm brake for the slow-cold overlap of the top bands.
+     - Row vco_top on the drawn block alone (``signoff/vco.toml``), and every vco, duty, model and loop row of
+       the holdpll configuration on the extracted netlist.

@@ -23,8 +23,9 @@ again.
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the kit's nfet_01v8 and pfet_01v8, with res_high_po
-resistors and cap_mim_m3_1 capacitors, junction areas and estimated wire loads. The reason for each device size is
-given beside the device. The control logic is synthesisable SystemVerilog clocked by the reference, and one Python
+resistors and cap_mim_m3_1 capacitors and junction areas. The reason for each device size is given beside the
+device. The oscillator and its band bank are drawn, and every bench that holds the oscillator simulates its
+extracted netlist. The other blocks are schematics with estimated wire loads. The control logic is synthesisable SystemVerilog clocked by the reference, and one Python
 model carries the loop's transfer functions, a cycle-by-cycle loop and the noise budget.
 
 ## Results
@@ -100,13 +101,16 @@ What is not met or not built yet is in `signoff/pending`, which CI prints.
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice 45, the SKY130 PDK
-under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with `read_slang`, GNU make and Python 3 with numpy, matplotlib,
-pytest and cocotb. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+under `$PDK_ROOT`, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), Icarus Verilog, Verilator,
+Yosys with `read_slang`, GNU make, Python 3 with numpy, matplotlib, pytest and cocotb, and a Python with the
+`klayout` module, named by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make test` | Runs the unit tests, lints and synthesises the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | Runs the unit tests, lints and synthesises the logic, draws the oscillator, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | Draws the oscillator into `build/layout/vco.gds` from the sizes in `spice/vco.sp` |
+| `make layout-plot` | Draws the layout, then writes `doc/plots/vco_layout.png` |
 | `make loop` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` |
 | `make vco` | Runs the band sweep at tt and writes `doc/plots/vco_tuning_tt.png` |
 | `make phase-noise` | Runs the model bench at tt and writes `doc/plots/phase_noise_tt.png` |
@@ -121,12 +125,43 @@ everything that failed is listed in `signoff/pending`.
 | pfd | `spice/pfd.sp` | ref fb rst up upb dn dnb slip vdd vss | Three-state PFD of TSPC flip-flops, 250 ps reset delay through a balanced NAND pair, complementary outputs, slip flag with a 0.49 ns window at tt |
 | cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss | Single-ended pump. Code k gives 2.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (19.8 to 70.6 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to a ladder tap (pre_sel 00 vmid 17/36, 01 low 15/36, 10 high 19/36 of vdd) |
 | lpf | `spice/lpf.sp` | vctrl vss | 21 kΩ in series with 11 pF, 0.3 pF across |
-| vco | `spice/vco.sp` | vctrl band3 band2 band1 band0 en ibv outp outn vdd vss | Two cross-coupled three-stage rings, lightly starved from vctrl with a small floor mirrored from ibv and a weak pfet brake, 4-bit MIM band bank on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. en low stops it with outp low |
+| vco | `spice/vco.sp`, drawn by `layout/vco.py` | vctrl band3 band2 band1 band0 en ibv outp outn vdd vss | Two cross-coupled three-stage rings, lightly starved from vctrl with a small floor mirrored from ibv and a pfet brake, 4-bit MIM band bank on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. en low stops it with outp low |
 | dcbuf | `spice/dcbuf.sp` | inp inn out vdd vss | Differential-to-CMOS converter into the link's clkbuf_16 |
 | div2 | `spice/div2.sp` | clk rst q qb vdd vss | Resettable TSPC divide-by-2. qb drives div34 |
 | div34 | `spice/div34.sp` | clk rst sel out vdd vss | Static divide-by-3 or 4 (sel high: 4). After reset the chain's first fb edge comes on the N-th oscillator edge |
 | holdpll | `spice/holdpll.sp` | see the file | Top level that joins the blocks, included by the loop decks |
 | holdpll_ctrl | `rtl/holdpll_ctrl.sv` | ref_clk rst_n fb slip, APB (psel penable pwrite paddr pwdata prdata pready), bias_en vco_en cp_en pfd_rst div_rst pre pre_sel band icp ratio lock cal_fail | Control logic clocked by the reference |
+
+## Oscillator layout
+
+`layout/vco.py` draws the `vco` subcircuit with `klayout.db` and writes `build/layout/vco.gds`. It takes every
+device size from `spice/vco.sp`, so the drawing follows the schematic, and it fails on a device that the schematic
+lacks. The kit's KLayout PCells need gdsfactory and kfactory, which the kit's Python does not have, so the script
+draws each device itself on the kit's layers: a single-finger transistor with its gate contact above the diffusion,
+substrate and well taps, and cap_mim_m3_1 units with their via3 arrays. Magic extracts them as the kit's devices.
+
+The devices stand in rows and hang from a common top edge. A channel of met3 tracks runs above each row, every
+terminal rises to its track on met2, and met4 links join the channels. The ring nodes take the lowest tracks,
+with a free track between ring a and ring b. Each ring node's band bank lies below its row, at the left for ring a
+and at the right for ring b. The bank has 8 units of bit 3 on a lower row and bits 2, 1 and 0 on an upper row. Each
+bit's switch and DC path sit above it, and their drains drop to a met3 tab on the bit plate. The top plates join on
+met4, which rises to the node's track. The wide enable switches are split into equal fingers. Every port is labelled
+on its met3 track in the top cell.
+
+The drawn oscillator has its own configuration, `signoff/vco.toml`, which holds DRC (the kit's KLayout deck and
+Magic's full rules), LVS (Magic and Netgen), the capacitance-only extraction and the row on the drawn block alone:
+band 15 at vctrl 1.2 V, through dcbuf into its load, at least 0.8 GHz at every corner (`benches/vco_alone.py`). The
+bias that feeds it and the stages that load it (dcbuf with its clkbuf_16, div2 and the dummy div2) are the
+schematics of the holdpll configuration, included through `[spice]`, because signoff judges a row only on blocks that are all drawn.
+Its fault, `tests/faults/bank_tab_row.patch`, draws every bit tab on the lower capacitor row, and LVS must fail.
+
+The drawn block measures 110.6 µm by 86.7 µm, 9,584 µm² (`vco.area_um2`), with 196 devices. Its capacitance-only
+extraction holds 786 fF of wiring in 419 capacitors (`vco.wiring_fF`). Each ring node carries 30 to 42 fF of it,
+about 8 fF of which is the top plate's coupling to the bit plates, against the 2 fF that the schematic once
+estimated. These figures come from `signoff run signoff/vco.toml` and `signoff extract` on this tree. The row on
+the drawn block gives 1.277, 0.979 and 1.692 GHz at tt, ss_hot and ff_cold.
+
+![Oscillator layout](doc/plots/vco_layout.png)
 
 ## Control logic
 
