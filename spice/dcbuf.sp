@@ -27,9 +27,9 @@ XMx2bp second_p second_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 XMx2bn second_p second_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMx2an
 
 * Drive the clock driver and a matched dummy
-XMdrvp out second_n vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ 2.8x the nfet, centres the duty at the clkbuf_16 output
+XMdrvp out second_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ about 1.5x the nfet, centres the duty at the clkbuf_16 output behind the drawn oscillator
 XMdrvn out second_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives a clkbuf_16 input, about 12 fF
-XMdump dummy second_p vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ as XMdrvp, keeps the pair loads equal
+XMdump dummy second_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ as XMdrvp, keeps the pair loads equal
 XMdumn dummy second_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as XMdrvn
 XMloadp dummy_load dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gates of a clkbuf_16 input stage
 XMloadn dummy_load dummy vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as XMloadp

@@ -31,3 +31,11 @@ eight tuning points on the extracted netlist, at the three corners and both cros
 
 Flicker noise rises with the shorter channel. The noise budget's estimate still sits far inside the 10 ps jitter
 limit, and the README gives the figure from the model bench on the extracted netlist.
+
+## Duty cycle after the re-centring
+
+The first whole CI run on the extracted oscillator gave 51.0 to 53.4% at the clkbuf_16 output at ss_hot over the
+20 mismatch samples, above the 53% limit. The re-centred ring's outp and outn edges moved, and the driver of dcbuf
+was still sized for the old waveforms. Its pfet (and the dummy's) went from 8.4 µm to 4.6 µm. Development runs of
+the duty bench without mismatch at 4.2 and 5.0 µm gave 50.1 and 50.7% at ss_hot and 49.8 and 50.2% at ff_cold. A
+stronger nfet in the oscillator's output inverters (3.6 µm against a 2.4 µm pfet) moved the duty up, not down.
