@@ -30,56 +30,86 @@ model carries the loop's transfer functions, a cycle-by-cycle loop and the noise
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet. "CI run" is one
-whole `.ci/run` on a clean clone of this tree, with every bench at tt, ss_hot and ff_cold in one `signoff run`. Loop
-figures are from the transistor loop, bandwidth, margin, jitter and relock from the loop model fitted to the block
-benches at the same corner. Jitter and phase noise are estimates from the oscillator's simulated impulse sensitivity
-and the devices' `.noise`, because ngspice's devices are silent in a transient.
+The oscillator is drawn, and every bench that holds it (vco, duty, model and loop) simulates its extracted netlist
+(capacitance only), with the other blocks as schematics with estimated wire loads. The pump and logic figures are
+schematic. "CI run" is one whole `.ci/run` on a clean clone of this tree, with every bench at tt, ss_hot and ff_cold
+in one `signoff run`. Loop figures are from the transistor loop, bandwidth, margin, jitter and relock from the loop
+model fitted to the block benches at the same corner. Jitter and phase noise are estimates from the oscillator's
+simulated impulse sensitivity and the devices' `.noise`, because ngspice's devices are silent in a transient.
 
 | Figure | tt | ss_hot | ff_cold | Specification | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency (band 0 at 0.50 V) | 0.372 GHz | 0.259 GHz | 0.545 GHz | ≤ 0.6 GHz | schematic, vco bench, CI run |
-| Highest frequency (band 15 at 1.20 V) | 1.075 GHz | 0.860 GHz | 1.375 GHz | ≥ 0.8 GHz | schematic, vco bench, CI run |
-| Overlap of neighbouring bands | 34.6% | 26.2% | 44.9% | ≥ 10% of a band | schematic, vco bench, CI run |
-| Largest band step at vmid | 9.6% | 11.4% | 8.2% | | schematic, vco bench, CI run |
-| Slowest and fastest band at the vmid tap | 0.401, 1.006 GHz | 0.281, 0.805 GHz | 0.588, 1.290 GHz | ≤ 0.624, ≥ 0.768 GHz (own rows) | schematic, vco bench, CI run |
-| Kvco/f at the 0.8 GHz lock point | 29.7 %/V | 31.5 %/V | 32.1 %/V | 18 to 36 %/V (own row) | schematic, vco bench, CI run |
-| Duty cycle at the clkbuf_16 output, 0.6 and 0.8 GHz, 20 samples | 49.2 to 50.7% | 49.4 to 52.1% | 48.9 to 49.9% | 47 to 53% | schematic, duty bench, CI run |
+| Lowest frequency (band 0 at 0.50 V) | 0.359 GHz | 0.241 GHz | 0.531 GHz | ≤ 0.6 GHz | extracted, vco bench, CI run |
+| Highest frequency (band 15 at 1.20 V) | 1.277 GHz | 0.979 GHz | 1.692 GHz | ≥ 0.8 GHz | extracted, vco bench, CI run |
+| Band 15 at 1.20 V, drawn oscillator alone | 1.277 GHz | 0.979 GHz | 1.692 GHz | ≥ 0.8 GHz | extracted, vco_alone bench (`signoff/vco.toml`), CI run |
+| Overlap of neighbouring bands | 29.3% | 30.0% | 35.6% | ≥ 10% of a band | extracted, vco bench, CI run |
+| Largest band step at vmid | 12.7% | 14.4% | 11.1% | | extracted, vco bench, CI run |
+| Slowest and fastest band at the vmid tap | 0.390, 1.181 GHz | 0.265, 0.899 GHz | 0.577, 1.571 GHz | ≤ 0.624, ≥ 0.768 GHz (own rows) | extracted, vco bench, CI run |
+| Kvco/f at the 0.8 GHz lock point | 28.9 %/V | 34.0 %/V | 28.7 %/V | 18 to 36 %/V (own row) | extracted, vco bench, CI run |
+| Duty cycle at the clkbuf_16 output, 0.6 and 0.8 GHz, 20 samples | 49.3 to 51.1% | 49.6 to 51.6% | 49.2 to 51.0% | 47 to 53% | extracted, duty bench, CI run |
 | Pump code error, worst code over 0.5 to 1.2 V | 1.0% | 2.8% | 1.2% | ≤ 10% (own row) | schematic, pump bench, CI run |
 | UP/DN mismatch, worst code over the window | 1.1% | 1.6% | 1.0% | ≤ 5% (own row) | schematic, pump bench, CI run |
 | UP and DN on the first cycle after enable | 1.0% | 0.8% | 1.6% | ≤ 5% of settled (own row) | schematic, pump bench, CI run |
 | Tristate leakage into vctrl at 125 °C | 0.008 nA | 0.008 nA | 0.008 nA | ≤ 2 nA (own row) | schematic, pump bench at 125 °C, CI run |
-| Band and pump code at N = 8 | 12, 6 | 15, 7 | 7, 5 | | schematic, product start, CI run |
-| Loop bandwidth (crossover), N = 6 and N = 8, worst count error | 3.18, 3.21 MHz | 4.23, 4.94 MHz | 2.54, 2.67 MHz | 2 to 6 MHz | model fitted at the corner, model bench, CI run |
-| Phase margin, N = 6 and N = 8, worst count error | 61.0°, 61.0° | 57.6°, 54.5° | 58.7°, 59.1° | ≥ 50° | model, model bench, CI run |
-| Closed-loop −3 dB, N = 8 | 5.26 MHz | 8.32 MHz | 4.19 MHz | | model, model bench, CI run |
-| Random jitter, 10 kHz to 50 MHz, N = 8 | 2.00 ps | 2.28 ps | 1.87 ps | ≤ 10 ps (stretch 7) | model noise-budget estimate, model bench, CI run |
-| Oscillator L(1 MHz) and 1/f³ corner | −103.3 dBc/Hz, 183 kHz | −100.5 dBc/Hz, 273 kHz | −105.1 dBc/Hz, 174 kHz | | model fit to ISF and `.noise` (estimate), model bench, CI run |
+| Band and pump code at N = 8 | 11, 7 | 14, 5 | 7, 5 | | product start on the extracted oscillator, CI run |
+| Loop bandwidth (crossover), N = 6 and N = 8, worst count error | 3.19, 3.29 MHz | 4.65, 4.36 MHz | 2.72, 2.43 MHz | 2 to 6 MHz | model fitted at the corner to the extracted oscillator, model bench, CI run |
+| Phase margin, N = 6 and N = 8, worst count error | 60.8, 60.6° | 54.5, 55.8° | 58.7, 57.9° | ≥ 50° | model, model bench, CI run |
+| Closed-loop −3 dB, N = 8 | 5.47 MHz | 7.21 MHz | 3.80 MHz | | model, model bench, CI run |
+| Random jitter, 10 kHz to 50 MHz, N = 8 | 1.91 ps | 2.35 ps | 1.98 ps | ≤ 10 ps (stretch 7) | model noise-budget estimate on the extracted oscillator, model bench, CI run |
+| Oscillator L(1 MHz) and 1/f³ corner | −102.6 dBc/Hz, 973 kHz | −99.3 dBc/Hz, 1,318 kHz | −103.8 dBc/Hz, 663 kHz | | model fit to ISF and `.noise` of the extracted oscillator (estimate), model bench, CI run |
 | Relock after 100 µs of standby at 125 °C | 0.19 µs | 0.19 µs | 0.19 µs | ≤ 1 µs | model, model bench at 125 °C, CI run |
-| Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | transistor loop (schematic), loop bench, CI run |
-| Power at 0.8 GHz (IP supply, lock window) | 1.73 mW | 1.48 mW | 2.13 mW | ≤ 10 mW at tt | transistor loop, loop bench, CI run |
-| Reference spur at clk_out | −80.1 dBc | −79.1 dBc | −72.5 dBc | ≤ −35 dBc | transistor loop, loop bench, CI run |
-| Static phase error (mean of the last 32 cycles) | 11.5 ps | 20.7 ps | 15.3 ps | ≤ 200 ps | transistor loop, loop bench, CI run |
-| Model against transistors after the 2 ns step | 4.7% | 7.2% | 9.3% | ≤ 20% of the step | model and transistor loop, loop bench, CI run |
-| Transistor run length and lock window | 1.38 µs, 1.05 to 1.37 µs | 0.65 µs, 0.32 to 0.64 µs | 1.10 µs, 0.77 to 1.09 µs | | loop bench, CI run |
+| Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | transistor loop (extracted oscillator), loop bench, CI run |
+| Power at 0.8 GHz (IP supply, lock window) | 2.71 mW | 2.12 mW | 3.38 mW | ≤ 10 mW at tt | transistor loop, loop bench, CI run |
+| Reference spur at clk_out | −79.1 dBc | −72.8 dBc | −78.5 dBc | ≤ −35 dBc | transistor loop, loop bench, CI run |
+| Static phase error (mean of the last 32 cycles) | 0.6 ps | 8.7 ps | 10.9 ps | ≤ 200 ps | transistor loop, loop bench, CI run |
+| Model against transistors after the 2 ns step | 17.5% | 10.7% | 8.7% | ≤ 20% of the step | model and transistor loop, loop bench, CI run |
+| Transistor run length and lock window | 1.48 µs, 1.15 to 1.47 µs | 1.51 µs, 1.18 to 1.50 µs | 1.13 µs, 0.80 to 1.12 µs | | loop bench, CI run |
 
-The crossings are rows of the project's own configuration on the vco bench (CI run, schematic):
+At tt the band search leaves band 11, which runs 4.3% slow at the vmid tap (band 12 runs 6.9% fast), so vctrl travels from 0.87 V to
+1.00 V after the release. The model's overshoot then falls about 0.35 ns short of the transistors', and the
+agreement of 17.5% is the row's smallest margin.
+
+The crossings are rows of the project's own configuration on the vco bench (CI run, extracted):
 
 | Figure | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | Row |
 |---|---|---|---|
-| Lowest frequency | 0.255 GHz | 0.426 GHz | ≤ 0.6 GHz |
-| Highest frequency | 0.859 GHz | 1.063 GHz | ≥ 0.8 GHz |
-| Overlap of neighbouring bands | 12.3% | 49.1% | ≥ 10% |
-| Slowest and fastest band at the vmid tap | 0.265, 0.787 GHz | 0.464, 1.000 GHz | ≤ 0.624, ≥ 0.768 GHz |
-| Kvco/f at the 0.8 GHz lock point | 32.5 %/V | 33.7 %/V | 18 to 36 %/V |
-| Pump code error, worst code (pump bench) | 8.8% (one run outside CI) | not run at 1.71 V; 7.8% at ff, 125 °C, 1.89 V (CI run) | ≤ 10% |
+| Lowest frequency | 0.244 GHz | 0.444 GHz | ≤ 0.6 GHz |
+| Highest frequency | 0.963 GHz | 1.398 GHz | ≥ 0.8 GHz |
+| Overlap of neighbouring bands | 11.9% | 39.8% | ≥ 10% |
+| Slowest and fastest band at the vmid tap | 0.253, 0.864 GHz | 0.485, 1.296 GHz | ≤ 0.624, ≥ 0.768 GHz |
+| Kvco/f at the 0.8 GHz lock point | 33.6 %/V | 25.4 %/V | 18 to 36 %/V |
+| Pump code error, worst code (pump bench) | 8.8% (one run outside CI, before the oscillator was drawn) | not run at 1.71 V; 7.8% at ff, 125 °C, 1.89 V (CI run) | ≤ 10% |
 
-The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Mismatch reaches
-the devices: across the samples duty spreads over 1.4 points at tt, 2.7 at ss_hot and 1.0 at ff_cold, and the
-outp-to-outn skew over −65 to −39 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
+The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Across the samples
+the outp-to-outn skew spans −107 to −62 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
 
-Standby exit (`make standby`, transistor loop, 20 reference cycles of standby from lock, schematic, one run of each
-outside CI with the circuits and benches of the CI run). The pump code is the one GAIN picks at that corner and ratio, and standby
+### What extraction moved
+
+The oscillator was re-centred for its drawn wiring, which adds 30 to 42 fF to each ring node. The ring now uses the
+minimum channel length, the band-bank unit is 2.05 µm instead of 1.38 µm, and the brake is 2.5 µm. The table sets
+the last CI run of the schematic design before the layout (0.32 µm ring, schematic with estimated wire loads)
+beside this CI run on the extracted netlist. The bare schematic of the re-centred oscillator, with no wiring at all,
+is no longer a design point: in development runs of the vco bench its band 15 reaches 3.03 GHz at tt and its bands
+no longer overlap (−21% at tt), and at ff_cold no band comes down to 0.6 GHz.
+
+| Figure | Schematic before the layout, tt / ss_hot / ff_cold | Extracted, tt / ss_hot / ff_cold |
+|---|---|---|
+| Lowest and highest frequency | 0.372–1.075 / 0.259–0.860 / 0.545–1.375 GHz | 0.359–1.277 / 0.241–0.979 / 0.531–1.692 GHz |
+| Overlap of neighbouring bands | 34.6 / 26.2 / 44.9% | 29.3 / 30.0 / 35.6% |
+| Kvco/f at the lock point | 29.7 / 31.5 / 32.1 %/V | 28.9 / 34.0 / 28.7 %/V |
+| Duty cycle, 20 samples | 49.2–50.7 / 49.4–52.1 / 48.9–49.9% | 49.3 to 51.1% / 49.6 to 51.6% / 49.2 to 51.0% |
+| Bandwidth, N = 6 and 8 | 3.18, 3.21 / 4.23, 4.94 / 2.54, 2.67 MHz | 3.19, 3.29 / 4.65, 4.36 / 2.72, 2.43 MHz |
+| Phase margin, N = 6 and 8 | 61.0, 61.0 / 57.6, 54.5 / 58.7, 59.1° | 60.8, 60.6 / 54.5, 55.8 / 58.7, 57.9° |
+| Random jitter (estimate) | 2.00 / 2.28 / 1.87 ps | 1.91 / 2.35 / 1.98 ps |
+| Power at 0.8 GHz | 1.73 / 1.48 / 2.13 mW | 2.71 / 2.12 / 3.38 mW |
+| Reference spur | −80.1 / −79.1 / −72.5 dBc | −79.1 / −72.8 / −78.5 dBc |
+
+The shorter ring carries more current at the same frequency, which is most of the power increase, and its
+flicker noise rises, but the jitter estimate stays near 2 ps. Kvco/f and the loop figures hardly moved, because
+GAIN sets the pump code from the measured gain.
+
+Standby exit (`make standby`, transistor loop, 20 reference cycles of standby from lock, one run of each outside CI,
+made on the schematic design before the oscillator was drawn and not run again on the extracted one). The pump code is the one GAIN picks at that corner and ratio, and standby
 is entered 40 cycles after the model says the loop has settled. With the pump's sources kept biased, the largest
 error after the exit at tt and N = 8 is −67 ps, against +241 ps with the first pump. At N = 6 the divider's first
 edge after the release comes about 0.4 ns earlier than at N = 8, which sets the largest error there.
@@ -228,6 +258,7 @@ run at the same corner.
 | Bench | Script | What it prints |
 |---|---|---|
 | vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step. Then at the preset taps of the corner's supply: the slowest and fastest band at vmid, and Kvco/f at the 0.8 GHz lock point |
+| vco_alone | `benches/vco_alone.py` | Band 15 at vctrl 1.2 V on the drawn oscillator alone, in `signoff/vco.toml`: `fmax_ghz` |
 | pump | `benches/pump.py` | Every code over the window: `icp_error_pct` against its ratio times the bias unit, `icp_monotonic`, `mismatch_pct`. The first cycle after enable against settled, `ibp_step_mv`, `ibn_step_mv`, the three taps and `tap_error_mv`, `leakage_na` in tristate |
 | duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz` |
 | model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg` at N = 6 and 8, `jitter_ps`, `relock_us` and the unbound figures |
@@ -257,21 +288,23 @@ check the loop parameters and the measurements before the blocks existed. No row
 ## Bench times
 
 From the CI run on this 8-core machine, with every bench started together (wall time of each run, one ngspice
-thread a run):
+thread a run). The vco, duty, model and loop benches simulate the extracted oscillator.
 
 | Bench | tt | ss_hot | ff_cold | Other runs | Plan |
 |---|---|---|---|---|---|
-| vco | 480 s | 417 s | 662 s | 472 s slow and cold, 435 s fast and hot | 8 min a run |
-| pump | 101 s | 75 s | 104 s | 79 to 103 s at 125 °C | |
-| duty (a sample, 20 a corner) | 19 to 24 s | 12 to 22 s | 25 to 37 s | | 30 s a sample |
-| model | 243 s | 214 s | 317 s | 240 to 242 s at 125 °C | 5 min a run |
-| loop (start and fit, then the transistor loop) | 1,248 s (1,107 s transistor) | 659 s (517 s) | 1,472 s (1,277 s) | | 30 min a corner |
-| logic | 110 s | | | | 3 min |
+| vco | 576 s | 517 s | 795 s | 589 s slow and cold, 539 s fast and hot | 8 min a run |
+| pump | 125 s | 108 s | 137 s | 113 to 117 s at 125 °C | |
+| duty (a sample, 20 a corner) | 24 to 31 s | 15 to 35 s | 30 to 51 s | | 30 s a sample |
+| model | 288 s | 241 s | 369 s | 256 to 307 s at 125 °C | 5 min a run |
+| loop (start and fit, then the transistor loop) | 1,301 s (1,132 s transistor) | 1,225 s (1,062 s) | 1,449 s (1,181 s) | | 30 min a corner |
+| logic | 114 s | | | | 3 min |
+| vco_alone (`signoff/vco.toml`, with DRC, LVS and extraction) | about 20 s a corner | | | | |
 
-The sign-off run took 1,997 s (33 minutes) for the benches and 608 s for the three faults, and the whole `.ci/run` took 44 minutes.
-signoff schedules the vco, duty and model runs before the loops, so the loops start about 12 minutes into the run
-and set its length. The vco bench at ff_cold, the model bench at ff_cold and the slowest duty samples at ff_cold
-are over their plan budgets, which is listed in `signoff/pending`.
+The sign-off run of the holdpll configuration took 2,097 s (35 minutes) for the benches and 335 s for the three
+faults, the vco configuration took under a minute with its fault, and the whole `.ci/run` took 41 minutes.
+signoff schedules the vco, duty and model runs before the loops, so the loops start about 9 minutes into the run
+and set its length. The vco bench at tt and ff_cold, the model bench at ff_cold and the slowest duty samples at
+ss_hot and ff_cold are over their plan budgets, which is listed in `signoff/pending`.
 
 ## Design review and failures
 

@@ -38,4 +38,5 @@ The first whole CI run on the extracted oscillator gave 51.0 to 53.4% at the clk
 20 mismatch samples, above the 53% limit. The re-centred ring's outp and outn edges moved, and the driver of dcbuf
 was still sized for the old waveforms. Its pfet (and the dummy's) went from 8.4 µm to 4.6 µm. Development runs of
 the duty bench without mismatch at 4.2 and 5.0 µm gave 50.1 and 50.7% at ss_hot and 49.8 and 50.2% at ff_cold. A
-stronger nfet in the oscillator's output inverters (3.6 µm against a 2.4 µm pfet) moved the duty up, not down.
+stronger nfet in the oscillator's output inverters (3.6 µm against a 2.4 µm pfet) moved the duty up, not down. The
+next whole CI run gives 49.2 to 51.6% over the three corners and their samples.
