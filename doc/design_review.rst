@@ -157,7 +157,7 @@ built" means the part that carries the test does not exist yet, and the item is 
      - The model holds the rows at the worst stack, with each count started 300 cycles after its tap change.
      - Model bench, bandwidth and margin at the worst count error, every corner and both ratios.
    * - R14
-     - The drawn ring runs at about half its schematic speed. Each ring node carries 25 to 36 fF of wiring,
+     - The drawn ring runs at about half its schematic speed. Each ring node carries 30 to 42 fF of wiring,
        against about 35 fF of devices in band 15 and 2 fF in the schematic's estimate, so band 15 at 1.2 V
        falls to 0.47 GHz at ss_hot with the 0.32 µm ring.
      - high

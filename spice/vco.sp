@@ -37,7 +37,8 @@ XMda0 a0 a2 a0_d vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3
 XMda0en a0_d en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as XMna0en
 
 * Hold a0 with an nfet follower when stopped. It rests near 1.4 V instead of vdd, so its first
-* fall after en is short and the first outp edge leaves about 90 ps sooner.
+* fall after en is short. On the 0.32 um ring schematic the first outp edge left about 90 ps sooner;
+* this was not measured again on the drawn ring.
 XMholda0 vdd en_b a0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leakage-limited follower, off while running
 
 * Ring a, stages 1 and 2
@@ -65,7 +66,7 @@ XMdb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.
 
 * Couple the rings in antiphase
 * Leave stage 0 uncoupled. Coupling there fought the first transition after en and delayed
-* the first edge by about 30 ps, and stages 1 and 2 hold the antiphase alone.
+* the first edge by about 30 ps on the 0.32 um ring schematic, and stages 1 and 2 hold the antiphase alone.
 XMxpa1 b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.18 l=0.15 ad=0.3422 as=0.3422 pd=2.94 ps=2.94  $ about 25% of a ring stage, locks antiphase without stalling
 XMxna1 b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the pfet, same strength
 XMxpb1 a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.18 l=0.15 ad=0.3422 as=0.3422 pd=2.94 ps=2.94  $ as XMxpa1
@@ -77,7 +78,7 @@ XMxnb2 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1
 
 * Band bank on every ring node
 * Build each bit from 2.05 x 2.05 um units (about 10 fF) so the binary ratio holds
-* over the MIM edge bias at every corner. The drawn wiring adds about 25 fF to each ring node, which
+* over the MIM edge bias at every corner. The drawn wiring adds 30 to 42 fF to each ring node, which
 * narrows the band set, and the unit is sized so that the slowest band at ff_cold stays under the
 * search reach. A 1.9 um unit left it at 0.64 GHz at ff_cold once extracted.
 XCa0_0_0 a0 a0_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05  $ unit, sets the band step against the node load

@@ -187,8 +187,9 @@ Its fault, `tests/faults/bank_tab_row.patch`, draws every bit tab on the lower c
 
 The drawn block measures 110.6 µm by 86.7 µm, 9,584 µm² (`vco.area_um2`), with 196 devices. Its capacitance-only
 extraction holds 786 fF of wiring in 419 capacitors (`vco.wiring_fF`). Each ring node carries 30 to 42 fF of it,
-about 8 fF of which is the top plate's coupling to the bit plates, against the 2 fF that the schematic once
-estimated. These figures come from `signoff run signoff/vco.toml` and `signoff extract` on this tree. The row on
+about 11 fF of which is the top plate's coupling to the bit plates, against the 2 fF that the schematic once
+estimated. Ring b's nodes carry 3 to 6 fF more than ring a's (b2 42 fF against a2 36 fF). The core rows are not drawn
+mirror-symmetric between the rings, and this mismatch is not corrected yet. These figures come from `signoff run signoff/vco.toml` and `signoff extract` on this tree. The row on
 the drawn block gives 1.277, 0.979 and 1.692 GHz at tt, ss_hot and ff_cold.
 
 ![Oscillator layout](doc/plots/vco_layout.png)
