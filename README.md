@@ -167,14 +167,15 @@ everything that failed is listed in `signoff/pending`.
 `layout/vco.py` draws the `vco` subcircuit with `klayout.db` and writes `build/layout/vco.gds`. It takes every
 device size from `spice/vco.sp`, so the drawing follows the schematic, and it fails on a device that the schematic
 lacks. The kit's KLayout PCells need gdsfactory and kfactory, which the kit's Python does not have, so the script
-draws each device itself on the kit's layers: a single-finger transistor with its gate contact above the diffusion,
+draws each device itself on the kit's layers: single-finger transistors with the gate contact above the diffusion,
 substrate and well taps, and cap_mim_m3_1 units with their via3 arrays. Magic extracts them as the kit's devices.
 
 The devices stand in rows and hang from a common top edge. A channel of met3 tracks runs above each row, every
 terminal rises to its track on met2, and met4 links join the channels. The ring nodes take the lowest tracks,
 with a free track between ring a and ring b. Each ring node's band bank lies below its row, at the left for ring a
 and at the right for ring b. The bank has 8 units of bit 3 on a lower row and bits 2, 1 and 0 on an upper row. Each
-bit's switch and DC path sit above it, and their drains drop to a met3 tab on the bit plate. The top plates join on
+bit's switch and DC path sit above it, and the switch's drain and the DC path's source drop to a met3 tab on the
+bit plate. The top plates join on
 met4, which rises to the node's track. The wide enable switches are split into equal fingers. Every port is labelled
 on its met3 track in the top cell.
 
@@ -182,15 +183,17 @@ The drawn oscillator has its own configuration, `signoff/vco.toml`, which holds 
 Magic's full rules), LVS (Magic and Netgen), the capacitance-only extraction and the row on the drawn block alone:
 band 15 at vctrl 1.2 V, through dcbuf into its load, at least 0.8 GHz at every corner (`benches/vco_alone.py`). The
 bias that feeds it and the stages that load it (dcbuf with its clkbuf_16, div2 and the dummy div2) are the
-schematics of the holdpll configuration, included through `[spice]`, because signoff judges a row only on blocks that are all drawn.
+schematics of the holdpll configuration, included through `[spice]`, because signoff judges a row only on a bench
+whose blocks are all drawn.
 Its fault, `tests/faults/bank_tab_row.patch`, draws every bit tab on the lower capacitor row, and LVS must fail.
 
-The drawn block measures 110.6 µm by 86.7 µm, 9,584 µm² (`vco.area_um2`), with 196 devices. Its capacitance-only
+The drawn block measures 110.6 µm by 86.7 µm, 9,584 µm² (`vco.area_um2`), with 196 extracted devices (wide devices as fingers). Its capacitance-only
 extraction holds 786 fF of wiring in 419 capacitors (`vco.wiring_fF`). Each ring node carries 30 to 42 fF of it,
 about 11 fF of which is the top plate's coupling to the bit plates, against the 2 fF that the schematic once
-estimated. Ring b's nodes carry 3 to 6 fF more than ring a's (b2 42 fF against a2 36 fF). The core rows are not drawn
-mirror-symmetric between the rings, and this mismatch is not corrected yet. These figures come from `signoff run signoff/vco.toml` and `signoff extract` on this tree. The row on
-the drawn block gives 1.277, 0.979 and 1.692 GHz at tt, ss_hot and ff_cold.
+estimated. Ring b's nodes carry 3 to 6 fF more than ring a's (b2 42 fF against a2 36 fF). The core rows are not
+drawn mirror-symmetric between the rings, and this mismatch is not corrected yet. These figures come from
+`signoff run signoff/vco.toml` and `signoff extract` on this layout. The row on the drawn block gives 1.277, 0.979
+and 1.692 GHz at tt, ss_hot and ff_cold (CI run).
 
 ![Oscillator layout](doc/plots/vco_layout.png)
 
