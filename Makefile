@@ -7,7 +7,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/holdpll.sim
 
-.PHONY: test unit lint synth layout layout-plot signoff loop vco standby phase-noise clean
+.PHONY: test unit lint synth layout layout-plot signoff flow loop vco standby phase-noise datasheet clean
 
 # Run the tests, build the logic and the layout, then sign off every configuration
 test: unit lint synth layout signoff
@@ -23,6 +23,10 @@ synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p 'read_slang rtl/holdpll_ctrl.sv; synth -top holdpll_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_* t:$$sr; tee -o build/logic/synth_stat.txt stat'
 	grep -E '^ +[0-9]+ cells$$' build/logic/synth_stat.txt
+
+# Logic through the kit's OpenROAD flow, with its slack and route figures
+flow:
+	$(PYTHON) benches/flow.py
 
 # Draw the oscillator from its schematic's sizes
 layout:
@@ -72,6 +76,10 @@ standby-%:
 	  --corner $(firstword $(subst ., ,$*)) 2>&1 | tee build/standby/$*.log
 	cp build/signoff/standby_$(subst .,_,$*).sim.standby/spec/standby/$(firstword $(subst ., ,$*))/standby_exit.png \
 	  doc/plots/standby_exit_$(subst .,_n,$*).png
+
+# Datasheet from the last sign-off run
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff --out doc/datasheet.md
 
 clean:
 	rm -rf build

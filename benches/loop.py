@@ -45,7 +45,8 @@ def model_errors(fit, seq, vctrl, offset, cycles):
 
 
 def bench_offset(fit, seq):
-    return fit.params.restart_offset - (seq.ref_late - loopdeck.LOGIC_DELAY)
+    """First guess of the model's restart offset: the reference steps late by ref_late after the release."""
+    return fit.params.restart_offset - seq.ref_late
 
 
 def settle_cycles(errors, tolerance=SETTLE_TOLERANCE, tail=LOCK_CYCLES):
@@ -61,7 +62,7 @@ def run_length(fit, seq, vdd):
     cycles = settle_cycles(errors)
     if cycles > MODEL_CYCLES - 2 * LOCK_CYCLES:
         raise ValueError(f"the model does not settle within {MODEL_CYCLES} cycles of this start")
-    release = loopdeck.ref_edge(seq.start_edge, seq)
+    release = loopdeck.release_time(seq)
     return release + (cycles + LOCK_CYCLES + MARGIN_CYCLES) / F_REF, cycles / F_REF
 
 
@@ -80,23 +81,31 @@ def settle(args):
     # Run the loop from the preset for as long as the model says it needs
     seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=RATIO)
     seq.stop, predicted = run_length(fit, seq, vdd)
-    data = loopdeck.write_deck(workdir / "loop.sp", args.header, args.netlist, seq, vdd)
+    data = loopdeck.write_logic_deck(workdir / "loop.sp", args.header, args.netlist, seq, vdd)
     say(f"model settles within {SETTLE_TOLERANCE * 1e12:.0f} ps in {predicted * 1e6:.2f} us; "
         f"running the transistor loop to {seq.stop * 1e6:.2f} us")
     began = time.time()
-    ngspice.run("loop.sp", workdir, workdir / "loop.log")
+    output = ngspice.run("loop.sp", workdir, workdir / "loop.log", tolerate=[ngspice.REVERSAL])
     transistor_seconds = time.time() - began
+    reversals = ngspice.reversals(output)
+    if reversals and max(reversals) > loopdeck.MAX_STEP:
+        raise ngspice.SimulationError(f"the logic ran {max(reversals) * 1e12:.1f} ps ahead of a rejected time step, "
+                                      f"more than one {loopdeck.MAX_STEP * 1e12:.0f} ps step")
     wave = waves.read_wrdata(workdir / data)
     figures = {"band": start.band, "icp_code": start.code, "run_us": seq.stop * 1e6,
-               "transistor_seconds": round(transistor_seconds)}
+               "transistor_seconds": round(transistor_seconds), "logic_reversals": len(reversals),
+               "logic_reversal_ps": max(reversals, default=0.0) * 1e12}
     if wave["time"][-1] < 0.999 * seq.stop:
         say(f"vctrl reached {wave['v(xpll.vctrl)'][-1]:.3f} V at "
             f"{wave['time'][-1] * 1e9:.0f} ns and the run stopped there: no lock")
         figures.update({"locked": 0, "stopped_ns": wave["time"][-1] * 1e9})
         return figures
     figures.update(measure(wave, seq, vdd, workdir))
+    return compare_model(fit, seq, figures, workdir)
 
-    # Compare with the model on the same start, its first error matched to the transistors'
+
+def compare_model(fit, seq, figures, workdir):
+    """Compare with the model on the same start, its first error matched to the transistors'."""
     cycles, measured = figures.pop("_cycles"), figures.pop("_errors")
     vctrl = figures["vctrl_release_v"]
     offset = bench_offset(fit, seq)
@@ -117,7 +126,8 @@ def measure(wave, seq, vdd, workdir):
     period = 1 / F_REF
     ref_edges = edges.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fb_edges = edges.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    release = loopdeck.ref_edge(seq.start_edge, seq)
+    release = loopdeck.release_time(seq)
+    logic = logic_figures(t, wave, ref_edges, release, vdd)
     ref_edges = ref_edges[(ref_edges > release + period / 2) & (ref_edges < t[-1] - period / 2)]
     missing = phase.unmatched_references(ref_edges, fb_edges, period)
     ref_times, errors = phase.phase_errors(ref_edges, fb_edges, period)
@@ -136,7 +146,9 @@ def measure(wave, seq, vdd, workdir):
     lock_cycle = next((k for k in range(len(inside) - 15) if inside[k:k + 16].all()), -1)
 
     return {
-        "locked": int(locked and missing == 0 and on_frequency),
+        "locked": int(locked and missing == 0 and on_frequency and logic["logic_lock"] == 1
+                      and logic["logic_release_order"] == 1),
+        **logic,
         "power_mw": supply * 1e3,
         "spur_dbc": spur_dbc,
         "static_phase_error_ps": static * 1e12,
@@ -151,6 +163,41 @@ def measure(wave, seq, vdd, workdir):
         "_cycles": np.round((ref_times - release) / period).astype(int) - 1,
         "_errors": errors,
         "_plot": (t, wave["v(xpll.vctrl)"], ref_times),
+    }
+
+
+# Reference edge after which each timed output of the logic moves once, from the preset to lock
+RELEASE_ORDER = {("vco_en", "rise"): 0, ("pre", "fall"): 1, ("div_rst", "rise"): 1, ("div_rst", "fall"): 2,
+                 ("pfd_rst", "fall"): 2, ("cp_en", "rise"): 2, ("vco_en", "fall"): None, ("pre", "rise"): None,
+                 ("pfd_rst", "rise"): None, ("cp_en", "fall"): None}
+
+
+def release_order(t, wave, ref_edges, vdd):
+    """1 if each timed output moved once, after the reference edge that the release order gives, else 0."""
+    for (name, edge), k in RELEASE_ORDER.items():
+        moved = edges.crossings(t, wave[f"v({name}_src)"], vdd / 2, edge)
+        if k is None:
+            if moved.size:
+                return 0
+        elif moved.size != 1 or np.searchsorted(ref_edges, moved[0]) - 1 != k:
+            return 0
+    return 1
+
+
+def logic_figures(t, wave, ref_edges, release, vdd):
+    """The logic's lock flag and release order, and how far the bridges move its edges from its clock-to-output."""
+    flag = wave["v(lock_src)"]
+    rises = edges.crossings(t, flag, vdd / 2, "rise")
+    outputs = np.concatenate([edges.crossings(t, wave[f"v({name}_src)"], vdd / 2, edge)
+                              for name in loopdeck.TIMED + ["lock"] for edge in ("rise", "fall")])
+    expected = loopdeck.LOGIC_DELAY + 2 * loopdeck.BRIDGE_DELAY + loopdeck.BRIDGE_EDGE / 2
+    lag = edges.lags(ref_edges, outputs, expected)
+    return {
+        "logic_release_order": release_order(t, wave, ref_edges, vdd),
+        "logic_lock": int(flag[-1] > vdd / 2 and rises.size == 1),
+        "logic_lock_cycles": int(round((rises[0] - release) * F_REF)) if rises.size else -1,
+        "logic_edges": int(outputs.size),
+        "bridge_error_ps": float(np.max(np.abs(lag)) * 1e12),
     }
 
 

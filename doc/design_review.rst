@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
 Liberty tables. Each row below is a fault that the review could show with a failing case, the fix taken into the
 plan, and the test or run that covers it. A second review of the plan and the specification added the rows R1 to R3.
 A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. The drawn
-oscillator added R14. "Not yet
+oscillator added R14 and R15. "Not yet
 built" means the part that carries the test does not exist yet, and the item is listed in ``signoff/pending``.
 
 .. list-table::
@@ -165,3 +165,21 @@ built" means the part that carries the test does not exist yet, and the item is 
        and a 2.5 µm brake for the slow-cold overlap of the top bands.
      - Row vco_top on the drawn block alone (``signoff/vco.toml``), and every vco, duty, model and loop row of
        the holdpll configuration on the extracted netlist.
+   * - R15
+     - The drawn band bank's steps are wider than planned. Its largest step near the middle of the window is
+       12.7% at tt and 14.4% at ss_hot (CI run), 14.8% slow and cold and 15.6% at ff, −40 °C, 1.89 V with
+       resistors and capacitors high (development runs of the vco bench), against the 8.5% of DR2. The search
+       accepted a kept count within 12 of 256, so a step above about 9.9% leaves targets that no band reaches
+       at vmid. Slow and cold at N = 8, bands 14 and 15 count 241 and 276, and a part that would lock on band 14
+       at 0.999 V goes to FAULT (model bench, development run).
+     - high
+     - The search accepts a kept count within 20 of 256 (7.8%). A target halfway between two bands 15.6% apart
+       is 18.5 counts from each, and the handshake can add one more, so 20 is the smallest tolerance that passes
+       every measured step. It covers steps up to 16.0%. The tuning tables show that the window pulls a band
+       21 counts off to the target at every corner run, except a faster band slow and cold, which comes down by
+       only 12.6 counts. That case is open (failure note "Band search fails slow and cold at N = 8").
+     - Model bench at the slow-cold crossing (development run) keeps band 14 at 241 counts and band 12 at 252,
+       with cal_fail 0 at N = 8 and 6. Model bench at tt (development run), cal_fail 0 at both ratios. Logic
+       bench cases with the target just above and just below a band edge, where the far band now lies past the
+       tolerance, the manual band case, the dead oscillator and the range-too-low case. The model's band-search
+       tests at 235, 236, 276 and 277 counts.

@@ -55,3 +55,17 @@ def duty_cycle(t, v, level, t_start):
             raise ValueError(f"{inside.size} falling edges between rises at {start:g} and {stop:g} s")
         high += inside[0] - start
     return high / (rises[-1] - rises[0])
+
+
+def lags(clock_edges, output_edges, expected):
+    """Delay of each output edge after the last clock edge before it, less the expected delay."""
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    output_edges = np.asarray(output_edges, dtype=float)
+    if clock_edges.ndim != 1 or clock_edges.size == 0 or output_edges.ndim != 1 or output_edges.size == 0:
+        raise ValueError("need clock edges and output edges")
+    if not (np.all(np.isfinite(clock_edges)) and np.all(np.isfinite(output_edges)) and np.isfinite(expected)):
+        raise ValueError("non-finite edge time")
+    index = np.searchsorted(clock_edges, output_edges, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("an output edge comes before the first clock edge")
+    return output_edges - clock_edges[index] - expected

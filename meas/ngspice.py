@@ -16,15 +16,30 @@ FAILURES = [
 ]
 
 
+# Icarus in d_cosim can't go back with a rejected time step, and says so
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
+
+
 class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, workdir, log, timeout=SAFETY_TIMEOUT):
+def reversals(output):
+    """How far back, in seconds, each rejected time step took ngspice behind the Verilog's time."""
+    found = []
+    for line in output.splitlines():
+        match = REVERSAL.match(line.strip())
+        if match:
+            found.append(float(match.group(1)) - float(match.group(2)))
+    return found
+
+
+def run(deck, workdir, log, timeout=SAFETY_TIMEOUT, tolerate=()):
     """Run `ngspice -b deck` in workdir, write its output to log and return it.
 
     The timeout only stops a hung run. Raises SimulationError on a non-zero
-    exit or on any line that reports a failed simulation.
+    exit or on any line that reports a failed simulation, except lines that
+    match a pattern in tolerate, which the caller judges.
     """
     workdir = Path(workdir)
     deck = Path(deck)
@@ -43,7 +58,8 @@ def run(deck, workdir, log, timeout=SAFETY_TIMEOUT):
     Path(log).write_text(output)
 
     # Scan the log, since ngspice exits 0 after errors in a control block
-    bad = [line.strip() for line in output.splitlines() if any(p.search(line) for p in FAILURES)]
+    bad = [line.strip() for line in output.splitlines()
+           if any(p.search(line) for p in FAILURES) and not any(p.match(line.strip()) for p in tolerate)]
     if result.returncode != 0 or bad:
         detail = "; ".join(bad[:5]) or "no error line"
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}: {detail} (log {log})")

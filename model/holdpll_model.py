@@ -13,7 +13,7 @@ PRE_SEL = {"mid": 0b00, "low": 0b01, "high": 0b10}
 SEARCH_CYCLES = 256
 GAIN_CYCLES = 1024
 GAIN_SETTLE_CYCLES = 300
-CAL_TOLERANCE = 0.05
+CAL_TOLERANCE = 20 / 256
 BIAS_UNIT_NOMINAL = 8e-6
 
 # Pump ladder: segment k >> 2 steps by 1.4, fine code k & 3 by a tenth of the segment

@@ -33,7 +33,7 @@ module holdpll_ctrl (
   localparam int SEARCH_CYCLES = 256;
   localparam int GAIN_CYCLES = 1024;
   localparam int GAIN_SETTLE_CYCLES = 300;
-  localparam int CAL_TOLERANCE_COUNTS = 12;  // 5% of 256 is 12.8, so 13 counts off fails
+  localparam int CAL_TOLERANCE_COUNTS = 20;  // half the widest band step plus a count, so 21 off fails
   localparam int LOCK_CYCLES = 16;
   localparam int ACQUIRE_CYCLES = 512;
   localparam int SLIP_CYCLES = 4;
@@ -162,21 +162,38 @@ module holdpll_ctrl (
   end
 
   // Feedback counter
+  // Step the low nibble on every edge and the top byte on a carry registered one edge earlier, which
+  // keeps the all-ones test and the low nibble's carry out of the top byte's path at the feedback rate.
   logic        count_run;
   logic        run_meta;
   logic        run_fb;
   logic [11:0] fb_count;
+  logic        fb_carry;
+  logic        fb_top;
+  logic        fb_step;
+
+  // Stop at all ones: fb_carry is the low nibble at 15, fb_top the top byte's ones one edge late
+  assign fb_step = run_fb && !(fb_top && fb_carry);
 
   always_ff @(posedge fb or negedge reset_n) begin
     if (!reset_n) begin
       run_meta <= 1'b0;
       run_fb <= 1'b0;
       fb_count <= '0;
+      fb_carry <= 1'b0;
+      fb_top <= 1'b0;
     end else begin
       run_meta <= count_run;
       run_fb <= run_meta;
-      if (run_meta && !run_fb) fb_count <= '0;
-      else if (run_fb && fb_count != '1) fb_count <= fb_count + 12'd1;
+      fb_top <= &fb_count[11:4];
+      if (run_meta && !run_fb) begin
+        fb_count <= '0;
+        fb_carry <= 1'b0;
+      end else if (fb_step) begin
+        fb_count[3:0] <= fb_count[3:0] + 4'd1;
+        fb_carry <= fb_count[3:0] == 4'he;
+        if (fb_carry) fb_count[11:4] <= fb_count[11:4] + 8'd1;
+      end
     end
   end
 

@@ -602,3 +602,61 @@ def test_step_deviation_bad_input():
         phase.step_deviation_pct([np.nan], [0.0], 2e-9)
     with pytest.raises(ValueError):
         phase.step_deviation_pct([1e-9], [0.0], 0.0)
+
+
+# Output edges against the clock edge before them
+def test_lags_known_answer():
+    clock = [1e-9, 11e-9, 21e-9]
+    out = [1.33e-9, 21.32e-9]
+    lag = edges.lags(clock, out, 0.3e-9)
+    assert lag == pytest.approx([30e-12, 20e-12], abs=1e-15)
+
+
+def test_lags_takes_the_edge_before_not_after():
+    lag = edges.lags([21e-9, 1e-9, 11e-9], [10.9e-9], 0.0)
+    assert lag[0] == pytest.approx(9.9e-9)
+
+
+def test_lags_output_before_any_clock_fails():
+    with pytest.raises(ValueError):
+        edges.lags([5e-9], [1e-9], 0.0)
+
+
+def test_lags_missing_input_fails():
+    with pytest.raises(ValueError):
+        edges.lags([], [1e-9], 0.0)
+    with pytest.raises(ValueError):
+        edges.lags([1e-9], [float("nan")], 0.0)
+
+
+# Time reversals that d_cosim's Icarus reports
+REVERSAL_LINE = "Error: time reversal (1.1413e-08->1.139825865e-08) in Icarus Shim VPI!"
+
+
+def fake_ngspice(tmp_path, monkeypatch, lines):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    body = "".join(f"echo '{line}'\n" for line in lines)
+    fake.write_text(f"#!/bin/sh\necho 'Circuit: fake'\n{body}exit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{Path('/usr/bin')}:{Path('/bin')}")
+    (tmp_path / "deck.sp").write_text("* fake\n.end\n")
+
+
+def test_reversal_fails_unless_tolerated(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("deck.sp", tmp_path, tmp_path / "run.log")
+    output = ngspice.run("deck.sp", tmp_path, tmp_path / "run.log", tolerate=[ngspice.REVERSAL])
+    assert ngspice.reversals(output) == pytest.approx([15.04134e-12], rel=1e-4)
+
+
+def test_tolerated_reversal_does_not_hide_other_errors(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE, "Error: no such vector x"])
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
+        ngspice.run("deck.sp", tmp_path, tmp_path / "run.log", tolerate=[ngspice.REVERSAL])
+
+
+def test_reversals_garbled_line_is_not_a_reversal():
+    assert ngspice.reversals("Error: time reversal (abc->1e-9) in Icarus Shim VPI!\n") == []
+    assert ngspice.reversals("") == []

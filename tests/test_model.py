@@ -188,14 +188,17 @@ def test_band_search_cal_fail():
     assert dead.cal_fail and dead.count == 0
     slow = band_search(lambda band: 200 + band)
     assert slow.cal_fail and slow.band == 15
-    inside = band_search(lambda band: 244)
-    assert (inside.band, inside.count, inside.cal_fail) == (14, 244, False)
-    assert band_search(lambda band: 243).cal_fail
+    inside = band_search(lambda band: 236)
+    assert (inside.band, inside.count, inside.cal_fail) == (14, 236, False)
+    assert band_search(lambda band: 235).cal_fail
+    fast = band_search(lambda band: 276)
+    assert (fast.band, fast.count, fast.cal_fail) == (0, 276, False)
+    assert band_search(lambda band: 277).cal_fail
 
 
 def test_cal_fail_judges_the_kept_band():
     counts = {band: 200 + 8 * band for band in range(16)}
-    counts.update({6: 240, 7: 257})
+    counts.update({6: 234, 7: 257})
     result = band_search(lambda band: counts[band])
     assert (result.band, result.count, result.cal_fail) == (7, 257, False)
 

@@ -29,7 +29,7 @@ def test_search_keeps_known_band(ratio):
 
 
 def test_search_far_band_fails_calibration():
-    print("search on a table with no band within 5% of the target")
+    print("search on a table with no band within 20 counts of the target")
     column = [0.5e9 * 1.01 ** band for band in range(16)]
     assert start.search(column, 8).cal_fail
 

@@ -310,7 +310,9 @@ async def registers_written_and_read(dut):
     check(status == (LOCKED | 0x08), f"STATUS {status:#x} in lock")
     check(await rig.read(BAND) & 0xF == int(dut.band.value), "BAND reads the band in use")
     check(await rig.read(ICP) == int(dut.icp.value), "ICP reads the code in use")
-    check(abs(await rig.read_count(SEARCH_COUNT) - 256) <= 12, "search count")
+    expected = expected_search(rig.oscillator, 8, rig.vdd)
+    count = await rig.read_count(SEARCH_COUNT)
+    check(abs(count - expected.count) <= 1, f"search count {count}, model {expected.count}")
     low, high = await rig.read_count(GAIN_LOW), await rig.read_count(GAIN_HIGH)
     check(0 < low < high, f"gain counts {low}, {high}")
     await Timer(1, unit="ps")
@@ -393,14 +395,14 @@ async def band_edge_case(dut, own_offset, neighbour_offset, expected_band):
 
 @cocotb.test()
 async def band_edge_target_just_above_keeps_own(dut):
-    # Target 1.2% above band 6, band 7 is 6% above the target
-    await band_edge_case(dut, 0.988, 1.06, 6)
+    # Target 1.2% above band 6, band 7 9% above it and past the tolerance
+    await band_edge_case(dut, 0.988, 1.09, 6)
 
 
 @cocotb.test()
 async def band_edge_target_just_below_takes_neighbour(dut):
-    # Target 1.2% below band 7, band 6 is 5.5% below the target
-    await band_edge_case(dut, 0.945, 1.012, 7)
+    # Target 1.2% below band 7, band 6 9% below it and past the tolerance
+    await band_edge_case(dut, 0.91, 1.012, 7)
 
 
 @cocotb.test()
@@ -557,13 +559,17 @@ async def band_write_searches_again(dut):
     check(int(dut.band.value) == searched, "search result changed")
 
     # Manual band, its own count judged
+    # Use the band two below, because the band one below counts exactly 20 off at tt, where the handshake's
+    # one count would decide.
+    manual = searched - 2
     await rig.write(CONTROL, ENABLE | RATIO_EIGHT | MANUAL)
-    await rig.write(BAND, searched - 1)
+    await rig.write(BAND, manual)
     check(await rig.wait_state(SEARCH, 3) is not None, "manual band write left GAIN")
     check(await rig.wait_state((GAIN, FAULT), COLD_START_CYCLES) is not None, "manual band not counted")
-    count = model.count_cycles(rig.oscillator.frequency(searched - 1, vmid(1.8)), 8, model.SEARCH_CYCLES)
+    count = model.count_cycles(rig.oscillator.frequency(manual, vmid(1.8)), 8, model.SEARCH_CYCLES)
     expected_fail = abs(count - model.SEARCH_CYCLES) > model.CAL_TOLERANCE * model.SEARCH_CYCLES
-    check(int(dut.band.value) == searched - 1, "manual band not used")
+    check(expected_fail, f"manual band {manual} counts {count}, inside the tolerance")
+    check(int(dut.band.value) == manual, "manual band not used")
     check(int(dut.cal_fail.value) == int(expected_fail), f"cal_fail {int(dut.cal_fail.value)}, count {count}")
 
 

@@ -69,16 +69,7 @@ At tt the band search leaves band 11, which runs 4.3% slow at the vmid tap (band
 1.00 V after the release. The model's overshoot then falls about 0.35 ns short of the transistors', and the
 agreement of 17.5% is the row's smallest margin.
 
-The crossings are rows of the project's own configuration on the vco bench (CI run, extracted):
-
-| Figure | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | Row |
-|---|---|---|---|
-| Lowest frequency | 0.244 GHz | 0.444 GHz | ≤ 0.6 GHz |
-| Highest frequency | 0.963 GHz | 1.398 GHz | ≥ 0.8 GHz |
-| Overlap of neighbouring bands | 11.9% | 39.8% | ≥ 10% |
-| Slowest and fastest band at the vmid tap | 0.253, 0.864 GHz | 0.485, 1.296 GHz | ≤ 0.624, ≥ 0.768 GHz |
-| Kvco/f at the 0.8 GHz lock point | 33.6 %/V | 25.4 %/V | 18 to 36 %/V |
-| Pump code error, worst code (pump bench) | 8.8% (one run outside CI, before the oscillator was drawn) | not run at 1.71 V; 7.8% at ff, 125 °C, 1.89 V (CI run) | ≤ 10% |
+The crossings of every block bench are in the section Crossings below.
 
 The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Across the samples
 the outp-to-outn skew spans −107 to −62 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
@@ -128,18 +119,80 @@ edge after the release comes about 0.4 ns earlier than at N = 8, which sets the 
 
 What is not met or not built yet is in `signoff/pending`, which CI prints.
 
+## Crossings
+
+Each block bench was run once outside CI at the four crossings that the supply and temperature ranges allow.
+Slow and cold is ss at −40 °C and 1.71 V with resistors and capacitors high, and fast and hot is ff at 125 °C and
+1.71 V with resistors and capacitors low. The two passive crossings set the resistor and capacitor corner against
+the transistors: ss at 125 °C and 1.71 V with resistors and capacitors low, and ff at −40 °C and 1.89 V with
+resistors and capacitors high. The vco bench at slow and cold and at fast and hot is a row of the project's own
+configuration (CI run, see Results), and the pump bench slow and cold was run once before the oscillator was
+drawn. Every other line below is one development run of commit f1cc5f9 on this tree, made with `signoff sim` on
+a configuration that gives the four crossings as corners and holds the same rows. The vco, duty and model benches
+simulate the extracted oscillator, and the other blocks are schematics. The duty bench ran once without mismatch,
+not 20 samples. Run times are wall and CPU seconds of one run, with up to three ngspice threads sharing the
+machine with other work.
+
+Leakage and relock rows hold at 125 °C. At the two crossings at −40 °C their figures are printed for
+information only.
+
+| Bench | Crossing | Figures | Status | Run time |
+|---|---|---|---|---|
+| vco | slow and cold | 0.244 to 0.963 GHz, overlap 11.9%, 0.253 and 0.864 GHz at vmid, 33.6 %/V | every row met | CI run |
+| vco | fast and hot | 0.444 to 1.398 GHz, overlap 39.8%, 0.485 and 1.296 GHz at vmid, 25.4 %/V | every row met | CI run |
+| vco | ss, resistors and capacitors low | 0.320 to 0.990 GHz, overlap 47.3%, 0.352 and 0.909 GHz at vmid, 35.4 %/V (band 14 at 0.693 V), largest step 10.2% | every row met, Kvco/f 0.6 %/V inside its limit | 494 s, 491 s CPU |
+| vco | ff, resistors and capacitors high | 0.400 to 1.679 GHz, overlap 13.6%, 0.435 and 1.559 GHz at vmid, 34.9 %/V (band 9 at 1.018 V), largest step 15.6% | every row met | 826 s, 824 s CPU |
+| duty | slow and cold | 49.79% at 0.591 GHz, 49.78% at 0.754 GHz | met | 23 s, 22 s CPU |
+| duty | fast and hot | 50.10% at 0.609 GHz, 50.17% at 0.836 GHz | met | 26 s, 26 s CPU |
+| duty | ss, resistors and capacitors low | 50.23% at 0.598 GHz, 50.52% at 0.833 GHz | met | 24 s, 24 s CPU |
+| duty | ff, resistors and capacitors high | 50.05% at 0.609 GHz, 49.98% at 0.843 GHz | met | 44 s, 44 s CPU |
+| pump | slow and cold | code error 8.8% | met | one run before the oscillator was drawn |
+| pump | fast and hot | code error 2.86%, monotonic, mismatch 2.67%, enable 1.35%, ibp and ibn steps 0.003 and 0.005 mV, taps 0.96 mV, leakage 0.008 nA at 125 °C | every row met | 89 s, 90 s CPU |
+| pump | ss, resistors and capacitors low | code error 2.90%, monotonic, mismatch 1.88%, enable 1.50%, steps 0.004 and 0.007 mV, taps 1.07 mV, leakage 0.008 nA at 125 °C | every row met | 101 s, 101 s CPU |
+| pump | ff, resistors and capacitors high | code error 2.61%, monotonic, mismatch 1.10%, enable 1.05%, steps 0.001 and 0.002 mV, taps 0.36 mV, leakage 0.002 nA at −40 °C | every row met (leakage not judged) | 146 s, 143 s CPU |
+| model | slow and cold | 2.93 and 2.92 MHz, 61.0 and 61.6°, jitter 1.78 ps, relock 0.19 µs at −40 °C. Band search at N = 8: count 241, cal_fail with the 12-count tolerance; band 14 kept and cal_fail 0 with 20 counts (second run) | bound rows met; the search failed at N = 8 until the tolerance changed | 221 s, 246 s CPU; second run 228 s, 247 s CPU |
+| model | fast and hot | 4.71 and 4.47 MHz, 57.3 and 57.8°, jitter 2.05 ps, relock 0.19 µs | every row met | 227 s, 251 s CPU |
+| model | ss, resistors and capacitors low | 4.55 and 4.57 MHz, 56.9 and 56.9°, jitter 2.17 ps, relock 0.19 µs | every row met | 231 s, 251 s CPU |
+| model | ff, resistors and capacitors high | 2.40 and 2.70 MHz, 62.4 and 62.0°, jitter 1.98 ps, relock 0.19 µs at −40 °C | every row met | 327 s, 355 s CPU |
+
+Bandwidth and margin are given at N = 6 and N = 8, each at the worse end of the count error.
+
+Slow and cold, the band search found no band within 12 counts of 256 at N = 8. Band 14 runs at 0.754 GHz and
+band 15 at 0.864 GHz at the vmid tap, and the logic stopped in FAULT with cal_fail, although the loop locks on band
+14 at vctrl 0.999 V. The drawn band bank's steps (up to 15.6%) are wider than the plan's 8.5%, so the search now
+accepts a kept count within 20 of 256 (design review R15, and the failure note on the slow-cold search). A second
+model run at this crossing then kept band 14 at N = 8 and band 12 at N = 6 with cal_fail 0. The case is now four
+rows of the project's configuration: the search at both ratios at every corner, and slow and cold. At ff with
+resistors and capacitors high the kept band misses by 11 counts. One case stays open and is listed in
+`signoff/pending`: slow and cold, the window lowers a band by only about 12.6 counts, so a faster band kept there
+would not come down to the target.
+
+The passive crossings move the pump's bias unit with the resistor and the temperature (11.6 µA at ss and 125 °C
+with resistors low, 5.7 µA at ff and −40 °C with them high), and the filter resistor moves against it (18.8 and
+23.4 kΩ), so the bandwidth stays inside the window. The narrowest margin is 2.40 MHz at N = 6 at ff with
+resistors and capacitors high. The capacitor corner moves C1 from 9.75 to 12.38 pF.
+
+The oscillator's 1/f³ corner estimate is 1,671 kHz at ss with resistors and capacitors low and 1,008 kHz fast and
+hot, above the block's 1 MHz budget, as at ss_hot in the CI run (1,318 kHz). No row holds it, and L(1 MHz) stays
+at −99.0 dBc/Hz or lower. At ff with resistors and capacitors high the vco bench took 824 CPU seconds, the model
+bench 355 s and the duty run 44 s, over their plan budgets of 8 minutes, 5 minutes and 30 s, as at ff_cold.
+
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice 45, the SKY130 PDK
 under `$PDK_ROOT`, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), Icarus Verilog, Verilator,
 Yosys with `read_slang`, GNU make, Python 3 with numpy, matplotlib, pytest and cocotb, and a Python with the
-`klayout` module, named by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+`klayout` module, named by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). The loop bench needs ngspice's d_cosim
+shim for Icarus (`ivlng.so`, `ivlng.vpi` and `libvvp.so` beside ngspice's code models), and the flow bench needs
+OpenROAD and the OpenROAD flow scripts, named by `$FLOW_HOME`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make test` | Runs the unit tests, lints and synthesises the logic, draws the oscillator, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | Draws the oscillator into `build/layout/vco.gds` from the sizes in `spice/vco.sp` |
+| `make flow` | Runs the logic through the OpenROAD flow and prints its slack, violations, cells and area |
+| `make datasheet` | Writes `doc/datasheet.md` from the last `signoff run` in `build/signoff` |
 | `make layout-plot` | Draws the layout, then writes `doc/plots/vco_layout.png` |
 | `make loop` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` |
 | `make vco` | Runs the band sweep at tt and writes `doc/plots/vco_tuning_tt.png` |
@@ -201,18 +254,21 @@ and 1.692 GHz at tt, ss_hot and ff_cold (CI run).
 
 `holdpll_ctrl` starts the bias, searches the band at the vmid tap, measures the gain, acquires and then holds lock.
 The band search counts feedback cycles over 256 reference cycles against 256, MSB first, and then counts the kept
-band and its neighbour again and keeps the nearer. GAIN counts over 1024 cycles at the low and the high tap, each
-count 300 cycles after the tap changes, and sets the pump code from the count difference so that Icp times the
-difference, which is Icp·Kvco/N, stays at its target at both ratios. The feedback-domain counter is started and
-stopped by a two-flop handshake, and every count has a timeout that returns zero. slip is sampled on the falling
-reference edge. Verilator lint with `-Wall` is clean, and Yosys maps it to 1,340 generic cells, 167 of them
+band and its neighbour again and keeps the nearer. The kept count may miss 256 by up to 20 (7.8%), which covers half
+the widest step of the drawn band bank (15.6%, development run) and the handshake's one count. Slow and cold the
+window lowers a band by only about 12.6 counts, so a faster band kept there would not lock inside the window. That
+case is open and described in the failure note on the slow-cold search. GAIN counts over 1024 cycles at the low and
+the high tap, each count 300 cycles after the tap changes, and sets the pump code from the count difference so that
+Icp times the difference, which is Icp·Kvco/N, stays at its target at both ratios. The feedback-domain counter is
+started and stopped by a two-flop handshake, and every count has a timeout that returns zero. slip is sampled on the
+falling reference edge. Verilator lint with `-Wall` is clean, and Yosys maps it to 1,362 generic cells, 167 of them
 flip-flops, with no latch.
 
 | Code | State | Outputs | Leaves when |
 |---|---|---|---|
 | 0 | OFF | bias, oscillator and pump off, div_rst and pfd_rst high | enable set |
 | 1 | BIAS | bias_en high | after 256 cycles |
-| 2 | SEARCH | oscillator and divider running, pre high at vmid, pump off, PFD in reset | after a 300-cycle settle, four binary steps and the neighbour compare; FAULT with cal_fail if the kept count is 0 or more than 12 from 256 |
+| 2 | SEARCH | oscillator and divider running, pre high at vmid, pump off, PFD in reset | after a 300-cycle settle, four binary steps and the neighbour compare; FAULT with cal_fail if the kept count is 0 or more than 20 from 256 |
 | 3 | GAIN | as SEARCH, at the low tap, then the high tap, then vmid | after a 300-cycle wait before each 1024-cycle count and before leaving |
 | 4 | ACQUIRE | pre low, one cycle of divider reset (not after STANDBY), then PFD released and pump on | 16 cycles without slip: LOCKED. 512 cycles: SEARCH once, then FAULT |
 | 5 | LOCKED | lock high | 4 slip cycles in a row: ACQUIRE (SEARCH with auto_search). Standby request: STANDBY |
@@ -234,6 +290,42 @@ low, and writes to read-only or unused addresses are ignored.
 | 0x4, 0x5 | SEARCH_COUNT | read | kept band's own 256-cycle count, bits 7:0 and 11:8 | 0 |
 | 0x6, 0x7 | GAIN_LOW | read | 1024-cycle count at the low tap | 0 |
 | 0x8, 0x9 | GAIN_HIGH | read | 1024-cycle count at the high tap | 0 |
+
+## Logic flow
+
+`flow/run.sh` runs `holdpll_ctrl` through the kit's stock OpenROAD flow on sky130hd, through detailed routing and
+the final report, into `build/flow` (the flow bench gives it its own folder). Yosys reads the SystemVerilog with its
+built-in slang front end. The flow repairs and times the logic at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff,
+−40 °C, 1.95 V) Liberty corners with a 5% derate, on parasitics extracted from the routed layout. The flow's own
+LVS is not run, because it fails as installed. `benches/flow.py` runs the script and prints the worst setup and
+hold slack over both corners, the detailed router's violations, the cell count and area without tap and fill
+cells, the core area and the flow's wall time. `flow/config.mk`, `flow/holdpll_ctrl.sdc` and three small hook
+scripts hold the settings. ORFS runs on two cores.
+
+| Clock or port | Constraint | Reason |
+|---|---|---|
+| ref_clk | 10 ns | 100 MHz reference |
+| fb | 3.2 ns, asynchronous to ref_clk | Band 15 at the top of the window at ff_cold, 1.692 GHz (extracted, CI run), divided by 6, with 10% margin |
+| slip, rst_n | Not timed | slip is sampled on the falling reference edge, and rst_n is released through the reset synchroniser |
+| pfd_rst, vco_en, cp_en, div_rst | 0.3 to 3 ns after the ref_clk pin's edge, div_rst from its own register's edge | After the reference reaches the PFD through its clkbuf_4, and at least 5 ns before the first feedback edge |
+| APB inputs, other outputs | 2 ns, against the tree's mean arrival | |
+
+| Figure | Slow | Fast | Specification | Run |
+|---|---|---|---|---|
+| Worst setup slack | @flow_setup_slow ns | @flow_setup_fast ns | ≥ 0 | flow bench, @flow_run |
+| Worst hold slack | @flow_hold_slow ns | @flow_hold_fast ns | ≥ 0 | same run |
+| Route violations | @flow_route | | 0 | same run |
+| Cells and cell area | @flow_cells, @flow_area µm² | | | same run |
+| Core area | @flow_core µm² | | | same run |
+| Flow time | @flow_time | | 10 CPU minutes (plan) | same run |
+
+The release outputs leave the routed logic 0.71 ns (fast) to 2.62 ns (slow) after the ref_clk pin's edge
+(development run of the flow on the RTL before the counter change below), most of it in the clock tree and the set flip-flops' clock-to-output. The transistor
+loop takes 300 ps, so its first phase error after the release is up to about 2.3 ns from what a slow part's logic
+would give; the release window of the plan holds over the whole range. The feedback counter's low nibble steps on
+every edge and its top byte on a carry registered one edge earlier, because the first counter, one 12-bit
+increment with its all-ones stop, missed the 3.2 ns clock by 0.67 ns at the slow corner (failure note
+`doc/failures/flow-feedback-counter.md`).
 
 ## Loop model
 
@@ -266,23 +358,43 @@ run at the same corner.
 | pump | `benches/pump.py` | Every code over the window: `icp_error_pct` against its ratio times the bias unit, `icp_monotonic`, `mismatch_pct`. The first cycle after enable against settled, `ibp_step_mv`, `ibn_step_mv`, the three taps and `tap_error_mv`, `leakage_na` in tristate |
 | duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz` |
 | model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg` at N = 6 and 8, `jitter_ps`, `relock_us` and the unbound figures |
-| loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges` |
+| loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop with `holdpll_ctrl` in d_cosim from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges`, `logic_lock`, `logic_lock_cycles`, `logic_release_order`, `bridge_error_ps`, `logic_reversals` |
 | logic | `benches/logic.py` | The cocotb cases around the model on Icarus and the Icarus reset test: `failures`, `reset_unknowns` |
-| standby | `benches/standby.py` | The loop bench's start, lock, standby for 20 cycles and the exit: error before standby, first feedback edge, largest error after the exit, cycles to the lock window |
+| standby | `benches/standby.py` | The loop bench's earlier start, with the controls from timed sources in the bench rather than the logic, then lock, standby for 20 cycles and the exit: error before standby, first feedback edge, largest error after the exit, cycles to the lock window. Not gated, and not yet driven by `holdpll_ctrl` |
 
-The loop starts as the product does. The band is the logic's search on counts from one run of every band at the
-vmid tap, and the pump code is GAIN's choice on counts from short runs at the low and high taps, whose voltages
-are read through the pump's own preset switch. The transient starts from the operating point with pre high, so
-vctrl sits at the vmid tap through the preset switch with the oscillator stopped. Then div_rst falls on the
-falling reference edge, and pre falls and vco_en and cp_en rise together on the next rising edge, 2 ns ahead of the
-reference edge that the PFD is released on, so the loop sees a 2 ns phase step and the frequency error of the vmid
-tap. The run lasts as long as the model, fitted at the corner, predicts for every later error to stay within 20 ps,
-plus the 32-cycle lock decision and 20 cycles of margin. Locked means that over the last 32 reference cycles every
-phase error is inside ±0.5 ns, the mean of the last 16 differs from the mean of the 16 before by under 20 ps, no
-reference edge lacks its feedback edge, and clk_out runs within 0.1% of 0.8 GHz. Power and spur are taken over the
-same 32 cycles. step_error_pct is the largest difference between the transistors' and the model's phase error,
-cycle by cycle from the release, as a share of the 2 ns step, with the model's first error matched to the
-transistors'.
+The loop starts as the product does, and the control logic itself runs it. The band is the logic's search on
+counts from one run of every band at the vmid tap, and the pump code is GAIN's choice on counts from short runs at
+the low and high taps, whose voltages are read through the pump's own preset switch. `holdpll_ctrl` then runs in
+the deck through ngspice's d_cosim with Icarus (`benches/loop_ctrl.sv` wraps it in one input and one output
+vector), clocked by the reference that the PFD sees. The wrapper loads the logic's registers as they stand at the
+end of GAIN, one cycle before ACQUIRE, with the band and code of the start, because the 30 µs of BIAS, SEARCH and
+GAIN can't be run on transistors. It also holds the oscillator stopped at the operating point, and vctrl sits at
+the vmid tap through the preset switch. From there every control edge is the logic's. Its register starts the
+oscillator on the first reference edge. The second edge enters ACQUIRE, which drops pre and resets the divider for
+one cycle. The third releases the divider, the PFD and the pump. The reference source then comes 2 ns late from its
+next edge on, so the loop sees a 2 ns phase step on top of the divider's restart and the frequency error of the
+vmid tap. The run lasts as long as the model, fitted at the corner, predicts for every later error to stay within
+20 ps, plus the 32-cycle lock decision and 20 cycles of margin.
+
+Locked means that over the last 32 reference cycles every phase error is inside ±0.5 ns, the mean of the last 16
+differs from the mean of the 16 before by under 20 ps, no reference edge lacks its feedback edge, clk_out runs
+within 0.1% of 0.8 GHz, each of the logic's timed outputs moved once and on the edge that the order above gives,
+and the logic's own lock flag is high at the end. Power and spur are taken over the same 32 cycles.
+step_error_pct is the largest difference between the transistors' and the model's phase error, cycle by cycle from
+the release, as a share of the 2 ns step, with the model's first error matched to the transistors'.
+
+The logic's outputs leave its registers 300 ps after the reference edge, a sky130hd flip-flop's clock-to-output
+that the flow's constraints bound. The adc_bridge into the logic and d_cosim itself are set to 1 ps, and the
+dac_bridges out of it to 50 ps edges. The timed controls (vco_en, cp_en, pfd_rst, div_rst, pre) then pass through
+kit buf_2 cells, and the codes through 1 kΩ. An input edge reaches the Verilog at the first analog time point after
+it crosses half the supply, so the bridge adds between 0 ps and one time step, 25 ps at most, to each output edge.
+The loop bench prints `bridge_error_ps`, the largest difference over every output edge from the 300 ps and the
+bridges' own 26 ps. When ngspice rejects a time step just after the logic has moved, the Icarus shim reports a
+"time reversal" of less than one step. The bench counts these, prints the largest, and fails a run whose reversal
+exceeds one 25 ps step. d_cosim sets every output low at the operating point, so each bit leaves the wrapper as
+its change from the loaded state, and the bits that start high pass through an inverted dac_bridge. ngspice also
+lowers trtol from 7 to 1 once an XSPICE device is present, which made the loop 1.6 times slower; the deck sets
+`xtrtol=7`. Both are written up in `doc/failures/`.
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
