@@ -18,7 +18,7 @@ from model import holdpll_model as model                               # noqa: E
 F_REF = model.F_REF
 RATIO = 8
 LOCK_CYCLES = 32          # the lock decision's window, which power and spur share
-MARGIN_CYCLES = 20
+MARGIN_CYCLES = 12
 SETTLE_TOLERANCE = 20e-12
 MODEL_CYCLES = 400
 FREQUENCY_TOLERANCE = 1e-3

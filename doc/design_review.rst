@@ -138,7 +138,7 @@ built" means the part that carries the test does not exist yet, and the item is 
      - A fixed 1.5 µs run is too short for ss_hot from the vmid tap and too long for the CPU budget.
      - high
      - The run length follows the model's settling prediction at the corner, plus the 32-cycle lock decision
-       and 20 cycles of margin.
+       and a margin, 20 cycles at first and 12 since the logic runs in the loop.
      - Loop bench, every corner; its run length and CPU time are printed and recorded in the README.
    * - R11
      - Holding Icp·Kvco constant leaves the crossover at N = 6 a third higher than at N = 8.
@@ -177,9 +177,14 @@ built" means the part that carries the test does not exist yet, and the item is 
        is 18.5 counts from each, and the handshake can add one more, so 20 is the smallest tolerance that passes
        every measured step. It covers steps up to 16.0%. The tuning tables show that the window pulls a band
        21 counts off to the target at every corner run, except a faster band slow and cold, which comes down by
-       only 12.6 counts. That case is open (failure note "Band search fails slow and cold at N = 8").
+       only 12.6 counts. The neighbour compare therefore keeps the slower of its two bands when the faster
+       counts more than 12 above 256 (``FAST_PULL_COUNTS``) and the slower lies within the tolerance, and
+       otherwise keeps the nearer.
      - Model bench at the slow-cold crossing (development run) keeps band 14 at 241 counts and band 12 at 252,
        with cal_fail 0 at N = 8 and 6. Model bench at tt (development run), cal_fail 0 at both ratios. Logic
        bench cases with the target just above and just below a band edge, where the far band now lies past the
        tolerance, the manual band case, the dead oscillator and the range-too-low case. The model's band-search
-       tests at 235, 236, 276 and 277 counts.
+       tests at 235, 236, 276 and 277 counts. For the keep rule, the model's tests put the faster band 12, 13
+       and 19 counts fast against a slower one 1 to 21 counts slow, with the kept band below and above its
+       neighbour, and the logic bench case with bands 6 and 7 at 240 and 270 counts keeps band 6 and locks
+       (development run, 30 cases, 0 failures).

@@ -14,5 +14,5 @@ echo "# flow: $FLOW_HOME, work: $work" >&2
 make -C "$FLOW_HOME" \
   DESIGN_CONFIG="$flow_dir/config.mk" \
   WORK_HOME="$work" \
-  NUM_CORES=2 \
+  NUM_CORES=1 \
   finish

@@ -14,6 +14,7 @@ SEARCH_CYCLES = 256
 GAIN_CYCLES = 1024
 GAIN_SETTLE_CYCLES = 300
 CAL_TOLERANCE = 20 / 256
+FAST_PULL_COUNTS = 12  # slow and cold the window lowers a band by only 12.6 counts
 BIAS_UNIT_NOMINAL = 8e-6
 
 # Pump ladder: segment k >> 2 steps by 1.4, fine code k & 3 by a tenth of the segment
@@ -117,7 +118,14 @@ def band_search(count_of_band):
     # Keep the nearer, the lower band on a tie
     pair = sorted([(band, own), (neighbour, other)])
     kept, kept_count = min(pair, key=lambda entry: abs(entry[1] - SEARCH_CYCLES))
-    cal_fail = kept_count == 0 or abs(kept_count - SEARCH_CYCLES) > CAL_TOLERANCE * SEARCH_CYCLES
+
+    # Keep the slower instead when the faster is too fast for the window to pull down
+    tolerance = CAL_TOLERANCE * SEARCH_CYCLES
+    slower, faster = sorted(pair, key=lambda entry: entry[1])
+    if (faster[1] > slower[1] and faster[1] - SEARCH_CYCLES > FAST_PULL_COUNTS
+            and abs(slower[1] - SEARCH_CYCLES) <= tolerance):
+        kept, kept_count = slower
+    cal_fail = kept_count == 0 or abs(kept_count - SEARCH_CYCLES) > tolerance
     return SearchResult(kept, kept_count, cal_fail, visited)
 
 

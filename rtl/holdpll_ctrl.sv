@@ -34,6 +34,7 @@ module holdpll_ctrl (
   localparam int GAIN_CYCLES = 1024;
   localparam int GAIN_SETTLE_CYCLES = 300;
   localparam int CAL_TOLERANCE_COUNTS = 20;  // half the widest band step plus a count, so 21 off fails
+  localparam int FAST_PULL_COUNTS = 12;  // slow and cold the window lowers a band by only 12.6 counts
   localparam int LOCK_CYCLES = 16;
   localparam int ACQUIRE_CYCLES = 512;
   localparam int SLIP_CYCLES = 4;
@@ -311,6 +312,11 @@ module holdpll_ctrl (
   logic        restart_pending, restart_pending_next;
   logic [3:0]  neighbour;
   logic        neighbour_nearer;
+  logic        neighbour_faster;
+  logic [11:0] faster_count;
+  logic [11:0] slower_count;
+  logic        slower_pulled;
+  logic        neighbour_kept;
   logic        trial_kept;
 
   // Keep a trial bit while the band is not too fast
@@ -319,6 +325,16 @@ module holdpll_ctrl (
   assign neighbour = (kept == 4'd15) ? 4'd14 : kept + 4'd1;
   assign neighbour_nearer = (target_distance(count_value) < target_distance(kept_count))
                          || (target_distance(count_value) == target_distance(kept_count) && neighbour < kept);
+
+  // Keep the slower band when the faster one is too fast for the window to pull down
+  // The slower band is chosen by count, since band 15 is compared with band 14 below it.
+  assign neighbour_faster = count_value > kept_count;
+  assign faster_count = neighbour_faster ? count_value : kept_count;
+  assign slower_count = neighbour_faster ? kept_count : count_value;
+  assign slower_pulled = faster_count > slower_count
+                      && faster_count > 12'(SEARCH_CYCLES + FAST_PULL_COUNTS)
+                      && target_distance(slower_count) <= 12'(CAL_TOLERANCE_COUNTS);
+  assign neighbour_kept = slower_pulled ? !neighbour_faster : neighbour_nearer;
 
   always_comb begin
     state_next = state;
@@ -414,7 +430,7 @@ module holdpll_ctrl (
 
           STEP_NEIGHBOUR: begin
             if (count_done) begin
-              if (neighbour_nearer) begin
+              if (neighbour_kept) begin
                 kept_next = neighbour;
                 kept_count_next = count_value;
               end

@@ -183,6 +183,45 @@ def test_band_search_top_band_compares_downwards():
     assert (result.band, result.cal_fail) == (15, False)
 
 
+def pair_search(slower, faster, order):
+    """Search that ends comparing a band `slower` counts off 256 with one `faster` counts off."""
+    if order == "upward":
+        # Bands 6 and 7, the neighbour above is the faster
+        counts = {band: 150 + 10 * band for band in range(6)}
+        counts.update({band: 256 + faster + 20 * (band - 7) for band in range(7, 16)})
+        counts[6] = 256 + slower
+        return band_search(lambda band: counts[band]), {"slower": 6, "faster": 7}
+
+    # Every trial slow enough, then band 15 recounts faster than band 14 below it
+    script = iter([220, 236, 246, 250, 256 + faster, 256 + slower])
+    result = band_search(lambda band: next(script))
+    assert [band for band, _ in result.visited] == [8, 12, 14, 15, 15, 14]
+    return result, {"slower": 14, "faster": 15}
+
+
+@pytest.mark.parametrize("order", ["upward", "downward"])
+@pytest.mark.parametrize("slower, faster, kept", [
+    (-15, +13, "slower"),
+    (-20, +13, "slower"),
+    (-15, +19, "slower"),
+    (-15, +12, "faster"),
+    (-21, +13, "faster"),
+    (-14, +14, "slower"),
+    (-10, +10, "slower"),
+    (-1, +13, "slower"),
+])
+def test_band_search_keeps_the_slower_band_the_window_can_reach(slower, faster, kept, order):
+    result, bands = pair_search(slower, faster, order)
+    expected = 256 + (slower if kept == "slower" else faster)
+    print(f"{order}: slower {slower:+d}, faster {faster:+d}, visited {result.visited}, kept {result.band}")
+    assert (result.band, result.count, result.cal_fail) == (bands[kept], expected, False)
+
+
+def test_band_search_equal_counts_keep_lower_band():
+    result, bands = pair_search(+14, +14, "downward")
+    assert (result.band, result.count, result.cal_fail) == (14, 270, False)
+
+
 def test_band_search_cal_fail():
     dead = band_search(lambda band: 0)
     assert dead.cal_fail and dead.count == 0

@@ -269,6 +269,7 @@ async def constants_match_model(dut):
     check(parameter("LOCK_CYCLES") == model.LOCK_CYCLES, "LOCK_CYCLES differs")
     tolerance = parameter("CAL_TOLERANCE_COUNTS")
     check(tolerance <= model.CAL_TOLERANCE * model.SEARCH_CYCLES < tolerance + 1, "CAL_TOLERANCE differs")
+    check(parameter("FAST_PULL_COUNTS") == model.FAST_PULL_COUNTS, "FAST_PULL_COUNTS differs")
     block = re.search(r"GAIN_THRESHOLDS = \{([^}]*)\}", text)
     thresholds = tuple(int(value) for value in re.findall(r"12'd(\d+)", block.group(1)))
     check(thresholds == tuple(model.GAIN_THRESHOLDS), f"thresholds {thresholds}, model {model.GAIN_THRESHOLDS}")
@@ -415,6 +416,31 @@ async def band_edge_fastest_band_against_lower_neighbour(dut):
     await rig.enable(8)
     check(await rig.wait_state(GAIN, 4000) is not None, "search did not finish")
     await check_search_result(rig, 8, expected)
+
+
+@cocotb.test()
+async def band_edge_faster_too_far_keeps_slower(dut):
+    # Band 6 counts 240.5 and band 7 270.5 at vmid, so band 7 is nearer but more than 12 counts fast
+    step = 1.0566 / 0.9395
+    slowest = 0.8e9 * 0.9395 / step ** 6
+    oscillator = model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8)
+    expected = expected_search(oscillator, 8, 1.8)
+    own, other = expected.visited[-2:]
+    dut._log.info("model recount: band %d at %d, band %d at %d", *own, *other)
+    check((own[0], other[0]) == (6, 7), f"model compares bands {own[0]} and {other[0]}")
+    check(13 <= other[1] - model.SEARCH_CYCLES <= 19 and 14 <= model.SEARCH_CYCLES - own[1] <= 20,
+          f"counts {own[1]}, {other[1]} outside the case")
+    check(expected.band == 6 and not expected.cal_fail, f"model keeps band {expected.band}")
+
+    # Search, then lock on the slower band
+    rig = await make_rig(dut, "tt", oscillator)
+    waited = await rig.cold_start(8)
+    check(waited is not None, f"no lock within {COLD_START_CYCLES} cycles, state {STATE_NAMES[rig.state()]}")
+    await check_search_result(rig, 8, expected)
+    check(int(dut.lock.value) == 1 and int(dut.cal_fail.value) == 0, "lock low or cal_fail high in LOCKED")
+    dut._log.info("band 6 locked after %d cycles, vctrl %.3f V", waited, rig.last.vctrl)
+    await rig.cycles(200)
+    check(rig.state() == LOCKED and int(dut.band.value) == 6, "lock lost or band changed")
 
 
 # Calibration that cannot succeed

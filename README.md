@@ -163,9 +163,11 @@ band 15 at 0.864 GHz at the vmid tap, and the logic stopped in FAULT with cal_fa
 accepts a kept count within 20 of 256 (design review R15, and the failure note on the slow-cold search). A second
 model run at this crossing then kept band 14 at N = 8 and band 12 at N = 6 with cal_fail 0. The case is now four
 rows of the project's configuration: the search at both ratios at every corner, and slow and cold. At ff with
-resistors and capacitors high the kept band misses by 11 counts. One case stays open and is listed in
-`signoff/pending`: slow and cold, the window lowers a band by only about 12.6 counts, so a faster band kept there
-would not come down to the target.
+resistors and capacitors high the kept band misses by 11 counts. Slow and cold the window lowers a band by only
+about 12.6 counts, so a faster band kept there would not come down to the target. The neighbour compare therefore
+keeps the slower band when the faster one is more than 12 counts fast and the slower is within the tolerance. In
+every search of the CI run and of the crossing runs the two rules keep the same band, so only the model's tests
+and one logic bench case exercise it (failure note on the slow-cold search).
 
 The passive crossings move the pump's bias unit with the resistor and the temperature (11.6 µA at ss and 125 °C
 with resistors low, 5.7 µA at ff and −40 °C with them high), and the filter resistor moves against it (18.8 and
@@ -256,12 +258,13 @@ and 1.692 GHz at tt, ss_hot and ff_cold (CI run).
 The band search counts feedback cycles over 256 reference cycles against 256, MSB first, and then counts the kept
 band and its neighbour again and keeps the nearer. The kept count may miss 256 by up to 20 (7.8%), which covers half
 the widest step of the drawn band bank (15.6%, development run) and the handshake's one count. Slow and cold the
-window lowers a band by only about 12.6 counts, so a faster band kept there would not lock inside the window. That
-case is open and described in the failure note on the slow-cold search. GAIN counts over 1024 cycles at the low and
+window lowers a band by only about 12.6 counts, so the compare keeps the slower band instead whenever the faster
+one counts more than 12 above 256 (`FAST_PULL_COUNTS`) and the slower is within the tolerance, as the failure note
+on the slow-cold search describes. GAIN counts over 1024 cycles at the low and
 the high tap, each count 300 cycles after the tap changes, and sets the pump code from the count difference so that
 Icp times the difference, which is Icp·Kvco/N, stays at its target at both ratios. The feedback-domain counter is
 started and stopped by a two-flop handshake, and every count has a timeout that returns zero. slip is sampled on the
-falling reference edge. Verilator lint with `-Wall` is clean, and Yosys maps it to 1,362 generic cells, 167 of them
+falling reference edge. Verilator lint with `-Wall` is clean, and Yosys maps it to 1,490 generic cells, 169 of them
 flip-flops, with no latch.
 
 | Code | State | Outputs | Leaves when |
@@ -300,7 +303,8 @@ built-in slang front end. The flow repairs and times the logic at the kit's slow
 LVS is not run, because it fails as installed. `benches/flow.py` runs the script and prints the worst setup and
 hold slack over both corners, the detailed router's violations, the cell count and area without tap and fill
 cells, the core area and the flow's wall time. `flow/config.mk`, `flow/holdpll_ctrl.sdc` and three small hook
-scripts hold the settings. ORFS runs on two cores.
+scripts hold the settings. ORFS runs on one core, so that it does not crowd the transistor loops that run beside it
+in a sign-off run.
 
 | Clock or port | Constraint | Reason |
 |---|---|---|
@@ -374,7 +378,8 @@ oscillator on the first reference edge. The second edge enters ACQUIRE, which dr
 one cycle. The third releases the divider, the PFD and the pump. The reference source then comes 2 ns late from its
 next edge on, so the loop sees a 2 ns phase step on top of the divider's restart and the frequency error of the
 vmid tap. The run lasts as long as the model, fitted at the corner, predicts for every later error to stay within
-20 ps, plus the 32-cycle lock decision and 20 cycles of margin.
+20 ps, plus the 32-cycle lock decision and 12 cycles of margin. A loop that still drifts by 20 ps or more across
+those 32 cycles fails the lock decision.
 
 Locked means that over the last 32 reference cycles every phase error is inside ±0.5 ns, the mean of the last 16
 differs from the mean of the 16 before by under 20 ps, no reference edge lacks its feedback edge, clk_out runs

@@ -15,3 +15,8 @@ own start. It now runs only as long as the loop model, fitted at the corner firs
 20 ps, plus the 32-cycle lock decision and 20 cycles of margin, and it uses KLU, which gave identical edge times
 to 0.01 ps and about 10% less CPU in a 150 ns trial at tt. A trial with a 50 ps maximum step saved about 22% but
 moved vctrl by 5.6 mV and the feedback edges by about 50 ps after 250 ns, so the step stays at 25 ps.
+
+With holdpll_ctrl in the loop through d_cosim, and the flow bench sharing the machine, the loops of the first CI run
+with the logic took 1,423 to 1,829 s (1,216 to 1,523 s of it the transistor run), and the whole `.ci/run` took
+51.4 minutes. The margin after the lock decision is now 12 cycles instead of 20, and the flow runs on one core
+instead of two.

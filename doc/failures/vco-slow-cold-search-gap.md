@@ -58,18 +58,39 @@ model's tests hold the edges at 235 and 236 and at 276 and 277 counts.
 | Model bench, slow and cold, development run | band 14, 241 counts, cal_fail 0, vctrl 0.999 V | band 12, 252 counts, cal_fail 0, vctrl 0.852 V |
 | Model bench, tt, development run | band 11, 245 counts, cal_fail 0, vctrl 1.001 V | band 8, 260 counts, cal_fail 0, vctrl 0.791 V |
 | Model bench, tt at 125 °C, development run | band 11, 245 counts, cal_fail 0, vctrl 0.984 V | band 8, 261 counts, cal_fail 0, vctrl 0.793 V |
-| Logic bench, development run | 29 cases, 0 failures, reset_unknowns 0 | |
+| Logic bench with the 20-count tolerance, development run | 29 cases, 0 failures, reset_unknowns 0 | |
+| Logic bench with the keep rule below, development run | 30 cases, 0 failures, reset_unknowns 0 | |
 
-The mend leaves one case open. Slow and cold the oscillator's frequency hardly falls below the vmid tap, because
-the floor current holds the ring up, so the window lowers the bands next to 0.6 and 0.8 GHz by only 4.9 to 5.0%
-(12.6 to 12.8 counts). If the target lies in the upper part of a gap there, the search keeps the faster band,
-which the loop cannot pull down inside the window. The old tolerance set cal_fail on such a band once it was
-13 counts fast. The new one passes it up to 20 counts fast, and then the loop either locks below 0.50 V or
-ACQUIRE times out twice and ends in FAULT without cal_fail. Which of the two happens was not simulated, and the
-part does not lock inside the window either way. At N = 6 and 8 on this oscillator the search keeps the slower
-band slow and cold, so no run has met the case. A search that keeps the slower band whenever the faster one is
-more than 12 counts fast and the slower one is within 20 would close it. That changes the logic beyond the one
-constant and is left for the next change of the SEARCH state.
+The tolerance alone left one case open. Slow and cold the oscillator's frequency hardly falls below the vmid
+tap, because the floor current holds the ring up, so the window lowers the bands next to 0.6 and 0.8 GHz by only
+4.9 to 5.0% (12.6 to 12.8 counts). If the target lies in the upper part of a gap there, a search that keeps the
+nearer band keeps the faster one, which the loop cannot pull down inside the window. The old tolerance set
+cal_fail on such a band once it was 13 counts fast. The new one passes it up to 20 counts fast, and then the loop
+either locks below 0.50 V or ACQUIRE times out twice and ends in FAULT without cal_fail.
 
-A row on the model bench's `cal_fail` at every corner and at the slow-cold crossing would cover the case that
-failed here. It is not added yet.
+## Keep rule
+
+The neighbour compare now closes the case. Of the kept band and its neighbour, it keeps the slower (the lower
+count) when the faster counts more than 12 above 256 and the slower is within the 20-count tolerance, and
+otherwise it keeps the nearer, the lower band on a tie. The 12 is `FAST_PULL_COUNTS` in the logic and the model,
+set by the 12.6 counts that the window reaches downward slow and cold. A slower band within 20 counts always
+comes up, because the window raises a band by at least 21.7 counts at every corner and crossing run. Which band
+is faster is decided by the counts, because band 15 is compared with band 14 below it. cal_fail still judges the
+kept band's own count.
+
+The model's band-search tests hold the rule with the kept band below its neighbour (bands 6 and 7) and above it
+(band 15 recounting faster than band 14, from scripted counts). A band 13 counts fast against one 15 or 20 slow, and 19 fast against 15
+slow, keeps the slower. A band 12 fast against 15 slow, or 13 fast against 21 slow, keeps the faster, and the
+ties keep the lower band as before. The logic bench case `band_edge_faster_too_far_keeps_slower` puts band 6 at
+240 and band 7 at 270 counts at tt, and the logic keeps band 6 and reaches LOCKED at vctrl 1.096 V. A copy of
+the logic from before the rule keeps band 7 there and fails the case (development run).
+
+No transistor run exercises the rule, because in every search run so far the two rules keep the same band. The
+rules differ only when the faster band is the nearer and 13 to 19 counts fast, against a slower one within 20. In the model bench logs of the CI run
+(tt, ss_hot and ff_cold, each also at 125 °C, both ratios) and of the development runs at the four crossings,
+the faster band is more than 12 counts fast in nine of the 20 searches, and in each the slower band is the nearer
+as well. Examples are tt at N = 8 (band 11 at 245 against band 12 at 273) and slow and cold at N = 8 (band 14
+at 241 against band 15 at 276). In the other eleven the faster band is at most 11 counts fast, where the rule does not act.
+
+The model bench's `cal_fail` is held by the rows search_kept and search_kept_n6 at every corner and by
+cross_slow_cold_search and cross_slow_cold_search_n6 at the slow-cold crossing.
