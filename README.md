@@ -36,6 +36,8 @@ schematic. "CI run" is one whole `.ci/run` on a clean clone of this tree, with e
 in one `signoff run`. Loop figures are from the transistor loop, bandwidth, margin, jitter and relock from the loop
 model fitted to the block benches at the same corner. Jitter and phase noise are estimates from the oscillator's
 simulated impulse sensitivity and the devices' `.noise`, because ngspice's devices are silent in a transient.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), lists every row at every corner of the same CI run with its
+limit and source, and is written by `doc/datasheet.py` (`make datasheet`).
 
 | Figure | tt | ss_hot | ff_cold | Specification | Source, run |
 |---|---|---|---|---|---|
@@ -58,16 +60,24 @@ simulated impulse sensitivity and the devices' `.noise`, because ngspice's devic
 | Random jitter, 10 kHz to 50 MHz, N = 8 | 1.91 ps | 2.35 ps | 1.98 ps | ≤ 10 ps (stretch 7) | model noise-budget estimate on the extracted oscillator, model bench, CI run |
 | Oscillator L(1 MHz) and 1/f³ corner | −102.6 dBc/Hz, 973 kHz | −99.3 dBc/Hz, 1,318 kHz | −103.8 dBc/Hz, 663 kHz | | model fit to ISF and `.noise` of the extracted oscillator (estimate), model bench, CI run |
 | Relock after 100 µs of standby at 125 °C | 0.19 µs | 0.19 µs | 0.19 µs | ≤ 1 µs | model, model bench at 125 °C, CI run |
-| Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | transistor loop (extracted oscillator), loop bench, CI run |
+| Band search, kept count at N = 8 and N = 6 | 245 (band 11), 260 (band 8) | 253 (band 14), 266 (band 12) | 258 (band 7), 255 (band 1) | within 20 of 256 (own rows) | counts from the extracted oscillator at vmid, model bench, CI run |
+| Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | transistor loop (extracted oscillator) with `holdpll_ctrl` in d_cosim, loop bench, CI run |
+| Logic's lock flag after the release | 57 cycles | 21 cycles | 32 cycles | | `holdpll_ctrl` in the transistor loop, loop bench, CI run |
+| Bridge timing error of the logic's edges, and time reversals | 13.6 ps, 4 of up to 14.7 ps | 17.9 ps, 0 | 20.3 ps, 0 | within one 25 ps step | loop bench, CI run |
 | Power at 0.8 GHz (IP supply, lock window) | 2.71 mW | 2.12 mW | 3.38 mW | ≤ 10 mW at tt | transistor loop, loop bench, CI run |
-| Reference spur at clk_out | −79.1 dBc | −72.8 dBc | −78.5 dBc | ≤ −35 dBc | transistor loop, loop bench, CI run |
-| Static phase error (mean of the last 32 cycles) | 0.6 ps | 8.7 ps | 10.9 ps | ≤ 200 ps | transistor loop, loop bench, CI run |
-| Model against transistors after the 2 ns step | 17.5% | 10.7% | 8.7% | ≤ 20% of the step | model and transistor loop, loop bench, CI run |
-| Transistor run length and lock window | 1.48 µs, 1.15 to 1.47 µs | 1.51 µs, 1.18 to 1.50 µs | 1.13 µs, 0.80 to 1.12 µs | | loop bench, CI run |
+| Reference spur at clk_out | −80.6 dBc | −71.8 dBc | −74.7 dBc | ≤ −35 dBc | transistor loop, loop bench, CI run |
+| Static phase error (mean of the last 32 cycles) | 0.0 ps | 7.5 ps | 11.2 ps | ≤ 200 ps | transistor loop, loop bench, CI run |
+| First phase error after the release | −0.48 ns | −1.25 ns | −2.29 ns | | transistor loop, loop bench, CI run |
+| Model against transistors after the 2 ns reference step | 8.6% | 5.3% | 9.0% | ≤ 20% of the step | model and transistor loop, loop bench, CI run |
+| Transistor run length and lock window | 1.40 µs, 1.07 to 1.39 µs | 1.43 µs, 1.10 to 1.42 µs | 1.05 µs, 0.72 to 1.04 µs | | loop bench, CI run |
+| Logic through the OpenROAD flow: worst setup and hold slack, route violations | 0.2414 ns, 0.1388 ns, 0 | | | ≥ 0, ≥ 0, 0 | flow bench (slow and fast Liberty corners, 5% derate), CI run |
 
-At tt the band search leaves band 11, which runs 4.3% slow at the vmid tap (band 12 runs 6.9% fast), so vctrl travels from 0.87 V to
-1.00 V after the release. The model's overshoot then falls about 0.35 ns short of the transistors', and the
-agreement of 17.5% is the row's smallest margin.
+At tt the band search keeps band 11, which runs 4.3% slow at the vmid tap (band 12 runs 6.9% fast), so vctrl
+travels from 0.85 V to 1.00 V after the release. With the logic releasing the loop, the first phase error is the
+2 ns reference step less the divider's restart after its one-cycle reset: −0.48 ns at tt and −2.29 ns at ff_cold.
+The model stays within 9.0% of the step at every corner. In the last CI run before the logic ran in the loop, with
+the bench's own release, it was 17.5% at tt. The smallest margins are now Kvco/f at ss_hot (34.0 against 36 %/V)
+and the overlap slow and cold (11.9 against 10%).
 
 The crossings of every block bench are in the section Crossings below.
 
@@ -242,7 +252,7 @@ schematics of the holdpll configuration, included through `[spice]`, because sig
 whose blocks are all drawn.
 Its fault, `tests/faults/bank_tab_row.patch`, draws every bit tab on the lower capacitor row, and LVS must fail.
 
-The drawn block measures 110.6 µm by 86.7 µm, 9,584 µm² (`vco.area_um2`), with 196 extracted devices (wide devices as fingers). Its capacitance-only
+The drawn block measures 110.6 µm by 86.7 µm, 9,583 µm² (`vco.area_um2`), with 196 extracted devices (wide devices as fingers). Its capacitance-only
 extraction holds 786 fF of wiring in 419 capacitors (`vco.wiring_fF`). Each ring node carries 30 to 42 fF of it,
 about 11 fF of which is the top plate's coupling to the bit plates, against the 2 fF that the schematic once
 estimated. Ring b's nodes carry 3 to 6 fF more than ring a's (b2 42 fF against a2 36 fF). The core rows are not
@@ -316,12 +326,12 @@ in a sign-off run.
 
 | Figure | Slow | Fast | Specification | Run |
 |---|---|---|---|---|
-| Worst setup slack | @flow_setup_slow ns | @flow_setup_fast ns | ≥ 0 | flow bench, @flow_run |
-| Worst hold slack | @flow_hold_slow ns | @flow_hold_fast ns | ≥ 0 | same run |
-| Route violations | @flow_route | | 0 | same run |
-| Cells and cell area | @flow_cells, @flow_area µm² | | | same run |
-| Core area | @flow_core µm² | | | same run |
-| Flow time | @flow_time | | 10 CPU minutes (plan) | same run |
+| Worst setup slack | 0.2414 ns | 1.9000 ns | ≥ 0 | flow bench, CI run |
+| Worst hold slack | 0.5356 ns | 0.1388 ns | ≥ 0 | same run |
+| Route violations | 0 | | 0 | same run |
+| Cells and cell area | 1,506, 12,970 µm² | | | same run |
+| Core area | 27,026 µm² | | | same run |
+| Flow time | 1284 s wall, 21.1 CPU minutes | | 10 CPU minutes (plan) | same run |
 
 The release outputs leave the routed logic 0.71 ns (fast) to 2.62 ns (slow) after the ref_clk pin's edge
 (development run of the flow on the RTL before the counter change below), most of it in the clock tree and the set flip-flops' clock-to-output. The transistor
@@ -413,19 +423,22 @@ thread a run). The vco, duty, model and loop benches simulate the extracted osci
 
 | Bench | tt | ss_hot | ff_cold | Other runs | Plan |
 |---|---|---|---|---|---|
-| vco | 576 s | 517 s | 795 s | 589 s slow and cold, 539 s fast and hot | 8 min a run |
-| pump | 125 s | 108 s | 137 s | 113 to 117 s at 125 °C | |
-| duty (a sample, 20 a corner) | 24 to 31 s | 15 to 35 s | 30 to 51 s | | 30 s a sample |
-| model | 288 s | 241 s | 369 s | 256 to 307 s at 125 °C | 5 min a run |
-| loop (start and fit, then the transistor loop) | 1,301 s (1,132 s transistor) | 1,225 s (1,062 s) | 1,449 s (1,181 s) | | 30 min a corner |
-| logic | 114 s | | | | 3 min |
+| vco | 564 s | 554 s | 784 s | 490 s fast and hot, 539 s slow and cold | 8 min a run |
+| pump | 133 s | 91 s | 111 s | | |
+| duty (a sample, 20 a corner) | 24 to 32 s | 20 to 34 s | 38 to 50 s | | 30 s a sample |
+| model | 231 s | 231 s | 346 s | 235 s ff_cold at 125 °C, 269 s slow and cold, 234 s ss_hot at 125 °C, 228 s tt at 125 °C | 5 min a run |
+| loop (start and fit, then the transistor loop with the logic) | 1,397 s (1,231 s transistor) | 1,333 s (1,187 s transistor) | 1,591 s (1,351 s transistor) | | 30 min a corner |
+| logic | 127 s | | | | 3 min |
+| flow (OpenROAD, one core) | 1,324 s | | | | 10 min |
 | vco_alone (`signoff/vco.toml`, with DRC, LVS and extraction) | about 20 s a corner | | | | |
 
-The sign-off run of the holdpll configuration took 2,097 s (35 minutes) for the benches and 335 s for the three
-faults, the vco configuration took under a minute with its fault, and the whole `.ci/run` took 41 minutes.
-signoff schedules the vco, duty and model runs before the loops, so the loops start about 9 minutes into the run
-and set its length. The vco bench at tt and ff_cold, the model bench at ff_cold and the slowest duty samples at
-ss_hot and ff_cold are over their plan budgets, which is listed in `signoff/pending`.
+The sign-off run of the holdpll configuration took 2,211 s (37 minutes) for the benches and 540 s for the three
+faults, the vco configuration took under a minute with its fault, and the whole `.ci/run` took 46.8 minutes.
+signoff starts the runs in the order of the rows, vco, duty and model before the loops, so the loops start 9.4 to
+10.3 minutes into the run and set its length. The flow bench runs beside them on one core. The vco bench at every
+corner, the model bench at ff_cold, the slowest duty samples at ss_hot and ff_cold and the flow bench are over
+their plan budgets, which is listed in `signoff/pending`. A first CI run with the logic in the loop, a 20-cycle
+margin after the lock decision and the flow on two cores took 51.4 minutes.
 
 ## Design review and failures
 
