@@ -81,6 +81,11 @@ and the overlap slow and cold (11.9 against 10%).
 
 The crossings of every block bench are in the section Crossings below.
 
+`signoff run signoff/holdpll.toml --release` was run once, on commit ae0c4c0, which is this tree without the
+search's keep rule, with a 20-cycle loop margin and the flow on two cores. It ended SIGNOFF PASS in 2,796 s, with
+46 of 46 rows met and the three faults caught. It was not repeated on the tree of the CI run above, whose
+`signoff run` also ended SIGNOFF PASS.
+
 The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Across the samples
 the outp-to-outn skew spans −107 to −62 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
 
