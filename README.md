@@ -94,11 +94,11 @@ the outp-to-outn skew spans −107 to −62 ps at tt. outp always leads outn, an
 The oscillator was re-centred for its drawn wiring, which adds 30 to 42 fF to each ring node. The ring now uses the
 minimum channel length, the band-bank unit is 2.05 µm instead of 1.38 µm, and the brake is 2.5 µm. The table sets
 the last CI run of the schematic design before the layout (0.32 µm ring, schematic with estimated wire loads)
-beside this CI run on the extracted netlist. The bare schematic of the re-centred oscillator, with no wiring at all,
+beside the first CI run on the extracted netlist (83a0103, with the bench's own release in the loop). The bare schematic of the re-centred oscillator, with no wiring at all,
 is no longer a design point: in development runs of the vco bench its band 15 reaches 3.03 GHz at tt and its bands
 no longer overlap (−21% at tt), and at ff_cold no band comes down to 0.6 GHz.
 
-| Figure | Schematic before the layout, tt / ss_hot / ff_cold | Extracted, tt / ss_hot / ff_cold |
+| Figure | Schematic before the layout, tt / ss_hot / ff_cold | Extracted (83a0103), tt / ss_hot / ff_cold |
 |---|---|---|
 | Lowest and highest frequency | 0.372–1.075 / 0.259–0.860 / 0.545–1.375 GHz | 0.359–1.277 / 0.241–0.979 / 0.531–1.692 GHz |
 | Overlap of neighbouring bands | 34.6 / 26.2 / 44.9% | 29.3 / 30.0 / 35.6% |
