@@ -64,18 +64,11 @@ phase-noise:
 	@mkdir -p doc/plots
 	cp $(SIM).model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
 
-# Standby exit from lock at tt and ss_hot, both ratios, four runs side by side (recorded, not gated)
-STANDBY_RUNS := tt.6 tt.8 ss_hot.6 ss_hot.8
-
-standby: $(addprefix standby-,$(STANDBY_RUNS))
-
-standby-%:
-	@mkdir -p build/standby doc/plots
-	cat signoff/holdpll.toml benches/standby.toml > build/standby/standby_$(subst .,_,$*).toml
-	HOLDPLL_RATIO=$(lastword $(subst ., ,$*)) signoff sim build/standby/standby_$(subst .,_,$*).toml standby \
-	  --corner $(firstword $(subst ., ,$*)) 2>&1 | tee build/standby/$*.log
-	cp build/signoff/standby_$(subst .,_,$*).sim.standby/spec/standby/$(firstword $(subst ., ,$*))/standby_exit.png \
-	  doc/plots/standby_exit_$(subst .,_n,$*).png
+# Standby exit and reference stop on the transistor loop at the typical corner, with its plot
+standby:
+	signoff sim signoff/holdpll.toml standby --corner tt
+	@mkdir -p doc/plots
+	cp $(SIM).standby/spec/standby/tt/standby_exit.png doc/plots/standby_exit_tt.png
 
 # Datasheet from the last sign-off run
 datasheet:

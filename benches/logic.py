@@ -129,17 +129,17 @@ def main():
     children_start = os.times()
     try:
         failing = run_cases(work, args.case)
+        for name in failing:
+            progress(f"failing case: {name}")
+        print(f"failures = {len(failing)}", flush=True)
         unknowns = run_reset_test(work)
     except (BenchError, subprocess.CalledProcessError, OSError) as error:
         progress(f"error: {error}")
         return 1
 
-    for name in failing:
-        progress(f"failing case: {name}")
     times = os.times()
     cpu = time.process_time() - start + (times.children_user - children_start.children_user) + (
         times.children_system - children_start.children_system)
-    print(f"failures = {len(failing)}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

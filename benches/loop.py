@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -79,7 +80,7 @@ def settle(args):
     say(f"band {start.band}, pump code {start.code}, vmid tap {model.tap_voltage('mid', vdd):.3f} V")
 
     # Run the loop from the preset for as long as the model says it needs
-    seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=RATIO)
+    seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=RATIO, pair=start.pair)
     seq.stop, predicted = run_length(fit, seq, vdd)
     data = loopdeck.write_logic_deck(workdir / "loop.sp", args.header, args.netlist, seq, vdd)
     say(f"model settles within {SETTLE_TOLERANCE * 1e12:.0f} ps in {predicted * 1e6:.2f} us; "
@@ -189,7 +190,7 @@ def logic_figures(t, wave, ref_edges, release, vdd):
     flag = wave["v(lock_src)"]
     rises = edges.crossings(t, flag, vdd / 2, "rise")
     outputs = np.concatenate([edges.crossings(t, wave[f"v({name}_src)"], vdd / 2, edge)
-                              for name in loopdeck.TIMED + ["lock"] for edge in ("rise", "fall")])
+                              for name in loopdeck.TIMED for edge in ("rise", "fall")])
     expected = loopdeck.LOGIC_DELAY + 2 * loopdeck.BRIDGE_DELAY + loopdeck.BRIDGE_EDGE / 2
     lag = edges.lags(ref_edges, outputs, expected)
     return {
@@ -219,6 +220,8 @@ def main():
         sys.exit(1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop_cpu_seconds = {used.ru_utime + used.ru_stime:.0f}")
     print(f"loop_seconds = {time.time() - began:.0f}")
 
 

@@ -1,178 +1,105 @@
 """Transistor loop deck"""
 
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+from benches import start as product
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "benches" / "loop_ctrl.sv"
 RTL = ROOT / "rtl" / "holdpll_ctrl.sv"
+TOP = ROOT / "spice" / "holdpll.sp"
 REF_PERIOD = 10e-9
 EDGE = 50e-12
 LOGIC_DELAY = 0.3e-9    # clock to output of the control flip-flops
 RAIL_MARGIN = 0.15      # vctrl this close to a rail ends the run
 MAX_STEP = 25e-12
 
-SAVED = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clk_out)", "v(slip)", "i(vdd)"]
+SAVED = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(clk_out)", "v(slip)", "v(hold)", "i(vdd)"]
 
 # Logic in the loop
 FIRST_EDGE = 1e-9
 RELEASE_EDGE = 2        # the preset leaves one GAIN cycle, one ACQUIRE reset cycle, then the release
 BRIDGE_DELAY = 1e-12    # adc_bridge and d_cosim, so that the logic's own clock-to-output is the delay
 BRIDGE_EDGE = 50e-12    # dac_bridge ramps
-TIMED = ["vco_en", "cp_en", "pfd_rst", "div_rst", "pre"]
-OUTPUTS = (["bias_en"] + TIMED + ["pre_sel1", "pre_sel0", "band3", "band2", "band1", "band0",
-                                   "icp3", "icp2", "icp1", "icp0", "ratio", "lock"])
+INPUTS = ["ref", "fb", "slip", "hold"]
+TIMED = ["vco_en", "cp_en", "pfd_rst", "div_rst", "pre", "lock"]
+OUTPUTS = (["bias_en", "vco_en", "cp_en", "pfd_rst", "div_rst", "pre", "pre_sel2", "pre_sel1", "pre_sel0",
+            "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "ratio", "lock"])
+BENCH_OUTPUTS = ["ref_stop", "done"]
+GAIN_PAIRS = {("low", "high"): 0, ("bottom", "mid"): 1, ("mid", "top"): 2}
 
 
 @dataclass
 class Sequence:
-    """Control timing of one loop run, in seconds and reference edges."""
+    """One loop run: codes, start, the reference's phase step and what the host does, in seconds and edges."""
     band: int
     icp: int
     ratio: int = 8
-    pre_sel: int = 0            # preset tap held until the release (0: vmid)
-    start_edge: int = 3         # reference edge on which the oscillator starts
-    ref_late: float = 2e-9      # reference lag behind the oscillator start
+    pair: tuple = ("low", "high")   # GAIN's tap pair
+    ref_late: float = 2e-9      # reference phase step after the release edge
     stop: float = 3.06e-6
-    standby: list = field(default_factory=list)   # (enter edge, exit edge) pairs
+    locked: bool = False        # start in LOCKED at vlock rather than at the end of GAIN at vmid
+    vlock: float = 0.0
+    standby_edge: int = 0       # reference edge that takes the host's standby write (0: none)
+    release_edge: int = 0       # reference edge that takes its release
+    stop_locked_edges: int = 0  # the reference stops after this many locked edges past the release
+    stop_edge: int = 0          # or after this edge whatever the lock flag (0: it never stops)
+    holdover: float = 0.0       # run after the last reference edge
+    droop: tuple = ()           # (start, stop, amperes into vctrl) during standby
 
 
-def ref_edge(k, seq):
-    """Time of rising reference edge k at the phase detector's source."""
-    return 1e-9 + seq.ref_late + k * REF_PERIOD
-
-
-def _pwl(name, node, points, vdd):
-    """PWL source from (time, level) steps with real edges."""
-    text = [f"0 {vdd * points[0][1]:g}"]
-    for time, level in points[1:]:
-        previous = float(text[-1].split()[1])
-        text.append(f"{time:.6e} {previous:g}")
-        text.append(f"{time + EDGE:.6e} {vdd * level:g}")
-    return f"V{name} {node} 0 pwl({' '.join(text)})"
-
-
-def control_waves(seq):
-    """Levels of the standby controls against time (0 or 1)."""
-    start = seq.start_edge
-
-    # Release the divider on the falling edge half a cycle ahead of the oscillator
-    div_release = ref_edge(start, seq) - seq.ref_late - REF_PERIOD / 2 + LOGIC_DELAY
-    run = ref_edge(start, seq) - seq.ref_late + LOGIC_DELAY
-    pfd_release = ref_edge(start, seq) + LOGIC_DELAY
-    vco_en = [(0, 0), (run, 1)]
-    cp_en = [(0, 0), (run, 1)]
-    pre = [(0, 1), (run, 0)]
-    div_rst = [(0, 1), (div_release, 0)]
-    pfd_rst = [(0, 1), (pfd_release, 0)]
-
-    # Standby holds the codes and vctrl, and exits like the start
-    for enter, leave in seq.standby:
-        stop = ref_edge(enter, seq) + LOGIC_DELAY
-        release = ref_edge(leave, seq) + LOGIC_DELAY
-        vco_en += [(stop, 0), (release, 1)]
-        cp_en += [(stop, 0), (release, 1)]
-        pfd_rst += [(stop, 1), (release, 0)]
-        div_rst += [(stop, 1), (release - REF_PERIOD / 2, 0)]
-    return {"vco_en": vco_en, "cp_en": cp_en, "div_rst": div_rst, "pfd_rst": pfd_rst, "pre": pre}
-
-
-def write_deck(path, header, netlist, seq, vdd):
-    """Write the loop deck; returns the wrdata file name it will write."""
-    data = "loop.txt"
-    bits = {f"band{i}": (seq.band >> i) & 1 for i in range(4)}
-    bits.update({f"icp{i}": (seq.icp >> i) & 1 for i in range(4)})
-    bits.update({"ratio": 1 if seq.ratio == 8 else 0, "bias_en": 1,
-                 "pre_sel1": (seq.pre_sel >> 1) & 1, "pre_sel0": seq.pre_sel & 1})
-
-    lines = [
-        "* holdpll transistor loop",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'holdpll.sp'}",
-        "",
-        "* supplies: IP, bench logic, link clock driver",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vlink vlink 0 {vdd}",
-        "",
-        "* reference through a kit clock buffer",
-        f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_edge(0, seq):.6e} {EDGE} {EDGE} "
-        f"{REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})",
-        "Xrefbuf refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4",
-        "",
-        "* static codes through the output resistance of a register",
-    ]
-    for name, level in bits.items():
-        lines.append(f"V{name}_src {name}_src 0 {vdd * level:g}")
-        lines.append(f"R{name}_out {name}_src {name} 1k")
-
-    lines += ["", "* standby controls through kit buffers"]
-    for name, points in control_waves(seq).items():
-        lines.append(_pwl(f"{name}_src", f"{name}_src", points, vdd))
-        lines.append(f"X{name}_buf {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
-
-    lines += [
-        "",
-        "* the loop",
-        "Xpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio",
-        "+ band3 band2 band1 band0 clk_out fb slip vdd 0 holdpll",
-        "Cslip slip 0 2f",
-        "",
-        "* link clock driver on its own supply",
-        "Xlink clk_out 0 0 vlink vlink clk_link sky130_fd_sc_hd__clkbuf_16",
-        "Clink clk_link 0 200f",
-        "",
-        "* The operating point holds vctrl at the preset tap through the pump's preset switch, with the",
-        "* oscillator stopped, which is where the logic leaves it after the band search.",
-        ".options method=trap klu",
-        f".tran 10p {seq.stop:.6e} 0 25p",
-        "",
-        ".control",
-        "set num_threads=1",
-        f"save {' '.join(SAVED)}",
-        "* stop a run whose control voltage has left for a rail",
-        f"stop when v(xpll.vctrl) > {vdd - RAIL_MARGIN:.3f}",
-        f"stop when v(xpll.vctrl) < {RAIL_MARGIN:.3f}",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        f"wrdata {data} {' '.join(SAVED)}",
-        ".endc",
-        ".end",
-    ]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return data
+def pfd_release_edge(seq):
+    """Reference edge on which the logic releases the PFD and the pump."""
+    return 0 if seq.locked else RELEASE_EDGE
 
 
 def logic_ref_edge(k, seq):
-    """Time of rising reference edge k at the source, with the phase step after the release."""
-    step = seq.ref_late if k > RELEASE_EDGE else 0.0
-    return FIRST_EDGE + k * REF_PERIOD + step
+    """Time of rising reference edge k at the source, with the phase step after the release.
+
+    The locked start begins high with a falling edge half a cycle ahead of edge 0, on which the logic releases the
+    divider, as a standby exit does.
+    """
+    first = FIRST_EDGE + (REF_PERIOD / 2 if seq.locked else 0.0)
+    step = seq.ref_late if k > pfd_release_edge(seq) else 0.0
+    return first + k * REF_PERIOD + step
 
 
 def release_time(seq):
     """Reference edge on which the logic releases the PFD, the pump and the divider."""
-    return logic_ref_edge(RELEASE_EDGE, seq)
+    return logic_ref_edge(pfd_release_edge(seq), seq)
 
 
 def preset_levels(seq):
-    """Output levels that loop_ctrl.sv loads: the end of GAIN at the vmid tap, oscillator held."""
-    levels = {"bias_en": 1, "vco_en": 0, "cp_en": 0, "pfd_rst": 1, "div_rst": 0, "pre": 1,
-              "pre_sel1": 0, "pre_sel0": 0, "ratio": 1 if seq.ratio == 8 else 0, "lock": 0}
+    """Output levels at the operating point, which loop_ctrl.sv encodes its outputs against."""
+    levels = {"bias_en": 1, "vco_en": 0, "cp_en": 0, "pfd_rst": 1, "div_rst": 1 if seq.locked else 0,
+              "pre": 0 if seq.locked else 1, "pre_sel2": 0, "pre_sel1": 0, "pre_sel0": 0,
+              "ratio": 1 if seq.ratio == 8 else 0, "lock": 0}
     levels.update({f"band{i}": (seq.band >> i) & 1 for i in range(4)})
     levels.update({f"icp{i}": (seq.icp >> i) & 1 for i in range(4)})
     return levels
 
 
+def holdover_ps(seq):
+    """Delay from the falling edge that stops the reference to the end of the run."""
+    return round((seq.holdover - REF_PERIOD / 2) * 1e12) if seq.stop_edge else 0
+
+
 def compile_logic(workdir, seq, name="loop_ctrl.vvp"):
     """Compile the control logic and its preset for d_cosim; returns the vvp file name."""
-    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", name,
-               "-P", f"loop_ctrl.BAND={seq.band}", "-P", f"loop_ctrl.ICP={seq.icp}",
-               "-P", f"loop_ctrl.RATIO_EIGHT={1 if seq.ratio == 8 else 0}",
-               "-P", f"loop_ctrl.LOGIC_DELAY_PS={round(LOGIC_DELAY * 1e12)}", str(LOGIC), str(RTL)]
+    if tuple(seq.pair) not in GAIN_PAIRS:
+        raise ValueError(f"no GAIN tap pair {seq.pair}")
+    parameters = {"BAND": seq.band, "ICP": seq.icp, "RATIO_EIGHT": 1 if seq.ratio == 8 else 0,
+                  "GAIN_PAIR": GAIN_PAIRS[tuple(seq.pair)],
+                  "LOGIC_DELAY_PS": round(LOGIC_DELAY * 1e12), "START_LOCKED": int(seq.locked),
+                  "STANDBY_EDGE": seq.standby_edge, "RELEASE_EDGE": seq.release_edge,
+                  "STOP_LOCKED_EDGES": seq.stop_locked_edges, "STOP_EDGE": seq.stop_edge,
+                  "HOLDOVER_PS": holdover_ps(seq)}
+    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", name]
+    for key, value in parameters.items():
+        command += ["-P", f"loop_ctrl.{key}={value}"]
+    command += [str(LOGIC), str(RTL)]
     try:
         subprocess.run(command, cwd=workdir, check=True, capture_output=True, text=True)
     except FileNotFoundError as error:
@@ -185,6 +112,9 @@ def compile_logic(workdir, seq, name="loop_ctrl.vvp"):
 def reference_pwl(seq, vdd):
     """Reference source with real edges and the phase step after the release edge."""
     points = [(0.0, 0.0)]
+    if seq.locked:
+        fall = logic_ref_edge(0, seq) - REF_PERIOD / 2
+        points = [(0.0, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     k = 0
     while logic_ref_edge(k, seq) < seq.stop + REF_PERIOD:
         rise = logic_ref_edge(k, seq)
@@ -194,28 +124,41 @@ def reference_pwl(seq, vdd):
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
-def write_logic_deck(path, header, netlist, seq, vdd):
-    """Write the loop deck with holdpll_ctrl acting through d_cosim; returns the wrdata file name."""
-    data = "loop.txt"
-    vvp = compile_logic(Path(path).parent, seq)
-    preset = preset_levels(seq)
-    saved = SAVED + [f"v({name}_src)" for name in TIMED] + ["v(lock_src)"]
+def droop_pwl(seq):
+    """Bench current into vctrl over the standby window, with 1 ns ramps."""
+    start, stop, amperes = seq.droop
+    if not stop - start > 4e-9:
+        raise ValueError(f"droop window {start:g} to {stop:g} s is too short")
+    ramp = 1e-9
+    points = [(0.0, 0.0), (start, 0.0), (start + ramp, amperes), (stop - ramp, amperes), (stop, 0.0)]
+    return " ".join(f"{time:.6e} {level:.6e}" for time, level in points)
 
+
+def droop_charge(seq):
+    """Charge that droop_pwl puts into vctrl."""
+    start, stop, amperes = seq.droop
+    return amperes * (stop - start - 1e-9)
+
+
+def _reference(seq, vdd):
+    """Reference through a kit clock buffer; a gated reference stops low when the logic's bench output says so."""
+    if not seq.stop_edge:
+        return ["* reference through a kit clock buffer, with its phase step after the release",
+                f"Vrefsrc refsrc 0 pwl({reference_pwl(seq, vdd)})",
+                "Xrefbuf refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4"]
+    return ["* reference through a kit clock buffer, with its phase step after the release",
+            "* The gate falls half a cycle after the last rising edge, so the source stops low with a whole last",
+            "* cycle, and the buffer holds the reference node low.",
+            f"Vrefpulse refpulse 0 pwl({reference_pwl(seq, vdd)})",
+            f"Brefsrc refsrc 0 v = v(refpulse) * v(ref_gate) / {vdd:g}",
+            "Xrefbuf refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4"]
+
+
+def _logic(seq, vdd, vvp):
+    """holdpll_ctrl in d_cosim with its bridges, timed outputs through kit buffers and codes through 1 kOhm."""
+    preset = preset_levels(seq)
+    outputs = OUTPUTS + BENCH_OUTPUTS
     lines = [
-        "* holdpll transistor loop, control logic in d_cosim",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'holdpll.sp'}",
-        "",
-        "* supplies: IP, logic drivers, link clock driver",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vlink vlink 0 {vdd}",
-        "",
-        "* reference through a kit clock buffer, with its phase step after the release",
-        f"Vrefsrc refsrc 0 pwl({reference_pwl(seq, vdd)})",
-        "Xrefbuf refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4",
-        "",
         "* the control logic, clocked by the reference that the PFD sees",
         f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={BRIDGE_DELAY:g}",
         f".model todigital adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
@@ -224,33 +167,37 @@ def write_logic_deck(path, header, netlist, seq, vdd):
         "* Bits that the preset holds high travel inverted, because d_cosim holds every output low at the",
         "* operating point.",
         f".model toanalog_preset dac_bridge out_low={vdd:g} out_high=0 t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
-        "ain [ref fb slip] [ref_d fb_d slip_d] todigital",
-        f"alogic [ref_d fb_d slip_d] [{' '.join(name + '_d' for name in OUTPUTS)}] ctrl",
+        f"ain [{' '.join(INPUTS)}] [{' '.join(name + '_d' for name in INPUTS)}] todigital",
+        f"alogic [{' '.join(name + '_d' for name in INPUTS)}] [{' '.join(name + '_d' for name in outputs)}] ctrl",
     ]
     for name in OUTPUTS:
         model = "toanalog_preset" if preset[name] else "toanalog"
         lines.append(f"a{name} [{name}_d] [{name}_src] {model}")
-
-    lines += ["", "* timed controls through kit buffers, codes through a register's output resistance"]
+    lines += ["aref_stop [ref_stop_d] [ref_gate] toanalog_preset", "adone [done_d] [done_src] toanalog", "",
+              "* timed controls through kit buffers, codes through a register's output resistance"]
     for name in TIMED:
         lines.append(f"X{name}_buf {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
     for name in OUTPUTS:
-        if name not in TIMED and name != "lock":
+        if name not in TIMED:
             lines.append(f"R{name}_out {name}_src {name} 1k")
+    return lines
 
-    lines += [
-        "",
+
+def _loop(seq, vdd, saved, data, stops=()):
+    """The loop and its loads, the analysis and the control block that every loop deck shares."""
+    ports = product.subckt_ports(TOP, "holdpll")
+    nodes = {port: port for port in ports}
+    nodes["vss"] = "0"
+    lines = [
         "* the loop",
-        "Xpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio",
-        "+ band3 band2 band1 band0 clk_out fb slip vdd 0 holdpll",
+        product.instance("pll", "holdpll", ports, nodes),
         "Cslip slip 0 2f",
+        "Chold hold 0 2f",
         "",
         "* link clock driver on its own supply",
         "Xlink clk_out 0 0 vlink vlink clk_link sky130_fd_sc_hd__clkbuf_16",
         "Clink clk_link 0 200f",
         "",
-        "* The operating point holds vctrl at the vmid tap through the pump's preset switch, with the",
-        "* oscillator stopped; the logic starts it on the first reference edge.",
         ".options method=trap klu",
         f".tran 10p {seq.stop:.6e} 0 {MAX_STEP:g}",
         "",
@@ -263,6 +210,7 @@ def write_logic_deck(path, header, netlist, seq, vdd):
         "* stop a run whose control voltage has left for a rail",
         f"stop when v(xpll.vctrl) > {vdd - RAIL_MARGIN:.3f}",
         f"stop when v(xpll.vctrl) < {RAIL_MARGIN:.3f}",
+        *stops,
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -271,5 +219,43 @@ def write_logic_deck(path, header, netlist, seq, vdd):
         ".endc",
         ".end",
     ]
+    return lines
+
+
+def write_logic_deck(path, header, netlist, seq, vdd, extra_saved=()):
+    """Write the loop deck with holdpll_ctrl acting through d_cosim; returns the wrdata file name."""
+    data = "loop.txt"
+    vvp = compile_logic(Path(path).parent, seq)
+    saved = SAVED + [f"v({name}_src)" for name in TIMED] + list(extra_saved)
+    if seq.stop_edge:
+        saved.append("v(done_src)")
+
+    lines = [
+        "* holdpll transistor loop, control logic in d_cosim",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TOP}",
+        "",
+        "* supplies: IP, logic drivers, link clock driver",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        "Vlink vlink 0 {vdd}",
+        "",
+        *_reference(seq, vdd),
+        "",
+        *_logic(seq, vdd, vvp),
+        "",
+    ]
+    if seq.locked:
+        lines += ["* The operating point holds vctrl and the integrating capacitor at the lock voltage, with the",
+                  "* oscillator stopped and the divider in reset; the logic starts the loop as a standby exit does.",
+                  f".ic v(xpll.vctrl)={seq.vlock:.5f} v(xpll.xlpf.vc1)={seq.vlock:.5f}"]
+    else:
+        lines += ["* The operating point holds vctrl at the vmid tap through the pump's preset switch, with the",
+                  "* oscillator stopped; the logic starts it on the first reference edge."]
+    if seq.droop:
+        lines += ["* standby droop of the filter node as a bench current", f"Idroop 0 xpll.vctrl pwl({droop_pwl(seq)})"]
+    stops = [f"stop when v(done_src) > {vdd / 2:.3f}"] if seq.stop_edge else []
+    lines += ["", *_loop(seq, vdd, saved, data, stops)]
     Path(path).write_text("\n".join(lines) + "\n")
     return data

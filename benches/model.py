@@ -9,7 +9,7 @@ import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +47,11 @@ PFD_RESET_DELAY = 250e-12   # both pump sources on for the reset pulse each cycl
 DIVIDER_NODE_CAP = 10e-15   # an output node of div2 and div34 with its wire and next gates
 DIVIDER_STAGES = 2
 REF_NOISE = {"at_10k_dbc": -130.0, "floor_dbc": -150.0}   # assumed reference source
+
+# The release outputs of the routed logic leave 0.71 ns (fast) to 2.62 ns (slow) after the ref_clk pin
+# (development run of the flow). The restart takes the slow figure at every corner, because a later start
+# gives the larger first phase error and the longer relock, and the relock row is judged at 125 degrees C.
+ROUTED_RELEASE_DELAY = 2.62e-9
 
 
 def say(text):
@@ -102,7 +107,7 @@ class Cells:
 
     def cpump(self, name, vctrl, suffix=""):
         nodes = {port: f"{port}{suffix}" for port in
-                 ("up", "upb", "dn", "dnb", "pre", "pre_sel1", "pre_sel0", *self.code_bits)}
+                 ("up", "upb", "dn", "dnb", "pre", "pre_sel2", "pre_sel1", "pre_sel0", *self.code_bits)}
         return self.line(name, "cpump", en=f"cp_en{suffix}", ibp="ibp", ibn="ibn", vctrl=vctrl, **nodes)
 
     def output_loads(self, outp, outn, rst):
@@ -131,46 +136,60 @@ def alter_switches(vdd, up, dn, enable=True):
     return [f"alter v{name}_src dc = {vdd if on else 0.0:g}" for name, on in levels.items()]
 
 
-def blocks_deck(cells, header, netlist, vdd, starts):
-    """Pump currents and leakage (DC), pump noise, filter admittance bare and loaded (AC)."""
-    jitter = starts.get(JITTER_RATIO, next(iter(starts.values())))
-    lines = head("pump and filter", header, netlist, vdd)
+def held_pump(cells, header, netlist, vdd, title, begin):
+    """Bias and the pump on a held vctrl, with the stopped oscillator on it."""
+    lines = head(title, header, netlist, vdd)
     lines += ["* bias and the pump on a held vctrl, with the stopped oscillator on it",
               cells.bias(), *static("bias_en", vdd), *static("vco_en", 0.0),
               cells.cpump("cp", "vctrl"), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
-              *band_levels(jitter.band, vdd)]
-    for name in ("up", "upb", "dn", "dnb", "cp_en", "pre", "pre_sel1", "pre_sel0"):
+              *band_levels(begin.band, vdd)]
+    for name in ("up", "upb", "dn", "dnb", "cp_en", "pre", "pre_sel2", "pre_sel1", "pre_sel0"):
         lines += static(name, 0.0)
-    lines += pump_bits(cells, jitter.code, vdd)
-    lines += [f"Vvctrl vctrl 0 dc {jitter.vlock:.4f} ac 1", "Hsense pump_noise 0 Vvctrl 1", ""]
+    lines += pump_bits(cells, begin.code, vdd)
+    return lines + [f"Vvctrl vctrl 0 dc {begin.vlock:.4f} ac 1"]
+
+
+def pump_deck(cells, header, netlist, vdd, starts, cases):
+    """Pump currents at each case's lock point and codes, and leakage, as operating points."""
+    jitter = starts.get(JITTER_RATIO, next(iter(starts.values())))
+    lines = held_pump(cells, header, netlist, vdd, "pump currents", jitter)
+    control = [".control", "set num_threads=1"]
+    for case in (case for case in cases if case.start is not None):
+        control.append(f"alter vvctrl dc = {case.start.vlock:.4f}")
+        for code in case.codes:
+            control += alter_bits(cells, code, vdd)
+            control += alter_switches(vdd, True, False) + ["op", f'echo "RESULT up {case.label} {code} $&i(vvctrl)"']
+            control += alter_switches(vdd, False, True) + ["op", f'echo "RESULT dn {case.label} {code} $&i(vvctrl)"']
+    for ratio, begin in starts.items():
+        control.append(f"alter vvctrl dc = {begin.vlock:.4f}")
+        control += alter_switches(vdd, False, False, enable=False)
+        control += ["op", f'echo "RESULT leak n{ratio} 0 $&i(vvctrl)"']
+    return "\n".join(lines + [""] + control + [".endc", ".end"]) + "\n"
+
+
+def blocks_deck(cells, header, netlist, vdd, starts):
+    """Pump noise (AC), filter admittance bare and loaded (AC)."""
+    jitter = starts.get(JITTER_RATIO, next(iter(starts.values())))
+    lines = held_pump(cells, header, netlist, vdd, "pump noise and filter", jitter)
+    lines += ["Hsense pump_noise 0 Vvctrl 1", ""]
 
     # Filter alone, and filter with a second idle pump and stopped oscillator
     lines += ["* filter admittance", "Xlpfbare fbare 0 lpf", f"Vfbare fbare 0 dc {jitter.vlock:.4f} ac 1",
               "Xlpfload fload 0 lpf", f"Vfload fload 0 dc {jitter.vlock:.4f} ac 1",
               cells.cpump("cpload", "fload", "_l"), cells.vco("vcoload", "fload", "vco_en", "outp_l", "outn_l"),
               *static("cp_en_l", vdd), *pump_bits(cells, jitter.code, vdd, "_l")]
-    for name in ("up", "dn", "pre", "pre_sel1", "pre_sel0"):
+    for name in ("up", "dn", "pre", "pre_sel2", "pre_sel1", "pre_sel0"):
         lines += static(f"{name}_l", 0.0)
     lines += static("upb_l", vdd) + static("dnb_l", vdd)
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for ratio, begin in starts.items():
-        control.append(f"alter vvctrl dc = {begin.vlock:.4f}")
-        for code in sorted({begin.code, *begin.worst_codes.values()}):
-            control += alter_bits(cells, code, vdd)
-            control += alter_switches(vdd, True, False) + ["op", f'echo "RESULT up {ratio} {code} $&i(vvctrl)"']
-            control += alter_switches(vdd, False, True) + ["op", f'echo "RESULT dn {ratio} {code} $&i(vvctrl)"']
-        control += alter_switches(vdd, False, False, enable=False)
-        control += ["op", f'echo "RESULT leak {ratio} 0 $&i(vvctrl)"']
-
     # Pump noise with both sources on, as in the reset pulse
-    control += [f"alter vvctrl dc = {jitter.vlock:.4f}", *alter_bits(cells, jitter.code, vdd),
-                *alter_switches(vdd, True, True),
-                "noise v(pump_noise) vvctrl dec 5 1e3 1e9", "setplot previous",
-                "wrdata pump_noise.txt onoise_spectrum",
-                "ac dec 10 1e3 1e10", "let bare_re = real(-i(vfbare))", "let bare_im = imag(-i(vfbare))",
-                "let load_re = real(-i(vfload))", "let load_im = imag(-i(vfload))",
-                "wrdata filter_ac.txt bare_re bare_im load_re load_im", ".endc", ".end"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               *alter_switches(vdd, True, True),
+               "noise v(pump_noise) vvctrl dec 5 1e3 1e9", "setplot previous",
+               "wrdata pump_noise.txt onoise_spectrum",
+               "ac dec 10 1e3 1e10", "let bare_re = real(-i(vfbare))", "let bare_im = imag(-i(vfbare))",
+               "let load_re = real(-i(vfload))", "let load_im = imag(-i(vfload))",
+               "wrdata filter_ac.txt bare_re bare_im load_re load_im", ".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
 
@@ -183,14 +202,14 @@ def pwl(name, node, points, vdd):
 
 
 def restart_deck(cells, header, netlist, vdd, begin):
-    """Divider released half a cycle before vco_en, as the product restarts."""
+    """Divider released half a cycle before vco_en, with the routed logic's release delay."""
     period = loopdeck.REF_PERIOD
     first_edge = 6e-9
     launch = first_edge
-    stop = launch + period + 2.5e-9
+    stop = launch + period + ROUTED_RELEASE_DELAY + 2.5e-9
     step = 1 / (50 * begin.ratio * model.F_REF)
-    waves_on = {"vco_en": [(0, 0), (launch + loopdeck.LOGIC_DELAY, 1)],
-                "div_rst": [(0, 1), (launch - period / 2 + loopdeck.LOGIC_DELAY, 0)]}
+    waves_on = {"vco_en": [(0, 0), (launch + ROUTED_RELEASE_DELAY, 1)],
+                "div_rst": [(0, 1), (launch - period / 2 + ROUTED_RELEASE_DELAY, 0)]}
 
     lines = head(f"restart at N = {begin.ratio}", header, netlist, vdd)
     lines += ["* reference through a kit clock buffer",
@@ -265,7 +284,7 @@ def ring_noise_deck(cells, header, netlist, vdd, begin, bias_points):
 # Arithmetic on the runs
 
 def parse_results(log):
-    """RESULT lines of a log: (kind, ratio, code) -> value."""
+    """RESULT lines of a log: (kind, label, code) -> value."""
     found = {}
     for line in log.splitlines():
         words = line.split()
@@ -275,7 +294,7 @@ def parse_results(log):
             value = float(words[4])
             if not math.isfinite(value):
                 raise ValueError(f"non-finite result {line!r}")
-            found[words[1], int(words[2]), int(words[3])] = value
+            found[words[1], words[2], int(words[3])] = value
     if not found:
         raise ValueError("no RESULT lines in the log")
     return found
@@ -423,6 +442,42 @@ def slew_at(t, v, level, edge_time):
 # Corner fit
 
 @dataclass
+class LockCase:
+    """One part the search can keep: the corner's own, or a band at the slow or fast edge."""
+    name: str                   # "kept", "slow" or "fast"
+    ratio: int
+    offset_counts: float        # vmid count off the target, slow below zero
+    start: object = None        # the part's product start, None if it cannot lock inside the window
+    failure: str = ""           # why it cannot lock
+    pump: dict = field(default_factory=dict)   # code -> (I_up, I_dn) at the part's vlock
+
+    @property
+    def label(self):
+        return f"n{self.ratio}_{self.name}"
+
+    @property
+    def outer_codes(self):
+        """Worst codes had GAIN counted at the outer taps, as before the pair rule."""
+        return product.worst_codes(self.start.counts["low"], self.start.counts["high"])
+
+    @property
+    def codes(self):
+        return sorted({self.start.code, *self.start.worst_codes.values(), *self.outer_codes.values()})
+
+
+def lock_cases(begin):
+    """The kept part and parts at the slow and fast edge of what the search can keep."""
+    slow, fast = model.search_edges(begin.step_counts)
+    cases = [LockCase("kept", begin.ratio, begin.counts["search"] - model.SEARCH_CYCLES, begin)]
+    for name, offset in (("slow", -slow), ("fast", fast)):
+        try:
+            cases.append(LockCase(name, begin.ratio, offset, product.edge_start(begin, offset)))
+        except model.OutOfWindow as error:
+            cases.append(LockCase(name, begin.ratio, offset, failure=str(error)))
+    return cases
+
+
+@dataclass
 class Fit:
     """Loop parameters, oscillator table and product start at one ratio."""
     start: object
@@ -430,6 +485,7 @@ class Fit:
     oscillator: object
     pump: dict                  # code -> (I_up, I_dn) at vlock
     worst: dict = field(default_factory=dict)   # "low", "high" -> LoopParams at the worst counts
+    cases: list = field(default_factory=list)   # LockCase of the kept part and the search's edges
 
 
 def run_deck(workdir, name, text):
@@ -471,23 +527,28 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
     if len(cells.code_bits) < 4:
         say(f"warning: cpump has {len(cells.code_bits)} code bits, codes take the low bits")
     starts = product.product_starts(workdir / "start", header, netlist, vdd, ratios)
+    cases = {ratio: lock_cases(starts[ratio]) for ratio in ratios}
 
-    # Block runs, two at a time
-    jobs = {"blocks": blocks_deck(cells, header, netlist, vdd, starts)}
+    # Block runs, two at a time, the longest first
+    jobs = {}
+    if noise:
+        jobs["isf"], centres = isf_deck(cells, header, netlist, vdd, starts[JITTER_RATIO])
+    jobs["pump"] = pump_deck(cells, header, netlist, vdd, starts, [case for ratio in ratios for case in cases[ratio]])
+    jobs["blocks"] = blocks_deck(cells, header, netlist, vdd, starts)
     launches = {}
     for ratio in ratios:
         jobs[f"restart_n{ratio}"], launches[ratio] = restart_deck(cells, header, netlist, vdd, starts[ratio])
-    if noise:
-        jobs["isf"], centres = isf_deck(cells, header, netlist, vdd, starts[JITTER_RATIO])
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_deck, workdir, name, text) for name, text in jobs.items()}
         runs = {name: future.result() for name, future in futures.items()}
 
     # Pump and leakage
-    results = parse_results(runs["blocks"][1])
-    pumps = {ratio: {code: (results["up", ratio, code], -results["dn", ratio, code])
-                     for code in {starts[ratio].code, *starts[ratio].worst_codes.values()}} for ratio in ratios}
-    leakage = {ratio: results["leak", ratio, 0] for ratio in ratios}
+    results = parse_results(runs["pump"][1])
+    for case in (case for ratio in ratios for case in cases[ratio] if case.start is not None):
+        case.pump = {code: (results["up", case.label, code], -results["dn", case.label, code])
+                     for code in case.codes}
+    pumps = {ratio: cases[ratio][0].pump for ratio in ratios}
+    leakage = {ratio: results["leak", f"n{ratio}", 0] for ratio in ratios}
 
     # Filter
     ac = waves.read_wrdata(runs["blocks"][0] / "filter_ac.txt")
@@ -518,9 +579,10 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
                                     restart_offset=offset, reset_delay=PFD_RESET_DELAY,
                                     temperature=temp + 273.15)
 
-        vpoints, table = product.band_table(begin.column, begin.band, begin.taps, begin.freqs)
+        vpoints, table = product.band_table(begin.column, begin.band, begin.tuning)
         fits[ratio] = Fit(start=begin, params=params_at(begin.code), oscillator=model.Oscillator(vpoints, table),
-                          pump=pump, worst={name: params_at(code) for name, code in begin.worst_codes.items()})
+                          pump=pump, worst={name: params_at(code) for name, code in begin.worst_codes.items()},
+                          cases=cases[ratio])
         say(f"N = {ratio}: Icp {fits[ratio].params.icp * 1e6:.2f} uA at code {begin.code}, mismatch "
             f"{fits[ratio].params.mismatch * 100:.2f}%, leakage {leakage[ratio] * 1e9:.4f} nA, "
             f"restart offset {offset * 1e9:.3f} ns")
@@ -572,6 +634,71 @@ def worst_bandwidth(values):
     return max(values, key=lambda value: abs(math.log(value / centre)))
 
 
+@dataclass
+class CaseFigure:
+    """Crossover and margin of one lock case at one end of the GAIN count error."""
+    ratio: int
+    case: str
+    rule: str                   # "pair" or "outer"
+    end: str                    # "low" or "high" stack
+    code: int
+    crossover: float
+    margin: float
+
+    def describe(self):
+        return (f"N = {self.ratio}, {self.case} part, {self.end} stack (code {self.code}): "
+                f"{self.crossover / 1e6:.3f} MHz, {self.margin:.1f} deg")
+
+
+def worst_cases(rows):
+    """The row whose crossover lies farthest from the window's centre, and the row of least margin."""
+    rows = list(rows)
+    if not rows:
+        raise ValueError("no lock cases to judge")
+    bandwidth = worst_bandwidth([row.crossover for row in rows])
+    return (next(row for row in rows if row.crossover == bandwidth), min(rows, key=lambda row: row.margin))
+
+
+def case_params(fit, case, code):
+    """The fit's loop with the part's pump current at its code and vlock, and its slope at vlock."""
+    up, down = case.pump[code]
+    icp = 0.5 * (up + down)
+    if not icp > 0:
+        raise ValueError(f"pump code {code} gives no current ({up:g}, {down:g}) at {case.start.vlock:.3f} V")
+    return replace(fit.params, icp=icp, mismatch=(up - down) / icp, kvco=case.start.kvco)
+
+
+def case_figures(fits):
+    """Crossover and margin of every lock case at both stacks, by the pair rule and by the outer taps."""
+    rows, unlocked = [], []
+    for ratio in RATIOS:
+        for case in fits[ratio].cases:
+            if case.start is None:
+                say(f"N = {ratio}, {case.name} part: vmid {case.offset_counts:+.1f} counts, cannot lock inside "
+                    f"the window: {case.failure}")
+                unlocked.append(case)
+                continue
+            begin = case.start
+            found = {}
+            for rule, codes in (("pair", begin.worst_codes), ("outer", case.outer_codes)):
+                for end in ("low", "high"):
+                    params = case_params(fits[ratio], case, codes[end])
+                    row = CaseFigure(ratio, case.name, rule, end, codes[end], model.crossover_hz(params),
+                                     model.phase_margin_deg(params))
+                    found[rule, end] = row
+                    rows.append(row)
+            say(f"N = {ratio}, {case.name} part: vmid {case.offset_counts:+.1f} counts, pair "
+                f"{begin.pair[0]}/{begin.pair[1]}, codes {begin.worst_codes['low']}/{begin.worst_codes['high']} "
+                f"(outer taps {case.outer_codes['low']}/{case.outer_codes['high']}), vlock {begin.vlock:.3f} V, "
+                f"slope {begin.kvco / 1e6:.1f} MHz/V, {begin.kvco / begin.pair_slope:.3f} of the pair's "
+                f"{begin.pair_slope / 1e6:.1f}; crossover "
+                f"{found['pair', 'low'].crossover / 1e6:.3f}/{found['pair', 'high'].crossover / 1e6:.3f} MHz, "
+                f"margin {found['pair', 'low'].margin:.1f}/{found['pair', 'high'].margin:.1f} deg; outer taps "
+                f"{found['outer', 'low'].crossover / 1e6:.3f}/{found['outer', 'high'].crossover / 1e6:.3f} MHz, "
+                f"{found['outer', 'low'].margin:.1f}/{found['outer', 'high'].margin:.1f} deg")
+    return rows, unlocked
+
+
 def main():
     began = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__)
@@ -604,15 +731,19 @@ def main():
 def figures_of(fits, noise, plot_path=None):
     figures = []
 
-    # Bound figures at each ratio, worst count stack
-    for ratio in RATIOS:
-        stacks = fits[ratio].worst
-        bandwidths = [model.crossover_hz(stacks[name]) for name in ("low", "high")]
-        margins = [model.phase_margin_deg(stacks[name]) for name in ("low", "high")]
-        say(f"N = {ratio}: crossover {bandwidths[0] / 1e6:.3f} and {bandwidths[1] / 1e6:.3f} MHz, margin "
-            f"{margins[0]:.1f} and {margins[1]:.1f} deg at the low and high stacks (codes "
-            f"{fits[ratio].start.worst_codes['low']}, {fits[ratio].start.worst_codes['high']})")
-        figures += [("bw_mhz", worst_bandwidth(bandwidths) / 1e6), ("pm_deg", min(margins))]
+    # Bound figures, worst over ratios, count stacks and lock cases
+    rows, unlocked = case_figures(fits)
+    worst = {rule: worst_cases(row for row in rows if row.rule == rule) for rule in ("pair", "outer")}
+    for rule, text in (("pair", "pair rule"), ("outer", "outer taps")):
+        say(f"worst crossover by the {text}: {worst[rule][0].describe()}")
+        say(f"worst margin by the {text}: {worst[rule][1].describe()}")
+
+    # Give no bandwidth or margin while a part the search keeps cannot lock
+    if unlocked:
+        say(f"no loop bandwidth or phase margin: {len(unlocked)} part(s) the search can keep cannot lock")
+    else:
+        figures += [("bw_mhz", worst["pair"][0].crossover / 1e6), ("pm_deg", worst["pair"][1].margin)]
+    figures.append(("unlocked_cases", len(unlocked)))
 
     fit = fits[JITTER_RATIO]
     params = fit.params
@@ -622,7 +753,17 @@ def figures_of(fits, noise, plot_path=None):
         model.plot_phase_noise(budget, plot_path, f"Phase noise at 0.8 GHz by source, model at {corner} (estimate)")
     relock = model.relock_time(params, fit.oscillator, fit.start.band, fit.start.vlock,
                                standby_s=RELOCK_STANDBY, lock_count=model.LOCK_CYCLES, icp_code=fit.start.code)
-    figures += [("jitter_ps", budget["total"] * 1e12), ("relock_us", relock * 1e6)]
+    beyond = round(relock * params.f_ref) - model.relock_floor_cycles()
+    figures += [("jitter_ps", budget["total"] * 1e12), ("relock_us", relock * 1e6),
+                ("relock_cycles_beyond_floor", beyond)]
+
+    # Before the pair rule, and the search's edges
+    slow, fast = model.search_edges(fit.start.step_counts)
+    if not unlocked:
+        figures += [("bw_mhz_outer_taps", worst["outer"][0].crossover / 1e6),
+                    ("pm_deg_outer_taps", worst["outer"][1].margin)]
+    figures += [("band_step_counts", fit.start.step_counts), ("edge_slow_counts", slow),
+                ("edge_fast_counts", fast)]
 
     # Unbound figures
     figures += [("closed_loop_3db_mhz", model.closed_loop_3db_hz(params) / 1e6),
@@ -641,8 +782,12 @@ def figures_of(fits, noise, plot_path=None):
                     (f"cal_fail{suffix}", int(begin.cal_fail)),
                     (f"count_search{suffix}", begin.counts["search"]),
                     (f"count_low{suffix}", begin.counts["low"]), (f"count_high{suffix}", begin.counts["high"]),
+                    (f"count_pair_low{suffix}", begin.counts[begin.pair[0]]),
+                    (f"count_pair_high{suffix}", begin.counts[begin.pair[1]]),
+                    (f"gain_pair_low_pre_sel{suffix}", model.PRE_SEL[begin.pair[0]]),
                     (f"vlock_v{suffix}", begin.vlock),
                     (f"kvco_pct_per_v{suffix}", 100 * begin.kvco / (ratio * model.F_REF)),
+                    (f"kvco_over_pair_slope{suffix}", begin.kvco / begin.pair_slope),
                     (f"icp_ua{suffix}", fits[ratio].params.icp * 1e6),
                     (f"mismatch_pct{suffix}", fits[ratio].params.mismatch * 100),
                     (f"restart_offset_ns{suffix}", fits[ratio].params.restart_offset * 1e9)]

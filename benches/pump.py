@@ -14,6 +14,10 @@ if str(ROOT) not in sys.path:
 from meas import ngspice, pump, waves  # noqa: E402
 from model.holdpll_model import PRE_SEL, TAP_FRACTIONS  # noqa: E402
 
+# Every preset select, the unused codes included, which must fall through to the mid tap
+SELECTS = {**PRE_SEL, **{f"code{code}": code for code in range(5, 8)}}
+SELECT_FRACTIONS = {**TAP_FRACTIONS, **{f"code{code}": TAP_FRACTIONS["mid"] for code in range(5, 8)}}
+
 WINDOW = (0.50, 1.20)
 WINDOW_STEP = 0.1
 TOP_CODE = pump.CODES - 1
@@ -58,6 +62,7 @@ Vicp2 icp2_in 0 0
 Vicp1 icp1_in 0 0
 Vicp0 icp0_in 0 0
 Vpre pre_in 0 0
+Vpre_sel2 pre_sel2_in 0 0
 Vpre_sel1 pre_sel1_in 0 0
 Vpre_sel0 pre_sel0_in 0 0
 Ricp3 icp3_in icp3 1k
@@ -65,6 +70,7 @@ Ricp2 icp2_in icp2 1k
 Ricp1 icp1_in icp1 1k
 Ricp0 icp0_in icp0 1k
 Rpre pre_in pre 1k
+Rpre_sel2 pre_sel2_in pre_sel2 1k
 Rpre_sel1 pre_sel1_in pre_sel1 1k
 Rpre_sel0 pre_sel0_in pre_sel0 1k
 
@@ -86,7 +92,7 @@ Cw_upb upb 0 2f
 Cw_dn dn 0 2f
 Cw_dnb dnb 0 2f
 
-Xcp up upb dn dnb en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd 0 cpump
+Xcp up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd 0 cpump
 """
 
 STATIC = """\
@@ -182,8 +188,9 @@ def static_deck(common, vdd):
 
 def taps_deck(common, vdd):
     lines = [f"alter vpre dc = {vdd:g}"]
-    for name, select in PRE_SEL.items():
-        lines += [f"alter vpre_sel1 dc = {vdd if select >> 1 & 1 else 0:g}",
+    for name, select in SELECTS.items():
+        lines += [f"alter vpre_sel2 dc = {vdd if select >> 2 & 1 else 0:g}",
+                  f"alter vpre_sel1 dc = {vdd if select >> 1 & 1 else 0:g}",
                   f"alter vpre_sel0 dc = {vdd if select & 1 else 0:g}",
                   "op", "let tap = v(vctrl)", f'echo "pumpdata tap_{name} $&tap"', "destroy all"]
     return TAPS.format(common=common, vdd=vdd, points="\n".join(lines))
@@ -263,10 +270,10 @@ def measure_static(workdir, common, vdd):
 
 def measure_taps(workdir, common, vdd):
     values = pumpdata(run_deck(workdir, "taps", taps_deck(common, vdd)))
-    missing = [name for name in PRE_SEL if f"tap_{name}" not in values]
+    missing = [name for name in SELECTS if f"tap_{name}" not in values]
     if missing:
         raise RuntimeError(f"taps deck printed no voltage for {missing}")
-    return {name: values[f"tap_{name}"] for name in PRE_SEL}
+    return {name: values[f"tap_{name}"] for name in SELECTS}
 
 
 def measure_enable(workdir, common, vdd):
@@ -341,7 +348,9 @@ def main():
         "tap_low_v": taps["low"],
         "tap_mid_v": taps["mid"],
         "tap_high_v": taps["high"],
-        "tap_error_mv": pump.tap_error_mv(taps, vdd, TAP_FRACTIONS),
+        "tap_bottom_v": taps["bottom"],
+        "tap_top_v": taps["top"],
+        "tap_error_mv": pump.tap_error_mv(taps, vdd, SELECT_FRACTIONS),
         "leakage_na": pump.leakage_na(leakage),
     }
     for name, value in figures.items():

@@ -18,6 +18,9 @@ from model import holdpll_model as model  # noqa: E402
 BANDS = 16
 COUNT_SLIP = 2      # worst error of a count difference, one count at each tap
 PLAN_GAIN = 0.3     # Kvco/f in 1/V that plans the tap runs, within their margins at every corner
+TAPS = ("bottom", "low", "mid", "high", "top")
+WINDOW = (0.50, 1.20)   # control window ends, the outer points of the tuning curve
+TABLE_STEP = 0.025      # V between the points of the time-domain oscillator table
 
 
 @dataclass
@@ -31,11 +34,24 @@ class Start:
     column: list                # every band at vmid, Hz
     taps: dict                  # tap name -> V
     freqs: dict                 # tap name -> Hz on the kept band
-    counts: dict                # "search", "low", "high"
+    counts: dict                # "search" and each tap name
     code: int
     vlock: float                # vctrl where the kept band runs at ratio * F_REF
     kvco: float                 # Hz/V at vlock
     worst_codes: dict = field(default_factory=dict)   # "low", "high" stack -> code
+    pair: tuple = ("low", "high")                     # taps GAIN counts on
+    curve: list = field(default_factory=list)         # (vctrl, Hz) of the kept band across the window
+    step_counts: float = 0.0                          # largest band step at vmid, in SEARCH counts
+
+    @property
+    def tuning(self):
+        return model.TuningCurve(*zip(*self.curve))
+
+    @property
+    def pair_slope(self):
+        """Hz/V between the two taps of the GAIN pair."""
+        low, high = self.pair
+        return (self.freqs[high] - self.freqs[low]) / (self.taps[high] - self.taps[low])
 
 
 def say(text):
@@ -98,38 +114,65 @@ def worst_codes(count_low, count_high):
 
 
 def lock_point(volts, freqs, f_target):
-    """vctrl and Kvco where a piecewise-linear curve meets f_target, extrapolated past its ends."""
-    volts = np.asarray(volts, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2:
-        raise ValueError("need two or more (vctrl, frequency) points")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
-        raise ValueError("non-finite vctrl or frequency")
-    if np.any(np.diff(volts) <= 0):
-        raise ValueError("vctrl points do not increase")
-    if np.any(np.diff(freqs) <= 0):
-        raise ValueError(f"frequency does not rise with vctrl: {freqs}")
+    """vctrl and Kvco where a band's tuning curve, a monotone cubic through its points, meets f_target."""
+    curve = model.TuningCurve(volts, freqs)
+    vlock = curve.lock_vctrl(f_target)
+    return vlock, curve.slope(vlock)
 
-    # Pick the segment that holds the target, else the end segment
-    index = int(np.searchsorted(freqs, f_target)) - 1
-    index = min(max(index, 0), volts.size - 2)
-    slope = (freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index])
-    return float(volts[index] + (f_target - freqs[index]) / slope), float(slope)
+
+def largest_step_counts(column):
+    """Largest step between neighbouring bands at vmid, in SEARCH counts of a band at the target."""
+    column = np.asarray(column, dtype=float)
+    if column.shape != (BANDS,) or not np.all(np.isfinite(column)) or np.any(column <= 0):
+        raise ValueError(f"need {BANDS} positive frequencies at vmid, got {column!r}")
+    return float(model.SEARCH_CYCLES * np.max(column[1:] / column[:-1] - 1))
 
 
 def tap_table(vdd):
-    return {name: model.tap_voltage(name, vdd) for name in ("low", "mid", "high")}
+    return {name: model.tap_voltage(name, vdd) for name in TAPS}
+
+
+def curve_volts(taps):
+    """The window's ends and the five preset taps, in rising vctrl, whatever order the decode gives the taps."""
+    volts = sorted([WINDOW[0], *(taps[name] for name in TAPS), WINDOW[1]])
+    if volts[0] != WINDOW[0] or volts[-1] != WINDOW[1] or np.any(np.diff(volts) <= 0):
+        raise ValueError(f"preset taps {taps} do not lie apart inside the window {WINDOW}")
+    return volts
+
+
+def tap_frequencies(taps, volts, freqs):
+    """Frequency at each preset tap, read from the curve's points."""
+    found = {}
+    for name in TAPS:
+        index = [k for k, v in enumerate(volts) if abs(v - taps[name]) < 1e-9]
+        if len(index) != 1:
+            raise ValueError(f"the curve has no point at the {name} tap {taps[name]:.4f} V")
+        found[name] = float(freqs[index[0]])
+    return found
+
+
+def gain_arithmetic(search_count, tap_freqs, ratio):
+    """GAIN tap pair from the search count, counts at every tap, and the code and worst codes at the pair."""
+    pair = model.gain_taps(search_count)
+    counts = {"search": search_count}
+    for name in TAPS:
+        if not (np.isfinite(tap_freqs[name]) and tap_freqs[name] > 0):
+            raise ValueError(f"{name} tap frequency must be positive, got {tap_freqs[name]}")
+        counts[name] = model.count_cycles(tap_freqs[name], ratio, model.GAIN_CYCLES)
+    low, high = counts[pair[0]], counts[pair[1]]
+    return pair, counts, model.gain_code(low, high), worst_codes(low, high)
 
 
 def preset_taps(workdir, header, netlist, vdd):
-    """vctrl that the pump's preset switch gives at each pre_sel code, from three operating points."""
+    """vctrl that the pump's preset switch gives at each pre_sel code, from one operating point a code."""
     from meas import ngspice
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     pump_ports = subckt_ports(netlist, "cpump")
     bias_ports = subckt_ports(netlist, "bias")
-    levels = {"bias_en": vdd, "pre": vdd, "cp_en": 0.0, "up": 0.0, "upb": vdd, "dn": 0.0, "dnb": vdd,
-              "pre_sel1": 0.0, "pre_sel0": 0.0}
+    select = sorted((port for port in pump_ports if re.fullmatch(r"pre_sel\d", port)), reverse=True)
+    levels = {"bias_en": vdd, "pre": vdd, "cp_en": 0.0, "up": 0.0, "upb": vdd, "dn": 0.0, "dnb": vdd}
+    levels.update({port: 0.0 for port in select})
     levels.update({port: 0.0 for port in pump_ports if re.fullmatch(r"icp\d", port)})
     lines = ["* holdpll preset taps", f'.include "{Path(header).resolve()}"',
              f'.include "{Path(netlist).resolve()}"', "", "* supply, controls through a register's resistance",
@@ -144,18 +187,30 @@ def preset_taps(workdir, header, netlist, vdd):
               instance("pump", "cpump", pump_ports, nodes),
               instance("filter", "lpf", subckt_ports(netlist, "lpf"), {"vctrl": "vctrl", "vss": "0"}),
               "", ".control", "set num_threads=1"]
-    for name, code in model.PRE_SEL.items():
-        lines += [f"alter vpre_sel1_src dc = {vdd if code >> 1 & 1 else 0.0:g}",
-                  f"alter vpre_sel0_src dc = {vdd if code & 1 else 0.0:g}",
-                  "op", f"echo tap_{name} = $&v(vctrl)"]
+
+    # Read every tap the pump decodes; one with two select bits has low, mid and high alone
+    reached = {name: code for name, code in model.PRE_SEL.items() if len(select) >= 3 or code <= 2}
+    for name, code in reached.items():
+        lines += [f"alter v{port}_src dc = {vdd if code >> int(port[7:]) & 1 else 0.0:g}" for port in select]
+        lines += ["op", f"echo tap_{name} = $&v(vctrl)"]
     lines += [".endc", ".end"]
     (workdir / "taps.sp").write_text("\n".join(lines) + "\n")
     output = ngspice.run("taps.sp", workdir, workdir / "taps.log")
-    found = dict(re.findall(r"^tap_(low|mid|high) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE))
-    if sorted(found) != ["high", "low", "mid"]:
+    found = dict(re.findall(r"^tap_(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE))
+    if sorted(found) != sorted(reached):
         raise ValueError(f"preset taps: read {found} from {workdir / 'taps.log'}")
     taps = {name: float(value) for name, value in found.items()}
-    say("preset taps " + " ".join(f"{name} {taps[name]:.4f} V" for name in ("low", "mid", "high")))
+
+    # Stand in the ladder fractions for taps the pump lacks
+    for name in TAPS:
+        if name not in taps:
+            taps[name] = model.tap_voltage(name, vdd)
+            say(f"warning: cpump has {len(select)} select bits, the {name} tap is its ladder fraction")
+
+    # Carry a decode out of order on to GAIN, as the logic would, since it can't see it
+    if [name for name in sorted(taps, key=taps.get) if name in TAPS] != list(TAPS):
+        say(f"warning: preset taps out of order: {taps}")
+    say("preset taps " + " ".join(f"{name} {taps[name]:.4f} V" for name in TAPS))
     return taps
 
 
@@ -165,34 +220,64 @@ def by_voltage(taps, freqs):
     return [taps[name] for name in names], [freqs[name] for name in names]
 
 
-def band_table(column, band, taps, freqs):
-    """Oscillator table at the three taps, other bands scaled from the kept band."""
+def band_table(column, band, curve):
+    """Oscillator table sampled from the kept band's curve, other bands scaled from it at vmid."""
     column = np.asarray(column, dtype=float)
-    vpoints, row = by_voltage(taps, freqs)
-    table = np.outer(column, np.array(row) / freqs["mid"])
+    ends = curve.vpoints[0], curve.vpoints[-1]
+    count = int(round((ends[1] - ends[0]) / TABLE_STEP)) + 1
+    vpoints = np.unique(np.concatenate([np.linspace(*ends, count), curve.vpoints]))
+    row = np.array([curve.frequency(v) for v in vpoints])
+    table = np.outer(column / column[band], row)
     table[band] = row
-    return vpoints, table
+    return vpoints.tolist(), table
 
 
-def finish(ratio, vdd, column, result, taps, freqs):
-    """Start from the search result and the kept band's tap frequencies."""
-    count_low, count_high = gain_counts(freqs["low"], freqs["high"], ratio)
-    vlock, kvco = lock_point(*by_voltage(taps, freqs), ratio * model.F_REF)
+def finish(ratio, vdd, column, result, taps, volts, freqs, step_counts=0.0):
+    """Start from the search result and the kept band's tuning curve."""
+    volts = [float(v) for v in volts]
+    freqs = [float(f) for f in freqs]
+    tap_freqs = tap_frequencies(taps, volts, freqs)
+    pair, counts, code, worst = gain_arithmetic(result.count, tap_freqs, ratio)
+    vlock, kvco = lock_point(volts, freqs, ratio * model.F_REF)
     return Start(ratio=ratio, vdd=vdd, band=result.band, cal_fail=result.cal_fail,
-                 visited=list(result.visited), column=[float(f) for f in column], taps=taps,
-                 freqs=dict(freqs),
-                 counts={"search": result.count, "low": count_low, "high": count_high},
-                 code=model.gain_code(count_low, count_high), vlock=vlock, kvco=kvco,
-                 worst_codes=worst_codes(count_low, count_high))
+                 visited=list(result.visited), column=[float(f) for f in column], taps=dict(taps),
+                 freqs=tap_freqs, counts=counts, code=code, vlock=vlock, kvco=kvco, worst_codes=worst,
+                 pair=pair, curve=list(zip(volts, freqs)), step_counts=float(step_counts))
+
+
+def edge_start(begin, offset_counts):
+    """Start of a part whose kept band runs offset_counts SEARCH counts off the target at vmid.
+
+    The part's curve is the kept band's scaled so that its vmid count lands on the offset (negative:
+    slow). It picks its own GAIN pair from that count, rounded to the count the logic reads.
+    """
+    target = model.SEARCH_CYCLES + float(offset_counts)
+    if not 0 < target < 2 * model.SEARCH_CYCLES:
+        raise ValueError(f"edge offset {offset_counts} counts is out of range")
+    factor = target * begin.ratio * model.F_REF / model.SEARCH_CYCLES / begin.freqs["mid"]
+    result = model.SearchResult(begin.band, int(round(target)), False, [])
+    volts, freqs = zip(*begin.curve)
+    return finish(begin.ratio, begin.vdd, [f * factor for f in begin.column], result, begin.taps, volts,
+                  [f * factor for f in freqs], begin.step_counts)
 
 
 # Short frequency runs
 
+END_GUESS = (0.44e9, 1.18e9)   # bands 0 and 15 at vmid at tt; a miss of over 15% is run again
+
+
 def vmid_column(workdir, header, netlist, vdd, vmid):
-    """Every band at the vmid tap, in one deck."""
+    """Every band at the vmid tap: the end bands first, then the rest planned between them."""
     from benches import vco
-    found = vco.measure_points(Path(workdir) / "vmid", header, netlist, vdd,
-                               [(band, vmid) for band in range(BANDS)])
+    workdir = Path(workdir) / "vmid"
+    ends = vco.measure_planned(workdir / "ends", header, netlist, vdd,
+                               {(0, vmid): END_GUESS[0], (BANDS - 1, vmid): END_GUESS[1]})
+
+    # Plan the rest on a geometric spread between the ends
+    ratio = (ends[BANDS - 1, vmid] / ends[0, vmid]) ** (1 / (BANDS - 1))
+    found = vco.measure_planned(workdir / "rest", header, netlist, vdd,
+                                {(band, vmid): ends[0, vmid] * ratio ** band for band in range(1, BANDS - 1)})
+    found.update(ends)
     column = [float(found[band, vmid]) for band in range(BANDS)]
     say("vmid column " + " ".join(f"{f / 1e9:.4f}" for f in column) + " GHz")
     return column
@@ -205,10 +290,12 @@ def tap_points(workdir, header, netlist, vdd, pairs, expected):
 
 
 def product_starts(workdir, header, netlist, vdd, ratios):
-    """Start at each ratio from one vmid column and one run of the kept bands' outer taps."""
+    """Start at each ratio from one vmid column and one run of the kept bands' tuning curves."""
     workdir = Path(workdir)
     taps = preset_taps(workdir / "preset", header, netlist, vdd)
     column = vmid_column(workdir, header, netlist, vdd, taps["mid"])
+    step = largest_step_counts(column)
+    say(f"largest band step {step:.1f} counts at vmid")
 
     # Search at each ratio
     results = {}
@@ -217,25 +304,26 @@ def product_starts(workdir, header, netlist, vdd, ratios):
         say(f"N = {ratio}: band {results[ratio].band}, visited {results[ratio].visited}, "
             f"cal_fail {results[ratio].cal_fail}")
 
-    # Outer taps of the kept bands, planned from vmid with a typical Kvco/f
-    pairs = sorted({(results[r].band, taps[name]) for r in ratios for name in ("low", "high")})
+    # Seven points on each kept band, vmid from the column, the rest planned from it with a typical Kvco/f
+    volts = curve_volts(taps)
+    bands = sorted({results[ratio].band for ratio in ratios})
+    pairs = [(band, v) for band in bands for v in volts if v != taps["mid"]]
     expected = {(band, v): column[band] * (1 + PLAN_GAIN * (v - taps["mid"])) for band, v in pairs}
-    found = tap_points(workdir / "taps", header, netlist, vdd, pairs, expected)
+    found = tap_points(workdir / "curve", header, netlist, vdd, pairs, expected)
+    found.update({(band, taps["mid"]): column[band] for band in bands})
 
     starts = {}
     for ratio in ratios:
         band = results[ratio].band
-        freqs = {"low": float(found[band, taps["low"]]), "mid": float(column[band]),
-                 "high": float(found[band, taps["high"]])}
-        starts[ratio] = finish(ratio, vdd, column, results[ratio], taps, freqs)
-        start = starts[ratio]
-        say(f"N = {ratio}: band {band}, taps " +
-            " ".join(f"{freqs[n] / 1e9:.4f}" for n in ("low", "mid", "high")) +
-            f" GHz, counts {start.counts}, code {start.code}, vlock {start.vlock:.3f} V, "
-            f"Kvco {start.kvco / 1e6:.1f} MHz/V")
+        freqs = [float(found[band, v]) for v in volts]
+        starts[ratio] = start = finish(ratio, vdd, column, results[ratio], taps, volts, freqs, step)
+        say(f"N = {ratio}: band {band} curve " + " ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in start.curve) +
+            f" GHz, pair {start.pair[0]}/{start.pair[1]}, counts {start.counts}, code {start.code}, "
+            f"vlock {start.vlock:.3f} V, Kvco {start.kvco / 1e6:.1f} MHz/V ({start.kvco / start.pair_slope:.2f} "
+            f"of the pair's)")
     return starts
 
 
 def product_start(workdir, header, netlist, vdd, ratio):
-    """Band from the search at vmid, GAIN counts and code, tap frequencies and Kvco at lock."""
+    """Band from the search at vmid, GAIN pair, counts and code, tuning curve and Kvco at lock."""
     return product_starts(workdir, header, netlist, vdd, [ratio])[ratio]

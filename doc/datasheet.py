@@ -49,15 +49,18 @@ ANALOG_PORTS = {
     "vco_en": ("input", "Runs the oscillator. Low stops it with outp low"),
     "cp_en": ("input", "Enables the pump. Low tristates it"),
     "pfd_rst": ("input", "Holds the phase detector in reset"),
+    "lock": ("input", "Lock flag from the logic, arms the phase detector's fast path"),
     "div_rst": ("input", "Resets div2 and div34"),
     "pre": ("input", "Ties vctrl to a ladder tap through the pump's preset switch"),
-    "pre_sel": ("input", "Preset tap, 00 vmid (17/36 of vdd), 01 low (15/36), 10 high (19/36)"),
+    "pre_sel": ("input", "Preset tap, 0 vmid (17/36 of vdd), 1 low (15/36), 2 high (19/36), 3 bottom (13/36), "
+                         "4 top (21/36), 5 to 7 vmid"),
     "icp": ("input", "Pump current code"),
     "ratio": ("input", "Feedback ratio, high divides by 8 and low by 6"),
     "band": ("input", "Oscillator band, band 15 is the fastest"),
     "clk_out": ("output", "0.6 or 0.8 GHz clock into the link's clkbuf_16"),
     "fb": ("output", "100 MHz feedback from div34"),
     "slip": ("output", "High for a reference cycle whose phase error leaves the lock window"),
+    "hold": ("output", "High once an UP or DN pulse of over about 2 ns in lock has tristated the pump, until lock falls"),
     "vdd": ("supply", "1.8 V"),
     "vss": ("ground", ""),
 }
@@ -68,6 +71,7 @@ LOGIC_PORTS = {
     "rst_n": "Asynchronous reset, active low, released on the reference",
     "fb": "Feedback from the analog top level",
     "slip": "Slip flag from the phase detector, sampled on the falling reference edge",
+    "hold": "Fast-path trip from the phase detector, synchronised to the reference",
     "psel": "APB select",
     "penable": "APB enable",
     "pwrite": "APB write",
@@ -85,7 +89,7 @@ LOGIC_PORTS = {
     "band": "To the analog top level",
     "icp": "To the analog top level",
     "ratio": "To the analog top level",
-    "lock": "Loop locked",
+    "lock": "Loop locked, cleared at once by the feedback-domain watchdog when the reference stops",
     "cal_fail": "Band search failed, kept until enable is cleared",
 }
 

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
 Liberty tables. Each row below is a fault that the review could show with a failing case, the fix taken into the
 plan, and the test or run that covers it. A second review of the plan and the specification added the rows R1 to R3.
 A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. The drawn
-oscillator added R14 and R15. "Not yet
-built" means the part that carries the test does not exist yet, and the item is listed in ``signoff/pending``.
+oscillator added R14 and R15. A review of the built design added R16 to R20, and a review of the plan's revision
+for them added R21 to R25. "Not yet built" means the part that carries the test does not exist yet, and the item
+is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +189,118 @@ built" means the part that carries the test does not exist yet, and the item is 
        and 19 counts fast against a slower one 1 to 21 counts slow, with the kept band below and above its
        neighbour, and the logic bench case with bands 6 and 7 at 240 and 270 counts keeps band 6 and locks
        (development run, 30 cases, 0 failures).
+   * - R16
+     - The lock flag stays high when the reference stops. ``lock``, the slip samplers and the only exit from
+       LOCKED are clocked by ``ref_clk``. The PFD's DN flip-flop stays set, DN runs, vctrl falls to ground and
+       the oscillator falls to the bottom of its band (band 11 at tt runs at 0.703 GHz at 0.5 V, 12% low) while
+       ``lock`` reads 1.
+     - high
+     - A watchdog in the feedback domain, cleared by a toggle that the reference domain flips every four
+       cycles, trips in ACQUIRE and LOCKED 10 to 14 feedback edges after the last reference edge. It clears
+       ``lock``, holds ``cp_en`` low and ``pfd_rst`` high at once, and sets the sticky STATUS bit ``ref_lost``
+       when the reference returns. The loop then restarts through the standby exit's realignment and relocks
+       without a band search.
+     - Logic bench cases: the reference stops in LOCKED and ``lock`` falls within 20 feedback cycles with the
+       pump off, the reference returns and the loop relocks, and one missing reference edge does not trip the
+       watchdog. A watchdog slip, caught by the logic bench.
+   * - R17
+     - GAIN measures the slope between the outer taps, but a kept band up to 20 counts off locks well away from
+       vmid, where the tuning line is flatter. At ff_cold a band 5.5% fast at vmid (half the 11.1% step) locks
+       at 0.69 V with 0.74 of the tap slope, and the crossover at N = 8 falls from 2.43 to 1.87 MHz, under the
+       2 MHz limit. The model took the tap slope as linear, so no row saw it.
+     - high
+     - The pump's ladder gains a bottom (13/36 of vdd) and a top (21/36) tap. GAIN counts on the pair that the
+       kept count picks: bottom and mid above 260 counts, mid and top below 252, otherwise low and high. Every
+       pair spans 4/36 of vdd, so the count length and the code thresholds stay. The model picks the same pair
+       and takes Kvco at the lock voltage from a monotone cubic through seven points of the kept band.
+     - Rows loop_bandwidth and phase_margin (model bench, every corner), each the worst over both ratios, both
+       ends of the GAIN count error and kept counts at both edges of the search's acceptance.
+   * - R18
+     - The relock figure can't move. The model's 0.19 µs is the least that its relock can return (two
+       synchroniser cycles, 16 lock cycles and one) for any restart offset under 0.5 ns. The offset came from a
+       deck without pump, PFD or logic, and the transistor standby exit ran only on the schematic ring, from
+       timed sources, with 20 cycles of standby and no droop.
+     - medium
+     - The standby exit runs on transistors with ``holdpll_ctrl`` in d_cosim and the drawn oscillator at every
+       corner, with vctrl moved by the droop of 100 µs of standby at 125 °C from the pump's leakage bench. The
+       model's restart run takes the routed logic's slow release delay, and relock is also printed in cycles
+       beyond the lock counter's floor.
+     - Rows relock_transistor and holdover (standby bench, transistor loop with the logic, every corner).
+   * - R19
+     - The outp/outn skew is built into the ring. Stage 0 is gated differently in the two rings and not
+       coupled, and ring b's nodes carry 3 to 6 fF more wiring. Over the 60 duty samples of a CI run the skew is
+       −59 to −120 ps and never changes sign, and outp's own duty is 46.0 to 48.5%. dcbuf hides it, but a
+       quadrature ring built the same way would lose a fifth to a third of its quarter period.
+     - medium
+     - Stage 0 is built and drawn alike in both rings, with coupling at every stage where the start allows it,
+       and the rows are mirrored.
+     - Not yet built. A row on the mean outp/outn skew over the mismatch samples at every corner will be carried
+       by the symmetric rings. Listed in ``signoff/pending``.
+   * - R20
+     - The ring runs from the raw supply. Band 11 at vctrl 1.0 V at tt moves 745 MHz/V, 93% of its frequency
+       per volt. In the transistor loop at tt with the logic and the drawn oscillator, a +10 mV supply step in
+       lock moved the feedback phase error from −0.9 ps to −388 ps within 90 ns, about 200 times the 2 ps
+       random-jitter estimate.
+     - high
+     - The ring runs from its own regulated rail, a regulator built from the kit's devices with a reference that
+       does not follow supply ripple, decoupled by kit capacitors. Its noise enters the noise budget, and its
+       dropout holds at 1.71 V.
+     - Not yet built. Rows on the oscillator's supply pushing and on the peak phase error after a 10 mV supply
+       step, every corner, will be carried by the regulated ring rail. Listed in ``signoff/pending``.
+   * - R21
+     - Holdover does not hold. With the reference gone, DN runs from the next feedback edge and the watchdog
+       stops the pump only after 16 to 18 feedback cycles. At tt vctrl falls 31 mV every 10 ns, so it ends at
+       0.49 to 0.61 V and the held frequency 10 to 12% low.
+     - high
+     - A fast path in the PFD. While ``lock`` is high, an RC ramp that charges during an unmatched UP or DN
+       pulse sets a latch after 1.8 to 3.6 ns over the corners (fast-path bench, development runs). The latch
+       holds the PFD in reset, which tristates the pump at its switches, and raises ``hold`` until ``lock``
+       falls. A trip with the reference present sends the loop back to ACQUIRE. The planned 1.5 to 3 ns can't
+       be met at both ends with one ramp, so the trip row allows 4 ns, and the move that it bounds was 13.4 mV
+       at ss_hot against 20 mV (development run).
+     - Fast-path bench rows at every corner: the trip time, the vctrl move up to the tristate, no false trip
+       with the feedback 1 ns late or early in lock, no pump pulse while held, and hold clear before lock rises
+       and after it falls. Row holdover on the standby bench. Logic bench cases with a hold while the reference
+       is present and with one missing reference edge. A fast-path slip, caught by the fast-path bench.
+   * - R22
+     - A symmetric stop state does not start. With both stage-0 nodes held at the same level, the eight-inverter
+       loop of the quadrature ring latches, so SEARCH counts zero at every band and the part ends in FAULT. The
+       six-node ring would start in phase and leave that mode only by mismatch.
+     - high
+     - The rings carry the same devices in mirrored places, with ring a's stage 0 held high and ring b's low, so
+       the stop state is antiphase. In the quadrature ring the couplers or a start kick make the latched state
+       unstable from any start.
+     - Not yet built. Start rows (first edge within 150 ± 50 ps, antiphase within 20 ps on the first cycle, Q
+       lagging I) at every corner, both crossings and with mismatch will be carried by the symmetric rings and
+       the quadrature variant. Listed in ``signoff/pending``.
+   * - R23
+     - A rail reference made from a filtered fraction of vdd follows vdd at DC. A 10 mV supply change during
+       100 µs of standby then moves the held frequency by 0.82%, 1.6 times the droop allowance of the relock
+       budget.
+     - high
+     - No row bounds the static pushing, which the loop corrects. The reference either does not follow vdd at
+       DC, or the standby case with a supply change is carried. The supply-step row includes a filtered
+       reference's slow part.
+     - Not yet built. Row supply_step at every corner and a standby case with a 10 mV supply change (relock
+       still within 1 µs) will be carried by the regulated ring rail. Listed in ``signoff/pending``.
+   * - R24
+     - The watchdog trips with the reference present. In SEARCH the feedback clock can run near half the
+       reference rate, where the sampled toggle stands still for 1/(f_ref/f_fb − 2) edges. Slow and cold at
+       N = 8 band 8 gives 51.0 MHz and about 26 edges, past the watchdog's 16, so the part would end in FAULT.
+     - medium
+     - The watchdog forces outputs only in ACQUIRE and LOCKED. The toggle flips every four reference cycles,
+       so any feedback clock above 25 MHz sees each flip. In SEARCH and GAIN the watchdog only marks a loss
+       after 32 edges, and a reference lost there restarts SEARCH when it returns.
+     - Logic bench cases with the model oscillator at 0.49 and 0.51 of N·f_ref in SEARCH at both ratios (no
+       ``ref_lost``, the search completes), the feedback 10% off the reference in ACQUIRE without a trip, and
+       a reference stop in SEARCH and in GAIN, each of which returns to SEARCH.
+   * - R25
+     - The CPU budget is short. The holdpll configuration takes about 222 CPU minutes (46.8 minutes on 8
+       cores). The standby bench, seven-point tuning curves and the quadrature variant bring it to about 460 to
+       500 CPU minutes, and signoff starts the long loops last. The plan's duty figure was also wrong.
+     - medium
+     - The budget is rebuilt from measured run times, the loop and standby runs are listed first, and the vco,
+       duty and curve runs are cut to what their measurements need. CI stays under 75 minutes with both
+       variants.
+     - Not yet built. The bench times and the whole-run time of each CI run, recorded in the README, will carry
+       it. Listed in ``signoff/pending``.

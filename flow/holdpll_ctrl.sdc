@@ -6,7 +6,7 @@ source /opt/signoff/sdc.tcl
 create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
 
 # The fastest feedback is band 15 at the top of the control window at ff_cold, 1.692 GHz (extracted, CI run of
-# f1cc5f9), which divided by 6 is 3.55 ns. The counter is timed at 3.2 ns, 10% faster.
+# f1cc5f9), which divided by 6 is 3.55 ns. The counter and the reference watchdog are timed at 3.2 ns, 10% faster.
 create_clock -name fb -period 3.2 [get_ports fb]
 
 # Uncertainty
@@ -14,6 +14,8 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # Separate the reference and feedback domains, whose crossings pass through two-flop handshakes
+# This also cuts the watchdog's arm, which clears the feedback-domain reset synchroniser asynchronously; its
+# release is timed in fb from that synchroniser's second flop to the watchdog's reset pins.
 set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks fb]
 
 # Propagate the clocks once the tree is built
@@ -35,6 +37,9 @@ set_false_path -from [get_ports slip]
 
 # Leave rst_n untimed, since it asserts asynchronously and is released through the two-flop reset synchroniser.
 set_false_path -from [get_ports rst_n]
+
+# Leave hold untimed, since the PFD raises it at any time and two reference flip-flops synchronise it.
+set_false_path -from [get_ports hold]
 
 # APB inputs and the steady outputs, against the tree's mean arrival
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
@@ -58,3 +63,12 @@ set_output_delay -clock ref_clk -min -0.3 $release_outputs
 set_output_delay -clock ref_clk 0.0 [get_ports div_rst]
 set_max_delay 3.0 -to [get_ports div_rst]
 set_min_delay 0.3 -to [get_ports div_rst]
+
+# Watchdog's forced outputs, in the feedback clock
+# The trip flag gates lock, cp_en and pfd_rst after their reference registers, asynchronously to ref_clk by
+# design, so the clock groups cut its path against the reference budgets above. Time it in fb instead, from the
+# trip flag's fb edge to the port within 2 ns of the mean fb arrival.
+set forced_outputs [get_ports {lock cp_en pfd_rst}]
+set feedback_outside [at_mean_arrival fb]
+set_output_delay {*}$feedback_outside -max 1.0 -add_delay $forced_outputs
+set_output_delay {*}$feedback_outside -min 0.0 -add_delay $forced_outputs

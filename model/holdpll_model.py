@@ -8,10 +8,11 @@ import numpy as np
 
 # Constants shared with the logic
 F_REF = 100e6
-TAP_FRACTIONS = {"low": 15 / 36, "mid": 17 / 36, "high": 19 / 36}
-PRE_SEL = {"mid": 0b00, "low": 0b01, "high": 0b10}
+TAP_FRACTIONS = {"low": 15 / 36, "mid": 17 / 36, "high": 19 / 36, "bottom": 13 / 36, "top": 21 / 36}
+PRE_SEL = {"mid": 0b000, "low": 0b001, "high": 0b010, "bottom": 0b011, "top": 0b100}
 SEARCH_CYCLES = 256
 GAIN_CYCLES = 1024
+GAIN_SHIFT_COUNTS = 4
 GAIN_SETTLE_CYCLES = 300
 CAL_TOLERANCE = 20 / 256
 FAST_PULL_COUNTS = 12  # slow and cold the window lowers a band by only 12.6 counts
@@ -37,6 +38,10 @@ PUMP_HALF_STEP = max(math.sqrt(PUMP_RATIO[k + 1] / PUMP_RATIO[k]) for k in range
 
 LOCK_WINDOW = 0.5e-9
 LOCK_CYCLES = 16
+
+# PFD fast path: with lock high, an UP or DN pulse this long holds the PFD in reset and tristates the pump.
+# The PFD trips at about 2 ns, 1.5 to 3 ns over corners, and the slowest trip moves vctrl the most.
+HOLD_TRIP_TIME = 3e-9
 BOLTZMANN = 1.380649e-23
 
 
@@ -129,6 +134,20 @@ def band_search(count_of_band):
     return SearchResult(kept, kept_count, cal_fail, visited)
 
 
+def gain_taps(search_count):
+    """Tap pair GAIN counts on, from the kept SEARCH count at vmid.
+
+    A fast band sits low on its curve at lock, so the pair moves down to (bottom, mid), and a slow band's
+    pair moves up to (mid, top). Every pair spans 4/36 of vdd.
+    """
+    search_count = _whole(search_count, "search count", 0)
+    if search_count > SEARCH_CYCLES + GAIN_SHIFT_COUNTS:
+        return ("bottom", "mid")
+    if search_count < SEARCH_CYCLES - GAIN_SHIFT_COUNTS:
+        return ("mid", "top")
+    return ("low", "high")
+
+
 def gain_code(count_low, count_high):
     count_low = _whole(count_low, "low-tap count", 0)
     count_high = _whole(count_high, "high-tap count", 0)
@@ -163,6 +182,25 @@ def gain_count_difference(gain, vdd):
     With Kvco = gain * N * F_REF the ratio cancels from GAIN_CYCLES * (Kvco / N) * dV / F_REF.
     """
     return GAIN_CYCLES * _finite(gain, "gain") * (tap_voltage("high", vdd) - tap_voltage("low", vdd))
+
+
+def search_edges(step_counts):
+    """Counts slow and fast of SEARCH_CYCLES of the slowest and fastest band the search can keep.
+
+    step_counts is the largest step between neighbouring bands at vmid, in SEARCH counts. Take the pair
+    that straddles the target, the slower x counts slow and the faster y = s - x fast. The slower is kept
+    when it is nearer (x <= s/2) or when the faster is beyond the pull (y > FAST_PULL_COUNTS, so
+    x < s - 12), and only within the tolerance, so x reaches min(20, max(s - 12, s/2)). The faster is
+    kept when it is nearer and within the pull (y < s/2, y <= 12) or when the slower is beyond the
+    tolerance (x > 20, so y < s - 20), and only within the tolerance, so y reaches
+    max(min(12, s/2), min(20, s - 20)).
+    """
+    step = _finite(step_counts, "band step")
+    _require(step > 0, f"band step must be positive, got {step}")
+    tolerance = CAL_TOLERANCE * SEARCH_CYCLES
+    slow = min(tolerance, max(step - FAST_PULL_COUNTS, step / 2))
+    fast = max(min(FAST_PULL_COUNTS, step / 2), min(tolerance, step - tolerance))
+    return slow, fast
 
 
 # Loop parameters
@@ -359,6 +397,81 @@ def banded_oscillator(f_slowest=0.430e9, f_fastest=0.977e9, gain=0.26, vdd=1.8,
     return Oscillator(vpoints, centres[:, None] * (1 + gain * (vpoints[None, :] - vmid)))
 
 
+# Tuning curve of one band
+
+CURVE_POINTS = 7
+
+
+class OutOfWindow(ValueError):
+    """A band that never runs at the asked frequency inside its measured window."""
+
+
+class TuningCurve:
+    """A band's frequency against vctrl, a monotone cubic through measured points.
+
+    Each knot takes the slope of the parabola through it and its neighbours (one-sided at the ends), so
+    a quadratic comes back exactly. That slope is then held within 0 and three times the smaller secant
+    beside it, which keeps the cubic rising wherever the points rise.
+    """
+
+    def __init__(self, vpoints, freqs, points=CURVE_POINTS):
+        vpoints = np.asarray(vpoints, dtype=float)
+        freqs = np.asarray(freqs, dtype=float)
+        _require(vpoints.ndim == 1 and vpoints.shape == freqs.shape, "vctrl points and frequencies differ in shape")
+        _require(vpoints.size >= max(points, 3), f"a tuning curve needs {points} points, got {vpoints.size}")
+        _require(np.all(np.isfinite(vpoints)) and np.all(np.isfinite(freqs)), "non-finite vctrl or frequency")
+        _require(np.all(np.diff(vpoints) > 0), f"vctrl points must increase: {vpoints}")
+        _require(np.all(freqs > 0) and np.all(np.diff(freqs) > 0), f"frequency must rise with vctrl: {freqs}")
+        widths = np.diff(vpoints)
+        secants = np.diff(freqs) / widths
+
+        # Parabola slopes at the knots, then the monotone bound
+        slopes = np.empty(vpoints.size)
+        slopes[1:-1] = (widths[1:] * secants[:-1] + widths[:-1] * secants[1:]) / (widths[:-1] + widths[1:])
+        slopes[0] = secants[0] - (secants[1] - secants[0]) * widths[0] / (widths[0] + widths[1])
+        slopes[-1] = secants[-1] + (secants[-1] - secants[-2]) * widths[-1] / (widths[-2] + widths[-1])
+        beside = np.minimum(np.concatenate([secants[:1], secants]), np.concatenate([secants, secants[-1:]]))
+        self.vpoints = vpoints
+        self.freqs = freqs
+        self.widths = widths
+        self.knot_slopes = np.clip(slopes, 0.0, 3 * beside)
+
+    def _place(self, vctrl):
+        vctrl = _finite(vctrl, "vctrl")
+        low, high = self.vpoints[0], self.vpoints[-1]
+        _require(low - 1e-9 <= vctrl <= high + 1e-9, f"vctrl {vctrl:.4f} V is outside the curve ({low:.3f} to "
+                 f"{high:.3f} V)")
+        piece = min(max(int(np.searchsorted(self.vpoints, vctrl, side="right")) - 1, 0), self.vpoints.size - 2)
+        return piece, (vctrl - self.vpoints[piece]) / self.widths[piece]
+
+    def frequency(self, vctrl):
+        k, t = self._place(vctrl)
+        h = self.widths[k]
+        return float(self.freqs[k] * (2 * t ** 3 - 3 * t ** 2 + 1) + h * self.knot_slopes[k] * (t ** 3 - 2 * t ** 2 + t)
+                     + self.freqs[k + 1] * (3 * t ** 2 - 2 * t ** 3) + h * self.knot_slopes[k + 1] * (t ** 3 - t ** 2))
+
+    def slope(self, vctrl):
+        k, t = self._place(vctrl)
+        h = self.widths[k]
+        return float((self.freqs[k + 1] - self.freqs[k]) * (6 * t - 6 * t ** 2) / h
+                     + self.knot_slopes[k] * (3 * t ** 2 - 4 * t + 1) + self.knot_slopes[k + 1] * (3 * t ** 2 - 2 * t))
+
+    def lock_vctrl(self, frequency):
+        """vctrl at which the band runs at `frequency`, inside the measured window only."""
+        frequency = _finite(frequency, "frequency")
+        if not self.freqs[0] <= frequency <= self.freqs[-1]:
+            raise OutOfWindow(f"the curve runs {self.freqs[0] / 1e9:.4f} to {self.freqs[-1] / 1e9:.4f} GHz from "
+                              f"{self.vpoints[0]:.3f} to {self.vpoints[-1]:.3f} V, never at {frequency / 1e9:.4f} GHz")
+        low, high = float(self.vpoints[0]), float(self.vpoints[-1])
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
 # Time domain
 
 @dataclass
@@ -372,6 +485,7 @@ class Controls:
     div_rst: bool = True
     pfd_rst: bool = True
     ratio: int = 8
+    lock: bool = False
 
 
 @dataclass
@@ -381,6 +495,8 @@ class CycleResult:
     slip: bool = False
     vctrl: float = 0.0
     lock_window: bool = False
+    hold: bool = False
+    hold_at: float = None
 
 
 def _grow(rate, time):
@@ -553,10 +669,19 @@ class CycleLoop:
         self.pfd_active = False
         self.late_edges = []
         self.pending_delay = 0.0
+        self.hold = False
+        self.up_since = None
+        self.down_since = None
 
     @property
     def vctrl(self):
         return float(self.state[0])
+
+    @property
+    def settled_vctrl(self):
+        """vctrl once C1 and C2 share their charge, as it settles with the pump tristated."""
+        c1, c2 = self.params.c1, self.params.c2
+        return float((c1 * self.state[1] + c2 * self.state[0]) / (c1 + c2))
 
     def start_in_lock(self, controls):
         """Run the oscillator, divider and PFD with a feedback edge on the next reference edge."""
@@ -594,7 +719,7 @@ class CycleLoop:
         return current
 
     def _current(self, controls):
-        if not controls.cp_en:
+        if not controls.cp_en or self.hold:
             return self.params.leakage
         if controls.pfd_rst:
             return 0.0
@@ -607,8 +732,19 @@ class CycleLoop:
         return _Segment(self.modes[bool(controls.pre)], self.state, self._current(controls), v_tap,
                         self.oscillator, controls.band, self.running)
 
-    def _clock_registers(self, controls):
+    def _hold_trip(self, controls):
+        """Time at which the running UP or DN pulse trips the fast path, or None."""
+        if not controls.lock or self.hold:
+            return None
+        starts = [since for since, level in ((self.up_since, self.up), (self.down_since, self.down)) if level]
+        return min(starts) + HOLD_TRIP_TIME if starts else None
+
+    def _clock_registers(self, controls, reference=True):
         ratio = controls.ratio
+
+        # Fast path released when lock falls
+        if self.hold and not controls.lock:
+            self.hold = False
 
         # Divider reset and release
         if controls.div_rst:
@@ -635,24 +771,28 @@ class CycleLoop:
                 self.edges_left = None
 
         # PFD reference edge, seen only if the PFD was released before it
-        seen = self.pfd_active and not controls.pfd_rst
-        if controls.pfd_rst:
+        held = controls.pfd_rst or self.hold
+        seen = self.pfd_active and not held and reference
+        if held:
             self.up = self.down = False
             self.reset_at = None
         elif seen:
             self.up = True
+            self.up_since = 0.0
             if self.down and self.reset_at is None:
                 self.reset_at = self.params.reset_delay
-        self.pfd_active = not controls.pfd_rst
+        self.pfd_active = not held
         self.controls = controls
         return seen
 
-    def step(self, controls):
+    def step(self, controls, reference=True):
+        """One reference period; with `reference` false the period starts without its reference edge."""
         controls = self._checked(controls)
         period = self.period
-        seen = self._clock_registers(controls)
+        seen = self._clock_registers(controls, bool(reference))
         edges = []
         delay_at = period / 2 if self.pending_delay else None
+        hold_at = None
 
         # Walk the period from event to event
         now = 0.0
@@ -662,6 +802,9 @@ class CycleLoop:
                 end = min(end, max(self.reset_at, now))
             if delay_at is not None:
                 end = min(end, delay_at)
+            trip = self._hold_trip(controls)
+            if trip is not None:
+                end = min(end, max(trip, now))
             segment = self._segment(controls)
             edge = None
             if self.running and self.next_edge is not None:
@@ -677,6 +820,7 @@ class CycleLoop:
                 edges.append(now)
                 if self.pfd_active and not self.down:
                     self.down = True
+                    self.down_since = now
                     if self.up and self.reset_at is None:
                         self.reset_at = now + self.params.reset_delay
                 continue
@@ -687,6 +831,12 @@ class CycleLoop:
             if self.reset_at is not None and now >= self.reset_at:
                 self.up = self.down = False
                 self.reset_at = None
+            if trip is not None and now >= trip and (self.up or self.down):
+                self.hold = True
+                self.up = self.down = False
+                self.reset_at = None
+                self.pfd_active = False
+                hold_at = now
             if delay_at is not None and now >= delay_at:
                 if self.running:
                     self.phase -= self.pending_delay * max(self.oscillator.frequency(controls.band,
@@ -697,18 +847,22 @@ class CycleLoop:
         # Hold vctrl inside the rails, where the pump runs out of headroom
         self.state = np.clip(self.state, 0.0, self.params.vdd)
 
-        # Carry the PFD reset across the reference edge
+        # Carry the PFD reset and the pulse starts across the reference edge
         if self.reset_at is not None:
             self.reset_at -= period
+        if self.up_since is not None:
+            self.up_since -= period
+        if self.down_since is not None:
+            self.down_since -= period
         self.time += period
 
         # Pair this reference edge with the nearest feedback edge
         candidates = [edge - period for edge in self.late_edges] + [edge for edge in edges if edge < period / 2]
         self.late_edges = [edge for edge in edges if edge >= period / 2]
-        error = min(candidates, key=abs) if candidates else None
+        error = min(candidates, key=abs) if candidates and reference else None
         inside = error is not None and abs(error) < LOCK_WINDOW
         return CycleResult(fb_edges=edges, phase_error=error, slip=seen and not inside, vctrl=self.vctrl,
-                           lock_window=seen and inside)
+                           lock_window=seen and inside, hold=self.hold, hold_at=hold_at)
 
 
 class LockCounter:
@@ -818,6 +972,15 @@ def relock_time(params, oscillator, band, vctrl, standby_s=100e-6, lock_count=LO
         if counter.update(loop.step(run).lock_window):
             return (sync_cycles + k + 1) / params.f_ref
     raise RuntimeError(f"no lock flag within {limit_cycles} cycles of the restart")
+
+
+def relock_floor_cycles(sync_cycles=2, lock_count=LOCK_CYCLES):
+    """Fewest reference cycles relock_time can return.
+
+    The PFD released on the restart edge misses that edge, so the lock window first counts one cycle
+    after it.
+    """
+    return _whole(sync_cycles, "sync cycles", 1) + 1 + _whole(lock_count, "lock count", 1)
 
 
 # Noise budget

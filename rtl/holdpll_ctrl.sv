@@ -5,6 +5,7 @@ module holdpll_ctrl (
     input  logic       rst_n,
     input  logic       fb,
     input  logic       slip,
+    input  logic       hold,
 
     input  logic       psel,
     input  logic       penable,
@@ -20,7 +21,7 @@ module holdpll_ctrl (
     output logic       pfd_rst,
     output logic       div_rst,
     output logic       pre,
-    output logic [1:0] pre_sel,
+    output logic [2:0] pre_sel,
     output logic [3:0] band,
     output logic [3:0] icp,
     output logic       ratio,
@@ -32,6 +33,7 @@ module holdpll_ctrl (
   localparam int BIAS_CYCLES = 256;
   localparam int SEARCH_CYCLES = 256;
   localparam int GAIN_CYCLES = 1024;
+  localparam int GAIN_SHIFT_COUNTS = 4;
   localparam int GAIN_SETTLE_CYCLES = 300;
   localparam int CAL_TOLERANCE_COUNTS = 20;  // half the widest band step plus a count, so 21 off fails
   localparam int FAST_PULL_COUNTS = 12;  // slow and cold the window lowers a band by only 12.6 counts
@@ -39,9 +41,13 @@ module holdpll_ctrl (
   localparam int ACQUIRE_CYCLES = 512;
   localparam int SLIP_CYCLES = 4;
   localparam int STOP_TIMEOUT_CYCLES = 64;
-  localparam logic [1:0] PRE_SEL_MID = 2'b00;
-  localparam logic [1:0] PRE_SEL_LOW = 2'b01;
-  localparam logic [1:0] PRE_SEL_HIGH = 2'b10;
+  localparam int WATCH_FAST_EDGES = 10;  // in lock, trips 10 to 14 feedback edges after the last reference edge
+  localparam int WATCH_LONG_EDGES = 32;  // feedback up to 6 times the reference stays under it past one missed edge
+  localparam logic [2:0] PRE_SEL_MID = 3'b000;
+  localparam logic [2:0] PRE_SEL_LOW = 3'b001;
+  localparam logic [2:0] PRE_SEL_HIGH = 3'b010;
+  localparam logic [2:0] PRE_SEL_BOTTOM = 3'b011;
+  localparam logic [2:0] PRE_SEL_TOP = 3'b100;
   localparam int THRESHOLD_COUNT = 15;
   localparam logic [12*THRESHOLD_COUNT-1:0] GAIN_THRESHOLDS = {
       12'd101, 12'd92, 12'd85, 12'd78, 12'd72, 12'd66, 12'd61, 12'd56,
@@ -83,10 +89,17 @@ module holdpll_ctrl (
   } step_t;
 
   typedef enum logic [1:0] {
-    TAP_LOW  = 2'd0,
-    TAP_HIGH = 2'd1,
-    TAP_MID  = 2'd2
+    TAP_LOWER = 2'd0,
+    TAP_UPPER = 2'd1,
+    TAP_MID   = 2'd2
   } tap_t;
+
+  // GAIN tap pair, read back in ICP bits 5:4
+  typedef enum logic [1:0] {
+    PAIR_LOW_HIGH   = 2'd0,
+    PAIR_BOTTOM_MID = 2'd1,
+    PAIR_MID_TOP    = 2'd2
+  } pair_t;
 
   typedef enum logic [1:0] {
     COUNT_IDLE = 2'd0,
@@ -161,6 +174,34 @@ module holdpll_ctrl (
     if (!reset_n) slip_seen <= 1'b0;
     else slip_seen <= slip_fall;
   end
+
+  // Hold from the PFD's fast path and the watchdog's loss, synchronised to the reference
+  logic hold_meta;
+  logic hold_seen;
+  logic ref_gone;
+  logic gone_meta;
+  logic gone_seen;
+  logic gone_taken;
+  logic loss;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      hold_meta <= 1'b0;
+      hold_seen <= 1'b0;
+      gone_meta <= 1'b0;
+      gone_seen <= 1'b0;
+      gone_taken <= 1'b0;
+    end else begin
+      hold_meta <= hold;
+      hold_seen <= hold_meta;
+      gone_meta <= ref_gone;
+      gone_seen <= gone_meta;
+      gone_taken <= gone_seen;
+    end
+  end
+
+  // Act once on each loss
+  assign loss = gone_seen && !gone_taken;
 
   // Feedback counter
   // Step the low nibble on every edge and the top byte on a carry registered one edge earlier, which
@@ -292,10 +333,37 @@ module holdpll_ctrl (
     else return 12'(SEARCH_CYCLES) - value;
   endfunction
 
+  // Tap pair around the lock point, from the kept count at vmid
+  // A fast band locks below vmid, so it counts one tap lower, and a slow band one tap higher.
+  function automatic pair_t gain_pair_of(input logic [11:0] value);
+    if (value > 12'(SEARCH_CYCLES + GAIN_SHIFT_COUNTS)) return PAIR_BOTTOM_MID;
+    else if (value < 12'(SEARCH_CYCLES - GAIN_SHIFT_COUNTS)) return PAIR_MID_TOP;
+    else return PAIR_LOW_HIGH;
+  endfunction
+
+  // Preset code of a GAIN tap
+  function automatic logic [2:0] tap_select(input pair_t pair, input tap_t which);
+    if (which == TAP_LOWER) begin
+      case (pair)
+        PAIR_BOTTOM_MID: return PRE_SEL_BOTTOM;
+        PAIR_MID_TOP: return PRE_SEL_MID;
+        default: return PRE_SEL_LOW;
+      endcase
+    end else if (which == TAP_UPPER) begin
+      case (pair)
+        PAIR_BOTTOM_MID: return PRE_SEL_MID;
+        PAIR_MID_TOP: return PRE_SEL_TOP;
+        default: return PRE_SEL_HIGH;
+      endcase
+    end
+    return PRE_SEL_MID;
+  endfunction
+
   // Sequencer state
   state_t      state, state_next;
   step_t       step, step_next;
   tap_t        tap, tap_next;
+  pair_t       gain_pair, gain_pair_next;
   logic [9:0]  timer, timer_next;
   logic [1:0]  bit_index, bit_index_next;
   logic [3:0]  band_next;
@@ -340,6 +408,7 @@ module holdpll_ctrl (
     state_next = state;
     step_next = step;
     tap_next = tap;
+    gain_pair_next = gain_pair;
     timer_next = (timer == '0) ? timer : timer - 10'd1;
     bit_index_next = bit_index;
     band_next = band;
@@ -417,7 +486,8 @@ module holdpll_ctrl (
                 end else begin
                   state_next = GAIN;
                   step_next = STEP_SETTLE;
-                  tap_next = TAP_LOW;
+                  tap_next = TAP_LOWER;
+                  gain_pair_next = gain_pair_of(count_value);
                   timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
                 end
               end else begin
@@ -442,7 +512,8 @@ module holdpll_ctrl (
               end else begin
                 state_next = GAIN;
                 step_next = STEP_SETTLE;
-                tap_next = TAP_LOW;
+                tap_next = TAP_LOWER;
+                gain_pair_next = gain_pair_of(kept_count_next);
                 timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
               end
             end
@@ -473,9 +544,9 @@ module holdpll_ctrl (
             if (count_done) begin
               step_next = STEP_SETTLE;
               timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
-              if (tap == TAP_LOW) begin
+              if (tap == TAP_LOWER) begin
                 gain_low_next = count_value;
-                tap_next = TAP_HIGH;
+                tap_next = TAP_UPPER;
               end else begin
                 gain_high_next = count_value;
                 icp_next = gain_code(gain_low, count_value);
@@ -521,9 +592,13 @@ module holdpll_ctrl (
         endcase
       end
 
+      // The PFD's hold stops the pump and the PFD until lock falls, so realign and count again
       LOCKED: begin
         slip_run_next = slip_seen ? slip_run + 3'd1 : 3'd0;
-        if (slip_run_next == 3'(SLIP_CYCLES)) begin
+        if (hold_seen) begin
+          state_next = ACQUIRE;
+          step_next = STEP_RESET;
+        end else if (slip_run_next == 3'(SLIP_CYCLES)) begin
           if (auto_search) begin
             state_next = SEARCH;
             step_next = STEP_SETTLE;
@@ -561,6 +636,19 @@ module holdpll_ctrl (
       default: state_next = OFF;
     endcase
 
+    // Restart once the reference is back: from holdover through the standby exit, from a count by a new search
+    if (loss) begin
+      if (state == ACQUIRE || state == LOCKED) begin
+        state_next = STANDBY;
+        step_next = STEP_RUN;
+      end else if (state == SEARCH || state == GAIN) begin
+        state_next = SEARCH;
+        step_next = STEP_SETTLE;
+        timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+        count_start = 1'b0;
+      end
+    end
+
     // Re-search after a ratio change or a band write
     if (restart_pending_next && (state_next == SEARCH || state_next == GAIN
                                  || state_next == ACQUIRE || state_next == LOCKED)) begin
@@ -586,6 +674,7 @@ module holdpll_ctrl (
       state <= OFF;
       step <= STEP_SETTLE;
       tap <= TAP_MID;
+      gain_pair <= PAIR_LOW_HIGH;
       timer <= '0;
       bit_index <= 2'd3;
       band <= 4'd0;
@@ -604,6 +693,7 @@ module holdpll_ctrl (
       state <= state_next;
       step <= step_next;
       tap <= tap_next;
+      gain_pair <= gain_pair_next;
       timer <= (state_next == SEARCH && step_next == STEP_SETTLE && count_busy && timer_next == '0)
              ? 10'd1 : timer_next;
       bit_index <= bit_index_next;
@@ -622,11 +712,108 @@ module holdpll_ctrl (
     end
   end
 
+  // Reference toggle for the watchdog
+  // Flip every 4 reference cycles. A flip every cycle is a 50 MHz square that a 51 MHz feedback clock samples
+  // as standing still for about 26 edges, while at 12.5 MHz any feedback clock over 25 MHz sees each flip.
+  logic [1:0] toggle_phase;
+  logic       ref_toggle;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      toggle_phase <= 2'd0;
+      ref_toggle <= 1'b0;
+    end else begin
+      toggle_phase <= toggle_phase + 2'd1;
+      if (toggle_phase == 2'd3) ref_toggle <= !ref_toggle;
+    end
+  end
+
+  // Watchdog arm and threshold
+  // Both follow the registered state, a cycle after the outputs, so that a forced level is released only once
+  // the registered outputs already hold it. The arm also drops while a loss is taken, which clears the loss.
+  logic watch_arm;
+  logic watch_fast;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      watch_arm <= 1'b0;
+      watch_fast <= 1'b0;
+    end else begin
+      watch_arm <= (state == SEARCH || state == GAIN || state == ACQUIRE || state == LOCKED) && !gone_taken;
+      watch_fast <= state == ACQUIRE || state == LOCKED;
+    end
+  end
+
+  // Watchdog reset, asserted with the arm and released on the feedback
+  logic [1:0] arm_pipe;
+  logic       watch_reset_n;
+
+  always_ff @(posedge fb or negedge watch_arm) begin
+    if (!watch_arm) arm_pipe <= 2'b00;
+    else arm_pipe <= {arm_pipe[0], 1'b1};
+  end
+
+  assign watch_reset_n = arm_pipe[1];
+
+  // Feedback edges since the last flip
+  logic       toggle_meta;
+  logic       toggle_sync;
+  logic       toggle_last;
+  logic       toggle_flipped;
+  logic       fast_meta;
+  logic       fast_fb;
+  logic [5:0] watch_count;
+  logic       ref_gone_fast;
+
+  assign toggle_flipped = toggle_sync != toggle_last;
+
+  always_ff @(posedge fb or negedge watch_reset_n) begin
+    if (!watch_reset_n) begin
+      toggle_meta <= 1'b0;
+      toggle_sync <= 1'b0;
+      toggle_last <= 1'b0;
+      fast_meta <= 1'b0;
+      fast_fb <= 1'b0;
+      watch_count <= '0;
+      ref_gone <= 1'b0;
+      ref_gone_fast <= 1'b0;
+    end else begin
+      toggle_meta <= ref_toggle;
+      toggle_sync <= toggle_meta;
+      toggle_last <= toggle_sync;
+      fast_meta <= watch_fast;
+      fast_fb <= fast_meta;
+      if (toggle_flipped) watch_count <= '0;
+      else if (!watch_count[5]) watch_count <= watch_count + 6'd1;
+
+      // Mark the loss on either threshold, and force the outputs on the fast one
+      if (!toggle_flipped && watch_count == 6'(WATCH_LONG_EDGES - 1)) ref_gone <= 1'b1;
+      if (!toggle_flipped && fast_fb && watch_count >= 6'(WATCH_FAST_EDGES - 1)) begin
+        ref_gone <= 1'b1;
+        ref_gone_fast <= 1'b1;
+      end
+    end
+  end
+
+  // Sticky loss flag, cleared by a read of STATUS
+  logic ref_lost;
+  logic status_read;
+
+  assign status_read = psel && penable && !pwrite && paddr == ADDR_STATUS;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) ref_lost <= 1'b0;
+    else ref_lost <= loss || (ref_lost && !status_read);
+  end
+
   // Outputs from the next state, so that each leaves a flip-flop
   logic div_rst_rise;
   logic div_rst_hold;
   logic div_rst_fall;
   logic divider_held;
+  logic cp_en_clocked;
+  logic pfd_rst_clocked;
+  logic lock_clocked;
 
   assign divider_held = state_next == OFF || state_next == BIAS || state_next == FAULT
                      || (state_next == STANDBY && step_next != STEP_EXIT);
@@ -635,26 +822,25 @@ module holdpll_ctrl (
     if (!reset_n) begin
       bias_en <= 1'b0;
       vco_en <= 1'b0;
-      cp_en <= 1'b0;
-      pfd_rst <= 1'b1;
+      cp_en_clocked <= 1'b0;
+      pfd_rst_clocked <= 1'b1;
       div_rst_rise <= 1'b1;
       div_rst_hold <= 1'b1;
       pre <= 1'b0;
       pre_sel <= PRE_SEL_MID;
       ratio <= 1'b1;
-      lock <= 1'b0;
+      lock_clocked <= 1'b0;
     end else begin
       bias_en <= state_next != OFF;
       vco_en <= state_next == SEARCH || state_next == GAIN || state_next == ACQUIRE || state_next == LOCKED;
-      cp_en <= (state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED;
-      pfd_rst <= !((state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED);
+      cp_en_clocked <= (state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED;
+      pfd_rst_clocked <= !((state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED);
       div_rst_hold <= divider_held;
       div_rst_rise <= divider_held || (state_next == ACQUIRE && step_next == STEP_RESET);
       pre <= state_next == SEARCH || state_next == GAIN;
-      pre_sel <= (state_next == GAIN && tap_next == TAP_LOW) ? PRE_SEL_LOW
-               : (state_next == GAIN && tap_next == TAP_HIGH) ? PRE_SEL_HIGH : PRE_SEL_MID;
+      pre_sel <= (state_next == GAIN) ? tap_select(gain_pair_next, tap_next) : PRE_SEL_MID;
       ratio <= ratio_eight;
-      lock <= state_next == LOCKED;
+      lock_clocked <= state_next == LOCKED;
     end
   end
 
@@ -665,6 +851,13 @@ module holdpll_ctrl (
   end
 
   assign div_rst = div_rst_rise || div_rst_fall;
+
+  // Hold over at once on the watchdog's fast trip, without waiting for the reference
+  // Each output is one gate after its register and the trip flag, so it cannot glitch on a decode. A trip at the
+  // instant of ACQUIRE's release or lock edge can still leave a pulse of a gate delay before the trip holds it off.
+  assign lock = lock_clocked && !ref_gone_fast;
+  assign cp_en = cp_en_clocked && !ref_gone_fast;
+  assign pfd_rst = pfd_rst_clocked || ref_gone_fast;
 
   // Register reads
   logic [7:0] search_count_low, search_count_high;
@@ -683,9 +876,9 @@ module holdpll_ctrl (
     if (psel) begin
       case (paddr)
         ADDR_CONTROL: prdata = {3'b000, manual, auto_search, ratio_eight, standby_request, enable};
-        ADDR_STATUS: prdata = {3'b000, cal_fail, lock, state};
+        ADDR_STATUS: prdata = {2'b00, ref_lost, cal_fail, lock_clocked, state};
         ADDR_BAND: prdata = {manual_band, band};
-        ADDR_ICP: prdata = {4'h0, icp};
+        ADDR_ICP: prdata = {2'b00, gain_pair, icp};
         ADDR_SEARCH_COUNT_LOW: prdata = search_count_low;
         ADDR_SEARCH_COUNT_HIGH: prdata = search_count_high;
         ADDR_GAIN_LOW_LOW: prdata = gain_low_low;

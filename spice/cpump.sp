@@ -1,11 +1,13 @@
 * holdpll charge pump
-.subckt cpump up upb dn dnb en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss
+.subckt cpump up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss
 
 * invert enable and preset selects
 Xinvenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 Xinvprebp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvprebn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
+Xinvpresel2bp presel2b pre_sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
+Xinvpresel2bn presel2b pre_sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 Xinvpresel1bp presel1b pre_sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvpresel1bn presel1b pre_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 Xinvpresel0bp presel0b pre_sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
@@ -80,30 +82,59 @@ Xswdn vctrl dnon xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 Xdumpdn dump dndump xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the switch
 
 * decode preset tap
-Xdeclopa declom1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static only
-Xdeclopb declom2 pre_sel1 declom1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
-Xdeclopc presetlo presel0b declom2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
+Xdeclopa declom1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdeclopb declom2 pre_sel2 declom1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdeclopc declom3 pre_sel1 declom2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdeclopd presetlo presel0b declom3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
 Xdeclona presetlo preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
-Xdeclonb presetlo pre_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
-Xdeclonc presetlo presel0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
-Xdechipa dechim1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
-Xdechipb dechim2 presel1b dechim1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
-Xdechipc presethi pre_sel0 dechim2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
+Xdeclonb presetlo pre_sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdeclonc presetlo pre_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdeclond presetlo presel0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdechipa dechim1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdechipb dechim2 pre_sel2 dechim1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdechipc dechim3 presel1b dechim2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdechipd presethi pre_sel0 dechim3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
 Xdechina presethi preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
-Xdechinb presethi presel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
-Xdechinc presethi pre_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
-Xdecmidpa decmidm1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
-Xdecmidpb decmidm2 presetlo decmidm1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
-Xdecmidpc presetmid presethi decmidm2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ static decode, three in series
+Xdechinb presethi pre_sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdechinc presethi presel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdechind presethi pre_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdecbotpa decbotm1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdecbotpb decbotm2 pre_sel2 decbotm1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdecbotpc decbotm3 presel1b decbotm2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdecbotpd presetbot presel0b decbotm3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdecbotna presetbot preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdecbotnb presetbot pre_sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdecbotnc presetbot presel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdecbotnd presetbot presel0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdectoppa dectopm1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdectoppb dectopm2 presel2b dectopm1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdectoppc dectopm3 pre_sel1 dectopm2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdectoppd presettop pre_sel0 dectopm3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series
+Xdectopna presettop preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdectopnb presettop presel2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdectopnc presettop pre_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdectopnd presettop pre_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+* Codes 5 to 7 select no other tap, so they fall through to mid.
+Xdecmidpa decmidm1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ static decode, five in series
+Xdecmidpb decmidm2 presetlo decmidm1 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ static decode, five in series
+Xdecmidpc decmidm3 presethi decmidm2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ static decode, five in series
+Xdecmidpd decmidm4 presetbot decmidm3 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ static decode, five in series
+Xdecmidpe presetmid presettop decmidm4 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ static decode, five in series
 Xdecmidna presetmid preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
 Xdecmidnb presetmid presetlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
 Xdecmidnc presetmid presethi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdecmidnd presetmid presetbot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
+Xdecmidne presetmid presettop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static decode, minimum size
 Xinvpresetlop presetlob presetlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvpresetlon presetlob presetlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 Xinvpresetmidp presetmidb presetmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvpresetmidn presetmidb presetmid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 Xinvpresethip presethib presethi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
 Xinvpresethin presethib presethi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
+Xinvpresetbotp presetbotb presetbot vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
+Xinvpresetbotn presetbotb presetbot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
+Xinvpresettopp presettopb presettop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
+Xinvpresettopn presettopb presettop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
 
 * preset ladder
 XRl1 ladderbottom ladder1 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ 0.8 kOhm unit, equal units keep the tap ratios
@@ -118,16 +149,16 @@ XRl9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl10 ladder9 ladder10 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl11 ladder10 ladder11 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl12 ladder11 ladder12 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl13 ladder12 ladder13 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl14 ladder13 ladder14 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl13 ladder12 tap065 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl14 tap065 ladder14 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl15 ladder14 tap075 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl16 tap075 ladder16 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl17 ladder16 tap085 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl18 tap085 ladder18 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl19 ladder18 tap095 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl20 tap095 ladder20 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl21 ladder20 ladder21 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl22 ladder21 ladder22 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl21 ladder20 tap105 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl22 tap105 ladder22 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl23 ladder22 ladder23 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl24 ladder23 ladder24 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl25 ladder24 ladder25 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
@@ -156,6 +187,10 @@ Xtapmidn presetnode presetmid tap085 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1
 Xtapmidp presetnode presetmidb tap085 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pfet half of the tap gate, helps at the fast corner
 Xtap095n presetnode presethi tap095 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nfet carries the 0.75 to 0.95 V taps
 Xtap095p presetnode presethib tap095 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pfet half of the tap gate, helps at the fast corner
+Xtap065n presetnode presetbot tap065 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nfet carries the low taps
+Xtap065p presetnode presetbotb tap065 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pfet half of the tap gate, same size as the others
+Xtap105n presetnode presettop tap105 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nfet half of the tap gate, same size as the others
+Xtap105p presetnode presettopb tap105 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pfet carries the 1.05 V tap where the nfet has 0.75 V of drive
 
 * preset switch
 Xpresetn vctrl pre presetnode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 9 kOhm with the ladder, settles the filter to 5 mV within 2 us

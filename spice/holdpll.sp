@@ -1,13 +1,13 @@
 * holdpll top level
-.subckt holdpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio
-+ band3 band2 band1 band0 clk_out fb slip vdd vss
+.subckt holdpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0
++ ratio band3 band2 band1 band0 lock clk_out fb slip hold vdd vss
 
 * bias
 Xbias bias_en ibp ibn ibv vdd vss bias
 
 * phase detector and pump
-Xpfd ref fb pfd_rst up upb dn dnb slip vdd vss pfd
-Xcp up upb dn dnb cp_en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss cpump
+Xpfd ref fb pfd_rst lock up upb dn dnb slip hold vdd vss pfd
+Xcp up upb dn dnb cp_en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss cpump
 Xlpf vctrl vss lpf
 
 * oscillator and output buffer
@@ -22,6 +22,7 @@ Xdummy outn vdd dummy_q dummy_qb vdd vss div2
 * wire loads between blocks
 * The bias, pump and filter carry their own loads on ibp, ibn, ibv and vctrl.
 Cw_fb fb vss 8f          $ 80 um of met1, divider to phase detector
+Cw_lock lock vss 5f      $ 50 um of met2, logic to phase detector
 Cw_outp outp vss 3f      $ 30 um of met1, oscillator to divider
 Cw_outn outn vss 3f      $ 30 um of met1, oscillator to dummy
 Cw_up up vss 2f          $ 20 um of met1 for each pump control

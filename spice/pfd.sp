@@ -65,7 +65,7 @@ Xslave_gate_n slave_back clockb slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 Xslave_gate_p slave_back clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends pfd_sample_flop
 
-.subckt pfd ref fb rst up upb dn dnb slip vdd vss
+.subckt pfd ref fb rst lock up upb dn dnb slip hold vdd vss
 
 * phase flip-flops
 Xflop_up ref reset up_state vdd vss pfd_tspc_flop
@@ -102,11 +102,18 @@ Xdelay4_n delay4 delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 
 Xrstb_p resetb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum pair, static signal
 Xrstb_n resetb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
+* combine external reset and the hold latch
+* The slip flip-flop keeps resetb from rst alone, so a trip does not clear slip.
+Xclearb_pa clearb_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, 2x so the release edge matches the old inverter
+Xclearb_pb clearb held clearb_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, 2x so the release edge matches the old inverter
+Xclearb_na clearb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xclearb_nb clearb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls down about 5 fF of reset gates in under 0.1 ns
+
 * drive the shared reset
 Xreset_pa reset delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four clear gates and the wire, about 8 fF
-Xreset_pb reset resetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the reset while rst is high
+Xreset_pb reset clearb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the reset while rst or hold is high
 Xreset_na reset delay4 reset_stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair for a quick end of reset
-Xreset_nb reset_stack resetb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair for a quick end of reset
+Xreset_nb reset_stack clearb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair for a quick end of reset
 Cw_reset reset vss 2f $ 20 um of met1, symmetric to both flip-flops
 
 * detect either high
@@ -144,4 +151,40 @@ Xwindow5_n window5 window4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.121
 * A missing edge keeps eitherb low, so no new sample is taken and slip stays high. The flip-flop is static because that can last many cycles.
 Xsample only window5 rst resetb slip vdd vss pfd_sample_flop
 Cw_slip slip vss 5f $ 50 um of met2 towards the logic
+
+* ramp while exactly one flip-flop is set
+* The ramp charges through the resistor only while the flag of exactly one high is up, and is cleared as soon as
+* the lagging edge arrives, so it reaches the set level only after an unmatched pulse of about 2 ns. Feedback 1 ns
+* off in lock raises the flag for about 1 ns, which must not set it at the fast corner, where the resistor and
+* capacitor are 27% low.
+Xramp_drive_p ramp_drive only vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum pair, the only load the fast path puts on the flag
+Xramp_drive_n ramp_drive only vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the switch on within 0.1 ns
+Xramp_p ramp_top ramp_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm on, 3% of the resistor, so the trip follows the passives
+XRramp ramp_top ramp vss sky130_fd_pr__res_high_po w=0.35 l=62 $ about 62 kOhm, with the capacitor sets the trip time, 1.8 to 3.6 ns over the corners
+XCramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, several times the gate and junction load on the ramp
+Xramp_n ramp ramp_drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the ramp well within the 8 ns between pulses
+
+* set only while locked
+* The ramp drives the nand directly, since each gate between the ramp and the reset adds to the trip at the slow corner.
+Xsetb_pa setb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nand
+Xsetb_pb setb lock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nand
+Xsetb_na setb ramp setb_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+Xsetb_nb setb_stack lock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+
+* hold latch, cleared while lock is low
+* With lock low, heldb is high and held follows setb, which is high, so the latch starts and stays clear.
+Xheld_pa held setb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x, held also drives the clear gate
+Xheld_pb held heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, only keeps the state
+Xheld_na held setb held_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+Xheld_nb held_stack heldb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+Xheldb_pa heldb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nand
+Xheldb_pb heldb lock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nand
+Xheldb_na heldb held heldb_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+Xheldb_nb heldb_stack lock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+
+* drive hold to the logic
+Xhold_p hold heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x, drives the wire to the logic, about 10 fF
+Xhold_n hold heldb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+Cw_ramp ramp vss 1f $ 10 um of met1 around the resistor and capacitor
+Cw_hold hold vss 5f $ 50 um of met2 towards the logic
 .ends pfd

@@ -308,12 +308,28 @@ def test_count_and_taps():
     assert hm.tap_voltage("mid", 1.8) == near(0.85)
     assert hm.tap_voltage("low", 1.71) == near(0.7125)
     assert hm.tap_name(0b01) == "low" and hm.tap_name(0b10) == "high"
+    assert hm.tap_name(0b011) == "bottom" and hm.tap_name(0b100) == "top"
+    assert hm.tap_voltage("bottom", 1.8) == near(0.65) and hm.tap_voltage("top", 1.8) == near(1.05)
     with pytest.raises(ValueError):
         count_cycles(-1.0, 8, 256)
     with pytest.raises(ValueError):
-        hm.tap_name(0b11)
+        hm.tap_name(0b101)
     with pytest.raises(ValueError):
         gain_code(-1, 10)
+
+
+def test_gain_taps_follow_the_kept_count():
+    assert hm.gain_taps(256) == ("low", "high")
+    assert hm.gain_taps(260) == ("low", "high") and hm.gain_taps(252) == ("low", "high")
+    assert hm.gain_taps(261) == ("bottom", "mid") and hm.gain_taps(276) == ("bottom", "mid")
+    assert hm.gain_taps(251) == ("mid", "top") and hm.gain_taps(236) == ("mid", "top")
+    for count in (236, 256, 276):
+        lower, upper = hm.gain_taps(count)
+        assert hm.TAP_FRACTIONS[upper] - hm.TAP_FRACTIONS[lower] == near(4 / 36)
+    with pytest.raises(ValueError):
+        hm.gain_taps(-1)
+    with pytest.raises(ValueError):
+        hm.gain_taps(256.0)
 
 
 # Cycle loop
@@ -378,6 +394,71 @@ def test_dead_oscillator_gives_no_edges():
     assert all(result.fb_edges == [] and result.phase_error is None for result in results)
     assert all(result.slip for result in results[1:])
     assert results[-1].vctrl == nominal().vdd
+
+
+def locked_loop():
+    loop = CycleLoop(LoopParams(icp=40e-6), hm.ideal_oscillator(8 * hm.F_REF, 2e8, 0.85), vctrl=0.85)
+    controls = replace(hm.running_controls(), lock=True)
+    loop.start_in_lock(controls)
+    for _ in range(5):
+        last = loop.step(controls)
+    return loop, controls, last
+
+
+def pulse_start(previous, result, until):
+    """Latest feedback edge up to `until`, in the time of the second result's period."""
+    edges = [edge - PERIOD for edge in previous.fb_edges] + list(result.fb_edges)
+    return max(edge for edge in edges if edge <= until)
+
+
+def test_fast_path_holds_when_the_reference_stops():
+    loop, controls, previous = locked_loop()
+    total = loop.params.c1 + loop.params.c2
+    before = loop.settled_vctrl
+    result = loop.step(controls, reference=False)
+    assert result.hold and result.phase_error is None and not result.slip
+    start = pulse_start(previous, result, result.hold_at)
+    assert result.hold_at == pytest.approx(start + hm.HOLD_TRIP_TIME, abs=1e-15)
+    moved = loop.settled_vctrl - before
+    print(f"fast path: DN for {hm.HOLD_TRIP_TIME * 1e9:.1f} ns moves vctrl {moved * 1e3:+.2f} mV")
+    assert moved == pytest.approx(-40e-6 * hm.HOLD_TRIP_TIME / total, rel=1e-3)
+
+    # Held with lock high, released when lock falls
+    held = loop.settled_vctrl
+    edges = 0
+    for _ in range(20):
+        result = loop.step(controls, reference=False)
+        assert result.hold and result.hold_at is None
+        edges += len(result.fb_edges)
+    assert 19 <= edges <= 21
+    assert loop.settled_vctrl == pytest.approx(held, abs=1e-9)
+    result = loop.step(replace(controls, lock=False, cp_en=False, pfd_rst=True), reference=False)
+    assert not result.hold
+
+
+def test_no_fast_path_without_lock():
+    loop, controls, previous = locked_loop()
+    total = loop.params.c1 + loop.params.c2
+    before = loop.settled_vctrl
+    result = loop.step(replace(controls, lock=False), reference=False)
+    assert not result.hold and result.hold_at is None
+    moved = loop.settled_vctrl - before
+    start = pulse_start(previous, result, PERIOD)
+    assert moved == pytest.approx(-40e-6 * (PERIOD - start) / total, rel=0.02)
+
+
+@pytest.mark.parametrize("delay, trips", [(2e-9, False), (4e-9, True)])
+def test_fast_path_trips_on_a_long_pulse_only(delay, trips):
+    loop, controls, _ = locked_loop()
+    loop.delay_feedback(delay)
+    results = [loop.step(controls) for _ in range(3)]
+    assert any(result.hold for result in results) == trips
+    if trips:
+        trip = next(result for result in results if result.hold_at is not None)
+        assert trip.hold_at == pytest.approx(hm.HOLD_TRIP_TIME, abs=1e-12)
+    unlocked, controls, _ = locked_loop()
+    unlocked.delay_feedback(delay)
+    assert not any(unlocked.step(replace(controls, lock=False)).hold for _ in range(3))
 
 
 def test_standby_droop_sign_and_size():
@@ -544,10 +625,88 @@ def test_garbled_inputs_raise():
     with pytest.raises(ValueError):
         loop.step(hm.running_controls(band=12, ratio=7))
     with pytest.raises(ValueError):
-        loop.step(Controls(pre=True, pre_sel=0b11))
+        loop.step(Controls(pre=True, pre_sel=0b101))
     with pytest.raises(ValueError):
         hm.noise_budget(nominal(), {"vco": NoiseSource("nowhere", floor=1e-15)})
     with pytest.raises(ValueError):
         hm.fit_oscillator([1e5, 1e6], [-100, -120])
     with pytest.raises(ValueError):
         hm.phase_step_response(nominal(), 6e-9, 10)
+
+
+# Tuning curve and the search's edges
+
+CURVE_VOLTS = [0.50, 0.65, 0.75, 0.85, 0.95, 1.05, 1.20]
+
+
+def test_tuning_curve_returns_a_quadratic():
+    print("monotone cubic through seven points of a quadratic: values and slopes exact")
+    line = lambda v: 0.70e9 + 125e6 * (v - 0.5) + 190e6 * (v - 0.5) ** 2   # noqa: E731
+    curve = hm.TuningCurve(CURVE_VOLTS, [line(v) for v in CURVE_VOLTS])
+    for v in (0.5, 0.58, 0.69, 0.85, 1.0, 1.2):
+        assert curve.frequency(v) == near(line(v), rel=1e-12)
+        assert curve.slope(v) == near(125e6 + 380e6 * (v - 0.5), rel=1e-9)
+    assert curve.lock_vctrl(line(0.69)) == pytest.approx(0.69, abs=1e-9)
+
+
+def test_tuning_curve_stays_monotone_across_a_kink():
+    print("a flat then steep curve: the cubic rises everywhere and keeps the segment slopes apart")
+    freqs = [0.700e9, 0.701e9, 0.702e9, 0.703e9, 0.800e9, 0.900e9, 1.050e9]
+    curve = hm.TuningCurve(CURVE_VOLTS, freqs)
+    grid = np.linspace(0.5, 1.2, 701)
+    values = np.array([curve.frequency(v) for v in grid])
+    slopes = np.array([curve.slope(v) for v in grid])
+    assert np.all(np.diff(values) > 0) and np.all(slopes >= 0)
+    assert curve.slope(0.6) < 0.1 * curve.slope(1.0)
+
+
+@pytest.mark.parametrize("volts, freqs", [
+    (CURVE_VOLTS[:6], [0.70e9, 0.72e9, 0.74e9, 0.76e9, 0.78e9, 0.80e9]),
+    (CURVE_VOLTS, [0.70e9, 0.72e9, 0.74e9, 0.73e9, 0.78e9, 0.80e9, 0.82e9]),
+    (CURVE_VOLTS, [0.70e9, 0.72e9, 0.74e9, float("nan"), 0.78e9, 0.80e9, 0.82e9]),
+    ([0.50, 0.65, 0.75, 0.75, 0.95, 1.05, 1.20], [0.70e9, 0.72e9, 0.74e9, 0.76e9, 0.78e9, 0.80e9, 0.82e9]),
+    (CURVE_VOLTS, [0.70e9, 0.72e9]),
+])
+def test_tuning_curve_garbled_or_short(volts, freqs):
+    with pytest.raises(ValueError):
+        hm.TuningCurve(volts, freqs)
+
+
+def test_tuning_curve_keeps_to_its_window():
+    curve = hm.TuningCurve(CURVE_VOLTS, [0.70e9, 0.72e9, 0.74e9, 0.76e9, 0.78e9, 0.80e9, 0.82e9])
+    with pytest.raises(ValueError, match="outside"):
+        curve.frequency(1.3)
+    with pytest.raises(ValueError, match="never"):
+        curve.lock_vctrl(0.9e9)
+
+
+@pytest.mark.parametrize("step, slow, fast", [(28.4, 16.4, 12.0), (16.0, 8.0, 8.0), (36.0, 20.0, 16.0),
+                                              (50.0, 20.0, 20.0)])
+def test_search_edges(step, slow, fast):
+    print(f"band step {step} counts: slow edge {slow}, fast edge {fast}")
+    assert hm.search_edges(step) == (pytest.approx(slow), pytest.approx(fast))
+
+
+@pytest.mark.parametrize("order", ["upward", "downward"])
+def test_search_edges_follow_the_search(order):
+    print(f"{order}: a pair 28 counts apart keeps its slower band up to 16 slow, its faster up to 12 fast")
+    slow, fast = hm.search_edges(28)
+    assert (slow, fast) == (16, 12)
+    for slower, kept in ((-15, "slower"), (-17, "faster")):
+        result, bands = pair_search(slower, slower + 28, order)
+        assert result.band == bands[kept] and not result.cal_fail
+    for faster, kept in ((12, "faster"), (13, "slower")):
+        result, bands = pair_search(faster - 28, faster, order)
+        assert result.band == bands[kept] and not result.cal_fail
+    with pytest.raises(ValueError):
+        hm.search_edges(0.0)
+
+
+def test_relock_floor():
+    print("a restart with no offset, droop or mismatch locks at the floor")
+    params = replace(nominal(), leakage=0.0, restart_offset=0.0)
+    oscillator = hm.ideal_oscillator(8e8, 2e8, 0.85)
+    relock = hm.relock_time(params, oscillator, 0, 0.85, standby_s=0.0)
+    assert round(relock * hm.F_REF) == hm.relock_floor_cycles() == 2 + 1 + hm.LOCK_CYCLES
+    late = hm.relock_time(replace(params, restart_offset=2.6e-9), oscillator, 0, 0.85, standby_s=0.0)
+    assert round(late * hm.F_REF) > hm.relock_floor_cycles()

@@ -189,6 +189,26 @@ def test_tap_error_swapped_decode():
     assert pump.tap_error_mv(taps, 1.8, fractions) == pytest.approx(200)
 
 
+FIVE = {"bottom": 13 / 36, "low": 15 / 36, "mid": 17 / 36, "high": 19 / 36, "top": 21 / 36,
+        "code5": 17 / 36, "code6": 17 / 36, "code7": 17 / 36}
+
+
+@pytest.mark.parametrize("bottom, top, worst", [(-0.004, 0.002, 4), (-0.002, 0.004, 4)])
+def test_tap_error_five_taps(bottom, top, worst):
+    print(f"bottom {bottom * 1e3:+.0f} mV and top {top * 1e3:+.0f} mV off read {worst} mV, whichever is larger")
+    taps = {name: fraction * 1.8 for name, fraction in FIVE.items()}
+    taps["bottom"] += bottom
+    taps["top"] += top
+    assert pump.tap_error_mv(taps, 1.8, FIVE) == pytest.approx(worst)
+
+
+def test_tap_error_unused_code_decoded():
+    print("select 6 landing on the top tap instead of mid reads 4/36 of 1.8 V, 200 mV")
+    taps = {name: fraction * 1.8 for name, fraction in FIVE.items()}
+    taps["code6"] = 21 / 36 * 1.8
+    assert pump.tap_error_mv(taps, 1.8, FIVE) == pytest.approx(200)
+
+
 def test_tap_error_missing():
     with pytest.raises(ValueError):
         pump.tap_error_mv({"low": 0.75, "mid": 0.85}, 1.8, {"low": 15 / 36, "mid": 17 / 36, "high": 19 / 36})
@@ -204,3 +224,13 @@ def test_leakage():
 def test_leakage_bad(currents):
     with pytest.raises(ValueError):
         pump.leakage_na(currents)
+
+
+def test_bench_selects_cover_every_code():
+    print("the taps deck visits all eight selects, and the unused ones are held to the mid tap")
+    from benches import pump as bench
+    assert sorted(bench.SELECTS.values()) == list(range(8))
+    assert all(bench.SELECT_FRACTIONS[f"code{code}"] == bench.SELECT_FRACTIONS["mid"] for code in (5, 6, 7))
+    deck = bench.taps_deck("", 1.8)
+    top = deck.index('echo "pumpdata tap_top')
+    assert deck.rfind("alter vpre_sel2 dc = 1.8", 0, top) > deck.rfind("alter vpre_sel2 dc = 0", 0, top)

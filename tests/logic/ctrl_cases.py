@@ -24,10 +24,17 @@ STATE_NAMES = ["OFF", "BIAS", "SEARCH", "GAIN", "ACQUIRE", "LOCKED", "STANDBY", 
 CONTROL, STATUS, BAND, ICP = 0x0, 0x1, 0x2, 0x3
 SEARCH_COUNT, GAIN_LOW, GAIN_HIGH = 0x4, 0x6, 0x8
 ENABLE, STANDBY_BIT, RATIO_EIGHT, AUTO_SEARCH, MANUAL = 0x01, 0x02, 0x04, 0x08, 0x10
+LOCK_BIT, REF_LOST = 0x08, 0x20
+STEP_SETTLE = 0
 
 # Cold start from enable to the lock flag, with a generous margin
 COLD_START_CYCLES = 8_000
 RELOCK_CYCLES = 100
+
+# Reference loss: the lock flag falls within 20 feedback edges of the last reference edge, and vctrl moves at
+# most 20 mV from there to the tristate
+LOSS_EDGES = 20
+HOLDOVER_LIMIT = 0.020
 
 # Corner band tables fitted by the product start of the loop bench (schematic, loop bench at each corner,
 # runs made with the oscillator and pump of this tree): slowest and fastest band at the vmid tap, and Kvco/f at
@@ -40,6 +47,13 @@ CORNERS = {
 
 # Pump leakage budget at 125 C, drooping vctrl during standby
 STANDBY_LEAKAGE = -2e-9
+
+# Preset taps: pump select code and position on the ladder in 36ths of vdd
+TAP_CODES = {"mid": 0, "low": 1, "high": 2, "bottom": 3, "top": 4}
+TAP_NINTHS = {"mid": 17, "low": 15, "high": 19, "bottom": 13, "top": 21}
+
+# GAIN tap pair as ICP bits 5:4 read it
+PAIR_CODES = {("low", "high"): 0, ("bottom", "mid"): 1, ("mid", "top"): 2}
 
 
 def corner_oscillator(corner):
@@ -77,6 +91,8 @@ class Rig:
         self.model_seconds = 0.0
         self.strobe = 0
         self.slip_level = 0
+        self.hold_level = 0
+        self.settled = []
 
     async def start(self):
         dut = self.dut
@@ -86,6 +102,7 @@ class Rig:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
+        dut.ref_present.value = 1
         self.observed = dut.observed
         self.events = dut.cycle_events
         self.clock_origin = get_sim_time(unit="ps")
@@ -98,43 +115,59 @@ class Rig:
 
     def read_observed(self):
         word = int(self.observed.value)
+        lock = word >> 17 & 1
         controls = model.Controls(band=word & 0xF, icp_code=word >> 4 & 0xF, pre=bool(word >> 8 & 1),
-                                  pre_sel=word >> 9 & 3, vco_en=bool(word >> 11 & 1), cp_en=bool(word >> 12 & 1),
-                                  div_rst=bool(word >> 13 & 1), pfd_rst=bool(word >> 14 & 1),
-                                  ratio=8 if word >> 15 & 1 else 6)
-        return controls, word >> 17 & 7, word >> 16 & 1
+                                  pre_sel=word >> 9 & 7, vco_en=bool(word >> 12 & 1), cp_en=bool(word >> 13 & 1),
+                                  div_rst=bool(word >> 14 & 1), pfd_rst=bool(word >> 15 & 1),
+                                  ratio=8 if word >> 16 & 1 else 6, lock=bool(lock))
+        return controls, word >> 18 & 7, lock, bool(word >> 21 & 1)
 
     async def _run(self):
         dut = self.dut
         while self.running:
             await ValueChange(dut.sample)
-            controls, state, lock = self.read_observed()
+            controls, state, lock, present = self.read_observed()
             began = time.process_time()
-            result = self.loop.step(controls)
+            result = self.loop.step(controls, reference=present)
             self.model_seconds += time.process_time() - began
             self.controls = controls
             self.last = result
             self.trace.append((state, lock, controls, result))
+            self.settled.append(self.loop.settled_vctrl)
             self.cycle += 1
             if self.watch is not None and state in self.watch[0]:
                 self.watch[1].set()
 
-            # Hand this cycle's slip level and feedback pulses to the harness
+            # Hand this cycle's hold and slip levels and feedback pulses to the harness
             slip = int(result.slip if self.slip_force is None else self.slip_force(self))
+            hold = int(result.hold)
+            hold_delay = 0 if result.hold_at is None else max(int(round(result.hold_at * 1e12)) - 1, 0)
             edges = [] if self.dead else [max(0, int(round(edge * 1e12)) - 1) for edge in result.fb_edges]
-            if not edges and slip == self.slip_level:
+            if not edges and slip == self.slip_level and hold == self.hold_level:
                 continue
             if len(edges) > 3:
                 raise RuntimeError(f"{len(edges)} feedback edges in one cycle")
             edges += [0xFFFF] * (3 - len(edges))
             self.strobe ^= 1
-            word = self.strobe << 63 | slip << 62 | max(self.slip_delay_ps - 1, 0) << 48
+            word = self.strobe << 78 | hold << 77 | hold_delay << 63
+            word |= slip << 62 | max(self.slip_delay_ps - 1, 0) << 48
             word |= edges[0] << 32 | edges[1] << 16 | edges[2]
             self.events.value = word
             self.slip_level = slip
+            self.hold_level = hold
 
     def state(self):
         return int(self.dut.ctrl.state.value)
+
+    async def stop_reference(self):
+        """Gate the reference off from the next rising edge; returns the time of the last edge in ps."""
+        await FallingEdge(self.dut.ref_clk)
+        self.dut.ref_present.value = 0
+        return get_sim_time(unit="ps") - PERIOD_PS // 2
+
+    async def restart_reference(self):
+        await FallingEdge(self.dut.ref_clk)
+        self.dut.ref_present.value = 1
 
     async def cycles(self, count):
         await Timer(count * PERIOD_PS, unit="ps")
@@ -205,6 +238,41 @@ def check(condition, message):
     assert condition, message
 
 
+async def use_oscillator(rig, oscillator):
+    """Turn the logic off and run the model on another oscillator from the next enable."""
+    await rig.write(CONTROL, 0)
+    await rig.cycles(4)
+    rig.oscillator = oscillator
+    rig.loop.oscillator = oscillator
+
+
+async def record_edges(signal, times):
+    while True:
+        await RisingEdge(signal)
+        times.append(get_sim_time(unit="ps"))
+
+
+async def wait_level(signal, level, limit_ps):
+    """Time in ps at which the signal reaches the level, or None past the limit."""
+    if int(signal.value) != level:
+        await First(FallingEdge(signal) if level == 0 else RisingEdge(signal), Timer(limit_ps, unit="ps"))
+        if int(signal.value) != level:
+            return None
+    return get_sim_time(unit="ps")
+
+
+def state_path(trace):
+    states = []
+    for state, _, _, _ in trace:
+        if not states or states[-1] != state:
+            states.append(state)
+    return [STATE_NAMES[state] for state in states]
+
+
+def forced_outputs(dut):
+    return int(dut.lock.value), int(dut.cp_en.value), int(dut.pfd_rst.value)
+
+
 async def check_search_result(rig, ratio, expected=None):
     """Compare the logic's band and its kept count with the model's search."""
     expected = expected or expected_search(rig.oscillator, ratio, rig.vdd)
@@ -237,13 +305,14 @@ async def cold_start_case(dut, corner, ratio):
 
     # Compare the code with the counts the model expects at the taps
     band = int(dut.band.value)
-    model_low = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage("low", rig.vdd)), ratio,
+    lower, upper = model.gain_taps(await rig.read_count(SEARCH_COUNT))
+    model_low = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage(lower, rig.vdd)), ratio,
                                    model.GAIN_CYCLES)
-    model_high = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage("high", rig.vdd)), ratio,
+    model_high = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage(upper, rig.vdd)), ratio,
                                     model.GAIN_CYCLES)
     check(abs(low - model_low) <= 1 and abs(high - model_high) <= 1,
           f"gain counts {low}, {high}; model {model_low}, {model_high}")
-    dut._log.info("gain counts %d, %d, code %d", low, high, icp)
+    dut._log.info("gain counts %d, %d at the %s and %s taps, code %d", low, high, lower, upper, icp)
 
     # Hold lock
     await rig.cycles(300)
@@ -265,6 +334,7 @@ async def constants_match_model(dut):
 
     check(parameter("SEARCH_CYCLES") == model.SEARCH_CYCLES, "SEARCH_CYCLES differs")
     check(parameter("GAIN_CYCLES") == model.GAIN_CYCLES, "GAIN_CYCLES differs")
+    check(parameter("GAIN_SHIFT_COUNTS") == model.GAIN_SHIFT_COUNTS, "GAIN_SHIFT_COUNTS differs")
     check(parameter("GAIN_SETTLE_CYCLES") == model.GAIN_SETTLE_CYCLES, "GAIN_SETTLE_CYCLES differs")
     check(parameter("LOCK_CYCLES") == model.LOCK_CYCLES, "LOCK_CYCLES differs")
     tolerance = parameter("CAL_TOLERANCE_COUNTS")
@@ -273,9 +343,12 @@ async def constants_match_model(dut):
     block = re.search(r"GAIN_THRESHOLDS = \{([^}]*)\}", text)
     thresholds = tuple(int(value) for value in re.findall(r"12'd(\d+)", block.group(1)))
     check(thresholds == tuple(model.GAIN_THRESHOLDS), f"thresholds {thresholds}, model {model.GAIN_THRESHOLDS}")
-    for tap in ("mid", "low", "high"):
-        found = re.search(rf"PRE_SEL_{tap.upper()} = 2'b([01]{{2}});", text)
-        check(int(found.group(1), 2) == model.PRE_SEL[tap], f"pre_sel of the {tap} tap differs")
+    check(sorted(model.PRE_SEL) == sorted(TAP_CODES), f"model taps {sorted(model.PRE_SEL)}")
+    for tap, code in TAP_CODES.items():
+        found = re.search(rf"PRE_SEL_{tap.upper()} = 3'b([01]{{3}});", text)
+        check(found is not None, f"PRE_SEL_{tap.upper()} missing from the logic")
+        check(int(found.group(1), 2) == model.PRE_SEL[tap] == code, f"pre_sel of the {tap} tap differs")
+        check(model.TAP_FRACTIONS[tap] == TAP_NINTHS[tap] / 36, f"{tap} tap fraction differs")
 
 
 # Registers
@@ -310,10 +383,12 @@ async def registers_written_and_read(dut):
     status = await rig.read(STATUS)
     check(status == (LOCKED | 0x08), f"STATUS {status:#x} in lock")
     check(await rig.read(BAND) & 0xF == int(dut.band.value), "BAND reads the band in use")
-    check(await rig.read(ICP) == int(dut.icp.value), "ICP reads the code in use")
     expected = expected_search(rig.oscillator, 8, rig.vdd)
     count = await rig.read_count(SEARCH_COUNT)
     check(abs(count - expected.count) <= 1, f"search count {count}, model {expected.count}")
+    icp_register = await rig.read(ICP)
+    check(icp_register & 0xF == int(dut.icp.value), "ICP reads the code in use")
+    check(icp_register >> 4 == PAIR_CODES[model.gain_taps(count)], f"ICP {icp_register:#x} with kept count {count}")
     low, high = await rig.read_count(GAIN_LOW), await rig.read_count(GAIN_HIGH)
     check(0 < low < high, f"gain counts {low}, {high}")
     await Timer(1, unit="ps")
@@ -441,6 +516,49 @@ async def band_edge_faster_too_far_keeps_slower(dut):
     dut._log.info("band 6 locked after %d cycles, vctrl %.3f V", waited, rig.last.vctrl)
     await rig.cycles(200)
     check(rig.state() == LOCKED and int(dut.band.value) == 6, "lock lost or band changed")
+
+
+# GAIN tap pair
+
+@cocotb.test()
+async def gain_pair_follows_the_kept_count(dut):
+    # Band 6 counts 263 or 248 at vmid and its neighbours 12% away, so the search keeps it and GAIN moves a tap
+    rig = None
+    for own_offset, pair in ((1.03, ("bottom", "mid")), (0.97, ("mid", "top"))):
+        step = 1.12
+        slowest = 0.8e9 * own_offset / step ** 6
+        oscillator = model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8)
+        expected = expected_search(oscillator, 8, 1.8)
+        check(expected.band == 6 and not expected.cal_fail, f"model keeps band {expected.band}")
+        check(model.gain_taps(expected.count) == pair, f"model count {expected.count} takes {model.gain_taps(expected.count)}")
+        if rig is None:
+            rig = await make_rig(dut, "tt", oscillator)
+        else:
+            await use_oscillator(rig, oscillator)
+        start = len(rig.trace)
+        await rig.enable(8)
+        check(await rig.wait_state(ACQUIRE, COLD_START_CYCLES) is not None, f"no ACQUIRE with {pair}")
+        await check_search_result(rig, 8, expected)
+
+        # Taps in GAIN, then vmid
+        selects = []
+        for state, _, controls, _ in rig.trace[start:]:
+            if state == GAIN and controls.pre and (not selects or selects[-1] != controls.pre_sel):
+                selects.append(controls.pre_sel)
+        wanted = [TAP_CODES[pair[0]], TAP_CODES[pair[1]]]
+        if pair[1] != "mid":
+            wanted.append(TAP_CODES["mid"])
+        check(selects == wanted, f"pre_sel in GAIN {selects}, expected {wanted} for {pair}")
+
+        # Counts at the pair and the code from them
+        low, high, icp = await check_gain_code(rig)
+        model_counts = [model.count_cycles(oscillator.frequency(6, model.tap_voltage(tap, 1.8)), 8, model.GAIN_CYCLES)
+                        for tap in pair]
+        check(abs(low - model_counts[0]) <= 1 and abs(high - model_counts[1]) <= 1,
+              f"gain counts {low}, {high}; model {model_counts} at {pair}")
+        icp_register = await rig.read(ICP)
+        check(icp_register == PAIR_CODES[pair] << 4 | icp, f"ICP {icp_register:#x} with {pair}")
+        dut._log.info("kept count %d: GAIN at %s, counts %d, %d, code %d", expected.count, pair, low, high, icp)
 
 
 # Calibration that cannot succeed
@@ -662,6 +780,217 @@ async def acquire_timeout_searches_once_then_faults(dut):
     check(await rig.wait_state(ACQUIRE, COLD_START_CYCLES) is not None, "second search did not finish")
     check(await rig.wait_state(FAULT, 520) is not None, "second ACQUIRE did not fault")
     check(int(dut.cp_en.value) == 0, "pump enabled in FAULT")
+
+
+# Reference loss
+
+async def reference_stop_case(dut, corner, ratio):
+    rig = await make_rig(dut, corner)
+    check(await rig.cold_start(ratio) is not None, "no lock")
+    await rig.cycles(200)
+    band, icp = int(dut.band.value), int(dut.icp.value)
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "STATUS in lock")
+
+    # Stop the reference and count feedback edges until the lock flag falls
+    edges = []
+    recorder = cocotb.start_soon(record_edges(dut.fb, edges))
+    start = len(rig.trace)
+    last_edge = await rig.stop_reference()
+    before = rig.settled[-2]
+    fell = await wait_level(dut.lock, 0, 40 * PERIOD_PS)
+    recorder.cancel()
+    check(fell is not None, "lock still high 40 cycles after the last reference edge")
+    count = sum(1 for edge in edges if last_edge < edge <= fell)
+    dut._log.info("%s N = %d: lock fell %d feedback edges (%.1f ns) after the last reference edge", corner, ratio,
+                  count, (fell - last_edge) / 1e3)
+    check(count <= LOSS_EDGES, f"lock fell {count} feedback edges after the last reference edge")
+    check(forced_outputs(dut) == (0, 0, 1), f"lock, cp_en, pfd_rst = {forced_outputs(dut)} after the trip")
+    check(rig.state() == LOCKED, "state moved without the reference")
+
+    # Holdover from the model's fast path
+    await rig.cycles(2)
+    trips = [result.hold_at for _, _, _, result in rig.trace[start:] if result.hold_at is not None]
+    check(len(trips) == 1, f"model fast path tripped {len(trips)} times")
+    held = rig.settled[-1]
+    dut._log.info("vctrl moved %.1f mV from the last reference edge to the tristate with pump code %d",
+                  (held - before) * 1e3, int(dut.icp.value))
+    check(abs(held - before) <= HOLDOVER_LIMIT, f"vctrl moved {(held - before) * 1e3:.1f} mV")
+    await rig.cycles(200)
+    check(forced_outputs(dut) == (0, 0, 1) and rig.state() == LOCKED, "holdover not kept")
+    check(abs(rig.settled[-1] - held) < 1e-4, "vctrl moved in holdover")
+
+    # Realign through the standby exit and lock without a search
+    start = len(rig.trace)
+    await rig.restart_reference()
+    returned = rig.cycle
+    check(await rig.wait_state(STANDBY, 8) is not None, "no realignment after the reference returned")
+    waited = await rig.wait_state(LOCKED, RELOCK_CYCLES)
+    check(waited is not None, f"no lock within {RELOCK_CYCLES} cycles of the return")
+    path = state_path(rig.trace[start:])
+    check(path == ["LOCKED", "STANDBY", "ACQUIRE", "LOCKED"], f"states {path}")
+    check((int(dut.band.value), int(dut.icp.value)) == (band, icp), "band or code changed")
+    check(int(dut.lock.value) == 1 and int(dut.cp_en.value) == 1, "outputs still forced in lock")
+    dut._log.info("lock %d cycles after the reference returned", rig.cycle - returned)
+
+    # Sticky loss flag, cleared by the read
+    status = await rig.read(STATUS)
+    check(status == LOCKED | LOCK_BIT | REF_LOST, f"STATUS {status:#x} after the loss")
+    status = await rig.read(STATUS)
+    check(status == LOCKED | LOCK_BIT, f"STATUS {status:#x} after the read")
+    await rig.cycles(100)
+    check(rig.state() == LOCKED, "lock lost after the return")
+
+
+@cocotb.test()
+async def reference_stops_in_lock_tt_ratio8(dut):
+    await reference_stop_case(dut, "tt", 8)
+
+
+@cocotb.test()
+async def reference_stops_in_lock_ss_hot_ratio6(dut):
+    await reference_stop_case(dut, "ss_hot", 6)
+
+
+@cocotb.test()
+async def reference_misses_one_edge_in_lock(dut):
+    rig = await make_rig(dut, "tt")
+    check(await rig.cold_start(8) is not None, "no lock")
+    await rig.cycles(200)
+    band = int(dut.band.value)
+    start = len(rig.trace)
+    await rig.stop_reference()
+    before = rig.settled[-2]
+    await rig.restart_reference()
+
+    # The fast path holds the loop and the logic realigns, with no loss
+    check(await rig.wait_state(ACQUIRE, 6) is not None, "hold from the missing edge kept LOCKED")
+    held = rig.settled[-1]
+    check(abs(held - before) <= HOLDOVER_LIMIT, f"vctrl moved {(held - before) * 1e3:.1f} mV")
+    check(await rig.wait_state(LOCKED, RELOCK_CYCLES) is not None, "no relock after the missing edge")
+    path = state_path(rig.trace[start:])
+    check(path == ["LOCKED", "ACQUIRE", "LOCKED"], f"states {path}")
+    check(int(dut.band.value) == band, "band changed")
+    check(int(dut.ctrl.ref_gone.value) == 0, "watchdog tripped on one missing edge")
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "ref_lost set by one missing edge")
+
+
+@cocotb.test()
+async def watchdog_margin_off_frequency(dut):
+    # Hold the feedback 10% off the reference in ACQUIRE, where the short threshold is armed
+    rig = await make_rig(dut, "tt")
+    rig.slip_force = lambda rig: 1
+    await rig.enable(8)
+    check(await rig.wait_state(ACQUIRE, COLD_START_CYCLES) is not None, "no ACQUIRE")
+    await rig.cycles(20)
+    band = int(dut.band.value)
+    rig.loop.pump_current = lambda code: 1e-12
+    for offset in (1.1, 0.9):
+        vctrl = rig.oscillator.lock_vctrl(band, offset * 8 * model.F_REF)
+        rig.loop.state[:] = vctrl
+        await rig.cycles(20)
+        await rig.stop_reference()
+        await rig.restart_reference()
+        await rig.cycles(20)
+        check(rig.state() == ACQUIRE and int(dut.ctrl.ref_gone.value) == 0,
+              f"watchdog tripped on one missing edge with the feedback at {offset} of the reference")
+
+    # A stop trips it
+    edges = []
+    recorder = cocotb.start_soon(record_edges(dut.fb, edges))
+    last_edge = await rig.stop_reference()
+    fell = await wait_level(dut.cp_en, 0, 40 * PERIOD_PS)
+    recorder.cancel()
+    check(fell is not None, "pump still on 40 cycles after the last reference edge")
+    count = sum(1 for edge in edges if last_edge < edge <= fell)
+    dut._log.info("feedback at 0.9 of the reference: pump stopped %d feedback edges after the last reference edge",
+                  count)
+    check(count <= LOSS_EDGES, f"pump stopped {count} feedback edges after the last reference edge")
+    await rig.restart_reference()
+    check(await rig.wait_state(STANDBY, 8) is not None, "no realignment after the return")
+
+
+async def half_reference_case(dut, ratio):
+    # Band 8, the first count, runs at 0.49 or 0.51 of N f_ref, band 14 at N f_ref
+    rig = None
+    for factor in (0.49, 0.51):
+        step = (1 / factor) ** (1 / 6)
+        slowest = factor * ratio * model.F_REF / step ** 8
+        oscillator = model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8)
+        expected = expected_search(oscillator, ratio, 1.8)
+        first = expected.visited[0]
+        check(first[0] == 8 and abs(first[1] - factor * model.SEARCH_CYCLES) <= 1, f"model first count {first}")
+        if rig is None:
+            rig = await make_rig(dut, "tt", oscillator)
+        else:
+            await use_oscillator(rig, oscillator)
+        await rig.enable(ratio)
+        waited = await rig.wait_state(GAIN, 4000)
+        check(waited is not None, f"search at {factor} did not finish, state {STATE_NAMES[rig.state()]}")
+        await check_search_result(rig, ratio, expected)
+        check(int(dut.ctrl.ref_gone.value) == 0, f"watchdog tripped with band 8 at {factor} of N f_ref")
+        check(await rig.read(STATUS) & REF_LOST == 0, f"ref_lost set with band 8 at {factor} of N f_ref")
+
+
+@cocotb.test()
+async def search_near_half_reference_ratio8(dut):
+    await half_reference_case(dut, 8)
+
+
+@cocotb.test()
+async def search_near_half_reference_ratio6(dut):
+    await half_reference_case(dut, 6)
+
+
+async def stop_outside_lock_case(dut, state, into):
+    rig = await make_rig(dut, "tt")
+    await rig.enable(8)
+    check(await rig.wait_state(state, COLD_START_CYCLES) is not None, f"no {STATE_NAMES[state]}")
+    await rig.cycles(into)
+    check(rig.state() == state, f"left {STATE_NAMES[state]} before the stop")
+
+    # The long threshold marks the loss and forces nothing
+    await rig.stop_reference()
+    await rig.cycles(100)
+    check(int(dut.ctrl.ref_gone.value) == 1, "loss not marked")
+    check(int(dut.ctrl.ref_gone_fast.value) == 0, "outputs forced outside ACQUIRE and LOCKED")
+    await rig.restart_reference()
+    await rig.cycles(6)
+    check(rig.state() == SEARCH and int(dut.ctrl.step.value) == STEP_SETTLE and int(dut.band.value) == 8,
+          f"search not restarted, state {STATE_NAMES[rig.state()]}")
+    status = await rig.read(STATUS)
+    check(status & REF_LOST, f"STATUS {status:#x} after the loss")
+    check(not await rig.read(STATUS) & REF_LOST, "ref_lost not cleared by the read")
+    check(await rig.wait_state(LOCKED, COLD_START_CYCLES) is not None, "no lock after the new search")
+    await check_search_result(rig, 8)
+
+
+@cocotb.test()
+async def reference_stops_in_search(dut):
+    await stop_outside_lock_case(dut, SEARCH, 400)
+
+
+@cocotb.test()
+async def reference_stops_in_gain(dut):
+    await stop_outside_lock_case(dut, GAIN, 500)
+
+
+@cocotb.test()
+async def hold_from_the_pfd_in_lock(dut):
+    rig = await make_rig(dut, "tt")
+    check(await rig.cold_start(8) is not None, "no lock")
+    await rig.cycles(100)
+
+    # A 4 ns phase hit makes an UP pulse past the trip time
+    start = len(rig.trace)
+    rig.loop.delay_feedback(4e-9)
+    check(await rig.wait_state(ACQUIRE, 6) is not None, "hold kept LOCKED")
+    trace = rig.trace[start:]
+    check(any(result.hold for _, _, _, result in trace), "model fast path did not trip")
+    slips = sum(1 for _, _, _, result in trace if result.slip)
+    check(slips < 4, f"{slips} slips, so the exit may not come from hold")
+    check(await rig.wait_state(LOCKED, RELOCK_CYCLES) is not None, "no relock after the hold")
+    check(state_path(rig.trace[start:]) == ["LOCKED", "ACQUIRE", "LOCKED"], "states after the hold")
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "ref_lost set by a hold")
 
 
 # Reset in the middle of each state

@@ -18,7 +18,7 @@ module ctrl_harness (
     output logic       pfd_rst,
     output logic       div_rst,
     output logic       pre,
-    output logic [1:0] pre_sel,
+    output logic [2:0] pre_sel,
     output logic [3:0] band,
     output logic [3:0] icp,
     output logic       ratio,
@@ -26,25 +26,37 @@ module ctrl_harness (
     output logic       cal_fail
 );
 
-  // One cycle's events from Python in one word: a toggle, the slip level and its delay, and up to three
-  // feedback edges, each in ps after the word is written (all ones for none)
+  // One cycle's events from Python in one word: a toggle, the hold level and its delay, the slip level and its
+  // delay, and up to three feedback edges, each in ps after the word is written (all ones for none)
   localparam int FB_PULSE = 1000;
   localparam logic [15:0] NONE = 16'hFFFF;
 
-  logic [63:0] cycle_events = {2'b00, 14'd0, NONE, NONE, NONE};
+  logic [78:0] cycle_events = {2'b00, 14'd0, 1'b0, 14'd0, NONE, NONE, NONE};
   logic        fb = 1'b0;
   logic        slip = 1'b0;
+  logic        hold_set = 1'b0;
 
-  // Wake Python once a cycle, 1 ps after the reference edge, when the registers have settled
+  // Gate the reference while ref_clk is low, so that Python can stop and restart it without a short pulse
+  logic ref_present = 1'b1;
+  logic ref_gated;
+
+  assign ref_gated = ref_clk && ref_present;
+
+  // The PFD clears hold as soon as lock falls
+  logic hold;
+
+  assign hold = hold_set && lock;
+
+  // Wake Python once a cycle, 1 ps after the ungated reference edge, when the registers have settled
   logic sample = 1'b0;
 
   always @(posedge ref_clk) sample <= #1 !sample;
 
-  holdpll_ctrl ctrl (.*);
+  holdpll_ctrl ctrl (.ref_clk(ref_gated), .*);
 
   // Everything the model reads, in one word for one read a cycle
-  logic [19:0] observed;
-  assign observed = {ctrl.state, lock, ratio, pfd_rst, div_rst, cp_en, vco_en, pre_sel, pre, icp, band};
+  logic [21:0] observed;
+  assign observed = {ref_present, ctrl.state, lock, ratio, pfd_rst, div_rst, cp_en, vco_en, pre_sel, pre, icp, band};
 
   // Play one cycle's events without waking Python for each edge
   task automatic pulse(input logic [15:0] at);
@@ -58,6 +70,10 @@ module ctrl_harness (
     #(delay) slip = level;
   endtask
 
+  task automatic settle_hold(input logic [13:0] delay, input logic level);
+    #(delay) hold_set = level;
+  endtask
+
   // Words are at least a reference cycle apart, so each fork reads settled values
   always @(cycle_events) begin
     fork
@@ -65,6 +81,7 @@ module ctrl_harness (
       pulse(cycle_events[31:16]);
       pulse(cycle_events[15:0]);
       settle_slip(cycle_events[61:48], cycle_events[62]);
+      settle_hold(cycle_events[76:63], cycle_events[77]);
     join_none
   end
 

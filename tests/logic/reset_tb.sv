@@ -4,10 +4,13 @@
 
 module reset_tb;
 
-  logic       ref_clk = 1'b0;
+  logic       ref_tick = 1'b0;
+  logic       ref_run = 1'b1;
+  logic       ref_clk;
   logic       rst_n = 1'bx;
   logic       fb = 1'b0;
   logic       slip = 1'b0;
+  logic       hold = 1'bx;
   logic       psel = 1'b0;
   logic       penable = 1'b0;
   logic       pwrite = 1'b0;
@@ -17,7 +20,7 @@ module reset_tb;
   logic [7:0] prdata;
   logic       pready;
   logic       bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, ratio, lock, cal_fail;
-  logic [1:0] pre_sel;
+  logic [2:0] pre_sel;
   logic [3:0] band, icp;
 
   int unknowns = 0;
@@ -25,7 +28,13 @@ module reset_tb;
 
   holdpll_ctrl dut (.*);
 
-  always #5 ref_clk = !ref_clk;
+  // Reference, stopped and restarted while low
+  always #5 ref_tick = !ref_tick;
+
+  assign ref_clk = ref_tick && ref_run;
+
+  // The PFD clears hold when lock falls
+  always @(negedge lock) hold = 1'b0;
 
   // Feedback at 100 MHz once the oscillator runs
   always begin
@@ -38,12 +47,12 @@ module reset_tb;
 
   // Count unknown output bits
   task automatic check(input string label);
-    logic [28:0] outputs;
+    logic [29:0] outputs;
     int found;
     outputs = {prdata, pready, bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, pre_sel, band, icp, ratio, lock,
                cal_fail};
     found = 0;
-    for (int i = 0; i < 29; i++) begin
+    for (int i = 0; i < 30; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
     end
     checks++;
@@ -77,6 +86,18 @@ module reset_tb;
     pwrite = 1'b0;
   endtask
 
+  task automatic wait_lock(input string label);
+    int waited;
+    waited = 0;
+    while (lock !== 1'b1 && waited < 8000) begin
+      @(posedge ref_clk);
+      waited++;
+    end
+    #1;
+    check(label);
+    if (lock !== 1'b1) $fatal(1, "%s: no lock within 8000 cycles", label);
+  endtask
+
   initial begin
     $display("# reset test: reset from power-up");
     #0.1;
@@ -88,6 +109,7 @@ module reset_tb;
     check("power-up reset, after clock edges");
     check_reads("power-up reset");
 
+    hold = 1'b0;
     rst_n = 1'b1;
     repeat (8) @(posedge ref_clk);
     #1;
@@ -109,6 +131,40 @@ module reset_tb;
     repeat (8) @(posedge ref_clk);
     #1;
     check("after second release");
+
+    // Lock, take a hold from the PFD, and lock again
+    $display("# reset test: hold from the PFD and loss of the reference in lock");
+    write_register(4'h0, 8'h05);
+    wait_lock("first lock");
+    @(negedge ref_clk);
+    hold = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    #1;
+    check("hold from the PFD in lock");
+    if (lock !== 1'b0 || hold !== 1'b0) $fatal(1, "hold from the PFD kept lock");
+    wait_lock("lock after the hold");
+
+    // Stop the reference, let the watchdog force the outputs, then reset with the reference stopped
+    @(negedge ref_clk);
+    ref_run = 1'b0;
+    #300;
+    check("reference stopped in lock");
+    check_reads("reference stopped in lock");
+    if (lock !== 1'b0 || cp_en !== 1'b0 || pfd_rst !== 1'b1) $fatal(1, "watchdog did not force the outputs");
+    rst_n = 1'b0;
+    #0.5;
+    check("reset asserted with the reference stopped");
+    check_reads("reset with the reference stopped");
+    #2;
+    ref_run = 1'b1;
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check_reads("reset after the reference returned");
+    rst_n = 1'b1;
+    repeat (8) @(posedge ref_clk);
+    #1;
+    check("after third release");
+    check_reads("after third release");
 
     $display("# reset test: %0d checks", checks);
     $display("reset_unknowns = %0d", unknowns);

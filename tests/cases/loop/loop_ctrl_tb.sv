@@ -1,32 +1,51 @@
-// loop_ctrl preset and release order
+// loop_ctrl preset, release order and host writes
 `timescale 1ps / 1ps
 
 module loop_ctrl_tb #(
     parameter logic [3:0] BAND = 4'd0,
-    parameter logic [3:0] ICP = 4'd0
+    parameter logic [3:0] ICP = 4'd0,
+    parameter logic START_LOCKED = 1'b0,
+    parameter int STANDBY_EDGE = 0,
+    parameter int RELEASE_EDGE = 0,
+    parameter int STOP_LOCKED_EDGES = 0,
+    parameter int STOP_EDGE = 0,
+    parameter int HOLDOVER_PS = 0
 );
-  logic [2:0] in = 3'b000;
-  logic [17:0] out;
+  logic [3:0] in = 4'b0000;
+  logic [20:0] out;
+  logic reference_on = 1'b1;
 
-  loop_ctrl #(.BAND(BAND), .ICP(ICP)) dut (.in(in), .out(out));
+  loop_ctrl #(.BAND(BAND), .ICP(ICP), .START_LOCKED(START_LOCKED), .STANDBY_EDGE(STANDBY_EDGE),
+              .RELEASE_EDGE(RELEASE_EDGE), .STOP_LOCKED_EDGES(STOP_LOCKED_EDGES), .STOP_EDGE(STOP_EDGE),
+              .HOLDOVER_PS(HOLDOVER_PS)) dut (.in(in), .out(out));
 
-  // Reference at 100 MHz, first rising edge at 1 ns
+  // Reference at 100 MHz, rising edge 0 at 1 ns, or at 6 ns after a high start for the locked start
+  // The feedback follows it 100 ps late, and the reference stops low once the wrapper gates it.
   initial begin
-    #1000;
-    forever begin
-      in[2] = 1'b1;
-      #5000 in[2] = 1'b0;
+    if (START_LOCKED) begin
+      in[3] = 1'b1;
+      #1000 in[3] = 1'b0;
       #5000;
+    end else begin
+      #1000;
+    end
+    forever begin
+      if (reference_on) in[3] = 1'b1;
+      #100 in[2] = 1'b1;
+      #4900 in[3] = 1'b0;
+      #100 in[2] = 1'b0;
+      #4900;
     end
   end
 
-  // Print the bridge bits before the first edge and after each of the first three
+  // The wrapper's reference gate, as the deck applies it
+  always @(out[1]) reference_on = !out[1];
+
+  // Print the bridge bits at 100 ps steps
   initial begin
-    #900 $display("sample 0.9 %b", out);
-    #1300 $display("sample 1.2 %b", out);
-    #10000 $display("sample 11.2 %b", out);
-    #10000 $display("sample 21.2 %b", out);
-    #10000 $display("sample 31.2 %b", out);
+    repeat (12000) begin
+      #100 $display("sample %0d %b", $time / 100, out);
+    end
     $finish;
   end
 endmodule

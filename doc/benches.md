@@ -1,0 +1,142 @@
+# Benches
+
+Every bench is a Python script under `benches/` that `signoff` runs at each corner of `signoff/holdpll.toml`. It
+prints the figures that the rows judge. You can run one bench at one corner with
+`signoff sim signoff/holdpll.toml BENCH --corner tt`, which writes `build/signoff/holdpll.sim.BENCH/`.
+
+| Bench | Script | What it prints |
+|---|---|---|
+| vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step. Then at the preset taps of the corner's supply: the slowest and fastest band at vmid, and Kvco/f at the 0.8 GHz lock point |
+| vco_alone | `benches/vco_alone.py` | Band 15 at vctrl 1.2 V on the drawn oscillator alone, in `signoff/vco.toml`: `fmax_ghz` |
+| pump | `benches/pump.py` | Every code over the window: `icp_error_pct` against its ratio times the bias unit, `icp_monotonic`, `mismatch_pct`. The first cycle after enable against settled, `ibp_step_mv`, `ibn_step_mv`, the five preset taps and the unused selects 5 to 7 against their ladder fractions (`tap_error_mv`), `leakage_na` in tristate |
+| duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz` |
+| model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg`, each the worst over both ratios, both ends of the count error, and the kept band and bands at the slow and fast edges of what the search can keep (see [Loop model](model.md#gain-at-the-lock-point)), `jitter_ps`, `relock_us` and the unbound figures |
+| loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop with `holdpll_ctrl` in d_cosim from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges`, `logic_lock`, `logic_lock_cycles`, `logic_release_order`, `bridge_error_ps`, `logic_reversals` |
+| logic | `benches/logic.py` | The cocotb cases around the model on Icarus and the Icarus reset test: `failures`, `reset_unknowns` |
+| flow | `benches/flow.py` | The logic through the OpenROAD flow (see [Control logic](logic.md#logic-flow)) |
+| fastpath | `benches/fastpath.py` | PFD, pump and filter with the lock flag from a source: `false_trips` with the feedback 1 ns late and 1 ns early in lock, then with the reference stopped in lock `trip_ns`, `move_mv`, `held_pulses` and `stuck_holds` |
+| standby | `benches/standby.py` | The transistor loop with `holdpll_ctrl` in d_cosim, started in lock: standby for at least 20 cycles with the droop of 100 µs at 125 °C, the exit and relock, then the reference stops. `relock_us`, `cycles_beyond_floor`, `first_error_ps`, `largest_error_ps`, `holdover_mv`, `lock_fall_cycles`, `tristate_ns` |
+
+The oscillator is drawn, and every bench that holds it (vco, duty, model and loop) simulates its extracted netlist
+(capacitance only), with the other blocks as schematics with estimated wire loads.
+
+## Loop bench
+
+The loop starts as the product does, and the control logic itself runs it. The band is the logic's search on
+counts from one run of every band at the vmid tap. The kept band then runs at seven points (the window's ends and
+the five preset taps, whose voltages are read through the pump's own preset switch), and the pump code is GAIN's
+choice on the counts at the tap pair that the kept count picks. `holdpll_ctrl` then runs in
+the deck through ngspice's d_cosim with Icarus (`benches/loop_ctrl.sv` wraps it in one input and one output
+vector), clocked by the reference that the PFD sees.
+
+The wrapper loads the logic's registers as they stand at the end of GAIN, one cycle before ACQUIRE, with the band
+and code of the start, because the 30 µs of BIAS, SEARCH and GAIN can't be run on transistors. It also holds the
+oscillator stopped at the operating point, and vctrl sits at the vmid tap through the preset switch. From there
+every control edge is the logic's. Its register starts the oscillator on the first reference edge. The second edge
+enters ACQUIRE, which drops pre and resets the divider for one cycle. The third releases the divider, the PFD and
+the pump. The reference source then comes 2 ns late from its next edge on, so the loop sees a 2 ns phase step on
+top of the divider's restart and the frequency error of the vmid tap.
+
+The run lasts as long as the model, fitted at the corner, predicts for every later error to stay within 20 ps,
+plus the 32-cycle lock decision and 12 cycles of margin. A loop that still drifts by 20 ps or more across those 32
+cycles fails the lock decision.
+
+Locked means all of the following:
+- over the last 32 reference cycles every phase error is inside ±0.5 ns;
+- the mean of the last 16 differs from the mean of the 16 before by under 20 ps;
+- no reference edge lacks its feedback edge;
+- clk_out runs within 0.1% of 0.8 GHz;
+- each of the logic's timed outputs moved once and on the edge that the order above gives;
+- the logic's own lock flag is high at the end.
+
+Power and spur are taken over the same 32 cycles. step_error_pct is the largest difference between the
+transistors' and the model's phase error, cycle by cycle from the release, as a share of the 2 ns step, with the
+model's first error matched to the transistors'.
+
+![Lock at tt](plots/lock_tt.png)
+
+### Logic in the deck
+
+The logic's outputs leave its registers 300 ps after the reference edge, a sky130hd flip-flop's clock-to-output
+that the flow's constraints bound. The adc_bridge into the logic and d_cosim itself are set to 1 ps, and the
+dac_bridges out of it to 50 ps edges. The timed controls (vco_en, cp_en, pfd_rst, div_rst, pre) then pass through
+kit buf_2 cells, and the codes through 1 kΩ. An input edge reaches the Verilog at the first analog time point
+after it crosses half the supply, so the bridge adds between 0 ps and one time step, 25 ps at most, to each output
+edge. The loop bench prints `bridge_error_ps`, the largest difference over every output edge from the 300 ps and
+the bridges' own 26 ps.
+
+When ngspice rejects a time step just after the logic has moved, the Icarus shim reports a "time reversal" of less
+than one step. The bench counts these, prints the largest, and fails a run whose reversal exceeds one 25 ps step.
+
+d_cosim sets every output low at the operating point, so each bit leaves the wrapper as its change from the loaded
+state, and the bits that start high pass through an inverted dac_bridge. ngspice also lowers trtol from 7 to 1 once
+an XSPICE device is present, which made the loop 1.6 times slower, so the deck sets `xtrtol=7`. Both are written
+up in the failure notes on the loop's operating point and time step.
+
+## Fast-path bench
+
+The fast-path bench drives the PFD, the pump at the code that GAIN keeps at N = 8 at the corner, and the filter.
+The reference and the feedback come from sources through 1 kΩ and kit clkbuf_4 cells, and the lock flag through a
+kit buf_2, as from the logic's flip-flops. hold and slip load buf_2 inputs.
+
+The first run holds lock high while the feedback comes 1 ns late for three cycles and 1 ns early for three, which
+is more than any phase error in lock, and counts the trips (`false_trips`). The second run aligns three cycles,
+stops the reference and lets the feedback run on, then lowers lock. It prints the time from the start of the DN
+pulse to the pump's DN switch turning off (`trip_ns`), the vctrl move from the last reference edge until the
+tristate (`move_mv`, the holdover figure defined below), the UP and DN pulses between the trip and the fall of lock
+(`held_pulses`), and whether hold was high before lock rose or 5 ns after it fell (`stuck_holds`).
+
+The holdover figure is the settled vctrl after the trip, taken where the lock flag falls or 100 ns after the trip
+with the pump tristated, minus vctrl averaged over the last reference cycle before the last reference edge. The
+standby bench uses the same figure.
+
+## Standby bench
+
+The standby bench runs the transistor loop with `holdpll_ctrl` in d_cosim and the drawn oscillator at every
+corner, at N = 8. It takes the product start, then runs the pump's tristate leakage into vctrl and the loaded
+filter at 125 °C, which give the droop of 100 µs of standby. The loop starts in lock at the lock voltage, with the
+logic preset to LOCKED, and a three-cycle run first places the reference on the first feedback edge.
+
+In the main run the logic takes a standby request through its APB port after five locked cycles and stays in
+STANDBY for 22 reference edges, while a current in the bench moves vctrl by the droop. It leaves on the request's
+release and relocks. Five locked cycles after the lock flag, or 100 edges after the exit without it, the reference
+stops, and the run goes on for 250 ns.
+
+| Figure | Meaning |
+|---|---|
+| `relock_us` | From the reference edge that leaves STANDBY to the logic's lock flag |
+| `cycles_beyond_floor` | Relock in cycles beyond the lock counter's 16 |
+| `first_error_ps`, `largest_error_ps` | First and largest phase error after the exit |
+| `holdover_mv` | vctrl move from the last reference edge until the tristate (the holdover figure) |
+| `lock_fall_cycles` | Feedback cycles from the last reference edge until the logic's lock flag falls |
+| `tristate_ns` | From the DN pulse after the stop to the rise of hold |
+| `hold_trips_before_stop` | Fast-path trips while the reference still ran |
+
+`make standby` runs it at tt and writes `doc/plots/standby_exit_tt.png`.
+
+### Earlier standby runs
+
+Before the logic ran in the bench, the standby exit was run on the transistor loop with the controls from timed
+sources, at tt and ss_hot, N = 6 and 8, from 20 reference cycles of standby from lock. The four runs were made once
+outside CI, on the schematic design before the oscillator was drawn, and not run again on the extracted one. The
+pump code is the one GAIN picks at that corner and ratio, and standby was entered 40 cycles after the model says
+the loop has settled.
+
+With the pump's sources kept biased, the largest error after the exit at tt and N = 8 is −67 ps, against +241 ps
+with the first pump. At N = 6 the divider's first edge after the release comes about 0.4 ns earlier than at N = 8,
+which sets the largest error there.
+
+| Figure | tt, N = 6 | tt, N = 8 | ss_hot, N = 6 | ss_hot, N = 8 |
+|---|---|---|---|---|
+| Band, pump code | 8, 5 | 12, 6 | 12, 6 | 15, 7 |
+| Phase error before standby (mean of 16 cycles) | −13.6 ps | −11.2 ps | −15.4 ps | −20.4 ps |
+| First feedback edge against its reference edge | −0.440 ns | −0.066 ns | −0.237 ns | +0.144 ns |
+| Largest phase error after the exit | −440 ps, first cycle | −67 ps, second cycle | −237 ps, first cycle | +144 ps, first cycle |
+| Cycles until 16 consecutive cycles are inside ±0.5 ns | 0 | 0 | 0 | 0 |
+| vctrl change over the standby | −1.18 mV | +0.84 mV | +0.17 mV | +1.08 mV |
+| Run time (wall, with other runs sharing the machine) | 2,142 s | 2,398 s | 2,153 s | 1,488 s |
+
+## Behavioural development loop
+
+`benches/dev/loop_behavioural.sp` is a behavioural loop (ideal pump, oscillator and divider) that was used only to
+check the loop parameters and the measurements before the blocks existed. No row judges it.

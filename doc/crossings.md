@@ -1,0 +1,76 @@
+# Crossings
+
+Each block bench was run once outside CI at the four crossings that the supply and temperature ranges allow.
+Slow and cold is ss at −40 °C and 1.71 V with resistors and capacitors high, and fast and hot is ff at 125 °C and
+1.71 V with resistors and capacitors low. The two passive crossings set the resistor and capacitor corner against
+the transistors: ss at 125 °C and 1.71 V with resistors and capacitors low, and ff at −40 °C and 1.89 V with
+resistors and capacitors high.
+
+The vco bench at slow and cold and at fast and hot is a row of the project's own configuration, so its figures
+come from the CI run of 1c5a632 (see the results table of the [README](../README.md#results)). The pump bench slow
+and cold was run once before the oscillator was drawn. Every other line below is one development run of commit
+f1cc5f9, made with `signoff sim` on a configuration that gives the four crossings as corners and holds the same
+rows. The vco, duty and model benches simulate the extracted oscillator, and the other blocks are schematics. The
+duty bench ran once without mismatch, not 20 samples. Run times are wall and CPU seconds of one run, with up to
+three ngspice threads sharing the machine with other work.
+
+Leakage and relock rows hold at 125 °C. At the two crossings at −40 °C their figures are printed for information
+only.
+
+| Bench | Crossing | Figures | Status | Run time |
+|---|---|---|---|---|
+| vco | slow and cold | 0.244 to 0.963 GHz, overlap 11.9%, 0.253 and 0.864 GHz at vmid, 33.6 %/V | every row met | CI run |
+| vco | fast and hot | 0.444 to 1.398 GHz, overlap 39.8%, 0.485 and 1.296 GHz at vmid, 25.4 %/V | every row met | CI run |
+| vco | ss, resistors and capacitors low | 0.320 to 0.990 GHz, overlap 47.3%, 0.352 and 0.909 GHz at vmid, 35.4 %/V (band 14 at 0.693 V), largest step 10.2% | every row met, Kvco/f 0.6 %/V inside its limit | 494 s, 491 s CPU |
+| vco | ff, resistors and capacitors high | 0.400 to 1.679 GHz, overlap 13.6%, 0.435 and 1.559 GHz at vmid, 34.9 %/V (band 9 at 1.018 V), largest step 15.6% | every row met | 826 s, 824 s CPU |
+| duty | slow and cold | 49.79% at 0.591 GHz, 49.78% at 0.754 GHz | met | 23 s, 22 s CPU |
+| duty | fast and hot | 50.10% at 0.609 GHz, 50.17% at 0.836 GHz | met | 26 s, 26 s CPU |
+| duty | ss, resistors and capacitors low | 50.23% at 0.598 GHz, 50.52% at 0.833 GHz | met | 24 s, 24 s CPU |
+| duty | ff, resistors and capacitors high | 50.05% at 0.609 GHz, 49.98% at 0.843 GHz | met | 44 s, 44 s CPU |
+| pump | slow and cold | code error 8.8% | met | one run before the oscillator was drawn |
+| pump | fast and hot | code error 2.86%, monotonic, mismatch 2.67%, enable 1.35%, ibp and ibn steps 0.003 and 0.005 mV, taps 0.96 mV, leakage 0.008 nA at 125 °C | every row met | 89 s, 90 s CPU |
+| pump | ss, resistors and capacitors low | code error 2.90%, monotonic, mismatch 1.88%, enable 1.50%, steps 0.004 and 0.007 mV, taps 1.07 mV, leakage 0.008 nA at 125 °C | every row met | 101 s, 101 s CPU |
+| pump | ff, resistors and capacitors high | code error 2.61%, monotonic, mismatch 1.10%, enable 1.05%, steps 0.001 and 0.002 mV, taps 0.36 mV, leakage 0.002 nA at −40 °C | every row met (leakage not judged) | 146 s, 143 s CPU |
+| model | slow and cold | 2.93 and 2.92 MHz, 61.0 and 61.6°, jitter 1.78 ps, relock 0.19 µs at −40 °C. Band search at N = 8: count 241, cal_fail with the 12-count tolerance; band 14 kept and cal_fail 0 with 20 counts (second run) | bound rows met; the search failed at N = 8 until the tolerance changed | 221 s, 246 s CPU; second run 228 s, 247 s CPU |
+| model | fast and hot | 4.71 and 4.47 MHz, 57.3 and 57.8°, jitter 2.05 ps, relock 0.19 µs | every row met | 227 s, 251 s CPU |
+| model | ss, resistors and capacitors low | 4.55 and 4.57 MHz, 56.9 and 56.9°, jitter 2.17 ps, relock 0.19 µs | every row met | 231 s, 251 s CPU |
+| model | ff, resistors and capacitors high | 2.40 and 2.70 MHz, 62.4 and 62.0°, jitter 1.98 ps, relock 0.19 µs at −40 °C | every row met | 327 s, 355 s CPU |
+
+Bandwidth and margin are given at N = 6 and N = 8, each at the worse end of the count error.
+
+## Band search slow and cold
+
+Slow and cold, the band search found no band within 12 counts of 256 at N = 8. Band 14 runs at 0.754 GHz and
+band 15 at 0.864 GHz at the vmid tap, and the logic stopped in FAULT with cal_fail, although the loop locks on band
+14 at vctrl 0.999 V. The drawn band bank's steps (up to 15.6%) are wider than the plan's 8.5%, so the search now
+accepts a kept count within 20 of 256 (design review R15, and the failure note on the slow-cold search). A second
+model run at this crossing then kept band 14 at N = 8 and band 12 at N = 6 with cal_fail 0. The case is now four
+rows of the project's configuration: the search at both ratios at every corner, and slow and cold.
+
+At ff with resistors and capacitors high the kept band misses by 11 counts. Slow and cold the window lowers a band
+by only about 12.6 counts, so a faster band kept there would not come down to the target. The neighbour compare
+therefore keeps the slower band when the faster one is more than 12 counts fast and the slower is within the
+tolerance. In every search of the CI run and of the crossing runs the two rules keep the same band, so only the
+model's tests and one logic bench case exercise the keep rule (failure note on the slow-cold search).
+
+The model bench now also judges parts at the slow and fast edges of what the search can keep (see
+[Loop model](model.md#gain-at-the-lock-point)). One development run of it at the slow-cold crossing found that the
+fast-edge part cannot lock inside the window at either ratio, because slow and cold the window lowers a band by
+only about 10 counts in that run, against a fast edge of 17.7 counts. It printed `unlocked_cases = 2` and no
+bandwidth or margin. The corners themselves lock every case. The failure note on the fast edge slow and cold gives
+the figures, and the case has no fix yet.
+
+## Passives against transistors
+
+The passive crossings move the pump's bias unit with the resistor and the temperature (11.6 µA at ss and 125 °C
+with resistors low, 5.7 µA at ff and −40 °C with them high), and the filter resistor moves against it (18.8 and
+23.4 kΩ), so the bandwidth stays inside the window. The narrowest margin is 2.40 MHz at N = 6 at ff with
+resistors and capacitors high. The capacitor corner moves C1 from 9.75 to 12.38 pF.
+
+## Noise corner and run times
+
+The oscillator's 1/f³ corner estimate is 1,671 kHz at ss with resistors and capacitors low and 1,008 kHz fast and
+hot. Both are above the block's 1 MHz budget, as at ss_hot in the CI run (1,318 kHz). No row holds the corner, and
+L(1 MHz) stays at −99.0 dBc/Hz or lower. At ff with resistors and capacitors high the vco bench took 824 CPU
+seconds, the model bench 355 s and the duty run 44 s. These are over their plan budgets of 8 minutes, 5 minutes
+and 30 s, as at ff_cold.

@@ -1,0 +1,181 @@
+# Control logic
+
+`holdpll_ctrl` (`rtl/holdpll_ctrl.sv`) starts the bias, searches the band at the vmid tap, measures the gain,
+acquires and then holds lock. It is clocked by the reference, except for the feedback counter and the
+reference-loss watchdog, which run on the feedback clock. You control it through an APB port on ref_clk.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `ref_clk` | input | 1 | 100 MHz reference, the same edge that the PFD sees |
+| `rst_n` | input | 1 | Asynchronous reset, active low, released through a two-flop synchroniser on the reference |
+| `fb` | input | 1 | Feedback from div34, which clocks the counter and the watchdog |
+| `slip` | input | 1 | Slip flag from the PFD, sampled on the falling reference edge |
+| `hold` | input | 1 | The PFD's fast-path flag, synchronised to the reference |
+| `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]` | input | | APB request |
+| `prdata[7:0]`, `pready` | output | | APB response. pready is always high, and prdata reads 0 while psel is low |
+| `bias_en`, `vco_en`, `cp_en`, `pfd_rst`, `div_rst`, `pre` | output | 1 each | Block controls of the analog top level |
+| `pre_sel[2:0]` | output | 3 | Preset tap (codes below) |
+| `band[3:0]`, `icp[3:0]`, `ratio` | output | | Band code, pump code and feedback ratio (high divides by 8) |
+| `lock` | output | 1 | Loop locked. It also arms the PFD's fast path |
+| `cal_fail` | output | 1 | Band search failed, kept until enable is cleared |
+
+## Start-up and lock
+
+The band search counts feedback cycles over 256 reference cycles against 256, MSB first, and then counts the kept
+band and its neighbour again and keeps the nearer. The kept count may miss 256 by up to 20 (7.8%), which covers
+half the widest step of the drawn band bank (15.6%, development run) and the handshake's one count. Slow and cold
+the window lowers a band by only about 12.6 counts. The compare therefore keeps the slower band instead whenever
+the faster one counts more than 12 above 256 (`FAST_PULL_COUNTS`) and the slower is within the tolerance, as the
+failure note on the slow-cold search describes.
+
+GAIN counts over 1024 cycles at two preset taps, each count 300 cycles after the tap changes. It sets the pump
+code from the count difference so that Icp times the difference, which is Icp·Kvco/N, stays at its target at both
+ratios. The tap pair follows the kept search count, so that the two taps bracket the voltage where the loop will
+lock (see GAIN tap pair below).
+
+The feedback-domain counter is started and stopped by a two-flop handshake, and every count has a timeout that
+returns zero. slip is sampled on the falling reference edge. Verilator lint with `-Wall` is clean, and Yosys maps
+the logic to 1,490 generic cells, 169 of them flip-flops, with no latch (before the reference-loss watchdog was
+added).
+
+| Code | State | Outputs | Leaves when |
+|---|---|---|---|
+| 0 | OFF | bias, oscillator and pump off, div_rst and pfd_rst high | enable set |
+| 1 | BIAS | bias_en high | after 256 cycles |
+| 2 | SEARCH | oscillator and divider running, pre high at vmid, pump off, PFD in reset | after a 300-cycle settle, four binary steps and the neighbour compare; FAULT with cal_fail if the kept count is 0 or more than 20 from 256. Reference lost and back: SEARCH again |
+| 3 | GAIN | as SEARCH, at the lower tap of the pair, then the upper tap, then vmid | after a 300-cycle wait before each 1024-cycle count and before leaving. Reference lost and back: SEARCH |
+| 4 | ACQUIRE | pre low, one cycle of divider reset (not after STANDBY), then PFD released and pump on | 16 cycles without slip: LOCKED. 512 cycles: SEARCH once, then FAULT. Reference lost and back: STANDBY exit |
+| 5 | LOCKED | lock high | hold from the PFD: ACQUIRE. 4 slip cycles in a row: ACQUIRE (SEARCH with auto_search). Standby request: STANDBY. Reference lost and back: STANDBY exit |
+| 6 | STANDBY | oscillator and pump off, div_rst and pfd_rst high, band and code held | standby cleared: div_rst falls on the falling edge, then ACQUIRE with vco_en, cp_en and the PFD release on the next rising edge |
+| 7 | FAULT | bias on, oscillator and pump off, cal_fail kept | enable cleared; the next enable starts again from BIAS |
+
+Standby is taken only from LOCKED, and a request in any other state waits. A write that changes the ratio, or any
+write to BAND, restarts the search from any state after BIAS. During STANDBY the restart waits for the exit.
+
+## GAIN tap pair
+
+The pump's ladder has five preset taps. After SEARCH the kept count c at vmid decides which pair GAIN counts on.
+A band that counts high runs fast at vmid, so the loop will lock below vmid, and GAIN measures the slope lower on
+the tuning line. Each pair spans 4/36 of vdd, so the 1024-cycle count and the code thresholds hold for every pair.
+
+| Kept count c | Lower tap | Upper tap |
+|---|---|---|
+| more than 260 | bottom (13/36 of vdd) | mid (17/36) |
+| 252 to 260 | low (15/36) | high (19/36) |
+| less than 252 | mid (17/36) | top (21/36) |
+
+| pre_sel | Tap | Fraction of vdd |
+|---|---|---|
+| 0 | mid (vmid) | 17/36 |
+| 1 | low | 15/36 |
+| 2 | high | 19/36 |
+| 3 | bottom | 13/36 |
+| 4 | top | 21/36 |
+| 5 to 7 | mid | 17/36 |
+
+## Standby
+
+In STANDBY the oscillator is stopped, the pump is tristated, the PFD and the divider are held in reset, and the
+band code, the pump code and vctrl are kept. When you clear the standby bit, div_rst falls on the falling
+reference edge, and vco_en, cp_en and the PFD release follow on the next rising edge, before the first feedback
+edge. ACQUIRE entered from STANDBY skips its divider reset, so the loop relocks without a band search.
+
+## Reference loss
+
+Logic clocked by the reference can't act once the reference stops, so two other paths act while the loop runs in
+ACQUIRE or LOCKED.
+
+The PFD's fast path acts first. With `lock` high, an unmatched UP or DN pulse longer than 1.8 to 3.6 ns, depending
+on the corner (fast-path bench, development runs), sets a latch in the PFD that holds it in reset and raises
+`hold`. Both pump switches to vctrl are then off, and the pump is tristated within a few nanoseconds of the missing
+reference edge. The latch stays set until lock falls.
+
+The watchdog in the feedback domain acts next. The reference domain flips a toggle every four reference cycles, and
+the watchdog counts feedback edges since the last flip it saw through a two-flop synchroniser. In ACQUIRE and
+LOCKED it trips after 10 feedback edges without a flip, which is 10 to 14 feedback edges after the last reference
+edge. It then clears `lock`, holds `cp_en` low and `pfd_rst` high at once, through one gate after their registers,
+without waiting for ref_clk. The registered state stays where it was, and the oscillator runs on the held vctrl,
+which drifts only by the pump's tristate leakage, as in standby.
+
+When the reference returns, the reference domain sees the trip through a synchroniser. From ACQUIRE or LOCKED the
+logic passes through STANDBY and leaves it at once through the standby exit's realignment: div_rst falls on a
+falling reference edge, then ACQUIRE releases the PFD and the pump. The loop relocks on the kept band and pump code
+without a band search. The watchdog is cleared and armed again once the return has been taken.
+
+| Reference stops in | What holds the loop | When the reference returns |
+|---|---|---|
+| LOCKED | fast path within a few ns, then the watchdog after 10 to 14 feedback edges | STANDBY exit, ACQUIRE, LOCKED, no band search |
+| ACQUIRE | the watchdog after 10 to 14 feedback edges (lock is low, so the fast path is not armed) | STANDBY exit, ACQUIRE, LOCKED, no band search |
+| SEARCH or GAIN | nothing is forced, the pump is already off | SEARCH again from its 300-cycle settle |
+| OFF, BIAS, STANDBY or FAULT | the watchdog is not armed | no action |
+
+In SEARCH and GAIN the watchdog only marks the loss, after 32 feedback edges without a flip, and forces no output.
+The toggle flips every four cycles rather than every cycle so that a feedback clock near half the reference rate,
+which SEARCH can see on a slow band, still sees each flip. A 12.5 MHz toggle is seen by any feedback clock above
+25 MHz.
+
+A single missing reference edge in lock trips the fast path but not the watchdog. The logic then sees hold while
+the reference is present, and any hold in LOCKED sends the loop back to ACQUIRE with one cycle of divider reset,
+which realigns the divider and clears hold by lowering lock. ref_lost stays clear.
+
+STATUS bit 5, `ref_lost`, records each loss once the reference has returned. It is sticky, and a read of STATUS
+clears it (the read that clears it returns it set). ICP bits 5:4 read the tap pair that GAIN used.
+
+## Registers
+
+The registers are 8 bits wide behind the APB port on ref_clk. Writes to read-only or unused addresses are
+ignored.
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | read/write | 0 enable, 1 standby, 2 ratio (1: divide by 8), 3 auto_search, 4 manual band | 0x04 |
+| 0x1 | STATUS | read | 2:0 state, 3 lock (the registered flag), 4 cal_fail, 5 ref_lost (sticky, cleared by the read) | 0x00 |
+| 0x2 | BAND | read/write | write 3:0: manual band, and search again. Read 3:0: band in use, 7:4: manual band | 0x00 |
+| 0x3 | ICP | read | 3:0 pump code from GAIN. 5:4 GAIN tap pair: 0 low and high, 1 bottom and mid, 2 mid and top | 0x00 |
+| 0x4, 0x5 | SEARCH_COUNT | read | kept band's own 256-cycle count, bits 7:0 and 11:8 | 0 |
+| 0x6, 0x7 | GAIN_LOW | read | 1024-cycle count at the pair's lower tap | 0 |
+| 0x8, 0x9 | GAIN_HIGH | read | 1024-cycle count at the pair's upper tap | 0 |
+
+## Logic flow
+
+`flow/run.sh` runs `holdpll_ctrl` through the kit's stock OpenROAD flow on sky130hd, through detailed routing and
+the final report, into `build/flow` (the flow bench gives it its own folder). Yosys reads the SystemVerilog with
+its built-in slang front end. The flow repairs and times the logic at the kit's slow (ss, 100 °C, 1.60 V) and fast
+(ff, −40 °C, 1.95 V) Liberty corners with a 5% derate, on parasitics extracted from the routed layout. The flow's
+own LVS is not run, because it fails as installed.
+
+`benches/flow.py` runs the script (`make flow`) and prints the worst setup and hold slack over both corners, the
+detailed router's violations, the cell count and area without tap and fill cells, the core area and the flow's
+wall time. `flow/config.mk`, `flow/holdpll_ctrl.sdc` and three small hook scripts hold the settings. The flow runs
+on one core, so that it does not crowd the transistor loops that run beside it in a sign-off run.
+
+| Clock or port | Constraint | Reason |
+|---|---|---|
+| ref_clk | 10 ns | 100 MHz reference |
+| fb | 3.2 ns, asynchronous to ref_clk | Band 15 at the top of the window at ff_cold, 1.692 GHz (extracted, CI run of 1c5a632), divided by 6, with 10% margin |
+| fb domain (counter and watchdog) | 3.2 ns | The watchdog's reset release is timed in fb from its synchroniser's second flop |
+| slip, rst_n, hold | Not timed | slip is sampled on the falling reference edge, rst_n is released through the reset synchroniser, and hold passes two reference flip-flops |
+| lock, cp_en, pfd_rst from the watchdog's trip | within 2 ns of the mean fb arrival, in the fb clock | The trip flag gates these outputs after their reference registers, asynchronously to ref_clk |
+| pfd_rst, vco_en, cp_en, div_rst | 0.3 to 3 ns after the ref_clk pin's edge, div_rst from its own register's edge | After the reference reaches the PFD through its clkbuf_4, and at least 5 ns before the first feedback edge |
+| APB inputs, other outputs | 2 ns, against the tree's mean arrival | |
+
+| Figure | Slow | Fast | Specification | Run |
+|---|---|---|---|---|
+| Worst setup slack | 0.2414 ns | 1.9000 ns | ≥ 0 | flow bench, CI run of 1c5a632 |
+| Worst hold slack | 0.5356 ns | 0.1388 ns | ≥ 0 | same run |
+| Route violations | 0 | | 0 | same run |
+| Cells and cell area | 1,506, 12,970 µm² | | | same run |
+| Core area | 27,026 µm² | | | same run |
+| Flow time | 1284 s wall, 21.1 CPU minutes | | 10 CPU minutes (plan) | same run |
+
+The release outputs leave the routed logic 0.71 ns (fast) to 2.62 ns (slow) after the ref_clk pin's edge
+(development run of the flow on the RTL before the counter change below), most of it in the clock tree and the set
+flip-flops' clock-to-output. The transistor loop takes 300 ps, so its first phase error after the release is up
+to about 2.3 ns from what a slow part's logic would give. The release window of the plan holds over the whole
+range.
+
+The feedback counter's low nibble steps on every edge and its top byte on a carry registered one edge earlier.
+The first counter, one 12-bit increment with its all-ones stop, missed the 3.2 ns clock by 0.67 ns at the slow
+corner (failure note on the feedback counter in the flow).
