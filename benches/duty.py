@@ -7,6 +7,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# Drop the bench folder from the path, where benches/model.py would hide the model package
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benches"]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 

@@ -132,15 +132,22 @@ def main():
         for name in failing:
             progress(f"failing case: {name}")
         print(f"failures = {len(failing)}", flush=True)
-        unknowns = run_reset_test(work)
     except (BenchError, subprocess.CalledProcessError, OSError) as error:
         progress(f"error: {error}")
         return 1
 
+    # Keep the case count when the reset test stops on a check: its missing figure fails the reset row
+    try:
+        unknowns = run_reset_test(work)
+    except (BenchError, subprocess.CalledProcessError, OSError) as error:
+        progress(f"error: {error}, so reset_unknowns is not printed")
+        unknowns = None
+
     times = os.times()
     cpu = time.process_time() - start + (times.children_user - children_start.children_user) + (
         times.children_system - children_start.children_system)
-    print(f"reset_unknowns = {unknowns}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

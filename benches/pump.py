@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# Drop the bench folder from the path, where benches/model.py would hide the model package
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benches"]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 

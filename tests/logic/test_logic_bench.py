@@ -76,3 +76,41 @@ def test_reset_test_counts_a_register_without_reset(tmp_path, monkeypatch):
     broken = write(tmp_path, text.replace("      icp <= 4'd0;\n", ""), "holdpll_ctrl.sv")
     monkeypatch.setattr(logic, "RTL", broken)
     assert logic.run_reset_test(tmp_path) > 0
+
+
+# Bench output when a part stops
+
+def run_main(monkeypatch, tmp_path, cases, reset):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "run_cases", cases)
+    monkeypatch.setattr(logic, "run_reset_test", reset)
+    monkeypatch.setattr("sys.argv", ["logic.py"])
+    return logic.main()
+
+
+def test_reset_test_stop_keeps_the_case_count(monkeypatch, tmp_path, capsys):
+    print("a reset test that stops on a check: failures printed, reset_unknowns left out")
+
+    def stopped(work):
+        raise logic.BenchError("reset test exited with 1")
+
+    assert run_main(monkeypatch, tmp_path, lambda work, case: ["first", "second"], stopped) == 0
+    out = capsys.readouterr().out
+    assert "failures = 2" in out
+    assert "reset_unknowns =" not in out
+
+
+def test_case_run_stop_fails_the_bench(monkeypatch, tmp_path, capsys):
+    print("a cocotb run that stops: the bench fails with no figure")
+
+    def stopped(work, case):
+        raise logic.BenchError("cocotb run failed")
+
+    assert run_main(monkeypatch, tmp_path, stopped, lambda work: 0) == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+def test_clean_run_prints_both_figures(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, lambda work, case: [], lambda work: 3) == 0
+    out = capsys.readouterr().out
+    assert "failures = 0" in out and "reset_unknowns = 3" in out
