@@ -28,11 +28,13 @@ SOURCES = {
             "search_kept", "search_kept_n6", "cross_slow_cold_search", "cross_slow_cold_search_n6",
             "duty_cycle",
             "lock_typical", "lock_corners", "power", "ref_spur", "static_phase_error", "model_agreement",
+            "relock_transistor", "holdover",
         ],
         "model": ["loop_bandwidth", "phase_margin", "jitter", "jitter_stretch", "relock"],
         "schematic": [
             "pump_code_error", "pump_monotonic", "pump_mismatch", "pump_enable", "pump_enable_ibp",
             "pump_enable_ibn", "pump_taps", "pump_leakage",
+            "fastpath_trip", "fastpath_move", "fastpath_no_false_trip", "fastpath_held", "fastpath_release",
         ],
         "RTL": ["logic_bench", "reset_unknowns"],
         "flow": ["setup_slack", "hold_slack", "route_violations"],
@@ -97,7 +99,7 @@ PLOT_TITLES = [
     (r"vco_tuning_(\w+)", "Tuning curves at {0}"),
     (r"lock_(\w+)", "Lock transient at {0}"),
     (r"phase_noise_(\w+)", "Phase noise by source at {0}"),
-    (r"standby_exit_(\w+)_n(\d+)", "Standby exit at {0}, N = {1}"),
+    (r"standby_exit_(\w+)", "Standby exit and reference stop at {0}, N = 8"),
     (r"vco_layout", "Oscillator layout"),
 ]
 

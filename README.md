@@ -66,14 +66,15 @@ sequences and registers are in [Control logic](doc/logic.md).
 
 ## Results
 
-The oscillator is drawn, and every bench that holds it (vco, duty, model and loop) simulates its extracted netlist
-(capacitance only), with the other blocks as schematics with estimated wire loads. The pump and logic figures are
-schematic. "CI run" is one whole `.ci/run` of commit 1c5a632 on a clean clone, with every bench at tt, ss_hot and
-ff_cold in one `signoff run`. Loop figures are from the transistor loop, and bandwidth, margin, jitter and relock
-come from the loop model fitted to the block benches at the same corner. Jitter and phase noise are estimates from
-the oscillator's simulated impulse sensitivity and the devices' `.noise`, because ngspice's devices are silent in
-a transient. The [datasheet](doc/datasheet.md) lists every row at every corner of the same CI run with its limit
-and source, and is written by `doc/datasheet.py` (`make datasheet`).
+The oscillator is drawn, and every bench that holds it (vco, duty, model, standby and loop) simulates its extracted
+netlist (capacitance only), with the other blocks as schematics with estimated wire loads. The pump, fast-path and
+logic figures are schematic. "CI run" is one whole `.ci/run` of commit c059aed on a clean clone, with every bench
+at tt, ss_hot and ff_cold in one `signoff run`. Loop, standby and holdover figures are from the transistor loop
+with `holdpll_ctrl` in d_cosim, and bandwidth, margin, jitter and the model's relock come from the loop model
+fitted to the block benches at the same corner. Jitter and phase noise are estimates from the oscillator's
+simulated impulse sensitivity and the devices' `.noise`, because ngspice's devices are silent in a transient.
+The [datasheet](doc/datasheet.md) lists every row at every corner of the same CI run with its limit and source,
+and is written by `doc/datasheet.py` (`make datasheet`).
 
 | Figure | tt | ss_hot | ff_cold | Specification | Source, run |
 |---|---|---|---|---|---|
@@ -88,40 +89,68 @@ and source, and is written by `doc/datasheet.py` (`make datasheet`).
 | Pump code error, worst code over 0.5 to 1.2 V | 1.0% | 2.8% | 1.2% | ≤ 10% (own row) | schematic, pump bench, CI run |
 | UP/DN mismatch, worst code over the window | 1.1% | 1.6% | 1.0% | ≤ 5% (own row) | schematic, pump bench, CI run |
 | UP and DN on the first cycle after enable | 1.0% | 0.8% | 1.6% | ≤ 5% of settled (own row) | schematic, pump bench, CI run |
+| Five preset taps against 13/36 to 21/36 of vdd | 0.75 mV | 0.89 mV | 0.52 mV | ≤ 10 mV (own row) | schematic, pump bench, CI run |
 | Tristate leakage into vctrl at 125 °C | 0.008 nA | 0.008 nA | 0.008 nA | ≤ 2 nA (own row) | schematic, pump bench at 125 °C, CI run |
-| Band and pump code at N = 8 | 11, 7 | 14, 5 | 7, 5 | | product start on the extracted oscillator, CI run |
-| Loop bandwidth (crossover), N = 6 and N = 8, worst count error | 3.19, 3.29 MHz | 4.65, 4.36 MHz | 2.72, 2.43 MHz | 2 to 6 MHz | model fitted at the corner to the extracted oscillator, model bench, CI run |
-| Phase margin, N = 6 and N = 8, worst count error | 60.8, 60.6° | 54.5, 55.8° | 58.7, 57.9° | ≥ 50° | model, model bench, CI run |
-| Closed-loop −3 dB, N = 8 | 5.47 MHz | 7.21 MHz | 3.80 MHz | | model, model bench, CI run |
-| Random jitter, 10 kHz to 50 MHz, N = 8 | 1.91 ps | 2.35 ps | 1.98 ps | ≤ 10 ps (stretch 7) | model noise-budget estimate on the extracted oscillator, model bench, CI run |
-| Oscillator L(1 MHz) and 1/f³ corner | −102.6 dBc/Hz, 973 kHz | −99.3 dBc/Hz, 1,318 kHz | −103.8 dBc/Hz, 663 kHz | | model fit to ISF and `.noise` of the extracted oscillator (estimate), model bench, CI run |
-| Relock after 100 µs of standby at 125 °C | 0.19 µs | 0.19 µs | 0.19 µs | ≤ 1 µs | model, model bench at 125 °C, CI run |
 | Band search, kept count at N = 8 and N = 6 | 245 (band 11), 260 (band 8) | 253 (band 14), 266 (band 12) | 258 (band 7), 255 (band 1) | within 20 of 256 (own rows) | counts from the extracted oscillator at vmid, model bench, CI run |
+| GAIN tap pair and pump code, N = 8 and N = 6 | mid and top, code 7; low and high, code 6 | low and high, code 5; bottom and mid, code 5 | low and high, code 5; low and high, code 5 | | product start on the extracted oscillator, model bench, CI run |
+| Largest band step at vmid, and the search's slow and fast edges | 32.5 counts, 20 slow, 12.5 fast | 36.9 counts, 20 slow, 16.9 fast | 28.3 counts, 16.3 slow, 12.0 fast | | model bench, CI run |
+| Loop bandwidth (crossover), worst over both ratios, both count-error ends and the kept part and both edges | 2.49 MHz | 2.37 MHz | 2.15 MHz | 2 to 6 MHz | model fitted at the corner to the extracted oscillator, model bench, CI run |
+| Phase margin, worst over the same cases | 60.1° | 55.4° | 56.7° | ≥ 50° | model, model bench, CI run |
+| The same two worst figures with GAIN on the outer taps alone | 2.48 MHz, 60.6° | 2.21 MHz, 55.4° | 1.76 MHz, 54.0° | | model, model bench, CI run |
+| Crossover and closed-loop −3 dB of the kept part, N = 8 | 3.28, 5.46 MHz | 4.13, 7.40 MHz | 2.51, 3.94 MHz | | model, model bench, CI run |
+| Random jitter, 10 kHz to 50 MHz, N = 8 | 1.91 ps | 2.33 ps | 1.97 ps | ≤ 10 ps (stretch 7) | model noise-budget estimate on the extracted oscillator, model bench, CI run |
+| Oscillator L(1 MHz) and 1/f³ corner | −102.6 dBc/Hz, 959 kHz | −99.4 dBc/Hz, 1,368 kHz | −103.7 dBc/Hz, 692 kHz | | model fit to ISF and `.noise` of the extracted oscillator (estimate), model bench, CI run |
+| Relock after 100 µs of standby at 125 °C, and cycles beyond the 19-cycle floor | 0.25 µs, 6 | 0.25 µs, 6 | 0.24 µs, 5 | ≤ 1 µs | model with the routed logic's 2.62 ns release, model bench at 125 °C, CI run |
+| Standby exit to the logic's lock flag, after the droop of 100 µs at 125 °C | 0.180 µs | 0.180 µs | 0.180 µs | ≤ 1 µs | transistor loop with the logic, standby bench, CI run |
+| Cycles beyond the lock counter's 16, first and largest phase error after the exit | 2, 164 ps, 164 ps | 2, 419 ps, 419 ps | 2, −19 ps, −39 ps | | standby bench, CI run |
+| Droop applied over standby (leakage at 125 °C), and the vctrl change over standby | 0.053 mV (6.1 pA), 0.40 mV | 0.051 mV (6.6 pA), 0.92 mV | 0.067 mV (6.9 pA), −0.76 mV | | standby bench, CI run |
+| Holdover: vctrl move from the last reference edge to the tristate, reference stopped in lock | 6.2 mV | 7.0 mV | 4.5 mV | ≤ 20 mV | transistor loop with the logic, standby bench, CI run |
+| Reference stopped in lock: fast-path trip, and feedback cycles until `lock` falls | 2.30 ns, 13 | 3.28 ns, 13 | 1.63 ns, 13 | within 20 cycles | standby bench, CI run |
+| Fast path alone: trip time and vctrl move, false trips with the feedback 1 ns off | 2.53 ns, 9.1 mV, 0 | 3.59 ns, 13.4 mV, 0 | 1.80 ns, 5.2 mV, 0 | 1.5 to 4 ns, ≤ 20 mV, 0 (own rows) | schematic PFD, pump and filter, fastpath bench, CI run |
 | Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | transistor loop (extracted oscillator) with `holdpll_ctrl` in d_cosim, loop bench, CI run |
 | Logic's lock flag after the release | 57 cycles | 21 cycles | 32 cycles | | `holdpll_ctrl` in the transistor loop, loop bench, CI run |
-| Bridge timing error of the logic's edges, and time reversals | 13.6 ps, 4 of up to 14.7 ps | 17.9 ps, 0 | 20.3 ps, 0 | within one 25 ps step | loop bench, CI run |
+| Bridge timing error of the logic's edges, and time reversals | 13.6 ps, 4 of up to 14.9 ps | 18.5 ps, 0 | 20.3 ps, 0 | within one 25 ps step | loop bench, CI run |
 | Power at 0.8 GHz (IP supply, lock window) | 2.71 mW | 2.12 mW | 3.38 mW | ≤ 10 mW at tt | transistor loop, loop bench, CI run |
-| Reference spur at clk_out | −80.6 dBc | −71.8 dBc | −74.7 dBc | ≤ −35 dBc | transistor loop, loop bench, CI run |
-| Static phase error (mean of the last 32 cycles) | 0.0 ps | 7.5 ps | 11.2 ps | ≤ 200 ps | transistor loop, loop bench, CI run |
+| Reference spur at clk_out | −76.4 dBc | −67.7 dBc | −73.5 dBc | ≤ −35 dBc | transistor loop, loop bench, CI run |
+| Static phase error (mean of the last 32 cycles) | 1.2 ps | 1.6 ps | 6.9 ps | ≤ 200 ps | transistor loop, loop bench, CI run |
 | First phase error after the release | −0.48 ns | −1.25 ns | −2.29 ns | | transistor loop, loop bench, CI run |
-| Model against transistors after the 2 ns reference step | 8.6% | 5.3% | 9.0% | ≤ 20% of the step | model and transistor loop, loop bench, CI run |
-| Transistor run length and lock window | 1.40 µs, 1.07 to 1.39 µs | 1.43 µs, 1.10 to 1.42 µs | 1.05 µs, 0.72 to 1.04 µs | | loop bench, CI run |
-| Logic through the OpenROAD flow: worst setup and hold slack, route violations | 0.2414 ns, 0.1388 ns, 0 | | | ≥ 0, ≥ 0, 0 | flow bench (slow and fast Liberty corners, 5% derate), CI run |
+| Model against transistors after the 2 ns reference step | 8.2% | 5.3% | 8.6% | ≤ 20% of the step | model and transistor loop, loop bench, CI run |
+| Transistor run length and lock window | 1.34 µs, 1.01 to 1.33 µs | 1.22 µs, 0.89 to 1.21 µs | 0.94 µs, 0.61 to 0.93 µs | | loop bench, CI run |
+| Logic bench: failing cases of 40, and unknown outputs after reset | 0, 0 | | | 0, 0 | cocotb around the model and the Icarus reset test, logic bench, CI run |
+| Logic through the OpenROAD flow: worst setup and hold slack, route violations | 0.1832 ns, 0.1484 ns, 0 | | | ≥ 0, ≥ 0, 0 | flow bench (slow and fast Liberty corners, 5% derate), CI run |
+
+The standby bench starts in lock, as the specification's two-run form allows. The product start at the corner gives
+the band, the code and the lock voltage on the kept band's curve, the deck presets vctrl and the filter to that
+voltage, and the wrapper loads the logic's registers in LOCKED. From there every control edge is the logic's. The
+wrapper writes a standby request through the APB port, the logic holds STANDBY for 22 cycles while the bench draws
+the measured 125 °C leakage times 100 µs from vctrl, and the request's release starts the exit. The loop relocks in
+18 cycles at every corner, the lock counter's 16 and the ACQUIRE timer's 2, because the first phase error after the
+exit stays inside the 0.5 ns lock window. Five cycles after the lock flag the reference stops. The fast path trips
+within 1.6 to 3.3 ns of the next feedback edge, the watchdog clears `lock` 13 feedback cycles after the last
+reference edge, and vctrl has moved by at most 7.0 mV, which holds the frequency within about 0.2%.
+
+GAIN used to count between the outer taps 15/36 and 19/36 of vdd. A part kept at the fast edge of the search locks
+well below vmid, where the tuning line is flatter, and at ff_cold the worst bandwidth over the search's acceptance
+was 1.76 MHz with that rule, under the 2 MHz limit (the last row of the three bandwidth rows above). GAIN now counts
+on the tap pair nearest the lock point that the kept count predicts, and the worst bandwidth at ff_cold is 2.15
+MHz. Slow and cold the fast edge of the search cannot be pulled down to the target at all, which is listed in
+`signoff/pending` (see [Crossings](doc/crossings.md)).
 
 At tt the band search keeps band 11, which runs 4.3% slow at the vmid tap (band 12 runs 6.9% fast), so vctrl
 travels from 0.85 V to 1.00 V after the release. With the logic releasing the loop, the first phase error is the
 2 ns reference step less the divider's restart after its one-cycle reset: −0.48 ns at tt and −2.29 ns at ff_cold.
-The model stays within 9.0% of the step at every corner. In the last CI run before the logic ran in the loop, with
-the bench's own release, it was 17.5% at tt. The smallest margins are Kvco/f at ss_hot (34.0 against 36 %/V) and
-the overlap slow and cold (11.9 against 10%, see [Crossings](doc/crossings.md)).
+The model stays within 8.6% of the step at every corner. The smallest margins are Kvco/f at ss_hot (34.0 against
+36 %/V), the bandwidth at ff_cold (2.15 against 2 MHz) and the overlap slow and cold (11.9 against 10%, see
+[Crossings](doc/crossings.md)).
 
 The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Across the samples
 the outp-to-outn skew spans −107 to −62 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
 
-`signoff run signoff/holdpll.toml --release` was run once, on commit ae0c4c0, which is the tree before the search's
-keep rule, with a 20-cycle loop margin and the flow on two cores. It ended SIGNOFF PASS in 2,796 s, with 46 of 46
-rows met and the three faults caught. It was not repeated on the tree of the CI run above, whose `signoff run`
-also ended SIGNOFF PASS.
+`signoff run signoff/holdpll.toml --release` was last run on commit ae0c4c0, before this version's fast path,
+watchdog, GAIN pair and standby bench, and ended SIGNOFF PASS there. It was not repeated on this tree, since the
+items in `signoff/pending` stand.
+
+![Standby exit and reference stop at tt](doc/plots/standby_exit_tt.png)
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
@@ -161,27 +190,30 @@ benches and what each prints are described in [Benches](doc/benches.md).
 
 ## Bench times
 
-From the CI run of 1c5a632 on this 8-core machine, with every bench started together (wall time of each run, one
-ngspice thread a run). The vco, duty, model and loop benches simulate the extracted oscillator.
+From the CI run of c059aed on this 8-core machine (wall time of each run, one ngspice thread a run). The vco,
+duty, model, standby and loop benches simulate the extracted oscillator.
 
 | Bench | tt | ss_hot | ff_cold | Other runs | Plan |
 |---|---|---|---|---|---|
-| vco | 564 s | 554 s | 784 s | 490 s fast and hot, 539 s slow and cold | 8 min a run |
-| pump | 133 s | 91 s | 111 s | | |
-| duty (a sample, 20 a corner) | 24 to 32 s | 20 to 34 s | 38 to 50 s | | 30 s a sample |
-| model | 231 s | 231 s | 346 s | 235 s ff_cold at 125 °C, 269 s slow and cold, 234 s ss_hot at 125 °C, 228 s tt at 125 °C | 5 min a run |
-| loop (start and fit, then the transistor loop with the logic) | 1,397 s (1,231 s transistor) | 1,333 s (1,187 s transistor) | 1,591 s (1,351 s transistor) | | 30 min a corner |
-| logic | 127 s | | | | 3 min |
-| flow (OpenROAD, one core) | 1,324 s | | | | 10 min |
+| standby (start, leakage and alignment runs, then the transistor loop with the logic) | 898 s (648 s transistor) | 820 s (619 s transistor) | 1,244 s (949 s transistor) | | 14 to 21 CPU min a corner |
+| loop (start and fit, then the transistor loop with the logic) | 1,468 s (1,266 s transistor) | 1,250 s (1,055 s transistor) | 1,475 s (1,230 s transistor) | | 30 min a corner |
+| model | 337 s | 310 s | 432 s | 302, 319 and 329 s at 125 °C, 270 s slow and cold | 5 min a run |
+| vco | 589 s | 568 s | 872 s | 512 s fast and hot, 494 s slow and cold | 8 min a run |
+| duty (a sample, 20 a corner) | 22 to 29 s | 18 to 33 s | 35 to 50 s | | 30 s a sample |
+| pump | 142 s | 142 s | 163 s | 121, 131 and 127 s at 125 °C | |
+| fastpath | 96 s | 82 s | 70 s | | |
+| logic | 169 s | | | | 3 min |
+| flow (OpenROAD, one core) | 1,102 s | | | | 10 min |
 | vco_alone (`signoff/vco.toml`, with DRC, LVS and extraction) | about 20 s a corner | | | | |
 
-The sign-off run of the holdpll configuration took 2,211 s (37 minutes) for the benches and 540 s for the three
-faults, the vco configuration took under a minute with its fault, and the whole `.ci/run` took 46.8 minutes.
-signoff starts the runs in the order of the rows, vco, duty and model before the loops, so the loops start 9.4 to
-10.3 minutes into the run and set its length. The flow bench runs beside them on one core. The vco bench at every
-corner, the model bench at ff_cold, the slowest duty samples at ss_hot and ff_cold and the flow bench are over
-their plan budgets, which `signoff/pending` lists. A first CI run with the logic in the loop, a 20-cycle margin after the lock decision and the
-flow on two cores took 51.4 minutes.
+The sign-off run of the holdpll configuration took 2,310 s (38.5 minutes) for the benches and 667 s for its five
+faults, the vco configuration took under a minute with its fault, and the whole `.ci/run` took 50.4 minutes.
+signoff starts the runs in the order of the rows of the locked limits file (vco, duty and model before standby and
+loop), so the standby and loop runs start 11.6 to 16.0 minutes into the run and set its length, although they are
+listed first among the benches. The flow bench runs beside them on one core. The fault that swaps the low and high
+taps reruns the model bench at the three corners one after another, which sets the length of the fault stage. The
+vco bench, the model bench, the slowest duty samples at ff_cold and the flow bench are over their plan budgets,
+which `signoff/pending` lists.
 
 ## What is open
 

@@ -17,7 +17,7 @@ prints the figures that the rows judge. You can run one bench at one corner with
 | fastpath | `benches/fastpath.py` | PFD, pump and filter with the lock flag from a source: `false_trips` with the feedback 1 ns late and 1 ns early in lock, then with the reference stopped in lock `trip_ns`, `move_mv`, `held_pulses` and `stuck_holds` |
 | standby | `benches/standby.py` | The transistor loop with `holdpll_ctrl` in d_cosim, started in lock: standby for at least 20 cycles with the droop of 100 µs at 125 °C, the exit and relock, then the reference stops. `relock_us`, `cycles_beyond_floor`, `first_error_ps`, `largest_error_ps`, `holdover_mv`, `lock_fall_cycles`, `tristate_ns` |
 
-The oscillator is drawn, and every bench that holds it (vco, duty, model and loop) simulates its extracted netlist
+The oscillator is drawn, and every bench that holds it (vco, duty, model, standby and loop) simulates its extracted netlist
 (capacitance only), with the other blocks as schematics with estimated wire loads.
 
 ## Loop bench
