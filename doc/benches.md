@@ -140,3 +140,17 @@ which sets the largest error there.
 
 `benches/dev/loop_behavioural.sp` is a behavioural loop (ideal pump, oscillator and divider) that was used only to
 check the loop parameters and the measurements before the blocks existed. No row judges it.
+
+## Notes on the results
+
+The figures below are from the CI run of c059aed that the README's results table names.
+
+At tt the band search keeps band 11, which runs 4.3% slow at the vmid tap (band 12 runs 6.9% fast), so vctrl
+travels from 0.85 V to 1.00 V after the release. With the logic releasing the loop, the first phase error is the
+2 ns reference step less the divider's restart after its one-cycle reset: −0.48 ns at tt and −2.29 ns at ff_cold.
+The model stays within 8.6% of the step at every corner. The smallest margins are Kvco/f at ss_hot (34.0 against
+36 %/V), the bandwidth at ff_cold (2.15 against 2 MHz) and the overlap slow and cold (11.9 against 10%, see
+[Crossings](crossings.md)).
+
+The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Across the samples
+the outp-to-outn skew spans −107 to −62 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
