@@ -60,10 +60,15 @@ def test_pulse_never_falls():
 
 # Trip
 
-def test_trip_nfet_gate():
-    print("DN rises at 30 ns and its switch gate falls at 32.2 ns: a trip of 2.2 ns")
+def dn_and_gate():
+    """DN from 30 to 32.3 ns and its nfet switch gate from 30.05 to 32.2 ns."""
     t, dn = pulse_train([(30 * NS, 2.3 * NS)])
     _, gate = pulse_train([(30.05 * NS, 2.15 * NS)])
+    return t, dn, gate
+
+def test_trip_nfet_gate():
+    print("DN rises at 30 ns and its switch gate falls at 32.2 ns: a trip of 2.2 ns")
+    t, dn, gate = dn_and_gate()
     start, trip, tripped = fastpath.trip(t, dn, gate, 0.9, 25 * NS, "fall", 80 * NS)
     assert start == pytest.approx(30.005 * NS, abs=1e-12)
     assert trip == pytest.approx(2.2 * NS, abs=2e-12)
@@ -81,8 +86,7 @@ def test_trip_pfet_gate():
 
 def test_trip_wrong_gate_edge():
     print("the nfet gate read on the wrong edge gives its turn-on, not the 2.2 ns trip")
-    t, dn = pulse_train([(30 * NS, 2.3 * NS)])
-    _, gate = pulse_train([(30.05 * NS, 2.15 * NS)])
+    t, dn, gate = dn_and_gate()
     _, trip, _ = fastpath.trip(t, dn, gate, 0.9, 25 * NS, "rise", 80 * NS)
     assert trip == pytest.approx(0.05 * NS, abs=2e-12)
 

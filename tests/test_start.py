@@ -45,6 +45,16 @@ def curve_of(volts, line):
     return [float(line(v)) for v in volts]
 
 
+def curved_start():
+    """Product start at N = 8 on a curve that steepens with vctrl, with a 28.4-count band step."""
+    target = F_TARGET[8]
+    column = band_column(8)
+    taps = start.tap_table(1.8)
+    volts = start.curve_volts(taps)
+    freqs = curve_of(volts, lambda v: target * (0.995 + 0.26 * (v - 0.85) + 0.2 * (v - 0.85) ** 2))
+    return start.finish(8, 1.8, column, start.search(column, 8), taps, volts, freqs, 28.4)
+
+
 @pytest.mark.parametrize("ratio", [6, 8])
 def test_finish_gives_known_code_at_both_ratios(ratio):
     print(f"start at N = {ratio}, a straight curve of 26 %/V, 0.5% slow at vmid")
@@ -157,11 +167,7 @@ def test_largest_step_counts():
 def test_edge_start_lands_on_its_count(offset, pair):
     print(f"part {offset:+} counts at vmid, the kept band's curve scaled")
     target = F_TARGET[8]
-    column = band_column(8)
-    taps = start.tap_table(1.8)
-    volts = start.curve_volts(taps)
-    freqs = curve_of(volts, lambda v: target * (0.995 + 0.26 * (v - 0.85) + 0.2 * (v - 0.85) ** 2))
-    begin = start.finish(8, 1.8, column, start.search(column, 8), taps, volts, freqs, 28.4)
+    begin = curved_start()
     edge = start.edge_start(begin, offset)
     assert edge.freqs["mid"] == pytest.approx(target * (256 + offset) / 256, rel=1e-12)
     assert edge.counts["search"] == round(256 + offset)
@@ -368,12 +374,7 @@ def test_worst_cases_either_order(order):
 
 def test_lock_cases_sit_on_the_search_edges():
     print("kept part and both edges from a 28.4-count band step, each with its own pair and codes")
-    target = F_TARGET[8]
-    column = band_column(8)
-    taps = start.tap_table(1.8)
-    volts = start.curve_volts(taps)
-    freqs = curve_of(volts, lambda v: target * (0.995 + 0.26 * (v - 0.85) + 0.2 * (v - 0.85) ** 2))
-    begin = start.finish(8, 1.8, column, start.search(column, 8), taps, volts, freqs, 28.4)
+    begin = curved_start()
     cases = bench.lock_cases(begin)
     assert [case.name for case in cases] == ["kept", "slow", "fast"]
     assert [case.offset_counts for case in cases] == pytest.approx([-2, -16.4, 12.0])
@@ -397,12 +398,7 @@ def test_pump_deck_holds_pre_sel2_low_and_measures_every_code(tmp_path):
     cells = bench.Cells(netlist)
     assert cells.cpump("cp", "vctrl").split()[7] == "pre_sel2"
 
-    target = F_TARGET[8]
-    column = band_column(8)
-    taps = start.tap_table(1.8)
-    volts = start.curve_volts(taps)
-    freqs = curve_of(volts, lambda v: target * (0.995 + 0.26 * (v - 0.85) + 0.2 * (v - 0.85) ** 2))
-    begin = start.finish(8, 1.8, column, start.search(column, 8), taps, volts, freqs, 28.4)
+    begin = curved_start()
     cases = bench.lock_cases(begin)
     deck = bench.pump_deck(cells, tmp_path / "header.spice", netlist, 1.8, {8: begin}, cases)
     assert "Vpre_sel2_src pre_sel2_src 0 0" in deck

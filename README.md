@@ -33,9 +33,9 @@ reference stops, clears `lock` and keeps the pump off until the reference return
 preset taps, and GAIN counts on the pair that the search's kept count picks.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's nfet_01v8 and pfet_01v8, with res_high_po
-resistors and cap_mim_m3_1 capacitors and junction areas. The reason for each device size is given beside the
-device. The oscillator and its band bank are drawn, and every bench that holds the oscillator simulates its
-extracted netlist. The other blocks are schematics with estimated wire loads. The control logic is synthesisable
+resistors and cap_mim_m3_1 capacitors and junction areas. The oscillator and its band bank are drawn, and every
+bench that holds the oscillator simulates its extracted netlist. The other blocks are schematics with estimated
+wire loads. The control logic is synthesisable
 SystemVerilog clocked by the reference, and one Python model carries the loop's transfer functions, a
 cycle-by-cycle loop and the noise budget.
 
