@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 # Drop the bench folder from the path, where benches/model.py would hide the model package
 sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benches"]
@@ -21,14 +23,17 @@ TOP_BAND = duty.BANDS - 1
 
 ENABLE_AT = 0.5e-9
 SETTLE = 4e-9
+FIRST_EDGE_CENTRE = 150.0   # ps, middle of the start window
 
-# Probe plan, wide enough for both bands at every corner
+# Probe plan for the drawn ring at every corner; a band outside it runs again
 # Probe band 7 rather than band 0, which at the slow corner would set the longest run of the sample.
 # The period is linear in the code, so bands 7 and 15 place the bands below 7 as well.
 PROBE_SETTLE = 3e-9
 PROBE_PERIODS = 3
 PROBE_STEPS_PER_PERIOD = 20
 PROBE_PLAN = {7: (0.28e9, 1.0e9), TOP_BAND: (0.6e9, 1.6e9)}
+PROBE_AGAIN_LOW = 0.8    # margins about a band's first frequency when it ran outside its plan
+PROBE_AGAIN_HIGH = 1.25
 
 HOLD_PERIODS = 10
 STEPS_PER_PERIOD = 50
@@ -50,7 +55,7 @@ def write_deck(path, header, netlist, vdd, runs):
             level = vdd if band >> bit & 1 else 0.0
             lines.append(f"alter vband{bit} dc = {level:g}")
         lines.append(f"tran {max_step:.4g} {stop:.4g} 0 {max_step:.4g}")
-        lines.append(f"wrdata {name} dcout clkout outp outn")
+        lines.append(f"wrdata {name} dcout clkout outp outn vco_en vring")
         lines.append("destroy all")
     Path(path).write_text(vco.DECK.format(
         title="output duty bench", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
@@ -94,19 +99,30 @@ def frequency(wave, vdd, settle, periods, max_step, steps_per_period):
 
 
 def probe(workdir, header, netlist, vdd):
-    """Frequency of each probed band at vmid, as {band: Hz}."""
-    runs = []
-    for band, (slowest, fastest) in PROBE_PLAN.items():
-        runs.append((band, f"probe_b{band:02d}.txt", PROBE_SETTLE + (PROBE_PERIODS + 1) / slowest,
-                     1 / (PROBE_STEPS_PER_PERIOD * fastest)))
+    """Frequency of each probed band at vmid, as {band: Hz}.
+
+    A band outside its plan runs once more, planned about the frequency it showed.
+    """
+    plan = dict(PROBE_PLAN)
     found = {}
-    for run, wave in zip(runs, simulate(workdir, "probe", header, netlist, vdd, runs)):
-        frequency_found, planned = frequency(wave, vdd, PROBE_SETTLE, PROBE_PERIODS, run[3],
-                                             PROBE_STEPS_PER_PERIOD)
-        if not planned:
-            raise RuntimeError(f"band {run[0]} at {frequency_found / 1e9:.4f} GHz is outside its probe plan")
-        found[run[0]] = frequency_found
-    return found
+    for attempt in range(2):
+        runs = [(band, f"probe_b{band:02d}.txt", PROBE_SETTLE + (PROBE_PERIODS + 1) / slowest,
+                 1 / (PROBE_STEPS_PER_PERIOD * fastest)) for band, (slowest, fastest) in plan.items()]
+        again = {}
+        for run, wave in zip(runs, simulate(workdir, "probe" if attempt == 0 else "probe_again", header, netlist,
+                                            vdd, runs)):
+            frequency_found, planned = frequency(wave, vdd, PROBE_SETTLE, PROBE_PERIODS, run[3],
+                                                 PROBE_STEPS_PER_PERIOD)
+            if planned:
+                found[run[0]] = frequency_found
+            else:
+                again[run[0]] = (PROBE_AGAIN_LOW * frequency_found, PROBE_AGAIN_HIGH * frequency_found)
+        if not again:
+            return found
+        print(f"duty: probed bands {sorted(again)} outside their plan, running them again", file=sys.stderr,
+              flush=True)
+        plan = again
+    raise RuntimeError(f"probed bands {sorted(plan)} still outside their plan")
 
 
 def duty_plan(band, expected):
@@ -117,11 +133,18 @@ def duty_plan(band, expected):
 def measure(wave, vdd):
     t = wave["time"]
     level = vdd / 2
+
+    # Judge outp and outn at half their own rail, which dcbuf and the driver do not share
+    rail = float(np.mean(wave["vring"][t >= SETTLE]))
+    start = duty.start_edges(t, wave["vco_en"], wave["outp"], wave["outn"], level, wave["vring"])
     return {
         "duty_pct": duty.duty_pct(t, wave["clkout"], level, SETTLE, HOLD_PERIODS),
         "duty_dcbuf_pct": duty.duty_pct(t, wave["dcout"], level, SETTLE, HOLD_PERIODS),
-        "duty_outp_pct": duty.duty_pct(t, wave["outp"], level, SETTLE, HOLD_PERIODS),
-        "skew_ps": duty.skew_ps(t, wave["outp"], wave["outn"], level, SETTLE),
+        "duty_outp_pct": duty.duty_pct(t, wave["outp"], rail / 2, SETTLE, HOLD_PERIODS),
+        "skew_ps": duty.skew_ps(t, wave["outp"], wave["outn"], rail / 2, SETTLE),
+        "first_edge_ps": duty.first_edge_ps(start),
+        "start_skew_ps": duty.start_skew_ps(start),
+        "vring_v": rail,
     }
 
 
@@ -162,20 +185,26 @@ def main():
         found = run_bands(workdir, args.header, args.netlist, args.vdd, expected)
         figures = [(target, band, found[band][0], measure(found[band][1], args.vdd))
                    for target, band in zip(TARGETS, bands)]
-    except (ngspice.SimulationError, RuntimeError, ValueError, OSError) as error:
+    except (ngspice.SimulationError, RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"duty: FAILED: {error}", file=sys.stderr)
         return 1
 
     # Report each target
     for target, band, frequency_found, values in figures:
         print(f"duty: {target / 1e9:g} GHz target on band {band}: {frequency_found / 1e9:.4f} GHz, "
-              f"outp {values['duty_outp_pct']:.2f}%, dcbuf {values['duty_dcbuf_pct']:.2f}%",
-              file=sys.stderr)
+              f"vring {values['vring_v']:.3f} V, outp {values['duty_outp_pct']:.2f}%, "
+              f"dcbuf {values['duty_dcbuf_pct']:.2f}%, first edge {values['first_edge_ps']:.1f} ps, "
+              f"start skew {values['start_skew_ps']:.1f} ps", file=sys.stderr)
     for target, band, frequency_found, values in figures:
         print(f"f_ghz = {frequency_found / 1e9:.4f}")
         print(f"duty_pct = {values['duty_pct']:.3f}")
         print(f"duty_dcbuf_pct = {values['duty_dcbuf_pct']:.3f}")
         print(f"skew_ps = {values['skew_ps']:.2f}")
+
+    # Report the start of the sample's worst run
+    print(f"first_edge_ps = "
+          f"{duty.worst_from([values['first_edge_ps'] for *_, values in figures], FIRST_EDGE_CENTRE):.2f}")
+    print(f"start_skew_ps = {duty.worst_magnitude([values['start_skew_ps'] for *_, values in figures]):.2f}")
     print(f"duty_seconds = {time.monotonic() - started:.1f}")
     return 0
 

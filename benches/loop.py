@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loopdeck, model as model_bench                    # noqa: E402
+from benches import loopdeck, model as model_bench, start as product  # noqa: E402
 from meas import edges, ngspice, phase, plots, power, spur, waves     # noqa: E402
 from model import holdpll_model as model                               # noqa: E402
 
@@ -82,7 +82,11 @@ def settle(args):
     # Run the loop from the preset for as long as the model says it needs
     seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=RATIO, pair=start.pair)
     seq.stop, predicted = run_length(fit, seq, vdd)
-    data = loopdeck.write_logic_deck(workdir / "loop.sp", args.header, args.netlist, seq, vdd)
+    found, rail = power_branches(args.netlist)
+    saved = sorted({f"v({rail})"} | {vector for branches in found.values() for branch in branches
+                                     for vector in branch.vectors()})
+    data = loopdeck.write_logic_deck(workdir / "loop.sp", args.header, args.netlist, seq, vdd,
+                                     extra_saved=[vector for vector in saved if vector not in loopdeck.SAVED])
     say(f"model settles within {SETTLE_TOLERANCE * 1e12:.0f} ps in {predicted * 1e6:.2f} us; "
         f"running the transistor loop to {seq.stop * 1e6:.2f} us")
     began = time.time()
@@ -101,8 +105,29 @@ def settle(args):
             f"{wave['time'][-1] * 1e9:.0f} ns and the run stopped there: no lock")
         figures.update({"locked": 0, "stopped_ns": wave["time"][-1] * 1e9})
         return figures
-    figures.update(measure(wave, seq, vdd, workdir))
+    figures.update(measure(wave, seq, vdd, workdir, found, rail))
     return compare_model(fit, seq, figures, workdir)
+
+
+# Blocks whose supply current the power split takes from their devices: (key, instance in holdpll, port)
+SPLIT = (("ring_out", "xvreg", "vring"), ("vreg_in", "xvreg", "vdd"), ("dcbuf_in", "xbuf", "vdd"))
+
+
+def power_branches(netlist):
+    """Device currents of the regulator at the rail and at vdd, and of dcbuf at vdd, by the loop deck's names.
+
+    The IP holds no ideal source to measure them by, so each block's current is the sum of its devices' own.
+    """
+    top = loopdeck.TOP.read_text()
+    cells = Path(netlist).read_text()
+    nodes = {port: "0" if port == "vss" else port for port in product.subckt_ports(loopdeck.TOP, "holdpll")}
+    found = {}
+    for key, instance, port in SPLIT:
+        cell, inner = power.instance_nodes(top, "holdpll", instance, nodes, "xpll", cells)
+        found[key] = power.branches(cells, cell, port, f"xpll.{instance}", inner)
+        if key == "ring_out":
+            rail = inner[port]
+    return found, rail
 
 
 def compare_model(fit, seq, figures, workdir):
@@ -122,7 +147,7 @@ def compare_model(fit, seq, figures, workdir):
     return figures
 
 
-def measure(wave, seq, vdd, workdir):
+def measure(wave, seq, vdd, workdir, found, rail):
     t = wave["time"]
     period = 1 / F_REF
     ref_edges = edges.crossings(t, wave["v(ref)"], vdd / 2, "rise")
@@ -138,6 +163,8 @@ def measure(wave, seq, vdd, workdir):
     t1 = ref_edges[-1]
     t0 = t1 - LOCK_CYCLES * period
     supply = power.average_power(t, wave["i(vdd)"], vdd, t0, t1)
+    split = power.split(t, supply * 1e3, vdd, wave[f"v({rail})"], -power.drawn(wave, found["ring_out"]),
+                        power.drawn(wave, found["vreg_in"]), power.drawn(wave, found["dcbuf_in"]), t0, t1)
     spur_dbc = spur.sideband_dbc(t, wave["v(clk_out)"], seq.ratio * F_REF, F_REF, t0, LOCK_CYCLES, F_REF)
     f_out = edges.frequency(t[t <= t1], wave["v(clk_out)"][t <= t1], vdd / 2, t0)
     on_frequency = abs(f_out / (seq.ratio * F_REF) - 1) < FREQUENCY_TOLERANCE
@@ -151,6 +178,7 @@ def measure(wave, seq, vdd, workdir):
                       and logic["logic_release_order"] == 1),
         **logic,
         "power_mw": supply * 1e3,
+        **split,
         "spur_dbc": spur_dbc,
         "static_phase_error_ps": static * 1e12,
         "window_start_us": t0 * 1e6,
@@ -215,7 +243,7 @@ def main():
     began = time.time()
     try:
         figures = settle(args)
-    except (ngspice.SimulationError, ValueError, FileNotFoundError) as error:
+    except (ngspice.SimulationError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"loop: failed: {error}", flush=True)
         sys.exit(1)
     for name, value in figures.items():

@@ -4,6 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import rail
 from benches import start as product
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -253,6 +254,9 @@ def write_logic_deck(path, header, netlist, seq, vdd, extra_saved=()):
     else:
         lines += ["* The operating point holds vctrl at the vmid tap through the pump's preset switch, with the",
                   "* oscillator stopped; the logic starts it on the first reference edge."]
+    rail_level = rail.nominal_rail(vdd)
+    lines += ["* Start the operating point's solve on the rail, which the keeper loads near dropout at ff_cold",
+              f".nodeset v(xpll.vring)={rail_level:.4f} v(xpll.xvreg.vref)={rail_level:.4f}"]
     if seq.droop:
         lines += ["* standby droop of the filter node as a bench current", f"Idroop 0 xpll.vctrl pwl({droop_pwl(seq)})"]
     stops = [f"stop when v(done_src) > {vdd / 2:.3f}"] if seq.stop_edge else []

@@ -20,7 +20,7 @@ sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benche
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import loopdeck, start as product  # noqa: E402
+from benches import loopdeck, rail, start as product  # noqa: E402
 from meas import edges, ngspice, waves  # noqa: E402
 from model import holdpll_model as model  # noqa: E402
 
@@ -41,6 +41,7 @@ KICK_NODE = "a1"
 RING_NODES = ["a0", "a1", "a2", "b0", "b1", "b2"]
 NOISE_PHASES = 12
 ISF_SETTLE = 12e-9
+RAIL_NOISE_BAND = (100e3, 50e6)     # where the regulator's noise budget applies
 
 # Pump and divider estimates
 PFD_RESET_DELAY = 250e-12   # both pump sources on for the reset pulse each cycle in lock
@@ -83,7 +84,7 @@ class Cells:
 
     def __init__(self, netlist):
         self.ports = {cell: product.subckt_ports(netlist, cell)
-                      for cell in ("bias", "cpump", "lpf", "vco", "dcbuf", "div2", "div34")}
+                      for cell in ("bias", "vreg", "railkeep", "cpump", "lpf", "vco", "dcbuf", "div2", "div34")}
         self.code_bits = sorted((p for p in self.ports["cpump"] if re.fullmatch(r"icp\d", p)), reverse=True)
         if not self.code_bits:
             raise ValueError("cpump has no icp ports")
@@ -100,9 +101,16 @@ class Cells:
     def bias(self, name="bias"):
         return self.line(name, "bias", en="bias_en", ibp="ibp", ibn="ibn", ibv="ibv")
 
+    def vreg(self, name="vreg"):
+        return self.line(name, "vreg", en="bias_en", ibp="ibp", vring="vring")
+
+    def keep(self, name="keep", vctrl="vctrl", enable="vco_en"):
+        return self.line(name, "railkeep", en=enable, vctrl=vctrl, vring="vring")
+
     def vco(self, name, vctrl, enable, outp, outn, suffix=""):
         bands = {f"band{bit}": f"band{bit}{suffix}" for bit in range(4)}
         return self.line(name, "vco", vctrl=vctrl, en=enable, ibp="ibp", ibv="ibv", outp=outp, outn=outn,
+                         vring="vring",
                          **bands)
 
     def cpump(self, name, vctrl, suffix=""):
@@ -117,6 +125,16 @@ class Cells:
                 self.line("div2", "div2", clk=outp, rst=rst, q="div2q", qb="div2qb"),
                 self.line("dummy", "div2", clk=outn, rst="vdd", q="dummy_q", qb="dummy_qb"),
                 f"Cw_outp {outp} 0 3f", f"Cw_outn {outn} 0 3f"]
+
+
+def rail_nodeset(vdd):
+    """Operating point's start on the rail.
+
+    With the rail keeper on, the regulator carries the ring's current near dropout at ff_cold, where gmin and
+    source stepping fail from ngspice's own start.
+    """
+    level = rail.nominal_rail(vdd)
+    return f".nodeset v(vring)={level:.4f} v(xvreg.vref)={level:.4f}"
 
 
 def pump_bits(cells, code, vdd, suffix=""):
@@ -140,9 +158,9 @@ def held_pump(cells, header, netlist, vdd, title, begin):
     """Bias and the pump on a held vctrl, with the stopped oscillator on it."""
     lines = head(title, header, netlist, vdd)
     lines += ["* bias and the pump on a held vctrl, with the stopped oscillator on it",
-              cells.bias(), *static("bias_en", vdd), *static("vco_en", 0.0),
+              cells.bias(), cells.vreg(), cells.keep(), *static("bias_en", vdd), *static("vco_en", 0.0),
               cells.cpump("cp", "vctrl"), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
-              *band_levels(begin.band, vdd)]
+              *band_levels(begin.band, vdd), rail_nodeset(vdd)]
     for name in ("up", "upb", "dn", "dnb", "cp_en", "pre", "pre_sel2", "pre_sel1", "pre_sel0"):
         lines += static(name, 0.0)
     lines += pump_bits(cells, begin.code, vdd)
@@ -177,6 +195,7 @@ def blocks_deck(cells, header, netlist, vdd, starts):
     lines += ["* filter admittance", "Xlpfbare fbare 0 lpf", f"Vfbare fbare 0 dc {jitter.vlock:.4f} ac 1",
               "Xlpfload fload 0 lpf", f"Vfload fload 0 dc {jitter.vlock:.4f} ac 1",
               cells.cpump("cpload", "fload", "_l"), cells.vco("vcoload", "fload", "vco_en", "outp_l", "outn_l"),
+              cells.keep("keepload", "fload"),
               *static("cp_en_l", vdd), *pump_bits(cells, jitter.code, vdd, "_l")]
     for name in ("up", "dn", "pre", "pre_sel2", "pre_sel1", "pre_sel0"):
         lines += static(f"{name}_l", 0.0)
@@ -222,7 +241,8 @@ def restart_deck(cells, header, netlist, vdd, begin):
                   f"X{name}_buf {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
     lines += ["", "* oscillator on the filter, divider and loads", *static("bias_en", vdd),
               *static("ratio", vdd if begin.ratio == 8 else 0.0), *band_levels(begin.band, vdd),
-              cells.bias(), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
+              cells.bias(), cells.vreg(), cells.keep(), rail_nodeset(vdd),
+              cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
               cells.line("lpf", "lpf", vctrl="vctrl"), "Cw_vctrl vctrl 0 10f",
               *cells.output_loads("outp", "outn", "div_rst"),
               cells.line("div34", "div34", clk="div2qb", rst="div_rst", sel="ratio", out="fb"), "Cw_fb fb 0 8f",
@@ -239,7 +259,12 @@ def kick_times(period):
 
 
 def isf_deck(cells, header, netlist, vdd, begin):
-    """Running oscillator with small charge kicks on one ring node."""
+    """Running oscillator with small charge kicks on one ring node.
+
+    An ideal source holds the rail at its nominal value. The regulator's droop after the ring starts moves the
+    period by several percent over the run, more than the phase fit's drift terms take up, and the regulator's
+    own noise is a source of its own.
+    """
     period = 1 / (begin.ratio * model.F_REF)
     centres = kick_times(period)
     stop = centres[-1] + (KICK_SPACING + 1) * period
@@ -255,7 +280,8 @@ def isf_deck(cells, header, netlist, vdd, begin):
     lines = head("ring kicks", header, netlist, vdd)
     lines += [*static("bias_en", vdd), *band_levels(begin.band, vdd), "Venable enable_in 0 PWL(0 0 0.5n 0 0.55n "
               f"{vdd:g})", "Xbuf_en enable_in 0 0 vdrv vdrv vco_en sky130_fd_sc_hd__buf_2",
-              f"Vvctrl vctrl 0 {begin.vlock:.4f}", cells.bias(), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
+              f"Vvctrl vctrl 0 {begin.vlock:.4f}", cells.bias(), f"Vring vring 0 {rail.nominal_rail(vdd):.5f}",
+              cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
               *cells.output_loads("outp", "outn", "vdd"),
               f"Ikick 0 xvco.{KICK_NODE} PWL({' '.join(points)})",
               f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
@@ -264,11 +290,26 @@ def isf_deck(cells, header, netlist, vdd, begin):
     return "\n".join(lines) + "\n", centres
 
 
-def ring_noise_deck(cells, header, netlist, vdd, begin, bias_points):
-    """Short-circuit noise current into the kicked node with the ring held at points of its cycle."""
+def vreg_noise_deck(cells, header, netlist, vdd, load):
+    """Regulator's output noise with its rail loaded by the running ring's mean current."""
+    lines = head("regulator noise", header, netlist, vdd)
+    lines += ["* bias and regulator, the ring's mean current as the load, which is also the noise run's input",
+              *static("bias_en", vdd), cells.bias(), cells.vreg(), f"Iring vring 0 dc {load:.6e} ac 1"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+               'echo "RESULT vring rail 0 $&v(vring)"', "noise v(vring) iring dec 10 1e3 1e9", "setplot previous",
+               "wrdata vreg_noise.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n"
+
+
+def ring_noise_deck(cells, header, netlist, vdd, begin, bias_points, vring):
+    """Short-circuit noise current into the kicked node with the ring held at points of its cycle.
+
+    An ideal source holds the rail at the regulator's value, so that the regulator's noise, a source of its own,
+    is not counted here as well.
+    """
     lines = head("ring noise", header, netlist, vdd)
     lines += [*static("bias_en", vdd), *static("vco_en", vdd), *band_levels(begin.band, vdd),
-              f"Vvctrl vctrl 0 dc {begin.vlock:.4f} ac 1", cells.bias(),
+              f"Vvctrl vctrl 0 dc {begin.vlock:.4f} ac 1", cells.bias(), f"Vring vring 0 {vring:.5f}",
               cells.vco("vco", "vctrl", "vco_en", "outp", "outn"), *cells.output_loads("outp", "outn", "vdd")]
     for node, level in zip(RING_NODES, bias_points[0]):
         lines.append(f"Vhold{node} xvco.{node} 0 {level:.4f}")
@@ -533,6 +574,9 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
     jobs = {}
     if noise:
         jobs["isf"], centres = isf_deck(cells, header, netlist, vdd, starts[JITTER_RATIO])
+        jitter = starts[JITTER_RATIO]
+        jobs["rail"], rail_files = rail.deck(header, netlist, vdd, jitter.band, jitter.vlock,
+                                             expected=jitter.ratio * model.F_REF)
     jobs["pump"] = pump_deck(cells, header, netlist, vdd, starts, [case for ratio in ratios for case in cases[ratio]])
     jobs["blocks"] = blocks_deck(cells, header, netlist, vdd, starts)
     launches = {}
@@ -589,8 +633,21 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
     if not noise:
         return fits, None
 
-    # Ring noise at points of one clean cycle before the first kick
+    # Ring's gain from its rail, and the regulator's noise under the ring's mean current
     begin = starts[JITTER_RATIO]
+    gain = rail.measure_files(runs["rail"][0], rail_files, vdd)
+    say(rail.describe(gain))
+    folder, log = run_deck(workdir, "vreg_noise", vreg_noise_deck(cells, header, netlist, vdd, gain.current))
+    vring = parse_results(log)["vring", "rail", 0]
+    spectrum = waves.read_wrdata(folder / "vreg_noise.txt")
+    rail_freq, rail_density = spectrum["time"], spectrum["onoise_spectrum"]
+    band = (rail_freq >= RAIL_NOISE_BAND[0]) & (rail_freq <= RAIL_NOISE_BAND[1])
+    if not band.any():
+        raise ValueError("the regulator's noise run has no point between 100 kHz and 50 MHz")
+    say(f"regulator: rail {vring:.4f} V under {gain.current * 1e3:.3f} mA, noise up to "
+        f"{rail_density[band].max() * 1e9:.2f} nV/rtHz from 100 kHz to 50 MHz")
+
+    # Ring noise at points of one clean cycle before the first kick
     wave = waves.read_wrdata(runs["isf"][0] / "isf.txt")
     t = wave["time"]
     rises = edges.crossings(t, wave["v(outp)"], vdd / 2, "rise")
@@ -603,7 +660,7 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
     bias_points = [[float(np.interp(time_point, t, wave[f"v(xvco.{node})"])) for node in RING_NODES]
                    for time_point in sample_times]
     folder, _ = run_deck(workdir, "ring_noise",
-                         ring_noise_deck(cells, header, netlist, vdd, begin, bias_points))
+                         ring_noise_deck(cells, header, netlist, vdd, begin, bias_points, vring))
     whites, flickers = [], []
     for index in range(NOISE_PHASES):
         spectrum = waves.read_wrdata(folder / f"ring_noise_{index:02d}.txt")
@@ -620,6 +677,9 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
         "isf_rms": float(np.sqrt(np.mean(isf ** 2))), "isf_dc": float(np.mean(isf)),
         "pump_white": pump_white, "pump_corner_hz": pump_flicker / pump_white,
         "divider_level": divider_noise(restart[JITTER_RATIO][1], temp) / 2,
+        "kring": gain.gain, "rail_frequency": gain.frequency, "rail_current": gain.current, "vring": vring,
+        "rail_freq": rail_freq, "rail_density": rail_density,
+        "rail_noise_max": float(rail_density[band].max()),
     }
     say(f"ring: ISF rms {noise_inputs['isf_rms']:.3g} rad/C, dc {noise_inputs['isf_dc']:.3g} rad/C, "
         f"n0 {n0:.3g} Hz^2, 1/f^3 corner {corner / 1e3:.1f} kHz")
@@ -772,9 +832,13 @@ def figures_of(fits, noise, plot_path=None):
                 ("l_1mhz_dbc", float(model.oscillator_phase_noise(np.array([1e6]), noise["vco_n0"],
                                                                   noise["vco_corner_hz"], 0.0)[0])),
                 ("corner_1f3_khz", noise["vco_corner_hz"] / 1e3)]
-    for name, source in (("vco", "vco"), ("pump", "pump"), ("r", "resistor"), ("div", "divider"),
+    for name, source in (("vco", "vco"), ("vreg", "vreg"), ("pump", "pump"), ("r", "resistor"), ("div", "divider"),
                          ("ref", "reference")):
         figures.append((f"jitter_{name}_ps", budget[source] * 1e12))
+    figures += [("kring_ghz_per_v", noise["kring"] / 1e9),
+                ("kring_pct_per_v", 100 * noise["kring"] / noise["rail_frequency"]),
+                ("ring_rail_ma", noise["rail_current"] * 1e3), ("vring_v", noise["vring"]),
+                ("vreg_noise_max_nv", noise["rail_noise_max"] * 1e9)]
     for ratio in RATIOS:
         suffix = "" if ratio == JITTER_RATIO else f"_n{ratio}"
         begin = fits[ratio].start
@@ -802,6 +866,7 @@ def noise_sources(params, noise):
             "pump": model.pump_source(params.icp, noise["pump_white"], params.reset_delay * params.f_ref,
                                       noise["pump_corner_hz"]),
             "divider": model.divider_source(noise["divider_level"], 0.0),
+            "vreg": model.RailSource(noise["rail_freq"], noise["rail_density"], noise["kring"]),
             "reference": model.reference_source(REF_NOISE["at_10k_dbc"], REF_NOISE["floor_dbc"])}
 
 

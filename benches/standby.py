@@ -18,7 +18,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import loopdeck, model as model_bench, start as product   # noqa: E402
-from meas import edges, ngspice, phase, plots, relock, waves           # noqa: E402
+from meas import edges, ngspice, phase, plots, relock, supply, waves   # noqa: E402
 from model import holdpll_model as model                               # noqa: E402
 
 F_REF = model.F_REF
@@ -29,8 +29,20 @@ STANDBY_TIME = 100e-6
 DROOP_TEMP = 125.0
 FILTER_BAND = 1e8           # fit below five times the ripple pole, as the model bench does
 
+# Supply step in lock, and the supply change in standby with the reference's filtered share of it
+STEP_EDGE = 16              # the step comes a quarter cycle after this edge, 16 cycles into the locked start
+STEP_BEFORE = 8             # cycles before the step that give the mean phase error
+STEP_CYCLES = 20            # cycles after the step for the excursion to peak and turn
+SUPPLY_STEP = 10e-3
+SUPPLY_EDGE = 100e-12
+SUPPLY_CHANGE = 10e-3
+CHANGE_EDGES = 4            # standby edges before the change, so the rail has settled from the ring's stop
+CHANGE_RAMP = 20e-9
+REFERENCE_NODE = "xpll.xvreg.vref"
+RING_LOAD_OHMS = 2e3        # about the running ring's mean current from its rail
+
 # Host writes and run length, in reference edges from the locked start's edge 0
-STANDBY_EDGE = 5            # the write lands on edge 5, after five cycles in lock, and standby starts on edge 6
+STANDBY_EDGE = STEP_EDGE + STEP_CYCLES  # the write lands after the step's window, and standby starts on the next edge
 STANDBY_CYCLES = 22         # edges in STANDBY, at least 20
 RELOCK_EDGES = 100          # the reference stops this long after the exit even without a lock flag
 LOCKED_EDGES = 5            # locked cycles after the relock before the reference stops
@@ -57,7 +69,7 @@ def header_at(header, temp, path):
 
 def droop_deck(header, netlist, vdd, start):
     """Tristated pump, stopped oscillator and filter on vctrl held at the lock voltage: DC current, then AC."""
-    ports = {cell: product.subckt_ports(netlist, cell) for cell in ("bias", "cpump", "vco", "lpf")}
+    ports = {cell: product.subckt_ports(netlist, cell) for cell in ("bias", "vreg", "cpump", "vco", "lpf")}
     levels = {"bias_en": vdd, "vco_en": 0.0, "cp_en": 0.0, "up": 0.0, "upb": vdd, "dn": 0.0, "dnb": vdd,
               "pre": 0.0}
     levels.update({port: 0.0 for port in ports["cpump"] if re.fullmatch(r"pre_sel\d", port)})
@@ -77,6 +89,7 @@ def droop_deck(header, netlist, vdd, start):
         lines += [f"V{name}_src {name}_src 0 {level:g}", f"R{name}_out {name}_src {name} 1k"]
     lines += ["", "* bias, tristated pump, stopped oscillator and filter on the held node",
               product.instance("bias", "bias", ports["bias"], nodes("bias", en="bias_en")),
+              product.instance("vreg", "vreg", ports["vreg"], nodes("vreg", en="bias_en")),
               product.instance("cp", "cpump", ports["cpump"], nodes("cpump", en="cp_en")),
               product.instance("vco", "vco", ports["vco"], nodes("vco", en="vco_en")),
               product.instance("lpf", "lpf", ports["lpf"], nodes("lpf")),
@@ -106,6 +119,89 @@ def droop_inputs(workdir, header, netlist, vdd, start):
     return leakage, c1, c2
 
 
+# Reference of the ring's regulator
+
+def reference_deck(header, netlist, vdd):
+    """Bias and regulator with en high: the reference's fraction of vdd, then its node's admittance (AC)."""
+    ports = {cell: product.subckt_ports(netlist, cell) for cell in ("bias", "vreg")}
+    nodes = {cell: {**{port: port for port in ports[cell]}, "vss": "0", "en": "bias_en"} for cell in ports}
+    lines = ["* holdpll standby bench, reference of the ring's regulator", f'.include "{Path(header).resolve()}"',
+             f'.include "{Path(netlist).resolve()}"', "", "* supply, enable through a register's resistance",
+             f"Vdd vdd 0 {vdd:g}", f"Vbias_en_src bias_en_src 0 {vdd:g}", "Rbias_en_out bias_en_src bias_en 1k",
+             "", "* bias and regulator, the rail loaded as the running ring loads it",
+             product.instance("bias", "bias", ports["bias"], nodes["bias"]),
+             product.instance("vreg", "vreg", ports["vreg"], nodes["vreg"]),
+             f"Rload vring 0 {RING_LOAD_OHMS:g}",
+             "Iprobe 0 xvreg.vref dc 0 ac 1",
+             "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+             'echo "referencedata vref $&v(xvreg.vref)"', 'echo "referencedata vring $&v(vring)"',
+             "ac dec 10 10 1e5", "let admittance_re = real(1 / v(xvreg.vref))",
+             "let admittance_im = imag(1 / v(xvreg.vref))", "wrdata reference_ac.txt admittance_re admittance_im",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reference_inputs(workdir, header, netlist, vdd):
+    """Fraction of vdd at the reference, and the conductance and capacitance of its filtered node."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "reference.sp").write_text(reference_deck(header, netlist, vdd))
+    say("running the regulator's reference deck")
+    output = ngspice.run("reference.sp", workdir, workdir / "reference.log")
+    found = dict(re.findall(r"^referencedata (\w+) ([-+0-9.eE]+)\s*$", output, re.MULTILINE))
+    if set(found) != {"vref", "vring"}:
+        raise ValueError(f"reference deck printed {sorted(found)} (log {workdir / 'reference.log'})")
+    ac = waves.read_wrdata(workdir / "reference_ac.txt")
+    conductance, capacitance = supply.node_rc(ac["time"], ac["admittance_re"] + 1j * ac["admittance_im"])
+    return float(found["vref"]) / vdd, float(found["vring"]), conductance, capacitance
+
+
+@dataclasses.dataclass
+class SupplyPlan:
+    """IP supply with a step in lock and a change in standby, and the charge that moves the reference."""
+    step_time: float
+    change: float           # V, during standby
+    change_begin: float
+    change_end: float
+    charge: float           # C into the reference node over the change
+
+
+def supply_plan(seq, droop, capacitance, fraction, tau):
+    """The supply change in standby takes the droop's sign, so that both move the held frequency one way."""
+    change = SUPPLY_CHANGE if droop >= 0 else -SUPPLY_CHANGE
+    move = supply.filtered_move(change, fraction, tau, STANDBY_TIME)
+    begin = loopdeck.logic_ref_edge(seq.standby_edge + 1 + CHANGE_EDGES, seq) + 2e-9
+    return SupplyPlan(step_time=loopdeck.logic_ref_edge(STEP_EDGE, seq) + PERIOD / 4, change=change,
+                      change_begin=begin, change_end=begin + CHANGE_RAMP, charge=capacitance * move)
+
+
+def supply_lines(plan, vdd):
+    """IP supply as a PWL, and a current into the reference node that carries 100 us of its low-pass."""
+    stepped = vdd + SUPPLY_STEP
+    points = [(0.0, vdd), (plan.step_time, vdd), (plan.step_time + SUPPLY_EDGE, stepped),
+              (plan.change_begin, stepped), (plan.change_end, stepped + plan.change)]
+    ramp = 1e-9
+    amperes = plan.charge / (CHANGE_RAMP - ramp)
+    pulse = [(0.0, 0.0), (plan.change_begin, 0.0), (plan.change_begin + ramp, amperes),
+             (plan.change_end - ramp, amperes), (plan.change_end, 0.0)]
+    return ["* IP supply: step in lock, change in standby; the logic's drivers and the link keep their own",
+            f"Vdd vdd 0 pwl({' '.join(f'{time:.6e} {level:.6f}' for time, level in points)})",
+            "* The reference's low-pass would pass this share of the standby change in 100 us; a bench current",
+            "* puts it on the filtered node, since the run holds standby for only 22 cycles.",
+            f"Ireference 0 {REFERENCE_NODE} pwl({' '.join(f'{time:.6e} {level:.6e}' for time, level in pulse)})"]
+
+
+def with_supply(path, plan, vdd):
+    """Replace the loop deck's fixed IP supply by the plan's sources."""
+    path = Path(path)
+    text = path.read_text()
+    changed, count = re.subn(r"^Vdd vdd 0 \S+[ \t]*$", lambda _: "\n".join(supply_lines(plan, vdd)), text,
+                             flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{path}: expected one IP supply line, found {count}")
+    path.write_text(changed)
+
+
 # Transistor runs
 
 def plan(start):
@@ -120,10 +216,12 @@ def plan(start):
     return seq
 
 
-def run_deck(workdir, name, header, netlist, seq, vdd, extra_saved=()):
+def run_deck(workdir, name, header, netlist, seq, vdd, extra_saved=(), supply_at=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     data = loopdeck.write_logic_deck(workdir / f"{name}.sp", header, netlist, seq, vdd, extra_saved)
+    if supply_at is not None:
+        with_supply(workdir / f"{name}.sp", supply_at, vdd)
     output = ngspice.run(f"{name}.sp", workdir, workdir / f"{name}.log", tolerate=[ngspice.REVERSAL])
     reversals = ngspice.reversals(output)
     if reversals and max(reversals) > loopdeck.MAX_STEP:
@@ -161,6 +259,29 @@ def droop_window(seq, leakage):
 
 # Figures
 
+def measure_supply(wave, seq, plan, times, errors):
+    """Excursion after the step in lock, and the reference's and the rail's moves over standby."""
+    t = wave["time"]
+    window_end = loopdeck.logic_ref_edge(seq.standby_edge, seq)
+    figures = {"supply_change_mv": plan.change * 1e3}
+    leave = loopdeck.logic_ref_edge(seq.release_edge + 2, seq)
+    for name, node in (("reference", REFERENCE_NODE), ("rail", "xpll.vring")):
+        values = wave[f"v({node})"]
+        before = relock.time_average(t, values, plan.change_begin - 5e-9, plan.change_begin)
+        figures[f"{name}_standby_move_mv"] = 1e3 * (float(np.interp(leave, t, values)) - before)
+    try:
+        step = supply.step_excursion(times, errors, plan.step_time, window_end, STEP_BEFORE)
+    except ValueError as error:
+        say(f"no supply_step_ps: {error}")
+        return figures
+    figures.update({"supply_step_ps": abs(step["excursion_s"]) * 1e12,
+                    "supply_step_signed_ps": step["excursion_s"] * 1e12,
+                    "supply_step_mean_ps": step["mean_s"] * 1e12,
+                    "supply_step_peak_ns": step["peak_after_s"] * 1e9,
+                    "supply_step_drift_ps": step["drift_s"] * 1e12})
+    return figures
+
+
 def measure(wave, seq, vdd):
     t = wave["time"]
     level = vdd / 2
@@ -175,7 +296,10 @@ def measure(wave, seq, vdd):
 
     # Standby entry and exit edges from the logic's oscillator enable
     if vco_falls.size == 0:
-        raise ValueError("the logic never entered standby")
+        request = loopdeck.logic_ref_edge(seq.standby_edge, seq)
+        fell = lock_falls[lock_falls < request]
+        reason = f", since the lock flag fell at {fell[0] * 1e6:.3f} us before the request" if fell.size else ""
+        raise ValueError(f"the logic never entered standby{reason}")
     entry = relock.edge_before(ref_edges, vco_falls[0], "reference edges")
     restart = relock.first_after(vco_rises, vco_falls[0])
     if restart is None:
@@ -254,26 +378,43 @@ def bench(args):
     say(f"leakage {leakage * 1e9:.4f} nA into vctrl at {DROOP_TEMP:g} C, C1 {c1 * 1e12:.3f} pF, "
         f"C2 {c2 * 1e12:.3f} pF with the vctrl load: droop {droop * 1e3:.2f} mV over {STANDBY_TIME * 1e6:g} us")
 
+    # Regulator's reference: fraction of vdd, and the filtered node's time constant
+    fraction, rail, conductance, capacitance = reference_inputs(workdir / "reference", args.header, args.netlist,
+                                                                vdd)
+    tau = capacitance / conductance
+    say(f"reference {fraction:.4f} of vdd, rail {rail:.4f} V, filtered node {capacitance * 1e12:.2f} pF and "
+        f"{1e-6 / conductance:.3f} MOhm: {tau * 1e6:.1f} us")
+
     # Start in lock with the reference on the first feedback edge
     seq = plan(start)
     seq.ref_late = align(workdir / "align", args.header, args.netlist, seq, vdd)
     seq.droop = droop_window(seq, leakage)
     say(f"first feedback edge {seq.ref_late * 1e9:.3f} ns from reference edge 1; the reference steps by it")
+    supplied = supply_plan(seq, droop, capacitance, fraction, tau)
+    say(f"supply +{SUPPLY_STEP * 1e3:g} mV at {supplied.step_time * 1e9:.2f} ns in lock, then "
+        f"{supplied.change * 1e3:+g} mV in standby with {supplied.charge / capacitance * 1e3:+.3f} mV on the reference")
 
     # Lock, standby with the droop, exit, relock, reference stop
     say(f"standby from edge {seq.standby_edge + 1} to the exit at edge {seq.release_edge + 2}; the reference "
         f"stops {LOCKED_EDGES} locked cycles after the relock, at the latest after edge {seq.stop_edge}")
     began = time.time()
     wave, reversals = run_deck(workdir, "standby", args.header, args.netlist, seq, vdd,
-                               extra_saved=["v(xpll.dn)"])
+                               extra_saved=["v(xpll.dn)", f"v({REFERENCE_NODE})", "v(xpll.vring)"],
+                               supply_at=supplied)
     transistor_seconds = time.time() - began
+    end_vctrl = float(wave["v(xpll.vctrl)"][-1])
+    if min(end_vctrl, vdd - end_vctrl) <= loopdeck.RAIL_MARGIN + 0.01:
+        raise ValueError(f"vctrl left for a rail ({end_vctrl:.3f} V) and stopped the run at "
+                         f"{wave['time'][-1] * 1e6:.3f} us")
     figures = {"band": start.band, "icp_code": start.code, "vlock_v": start.vlock,
                "align_ns": seq.ref_late * 1e9, "leakage_125c_na": leakage * 1e9, "filter_c_pf": (c1 + c2) * 1e12,
-               "droop_mv": droop * 1e3, "run_us": float(wave["time"][-1]) * 1e6,
+               "droop_mv": droop * 1e3, "reference_fraction": fraction, "reference_tau_us": tau * 1e6,
+               "reference_target_mv": supplied.charge / capacitance * 1e3, "run_us": float(wave["time"][-1]) * 1e6,
                "transistor_seconds": round(transistor_seconds), "logic_reversals": len(reversals)}
     measured, plot = measure(wave, seq, vdd)
     figures.update(measured)
     t, vctrl, times, errors = plot
+    figures.update(measure_supply(wave, seq, supplied, times, errors))
     plots.plot_lock(t, vctrl, times, errors, workdir / "standby_exit.png",
                     f"holdpll standby exit and reference stop, {os.environ.get('SIGNOFF_CORNER', 'dev')}, "
                     f"N = {seq.ratio}, band {seq.band}, code {seq.icp}")

@@ -13,7 +13,7 @@ sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benche
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import cli  # noqa: E402
+from benches import cli, rail  # noqa: E402
 from meas import edges, ngspice, plots, tuning, waves  # noqa: E402
 
 VPOINTS = [0.50, 0.675, 0.85, 1.025, 1.20]
@@ -39,6 +39,9 @@ DECK = """\
 .include "{header}"
 .include "{netlist}"
 .options method=trap
+* Start the operating point from the rail. With the rail keeper on, the regulator carries the ring's current near
+* dropout at ff_cold, where gmin and source stepping fail from ngspice's own start.
+.nodeset v(vring)={{vdd*6/7}} v(xvreg.vref)={{vdd*6/7}}
 
 * supplies, the link driver on its own
 Vdd vdd 0 {{vdd}}
@@ -63,7 +66,9 @@ Vvctrl vctrl 0 {vctrl}
 
 * oscillator, buffer and loads, with a matching div2 on outn
 Xbias bias_en ibp ibn ibv vdd 0 bias
-Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vdd 0 vco
+Xvreg bias_en ibp vdd 0 vring vreg
+Xkeep vco_en vctrl vring 0 railkeep
+Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vring 0 vco
 Xdcbuf outp outn dcout vdd 0 dcbuf
 Xdriver dcout 0 0 vdd_driver vdd_driver clkout sky130_fd_sc_hd__clkbuf_16
 Cdriver clkout 0 200f
@@ -253,6 +258,7 @@ def main():
         figures = tuning.tuning_figures(freqs, VPOINTS)
         lock = at_taps(workdir, args.header, args.netlist, args.vdd, freqs)
         low_band, low_vctrl = tuning.pick_band(freqs, VPOINTS, F_LOW, centre=lock["vmid"])
+        ring = rail.measure(workdir / "rail", args.header, args.netlist, args.vdd, lock["band"], lock["vctrl"])
     except (ngspice.SimulationError, RuntimeError, ValueError, OSError) as error:
         print(f"vco: FAILED: {error}", file=sys.stderr)
         return 1
@@ -276,6 +282,8 @@ def main():
     print(f"lock_band = {lock['band']}")
     print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
     print(f"kvco_pct_per_v = {lock['gain']:.2f}")
+    print(f"vco: {rail.describe(ring)}", file=sys.stderr)
+    print(f"kring_ghz_per_v = {ring.gain / 1e9:.4f}")
     print(f"vco_seconds = {time.monotonic() - started:.1f}")
     return 0
 

@@ -234,8 +234,10 @@ is listed in ``signoff/pending``.
      - medium
      - Stage 0 is built and drawn alike in both rings, with coupling at every stage where the start allows it,
        and the rows are mirrored.
-     - Not yet built. A row on the mean outp/outn skew over the mismatch samples at every corner will be carried
-       by the symmetric rings. Listed in ``signoff/pending``.
+     - Built. Both rings carry the same devices on every node pair, stage 0 of each is the same tristate
+       inverter with couplers at every stage, and the layout draws the rings as mirror images (worst pair
+       wiring difference 0.16 fF, vco configuration). dcbuf's driver is back at 2 to 1. Row output_skew (duty
+       bench, 20 samples at every corner, 0.6 and 0.8 GHz), figures in the README.
    * - R20
      - The ring runs from the raw supply. Band 11 at vctrl 1.0 V at tt moves 745 MHz/V, 93% of its frequency
        per volt. In the transistor loop at tt with the logic and the drawn oscillator, a +10 mV supply step in
@@ -245,8 +247,11 @@ is listed in ``signoff/pending``.
      - The ring runs from its own regulated rail, a regulator built from the kit's devices with a reference that
        does not follow supply ripple, decoupled by kit capacitors. Its noise enters the noise budget, and its
        dropout holds at 1.71 V.
-     - Not yet built. Rows on the oscillator's supply pushing and on the peak phase error after a 10 mV supply
-       step, every corner, will be carried by the regulated ring rail. Listed in ``signoff/pending``.
+     - Built. The ring, its select and enable inverters and its output inverters run from ``vring``, made by
+       ``vreg`` (pfet pass device, folded error amplifier, 980 pF of decoupling, reference 6/7 of vdd through
+       a 120 µs low-pass), and ``railkeep`` holds the ring's current on the rail while the ring is stopped, so
+       the start and the standby exit are no load step. Row supply_step (standby bench, every corner), the
+       vreg bench's rows, and the regulator's noise as a source of the model's budget.
    * - R21
      - Holdover does not hold. With the reference gone, DN runs from the next feedback edge and the watchdog
        stops the pump only after 16 to 18 feedback cycles. At tt vctrl falls 31 mV every 10 ns, so it ends at
@@ -270,9 +275,10 @@ is listed in ``signoff/pending``.
      - The rings carry the same devices in mirrored places, with ring a's stage 0 held high and ring b's low, so
        the stop state is antiphase. In the quadrature ring the couplers or a start kick make the latched state
        unstable from any start.
-     - Not yet built. Start rows (first edge within 150 ± 50 ps, antiphase within 20 ps on the first cycle, Q
-       lagging I) at every corner, both crossings and with mismatch will be carried by the symmetric rings and
-       the quadrature variant. Listed in ``signoff/pending``.
+     - Built for the six-node ring: ring a's stage 0 is held high by a pfet and ring b's low by an nfet of the
+       same size, each node carrying the other polarity's device off. Rows ring_first_edge and
+       ring_start_antiphase (duty bench, 20 samples at every corner, and both crossings). The quadrature ring
+       is not built yet.
    * - R23
      - A rail reference made from a filtered fraction of vdd follows vdd at DC. A 10 mV supply change during
        100 µs of standby then moves the held frequency by 0.82%, 1.6 times the droop allowance of the relock
@@ -281,8 +287,10 @@ is listed in ``signoff/pending``.
      - No row bounds the static pushing, which the loop corrects. The reference either does not follow vdd at
        DC, or the standby case with a supply change is carried. The supply-step row includes a filtered
        reference's slow part.
-     - Not yet built. Row supply_step at every corner and a standby case with a 10 mV supply change (relock
-       still within 1 µs) will be carried by the regulated ring rail. Listed in ``signoff/pending``.
+     - Built with a filtered reference (6/7 of vdd through 6 MΩ and 20 pF, about 120 µs). The standby bench
+       steps the supply by 10 mV in lock (row supply_step), and during standby moves the supply by another 10
+       mV and the reference by what 100 µs of the low-pass passes, before the exit that row relock_transistor
+       judges.
    * - R24
      - The watchdog trips with the reference present. In SEARCH the feedback clock can run near half the
        reference rate, where the sampled toggle stands still for 1/(f_ref/f_fb − 2) edges. Slow and cold at

@@ -84,3 +84,61 @@ def skew_ps(t, p, n, level, t_start):
                              f"over a quarter period: not a complementary pair")
         means.append(float(np.mean(offsets)))
     return 1e12 * max(means, key=abs)
+
+
+def start_edges(t, en, p, n, en_level, rail):
+    """Times of the enable's first rise and, after it, of p's first rise and n's first fall, in s.
+
+    p and n are judged against half of `rail` at each time point, so a number or a waveform. The stop
+    state must be p low and n high when the enable crosses en_level, as the held stage-0 nodes give.
+    """
+    t = np.asarray(t, dtype=float)
+    rail = np.broadcast_to(np.asarray(rail, dtype=float), t.shape)
+    enabled = edges.crossings(t, en, en_level, "rise")
+    if enabled.size == 0:
+        raise ValueError(f"the enable never rises through {en_level:g} V")
+    start = float(enabled[0])
+
+    # Check the stop state at the enable's crossing
+    half = float(np.interp(start, t, rail)) / 2
+    p_start = float(np.interp(start, t, p))
+    n_start = float(np.interp(start, t, n))
+    if not (p_start < half < n_start):
+        raise ValueError(f"p at {p_start:.3f} V and n at {n_start:.3f} V when the enable rises, "
+                         f"expected p low and n high about {half:.3f} V")
+    p_rise = edges.first_crossing(t, p, rail / 2, "rise", start)
+    n_fall = edges.first_crossing(t, n, rail / 2, "fall", start)
+    return start, p_rise, n_fall
+
+
+def first_edge_ps(start):
+    """Enable to p's first rise in ps, from the times that start_edges returns."""
+    enabled, p_rise, _ = start
+    return 1e12 * (p_rise - enabled)
+
+
+def start_skew_ps(start):
+    """p's first rise less n's first fall in ps, positive when p is late."""
+    _, p_rise, n_fall = start
+    return 1e12 * (p_rise - n_fall)
+
+
+def _checked(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("need at least one value")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("non-finite value")
+    return values
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign; the first of a tie."""
+    values = _checked(values)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def worst_from(values, centre):
+    """The value farthest from centre on either side, as it stands; the first of a tie."""
+    values = _checked(values)
+    return float(values[np.argmax(np.abs(values - centre))])

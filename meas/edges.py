@@ -69,3 +69,20 @@ def lags(clock_edges, output_edges, expected):
     if np.any(index < 0):
         raise ValueError("an output edge comes before the first clock edge")
     return output_edges - clock_edges[index] - expected
+
+
+def first_crossing(t, v, level, edge, after):
+    """First crossing of v on a "rise" or "fall" edge after the time `after`.
+
+    level is a number or a waveform on the same time points, such as half of a rail that is still moving.
+    Raises if there is none.
+    """
+    t, v = _check_wave(t, v)
+    reference = np.broadcast_to(np.asarray(level, dtype=float), t.shape)
+    if not np.all(np.isfinite(reference)):
+        raise ValueError("non-finite level")
+    found = crossings(t, v - reference, 0.0, edge)
+    found = found[found > after]
+    if found.size == 0:
+        raise ValueError(f"no {edge} after {after:g} s")
+    return float(found[0])

@@ -1132,6 +1132,39 @@ def pump_source(icp, current_psd, on_fraction, flicker_hz=0.0):
     return NoiseSource("input", floor=phase_psd / 2, floor_corner_hz=flicker_hz)
 
 
+class RailSource:
+    """Noise of the ring's rail, S_v(f) in V^2/Hz one-sided, through the ring's gain from its rail.
+
+    The rail's noise moves the ring's frequency, S_f = kring^2 S_v, and its phase, L(f) = S_f / (2 f^2). It enters
+    at the oscillator, so the loop high-passes it as it does the ring's own noise. S_v is interpolated in log-log
+    between the points of the regulator's `.noise` run.
+    """
+    position = "vco"
+
+    def __init__(self, freq, density, kring):
+        freq = np.asarray(freq, dtype=float)
+        density = np.asarray(density, dtype=float)
+        _require(freq.ndim == 1 and freq.shape == density.shape and freq.size >= 2,
+                 "need two or more rail noise points")
+        _require(np.all(np.isfinite(freq)) and np.all(np.diff(freq) > 0) and freq[0] > 0,
+                 "rail noise frequencies must be positive and increase")
+        _require(np.all(np.isfinite(density)) and np.all(density > 0), "rail noise density must be positive")
+        self.freq = freq
+        self.density = density
+        self.kring = _finite(kring, "kring")
+
+    def rail_psd(self, f):
+        f = np.asarray(f, dtype=float)
+        _require(np.all(f >= self.freq[0] * (1 - 1e-9)) and np.all(f <= self.freq[-1] * (1 + 1e-9)),
+                 f"offsets outside the rail noise run ({self.freq[0]:g} to {self.freq[-1]:g} Hz)")
+        return np.exp(np.interp(np.log(f), np.log(self.freq), np.log(self.density ** 2)))
+
+    def level(self, f):
+        f = np.asarray(f, dtype=float)
+        frequency_psd = self.kring ** 2 * self.rail_psd(f)
+        return frequency_psd / (2 * f ** 2)
+
+
 class NoiseBudget(dict):
     """Integrated rms jitter in s by source and "total"; the output spectra ride along as attributes."""
 
@@ -1164,7 +1197,7 @@ def noise_budget(params, sources, f_lo=10e3, f_hi=50e6, points=2000):
     for name, source in sources.items():
         if source is None:
             continue
-        _require(isinstance(source, NoiseSource), f"source {name!r} is not a NoiseSource")
+        _require(isinstance(source, (NoiseSource, RailSource)), f"source {name!r} is not a NoiseSource")
         spectra[name] = source.level(f) * transfer[source.position]
 
     # Resistor voltage noise across C2, then through the oscillator inside the loop

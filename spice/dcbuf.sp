@@ -3,14 +3,16 @@
 .subckt dcbuf inp inn out vdd vss
 
 * Invert both inputs
-XMinpp first_n inp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small load on outp
-XMinpn first_n inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pfet over nfet ratio centres the threshold
-XMinnp first_p inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMinpp
-XMinnn first_p inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMinpn
+* outp and outn swing only to vring, 0.26 V under vdd. Equal widths put the threshold 0.03 to 0.10 V above half
+* of vring at every corner, where the 2 to 1 ratio of the later stages sat 0.07 to 0.14 V above it.
+XMinpp first_n inp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ equal to the nfet, threshold near half of vring
+XMinpn first_n inp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same 3 um of gate on outp as before
+XMinnp first_p inn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as XMinpp
+XMinnn first_p inn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as XMinpn
 
 * Couple the first pair
-XMx1ap first_p first_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of XMinpp, pulls the crossing to mid-rail
-XMx1an first_p first_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half of XMinpn
+XMx1ap first_p first_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 to 1 as first_n swings to vdd, pulls the crossing to mid-rail
+XMx1an first_p first_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a third of XMinpn, weaker than the input
 XMx1bp first_n first_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMx1ap
 XMx1bn first_n first_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as XMx1an
 
@@ -27,9 +29,9 @@ XMx2bp second_p second_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 XMx2bn second_p second_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMx2an
 
 * Drive the clock driver and a matched dummy
-XMdrvp out second_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ about 1.5x the nfet, centres the duty at the clkbuf_16 output behind the drawn oscillator
+XMdrvp out second_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2 to 1 as the other stages, the symmetric ring needs no correction
 XMdrvn out second_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives a clkbuf_16 input, about 12 fF
-XMdump dummy second_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ as XMdrvp, keeps the pair loads equal
+XMdump dummy second_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as XMdrvp, keeps the pair loads equal
 XMdumn dummy second_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as XMdrvn
 XMloadp dummy_load dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gates of a clkbuf_16 input stage
 XMloadn dummy_load dummy vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as XMloadp

@@ -10,8 +10,11 @@ Xpfd ref fb pfd_rst lock up upb dn dnb slip hold vdd vss pfd
 Xcp up upb dn dnb cp_en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss cpump
 Xlpf vctrl vss lpf
 
-* oscillator and output buffer
-Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vdd vss vco
+* ring rail, oscillator and output buffer
+Xvreg bias_en ibp vdd vss vring vreg
+* The keeper carries the ring's current on vring while vco_en is low, so the ring's start is no load step.
+Xkeep vco_en vctrl vring vss railkeep
+Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vring vss vco
 Xbuf outp outn clk_out vdd vss dcbuf
 
 * feedback divider, with a matching load on outn

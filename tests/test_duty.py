@@ -1,9 +1,15 @@
 """Tests of the duty and skew measurements"""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from meas import duty
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import duty as bench  # noqa: E402
+from meas import duty  # noqa: E402
 
 LEVEL = 0.9
 
@@ -160,3 +166,158 @@ def test_skew_missing_edges():
         duty.skew_ps(t, p, np.zeros_like(p), LEVEL, 1e-9)
     with pytest.raises(ValueError):
         duty.skew_ps(t, p, p[:-1], LEVEL, 1e-9)
+
+
+# Start from the enable
+
+STEP = 1e-12
+
+
+def ramp(t, start, stop, low, high):
+    """Level `low` before start, `high` after stop, linear between."""
+    return low + (high - low) * np.clip((t - start) / (stop - start), 0.0, 1.0)
+
+
+def start_waves(rail=1.5, p_rise=0.6e-9, n_fall=0.59e-9, edge=100e-12):
+    """Enable from 0 to 1.8 V crossing 0.9 V at 0.525 ns, p rising and n falling to the rail.
+
+    p crosses half a 1.5 V rail 50 ps after p_rise, n 50 ps after n_fall.
+    """
+    t = np.arange(0, 2e-9, STEP)
+    en = ramp(t, 0.5e-9, 0.55e-9, 0.0, 1.8)
+    p = ramp(t, p_rise, p_rise + edge, 0.0, rail)
+    n = ramp(t, n_fall, n_fall + edge, rail, 0.0)
+    return t, en, p, n
+
+
+def test_start_known():
+    t, en, p, n = start_waves()
+    start = duty.start_edges(t, en, p, n, 0.9, 1.5)
+    print(f"start edges {[f'{edge * 1e12:.1f}' for edge in start]} ps")
+    assert start[0] == pytest.approx(0.525e-9, abs=0.5e-12)
+    assert duty.first_edge_ps(start) == pytest.approx(125.0, abs=0.5)
+    assert duty.start_skew_ps(start) == pytest.approx(10.0, abs=0.5)
+
+
+def test_start_skew_sign_when_p_leads():
+    t, en, p, n = start_waves(p_rise=0.58e-9, n_fall=0.61e-9)
+    start = duty.start_edges(t, en, p, n, 0.9, 1.5)
+    assert duty.first_edge_ps(start) == pytest.approx(105.0, abs=0.5)
+    assert duty.start_skew_ps(start) == pytest.approx(-30.0, abs=0.5)
+
+
+def test_start_judged_at_half_the_rail():
+    # Outputs that swing 1.5 V, judged against a 1.2 V rail: 0.6 V lies 40 ps into p's edge and 60 ps into n's
+    t, en, p, n = start_waves(rail=1.5, n_fall=0.6e-9)
+    start = duty.start_edges(t, en, p, n, 0.9, 1.2)
+    assert duty.first_edge_ps(start) == pytest.approx(115.0, abs=0.5)
+    assert duty.start_skew_ps(start) == pytest.approx(-20.0, abs=0.5)
+
+
+def test_start_follows_a_moving_rail():
+    # The rail steps from 1.2 to 1.6 V before p's edge: p crosses 0.8 V at 0.6533 ns
+    t, en, p, n = start_waves(rail=1.6)
+    rail = ramp(t, 0.3e-9, 0.4e-9, 1.2, 1.6)
+    start = duty.start_edges(t, en, p, n, 0.9, rail)
+    assert duty.first_edge_ps(start) == pytest.approx(125.0, abs=0.5)
+    rail = ramp(t, 1.0e-9, 1.1e-9, 1.2, 1.6)
+    start = duty.start_edges(t, en, p, n, 0.9, rail)
+    print(f"first edge on a rail still at 1.2 V: {duty.first_edge_ps(start):.1f} ps")
+    assert duty.first_edge_ps(start) == pytest.approx(112.5, abs=0.5)
+
+
+def test_start_swapped_outputs_fail():
+    t, en, p, n = start_waves()
+    with pytest.raises(ValueError, match="expected p low and n high"):
+        duty.start_edges(t, en, n, p, 0.9, 1.5)
+
+
+def test_start_missing_edges_fail():
+    t, en, p, n = start_waves()
+    with pytest.raises(ValueError, match="never rises"):
+        duty.start_edges(t, np.zeros_like(en), p, n, 0.9, 1.5)
+    with pytest.raises(ValueError, match="no rise"):
+        duty.start_edges(t, en, np.zeros_like(p), n, 0.9, 1.5)
+    with pytest.raises(ValueError, match="no fall"):
+        duty.start_edges(t, en, p, np.full_like(n, 1.5), 0.9, 1.5)
+
+
+def test_start_garbled_fail():
+    t, en, p, n = start_waves()
+    with pytest.raises(ValueError):
+        duty.start_edges(t, en, p[:-1], n, 0.9, 1.5)
+    with pytest.raises(ValueError):
+        duty.start_edges(t, en, p, n, 0.9, np.full(10, 1.5))
+    p = p.copy()
+    p[700] = np.nan
+    with pytest.raises(ValueError):
+        duty.start_edges(t, en, p, n, 0.9, 1.5)
+
+
+# Worst of a sample's runs
+
+@pytest.mark.parametrize("values, expected", [
+    ([5.0, -12.0], -12.0), ([-12.0, 5.0], -12.0),
+    ([-5.0, 12.0], 12.0), ([12.0, -5.0], 12.0),
+    ([3.0, 7.5], 7.5), ([7.5, 3.0], 7.5),
+])
+def test_worst_magnitude(values, expected):
+    assert duty.worst_magnitude(values) == expected
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([140.0, 185.0], 185.0), ([185.0, 140.0], 185.0),
+    ([160.0, 120.0], 120.0), ([120.0, 160.0], 120.0),
+    ([90.0, 180.0], 90.0), ([180.0, 90.0], 90.0),
+    ([155.0, 170.0], 170.0), ([170.0, 155.0], 170.0),
+])
+def test_worst_from_centre(values, expected):
+    assert duty.worst_from(values, 150.0) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [[1.0, 2.0]]])
+def test_worst_bad_input(values):
+    with pytest.raises(ValueError):
+        duty.worst_magnitude(values)
+    with pytest.raises(ValueError):
+        duty.worst_from(values, 150.0)
+
+
+# The bench's levels
+
+def bench_wave(rail=1.5, vdd=1.8, period=1.25e-9, edge=100e-12):
+    """A run as the duty bench writes it: outp from the enable with slow edges to the rail, outn its complement
+    10 ps late, dcbuf's output and the driver's at 50% and 48% on vdd."""
+    t = np.arange(0, 20e-9, 1e-12)
+    start = 0.6e-9
+    phase = np.mod(t - start, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    outp = np.where(t < start, 0.0, rail * (rising - falling))
+    late = np.mod(t - start - 10e-12, period)
+    outn = np.where(t < start + 10e-12, rail,
+                    rail * (1 - np.clip(late / edge, 0, 1) + np.clip((late - period / 2) / edge, 0, 1)))
+    _, dcout = square(period, 0.5, delay=start, cycles=16, steps=1250)
+    _, clkout = square(period, 0.48, delay=start, cycles=16, steps=1250)
+    return {"time": t, "vco_en": ramp(t, 0.5e-9, 0.55e-9, 0.0, vdd), "outp": outp, "outn": outn,
+            "dcout": np.interp(t, np.linspace(0, 20e-9, dcout.size), dcout),
+            "clkout": np.interp(t, np.linspace(0, 20e-9, clkout.size), clkout), "vring": np.full_like(t, rail)}
+
+
+def test_bench_levels():
+    values = bench.measure(bench_wave(), 1.8)
+    print({name: round(value, 3) for name, value in values.items()})
+    assert values["duty_outp_pct"] == pytest.approx(50.0, abs=0.1)
+    assert values["skew_ps"] == pytest.approx(-10.0, abs=0.5)
+    assert values["first_edge_ps"] == pytest.approx(125.0, abs=0.5)
+    assert values["start_skew_ps"] == pytest.approx(-10.0, abs=0.5)
+    assert values["duty_dcbuf_pct"] == pytest.approx(50.0, abs=0.1)
+    assert values["duty_pct"] == pytest.approx(48.0, abs=0.1)
+    assert values["vring_v"] == pytest.approx(1.5)
+
+
+def test_bench_needs_the_rail():
+    wave = bench_wave()
+    del wave["vring"]
+    with pytest.raises(KeyError):
+        bench.measure(wave, 1.8)

@@ -4,6 +4,8 @@ import os
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "vco.py"
 
@@ -58,4 +60,30 @@ def test_device_missing_from_schematic_fails(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "no device Mpa1" in run.stderr
+    assert not (tmp_path / "vco.gds").exists()
+
+
+def draw_from(tmp_path, text):
+    path = tmp_path / "vco.sp"
+    path.write_text(text)
+    return subprocess.run([python_exe(), str(SCRIPT), str(tmp_path / "vco.gds"), "--schematic", str(path)],
+                          capture_output=True, text=True)
+
+
+def test_rings_drawn_as_mirror_images(tmp_path):
+    print("drawing the schematic as it stands")
+    run = draw_from(tmp_path, (ROOT / "spice" / "vco.sp").read_text())
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "vco.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("device", ["XMpb1 ", "XMhnb0 ", "XMxpa2 ", "XMpa0en "])
+def test_unmatched_ring_fails(tmp_path, device):
+    print(f"drawing a schematic where {device.strip()} is wider than its partner")
+    lines = (ROOT / "spice" / "vco.sp").read_text().splitlines()
+    changed = [line.replace(" w=", " w=1", 1) if line.startswith(device) else line for line in lines]
+    assert changed != lines
+    run = draw_from(tmp_path, "\n".join(changed) + "\n")
+    assert run.returncode != 0
+    assert "not the mirror image" in run.stderr
     assert not (tmp_path / "vco.gds").exists()

@@ -133,6 +133,34 @@ def test_duty_cycle_no_edges():
         edges.duty_cycle(t, np.full_like(t, 1.8), 0.9, 0.0)
 
 
+
+def test_first_crossing_after_and_edge():
+    t, v = sine()
+    assert edges.first_crossing(t, v, 0.5, "rise", 2.5e-9) == pytest.approx((3 + 1 / 12) * 1e-9, abs=1e-13)
+    assert edges.first_crossing(t, v, 0.5, "fall", 2.3e-9) == pytest.approx((2 + 5 / 12) * 1e-9, abs=1e-13)
+
+
+def test_first_crossing_moving_level():
+    # A level rising as fast as the wave meets it nowhere, and one falling meets it at half
+    t = np.linspace(0, 1e-9, 1001)
+    v = t / 1e-9
+    assert edges.first_crossing(t, v, 1 - v, "rise", 0.0) == pytest.approx(0.5e-9, abs=1e-15)
+    with pytest.raises(ValueError, match="no rise"):
+        edges.first_crossing(t, v, v - 0.1, "rise", 0.0)
+
+
+def test_first_crossing_bad_input():
+    t, v = sine()
+    with pytest.raises(ValueError, match="no rise"):
+        edges.first_crossing(t, v, 0.5, "rise", t[-1])
+    with pytest.raises(ValueError):
+        edges.first_crossing(t, v, np.full(5, 0.5), "rise", 0.0)
+    with pytest.raises(ValueError):
+        edges.first_crossing(t, v, np.full_like(t, np.nan), "rise", 0.0)
+    with pytest.raises(ValueError):
+        edges.first_crossing(t, v[:-1], 0.5, "rise", 0.0)
+
+
 # Phase error and lock
 
 def test_phase_errors_sign():

@@ -340,12 +340,13 @@ def test_worst_bandwidth_either_order(values, worst):
 
 def test_cells_follow_either_oscillator_port(tmp_path):
     print("vco on ibv where it has that port, on ibp where it has the older one")
-    blocks = {"bias": "en ibp ibn ibv vdd vss", "cpump": "up upb dn dnb en pre pre_sel1 pre_sel0 icp3 icp2 icp1 "
-              "icp0 ibp ibn vctrl vdd vss", "lpf": "vctrl vss", "dcbuf": "inp inn out vdd vss",
+    blocks = {"bias": "en ibp ibn ibv vdd vss", "vreg": "en ibp vdd vss vring", "railkeep": "en vctrl vring vss",
+              "cpump": "up upb dn dnb en pre pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss",
+              "lpf": "vctrl vss", "dcbuf": "inp inn out vdd vss",
               "div2": "clk rst q qb vdd vss", "div34": "clk rst sel out vdd vss"}
     for port, expected in (("ibv", "ibv"), ("ibp", "ibp")):
         text = "".join(f".subckt {cell} {ports}\n.ends\n" for cell, ports in blocks.items())
-        text += f".subckt vco vctrl band3 band2 band1 band0 en {port} outp outn vdd vss\n.ends\n"
+        text += f".subckt vco vctrl band3 band2 band1 band0 en {port} outp outn vring vss\n.ends\n"
         netlist = tmp_path / f"cells_{port}.spice"
         netlist.write_text(text)
         cells = bench.Cells(netlist)
@@ -389,10 +390,11 @@ def test_lock_cases_sit_on_the_search_edges():
 
 def test_pump_deck_holds_pre_sel2_low_and_measures_every_code(tmp_path):
     print("pump deck on a cpump with pre_sel2: the bit held low, two operating points a code and case")
-    blocks = {"bias": "en ibp ibn ibv vdd vss", "cpump": "up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 "
-              "icp2 icp1 icp0 ibp ibn vctrl vdd vss", "lpf": "vctrl vss", "dcbuf": "inp inn out vdd vss",
+    blocks = {"bias": "en ibp ibn ibv vdd vss", "vreg": "en ibp vdd vss vring", "railkeep": "en vctrl vring vss",
+              "cpump": "up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss",
+              "lpf": "vctrl vss", "dcbuf": "inp inn out vdd vss",
               "div2": "clk rst q qb vdd vss", "div34": "clk rst sel out vdd vss",
-              "vco": "vctrl band3 band2 band1 band0 en ibv outp outn vdd vss"}
+              "vco": "vctrl band3 band2 band1 band0 en ibv outp outn vring vss"}
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} {ports}\n.ends\n" for cell, ports in blocks.items()))
     cells = bench.Cells(netlist)

@@ -1,0 +1,121 @@
+"""Regulator figures"""
+
+import numpy as np
+
+from meas import edges
+
+RATIO = 6 / 7
+
+
+def _curve(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError(f"{name}: need two 1-D arrays of one length, at least two points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{name}: non-finite value")
+    return x, y
+
+
+def dropout(vdd, vring, ratio=RATIO, tolerance=0.01):
+    """vdd - vring at the first point, going down in vdd, where vring is tolerance below ratio * vdd.
+
+    Raises when the first point already fails or when no point fails, since then the sweep does not bound it.
+    """
+    vdd, vring = _curve(vdd, vring, "dropout")
+    order = np.argsort(vdd)[::-1]
+    vdd, vring = vdd[order], vring[order]
+    low = vring < (1 - tolerance) * ratio * vdd
+    if low[0]:
+        raise ValueError(f"dropout: out of regulation already at the top of the sweep, {vdd[0]:.3f} V")
+    if not low.any():
+        raise ValueError(f"dropout: still in regulation at the bottom of the sweep, {vdd[-1]:.3f} V")
+    first = int(np.argmax(low))
+    return float(vdd[first] - vring[first])
+
+
+def slope(x, y, centre, half_width):
+    """Least-squares slope of y against x over centre +- half_width."""
+    x, y = _curve(x, y, "slope")
+    inside = np.abs(x - centre) <= half_width
+    if inside.sum() < 3:
+        raise ValueError(f"slope: {int(inside.sum())} points within {half_width:g} of {centre:g}, need 3")
+    return float(np.polyfit(x[inside], y[inside], 1)[0])
+
+
+def at_frequency(frequency, value, where):
+    """Value at one frequency, interpolated on a log scale, which must lie inside the sweep."""
+    frequency, value = _curve(frequency, value, "at_frequency")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("at_frequency: frequencies must be positive and increase")
+    if not frequency[0] <= where <= frequency[-1]:
+        raise ValueError(f"at_frequency: {where:g} Hz outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(np.log10(where), np.log10(frequency), value))
+
+
+def band_max(frequency, value, low, high):
+    """Largest value over low to high Hz, with both ends interpolated."""
+    frequency, value = _curve(frequency, value, "band_max")
+    inside = (frequency > low) & (frequency < high)
+    ends = [at_frequency(frequency, value, low), at_frequency(frequency, value, high)]
+    return float(max(ends + list(value[inside])))
+
+
+def settle_time(t, v, start, tolerance=0.01, final_window=0.1):
+    """Time from start until v last enters tolerance of its final value.
+
+    The final value is the mean over the last final_window of the run. Raises when v is still outside the band in
+    that window, since then it has not settled.
+    """
+    t, v = edges._check_wave(t, v)
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"settle_time: start {start:g} s outside the run")
+    tail = t >= t[-1] - final_window * (t[-1] - start)
+    final = float(v[tail].mean())
+    outside = np.abs(v - final) > tolerance * abs(final)
+    if outside[tail].any():
+        raise ValueError(f"settle_time: still outside {tolerance:.0%} of {final:.4f} V at the end of the run")
+    after = t >= start
+    if not outside[after].any():
+        return 0.0
+    last = int(np.nonzero(outside & after)[0][-1])
+    return float(t[last + 1] - start)
+
+
+def period_means(t, v, rises):
+    """Mean and peak-to-peak of v over each whole period between consecutive rising edges."""
+    t, v = edges._check_wave(t, v)
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 2:
+        raise ValueError(f"period_means: {rises.size} edges, need two for a whole period")
+    means, spans = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = (t >= begin) & (t <= end)
+        if inside.sum() < 3:
+            raise ValueError(f"period_means: under three samples in the period at {begin:g} s")
+        # Average by the trapezoid rule, since the time step varies
+        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        spans.append(np.ptp(v[inside]))
+    return np.array(means), np.array(spans)
+
+
+def rail_state(t, v, rises, early, late, moving_limit):
+    """Ripple and settling of a rail in two windows of whole ring periods.
+
+    early and late are (begin, end) times. The figures are the peak-to-peak of the period means in each window
+    (what is left once the ring's own ripple is averaged out) and the mean in-period peak-to-peak of the late
+    window. The rail is unsettled when its period means span more than moving_limit volts late, or more than a
+    tenth of it and more late than early (a ringing that grows or does not decay).
+    """
+    rises = np.asarray(rises, dtype=float)
+    windows = {}
+    for name, (begin, end) in (("early", early), ("late", late)):
+        chosen = rises[(rises >= begin) & (rises <= end)]
+        means, spans = period_means(t, v, chosen)
+        windows[name] = (float(np.ptp(means)) if means.size > 1 else 0.0, float(spans.mean()))
+        if means.size < 3:
+            raise ValueError(f"rail_state: {means.size} whole periods in the {name} window, need 3")
+    moving_early, _ = windows["early"]
+    moving_late, ripple = windows["late"]
+    unsettled = moving_late > moving_limit or (moving_late > moving_limit / 10 and moving_late > moving_early)
+    return {"moving_early": moving_early, "moving_late": moving_late, "ripple": ripple, "unsettled": unsettled}

@@ -9,13 +9,13 @@ prints the figures that the rows judge. You can run one bench at one corner with
 | vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step. Then at the preset taps of the corner's supply: the slowest and fastest band at vmid, and Kvco/f at the 0.8 GHz lock point |
 | vco_alone | `benches/vco_alone.py` | Band 15 at vctrl 1.2 V on the drawn oscillator alone, in `signoff/vco.toml`: `fmax_ghz` |
 | pump | `benches/pump.py` | Every code over the window: `icp_error_pct` against its ratio times the bias unit, `icp_monotonic`, `mismatch_pct`. The first cycle after enable against settled, `ibp_step_mv`, `ibn_step_mv`, the five preset taps and the unused selects 5 to 7 against their ladder fractions (`tap_error_mv`), `leakage_na` in tristate |
-| duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz` |
-| model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg`, each the worst over both ratios, both ends of the count error, and the kept band and bands at the slow and fast edges of what the search can keep (see [Loop model](model.md#gain-at-the-lock-point)), `jitter_ps`, `relock_us` and the unbound figures |
+| duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid, each run started from the enable: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz`, and over both runs the worst `first_edge_ps` (en to outp's first rise, the run farthest from 150 ps) and `start_skew_ps` (outp's first rise less outn's first fall, the run of largest magnitude) |
+| model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg`, each the worst over both ratios, both ends of the count error, and the kept band and bands at the slow and fast edges of what the search can keep (see [Loop model](model.md#gain-at-the-lock-point)), `jitter_ps`, `relock_us` and the unbound figures, among them the ring's gain from its rail `kring_ghz_per_v` and the regulator's share of the jitter `jitter_vreg_ps` |
 | loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop with `holdpll_ctrl` in d_cosim from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges`, `logic_lock`, `logic_lock_cycles`, `logic_release_order`, `bridge_error_ps`, `logic_reversals` |
 | logic | `benches/logic.py` | The cocotb cases around the model on Icarus and the Icarus reset test: `failures`, `reset_unknowns` |
 | flow | `benches/flow.py` | The logic through the OpenROAD flow (see [Control logic](logic.md#logic-flow)) |
 | fastpath | `benches/fastpath.py` | PFD, pump and filter with the lock flag from a source: `false_trips` with the feedback 1 ns late and 1 ns early in lock, then with the reference stopped in lock `trip_ns`, `move_mv`, `held_pulses` and `stuck_holds` |
-| standby | `benches/standby.py` | The transistor loop with `holdpll_ctrl` in d_cosim, started in lock: standby for at least 20 cycles with the droop of 100 µs at 125 °C, the exit and relock, then the reference stops. `relock_us`, `cycles_beyond_floor`, `first_error_ps`, `largest_error_ps`, `holdover_mv`, `lock_fall_cycles`, `tristate_ns` |
+| standby | `benches/standby.py` | The transistor loop with `holdpll_ctrl` in d_cosim, started in lock: a 10 mV step of the IP supply in lock, then standby for at least 20 cycles with the droop of 100 µs at 125 °C and a 10 mV supply change, the exit and relock, then the reference stops. `supply_step_ps`, `relock_us`, `cycles_beyond_floor`, `first_error_ps`, `largest_error_ps`, `holdover_mv`, `lock_fall_cycles`, `tristate_ns` |
 
 The oscillator is drawn, and every bench that holds it (vco, duty, model, standby and loop) simulates its extracted netlist
 (capacitance only), with the other blocks as schematics with estimated wire loads.
@@ -97,10 +97,24 @@ corner, at N = 8. It takes the product start, then runs the pump's tristate leak
 filter at 125 °C, which give the droop of 100 µs of standby. The loop starts in lock at the lock voltage, with the
 logic preset to LOCKED, and a three-cycle run first places the reference on the first feedback edge.
 
-In the main run the logic takes a standby request through its APB port after five locked cycles and stays in
-STANDBY for 22 reference edges, while a current in the bench moves vctrl by the droop. It leaves on the request's
-release and relocks. Five locked cycles after the lock flag, or 100 edges after the exit without it, the reference
-stops, and the run goes on for 250 ns.
+In the main run the IP supply steps by +10 mV with a 100 ps edge a quarter cycle after reference edge 16, while
+the logic's drivers and the link driver keep their own supplies. After 20 more cycles the logic takes a standby
+request through its APB port and stays in STANDBY for 22 reference edges, while a current in the bench moves vctrl
+by the droop. It leaves on the request's release and relocks. Five locked cycles after the lock flag, or 100 edges
+after the exit without it, the reference stops, and the run goes on for 250 ns.
+
+Four edges into standby the IP supply changes by another 10 mV over 20 ns, in the direction of the droop's
+frequency error (up when the leakage raises vctrl). The regulator's reference is 6/7 of vdd through a low-pass, so
+in 100 µs of standby it would pass only part of that change. A bench current into the filtered node (`xvreg.vref`)
+adds that part, 6/7 of the change times 1 − exp(−100 µs/τ), with the charge set by the node's capacitance. A short
+run of the bias unit and the regulator at the corner gives the fraction, and the node's conductance and
+capacitance from its admittance, so τ is theirs. The run treats the supply at standby entry as settled, so the
+slow part of the step in lock is left out of the held interval.
+
+The supply-step figure is the largest move of the feedback phase error (reference against feedback) over the 20
+cycles after the step, from its mean over the 8 cycles before it. The loop's bandwidth of 2.4 to 3 MHz brings the
+peak within 50 to 200 ns. If the peak falls in the window's last three cycles the excursion has not turned, and the
+bench prints no `supply_step_ps`, so the row fails rather than pass on a figure that understates it.
 
 | Figure | Meaning |
 |---|---|
@@ -111,6 +125,12 @@ stops, and the run goes on for 250 ns.
 | `lock_fall_cycles` | Feedback cycles from the last reference edge until the logic's lock flag falls |
 | `tristate_ns` | From the DN pulse after the stop to the rise of hold |
 | `hold_trips_before_stop` | Fast-path trips while the reference still ran |
+| `supply_step_ps` | Largest move of the phase error after the supply step in lock, from its mean before the step |
+| `supply_step_signed_ps`, `supply_step_mean_ps`, `supply_step_peak_ns` | Its sign, the mean before the step, and the peak's time after the step |
+| `supply_step_drift_ps` | The mean of the last four cycles before the step less that of the four before them |
+| `supply_change_mv`, `reference_target_mv` | Supply change in standby, and the reference's filtered share of it |
+| `reference_standby_move_mv`, `rail_standby_move_mv` | Move of the reference node and of vring from just before the change to the exit edge |
+| `reference_fraction`, `reference_tau_us` | The reference's fraction of vdd and its low-pass time constant at the corner |
 
 `make standby` runs it at tt and writes `doc/plots/standby_exit_tt.png`.
 
@@ -154,3 +174,8 @@ The model stays within 8.6% of the step at every corner. The smallest margins ar
 
 The duty row runs 20 mismatch samples a corner with the kit's mismatch models and fixed seeds. Across the samples
 the outp-to-outn skew spans −107 to −62 ps at tt. outp always leads outn, and dcbuf removes most of that skew.
+
+outp and outn swing from 0 to the ring's rail, so the duty bench judges them at half of vring (the rail's mean
+after settling for `skew_ps`, and its value at each time point for the start), while dcbuf's output and the
+clkbuf_16 output are judged at half of vdd. The start is timed from the enable crossing half of vdd at the
+oscillator's en pin, after the kit buffer that drives it.

@@ -8,9 +8,124 @@ Each block is one file, and the reason for each device size is given beside the 
 | pfd | `spice/pfd.sp` | ref fb rst lock up upb dn dnb slip hold vdd vss | Three-state PFD of TSPC flip-flops, 250 ps reset delay through a balanced NAND pair, complementary outputs, slip flag with a 0.49 ns window at tt. In its fast path an RC ramp (res_high_po and cap_mim_m3_1) charges while exactly one flip-flop is set and is cleared when the lagging edge arrives, so it reaches the set level only after an unmatched pulse of 1.8 to 3.6 ns over the corners (fast-path bench, development runs). With lock high that sets a latch, which holds the PFD in reset and raises hold until lock falls |
 | cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss | Single-ended pump. Code k gives 2.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (19.8 to 70.6 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to one of five ladder taps (see [Control logic](logic.md#gain-tap-pair)) |
 | lpf | `spice/lpf.sp` | vctrl vss | 21 kΩ in series with 11 pF, 0.3 pF across |
-| vco | `spice/vco.sp`, drawn by `layout/vco.py` | vctrl band3 band2 band1 band0 en ibv outp outn vdd vss | Two cross-coupled three-stage rings, lightly starved from vctrl with a small floor mirrored from ibv and a pfet brake, 4-bit MIM band bank on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. en low stops it with outp low |
+| vco | `spice/vco.sp`, drawn by `layout/vco.py` | vctrl band3 band2 band1 band0 en ibv outp outn vring vss | Two cross-coupled three-stage rings on the regulated rail vring, with the same devices on every node pair and couplers at all three stages. They are lightly starved from vctrl with a small floor mirrored from ibv and a pfet brake, and a 4-bit MIM band bank sits on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. A small local driver makes both enable phases from en, so en carries about 35 fF. en low stops it in antiphase (a0 held high, b0 low) with outp low, and outp and outn swing from 0 to vring |
+| railkeep | `spice/railkeep.sp` | en vctrl vring vss | Load on vring while en is low that copies the running ring's current, so the ring's start is no load step for the regulator (see [Ring rail keeper](#ring-rail-keeper)) |
 | dcbuf | `spice/dcbuf.sp` | inp inn out vdd vss | Differential-to-CMOS converter into the link's clkbuf_16 |
 | div2 | `spice/div2.sp` | clk rst q qb vdd vss | Resettable TSPC divide-by-2. qb drives div34 |
 | div34 | `spice/div34.sp` | clk rst sel out vdd vss | Static divide-by-3 or 4 (sel high: 4). After reset the chain's first fb edge comes on the N-th oscillator edge |
 | holdpll | `spice/holdpll.sp` | ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio band3 band2 band1 band0 lock clk_out fb slip hold vdd vss | Top level that joins the blocks, included by the loop decks |
 | holdpll_ctrl | `rtl/holdpll_ctrl.sv` | ref_clk rst_n fb slip hold, APB (psel penable pwrite paddr pwdata prdata pready), bias_en vco_en cp_en pfd_rst div_rst pre pre_sel[2:0] band icp ratio lock cal_fail | Control logic clocked by the reference, with its feedback counter and watchdog on fb |
+
+## Ring supply regulator
+
+`vreg` (`spice/vreg.sp`) makes the oscillator's rail `vring` at 6/7 of vdd.
+
+| Port | Direction | Function |
+|---|---|---|
+| en | in | The logic's bias_en. Low turns the pass device off, empties the integrator and closes the reference filter's bypass |
+| ibp | in | The bias unit's pfet gate line, one 8 µA unit |
+| vdd | supply | IP supply |
+| vss | ground | |
+| vring | out | Regulated rail of the oscillator, 1.466, 1.543 and 1.620 V at ss_hot, tt and ff_cold |
+
+The reference is a divider of seven 257 kΩ xhigh_po units, whose 6/7 tap reaches the node `vref` through 6 MΩ into
+20 pF (about 120 µs). A pfet on en shorts the 6 MΩ while en is low, so `vref` is already settled when en rises. The
+divider draws about 1 µA and stays on while en is low. The error amplifier is a folded nfet pair (W = 200 µm, L = 2 µm,
+44 µA tail) whose output `vint` carries about 5 kΩ in series with 20 pF, a zero that gives the rail its DC accuracy
+without a second pole. `vint` drives an nfet that pulls the pass gate down against a 1:60 pfet diode and about 80 kΩ
+to vdd, so the gate follows a fast vdd step. The pass pfet is W = 300 µm, L = 0.3 µm. A 15 µA sink keeps the pass
+current off zero with the ring stopped, and 800 pF of nfet gate with 180 pF of MIM above it decouple vring and set
+the loop's dominant pole.
+
+You should expect the following from the vreg bench, run on the schematic with `signoff sim` at each corner. The
+ring's full current is measured on band 15 at vctrl = 1.2 V with the oscillator itself, without wiring on the
+ring. PSRR is vring over vdd, and noise is the output density of vring.
+
+| Figure | ss_hot | tt | ff_cold |
+|---|---|---|---|
+| ring's full current (mA) | 1.12 | 1.45 | 1.96 |
+| dropout (V), row ≤ 0.2 | 0.163 | 0.184 | 0.199 |
+| headroom at the corner's vdd (V) | 0.244 | 0.257 | 0.270 |
+| load regulation, no load to full (mV) | 0.21 | 0.09 | 0.08 |
+| line regulation (%/V) | 85.7 | 85.7 | 85.7 |
+| PSRR at 100 kHz, 1 MHz, 10 MHz (dB) | -41.3, -37.5, -23.4 | -39.7, -40.2, -21.8 | -38.1, -41.8, -21.2 |
+| PSRR worst from 100 kHz to 10 MHz (dB) | -21.8 | -21.6 | -21.2 |
+| noise, largest from 100 kHz to 50 MHz (nV/√Hz), row ≤ 20 | 24.6 | 19.5 | 16.4 |
+| noise at 1 MHz (nV/√Hz) | 19.2 | 15.1 | 12.2 |
+| start-up from en (µs), row ≤ 2.5 | 0.70 | 0.68 | 0.66 |
+| own power at full load (mW), row ≤ 0.3 | 0.267 | 0.276 | 0.309 |
+| ripple under the ring, worst band (mV) | 0.053 | 0.050 | 0.046 |
+| band cases not settled, row 0 | 0 | 0 | 0 |
+
+Two rows are missed. At ss_hot the noise is above its budget: the flat part (about 19 nV/√Hz at 1 MHz) is the
+pair's and the fold sources' noise, and the peak near 5 to 8 MHz is the loop's crossover. At ff_cold the ring draws
+1.96 mA, and the pass gate's diode, which carries 1/60 of it, brings the regulator's own power to 0.309 mW. Above the
+crossover the rejection of vdd is set by the pass device's output conductance against the decoupling, about -22 dB
+at 10 MHz.
+
+## Ring rail keeper
+
+`railkeep` (`spice/railkeep.sp`) holds the regulator's load steady when the ring starts. The ring draws almost
+nothing from vring while it is stopped and 0.9 to 1.9 mA once it runs, and the regulator's loop, with its crossover
+near 5 to 8 MHz, lets vring fall by more than 20 mV for a few hundred nanoseconds after such a step. That slows the
+ring by up to 3% at the start and at every standby exit. While en is low the keeper draws about the ring's running
+current from vring, and en hands that current over to the ring.
+
+| Port | Direction | Function |
+|---|---|---|
+| en | in | The logic's vco_en at vdd levels. Low turns the keeper on, high turns it off as the ring's stage 0 is enabled |
+| vctrl | in | Loop filter node, the gate of the tail copy |
+| vring | supply | Regulated ring rail, from which the keeper draws |
+| vss | ground | |
+
+The keeper copies each part of the ring's drive, so its current follows the ring's over process, temperature, vring
+and vctrl. A pfet of W = 4.6 µm at minimum length, gated by en itself, copies the ring's unstarved pull-up pfets. An
+nfet of W = 1.75 µm at minimum length, gated by en's inverse on vring, copies the direct pull-downs. An nfet of
+W = 8.5 µm, L = 2 µm on vctrl, behind a pfet switch on en, copies the ring's tails, which set the slope of the ring's
+current against vctrl. The three widths come from a fit of unit device currents to the ring's current at tt, ss_hot
+and ff_cold. The keeper's gate on vctrl adds about 0.15 pF to the loop filter node, against 11 pF in the filter.
+
+The ring's current hardly depends on the band, because a band with more capacitance runs slower in proportion, so
+one keeper serves every band. The figures below come from development runs on the schematic (bias unit, regulator,
+keeper and oscillator with 40 fF of wiring on each ring node, dcbuf and div2 loads, en rising at 0.5 ns). The
+ring's current is its mean from 10 to 20 ns, the keeper's is its current just before en rises, and the rail is
+vring against its value before en rises.
+
+| Corner | vctrl (V) | ring, band 0 (mA) | ring, band 15 (mA) | keeper (mA) | vring from 4 ns after en (mV) |
+|---|---|---|---|---|---|
+| ss_hot | 0.5 | 0.873 | 0.927 | 0.893 | −0.4 to +0.6 |
+| ss_hot | 0.85 | 0.955 | 1.016 | 0.938 | −1.4 to +0.1 |
+| ss_hot | 1.2 | 1.023 | 1.072 | 1.050 | −0.4 to +0.6 |
+| tt | 0.5 | 1.138 | 1.203 | 1.179 | −0.2 to +1.0 |
+| tt | 0.85 | 1.221 | 1.304 | 1.229 | −1.3 to +0.3 |
+| tt | 1.2 | 1.333 | 1.393 | 1.385 | −0.0 to +1.1 |
+| ff_cold | 0.5 | 1.545 | 1.616 | 1.581 | −0.5 to +0.9 |
+| ff_cold | 0.85 | 1.629 | 1.742 | 1.634 | −1.7 to +0.2 |
+| ff_cold | 1.2 | 1.802 | 1.874 | 1.848 | −0.4 to +0.9 |
+
+The keeper agrees with the ring within 8% at every corner, band and vctrl, and vring stays within 1.7 mV of its
+stopped value from 4 ns after en.
+
+The drawn oscillator's extraction draws a little more than the schematic with its estimated wiring. The same
+kind of run on the extraction (no added wiring) gives the following at the vmid tap, and at tt at the vco bench's
+lock points for 0.8 GHz (band 11, vctrl = 0.859 V) and 0.6 GHz (band 7, vctrl = 0.897 V).
+
+| Corner | band, vctrl (V) | ring (mA) | keeper (mA) | keeper against ring | vring from 4 ns after en (mV) |
+|---|---|---|---|---|---|
+| ss_hot | 0, 0.8075 | 0.963 | 0.928 | −3.6% | −0.4 to +0.2 |
+| ss_hot | 8, 0.8075 | 0.995 | 0.928 | −6.7% | −1.0 to +0.0 |
+| ss_hot | 15, 0.8075 | 1.036 | 0.928 | −10.4% | −1.8 to −0.2 |
+| tt | 7, 0.897 | 1.299 | 1.244 | −4.2% | −0.8 to +0.1 |
+| tt | 11, 0.859 | 1.314 | 1.231 | −6.3% | −1.3 to −0.1 |
+| ff_cold | 0, 0.8925 | 1.696 | 1.652 | −2.6% | −0.6 to +0.2 |
+| ff_cold | 8, 0.8925 | 1.753 | 1.652 | −5.7% | −1.5 to −0.1 |
+| ff_cold | 15, 0.8925 | 1.827 | 1.652 | −9.6% | −2.7 to −0.5 |
+
+On the extraction the keeper is 3 to 10% under the ring, and vring stays within 2.7 mV from 4 ns after en.
+Without the keeper, the schematic runs at tt show vring 22 to 28 mV down 20 ns after en and still falling. Before
+the keeper, the vco bench at tt stopped in its first probe with the point still settling. With it, the bench
+(`signoff sim` on the extraction) meets its range, overlap, search reach and Kvco rows at tt and at the slow and
+cold crossing. At the fast and hot crossing all but Kvco are met, which comes out at 36.02 %/V against at most 36.
+
+You pay for this in standby, where the keeper draws what the ring would, about 1.2 mA from vring at tt (2.2 mW
+from vdd). In OFF it draws nothing, since the regulator is off.

@@ -11,45 +11,87 @@ kit's devices.
 
 ## Floor plan
 
-The devices stand in rows and hang from a common top edge. A channel of met3 tracks runs above each row, every
-terminal rises to its track on met2, and met4 links join the channels. The ring nodes take the lowest tracks,
-with a free track between ring a and ring b. Each ring node's band bank lies below its row, at the left for ring a
-and at the right for ring b.
+The two rings are drawn as mirror images. Ring a fills the left half of every row and ring b the right half, with
+the same devices in the same order from the bank to the axis, so each node pair (a0/b0, a1/b1, a2/b2) has mirrored
+devices, risers, tracks, links and banks. The script compares the two halves of every stage row, and the two
+rings' enable switches, device by device, and stops if ring b's differ from ring a's in the kind or size of any
+device.
 
-The bank has 8 units of bit 3 on a lower row and bits 2, 1 and 0 on an upper row. Each bit's switch and DC path
-sit above it, and the switch's drain and the DC path's source drop to a met3 tab on the bit plate. The top plates
-join on met4, which rises to the node's track. The wide enable switches are split into equal fingers. Every port
-is labelled on its met3 track in the top cell.
+Each stage row holds, from the bank to the axis, a run of nfets (a tap, one finger of the stage's vctrl tail
+device, the direct and starved nfets, and on stage 0 the nfet holder and the output nfet), a run of pfets (a tap,
+one finger of the brake, the pull-up pfet, on stage 0 the pfet holder and the output pfet, and the pfet coupler
+whose drain is this ring's node), and the nfet coupler with a tap. The floor device stands on the axis. Stage 0
+draws XMhpa0 and XMhpb0 in mirrored places, and likewise XMhna0 and XMhnb0, so only their gate nets differ.
+
+The control row at the top holds the stage-0 enable switches, split into fingers of at most 4 µm, with ring a's on
+the left and ring b's on the right in mirrored places. Ring a's side also holds the pass gate and inverter that
+drive en_b and the select inverters of bits 0 and 1, and ring b's side holds the two inverters that drive en_t and
+those of bits 3 and 2. The two enable phases are sized apart, so these devices need not mirror each other, and no
+ring node runs in this row.
+
+A channel of met3 tracks runs above each row, every terminal rises to its track on met2, and met4 links join the
+channels. The ring nodes take the lowest tracks. The couplers put each node on a gate across the axis, so the
+nodes of a pair must cross there. Every ring node point within 6.2 µm of the axis lies on a crossing track. Ring
+a's crossing track continues its own track, ring b's runs two rows higher and a met4 jumper joins it to its own
+track. Each riser and jumper of ring a near the axis is drawn up to ring b's crossing row as well, so both rings
+carry the same metal there and only the vias differ. The other ring links stay outside that zone, 2.5 µm apart.
+
+Each ring node's band bank lies below its row, at the left for ring a and at the right for ring b. The bank has 8
+units of bit 3 on a lower row and bits 2, 1 and 0 on an upper row. Each bit's switch and DC path sit above it, and
+the switch's drain and the DC path's source drop to a met3 tab on the bit plate. The DC path's drain drops to the
+top-plate met4 through a pad 1.2 µm above the tabs, so the node's track ends at the bank's inner edge. The top
+plates of each row join on met4, a single met4 strip joins the rows at the bank's inner edge, and a met4 tongue
+rises from there to the node's track.
+
+The block's supply is `vring`. The vring and vss rails run side by side over the control row, each 1.62 µm of
+met3, and carry the ring's current of about 1 mA. Links of 0.8 µm met4, with two via3 cuts at each track, take
+them down to a 0.98 µm track in every channel on both sides of the axis. Every port is labelled on its metal in
+the top cell: vring and vss on their rails, en and the band lines on the control channel, and vctrl, ibv, outp
+and outn on the stage-0 channel.
 
 ## Checks
 
 The drawn oscillator has its own configuration, `signoff/vco.toml`. It holds DRC (the kit's KLayout deck and
 Magic's full rules), LVS (Magic and Netgen), the capacitance-only extraction and the row on the drawn block alone:
 band 15 at vctrl 1.2 V, through dcbuf into its load, at least 0.8 GHz at every corner (`benches/vco_alone.py`).
-The bias that feeds it and the stages that load it (dcbuf with its clkbuf_16, div2 and the dummy div2) are the
-schematics of the holdpll configuration, included through `[spice]`, because signoff judges a row only on a bench
-whose blocks are all drawn. Its fault, `tests/faults/bank_tab_row.patch`, draws every bit tab on the lower
-capacitor row, and LVS must fail.
+The bias and regulator that feed it and the stages that load it (dcbuf with its clkbuf_16, div2 and the dummy
+div2) are the schematics of the holdpll configuration, included through `[spice]`, because signoff judges a row
+only on a bench whose blocks are all drawn. `signoff run signoff/vco.toml --only drc,lvs` takes 6 to 11 s. Its
+fault, `tests/faults/bank_tab_row.patch`, draws every bit tab on the lower capacitor row, and LVS must fail.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 110.6 µm by 86.7 µm, 9,583 µm² (`vco.area_um2`) | drawn layout, vco configuration |
-| Extracted devices | 196 (wide devices as fingers) | extraction |
-| Wiring capacitance | 786 fF in 419 capacitors (`vco.wiring_fF`) | capacitance-only extraction |
-| Wiring on each ring node | 30 to 42 fF, about 11 fF of it the top plate's coupling to the bit plates | capacitance-only extraction |
-| Band 15 at 1.2 V, drawn block alone | 1.277, 0.979 and 1.692 GHz at tt, ss_hot and ff_cold | extracted, vco_alone bench, CI run of 1c5a632 |
+| Size | 120.2 µm by 108.9 µm, 13,086 µm² (`vco.area_um2`) | drawn layout, `signoff run signoff/vco.toml --only drc,lvs,pex` |
+| DRC and LVS | clean, 207 schematic devices matched | the same run |
+| Extracted devices | 229 (wide devices as fingers) | `signoff extract signoff/vco.toml vco` |
+| Wiring capacitance | 1,137 fF in 563 capacitors (`vco.wiring_fF`) | capacitance-only extraction, the same run |
 
-The schematic once estimated 2 fF of wiring on each ring node. Ring b's nodes carry 3 to 6 fF more than ring a's
-(b2 42 fF against a2 36 fF). The core rows are not drawn mirror-symmetric between the rings, and this mismatch is
-not corrected yet. The wiring figures come from `signoff run signoff/vco.toml` and `signoff extract` on this
-layout.
+The vco_alone bench reads each ring node's wiring from the extracted netlist and prints it with the largest pair
+difference (`wiring_a0_ff` to `wiring_b2_ff`, `wiring_pair_diff_ff`). The table gives its figures from a
+development run at tt (`signoff sim signoff/vco.toml vco_alone --corner tt`) on this layout.
+
+| Pair | Ring a | Ring b | Difference |
+|---|---|---|---|
+| a0/b0 | 40.72 fF | 40.88 fF | 0.16 fF |
+| a1/b1 | 39.77 fF | 39.93 fF | 0.16 fF |
+| a2/b2 | 42.20 fF | 42.28 fF | 0.08 fF |
+
+Of each node's wiring, 13.2 fF is the top plate's coupling to the bit plates, 10.8 to 12.4 fF goes to the substrate
+and vss, and 2.1 fF couples the node to its partner, where the couplers and the crossing bring them together. The
+previous drawing had 30 to 42 fF on each node, with ring b's nodes 3 to 6 fF heavier than ring a's.
+
+The figures are those of the drawing for the ring's sizes of 10.5 µm pfets and 2.4 µm bank units. In the same
+run, band 15 at 1.2 V ran at 1.255 GHz in the first half of its hold window and 1.241 GHz in the second, so the
+bench took the point as still settling and reported no `fmax_ghz`. The wiring grows with the ring. The drawing for
+4.68 µm pfets and 2.05 µm units carried 33.4 to 35.8 fF on each node, and there the bench measured 0.891 GHz.
 
 ## What extraction moved
 
-The oscillator was re-centred for its drawn wiring, which adds 30 to 42 fF to each ring node. The ring now uses the
-minimum channel length, the band-bank unit is 2.05 µm instead of 1.38 µm, and the brake is 2.5 µm. The table sets
-the last CI run of the schematic design before the layout (0.32 µm ring, schematic with estimated wire loads)
-beside the first CI run on the extracted netlist (83a0103, with the bench's own release in the loop).
+The oscillator was re-centred for the wiring of its first drawing, which added 30 to 42 fF to each ring node and
+did not mirror the rings. The ring now uses the minimum channel length, the band-bank unit is 2.05 µm instead of
+1.38 µm, and the brake is 2.5 µm. The table sets the last CI run of the schematic design before the layout
+(0.32 µm ring, schematic with estimated wire loads) beside the first CI run on the extracted netlist (83a0103, with
+the bench's own release in the loop), both on the raw supply.
 
 | Figure | Schematic before the layout, tt / ss_hot / ff_cold | Extracted (83a0103), tt / ss_hot / ff_cold |
 |---|---|---|

@@ -23,6 +23,15 @@ through its closed-loop transfer and integrates from 10 kHz to 50 MHz. The divid
 estimate from its edge slews, not kicks. ngspice's devices are silent in a transient, so every jitter and phase
 noise figure is an estimate of this kind.
 
+The ring runs from the regulator's rail, so the regulator's output noise is a source of its own, `vreg`. Its
+density S_v(f) comes from `.noise` of vring with the regulator loaded by the ring's mean current. The ring's gain
+from its rail, kring, turns it into frequency noise kring²·S_v(f), and into phase noise
+L(f) = kring²·S_v(f)/(2f²), which the loop high-passes as it does the ring's own noise. The model bench measures
+kring at the lock point, with vring on an ideal source at 6/7 of vdd and at ±10 mV, and the ring's mean current in
+the same runs. The ring's own `.noise` runs with vring on an ideal source at the regulator's value, so that the
+regulator's noise is counted once, and the kick run holds vring at 6/7 of vdd, since the rail's droop after the
+ring starts would move the period more than the phase fit takes up.
+
 The model's tests include a second-order type-II loop with a closed-form crossover, step response and integrated
 noise.
 
