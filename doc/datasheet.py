@@ -28,7 +28,10 @@ SOURCES = {
             "search_kept", "search_kept_n6", "cross_slow_cold_search", "cross_slow_cold_search_n6",
             "duty_cycle",
             "lock_typical", "lock_corners", "power", "ref_spur", "static_phase_error", "model_agreement",
-            "relock_transistor", "holdover",
+            "relock_transistor", "holdover", "supply_step", "output_skew",
+            "ring_first_edge", "ring_start_antiphase", "cross_slow_cold_first_edge", "cross_slow_cold_start_antiphase",
+            "cross_fast_hot_first_edge", "cross_fast_hot_start_antiphase",
+            "vreg_regulation", "vreg_dropout", "vreg_startup", "vreg_noise", "vreg_power", "vreg_stable",
         ],
         "model": ["loop_bandwidth", "phase_margin", "jitter", "jitter_stretch", "relock"],
         "schematic": [

@@ -163,7 +163,7 @@ check the loop parameters and the measurements before the blocks existed. No row
 
 ## Notes on the results
 
-The figures below are from the CI run of c059aed that the README's results table names.
+The figures below are from the CI run of c059aed, before the ring moved onto its regulated rail.
 
 At tt the band search keeps band 11, which runs 4.3% slow at the vmid tap (band 12 runs 6.9% fast), so vctrl
 travels from 0.85 V to 1.00 V after the release. With the logic releasing the loop, the first phase error is the

@@ -9,6 +9,7 @@ Each block is one file, and the reason for each device size is given beside the 
 | cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss | Single-ended pump. Code k gives 2.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (19.8 to 70.6 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to one of five ladder taps (see [Control logic](logic.md#gain-tap-pair)) |
 | lpf | `spice/lpf.sp` | vctrl vss | 21 kΩ in series with 11 pF, 0.3 pF across |
 | vco | `spice/vco.sp`, drawn by `layout/vco.py` | vctrl band3 band2 band1 band0 en ibv outp outn vring vss | Two cross-coupled three-stage rings on the regulated rail vring, with the same devices on every node pair and couplers at all three stages. They are lightly starved from vctrl with a small floor mirrored from ibv and a pfet brake, and a 4-bit MIM band bank sits on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. A small local driver makes both enable phases from en, so en carries about 35 fF. en low stops it in antiphase (a0 held high, b0 low) with outp low, and outp and outn swing from 0 to vring |
+| vreg | `spice/vreg.sp` | en ibp vdd vss vring | Low-dropout regulator that makes the ring's rail at 6/7 of vdd from a filtered reference (see [Ring supply regulator](#ring-supply-regulator)) |
 | railkeep | `spice/railkeep.sp` | en vctrl vring vss | Load on vring while en is low that copies the running ring's current, so the ring's start is no load step for the regulator (see [Ring rail keeper](#ring-rail-keeper)) |
 | dcbuf | `spice/dcbuf.sp` | inp inn out vdd vss | Differential-to-CMOS converter into the link's clkbuf_16 |
 | div2 | `spice/div2.sp` | clk rst q qb vdd vss | Resettable TSPC divide-by-2. qb drives div34 |
