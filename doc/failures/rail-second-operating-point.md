@@ -7,7 +7,9 @@ point after the band bits change, and its solve ended on this state in spite of 
 `xvreg.vref` at 6/7 of vdd that the rail keeper's operating-point note added.
 
 The vreg bench's start-up from en reaches 1.62 V at ff_cold in 0.66 µs, and no run of the loop or standby bench
-showed the state. It is not known yet whether the regulator, loaded by the rail keeper near dropout, has a second
-stable state at about 0.87 V that a real part could power up into, or whether only the DC solve lands there. The
-next step is a transient from this operating point (does the rail leave it?) and a DC sweep of the loop's open
-loop around it. The duty_cycle row is listed in `signoff/pending` until then.
+showed the state. A development run of sample 11's own deck with an explicit `op` before its band-0 transient gave
+vring 1.6246 V, and a 400 ns transient from there ran the ring with the rail within 1.4 mV of it. So the state
+comes from the transient's own operating-point solve. The 23.5 ns of the CI run is too short to tell whether the
+regulator, loaded by the rail keeper near dropout, holds a second stable state at about 0.87 V that a real part
+could power up into. The next step is a long transient from that state and a DC sweep of the regulator's open loop
+around it. The duty_cycle row is listed in `signoff/pending` until then.
