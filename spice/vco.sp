@@ -81,7 +81,7 @@ XMdb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd
 * The stop state is antiphase, so the stage-0 pair agrees with the holders and only slows the first
 * transitions of a0 and b0 alike.
 XMxpa0 b0 a0 vring vring sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ about 25% of a ring stage, locks antiphase without stalling
-XMxna0 b0 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ half the pfet, same strength
+XMxna0 b0 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ 0.4 of the pfet, about its strength
 XMxpb0 a0 b0 vring vring sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ as XMxpa0
 XMxnb0 a0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ as XMxna0
 XMxpa1 b1 a1 vring vring sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ as XMxpa0
