@@ -31,7 +31,7 @@ FIRST_EDGE_CENTRE = 150.0   # ps, middle of the start window
 PROBE_SETTLE = 3e-9
 PROBE_PERIODS = 3
 PROBE_STEPS_PER_PERIOD = 20
-PROBE_PLAN = {7: (0.28e9, 1.0e9), TOP_BAND: (0.6e9, 1.6e9)}
+PROBE_PLAN = {7: (0.28e9, 1.0e9), TOP_BAND: (0.6e9, 1.75e9)}
 PROBE_AGAIN_LOW = 0.8    # margins about a band's first frequency when it ran outside its plan
 PROBE_AGAIN_HIGH = 1.25
 
@@ -69,7 +69,7 @@ def simulate(workdir, name, header, netlist, vdd, runs):
     bands = ", ".join(str(run[0]) for run in runs)
     print(f"duty: {name}, bands {bands}", file=sys.stderr, flush=True)
     before = os.times()
-    ngspice.run(deck.name, workdir, workdir / f"{name}.log")
+    ngspice.run(deck.name, workdir, workdir / f"{name}.log", prime_key=("vco", str(header), str(netlist)))
     after = os.times()
     print(f"duty: {name} took {after.children_user - before.children_user:.1f} s of ngspice CPU",
           file=sys.stderr, flush=True)

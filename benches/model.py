@@ -248,8 +248,8 @@ def restart_deck(cells, header, netlist, vdd, begin):
               cells.line("div34", "div34", clk="div2qb", rst="div_rst", sel="ratio", out="fb"), "Cw_fb fb 0 8f",
               f".ic v(vctrl)={begin.vlock:.4f} v(xlpf.vc1)={begin.vlock:.4f}",
               f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
-              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=10", "wrdata restart.txt v(ref) v(fb) v(div2q) v(outp)", ".endc", ".end"]
+              ".control", "set num_threads=1", ngspice.OP_BY_TRANSIENT, "run", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=10", "wrdata restart.txt v(ref) v(fb) v(div2q) v(outp)", ".endc", ".end"]
     return "\n".join(lines) + "\n", launch
 
 
@@ -295,8 +295,8 @@ def vreg_noise_deck(cells, header, netlist, vdd, load):
     lines = head("regulator noise", header, netlist, vdd)
     lines += ["* bias and regulator, the ring's mean current as the load, which is also the noise run's input",
               *static("bias_en", vdd), cells.bias(), cells.vreg(), f"Iring vring 0 dc {load:.6e} ac 1"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-               'echo "RESULT vring rail 0 $&v(vring)"', "noise v(vring) iring dec 10 1e3 1e9", "setplot previous",
+    control = [".control", "set num_threads=1", ngspice.OP_BY_TRANSIENT, "set wr_singlescale", "set wr_vecnames",
+               "op", 'echo "RESULT vring rail 0 $&v(vring)"', "noise v(vring) iring dec 10 1e3 1e9", "setplot previous",
                "wrdata vreg_noise.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 

@@ -133,7 +133,7 @@ def measure(workdir, header, netlist, vdd, band, vctrl, expected=0.8e9):
     (workdir / "rail.sp").write_text(text)
     print(f"rail: band {band} at vctrl {vctrl:.4f} V, rail {nominal_rail(vdd):.4f} V and +-{RAIL_STEP * 1e3:g} mV",
           file=sys.stderr, flush=True)
-    ngspice.run("rail.sp", workdir, workdir / "rail.log")
+    ngspice.run("rail.sp", workdir, workdir / "rail.log", prime_key=("rail", str(header), str(netlist)))
     return measure_files(workdir, files, vdd)
 
 

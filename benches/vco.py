@@ -78,12 +78,13 @@ Cw_outp outp 0 3f
 Cw_outn outn 0 3f
 .control
 set num_threads=1
+{optran}
 set wr_singlescale
 set wr_vecnames
 {points}
 .endc
 .end
-"""
+""".replace("{optran}", ngspice.OP_BY_TRANSIENT)
 
 
 def write_deck(path, header, netlist, vdd, points):
@@ -126,7 +127,7 @@ def simulate(workdir, name, header, netlist, vdd, points):
     longest = max(point[3] for point in points)
     print(f"vco: {name}, {len(points)} points of up to {longest * 1e9:.1f} ns",
           file=sys.stderr, flush=True)
-    ngspice.run(deck.name, workdir, workdir / f"{name}.log")
+    ngspice.run(deck.name, workdir, workdir / f"{name}.log", prime_key=("vco", str(header), str(netlist)))
     return [measure_point(workdir / point[2], vdd) for point in points]
 
 

@@ -52,12 +52,13 @@ XMload vring load_gate load_source 0 sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 
 Vload_sense load_source 0 0
 .control
 set num_threads=1
+{optran}
 set wr_singlescale
 set wr_vecnames
 {analyses}
 .endc
 .end
-"""
+""".replace("{optran}", ngspice.OP_BY_TRANSIENT)
 
 START_DECK = """\
 * holdpll {title}

@@ -11,14 +11,7 @@ Xcoremirror ncore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 
 * weak-inversion pair
 Xpairone ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W/L 40 keeps 1 uA in weak inversion, short to keep the gate small for a fast start
-Xpairk1 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K = 8, eight copies of the diode device
-Xpairk2 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K copy
-Xpairk3 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K copy
-Xpairk4 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K copy
-Xpairk5 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K copy
-Xpairk6 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K copy
-Xpairk7 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K copy
-Xpairk8 pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K copy
+Xpairk pcore ncore nsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8  $ K = 8, eight copies of the diode device; m for the simulator, mult for the mismatch of eight
 
 * PTAT resistor
 XRb1 nsrc rb12 vss sky130_fd_pr__res_high_po w=1.41 l=29.45  $ 7.1 kOhm segment of the filter width, ten set 1 uA
@@ -45,25 +38,11 @@ Xoffibp ibp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 Xoffibn ibn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the decoupled ibn down within 0.1 us
 
 * 8 uA into the ibn diode
-Xibnsource1 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight copies of the core diode give 8 x 1 uA
-Xibnsource2 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibnsource3 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibnsource4 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibnsource5 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibnsource6 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibnsource7 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibnsource8 ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibnsource ibn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ eight copies of the core diode give 8 x 1 uA; m for the simulator, mult for the mismatch of eight
 
 * 8 uA into the oscillator floor diode, its own leg from the core
 * Keep this leg apart from ibp and ibn, so that nothing the pump does reaches the oscillator's floor.
-Xibvsource1 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight copies of the core diode
-Xibvsource2 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibvsource3 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibvsource4 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibvsource5 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibvsource6 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibvsource7 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
-Xibvsource8 ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy
+Xibvsource ibv pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ eight copies of the core diode; m for the simulator, mult for the mismatch of eight
 Xibvdiode ibv ibv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ interface unit at 8 uA, as ibn
 Xoffibv ibv enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls ibv down when disabled
 

@@ -688,3 +688,51 @@ def test_tolerated_reversal_does_not_hide_other_errors(tmp_path, monkeypatch):
 def test_reversals_garbled_line_is_not_a_reversal():
     assert ngspice.reversals("Error: time reversal (abc->1e-9) in Icarus Shim VPI!\n") == []
     assert ngspice.reversals("") == []
+
+
+def test_prime_adds_operating_point(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider with a known operating point\nV1 a 0 1.8\nR1 a b 1k\nR2 b 0 2k\n"
+                    ".control\nset num_threads=1\nop\nprint v(b)\n.endc\n.end\n")
+    lines = ngspice.prime("divider.sp", tmp_path, tmp_path / "op.log")
+    text = deck.read_text()
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(a)=1.8 v(b)=1.2"] == lines[1:]
+    assert text.index(".nodeset") < text.index(".control")
+    output = ngspice.run("divider.sp", tmp_path, tmp_path / "run.log")
+    assert "v(b) = 1.2" in output
+
+
+def test_prime_needs_one_control_block(tmp_path):
+    (tmp_path / "none.sp").write_text("* no control\nV1 a 0 1\nR1 a 0 1k\n.end\n")
+    with pytest.raises(ValueError):
+        ngspice.prime("none.sp", tmp_path, tmp_path / "op.log")
+
+
+def test_operating_point_values(tmp_path):
+    path = write_text(tmp_path / "op.txt", "vring = 1.620165e+00\nxvco.a1 = -5.8e-04\nvdd#branch = -1.9e-03\n")
+    assert ngspice.operating_point(path) == {"vring": 1.620165, "xvco.a1": -5.8e-4}
+
+
+def test_operating_point_garbled(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.operating_point(write_text(tmp_path / "op.txt", "no values here\nvdd#branch = 1\n"))
+
+
+def test_prime_without_operating_point(tmp_path, capsys):
+    deck = tmp_path / "open.sp"
+    text = "* a deck whose operating point fails\nV1 a 0 1\nXbad a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    deck.write_text(text)
+    assert ngspice.prime("open.sp", tmp_path, tmp_path / "op.log") == []
+    assert deck.read_text() == text
+    assert "no operating point" in capsys.readouterr().err
+
+
+def test_run_primes_once_a_key(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "PRIMED", {})
+    text = "* divider\nV1 a 0 1.8\nR1 a b 1k\nR2 b 0 2k\n.control\nset num_threads=1\nop\nprint v(b)\n.endc\n.end\n"
+    for name in ("first.sp", "second.sp"):
+        (tmp_path / name).write_text(text)
+        assert "v(b) = 1.2" in ngspice.run(name, tmp_path, tmp_path / f"{name}.log", prime_key="divider")
+    assert (tmp_path / "first_op.sp").is_file() and not (tmp_path / "second_op.sp").exists()
+    assert ".nodeset v(a)=1.8 v(b)=1.2" in (tmp_path / "second.sp").read_text()
