@@ -32,7 +32,7 @@ FILTER_BAND = 1e8           # fit below five times the ripple pole, as the model
 # Supply step in lock, and the supply change in standby with the reference's filtered share of it
 STEP_EDGE = 16              # the step comes a quarter cycle after this edge, 16 cycles into the locked start
 STEP_BEFORE = 8             # cycles before the step that give the mean phase error
-STEP_CYCLES = 20            # cycles after the step for the excursion to peak and turn
+STEP_CYCLES = 12            # cycles after the step for the excursion to peak and turn, 5 to 7 in the runs
 SUPPLY_STEP = 10e-3
 SUPPLY_EDGE = 100e-12
 SUPPLY_CHANGE = 10e-3
@@ -46,7 +46,7 @@ STANDBY_EDGE = STEP_EDGE + STEP_CYCLES  # the write lands after the step's windo
 STANDBY_CYCLES = 22         # edges in STANDBY, at least 20
 RELOCK_EDGES = 100          # the reference stops this long after the exit even without a lock flag
 LOCKED_EDGES = 5            # locked cycles after the relock before the reference stops
-HOLDOVER = 250e-9           # run after the last reference edge
+HOLDOVER = 160e-9           # run after the last reference edge, past the lock flag's fall 10 cycles in
 ALIGN_EDGES = 3             # length of the run that finds the first feedback edge
 LOCK_COUNT = model.LOCK_CYCLES
 

@@ -98,10 +98,10 @@ filter at 125 °C, which give the droop of 100 µs of standby. The loop starts i
 logic preset to LOCKED, and a three-cycle run first places the reference on the first feedback edge.
 
 In the main run the IP supply steps by +10 mV with a 100 ps edge a quarter cycle after reference edge 16, while
-the logic's drivers and the link driver keep their own supplies. After 20 more cycles the logic takes a standby
+the logic's drivers and the link driver keep their own supplies. After 12 more cycles the logic takes a standby
 request through its APB port and stays in STANDBY for 22 reference edges, while a current in the bench moves vctrl
 by the droop. It leaves on the request's release and relocks. Five locked cycles after the lock flag, or 100 edges
-after the exit without it, the reference stops, and the run goes on for 250 ns.
+after the exit without it, the reference stops, and the run goes on for 160 ns.
 
 Four edges into standby the IP supply changes by another 10 mV over 20 ns, in the direction of the droop's
 frequency error (up when the leakage raises vctrl). The regulator's reference is 6/7 of vdd through a low-pass, so
