@@ -43,17 +43,25 @@ XMinref folda vref tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400
 XMinring foldb vring tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58  $ as XMinref
 XMcga mirror vcg folda vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ common gate, wide for a low vsg, so the fold sources stay saturated at 1.71 V
 XMcgb vint vcg foldb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as XMcga
-XMmirrordiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long, so its noise stays small against the pair's, wide enough for vint's range
-XMmirror vint mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1:1 with the mirror diode
+XMmirrordiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrow for a low gm and noise, short enough that its pole stays well above the crossover, wide enough for vint's range
+XMmirror vint mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 with the mirror diode
 XRz vint zc vss sky130_fd_pr__res_high_po w=0.35 l=4  $ about 5 kOhm, sets the proportional gain
 XCint vss zc vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=4 mult=4  $ four units of 5 pF of gate set 20 pF and the zero near 1.7 MHz
+
+* supply feedforward into the integrator
+* A vdd step raises the pass current through the pass device's output resistance, and only a new charge on XCint
+* takes it back. Without XCff the rail carries the error until the pair has integrated that charge, up to 0.4 mV
+* for about 50 ns after a 10 mV step. XCff puts the charge in at the step through the mirror, with the sign that lowers
+* vint. XCbal loads foldb alike, so the fold's common-mode currents still cancel at vint.
+XCff folda vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1 mult=1  $ 0.5 pF, sized on the rail's response to a 10 mV step at the three corners
+XCbal foldb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1 mult=1  $ as XCff, to vss
 XMintoff vint enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ empties vint while en is low
 
 * pass gate drive
 * The gate sits on a diode and a resistor to vdd, so it follows a fast vdd step and the pass holds its vgs.
-XMdrive gate vint vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ sinks the gate diode's and XRg's current, long for flicker
-XMgatediode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1:60 with the pass, at its length
-XRg vdd gate vss sky130_fd_pr__res_high_po w=0.35 l=68  $ about 80 kOhm to vdd, holds the gate pole up at light load
+XMdrive gate vint vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ sinks the gate diode's and XRg's current, long for flicker, narrow so the 1:80 gate keeps the loop's crossover
+XMgatediode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.3 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 1:80 with the pass, at its length, so its share of the pass current keeps the power within budget at ff_cold
+XRg vdd gate vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 120 kOhm to vdd, holds the gate pole up at light load, no lower so the drive keeps 0.2 V dropout at ff_cold
 XMoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the pass off while en is low
 
 * pass device

@@ -33,10 +33,12 @@ The reference is a divider of seven 257 kΩ xhigh_po units, whose 6/7 tap reache
 20 pF (about 120 µs). A pfet on en shorts the 6 MΩ while en is low, so `vref` is already settled when en rises. The
 divider draws about 1 µA and stays on while en is low. The error amplifier is a folded nfet pair (W = 200 µm, L = 2 µm,
 44 µA tail) whose output `vint` carries about 5 kΩ in series with 20 pF, a zero that gives the rail its DC accuracy
-without a second pole. `vint` drives an nfet that pulls the pass gate down against a 1:60 pfet diode and about 80 kΩ
-to vdd, so the gate follows a fast vdd step. The pass pfet is W = 300 µm, L = 0.3 µm. A 15 µA sink keeps the pass
-current off zero with the ring stopped, and 800 pF of nfet gate with 180 pF of MIM above it decouple vring and set
-the loop's dominant pole.
+without a second pole. `vint` drives an nfet that pulls the pass gate down against a 1:80 pfet diode and about
+120 kΩ to vdd, so the gate follows a fast vdd step. The pass pfet is W = 300 µm, L = 0.3 µm. A vdd step raises the
+pass current through the pass device's output resistance, and a 0.5 pF MIM from vdd to the fold's reference side
+puts the charge that corrects it into the integrator at the step, with a matching 0.5 pF on the other side to vss.
+A 15 µA sink keeps the pass current off zero with the ring stopped, and 800 pF of nfet gate with 180 pF of MIM above
+it decouple vring and set the loop's dominant pole.
 
 You should expect the following from the vreg bench, run on the schematic with `signoff sim` at each corner. The
 ring's full current is measured on band 15 at vctrl = 1.2 V with the oscillator itself, without wiring on the
