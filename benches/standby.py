@@ -32,7 +32,7 @@ FILTER_BAND = 1e8           # fit below five times the ripple pole, as the model
 # Supply step in lock, and the supply change in standby with the reference's filtered share of it
 STEP_EDGE = 16              # the step comes a quarter cycle after this edge, 16 cycles into the locked start
 STEP_BEFORE = 8             # cycles before the step that give the mean phase error
-STEP_CYCLES = 12            # cycles after the step for the excursion to peak and turn, 5 to 7 in the runs
+STEP_CYCLES = 20            # cycles after the step for the excursion to peak and turn
 SUPPLY_STEP = 10e-3
 SUPPLY_EDGE = 100e-12
 SUPPLY_CHANGE = 10e-3

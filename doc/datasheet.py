@@ -222,8 +222,10 @@ def load_config(signoff_dir, config):
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     specs = list(data.get("spec", []))
-    if "include" in data:
-        with open(signoff_dir.parent / data["include"], "rb") as handle:
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    for name in reversed(included):
+        with open(signoff_dir.parent / name, "rb") as handle:
             specs = list(tomllib.load(handle).get("spec", [])) + specs
     return specs
 

@@ -2,18 +2,17 @@
 
 .subckt railkeep en vctrl vring vss
 * Each part copies one part of the running ring, so that while en is low the keeper draws what the ring will
-* draw once en rises, at every corner and vctrl. The pull-up and direct copies are 7% wider than the ring's own
-* share, which brings the keeper within 30 uA of the ring on the locked bands, where it was 83 to 92 uA short.
+* draw once en rises, at every corner and vctrl.
 
 * enable inverter on vring
 XMinvp en_b en vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic size, en at vdd holds it off
 XMinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic size
 
 * pull-up copy, its own switch
-XMpull vss en vring vring sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.421 as=1.421 pd=10.38 ps=10.38  $ saturated at full vsg while en is low, about 0.6 mA at tt, tracks the ring's pfets
+XMpull vss en vring vring sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ saturated at full vsg while en is low, about 0.56 mA at tt, tracks the ring's pfets
 
 * direct pull-down copy
-XMdirect vring en_b vss vss sky130_fd_pr__nfet_01v8 w=1.87 l=0.15 ad=0.5423 as=0.5423 pd=4.32 ps=4.32  $ saturated at full vgs while en is low, about 0.63 mA at tt, tracks the ring's direct nfets
+XMdirect vring en_b vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08  $ saturated at full vgs while en is low, about 0.59 mA at tt, tracks the ring's direct nfets
 
 * tail copy on vctrl behind its switch
 XMtailsw tail_d en vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so the tail copy keeps its drain near vring

@@ -196,3 +196,18 @@ def test_logic_area_from_the_flow(case):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("flow: routed\ncell_area_um2 = 4321.5\nsetup_slack_ns = 1.2\n")
     assert "| 4321.5 µm² (`flow.cell_area_um2`) | flow |" in generate(case)
+
+
+def test_rows_of_every_included_file_in_order(tmp_path):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / "first.limits.toml").write_text('[[spec]]\nname = "a"\n[[spec]]\nname = "b"\n')
+    (signoff / "second.limits.toml").write_text('[[spec]]\nname = "c"\n')
+    (signoff / "top.toml").write_text('include = ["signoff/first.limits.toml", "signoff/second.limits.toml"]\n'
+                                      '[[spec]]\nname = "d"\n')
+    assert [row["name"] for row in datasheet.load_config(signoff, "top")] == ["a", "b", "c", "d"]
+    (signoff / "one.toml").write_text('include = "signoff/second.limits.toml"\n[[spec]]\nname = "e"\n')
+    assert [row["name"] for row in datasheet.load_config(signoff, "one")] == ["c", "e"]
+    (signoff / "broken.toml").write_text('include = ["signoff/absent.limits.toml"]\n')
+    with pytest.raises(OSError):
+        datasheet.load_config(signoff, "broken")

@@ -65,7 +65,7 @@ def test_supply_plan_steps_in_lock_and_changes_with_the_droop():
         before = loopdeck.logic_ref_edge(standby.STEP_EDGE - standby.STEP_BEFORE, seq)
         assert before > loopdeck.release_time(seq)
         assert supplied.step_time < loopdeck.logic_ref_edge(standby.STEP_EDGE + 1, seq)
-        assert loopdeck.logic_ref_edge(seq.standby_edge, seq) - supplied.step_time > 110e-9
+        assert loopdeck.logic_ref_edge(seq.standby_edge, seq) - supplied.step_time > 190e-9
         assert loopdeck.logic_ref_edge(seq.standby_edge + 1, seq) < supplied.change_begin
         assert supplied.change_end < loopdeck.logic_ref_edge(seq.release_edge, seq)
 

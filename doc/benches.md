@@ -20,6 +20,16 @@ prints the figures that the rows judge. You can run one bench at one corner with
 The oscillator is drawn, and every bench that holds it (vco, duty, model, standby and loop) simulates its extracted netlist
 (capacitance only), with the other blocks as schematics with estimated wire loads.
 
+## Operating points
+
+Every deck that holds the regulator and takes an operating point with en high sets ngspice's last fallback, a
+transient from the start, to 2 ms in 5 µs steps (`OP_BY_TRANSIENT` in `meas/ngspice.py`). Its default of 10 µs
+leaves the reference's 120 µs low-pass half charged, and the rail is then regulated to that
+(see [the failure note on the rail's operating point](failures/rail-second-operating-point.md)). The oscillator
+decks that run many analyses of one circuit (vco, duty and the rail gain) first take one operating point of their
+own circuit and start every analysis from its node voltages as `.nodeset` lines, which saves most of ngspice's
+gmin and source stepping in each analysis.
+
 ## Loop bench
 
 The loop starts as the product does, and the control logic itself runs it. The band is the logic's search on
@@ -51,7 +61,7 @@ Locked means all of the following:
 
 Power and spur are taken over the same 32 cycles. step_error_pct is the largest difference between the
 transistors' and the model's phase error, cycle by cycle from the release, as a share of the 2 ns step, with the
-model's first error matched to the transistors'.
+model's first error matched to the transistors'. The plot is from the CI run of b8802e7.
 
 ![Lock at tt](plots/lock_tt.png)
 
@@ -98,7 +108,7 @@ filter at 125 °C, which give the droop of 100 µs of standby. The loop starts i
 logic preset to LOCKED, and a three-cycle run first places the reference on the first feedback edge.
 
 In the main run the IP supply steps by +10 mV with a 100 ps edge a quarter cycle after reference edge 16, while
-the logic's drivers and the link driver keep their own supplies. After 12 more cycles the logic takes a standby
+the logic's drivers and the link driver keep their own supplies. After 20 more cycles the logic takes a standby
 request through its APB port and stays in STANDBY for 22 reference edges, while a current in the bench moves vctrl
 by the droop. It leaves on the request's release and relocks. Five locked cycles after the lock flag, or 100 edges
 after the exit without it, the reference stops, and the run goes on for 160 ns.

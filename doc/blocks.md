@@ -40,31 +40,30 @@ puts the charge that corrects it into the integrator at the step, with a matchin
 A 15 µA sink keeps the pass current off zero with the ring stopped, and 800 pF of nfet gate with 180 pF of MIM above
 it decouple vring and set the loop's dominant pole.
 
-You should expect the following from the vreg bench, run on the schematic with `signoff sim` at each corner. The
-ring's full current is measured on band 15 at vctrl = 1.2 V with the oscillator itself, without wiring on the
-ring. PSRR is vring over vdd, and noise is the output density of vring.
+You should expect the following from the vreg bench, run on the schematic with `signoff sim` at each corner
+(development runs of the built tree). The ring's full current is measured on band 15 at vctrl = 1.2 V with the
+oscillator itself, without wiring on the ring. PSRR is vring over vdd, and noise is the output density of vring.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
-| ring's full current (mA) | 1.12 | 1.45 | 1.96 |
-| dropout (V), row ≤ 0.2 | 0.163 | 0.184 | 0.199 |
+| ring's full current (mA) | 1.10 | 1.43 | 1.93 |
+| dropout (V), row ≤ 0.2 | 0.161 | 0.183 | 0.198 |
 | headroom at the corner's vdd (V) | 0.244 | 0.257 | 0.270 |
-| load regulation, no load to full (mV) | 0.21 | 0.09 | 0.08 |
+| load regulation, no load to full (mV) | 0.31 | 0.10 | 0.09 |
 | line regulation (%/V) | 85.7 | 85.7 | 85.7 |
-| PSRR at 100 kHz, 1 MHz, 10 MHz (dB) | -41.3, -37.5, -23.4 | -39.7, -40.2, -21.8 | -38.1, -41.8, -21.2 |
-| PSRR worst from 100 kHz to 10 MHz (dB) | -21.8 | -21.6 | -21.2 |
-| noise, largest from 100 kHz to 50 MHz (nV/√Hz), row ≤ 20 | 24.6 | 19.5 | 16.4 |
-| noise at 1 MHz (nV/√Hz) | 19.2 | 15.1 | 12.2 |
-| start-up from en (µs), row ≤ 2.5 | 0.70 | 0.68 | 0.66 |
-| own power at full load (mW), row ≤ 0.3 | 0.267 | 0.276 | 0.309 |
-| ripple under the ring, worst band (mV) | 0.053 | 0.050 | 0.046 |
+| PSRR at 100 kHz, 1 MHz, 10 MHz (dB) | -40.5, -47.6, -33.6 | -39.1, -52.8, -34.5 | -37.7, -52.6, -34.3 |
+| PSRR worst from 100 kHz to 10 MHz (dB) | -33.5 | -34.5 | -34.3 |
+| noise, largest from 100 kHz to 50 MHz (nV/√Hz), row ≤ 20 | 23.9 | 19.0 | 16.8 |
+| noise at 1 MHz (nV/√Hz) | 19.2 | 15.1 | 12.3 |
+| start-up from en (µs), row ≤ 2.5 | 0.71 | 0.71 | 0.68 |
+| own power at full load (mW), row ≤ 0.3 | 0.249 | 0.253 | 0.278 |
+| ripple under the ring, worst band (mV) | 0.074 | 0.071 | 0.068 |
 | band cases not settled, row 0 | 0 | 0 | 0 |
 
-Two rows are missed. At ss_hot the noise is above its budget: the flat part (about 19 nV/√Hz at 1 MHz) is the
-pair's and the fold sources' noise, and the peak near 5 to 8 MHz is the loop's crossover. At ff_cold the ring draws
-1.96 mA, and the pass gate's diode, which carries 1/60 of it, brings the regulator's own power to 0.309 mW. Above the
-crossover the rejection of vdd is set by the pass device's output conductance against the decoupling, about -22 dB
-at 10 MHz.
+One row is missed. At ss_hot the noise is above its budget: the flat part (about 19 nV/√Hz at 1 MHz) is mostly
+the pair's, and the peak near 4 MHz is the loop's crossover. The 1:80 gate diode keeps the regulator's own power
+within its budget at ff_cold, where the ring draws 1.93 mA. The line regulation is the reference's 6/7 of vdd,
+which the 120 µs low-pass keeps off the rail at the frequencies of supply ripple.
 
 ## Ring rail keeper
 

@@ -1,12 +1,13 @@
 # Crossings
 
-With the ring on its regulated rail, the crossing rows of the CI run of 18434a5 (extracted oscillator) give the
-following. The rest of this page is from the design before the regulated rail.
+With the ring on its regulated rail, the crossing rows give the following (extracted oscillator). Slow and cold
+comes from the vco bench's development run of the built tree and the CI run of b8802e7 for the start and the
+search, fast and hot from the CI run of b8802e7. The rest of this page is from the design before the regulated rail.
 
 | Crossing | Range | Overlap | Slowest, fastest band at vmid | Kvco/f | First edge, start skew | Band search |
 |---|---|---|---|---|---|---|
-| Slow and cold (ss_hot at −40 °C) | 0.224 to 0.843 GHz | 12.1% | 0.236, 0.774 GHz | 23.4 %/V | 918 ps, −35.0 ps | kept at both ratios, the fast edge cannot lock |
-| Fast and hot (ff_cold at 125 °C, 1.71 V) | 0.479 to 1.406 GHz | 36.8% | 0.523, 1.334 GHz | 17.3 %/V | 635 ps, +21.3 ps | |
+| Slow and cold (ss_hot at −40 °C) | 0.224 to 0.843 GHz | 12.1% | 0.236, 0.773 GHz | 23.4 %/V | 918 ps, −35.2 ps | kept at both ratios, the fast edge cannot lock |
+| Fast and hot (ff_cold at 125 °C, 1.71 V) | 0.480 to 1.407 GHz | 36.8% | 0.523, 1.335 GHz | 21.6 %/V | 635 ps, +21.3 ps | |
 
 Each block bench was run once outside CI at the four crossings that the supply and temperature ranges allow.
 Slow and cold is ss at −40 °C and 1.71 V with resistors and capacitors high, and fast and hot is ff at 125 °C and

@@ -46,27 +46,33 @@ XMinring's gate.
 | a separate 1:4 nfet mirror from a 1 µA diode, fed by a MIM from vdd, into vint | peak 0.11 to 0.30 mV | -5.5 mV offset at no load, 39 nV/√Hz at 100 kHz from the small devices' flicker | no |
 | 0.5 pF MIM from vdd to folda and from foldb to vss, mirror at W = 4 µm, L = 6 µm (was 6 and 8), 1:80 gate diode, XMdrive at W = 12 µm | peak 0.11 to 0.13 mV, 2.9 to 4.3 pV·s in 100 ns at the three corners, PSRR -33 to -35 dB; ring deck within ±0.09 mV, ring 8.4 ps ahead at 75 ns | margin 50°, noise 23.7 nV/√Hz | yes |
 | XRg at about 120 kΩ (was 80 kΩ), as the 1:80 diode and the narrower XMdrive had lifted the dropout at ff_cold to 0.2012 V | dropout 0.1989 V at ff_cold (kit nfet at 1.94 mA) | margin 50°; 30° at 50 µA, where the base design had 33° | yes |
-| Rail keeper's pull-up and direct copies 7% wider | at the standby bench's locked bands (11 at 0.857 V, 14 at 0.712 V, 6 at 0.887 V) the keeper is 2, 26 and -30 µA from the ring instead of 87, 92 and 83 µA short; the start's dip 0.15, 0.69 and 0 mV instead of 1.78, 2.37 and 1.43 mV | | yes |
+| Rail keeper's pull-up and direct copies 7% wider | at the standby bench's locked bands (11 at 0.857 V, 14 at 0.712 V, 6 at 0.887 V) the keeper is 2, 26 and -30 µA from the ring instead of 87, 92 and 83 µA short; the start's dip 0.15, 0.69 and 0 mV instead of 1.78, 2.37 and 1.43 mV; standby bench 17.9, 22.9 and 35.8 ps | the vco bench slow and cold (CI run of b8802e7) stops on band 0 at 1.20 V still settling (0.2659 then 0.2686 GHz), where the wider keeper draws more than the slow ring | no |
 
 ## Fix
 
 XCff, 0.5 pF of MIM from vdd to folda, puts the integrator's new charge in through the mirror at the step, with
 the sign that lowers vint, so the rail no longer has to carry the error while the pair integrates it. XCbal, the
 same MIM from foldb to vss, keeps the fold's two sides alike for common-mode currents. The mirror is now W = 4 µm,
-L = 6 µm, whose pole sits well above the crossover and whose lower transconductance also lowers its noise. The
-rail keeper's pull-up and direct copies are 7% wider, so the ring's start in the locked start and at the standby
-exit is a much smaller load step. The standby and vreg bench figures of this design are below.
+L = 6 µm, whose pole sits well above the crossover and whose lower transconductance also lowers its noise.
+
+The wider rail keeper is not kept. It matched the keeper to the ring on the locked bands, but it draws more than
+the ring on band 0, whose capacitors slow the ring, and slow and cold the rail then settled too slowly after the
+start for the vco bench's check. A band count taken while the ring still drifts by 1% would mislead the band
+search, so the keeper stays at the sizes that match the ring over all bands. The figures of the built design are
+below, from `signoff sim` at each corner with the extracted oscillator.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| `supply_step_ps`, row ≤ 20 | 17.9 | 22.9 | 35.8 | standby bench, extracted oscillator, signoff sim at each corner |
-| `supply_step_drift_ps` | 23.6 | 45.1 | 30.5 | as above |
-| `relock_us`, row ≤ 1 | 0.180 | 0.190 | 0.360 | as above |
-| `holdover_mv`, row ≤ 20 | 13.9 | 10.6 | 11.4 | as above |
-| PSRR worst from 100 kHz to 10 MHz (dB), was -21.7, -21.9, -21.2 | -34.5 | -33.5 | -34.3 | vreg bench, regulator schematic, signoff sim at each corner |
+| `supply_step_ps`, row ≤ 20 | 45.0 | 58.4 | 13.7 | standby bench |
+| `supply_step_drift_ps` | -16.3 | 1.3 | -2.4 | standby bench |
+| `relock_us`, row ≤ 1 | 0.180 | 0.190 | 0.380 | standby bench |
+| `holdover_mv`, row ≤ 20 | 14.1 | 8.7 | 7.0 | standby bench |
+| PSRR worst from 100 kHz to 10 MHz (dB), was -21.7, -21.9, -21.2 | -34.5 | -33.5 | -34.3 | vreg bench, regulator schematic |
 
-The row is met at tt. At ss_hot it is still missed, and at ff_cold the figure got worse than the 27.0 ps of
-18434a5. The rail now hardly moves: at tt vring stays within 0.4 mV from the locked start to the step, and the
+The row is still missed at every corner. With the wider keeper it was met at tt (17.9 ps) and came to 22.9 ps at
+ss_hot and 35.8 ps at ff_cold, so most of what is left comes from the locked start, not from the step. The
+paragraph below was written from the runs with the wider keeper.
+The rail now hardly moves: at tt vring stays within 0.4 mV from the locked start to the step, and the
 step itself moves the phase error by only about 4 ps. What is left is the locked start. In the first two
 reference cycles vctrl rises by 7 mV at tt and 26 mV at ss_hot, the ring runs fast and the phase error reaches
 -77, -144 and -68 ps at edge 5 (tt, ss_hot, ff_cold). It has not settled by the step at edge 16, so the
