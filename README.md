@@ -187,7 +187,7 @@ duty, vreg, model, standby and loop benches simulate the extracted oscillator.
 | logic | 121 s | | | | 3 min |
 | flow (OpenROAD, one core) | 808 s | | | | 10 min |
 
-The whole `.ci/run` took 3,305 s (55 minutes): 2,439 s of benches in the holdpll configuration, 796 s for its six
+A clean-clone `.ci/run` of 792bae8, the built tree, exited 0 in 3,536 s (59 minutes), with 2,516 s of benches and 916 s of faults. The one of b8802e7 took 3,305 s (55 minutes): 2,439 s of benches in the holdpll configuration, 796 s for its six
 faults (the swapped-pump fault reruns the loop bench at tt, 792 s), and under a minute each for the set-up, the unit
 tests and the vco configuration. The standby bench of the built tree runs 80 ns longer a corner than in that run,
 for its 20-cycle window after the supply step. signoff starts the runs in the order of the rows of the locked
