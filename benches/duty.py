@@ -60,7 +60,7 @@ def write_deck(path, header, netlist, vdd, runs):
     Path(path).write_text(vco.DECK.format(
         title="output duty bench", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
         enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}",
-        vctrl=f"{VMID_SHARE * vdd:.6g}", points="\n".join(lines)))
+        vctrl=f"{VMID_SHARE * vdd:.6g}", trims=vco.trim_block(), points="\n".join(lines)))
 
 
 def simulate(workdir, name, header, netlist, vdd, runs):

@@ -80,7 +80,7 @@ def settle(args):
     say(f"band {start.band}, pump code {start.code}, vmid tap {model.tap_voltage('mid', vdd):.3f} V")
 
     # Run the loop from the preset for as long as the model says it needs
-    seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=RATIO, pair=start.pair)
+    seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=RATIO, pair=start.pair, trim=start.trim)
     seq.stop, predicted = run_length(fit, seq, vdd)
     found, rail = power_branches(args.netlist)
     saved = sorted({f"v({rail})"} | {vector for branches in found.values() for branch in branches

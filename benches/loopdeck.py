@@ -37,6 +37,7 @@ class Sequence:
     """One loop run: codes, start, the reference's phase step and what the host does, in seconds and edges."""
     band: int
     icp: int
+    trim: int = product.model.TRIM_SEARCH_CODE
     ratio: int = 8
     pair: tuple = ("low", "high")   # GAIN's tap pair
     ref_late: float = 2e-9      # reference phase step after the release edge
@@ -245,6 +246,9 @@ def write_logic_deck(path, header, netlist, seq, vdd, extra_saved=()):
         *_reference(seq, vdd),
         "",
         *_logic(seq, vdd, vvp),
+        "",
+        "* rail trim code from the fine search, held by the logic's register",
+        *product.trim_sources(seq.trim, vdd),
         "",
     ]
     if seq.locked:

@@ -101,8 +101,14 @@ class Cells:
     def bias(self, name="bias"):
         return self.line(name, "bias", en="bias_en", ibp="ibp", ibn="ibn", ibv="ibv")
 
-    def vreg(self, name="vreg"):
-        return self.line(name, "vreg", en="bias_en", ibp="ibp", vring="vring")
+    def vreg(self, name="vreg", code=model.TRIM_SEARCH_CODE, vdd=None):
+        """The regulator with its trim code, whose static sources need vdd; without it the trim nodes are left to
+        the deck."""
+        trims = {port: port for port in self.ports["vreg"] if port.startswith("trim")}
+        line = self.line(name, "vreg", en="bias_en", ibp="ibp", vring="vring", **trims)
+        if vdd is None:
+            return line
+        return "\n".join([line, *product.trim_sources(code, vdd)])
 
     def keep(self, name="keep", vctrl="vctrl", enable="vco_en"):
         return self.line(name, "railkeep", en=enable, vctrl=vctrl, vring="vring")
@@ -158,7 +164,7 @@ def held_pump(cells, header, netlist, vdd, title, begin):
     """Bias and the pump on a held vctrl, with the stopped oscillator on it."""
     lines = head(title, header, netlist, vdd)
     lines += ["* bias and the pump on a held vctrl, with the stopped oscillator on it",
-              cells.bias(), cells.vreg(), cells.keep(), *static("bias_en", vdd), *static("vco_en", 0.0),
+              cells.bias(), cells.vreg(vdd=vdd), cells.keep(), *static("bias_en", vdd), *static("vco_en", 0.0),
               cells.cpump("cp", "vctrl"), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
               *band_levels(begin.band, vdd), rail_nodeset(vdd)]
     for name in ("up", "upb", "dn", "dnb", "cp_en", "pre", "pre_sel2", "pre_sel1", "pre_sel0"):
@@ -241,7 +247,7 @@ def restart_deck(cells, header, netlist, vdd, begin):
                   f"X{name}_buf {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
     lines += ["", "* oscillator on the filter, divider and loads", *static("bias_en", vdd),
               *static("ratio", vdd if begin.ratio == 8 else 0.0), *band_levels(begin.band, vdd),
-              cells.bias(), cells.vreg(), cells.keep(), rail_nodeset(vdd),
+              cells.bias(), cells.vreg(vdd=vdd), cells.keep(), rail_nodeset(vdd),
               cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
               cells.line("lpf", "lpf", vctrl="vctrl"), "Cw_vctrl vctrl 0 10f",
               *cells.output_loads("outp", "outn", "div_rst"),
@@ -294,7 +300,7 @@ def vreg_noise_deck(cells, header, netlist, vdd, load):
     """Regulator's output noise with its rail loaded by the running ring's mean current."""
     lines = head("regulator noise", header, netlist, vdd)
     lines += ["* bias and regulator, the ring's mean current as the load, which is also the noise run's input",
-              *static("bias_en", vdd), cells.bias(), cells.vreg(), f"Iring vring 0 dc {load:.6e} ac 1"]
+              *static("bias_en", vdd), cells.bias(), cells.vreg(vdd=vdd), f"Iring vring 0 dc {load:.6e} ac 1"]
     control = [".control", "set num_threads=1", ngspice.OP_BY_TRANSIENT, "set wr_singlescale", "set wr_vecnames",
                "op", 'echo "RESULT vring rail 0 $&v(vring)"', "noise v(vring) iring dec 10 1e3 1e9", "setplot previous",
                "wrdata vreg_noise.txt onoise_spectrum", ".endc", ".end"]

@@ -76,6 +76,7 @@ def droop_deck(header, netlist, vdd, start):
     levels.update({port: vdd if start.code >> int(port[3:]) & 1 else 0.0
                    for port in ports["cpump"] if re.fullmatch(r"icp\d", port)})
     levels.update({f"band{bit}": vdd if start.band >> bit & 1 else 0.0 for bit in range(4)})
+    levels.update(product.trim_levels(start.trim, vdd))
 
     def nodes(cell, **names):
         table = {port: port for port in ports[cell]}
@@ -122,13 +123,14 @@ def droop_inputs(workdir, header, netlist, vdd, start):
 
 # Reference of the ring's regulator
 
-def reference_deck(header, netlist, vdd):
+def reference_deck(header, netlist, vdd, trim=model.TRIM_SEARCH_CODE):
     """Bias and regulator with en high: the reference's fraction of vdd, then its node's admittance (AC)."""
     ports = {cell: product.subckt_ports(netlist, cell) for cell in ("bias", "vreg")}
     nodes = {cell: {**{port: port for port in ports[cell]}, "vss": "0", "en": "bias_en"} for cell in ports}
     lines = ["* holdpll standby bench, reference of the ring's regulator", f'.include "{Path(header).resolve()}"',
              f'.include "{Path(netlist).resolve()}"', "", "* supply, enable through a register's resistance",
              f"Vdd vdd 0 {vdd:g}", f"Vbias_en_src bias_en_src 0 {vdd:g}", "Rbias_en_out bias_en_src bias_en 1k",
+             *product.trim_sources(trim, vdd),
              "", "* bias and regulator, the rail loaded as the running ring loads it",
              product.instance("bias", "bias", ports["bias"], nodes["bias"]),
              product.instance("vreg", "vreg", ports["vreg"], nodes["vreg"]),
@@ -209,7 +211,7 @@ def with_supply(path, plan, vdd):
 def plan(start):
     """Sequence of the locked start, the host's standby write and release, relock and reference stop."""
     release = STANDBY_EDGE + STANDBY_CYCLES - 1
-    seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=start.ratio, pair=tuple(start.pair),
+    seq = loopdeck.Sequence(band=start.band, icp=start.code, ratio=start.ratio, pair=tuple(start.pair), trim=start.trim,
                             ref_late=0.0, locked=True,
                             vlock=start.vlock, standby_edge=STANDBY_EDGE, release_edge=release,
                             stop_locked_edges=LOCKED_EDGES, stop_edge=release + 2 + RELOCK_EDGES,

@@ -42,6 +42,7 @@ class Start:
     pair: tuple = ("low", "high")                     # taps GAIN counts on
     curve: list = field(default_factory=list)         # (vctrl, Hz) of the kept band across the window
     step_counts: float = 0.0                          # largest band step at vmid, in SEARCH counts
+    trim: int = model.TRIM_SEARCH_CODE                # rail trim code that the fine search keeps
 
     @property
     def tuning(self):
@@ -69,6 +70,23 @@ def subckt_ports(netlist, cell):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return [word for word in words[2:] if "=" not in word]
     raise ValueError(f"{netlist}: no .subckt {cell}")
+
+
+def trim_levels(code, vdd):
+    """Level of each trim port of the regulator for a trim code, and trim_fast low."""
+    if not 0 <= int(code) < 1 << model.TRIM_BITS:
+        raise ValueError(f"trim code {code} is outside 0 to {(1 << model.TRIM_BITS) - 1}")
+    levels = {f"trim{bit}": vdd if int(code) >> bit & 1 else 0.0 for bit in reversed(range(model.TRIM_BITS))}
+    levels["trim_fast"] = 0.0
+    return levels
+
+
+def trim_sources(code, vdd):
+    """Static trim code through the output resistance of a register."""
+    lines = []
+    for name, level in trim_levels(code, vdd).items():
+        lines += [f"V{name}_src {name}_src 0 {level:g}", f"R{name}_out {name}_src {name} 1k"]
+    return lines
 
 
 def instance(name, cell, ports, nodes):

@@ -14,6 +14,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import cli, rail  # noqa: E402
+from benches import start as product  # noqa: E402
+from model import holdpll_model as model  # noqa: E402
 from meas import edges, ngspice, plots, tuning, waves  # noqa: E402
 
 VPOINTS = [0.50, 0.675, 0.85, 1.025, 1.20]
@@ -63,10 +65,11 @@ Rband1 band1_in band1 1k
 Rband0 band0_in band0 1k
 Xbuf_en enable_in 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
 Vvctrl vctrl 0 {vctrl}
+{trims}
 
 * oscillator, buffer and loads, with a matching div2 on outn
 Xbias bias_en ibp ibn ibv vdd 0 bias
-Xvreg bias_en ibp vdd 0 vring vreg
+Xvreg bias_en ibp trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast vdd 0 vring vreg
 Xkeep vco_en vctrl vring 0 railkeep
 Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vring 0 vco
 Xdcbuf outp outn dcout vdd 0 dcbuf
@@ -87,6 +90,15 @@ set wr_vecnames
 """.replace("{optran}", ngspice.OP_BY_TRANSIENT)
 
 
+def trim_block(code=model.TRIM_SEARCH_CODE):
+    """Static sources of the regulator's trim code, for the deck's trims field."""
+    levels = product.trim_levels(code, 1.0)
+    lines = []
+    for name, level in levels.items():
+        lines += [f"V{name}_src {name}_src 0 {'{vdd}' if level else '0'}", f"R{name}_out {name}_src {name} 1k"]
+    return "\n".join(lines)
+
+
 def write_deck(path, header, netlist, vdd, points):
     """Write one deck that runs each (band, vctrl, file, stop, step) point in turn."""
     lines = []
@@ -100,7 +112,7 @@ def write_deck(path, header, netlist, vdd, points):
         lines.append("destroy all")
     Path(path).write_text(DECK.format(
         title="vco tuning bench", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-        enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}", vctrl="0.85",
+        enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}", vctrl="0.85", trims=trim_block(),
         points="\n".join(lines)))
 
 

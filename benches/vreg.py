@@ -44,7 +44,8 @@ Vbias_feed vdd vdd_bias 0
 Vhigh bias_en_in 0 {vdd}
 Rbias_en bias_en_in bias_en 1k
 Xbias bias_en ibp ibn ibv vdd_bias 0 bias
-Xvreg bias_en ibp vdd 0 vring vreg
+Xvreg bias_en ibp trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast vdd 0 vring vreg
+{trims}
 
 * kit-device load, its current sensed in the ground leg
 Vgate load_gate 0 0
@@ -70,7 +71,8 @@ Vdd vdd 0 {vdd}
 Venable bias_en_in 0 PWL(0 0 {start:g} 0 {edge:g} {vdd})
 Rbias_en bias_en_in bias_en 1k
 Xbias bias_en ibp ibn ibv vdd 0 bias
-Xvreg bias_en ibp vdd 0 vring vreg
+Xvreg bias_en ibp trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast vdd 0 vring vreg
+{trims}
 Vgate load_gate 0 {gate:.5f}
 XMload vring load_gate load_source 0 sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Vload_sense load_source 0 0
@@ -110,7 +112,7 @@ def ring_cases(workdir, args):
     run_deck(workdir, "ring", vco.DECK.format(
         title="vreg ring bench", header=Path(args.header).resolve(), netlist=Path(args.netlist).resolve(),
         enable_at=f"{RING_START:g}", enable_edge=f"{RING_START + 50e-12:g}", vctrl="0.85",
-        points="\n".join(lines)))
+        trims=vco.trim_block(), points="\n".join(lines)))
 
     results = {}
     for band, vctrl, _ in CASES:
@@ -135,7 +137,7 @@ def ring_cases(workdir, args):
 
 def load_sweep(workdir, args):
     """vring, load current and supply currents against the load's gate, with a check of the no-load rail."""
-    run_deck(workdir, "load", DC_DECK.format(
+    run_deck(workdir, "load", DC_DECK.format(trims=vco.trim_block(),
         title="vreg load sweep", header=Path(args.header).resolve(), netlist=Path(args.netlist).resolve(),
         vdd=args.vdd,
         analyses=f"save vring i(vload_sense) i(vdd) i(vbias_feed) {PASS_CURRENT}\ndc vgate 0 1.0 0.004\n"
@@ -175,10 +177,10 @@ def dc_figures(workdir, args, load, ring_current):
         "let psrr = db(v(vring))",
         "wrdata psrr.txt psrr",
     ]
-    run_deck(workdir, "small", DC_DECK.format(
+    run_deck(workdir, "small", DC_DECK.format(trims=vco.trim_block(),
         title="vreg line, dropout and PSRR", header=Path(args.header).resolve(),
         netlist=Path(args.netlist).resolve(), vdd=vdd, analyses="\n".join(analyses)))
-    run_deck(workdir, "noise", DC_DECK.format(
+    run_deck(workdir, "noise", DC_DECK.format(trims=vco.trim_block(),
         title="vreg noise", header=Path(args.header).resolve(), netlist=Path(args.netlist).resolve(), vdd=vdd,
         analyses=f"alter vgate dc = {at_full:.5f}\nnoise v(vring) vdd dec 40 1e4 1e8\nsetplot previous\n"
                  "wrdata noise.txt onoise_spectrum"))
@@ -205,7 +207,7 @@ def dc_figures(workdir, args, load, ring_current):
 
 
 def startup(workdir, args, gate):
-    run_deck(workdir, "start", START_DECK.format(
+    run_deck(workdir, "start", START_DECK.format(trims=vco.trim_block(),
         title="vreg start-up", header=Path(args.header).resolve(), netlist=Path(args.netlist).resolve(),
         vdd=args.vdd, start=START_AT, edge=START_AT + 50e-12, gate=gate, stop=START_STOP))
     wave = waves.read_wrdata(workdir / "start.txt")

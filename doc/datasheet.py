@@ -62,6 +62,8 @@ ANALOG_PORTS = {
     "icp": ("input", "Pump current code"),
     "ratio": ("input", "Feedback ratio, high divides by 8 and low by 6"),
     "band": ("input", "Oscillator band, band 15 is the fastest"),
+    "trim": ("input", "Ring rail trim code, a higher code a higher rail and a faster ring"),
+    "trim_fast": ("input", "Bypasses the low-pass of the rail's reference while the fine search runs"),
     "clk_out": ("output", "0.6 or 0.8 GHz clock into the link's clkbuf_16"),
     "fb": ("output", "100 MHz feedback from div34"),
     "slip": ("output", "High for a reference cycle whose phase error leaves the lock window"),

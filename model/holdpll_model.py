@@ -18,6 +18,10 @@ CAL_TOLERANCE = 20 / 256
 FAST_PULL_COUNTS = 12  # slow and cold the window lowers a band by only 12.6 counts
 BIAS_UNIT_NOMINAL = 8e-6
 
+# Fine trim of the ring rail's reference: the band search runs at the middle code, a higher code a higher rail
+TRIM_BITS = 8
+TRIM_SEARCH_CODE = 1 << (TRIM_BITS - 1)
+
 # Pump ladder: segment k >> 2 steps by 1.4, fine code k & 3 by a tenth of the segment
 PUMP_RATIO = tuple(2.5 * 1.4 ** (k >> 2) * (1 + 0.1 * (k & 3)) for k in range(16))
 

@@ -1,6 +1,7 @@
 * holdpll top level
 .subckt holdpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0
-+ ratio band3 band2 band1 band0 lock clk_out fb slip hold vdd vss
++ ratio band3 band2 band1 band0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast lock clk_out fb slip
++ hold vdd vss
 
 * bias
 Xbias bias_en ibp ibn ibv vdd vss bias
@@ -11,7 +12,7 @@ Xcp up upb dn dnb cp_en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp i
 Xlpf vctrl vss lpf
 
 * ring rail, oscillator and output buffer
-Xvreg bias_en ibp vdd vss vring vreg
+Xvreg bias_en ibp trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast vdd vss vring vreg
 * The keeper carries the ring's current on vring while vco_en is low, so the ring's start is no load step.
 Xkeep vco_en vctrl vring vss railkeep
 Xvco vctrl band3 band2 band1 band0 vco_en ibv outp outn vring vss vco

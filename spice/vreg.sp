@@ -1,5 +1,5 @@
 * holdpll ring supply regulator
-.subckt vreg en ibp vdd vss vring
+.subckt vreg en ibp trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast vdd vss vring
 
 * enable inverter
 XMeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic size

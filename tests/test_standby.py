@@ -14,7 +14,7 @@ from benches import loopdeck, standby  # noqa: E402
 
 
 def fake_start():
-    return SimpleNamespace(band=11, code=7, vlock=0.83, ratio=8, pair=("bottom", "mid"), cal_fail=False)
+    return SimpleNamespace(band=11, code=7, vlock=0.83, ratio=8, pair=("bottom", "mid"), cal_fail=False, trim=128)
 
 
 def test_header_at_replaces_the_one_temperature(tmp_path):
