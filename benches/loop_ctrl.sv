@@ -4,6 +4,7 @@
 module loop_ctrl #(
     parameter logic [3:0] BAND = 4'd8,
     parameter logic [3:0] ICP = 4'd4,
+    parameter logic [7:0] TRIM = 8'd128,
     parameter logic RATIO_EIGHT = 1'b1,
     parameter logic [1:0] GAIN_PAIR = 2'd0,
     parameter int LOGIC_DELAY_PS = 300,
@@ -15,7 +16,7 @@ module loop_ctrl #(
     parameter int HOLDOVER_PS = 0
 ) (
     input  logic [3:0]  in,
-    output logic [20:0] out
+    output logic [29:0] out
 );
 
   // Bridge bits, first ngspice node first
@@ -25,6 +26,8 @@ module loop_ctrl #(
   logic       bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, ratio, lock, cal_fail;
   logic [2:0] pre_sel;
   logic [3:0] band, icp;
+  logic [7:0] trim;
+  logic       trim_fast;
   logic [7:0] prdata;
   logic       pready;
   logic       rst_n = 1'b1;
@@ -42,7 +45,7 @@ module loop_ctrl #(
       .prdata(prdata), .pready(pready),
       .bias_en(bias_en), .vco_en(vco_en), .cp_en(cp_en), .pfd_rst(pfd_rst), .div_rst(div_rst),
       .pre(pre), .pre_sel(pre_sel), .band(band), .icp(icp), .ratio(ratio),
-      .lock(lock), .cal_fail(cal_fail)
+      .lock(lock), .cal_fail(cal_fail), .trim(trim), .trim_fast(trim_fast)
   );
 
   // Bench outputs: the reference gate and the end of the run
@@ -52,16 +55,17 @@ module loop_ctrl #(
   // Levels at the operating point
   // The end of GAIN holds the oscillator at the vmid tap. The locked start holds it stopped with the divider in
   // reset, as in standby, and lock low, so that the PFD's hold latch starts clear; lock rises before the first edge.
-  localparam logic [20:0] PRESET_GAIN = {
-      1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 3'b000, BAND, ICP, RATIO_EIGHT, 1'b0, 1'b0, 1'b0
+  localparam logic [29:0] PRESET_GAIN = {
+      1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 3'b000, BAND, ICP, RATIO_EIGHT, 1'b0, TRIM, 1'b0, 1'b0, 1'b0
   };
-  localparam logic [20:0] PRESET_LOCKED = {
-      1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 3'b000, BAND, ICP, RATIO_EIGHT, 1'b0, 1'b0, 1'b0
+  localparam logic [29:0] PRESET_LOCKED = {
+      1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 3'b000, BAND, ICP, RATIO_EIGHT, 1'b0, TRIM, 1'b0, 1'b0, 1'b0
   };
-  localparam logic [20:0] PRESET = START_LOCKED ? PRESET_LOCKED : PRESET_GAIN;
+  localparam logic [29:0] PRESET = START_LOCKED ? PRESET_LOCKED : PRESET_GAIN;
 
-  logic [20:0] levels;
-  assign levels = {bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, pre_sel, band, icp, ratio, lock, ref_stop, done};
+  logic [29:0] levels;
+  assign levels = {bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, pre_sel, band, icp, ratio, lock, trim, trim_fast,
+                   ref_stop, done};
 
   // Reset, then load the calibration's result
   // Loading state by hierarchical assignment stands in for the 30 us of BIAS, SEARCH and GAIN that a transistor run
@@ -78,6 +82,7 @@ module loop_ctrl #(
     dut.ratio_eight = RATIO_EIGHT;
     dut.band = BAND;
     dut.icp = ICP;
+    dut.trim = TRIM;
     dut.kept = BAND;
     case (GAIN_PAIR)
       2'd1: dut.gain_pair = dut.PAIR_BOTTOM_MID;
@@ -160,7 +165,7 @@ module loop_ctrl #(
   // Outputs relative to the preset, after the registers' clock-to-output
   // d_cosim drives every output low at the operating point, so each bit leaves here as its change from PRESET and
   // the deck's bridge gives it the preset's level at zero.
-  logic [20:0] encoded;
+  logic [29:0] encoded;
   assign encoded = ready ? levels ^ PRESET : '0;
 
   initial out = '0;

@@ -27,7 +27,8 @@ BRIDGE_EDGE = 50e-12    # dac_bridge ramps
 INPUTS = ["ref", "fb", "slip", "hold"]
 TIMED = ["vco_en", "cp_en", "pfd_rst", "div_rst", "pre", "lock"]
 OUTPUTS = (["bias_en", "vco_en", "cp_en", "pfd_rst", "div_rst", "pre", "pre_sel2", "pre_sel1", "pre_sel0",
-            "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "ratio", "lock"])
+            "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "ratio", "lock",
+            "trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_fast"])
 BENCH_OUTPUTS = ["ref_stop", "done"]
 GAIN_PAIRS = {("low", "high"): 0, ("bottom", "mid"): 1, ("mid", "top"): 2}
 
@@ -80,6 +81,7 @@ def preset_levels(seq):
               "ratio": 1 if seq.ratio == 8 else 0, "lock": 0}
     levels.update({f"band{i}": (seq.band >> i) & 1 for i in range(4)})
     levels.update({f"icp{i}": (seq.icp >> i) & 1 for i in range(4)})
+    levels.update({name: 1 if level else 0 for name, level in product.trim_levels(seq.trim, 1.0).items()})
     return levels
 
 
@@ -92,7 +94,7 @@ def compile_logic(workdir, seq, name="loop_ctrl.vvp"):
     """Compile the control logic and its preset for d_cosim; returns the vvp file name."""
     if tuple(seq.pair) not in GAIN_PAIRS:
         raise ValueError(f"no GAIN tap pair {seq.pair}")
-    parameters = {"BAND": seq.band, "ICP": seq.icp, "RATIO_EIGHT": 1 if seq.ratio == 8 else 0,
+    parameters = {"BAND": seq.band, "ICP": seq.icp, "TRIM": seq.trim, "RATIO_EIGHT": 1 if seq.ratio == 8 else 0,
                   "GAIN_PAIR": GAIN_PAIRS[tuple(seq.pair)],
                   "LOGIC_DELAY_PS": round(LOGIC_DELAY * 1e12), "START_LOCKED": int(seq.locked),
                   "STANDBY_EDGE": seq.standby_edge, "RELEASE_EDGE": seq.release_edge,
@@ -246,9 +248,6 @@ def write_logic_deck(path, header, netlist, seq, vdd, extra_saved=()):
         *_reference(seq, vdd),
         "",
         *_logic(seq, vdd, vvp),
-        "",
-        "* rail trim code from the fine search, held by the logic's register",
-        *product.trim_sources(seq.trim, vdd),
         "",
     ]
     if seq.locked:

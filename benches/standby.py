@@ -38,6 +38,7 @@ SUPPLY_EDGE = 100e-12
 SUPPLY_CHANGE = 10e-3
 CHANGE_EDGES = 4            # standby edges before the change, so the rail has settled from the ring's stop
 CHANGE_RAMP = 20e-9
+REFERENCE_PROBE = 10e-3     # vdd step of the reference deck, whose share at the reference the standby change takes
 REFERENCE_NODE = "xpll.xvreg.vref"
 RING_LOAD_OHMS = 2e3        # about the running ring's mean current from its rail
 
@@ -124,7 +125,7 @@ def droop_inputs(workdir, header, netlist, vdd, start):
 # Reference of the ring's regulator
 
 def reference_deck(header, netlist, vdd, trim=model.TRIM_SEARCH_CODE):
-    """Bias and regulator with en high: the reference's fraction of vdd, then its node's admittance (AC)."""
+    """Bias and regulator with en high: the reference at vdd and 10 mV above it, then its node's admittance (AC)."""
     ports = {cell: product.subckt_ports(netlist, cell) for cell in ("bias", "vreg")}
     nodes = {cell: {**{port: port for port in ports[cell]}, "vss": "0", "en": "bias_en"} for cell in ports}
     lines = ["* holdpll standby bench, reference of the ring's regulator", f'.include "{Path(header).resolve()}"',
@@ -139,25 +140,27 @@ def reference_deck(header, netlist, vdd, trim=model.TRIM_SEARCH_CODE):
              "", ".control", "set num_threads=1", ngspice.OP_BY_TRANSIENT, "set wr_singlescale", "set wr_vecnames",
               "op",
              'echo "referencedata vref $&v(xvreg.vref)"', 'echo "referencedata vring $&v(vring)"',
-             "ac dec 10 10 1e5", "let admittance_re = real(1 / v(xvreg.vref))",
+             f"alter vdd dc = {vdd + REFERENCE_PROBE:g}", "op", 'echo "referencedata vref_up $&v(xvreg.vref)"',
+             f"alter vdd dc = {vdd:g}", "op", "ac dec 10 10 1e5", "let admittance_re = real(1 / v(xvreg.vref))",
              "let admittance_im = imag(1 / v(xvreg.vref))", "wrdata reference_ac.txt admittance_re admittance_im",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def reference_inputs(workdir, header, netlist, vdd):
-    """Fraction of vdd at the reference, and the conductance and capacitance of its filtered node."""
+    """Share of a vdd change at the reference at DC, and the conductance and capacitance of its filtered node."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "reference.sp").write_text(reference_deck(header, netlist, vdd))
     say("running the regulator's reference deck")
     output = ngspice.run("reference.sp", workdir, workdir / "reference.log")
     found = dict(re.findall(r"^referencedata (\w+) ([-+0-9.eE]+)\s*$", output, re.MULTILINE))
-    if set(found) != {"vref", "vring"}:
+    if set(found) != {"vref", "vref_up", "vring"}:
         raise ValueError(f"reference deck printed {sorted(found)} (log {workdir / 'reference.log'})")
     ac = waves.read_wrdata(workdir / "reference_ac.txt")
     conductance, capacitance = supply.node_rc(ac["time"], ac["admittance_re"] + 1j * ac["admittance_im"])
-    return float(found["vref"]) / vdd, float(found["vring"]), conductance, capacitance
+    fraction = (float(found["vref_up"]) - float(found["vref"])) / REFERENCE_PROBE
+    return fraction, float(found["vring"]), conductance, capacitance
 
 
 @dataclasses.dataclass
@@ -382,11 +385,11 @@ def bench(args):
     say(f"leakage {leakage * 1e9:.4f} nA into vctrl at {DROOP_TEMP:g} C, C1 {c1 * 1e12:.3f} pF, "
         f"C2 {c2 * 1e12:.3f} pF with the vctrl load: droop {droop * 1e3:.2f} mV over {STANDBY_TIME * 1e6:g} us")
 
-    # Regulator's reference: fraction of vdd, and the filtered node's time constant
+    # Regulator's reference: its share of a vdd change, and the filtered node's time constant
     fraction, rail, conductance, capacitance = reference_inputs(workdir / "reference", args.header, args.netlist,
                                                                 vdd)
     tau = capacitance / conductance
-    say(f"reference {fraction:.4f} of vdd, rail {rail:.4f} V, filtered node {capacitance * 1e12:.2f} pF and "
+    say(f"reference moves {fraction:.4f} of a vdd change, rail {rail:.4f} V, filtered node {capacitance * 1e12:.2f} pF and "
         f"{1e-6 / conductance:.3f} MOhm: {tau * 1e6:.1f} us")
 
     # Start in lock with the reference on the first feedback edge

@@ -98,6 +98,8 @@ LOGIC_PORTS = {
     "ratio": "To the analog top level",
     "lock": "Loop locked, cleared at once by the feedback-domain watchdog when the reference stops",
     "cal_fail": "Band search failed, kept until enable is cleared",
+    "trim": "To the analog top level, the search code 128 through the band search",
+    "trim_fast": "To the analog top level, high through the band search's settle and the fine search",
 }
 
 PLOT_TITLES = [

@@ -43,7 +43,7 @@ set_false_path -from [get_ports hold]
 
 # APB inputs and the steady outputs, against the tree's mean arrival
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
-set steady_outputs [get_ports {prdata[*] pready bias_en pre pre_sel[*] band[*] icp[*] ratio lock cal_fail}]
+set steady_outputs [get_ports {prdata[*] pready bias_en pre pre_sel[*] band[*] icp[*] ratio lock cal_fail trim[*] trim_fast}]
 set outside [at_mean_arrival ref_clk]
 set_input_delay {*}$outside -max 2.0 $apb_inputs
 set_input_delay {*}$outside -min 0.1 $apb_inputs

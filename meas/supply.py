@@ -114,10 +114,12 @@ def node_rc(freq, admittance):
 
 
 def filtered_move(change, fraction, tau, hold):
-    """Move of a low-pass reference, fraction of the supply through time constant tau, after a supply change."""
-    for name, value in (("fraction", fraction), ("tau", tau), ("hold", hold)):
+    """Move of a low-pass reference, which takes `fraction` of a supply change at DC (either sign, or none), through
+    time constant tau, after a supply change."""
+    for name, value in (("tau", tau), ("hold", hold)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, got {value}")
-    if not math.isfinite(change):
-        raise ValueError(f"change must be finite, got {change}")
+    for name, value in (("change", change), ("fraction", fraction)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, got {value}")
     return fraction * change * (1 - math.exp(-hold / tau))

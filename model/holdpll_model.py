@@ -21,6 +21,9 @@ BIAS_UNIT_NOMINAL = 8e-6
 # Fine trim of the ring rail's reference: the band search runs at the middle code, a higher code a higher rail
 TRIM_BITS = 8
 TRIM_SEARCH_CODE = 1 << (TRIM_BITS - 1)
+TRIM_TOP_CODE = (1 << TRIM_BITS) - 1
+TRIM_SETTLE_CYCLES = 64
+FINE_TOLERANCE_COUNTS = 2
 
 # Pump ladder: segment k >> 2 steps by 1.4, fine code k & 3 by a tenth of the segment
 PUMP_RATIO = tuple(2.5 * 1.4 ** (k >> 2) * (1 + 0.1 * (k & 3)) for k in range(16))
@@ -30,7 +33,7 @@ PUMP_RATIO = tuple(2.5 * 1.4 ** (k >> 2) * (1 + 0.1 * (k & 3)) for k in range(16
 # so Icp * diff = Icp * Kvco / N * GAIN_CYCLES * dV / F_REF. Holding Icp * diff holds Icp * Kvco / N,
 # which sets the crossover, so both ratios get the same bandwidth. At tt (Kvco/f 26 %/V at 0.8 GHz,
 # 1.8 V) diff is 53.2 and 2100 uA*count asks for 39.4 uA, a crossover of 3.3 MHz.
-GAIN_TARGET = 2100
+GAIN_TARGET = 3300
 
 # Change code where both neighbouring currents are equally far in log from GAIN_TARGET / diff
 PUMP_NOMINAL_UA = tuple(ratio * BIAS_UNIT_NOMINAL * 1e6 for ratio in PUMP_RATIO)
@@ -136,6 +139,46 @@ def band_search(count_of_band):
         kept, kept_count = slower
     cal_fail = kept_count == 0 or abs(kept_count - SEARCH_CYCLES) > tolerance
     return SearchResult(kept, kept_count, cal_fail, visited)
+
+
+@dataclass
+class FineResult:
+    code: int
+    count: int
+    trim_limit: bool
+    visited: list
+
+
+def fine_search(count_of_code):
+    """The logic's fine search of the trim code on a function that gives the SEARCH count at a code."""
+    _require(callable(count_of_code), "count_of_code must be callable")
+    visited = []
+
+    def count(code):
+        value = _whole(count_of_code(code), f"count of trim code {code}", 0)
+        visited.append((code, value))
+        return value
+
+    # Set bits MSB first while the ring is not too fast
+    code = 0
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        trial = code | (1 << bit)
+        if count(trial) <= SEARCH_CYCLES:
+            code = trial
+
+    # Count the kept code and the code above it again, and keep the nearer, the lower on a tie
+    kept, kept_count = code, count(code)
+    if code < TRIM_TOP_CODE:
+        above = count(code + 1)
+        if abs(above - SEARCH_CYCLES) < abs(kept_count - SEARCH_CYCLES):
+            kept, kept_count = code + 1, above
+    trim_limit = abs(kept_count - SEARCH_CYCLES) > FINE_TOLERANCE_COUNTS
+    return FineResult(kept, kept_count, trim_limit, visited)
+
+
+def fine_search_edges():
+    """Counts slow and fast of SEARCH_CYCLES at which the fine search can leave a part without trim_limit."""
+    return float(FINE_TOLERANCE_COUNTS), float(FINE_TOLERANCE_COUNTS)
 
 
 def gain_taps(search_count):
@@ -344,13 +387,19 @@ def gain_error_extremes(params, count_difference, counts=2, span=0.05, rounding=
 # Oscillator band table
 
 class Oscillator:
-    def __init__(self, vpoints, freqs):
+    """Band table at the search's trim code; each trim code scales the whole table by trim_step."""
+
+    def __init__(self, vpoints, freqs, trim_step=0.003):
         vpoints = np.asarray(vpoints, dtype=float)
         freqs = np.asarray(freqs, dtype=float)
         _require(vpoints.ndim == 1 and vpoints.size >= 2, "need at least two vctrl points")
         _require(np.all(np.isfinite(vpoints)) and np.all(np.diff(vpoints) > 0), "vctrl points must increase")
         _require(freqs.shape == (16, vpoints.size), f"band table is {freqs.shape}, need (16, {vpoints.size})")
         _require(np.all(np.isfinite(freqs)) and np.all(freqs >= 0), "band frequencies must not be negative")
+        trim_step = _finite(trim_step, "trim step")
+        _require(0 <= trim_step < 1 / TRIM_SEARCH_CODE,
+                 f"trim step must be at least 0 and under {1 / TRIM_SEARCH_CODE}, got {trim_step}")
+        self.trim_step = trim_step
         self.vpoints = vpoints
         self.freqs = freqs
         self.slopes = np.diff(freqs, axis=1) / np.diff(vpoints)
@@ -362,43 +411,48 @@ class Oscillator:
             return min(max(bisect.bisect_right(self.breaks, vctrl) - 1, 0), len(self.breaks) - 2)
         return np.clip(np.searchsorted(self.vpoints, vctrl, side="right") - 1, 0, self.vpoints.size - 2)
 
-    def frequency(self, band, vctrl):
+    def trim_scale(self, trim):
+        trim = _whole(trim, "trim code", 0, TRIM_TOP_CODE)
+        return 1 + self.trim_step * (trim - TRIM_SEARCH_CODE)
+
+    def frequency(self, band, vctrl, trim=TRIM_SEARCH_CODE):
         piece = self._piece(band, vctrl)
-        value = self.freqs[band, piece] + self.slopes[band, piece] * (vctrl - self.vpoints[piece])
+        value = (self.freqs[band, piece] + self.slopes[band, piece] * (vctrl - self.vpoints[piece])) \
+            * self.trim_scale(trim)
         return float(value) if np.ndim(value) == 0 else value
 
-    def kvco(self, band, vctrl):
-        value = self.slopes[band, self._piece(band, vctrl)]
+    def kvco(self, band, vctrl, trim=TRIM_SEARCH_CODE):
+        value = self.slopes[band, self._piece(band, vctrl)] * self.trim_scale(trim)
         return float(value) if np.ndim(value) == 0 else value
 
-    def lock_vctrl(self, band, frequency):
+    def lock_vctrl(self, band, frequency, trim=TRIM_SEARCH_CODE):
         """vctrl at which a band runs at `frequency`, on the extrapolated table."""
         low, high = self.vpoints[0] - 1, self.vpoints[-1] + 1
-        rising = self.frequency(band, high) > self.frequency(band, low)
-        _require((self.frequency(band, low) - frequency) * (self.frequency(band, high) - frequency) <= 0,
+        rising = self.frequency(band, high, trim) > self.frequency(band, low, trim)
+        _require((self.frequency(band, low, trim) - frequency) * (self.frequency(band, high, trim) - frequency) <= 0,
                  f"band {band} does not reach {frequency:.4g} Hz")
         for _ in range(100):
             middle = (low + high) / 2
-            if (self.frequency(band, middle) < frequency) == rising:
+            if (self.frequency(band, middle, trim) < frequency) == rising:
                 low = middle
             else:
                 high = middle
         return (low + high) / 2
 
 
-def ideal_oscillator(frequency, kvco, vctrl):
+def ideal_oscillator(frequency, kvco, vctrl, trim_step=0.003):
     """Every band the same straight line through (vctrl, frequency) with slope kvco."""
     line = [frequency - kvco, frequency + kvco]
-    return Oscillator([vctrl - 1, vctrl + 1], [line] * 16)
+    return Oscillator([vctrl - 1, vctrl + 1], [line] * 16, trim_step)
 
 
 def banded_oscillator(f_slowest=0.430e9, f_fastest=0.977e9, gain=0.26, vdd=1.8,
-                      vpoints=(0.50, 0.675, 0.85, 1.025, 1.20)):
+                      vpoints=(0.50, 0.675, 0.85, 1.025, 1.20), trim_step=0.003):
     """Synthetic table: bands geometric at the vmid tap, each with Kvco/f = gain there (not a fit)."""
     vmid = tap_voltage("mid", vdd)
     centres = f_slowest * (f_fastest / f_slowest) ** (np.arange(16) / 15)
     vpoints = np.asarray(vpoints, dtype=float)
-    return Oscillator(vpoints, centres[:, None] * (1 + gain * (vpoints[None, :] - vmid)))
+    return Oscillator(vpoints, centres[:, None] * (1 + gain * (vpoints[None, :] - vmid)), trim_step)
 
 
 # Tuning curve of one band
@@ -490,6 +544,7 @@ class Controls:
     pfd_rst: bool = True
     ratio: int = 8
     lock: bool = False
+    trim: int = TRIM_SEARCH_CODE
 
 
 @dataclass
@@ -542,7 +597,7 @@ class _FilterModes:
 class _Segment:
     """Filter state and oscillator phase over an interval of constant pump current and preset."""
 
-    def __init__(self, modes, state, current, v_tap, oscillator, band, running):
+    def __init__(self, modes, state, current, v_tap, oscillator, band, running, trim=TRIM_SEARCH_CODE):
         self.modes = modes
         drive = np.array([(current + modes.g_preset * v_tap) / modes.c2, 0.0])
         self.z0 = (modes.inverse @ state).tolist()
@@ -550,12 +605,13 @@ class _Segment:
         self.row = modes.vectors[0].tolist()
         self.oscillator = oscillator
         self.band = band
+        self.trim = trim
         self.running = running
         v0 = state[0]
         self.v0 = v0
-        self.f0 = max(oscillator.frequency(band, v0), 0.0)
-        self.slope = oscillator.kvco(band, v0)
-        self.straight = oscillator.vpoints.size == 2 and oscillator.frequency(band, v0) > 0
+        self.f0 = max(oscillator.frequency(band, v0, trim), 0.0)
+        self.slope = oscillator.kvco(band, v0, trim)
+        self.straight = oscillator.vpoints.size == 2 and self.f0 > 0
 
     def modal(self, time):
         """Modal coordinates and their integrals over [0, time]."""
@@ -607,7 +663,7 @@ class _Segment:
             middle = (start + end) / 2
             return self._correction(start, middle, depth + 1) + self._correction(middle, end, depth + 1)
         tangent = self.f0 + self.slope * (vctrl - self.v0)
-        actual = np.maximum(self.oscillator.frequency(self.band, vctrl), 0.0)
+        actual = np.maximum(self.oscillator.frequency(self.band, vctrl, self.trim), 0.0)
         return (end - start) / 2 * float(weights @ (actual - tangent))
 
     def crossing(self, cycles, duration):
@@ -710,6 +766,7 @@ class CycleLoop:
         _require(isinstance(controls, Controls), "controls must be a Controls")
         _whole(controls.band, "band", 0, 15)
         _whole(controls.icp_code, "icp_code", 0, 15)
+        _whole(controls.trim, "trim", 0, TRIM_TOP_CODE)
         _require(controls.ratio in (6, 8), f"ratio must be 6 or 8, got {controls.ratio!r}")
         if controls.pre:
             tap_name(controls.pre_sel)
@@ -734,7 +791,7 @@ class CycleLoop:
     def _segment(self, controls):
         v_tap = tap_voltage(tap_name(controls.pre_sel), self.params.vdd) if controls.pre else 0.0
         return _Segment(self.modes[bool(controls.pre)], self.state, self._current(controls), v_tap,
-                        self.oscillator, controls.band, self.running)
+                        self.oscillator, controls.band, self.running, controls.trim)
 
     def _hold_trip(self, controls):
         """Time at which the running UP or DN pulse trips the fast path, or None."""
@@ -768,8 +825,8 @@ class CycleLoop:
             self.running = False
         elif controls.vco_en and not self.running:
             self.running = True
-            self.phase = -self.params.restart_offset * max(self.oscillator.frequency(controls.band,
-                                                                                      self.vctrl), 0.0)
+            self.phase = -self.params.restart_offset * max(
+                self.oscillator.frequency(controls.band, self.vctrl, controls.trim), 0.0)
             if self.edges_left is not None:
                 self.next_edge = float(self.edges_left)
                 self.edges_left = None
@@ -843,8 +900,8 @@ class CycleLoop:
                 hold_at = now
             if delay_at is not None and now >= delay_at:
                 if self.running:
-                    self.phase -= self.pending_delay * max(self.oscillator.frequency(controls.band,
-                                                                                      self.vctrl), 0.0)
+                    self.phase -= self.pending_delay * max(
+                        self.oscillator.frequency(controls.band, self.vctrl, controls.trim), 0.0)
                 self.pending_delay = 0.0
                 delay_at = None
 
@@ -885,14 +942,14 @@ class LockCounter:
         return self.count >= self.length
 
 
-def running_controls(band=0, icp_code=0, ratio=8):
+def running_controls(band=0, icp_code=0, ratio=8, trim=TRIM_SEARCH_CODE):
     return Controls(band=band, icp_code=icp_code, pre=False, pre_sel=PRE_SEL["mid"], vco_en=True, cp_en=True,
-                    div_rst=False, pfd_rst=False, ratio=ratio)
+                    div_rst=False, pfd_rst=False, ratio=ratio, trim=trim)
 
 
-def standby_controls(band=0, icp_code=0, ratio=8):
+def standby_controls(band=0, icp_code=0, ratio=8, trim=TRIM_SEARCH_CODE):
     return Controls(band=band, icp_code=icp_code, pre=False, pre_sel=PRE_SEL["mid"], vco_en=False,
-                    cp_en=False, div_rst=True, pfd_rst=True, ratio=ratio)
+                    cp_en=False, div_rst=True, pfd_rst=True, ratio=ratio, trim=trim)
 
 
 def phase_step_response(params, step, cycles):

@@ -26,7 +26,9 @@ module holdpll_ctrl (
     output logic [3:0] icp,
     output logic       ratio,
     output logic       lock,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic [7:0] trim,
+    output logic       trim_fast
 );
 
   // Shared with the loop model
@@ -43,6 +45,10 @@ module holdpll_ctrl (
   localparam int STOP_TIMEOUT_CYCLES = 64;
   localparam int WATCH_FAST_EDGES = 10;  // in lock, trips 10 to 14 feedback edges after the last reference edge
   localparam int WATCH_LONG_EDGES = 32;  // feedback up to 6 times the reference stays under it past one missed edge
+  localparam int TRIM_BITS = 8;
+  localparam int TRIM_SEARCH_CODE = 128;
+  localparam int TRIM_SETTLE_CYCLES = 64;  // the rail with its reference's low-pass bypassed, under 1024 for the timer
+  localparam int FINE_TOLERANCE_COUNTS = 2;
   localparam logic [2:0] PRE_SEL_MID = 3'b000;
   localparam logic [2:0] PRE_SEL_LOW = 3'b001;
   localparam logic [2:0] PRE_SEL_HIGH = 3'b010;
@@ -50,8 +56,8 @@ module holdpll_ctrl (
   localparam logic [2:0] PRE_SEL_TOP = 3'b100;
   localparam int THRESHOLD_COUNT = 15;
   localparam logic [12*THRESHOLD_COUNT-1:0] GAIN_THRESHOLDS = {
-      12'd101, 12'd92, 12'd85, 12'd78, 12'd72, 12'd66, 12'd61, 12'd56,
-      12'd52, 12'd47, 12'd43, 12'd40, 12'd37, 12'd34, 12'd31
+      12'd158, 12'd144, 12'd133, 12'd123, 12'd113, 12'd103, 12'd95, 12'd88,
+      12'd81, 12'd74, 12'd68, 12'd63, 12'd58, 12'd53, 12'd49
   };
 
   // Register addresses
@@ -65,6 +71,9 @@ module holdpll_ctrl (
   localparam logic [3:0] ADDR_GAIN_LOW_HIGH = 4'h7;
   localparam logic [3:0] ADDR_GAIN_HIGH_LOW = 4'h8;
   localparam logic [3:0] ADDR_GAIN_HIGH_HIGH = 4'h9;
+  localparam logic [3:0] ADDR_TRIM = 4'hA;
+  localparam logic [3:0] ADDR_FINE_COUNT_LOW = 4'hB;
+  localparam logic [3:0] ADDR_FINE_COUNT_HIGH = 4'hC;
 
   typedef enum logic [2:0] {
     OFF     = 3'd0,
@@ -77,16 +86,22 @@ module holdpll_ctrl (
     FAULT   = 3'd7
   } state_t;
 
-  typedef enum logic [2:0] {
-    STEP_SETTLE    = 3'd0,
-    STEP_TRIAL     = 3'd1,
-    STEP_OWN       = 3'd2,
-    STEP_NEIGHBOUR = 3'd3,
-    STEP_COUNT     = 3'd4,
-    STEP_RESET     = 3'd5,
-    STEP_RUN       = 3'd6,
-    STEP_EXIT      = 3'd7
+  typedef enum logic [3:0] {
+    STEP_SETTLE      = 4'd0,
+    STEP_TRIAL       = 4'd1,
+    STEP_OWN         = 4'd2,
+    STEP_NEIGHBOUR   = 4'd3,
+    STEP_COUNT       = 4'd4,
+    STEP_RESET       = 4'd5,
+    STEP_RUN         = 4'd6,
+    STEP_EXIT        = 4'd7,
+    STEP_TRIM_SETTLE = 4'd8,
+    STEP_TRIM_COUNT  = 4'd9
   } step_t;
+
+  // Fine search rounds: a trial of each trim bit MSB first, then the kept code and the code above it
+  localparam logic [3:0] ROUND_OWN = 4'(TRIM_BITS);
+  localparam logic [3:0] ROUND_ABOVE = 4'(TRIM_BITS + 1);
 
   typedef enum logic [1:0] {
     TAP_LOWER = 2'd0,
@@ -104,7 +119,8 @@ module holdpll_ctrl (
   typedef enum logic [1:0] {
     COUNT_IDLE = 2'd0,
     COUNT_RUN  = 2'd1,
-    COUNT_STOP = 2'd2
+    COUNT_STOP = 2'd2,
+    COUNT_DONE = 2'd3
   } count_phase_t;
 
   // Reset release on the reference
@@ -239,11 +255,18 @@ module holdpll_ctrl (
     end
   end
 
+  // Distance of a count from the search target
+  function automatic logic [11:0] target_distance(input logic [11:0] value);
+    if (value >= 12'(SEARCH_CYCLES)) return value - 12'(SEARCH_CYCLES);
+    else return 12'(SEARCH_CYCLES) - value;
+  endfunction
+
   // Count window and handshake
   logic         count_start;
   logic         count_long;
   logic         count_done;
   logic [11:0]  count_value;
+  logic [11:0]  count_distance;
   logic         ack_meta;
   logic         count_ack;
   logic         count_seen;
@@ -268,6 +291,7 @@ module holdpll_ctrl (
       count_timer <= '0;
       count_done <= 1'b0;
       count_value <= '0;
+      count_distance <= '0;
     end else begin
       count_done <= 1'b0;
       case (count_phase)
@@ -294,19 +318,23 @@ module holdpll_ctrl (
         // A count whose feedback never answered, or never stopped, reads zero
         COUNT_STOP: begin
           if (!count_seen || count_timer == '0) begin
-            count_phase <= COUNT_IDLE;
-            count_done <= 1'b1;
+            count_phase <= COUNT_DONE;
             count_value <= '0;
           end else if (!count_ack) begin
-            count_phase <= COUNT_IDLE;
-            count_done <= 1'b1;
+            count_phase <= COUNT_DONE;
             count_value <= fb_count;
           end else begin
             count_timer <= count_timer - 11'd1;
           end
         end
 
-        default: count_phase <= COUNT_IDLE;
+        // Distance from the target a cycle before done, which keeps its subtraction out of the sequencer's paths
+        COUNT_DONE: begin
+          count_phase <= COUNT_IDLE;
+          count_done <= 1'b1;
+          count_distance <= target_distance(count_value);
+        end
+
       endcase
     end
   end
@@ -325,12 +353,6 @@ module holdpll_ctrl (
       end
     end
     return code;
-  endfunction
-
-  // Distance of a count from the search target
-  function automatic logic [11:0] target_distance(input logic [11:0] value);
-    if (value >= 12'(SEARCH_CYCLES)) return value - 12'(SEARCH_CYCLES);
-    else return 12'(SEARCH_CYCLES) - value;
   endfunction
 
   // Tap pair around the lock point, from the kept count at vmid
@@ -370,6 +392,7 @@ module holdpll_ctrl (
   logic [3:0]  icp_next;
   logic [3:0]  kept, kept_next;
   logic [11:0] kept_count, kept_count_next;
+  logic [11:0] kept_distance, kept_distance_next;
   logic [11:0] search_count, search_count_next;
   logic [11:0] gain_low, gain_low_next;
   logic [11:0] gain_high, gain_high_next;
@@ -378,31 +401,57 @@ module holdpll_ctrl (
   logic        retried, retried_next;
   logic        cal_fail_next;
   logic        restart_pending, restart_pending_next;
+  logic [7:0]  trim_next;
+  logic [3:0]  trim_round, trim_round_next;
+  logic [11:0] fine_count, fine_count_next;
+  logic [11:0] fine_distance, fine_distance_next;
+  logic        fine_limit;
   logic [3:0]  neighbour;
   logic        neighbour_nearer;
   logic        neighbour_faster;
-  logic [11:0] faster_count;
-  logic [11:0] slower_count;
+  logic        faster_over;
+  logic        slower_within;
   logic        slower_pulled;
   logic        neighbour_kept;
   logic        trial_kept;
+  logic        count_fail;
+  logic        kept_fail;
+  logic        search_fail;
+
+  // The distances from the target are registered beside their counts, and each decision below picks between
+  // results worked out in parallel, which keeps the paths into the state and the outputs short.
 
   // Keep a trial bit while the band is not too fast
   assign trial_kept = count_value <= 12'(SEARCH_CYCLES);
 
   assign neighbour = (kept == 4'd15) ? 4'd14 : kept + 4'd1;
-  assign neighbour_nearer = (target_distance(count_value) < target_distance(kept_count))
-                         || (target_distance(count_value) == target_distance(kept_count) && neighbour < kept);
+  assign neighbour_nearer = (count_distance < kept_distance) || (count_distance == kept_distance && neighbour < kept);
 
   // Keep the slower band when the faster one is too fast for the window to pull down
   // The slower band is chosen by count, since band 15 is compared with band 14 below it.
   assign neighbour_faster = count_value > kept_count;
-  assign faster_count = neighbour_faster ? count_value : kept_count;
-  assign slower_count = neighbour_faster ? kept_count : count_value;
-  assign slower_pulled = faster_count > slower_count
-                      && faster_count > 12'(SEARCH_CYCLES + FAST_PULL_COUNTS)
-                      && target_distance(slower_count) <= 12'(CAL_TOLERANCE_COUNTS);
+  assign faster_over = neighbour_faster ? count_value > 12'(SEARCH_CYCLES + FAST_PULL_COUNTS)
+                                        : kept_count > 12'(SEARCH_CYCLES + FAST_PULL_COUNTS);
+  assign slower_within = neighbour_faster ? kept_distance <= 12'(CAL_TOLERANCE_COUNTS)
+                                          : count_distance <= 12'(CAL_TOLERANCE_COUNTS);
+  assign slower_pulled = count_value != kept_count && faster_over && slower_within;
   assign neighbour_kept = slower_pulled ? !neighbour_faster : neighbour_nearer;
+
+  // A kept count of zero or beyond the tolerance fails the calibration
+  assign count_fail = count_value == '0 || count_distance > 12'(CAL_TOLERANCE_COUNTS);
+  assign kept_fail = kept_count == '0 || kept_distance > 12'(CAL_TOLERANCE_COUNTS);
+  assign search_fail = neighbour_kept ? count_fail : kept_fail;
+
+  // Fine search: the trial's bit, and the code above against the kept code, the lower on a tie
+  logic [7:0] trim_bit;
+  logic [7:0] trim_kept;
+  logic       above_nearer;
+  logic       fine_from_count;
+
+  assign trim_bit = 8'h80 >> trim_round[2:0];
+  assign trim_kept = trial_kept ? trim : trim & ~trim_bit;
+  assign above_nearer = count_distance < fine_distance;
+  assign fine_from_count = trim_round == ROUND_OWN || above_nearer;
 
   always_comb begin
     state_next = state;
@@ -415,6 +464,7 @@ module holdpll_ctrl (
     icp_next = icp;
     kept_next = kept;
     kept_count_next = kept_count;
+    kept_distance_next = kept_distance;
     search_count_next = search_count;
     gain_low_next = gain_low;
     gain_high_next = gain_high;
@@ -423,6 +473,11 @@ module holdpll_ctrl (
     retried_next = retried;
     cal_fail_next = cal_fail;
     restart_pending_next = restart_pending || restart_request;
+    trim_next = trim;
+    trim_round_next = trim_round;
+    fine_count_next = fine_count;
+    fine_distance_next = fine_distance;
+    fine_limit = 1'b0;
     count_start = 1'b0;
     count_long = 1'b0;
 
@@ -446,7 +501,7 @@ module holdpll_ctrl (
         end
       end
 
-      // Binary search MSB first, then the kept band against its neighbour
+      // Binary search of the band MSB first, then the kept band against its neighbour, then the fine search
       SEARCH: begin
         case (step)
           STEP_SETTLE: begin
@@ -478,17 +533,18 @@ module holdpll_ctrl (
             if (count_done) begin
               kept_next = band;
               kept_count_next = count_value;
+              kept_distance_next = count_distance;
               if (manual) begin
                 search_count_next = count_value;
-                if (count_value == '0 || target_distance(count_value) > 12'(CAL_TOLERANCE_COUNTS)) begin
+                if (count_fail) begin
                   cal_fail_next = 1'b1;
                   state_next = FAULT;
                 end else begin
-                  state_next = GAIN;
-                  step_next = STEP_SETTLE;
-                  tap_next = TAP_LOWER;
-                  gain_pair_next = gain_pair_of(count_value);
-                  timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
+                  // The first trial is code 0 with its MSB, the search code itself
+                  step_next = STEP_TRIM_SETTLE;
+                  trim_round_next = '0;
+                  trim_next = 8'h80;
+                  timer_next = 10'(TRIM_SETTLE_CYCLES - 1);
                 end
               end else begin
                 band_next = (band == 4'd15) ? 4'd14 : band + 4'd1;
@@ -503,17 +559,54 @@ module holdpll_ctrl (
               if (neighbour_kept) begin
                 kept_next = neighbour;
                 kept_count_next = count_value;
+                kept_distance_next = count_distance;
               end
               band_next = kept_next;
               search_count_next = kept_count_next;
-              if (kept_count_next == '0 || target_distance(kept_count_next) > 12'(CAL_TOLERANCE_COUNTS)) begin
+              if (search_fail) begin
                 cal_fail_next = 1'b1;
                 state_next = FAULT;
               end else begin
+                step_next = STEP_TRIM_SETTLE;
+                trim_round_next = '0;
+                trim_next = 8'h80;
+                timer_next = 10'(TRIM_SETTLE_CYCLES - 1);
+              end
+            end
+          end
+
+          // Each trim code settles with the reference's low-pass bypassed before its count
+          STEP_TRIM_SETTLE: begin
+            if (timer == '0) begin
+              count_start = 1'b1;
+              step_next = STEP_TRIM_COUNT;
+            end
+          end
+
+          STEP_TRIM_COUNT: begin
+            if (count_done) begin
+              step_next = STEP_TRIM_SETTLE;
+              timer_next = 10'(TRIM_SETTLE_CYCLES - 1);
+              trim_round_next = trim_round + 4'd1;
+              if (trim_round < ROUND_OWN) begin
+                trim_next = (trim_round == ROUND_OWN - 4'd1) ? trim_kept : trim_kept | (trim_bit >> 1);
+              end else if (fine_from_count) begin
+                fine_count_next = count_value;
+                fine_distance_next = count_distance;
+                if (trim_round == ROUND_OWN && trim != 8'hFF) trim_next = trim + 8'd1;
+              end else begin
+                trim_next = trim - 8'd1;
+              end
+
+              // Done after the code above, or after the kept code when it is the top code
+              if (trim_round == ROUND_ABOVE || (trim_round == ROUND_OWN && trim == 8'hFF)) begin
+                fine_limit = fine_from_count ? count_distance > 12'(FINE_TOLERANCE_COUNTS)
+                                             : fine_distance > 12'(FINE_TOLERANCE_COUNTS);
                 state_next = GAIN;
                 step_next = STEP_SETTLE;
                 tap_next = TAP_LOWER;
-                gain_pair_next = gain_pair_of(kept_count_next);
+                if (fine_from_count) gain_pair_next = gain_pair_of(count_value);
+                else gain_pair_next = gain_pair_of(fine_count);
                 timer_next = 10'(GAIN_SETTLE_CYCLES - 1);
               end
             end
@@ -663,6 +756,14 @@ module holdpll_ctrl (
       state_next = OFF;
       count_start = 1'b0;
     end
+
+    // Every band search starts from the search code
+    if (state_next == OFF) trim_next = 8'(TRIM_SEARCH_CODE);
+    if (state_next == SEARCH && step_next == STEP_SETTLE) begin
+      trim_next = 8'(TRIM_SEARCH_CODE);
+      fine_count_next = '0;
+      fine_distance_next = 12'(SEARCH_CYCLES);
+    end
   end
 
   // Let a count cut off by a restart finish, and hold the next search until it has
@@ -681,6 +782,7 @@ module holdpll_ctrl (
       icp <= 4'd0;
       kept <= 4'd0;
       kept_count <= '0;
+      kept_distance <= 12'(SEARCH_CYCLES);
       search_count <= '0;
       gain_low <= '0;
       gain_high <= '0;
@@ -689,6 +791,10 @@ module holdpll_ctrl (
       retried <= 1'b0;
       cal_fail <= 1'b0;
       restart_pending <= 1'b0;
+      trim <= 8'(TRIM_SEARCH_CODE);
+      trim_round <= '0;
+      fine_count <= '0;
+      fine_distance <= 12'(SEARCH_CYCLES);
     end else begin
       state <= state_next;
       step <= step_next;
@@ -701,6 +807,7 @@ module holdpll_ctrl (
       icp <= icp_next;
       kept <= kept_next;
       kept_count <= kept_count_next;
+      kept_distance <= kept_distance_next;
       search_count <= search_count_next;
       gain_low <= gain_low_next;
       gain_high <= gain_high_next;
@@ -709,6 +816,10 @@ module holdpll_ctrl (
       retried <= retried_next;
       cal_fail <= cal_fail_next;
       restart_pending <= restart_pending_next;
+      trim <= trim_next;
+      trim_round <= trim_round_next;
+      fine_count <= fine_count_next;
+      fine_distance <= fine_distance_next;
     end
   end
 
@@ -795,15 +906,21 @@ module holdpll_ctrl (
     end
   end
 
-  // Sticky loss flag, cleared by a read of STATUS
+  // Sticky loss and trim flags, cleared by a read of STATUS
   logic ref_lost;
+  logic trim_limit;
   logic status_read;
 
   assign status_read = psel && penable && !pwrite && paddr == ADDR_STATUS;
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) ref_lost <= 1'b0;
-    else ref_lost <= loss || (ref_lost && !status_read);
+    if (!reset_n) begin
+      ref_lost <= 1'b0;
+      trim_limit <= 1'b0;
+    end else begin
+      ref_lost <= loss || (ref_lost && !status_read);
+      trim_limit <= (fine_limit && state_next == GAIN) || (trim_limit && !status_read);
+    end
   end
 
   // Outputs from the next state, so that each leaves a flip-flop
@@ -830,6 +947,7 @@ module holdpll_ctrl (
       pre_sel <= PRE_SEL_MID;
       ratio <= 1'b1;
       lock_clocked <= 1'b0;
+      trim_fast <= 1'b0;
     end else begin
       bias_en <= state_next != OFF;
       vco_en <= state_next == SEARCH || state_next == GAIN || state_next == ACQUIRE || state_next == LOCKED;
@@ -841,6 +959,8 @@ module holdpll_ctrl (
       pre_sel <= (state_next == GAIN) ? tap_select(gain_pair_next, tap_next) : PRE_SEL_MID;
       ratio <= ratio_eight;
       lock_clocked <= state_next == LOCKED;
+      trim_fast <= state_next == SEARCH
+                && (step_next == STEP_SETTLE || step_next == STEP_TRIM_SETTLE || step_next == STEP_TRIM_COUNT);
     end
   end
 
@@ -863,6 +983,7 @@ module holdpll_ctrl (
   logic [7:0] search_count_low, search_count_high;
   logic [7:0] gain_low_low, gain_low_high;
   logic [7:0] gain_high_low, gain_high_high;
+  logic [7:0] fine_count_low, fine_count_high;
 
   assign search_count_low = search_count[7:0];
   assign search_count_high = {4'h0, search_count[11:8]};
@@ -870,13 +991,15 @@ module holdpll_ctrl (
   assign gain_low_high = {4'h0, gain_low[11:8]};
   assign gain_high_low = gain_high[7:0];
   assign gain_high_high = {4'h0, gain_high[11:8]};
+  assign fine_count_low = fine_count[7:0];
+  assign fine_count_high = {4'h0, fine_count[11:8]};
 
   always_comb begin
     prdata = 8'h00;
     if (psel) begin
       case (paddr)
         ADDR_CONTROL: prdata = {3'b000, manual, auto_search, ratio_eight, standby_request, enable};
-        ADDR_STATUS: prdata = {2'b00, ref_lost, cal_fail, lock_clocked, state};
+        ADDR_STATUS: prdata = {1'b0, trim_limit, ref_lost, cal_fail, lock_clocked, state};
         ADDR_BAND: prdata = {manual_band, band};
         ADDR_ICP: prdata = {2'b00, gain_pair, icp};
         ADDR_SEARCH_COUNT_LOW: prdata = search_count_low;
@@ -885,6 +1008,9 @@ module holdpll_ctrl (
         ADDR_GAIN_LOW_HIGH: prdata = gain_low_high;
         ADDR_GAIN_HIGH_LOW: prdata = gain_high_low;
         ADDR_GAIN_HIGH_HIGH: prdata = gain_high_high;
+        ADDR_TRIM: prdata = trim;
+        ADDR_FINE_COUNT_LOW: prdata = fine_count_low;
+        ADDR_FINE_COUNT_HIGH: prdata = fine_count_high;
         default: prdata = 8'h00;
       endcase
     end

@@ -22,7 +22,7 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs 
 
 def run_wrapper(tmp_path, seq):
     """Levels of every output at 100 ps steps, decoded against the deck's preset."""
-    parameters = {"BAND": seq.band, "ICP": seq.icp, "START_LOCKED": int(seq.locked),
+    parameters = {"BAND": seq.band, "ICP": seq.icp, "TRIM": seq.trim, "START_LOCKED": int(seq.locked),
                   "STANDBY_EDGE": seq.standby_edge, "RELEASE_EDGE": seq.release_edge,
                   "STOP_LOCKED_EDGES": seq.stop_locked_edges, "STOP_EDGE": seq.stop_edge,
                   "HOLDOVER_PS": loopdeck.holdover_ps(seq)}
@@ -54,15 +54,15 @@ def changes(times, levels, name):
     return [(float(times[i]), int(values[i])) for i in index]
 
 
-def code(levels, name):
-    return sum(levels[f"{name}{i}"] << i for i in range(4))
+def code(levels, name, bits=4):
+    return sum(levels[f"{name}{i}"] << i for i in range(bits))
 
 
-@pytest.mark.parametrize("band, icp", [(11, 7), (4, 12)])
-def test_gain_preset_and_release_order(tmp_path, band, icp):
-    seq = loopdeck.Sequence(band=band, icp=icp, ratio=8)
+@pytest.mark.parametrize("band, icp, trim", [(11, 7, 93), (4, 12, 200)])
+def test_gain_preset_and_release_order(tmp_path, band, icp, trim):
+    seq = loopdeck.Sequence(band=band, icp=icp, ratio=8, trim=trim)
     times, levels = run_wrapper(tmp_path, seq)
-    print(f"gain preset, band {band}, code {icp}")
+    print(f"gain preset, band {band}, code {icp}, trim {trim}")
 
     # Nothing moves before the first reference edge: the preset matches the deck's bridges
     before = at(times, levels, 0.9e-9)
@@ -77,6 +77,8 @@ def test_gain_preset_and_release_order(tmp_path, band, icp):
     after = at(times, levels, 21.4e-9)
     assert after["pfd_rst"] == 0 and after["cp_en"] == 1 and after["div_rst"] == 0 and after["vco_en"] == 1
     assert code(after, "band") == band and code(after, "icp") == icp and after["bias_en"] == 1
+    assert code(before, "trim", 8) == code(after, "trim", 8) == trim
+    assert before["trim_fast"] == after["trim_fast"] == 0
     assert after["pre_sel2"] == after["pre_sel1"] == after["pre_sel0"] == 0
     assert loopdeck.release_time(seq) == loopdeck.logic_ref_edge(loopdeck.RELEASE_EDGE, seq)
 

@@ -134,5 +134,9 @@ def test_node_rc_and_filtered_move():
     move = supply.filtered_move(10e-3, 6 / 7, tau, 100e-6)
     assert move == pytest.approx(6 / 7 * 10e-3 * (1 - math.exp(-100e-6 / 150e-6)))
     assert supply.filtered_move(-10e-3, 6 / 7, tau, 100e-6) == pytest.approx(-move)
+    assert supply.filtered_move(10e-3, -0.02, tau, 100e-6) == pytest.approx(-0.02 / (6 / 7) * move)
+    assert supply.filtered_move(10e-3, 0.0, tau, 100e-6) == 0.0
     with pytest.raises(ValueError):
         supply.filtered_move(10e-3, 6 / 7, 0.0, 100e-6)
+    with pytest.raises(ValueError):
+        supply.filtered_move(10e-3, float("nan"), tau, 100e-6)

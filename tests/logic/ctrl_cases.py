@@ -23,12 +23,13 @@ STATE_NAMES = ["OFF", "BIAS", "SEARCH", "GAIN", "ACQUIRE", "LOCKED", "STANDBY", 
 
 CONTROL, STATUS, BAND, ICP = 0x0, 0x1, 0x2, 0x3
 SEARCH_COUNT, GAIN_LOW, GAIN_HIGH = 0x4, 0x6, 0x8
+TRIM, FINE_COUNT = 0xA, 0xB
 ENABLE, STANDBY_BIT, RATIO_EIGHT, AUTO_SEARCH, MANUAL = 0x01, 0x02, 0x04, 0x08, 0x10
-LOCK_BIT, REF_LOST = 0x08, 0x20
-STEP_SETTLE = 0
+LOCK_BIT, REF_LOST, TRIM_LIMIT = 0x08, 0x20, 0x40
+STEP_SETTLE, STEP_TRIAL, STEP_TRIM_SETTLE, STEP_TRIM_COUNT = 0, 1, 8, 9
 
 # Cold start from enable to the lock flag, with a generous margin
-COLD_START_CYCLES = 8_000
+COLD_START_CYCLES = 12_000
 RELOCK_CYCLES = 100
 
 # Reference loss: the lock flag falls within 20 feedback edges of the last reference edge, and vctrl moves at
@@ -70,6 +71,11 @@ def expected_search(oscillator, ratio, vdd):
         lambda band: model.count_cycles(oscillator.frequency(band, vmid(vdd)), ratio, model.SEARCH_CYCLES))
 
 
+def expected_fine(oscillator, band, ratio, vdd):
+    return model.fine_search(
+        lambda code: model.count_cycles(oscillator.frequency(band, vmid(vdd), code), ratio, model.SEARCH_CYCLES))
+
+
 class Rig:
     """Closes the logic's loop around CycleLoop, one reference cycle a step."""
 
@@ -93,6 +99,8 @@ class Rig:
         self.slip_level = 0
         self.hold_level = 0
         self.settled = []
+        self.steps = []
+        self.counts = []
 
     async def start(self):
         dut = self.dut
@@ -119,23 +127,27 @@ class Rig:
         controls = model.Controls(band=word & 0xF, icp_code=word >> 4 & 0xF, pre=bool(word >> 8 & 1),
                                   pre_sel=word >> 9 & 7, vco_en=bool(word >> 12 & 1), cp_en=bool(word >> 13 & 1),
                                   div_rst=bool(word >> 14 & 1), pfd_rst=bool(word >> 15 & 1),
-                                  ratio=8 if word >> 16 & 1 else 6, lock=bool(lock))
-        return controls, word >> 18 & 7, lock, bool(word >> 21 & 1)
+                                  ratio=8 if word >> 16 & 1 else 6, lock=bool(lock), trim=word >> 22 & 0xFF)
+        step, count = word >> 31 & 0xF, word >> 35 & 0xFFF if word >> 47 & 1 else None
+        return controls, word >> 18 & 7, lock, bool(word >> 21 & 1), bool(word >> 30 & 1), step, count
 
     async def _run(self):
         dut = self.dut
         while self.running:
             await ValueChange(dut.sample)
-            controls, state, lock, present = self.read_observed()
+            controls, state, lock, present, trim_fast, step, count = self.read_observed()
             began = time.process_time()
             result = self.loop.step(controls, reference=present)
             self.model_seconds += time.process_time() - began
             self.controls = controls
             self.last = result
             self.trace.append((state, lock, controls, result))
+            self.steps.append((step, trim_fast))
+            if count is not None:
+                self.counts.append((self.cycle, state, step, controls.trim, count))
             self.settled.append(self.loop.settled_vctrl)
             self.cycle += 1
-            if self.watch is not None and state in self.watch[0]:
+            if self.watch is not None and self.watch[0](state, step):
                 self.watch[1].set()
 
             # Hand this cycle's hold and slip levels and feedback pulses to the harness
@@ -178,11 +190,26 @@ class Rig:
         start = self.cycle
         if self.state() not in states:
             event = Event()
-            self.watch = (states, event)
+            self.watch = (lambda state, step: state in states, event)
             await First(event.wait(), Timer(limit * PERIOD_PS, unit="ps"))
             self.watch = None
         await FallingEdge(self.dut.ref_clk)
         if self.state() not in states:
+            return None
+        return max(self.cycle - start, 1)
+
+    async def wait_band_kept(self, limit):
+        """Cycles until the band search has kept a band and the fine search runs, or None past `limit`."""
+        def fine(state, step):
+            return state == SEARCH and step in (STEP_TRIM_SETTLE, STEP_TRIM_COUNT)
+
+        start = self.cycle
+        event = Event()
+        self.watch = (fine, event)
+        await First(event.wait(), Timer(limit * PERIOD_PS, unit="ps"))
+        self.watch = None
+        await FallingEdge(self.dut.ref_clk)
+        if not fine(self.state(), int(self.dut.ctrl.step.value)):
             return None
         return max(self.cycle - start, 1)
 
@@ -285,6 +312,83 @@ async def check_search_result(rig, ratio, expected=None):
     return expected
 
 
+def search_begins(rig):
+    """Trace indices at which a band search starts, from its settle."""
+    begins = []
+    for index, ((state, _, _, _), (step, _)) in enumerate(zip(rig.trace, rig.steps)):
+        previous = (rig.trace[index - 1][0], rig.steps[index - 1][0]) if index else None
+        if state == SEARCH and step == STEP_SETTLE and previous != (SEARCH, STEP_SETTLE):
+            begins.append(index)
+    return begins
+
+
+def fine_rounds(rig):
+    """(code, count) of each count of the last fine search, in order."""
+    begins = search_begins(rig)
+    check(begins, "no band search in the trace")
+    return [(code, count) for cycle, state, step, code, count in rig.counts
+            if cycle > begins[-1] and state == SEARCH and step == STEP_TRIM_COUNT]
+
+
+def replay_fine(rounds):
+    """The model's fine search on the logic's own counts, which must ask for the same codes in the same order."""
+    script = iter(rounds)
+
+    def count(code):
+        logged = next(script, None)
+        check(logged is not None, f"the model asks for code {code} after the logic's last count")
+        check(logged[0] == code, f"the logic counted code {logged[0]} where the model counts {code}")
+        return logged[1]
+
+    result = model.fine_search(count)
+    left = list(script)
+    check(not left, f"the logic counted {left} after the model's last count")
+    return result
+
+
+async def check_fine_result(rig, ratio, codes=3):
+    """Compare the logic's trim code and kept count with the model's fine search, on its counts and on the part."""
+    dut = rig.dut
+    band = int(dut.band.value)
+    replayed = replay_fine(fine_rounds(rig))
+    expected = expected_fine(rig.oscillator, band, ratio, rig.vdd)
+    code = int(dut.trim.value)
+    count = await rig.read_count(FINE_COUNT)
+    begin = search_begins(rig)[-1]
+    phases = [(state, step) for (state, _, _, _), (step, _) in zip(rig.trace[begin:], rig.steps[begin:])]
+    first = next(index for index, (state, step) in enumerate(phases) if step == STEP_TRIM_SETTLE)
+    last = next(index for index, (state, step) in enumerate(phases) if state == GAIN)
+    dut._log.info("fine search: logic code %d count %d, model code %d count %d, %d counts in %d cycles", code,
+                  count, expected.code, expected.count, len(replayed.visited), last - first)
+    check(code == replayed.code and await rig.read(TRIM) == code, f"trim {code}, model on its counts {replayed.code}")
+    check(count == replayed.count, f"fine count {count}, model on its counts {replayed.count}")
+    check(abs(code - expected.code) <= codes, f"trim {code}, model {expected.code}")
+    part = model.count_cycles(rig.oscillator.frequency(band, vmid(rig.vdd), code), ratio, model.SEARCH_CYCLES)
+    check(abs(count - part) <= 1, f"fine count {count}, model {part} at code {code}")
+    return replayed, expected
+
+
+def check_trim_trace(rig, start=0):
+    """trim_fast, and the trim and the band, over the trace from `start`.
+
+    trim_fast is high in the band search's settle and the fine search only. The band search counts at the search
+    code, and the trim and the band stay put from the end of the fine search on.
+    """
+    for index in range(max(start, 1), len(rig.trace)):
+        state, _, controls, _ = rig.trace[index]
+        step, trim_fast = rig.steps[index]
+        before_state, _, before, _ = rig.trace[index - 1]
+        fast = state == SEARCH and step in (STEP_SETTLE, STEP_TRIM_SETTLE, STEP_TRIM_COUNT)
+        where = f"cycle {index} in {STATE_NAMES[state]} step {step}"
+        check(trim_fast == fast, f"trim_fast {int(trim_fast)} at {where}")
+        if state == SEARCH and step < STEP_TRIM_SETTLE:
+            check(controls.trim == model.TRIM_SEARCH_CODE, f"trim {controls.trim} in the band search at {where}")
+        if state in (GAIN, ACQUIRE, LOCKED, STANDBY) and before_state != SEARCH:
+            check(controls.trim == before.trim, f"trim moved from {before.trim} to {controls.trim} at {where}")
+        if state == LOCKED and before_state == LOCKED:
+            check(controls.band == before.band, f"band moved in LOCKED at {where}")
+
+
 async def check_gain_code(rig):
     low = await rig.read_count(GAIN_LOW)
     high = await rig.read_count(GAIN_HIGH)
@@ -301,14 +405,16 @@ async def cold_start_case(dut, corner, ratio):
                   rig.last.vctrl, rig.model_seconds)
     check(int(dut.lock.value) == 1 and int(dut.cal_fail.value) == 0, "lock low or cal_fail high in LOCKED")
     await check_search_result(rig, ratio)
+    replayed, _ = await check_fine_result(rig, ratio)
+    check(not replayed.trim_limit and await rig.read(STATUS) & TRIM_LIMIT == 0, "trim_limit at a corner's part")
     low, high, icp = await check_gain_code(rig)
 
     # Compare the code with the counts the model expects at the taps
-    band = int(dut.band.value)
-    lower, upper = model.gain_taps(await rig.read_count(SEARCH_COUNT))
-    model_low = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage(lower, rig.vdd)), ratio,
+    band, trim = int(dut.band.value), int(dut.trim.value)
+    lower, upper = model.gain_taps(await rig.read_count(FINE_COUNT))
+    model_low = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage(lower, rig.vdd), trim), ratio,
                                    model.GAIN_CYCLES)
-    model_high = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage(upper, rig.vdd)), ratio,
+    model_high = model.count_cycles(rig.oscillator.frequency(band, model.tap_voltage(upper, rig.vdd), trim), ratio,
                                     model.GAIN_CYCLES)
     check(abs(low - model_low) <= 1 and abs(high - model_high) <= 1,
           f"gain counts {low}, {high}; model {model_low}, {model_high}")
@@ -319,6 +425,7 @@ async def cold_start_case(dut, corner, ratio):
     check(rig.state() == LOCKED, f"lock lost, state {STATE_NAMES[rig.state()]}")
     errors = [abs(result.phase_error) for _, _, _, result in rig.trace[-100:] if result.phase_error is not None]
     check(len(errors) > 90 and max(errors) < model.LOCK_WINDOW, "phase error outside the lock window in lock")
+    check_trim_trace(rig)
 
 
 # Constants
@@ -340,6 +447,10 @@ async def constants_match_model(dut):
     tolerance = parameter("CAL_TOLERANCE_COUNTS")
     check(tolerance <= model.CAL_TOLERANCE * model.SEARCH_CYCLES < tolerance + 1, "CAL_TOLERANCE differs")
     check(parameter("FAST_PULL_COUNTS") == model.FAST_PULL_COUNTS, "FAST_PULL_COUNTS differs")
+    check(parameter("TRIM_BITS") == model.TRIM_BITS, "TRIM_BITS differs")
+    check(parameter("TRIM_SEARCH_CODE") == model.TRIM_SEARCH_CODE, "TRIM_SEARCH_CODE differs")
+    check(parameter("TRIM_SETTLE_CYCLES") == model.TRIM_SETTLE_CYCLES, "TRIM_SETTLE_CYCLES differs")
+    check(parameter("FINE_TOLERANCE_COUNTS") == model.FINE_TOLERANCE_COUNTS, "FINE_TOLERANCE_COUNTS differs")
     block = re.search(r"GAIN_THRESHOLDS = \{([^}]*)\}", text)
     thresholds = tuple(int(value) for value in re.findall(r"12'd(\d+)", block.group(1)))
     check(thresholds == tuple(model.GAIN_THRESHOLDS), f"thresholds {thresholds}, model {model.GAIN_THRESHOLDS}")
@@ -358,8 +469,10 @@ async def registers_written_and_read(dut):
     rig = await make_rig(dut)
     check(await rig.read(CONTROL) == RATIO_EIGHT, "CONTROL reset value")
     check(await rig.read(STATUS) == OFF, "STATUS reset value")
-    for address in (ICP, SEARCH_COUNT, SEARCH_COUNT + 1, GAIN_LOW, GAIN_LOW + 1, GAIN_HIGH, GAIN_HIGH + 1):
+    for address in (ICP, SEARCH_COUNT, SEARCH_COUNT + 1, GAIN_LOW, GAIN_LOW + 1, GAIN_HIGH, GAIN_HIGH + 1,
+                    FINE_COUNT, FINE_COUNT + 1):
         check(await rig.read(address) == 0, f"register {address} not zero after reset")
+    check(await rig.read(TRIM) == model.TRIM_SEARCH_CODE, "TRIM not at the search code after reset")
 
     # Read back what was written
     for value in (0x00, 0x02, 0x04, 0x08, 0x10, 0x1E):
@@ -371,7 +484,7 @@ async def registers_written_and_read(dut):
 
     # Read-only registers ignore writes
     for address in (STATUS, ICP, SEARCH_COUNT, SEARCH_COUNT + 1, GAIN_LOW, GAIN_LOW + 1, GAIN_HIGH,
-                    GAIN_HIGH + 1, 0xA, 0xF):
+                    GAIN_HIGH + 1, TRIM, FINE_COUNT, FINE_COUNT + 1, 0xD, 0xF):
         before = await rig.read(address)
         await rig.write(address, 0xFF)
         check(await rig.read(address) == before, f"read-only register {address} changed")
@@ -388,7 +501,9 @@ async def registers_written_and_read(dut):
     check(abs(count - expected.count) <= 1, f"search count {count}, model {expected.count}")
     icp_register = await rig.read(ICP)
     check(icp_register & 0xF == int(dut.icp.value), "ICP reads the code in use")
-    check(icp_register >> 4 == PAIR_CODES[model.gain_taps(count)], f"ICP {icp_register:#x} with kept count {count}")
+    fine = await rig.read_count(FINE_COUNT)
+    check(icp_register >> 4 == PAIR_CODES[model.gain_taps(fine)], f"ICP {icp_register:#x} with fine count {fine}")
+    check(await rig.read(TRIM) == int(dut.trim.value), "TRIM reads the code in use")
     low, high = await rig.read_count(GAIN_LOW), await rig.read_count(GAIN_HIGH)
     check(0 < low < high, f"gain counts {low}, {high}")
     await Timer(1, unit="ps")
@@ -463,7 +578,7 @@ async def band_edge_case(dut, own_offset, neighbour_offset, expected_band):
     expected = expected_search(oscillator, 8, 1.8)
     check(expected.band == expected_band and not expected.cal_fail, f"model picks {expected.band}")
     await rig.enable(8)
-    waited = await rig.wait_state(GAIN, 4000)
+    waited = await rig.wait_band_kept(4000)
     check(waited is not None, f"search did not finish, state {STATE_NAMES[rig.state()]}")
     await check_search_result(rig, 8, expected)
     check(int(dut.cal_fail.value) == 0, "cal_fail high")
@@ -489,7 +604,7 @@ async def band_edge_fastest_band_against_lower_neighbour(dut):
     expected = expected_search(oscillator, 8, 1.8)
     check(expected.band == 15 and [band for band, _ in expected.visited][-1] == 14, "model path")
     await rig.enable(8)
-    check(await rig.wait_state(GAIN, 4000) is not None, "search did not finish")
+    check(await rig.wait_band_kept(4000) is not None, "search did not finish")
     await check_search_result(rig, 8, expected)
 
 
@@ -518,16 +633,93 @@ async def band_edge_faster_too_far_keeps_slower(dut):
     check(rig.state() == LOCKED and int(dut.band.value) == 6, "lock lost or band changed")
 
 
+# Fine search of the trim
+
+def edge_band_oscillator(ratio, own_offset, trim_step=0.003):
+    """Band 6 at own_offset of N f_ref at vmid, its neighbours 20% away and outside the search's tolerance."""
+    step = 1.2
+    slowest = ratio * model.F_REF * own_offset / step ** 6
+    return model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8, trim_step=trim_step)
+
+
+async def fine_landing_case(rig, ratio, offset_counts):
+    expected = expected_search(rig.oscillator, ratio, 1.8)
+    check(expected.band == 6 and expected.count - model.SEARCH_CYCLES == offset_counts and not expected.cal_fail,
+          f"model keeps band {expected.band} at {expected.count}")
+    waited = await rig.cold_start(ratio)
+    check(waited is not None, f"no lock within {COLD_START_CYCLES} cycles, state {STATE_NAMES[rig.state()]}")
+    await check_search_result(rig, ratio, expected)
+    replayed, fine = await check_fine_result(rig, ratio)
+    check(not fine.trim_limit and abs(replayed.count - model.SEARCH_CYCLES) <= model.FINE_TOLERANCE_COUNTS,
+          f"fine search kept {replayed.count}")
+    status = await rig.read(STATUS)
+    check(status == LOCKED | LOCK_BIT, f"STATUS {status:#x} after a fine search within its tolerance")
+
+    # Lock near vmid, where the band alone would lock near the window's edge
+    trim = int(rig.dut.trim.value)
+    target = ratio * model.F_REF
+    untrimmed = rig.oscillator.lock_vctrl(6, target) - vmid(1.8)
+    trimmed = rig.oscillator.lock_vctrl(6, target, trim) - vmid(1.8)
+    await rig.cycles(300)
+    check(rig.state() == LOCKED, "lock lost")
+    rig.dut._log.info("N = %d, band 6 %+d counts at the search code: trim %d, lock %+.0f mV from vmid (%+.0f mV "
+                      "untrimmed), model vctrl %+.0f mV", ratio, offset_counts, trim, trimmed * 1e3, untrimmed * 1e3,
+                      (rig.settled[-1] - vmid(1.8)) * 1e3)
+    check(abs(trimmed) < 0.035 and abs(rig.settled[-1] - vmid(1.8) - trimmed) < 0.005,
+          f"lock {trimmed * 1e3:.0f} mV from vmid, model vctrl {(rig.settled[-1] - vmid(1.8)) * 1e3:.0f} mV")
+    check(abs(untrimmed) > 0.2, f"the band alone locks {untrimmed * 1e3:.0f} mV from vmid, so nothing is shown")
+    check_trim_trace(rig)
+
+
+@cocotb.test()
+async def fine_search_lands_from_a_fast_band_ratio8(dut):
+    # Band 6 counts 275 at the search code, 19 over the target, and needs about 23 codes down
+    rig = await make_rig(dut, "tt", edge_band_oscillator(8, 275.5 / 256))
+    await fine_landing_case(rig, 8, 19)
+
+
+@cocotb.test()
+async def fine_search_lands_from_a_slow_band_ratio6(dut):
+    # Band 6 counts 236 at the search code, 20 under the target, and needs about 27 codes up
+    rig = await make_rig(dut, "tt", edge_band_oscillator(6, 236.5 / 256))
+    await fine_landing_case(rig, 6, -20)
+
+
+@cocotb.test()
+async def trim_limit_set_and_lock_kept(dut):
+    # The same fast band with a trim of 0.02% a code, which takes it down by only 2.6%
+    rig = await make_rig(dut, "tt", edge_band_oscillator(8, 275.5 / 256, trim_step=0.0002))
+    waited = await rig.cold_start(8)
+    check(waited is not None, f"no lock within {COLD_START_CYCLES} cycles, state {STATE_NAMES[rig.state()]}")
+    replayed, fine = await check_fine_result(rig, 8)
+    check(fine.trim_limit and replayed.trim_limit and replayed.code == 0, f"model keeps code {replayed.code}")
+    count = await rig.read_count(FINE_COUNT)
+    check(count - model.SEARCH_CYCLES > 10, f"fine count {count}")
+    check(await rig.read(ICP) >> 4 == PAIR_CODES[("bottom", "mid")], "GAIN tap pair not from the fine count")
+    dut._log.info("trim %d keeps %d counts, lock after %d cycles, vctrl %.3f V", int(dut.trim.value), count, waited,
+                  rig.settled[-1])
+
+    # Sticky until read, and the loop holds lock on vctrl alone
+    await rig.cycles(300)
+    status = await rig.read(STATUS)
+    check(status == LOCKED | LOCK_BIT | TRIM_LIMIT, f"STATUS {status:#x} after the fine search")
+    status = await rig.read(STATUS)
+    check(status == LOCKED | LOCK_BIT, f"STATUS {status:#x} after the read")
+    check(int(dut.lock.value) == 1 and int(dut.cal_fail.value) == 0, "lock low or cal_fail high")
+    check_trim_trace(rig)
+
+
 # GAIN tap pair
 
 @cocotb.test()
 async def gain_pair_follows_the_kept_count(dut):
-    # Band 6 counts 263 or 248 at vmid and its neighbours 12% away, so the search keeps it and GAIN moves a tap
+    # Band 6 counts 263 or 248 at vmid and its neighbours 12% away, so the search keeps it. The trim does not
+    # act on this part, so the fine search keeps the residual and GAIN moves a tap.
     rig = None
     for own_offset, pair in ((1.03, ("bottom", "mid")), (0.97, ("mid", "top"))):
         step = 1.12
         slowest = 0.8e9 * own_offset / step ** 6
-        oscillator = model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8)
+        oscillator = model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8, trim_step=0.0)
         expected = expected_search(oscillator, 8, 1.8)
         check(expected.band == 6 and not expected.cal_fail, f"model keeps band {expected.band}")
         check(model.gain_taps(expected.count) == pair, f"model count {expected.count} takes {model.gain_taps(expected.count)}")
@@ -539,6 +731,9 @@ async def gain_pair_follows_the_kept_count(dut):
         await rig.enable(8)
         check(await rig.wait_state(ACQUIRE, COLD_START_CYCLES) is not None, f"no ACQUIRE with {pair}")
         await check_search_result(rig, 8, expected)
+        replayed, _ = await check_fine_result(rig, 8, codes=255)
+        check(replayed.trim_limit and model.gain_taps(replayed.count) == pair, f"fine search kept {replayed.count}")
+        check(await rig.read(STATUS) & TRIM_LIMIT, "trim_limit clear with a residual the trim cannot take")
 
         # Taps in GAIN, then vmid
         selects = []
@@ -602,7 +797,8 @@ async def standby_case(dut, corner, ratio, cycles):
     rig = await make_rig(dut, corner, leakage=STANDBY_LEAKAGE)
     check(await rig.cold_start(ratio) is not None, "no lock before standby")
     await rig.cycles(200)
-    band, icp = int(dut.band.value), int(dut.icp.value)
+    band, icp, trim = int(dut.band.value), int(dut.icp.value), int(dut.trim.value)
+    check(trim != model.TRIM_SEARCH_CODE, "the fine search left the trim at the search code, so nothing is shown")
 
     await rig.write(CONTROL, ENABLE | STANDBY_BIT | (RATIO_EIGHT if ratio == 8 else 0))
     check(await rig.wait_state(STANDBY, 4) is not None, "STANDBY not taken from LOCKED")
@@ -611,7 +807,8 @@ async def standby_case(dut, corner, ratio, cycles):
     check(outputs == (0, 0, 1, 1), f"standby outputs vco_en, cp_en, div_rst, pfd_rst = {outputs}")
     vctrl_before = rig.last.vctrl
     await rig.cycles(cycles)
-    check((int(dut.band.value), int(dut.icp.value)) == (band, icp), "band or code not held")
+    check((int(dut.band.value), int(dut.icp.value), int(dut.trim.value)) == (band, icp, trim),
+          "band, pump code or trim not held")
     droop = vctrl_before - rig.last.vctrl
     dut._log.info("%s N = %d: droop %.1f mV over %d cycles", corner, ratio, droop * 1e3, cycles)
 
@@ -642,6 +839,11 @@ async def standby_case(dut, corner, ratio, cycles):
     check(not any(controls.div_rst for state, _, controls, _ in exit_trace if state == ACQUIRE),
           "divider reset again in ACQUIRE after standby")
     check(waited is not None and relock <= RELOCK_CYCLES, f"lock flag {relock} cycles after the exit request")
+    check(state_path(exit_trace)[-2:] == ["ACQUIRE", "LOCKED"] and "SEARCH" not in state_path(exit_trace),
+          f"states after the exit {state_path(exit_trace)}")
+    check(int(dut.trim.value) == trim and not any(fast for _, fast in rig.steps[exit_start:]),
+          "trim moved or trim_fast rose after the exit")
+    check_trim_trace(rig)
 
 
 @cocotb.test()
@@ -678,11 +880,16 @@ async def standby_request_outside_locked_waits(dut):
 async def ratio_change_searches_again(dut):
     rig = await make_rig(dut, "tt")
     check(await rig.cold_start(8) is not None, "no lock at N = 8")
+    check(int(dut.trim.value) != model.TRIM_SEARCH_CODE, "trim at the search code before the change")
     await rig.enable(6)
     check(await rig.wait_state(SEARCH, 3) is not None, "ratio change left the loop in lock")
+    check(int(dut.trim.value) == model.TRIM_SEARCH_CODE, "trim not back at the search code in the new search")
     check(await rig.wait_state(LOCKED, COLD_START_CYCLES) is not None, "no lock at N = 6")
     check(int(dut.ratio.value) == 0, "ratio output not 6")
     await check_search_result(rig, 6)
+    await check_fine_result(rig, 6)
+    check(len(search_begins(rig)) == 2, f"{len(search_begins(rig))} band searches")
+    check_trim_trace(rig)
 
     # Rewriting the same ratio is no change
     await rig.enable(6)
@@ -696,11 +903,15 @@ async def band_write_searches_again(dut):
     check(await rig.cold_start(8) is not None, "no lock")
     searched = int(dut.band.value)
 
-    # Automatic search again on a band write
+    # Automatic search again on a band write, from the search code
+    trim = int(dut.trim.value)
     await rig.write(BAND, 3)
     check(await rig.wait_state(SEARCH, 3) is not None, "band write left the loop in lock")
+    check(int(dut.trim.value) == model.TRIM_SEARCH_CODE, "trim not back at the search code in the new search")
     check(await rig.wait_state(GAIN, COLD_START_CYCLES) is not None, "no search after the band write")
     check(int(dut.band.value) == searched, "search result changed")
+    check(abs(int(dut.trim.value) - trim) <= 3, f"trim {int(dut.trim.value)} after the new search, {trim} before")
+    check_trim_trace(rig)
 
     # Manual band, its own count judged
     # Use the band two below, because the band one below counts exactly 20 off at tt, where the handshake's
@@ -780,6 +991,10 @@ async def acquire_timeout_searches_once_then_faults(dut):
     check(await rig.wait_state(ACQUIRE, COLD_START_CYCLES) is not None, "second search did not finish")
     check(await rig.wait_state(FAULT, 520) is not None, "second ACQUIRE did not fault")
     check(int(dut.cp_en.value) == 0, "pump enabled in FAULT")
+    begins = search_begins(rig)
+    check(len(begins) == 2, f"{len(begins)} band searches")
+    check(rig.trace[begins[1] - 1][2].trim != model.TRIM_SEARCH_CODE, "trim at the search code before the second")
+    check_trim_trace(rig)
 
 
 # Reference loss
@@ -788,7 +1003,7 @@ async def reference_stop_case(dut, corner, ratio):
     rig = await make_rig(dut, corner)
     check(await rig.cold_start(ratio) is not None, "no lock")
     await rig.cycles(200)
-    band, icp = int(dut.band.value), int(dut.icp.value)
+    band, icp, trim = int(dut.band.value), int(dut.icp.value), int(dut.trim.value)
     check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "STATUS in lock")
 
     # Stop the reference and count feedback edges until the lock flag falls
@@ -828,7 +1043,8 @@ async def reference_stop_case(dut, corner, ratio):
     check(waited is not None, f"no lock within {RELOCK_CYCLES} cycles of the return")
     path = state_path(rig.trace[start:])
     check(path == ["LOCKED", "STANDBY", "ACQUIRE", "LOCKED"], f"states {path}")
-    check((int(dut.band.value), int(dut.icp.value)) == (band, icp), "band or code changed")
+    check((int(dut.band.value), int(dut.icp.value), int(dut.trim.value)) == (band, icp, trim),
+          "band, pump code or trim changed")
     check(int(dut.lock.value) == 1 and int(dut.cp_en.value) == 1, "outputs still forced in lock")
     dut._log.info("lock %d cycles after the reference returned", rig.cycle - returned)
 
@@ -924,7 +1140,7 @@ async def half_reference_case(dut, ratio):
         else:
             await use_oscillator(rig, oscillator)
         await rig.enable(ratio)
-        waited = await rig.wait_state(GAIN, 4000)
+        waited = await rig.wait_band_kept(4000)
         check(waited is not None, f"search at {factor} did not finish, state {STATE_NAMES[rig.state()]}")
         await check_search_result(rig, ratio, expected)
         check(int(dut.ctrl.ref_gone.value) == 0, f"watchdog tripped with band 8 at {factor} of N f_ref")
@@ -955,8 +1171,8 @@ async def stop_outside_lock_case(dut, state, into):
     check(int(dut.ctrl.ref_gone_fast.value) == 0, "outputs forced outside ACQUIRE and LOCKED")
     await rig.restart_reference()
     await rig.cycles(6)
-    check(rig.state() == SEARCH and int(dut.ctrl.step.value) == STEP_SETTLE and int(dut.band.value) == 8,
-          f"search not restarted, state {STATE_NAMES[rig.state()]}")
+    check(rig.state() == SEARCH and int(dut.ctrl.step.value) == STEP_SETTLE and int(dut.band.value) == 8
+          and int(dut.trim.value) == model.TRIM_SEARCH_CODE, f"search not restarted, state {STATE_NAMES[rig.state()]}")
     status = await rig.read(STATUS)
     check(status & REF_LOST, f"STATUS {status:#x} after the loss")
     check(not await rig.read(STATUS) & REF_LOST, "ref_lost not cleared by the read")
@@ -996,7 +1212,7 @@ async def hold_from_the_pfd_in_lock(dut):
 # Reset in the middle of each state
 
 RESET_VALUES = dict(bias_en=0, vco_en=0, cp_en=0, pfd_rst=1, div_rst=1, pre=0, pre_sel=0, band=0, icp=0, ratio=1,
-                    lock=0, cal_fail=0)
+                    lock=0, cal_fail=0, trim=model.TRIM_SEARCH_CODE, trim_fast=0)
 
 
 async def reset_case(dut, target, **options):
@@ -1008,6 +1224,9 @@ async def reset_case(dut, target, **options):
         await rig.write(CONTROL, ENABLE | RATIO_EIGHT | STANDBY_BIT)
     check(await rig.wait_state(target, COLD_START_CYCLES) is not None, f"{STATE_NAMES[target]} not reached")
     await rig.cycles(options.get("into", 5))
+    if options.get("fine"):
+        check(int(dut.ctrl.step.value) in (STEP_TRIM_SETTLE, STEP_TRIM_COUNT) and int(dut.trim_fast.value) == 1,
+              f"not in the fine search, step {int(dut.ctrl.step.value)}")
 
     # Assert reset between edges and check the outputs at once
     await Timer(2_300, unit="ps")
@@ -1034,6 +1253,11 @@ async def reset_in_bias(dut):
 @cocotb.test()
 async def reset_in_search(dut):
     await reset_case(dut, SEARCH, into=700)
+
+
+@cocotb.test()
+async def reset_in_fine_search(dut):
+    await reset_case(dut, SEARCH, into=2500, fine=True)
 
 
 @cocotb.test()

@@ -23,7 +23,9 @@ module ctrl_harness (
     output logic [3:0] icp,
     output logic       ratio,
     output logic       lock,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic [7:0] trim,
+    output logic       trim_fast
 );
 
   // One cycle's events from Python in one word: a toggle, the hold level and its delay, the slip level and its
@@ -55,8 +57,9 @@ module ctrl_harness (
   holdpll_ctrl ctrl (.ref_clk(ref_gated), .*);
 
   // Everything the model reads, in one word for one read a cycle
-  logic [21:0] observed;
-  assign observed = {ref_present, ctrl.state, lock, ratio, pfd_rst, div_rst, cp_en, vco_en, pre_sel, pre, icp, band};
+  logic [47:0] observed;
+  assign observed = {ctrl.count_done, ctrl.count_value, ctrl.step, trim_fast, trim, ref_present, ctrl.state, lock, ratio, pfd_rst, div_rst, cp_en, vco_en, pre_sel,
+                     pre, icp, band};
 
   // Play one cycle's events without waking Python for each edge
   task automatic pulse(input logic [15:0] at);

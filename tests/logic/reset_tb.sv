@@ -22,6 +22,8 @@ module reset_tb;
   logic       bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, ratio, lock, cal_fail;
   logic [2:0] pre_sel;
   logic [3:0] band, icp;
+  logic [7:0] trim;
+  logic       trim_fast;
 
   int unknowns = 0;
   int checks = 0;
@@ -47,12 +49,12 @@ module reset_tb;
 
   // Count unknown output bits
   task automatic check(input string label);
-    logic [29:0] outputs;
+    logic [38:0] outputs;
     int found;
     outputs = {prdata, pready, bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, pre_sel, band, icp, ratio, lock,
-               cal_fail};
+               cal_fail, trim, trim_fast};
     found = 0;
-    for (int i = 0; i < 30; i++) begin
+    for (int i = 0; i < 39; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
     end
     checks++;
@@ -89,13 +91,13 @@ module reset_tb;
   task automatic wait_lock(input string label);
     int waited;
     waited = 0;
-    while (lock !== 1'b1 && waited < 8000) begin
+    while (lock !== 1'b1 && waited < 12000) begin
       @(posedge ref_clk);
       waited++;
     end
     #1;
     check(label);
-    if (lock !== 1'b1) $fatal(1, "%s: no lock within 8000 cycles", label);
+    if (lock !== 1'b1) $fatal(1, "%s: no lock within 12000 cycles", label);
   endtask
 
   initial begin
@@ -131,6 +133,25 @@ module reset_tb;
     repeat (8) @(posedge ref_clk);
     #1;
     check("after second release");
+
+    // Reset in the fine search, once the trim has left the search code
+    $display("# reset test: reset in the fine search");
+    write_register(4'h0, 8'h05);
+    wait (trim !== 8'd128);
+    repeat (100) @(posedge ref_clk);
+    #2.1;
+    if (trim_fast !== 1'b1) $fatal(1, "trim_fast low in the fine search");
+    rst_n = 1'b0;
+    #0.5;
+    check("reset asserted in the fine search");
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check_reads("reset in the fine search");
+    if (trim !== 8'd128 || trim_fast !== 1'b0) $fatal(1, "trim not at the search code in reset");
+    rst_n = 1'b1;
+    repeat (8) @(posedge ref_clk);
+    #1;
+    check("after the fine search's release");
 
     // Lock, take a hold from the PFD, and lock again
     $display("# reset test: hold from the PFD and loss of the reference in lock");

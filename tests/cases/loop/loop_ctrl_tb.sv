@@ -4,6 +4,7 @@
 module loop_ctrl_tb #(
     parameter logic [3:0] BAND = 4'd0,
     parameter logic [3:0] ICP = 4'd0,
+    parameter logic [7:0] TRIM = 8'd128,
     parameter logic START_LOCKED = 1'b0,
     parameter int STANDBY_EDGE = 0,
     parameter int RELEASE_EDGE = 0,
@@ -12,10 +13,10 @@ module loop_ctrl_tb #(
     parameter int HOLDOVER_PS = 0
 );
   logic [3:0] in = 4'b0000;
-  logic [20:0] out;
+  logic [29:0] out;
   logic reference_on = 1'b1;
 
-  loop_ctrl #(.BAND(BAND), .ICP(ICP), .START_LOCKED(START_LOCKED), .STANDBY_EDGE(STANDBY_EDGE),
+  loop_ctrl #(.BAND(BAND), .ICP(ICP), .TRIM(TRIM), .START_LOCKED(START_LOCKED), .STANDBY_EDGE(STANDBY_EDGE),
               .RELEASE_EDGE(RELEASE_EDGE), .STOP_LOCKED_EDGES(STOP_LOCKED_EDGES), .STOP_EDGE(STOP_EDGE),
               .HOLDOVER_PS(HOLDOVER_PS)) dut (.in(in), .out(out));
 

@@ -20,9 +20,10 @@ two rings are mirror images, so that outp and outn differ only by mismatch.
      │ slip lock hold     ibp ibn │       └───┘  ┌──┴───┐ │  ┌──────────┐ qb ┌──────────┐
      │    │   │   │            ┌──┴─┐    ibp ───►│ vreg │ └─►│ div2     ├───►│ div34    ├──┐
      │    ▼   │   ▼            │bias├─ibv─► vco  │ keep │    │ TSPC ÷2  │    │ ÷3 or ÷4 │  │ fb, 100 MHz
-     │  ┌─────┴──────────┐     └────┘            └──────┘    └──────────┘    └──────────┘  │
-     │  │ holdpll_ctrl   │ band, icp, pre, pre_sel[2:0], vco_en, cp_en,                     │
-     │  │ (SV, ref_clk)  │ div_rst, pfd_rst, ratio, bias_en                                 │
+     │  ┌─────┴──────────┐     └────┘   trim ───►│ trim │    └──────────┘    └──────────┘  │
+     │  │ holdpll_ctrl   │                       └──────┘                                   │
+     │  │                │ band, icp, pre, pre_sel[2:0], vco_en, cp_en, trim[7:0],          │
+     │  │ (SV, ref_clk)  │ trim_fast, div_rst, pfd_rst, ratio, bias_en                      │
      │  │ fb watchdog ◄──┼──┐                                                               │
      │  └────────────────┘  │                                                               │
      └──────────────────────┴───────────────────────────────────────────────────────────────┘

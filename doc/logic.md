@@ -1,7 +1,7 @@
 # Control logic
 
-`holdpll_ctrl` (`rtl/holdpll_ctrl.sv`) starts the bias, searches the band at the vmid tap, measures the gain,
-acquires and then holds lock. It is clocked by the reference, except for the feedback counter and the
+`holdpll_ctrl` (`rtl/holdpll_ctrl.sv`) starts the bias, searches the band at the vmid tap, trims the ring's rail
+in a fine search, measures the gain, acquires and then holds lock. It is clocked by the reference, except for the feedback counter and the
 reference-loss watchdog, which run on the feedback clock. You control it through an APB port on ref_clk.
 
 ## Ports
@@ -20,6 +20,8 @@ reference-loss watchdog, which run on the feedback clock. You control it through
 | `band[3:0]`, `icp[3:0]`, `ratio` | output | | Band code, pump code and feedback ratio (high divides by 8) |
 | `lock` | output | 1 | Loop locked. It also arms the PFD's fast path |
 | `cal_fail` | output | 1 | Band search failed, kept until enable is cleared |
+| `trim[7:0]` | output | 8 | Trim code of the ring rail's reference, a higher code a higher rail and a faster ring. 128 through the band search |
+| `trim_fast` | output | 1 | Bypasses the low-pass of the rail's reference, high through the band search's settle and the fine search |
 
 ## Start-up and lock
 
@@ -37,26 +39,61 @@ lock (see GAIN tap pair below).
 
 The feedback-domain counter is started and stopped by a two-flop handshake, and every count has a timeout that
 returns zero. slip is sampled on the falling reference edge. Verilator lint with `-Wall` is clean, and Yosys maps
-the logic to 1,490 generic cells, 169 of them flip-flops, with no latch (before the reference-loss watchdog was
-added).
+the logic to 1,969 generic cells, 262 of them flip-flops, with no latch.
 
 | Code | State | Outputs | Leaves when |
 |---|---|---|---|
 | 0 | OFF | bias, oscillator and pump off, div_rst and pfd_rst high | enable set |
 | 1 | BIAS | bias_en high | after 256 cycles |
-| 2 | SEARCH | oscillator and divider running, pre high at vmid, pump off, PFD in reset | after a 300-cycle settle, four binary steps and the neighbour compare; FAULT with cal_fail if the kept count is 0 or more than 20 from 256. Reference lost and back: SEARCH again |
+| 2 | SEARCH | oscillator and divider running, pre high at vmid, pump off, PFD in reset; trim at 128 and trim_fast high in the settle, trim_fast low in the band search, high in the fine search | after a 300-cycle settle, four binary steps and the neighbour compare, then the fine search of the trim (below); FAULT with cal_fail if the kept band's count is 0 or more than 20 from 256, before the fine search. Reference lost and back: SEARCH again |
 | 3 | GAIN | as SEARCH, at the lower tap of the pair, then the upper tap, then vmid | after a 300-cycle wait before each 1024-cycle count and before leaving. Reference lost and back: SEARCH |
 | 4 | ACQUIRE | pre low, one cycle of divider reset (not after STANDBY), then PFD released and pump on | 16 cycles without slip: LOCKED. 512 cycles: SEARCH once, then FAULT. Reference lost and back: STANDBY exit |
 | 5 | LOCKED | lock high | hold from the PFD: ACQUIRE. 4 slip cycles in a row: ACQUIRE (SEARCH with auto_search). Standby request: STANDBY. Reference lost and back: STANDBY exit |
-| 6 | STANDBY | oscillator and pump off, div_rst and pfd_rst high, band and code held | standby cleared: div_rst falls on the falling edge, then ACQUIRE with vco_en, cp_en and the PFD release on the next rising edge |
+| 6 | STANDBY | oscillator and pump off, div_rst and pfd_rst high, band, pump code and trim held | standby cleared: div_rst falls on the falling edge, then ACQUIRE with vco_en, cp_en and the PFD release on the next rising edge |
 | 7 | FAULT | bias on, oscillator and pump off, cal_fail kept | enable cleared; the next enable starts again from BIAS |
 
 Standby is taken only from LOCKED, and a request in any other state waits. A write that changes the ratio, or any
 write to BAND, restarts the search from any state after BIAS. During STANDBY the restart waits for the exit.
 
+## Fine search
+
+The band search leaves a part up to 20 counts (7.8%) off the target at vmid, so that it would lock far from vmid
+with little of the window left on one side. The fine search then trims the ring's rail so that the kept band runs
+within 2 counts of 256 at vmid, with vctrl still preset there. It runs in SEARCH after a band is kept, in manual band mode too, and not after cal_fail. STATUS reads
+SEARCH while it runs.
+
+With `trim_fast` high, it sets the trim bits MSB first from code 0. Each trial waits 64 cycles
+(`TRIM_SETTLE_CYCLES`) for the rail, counts feedback over 256 cycles with the band search's counter and timeout,
+and keeps its bit when the count is at most 256. The kept code and the code above it are then counted again, and
+the nearer to 256 is kept, the lower on a tie. At code 255 only the kept code is counted again. A kept count more
+than 2 from 256 (`FINE_TOLERANCE_COUNTS`) sets the sticky STATUS bit `trim_limit`, and the logic goes on to GAIN
+anyway, because vctrl can still take the residual. trim_fast falls as GAIN starts, and GAIN's 300-cycle wait
+before its first count covers the reference's hand-over to its low-pass.
+
+The band search counts its kept band again too. Here the recount also gives code 0 a count of its own, which it
+would otherwise lack when every trial is too fast.
+
+| Figure | Cycles | Time at 100 MHz |
+|---|---|---|
+| One round, settle and count | 326 | 3.26 µs |
+| Fine search, 10 counts | 3,259 to 3,261 | 32.6 µs |
+| Fine search ending at code 255, 9 counts | 2,935 | 29.4 µs |
+| Enable to lock at tt, N = 8, fine search included | 8,372 | 83.7 µs |
+
+The cycle counts are from the logic bench's cold start and GAIN tap pair cases (development run).
+
+The trim register holds its code through GAIN, ACQUIRE, LOCKED and STANDBY, so a standby exit or a return of the
+reference never searches again. It returns to 128 (`TRIM_SEARCH_CODE`) when the logic is off and whenever a band
+search starts: on enable, on a ratio change or a BAND write, after ACQUIRE fails, with auto_search after a loss of
+lock, and when the reference returns to a search. trim_fast is also high through the band search's 300-cycle
+settle, so that a search that follows a fine search starts from a rail back at code 128 and not from its
+low-pass. The band never changes in LOCKED.
+
 ## GAIN tap pair
 
-The pump's ladder has five preset taps. After SEARCH the kept count c at vmid decides which pair GAIN counts on.
+The pump's ladder has five preset taps. After SEARCH the fine search's kept count c at vmid decides which pair
+GAIN counts on. Within the fine search's tolerance that is always the low and high pair, and a part with
+trim_limit set counts where its residual puts the lock point.
 A band that counts high runs fast at vmid, so the loop will lock below vmid, and GAIN measures the slope lower on
 the tuning line. Each pair spans 4/36 of vdd, so the 1024-cycle count and the code thresholds hold for every pair.
 
@@ -78,7 +115,7 @@ the tuning line. Each pair spans 4/36 of vdd, so the 1024-cycle count and the co
 ## Standby
 
 In STANDBY the oscillator is stopped, the pump is tristated, the PFD and the divider are held in reset, and the
-band code, the pump code and vctrl are kept. When you clear the standby bit, div_rst falls on the falling
+band code, the pump code, the trim code and vctrl are kept. When you clear the standby bit, div_rst falls on the falling
 reference edge, and vco_en, cp_en and the PFD release follow on the next rising edge, before the first feedback
 edge. ACQUIRE entered from STANDBY skips its divider reset, so the loop relocks without a band search.
 
@@ -108,7 +145,7 @@ without a band search. The watchdog is cleared and armed again once the return h
 |---|---|---|
 | LOCKED | fast path within a few ns, then the watchdog after 10 to 14 feedback edges | STANDBY exit, ACQUIRE, LOCKED, no band search |
 | ACQUIRE | the watchdog after 10 to 14 feedback edges (lock is low, so the fast path is not armed) | STANDBY exit, ACQUIRE, LOCKED, no band search |
-| SEARCH or GAIN | nothing is forced, the pump is already off | SEARCH again from its 300-cycle settle |
+| SEARCH or GAIN | nothing is forced, the pump is already off | SEARCH again from its 300-cycle settle, with the trim back at 128 |
 | OFF, BIAS, STANDBY or FAULT | the watchdog is not armed | no action |
 
 In SEARCH and GAIN the watchdog only marks the loss, after 32 feedback edges without a flip, and forces no output.
@@ -121,7 +158,8 @@ the reference is present, and any hold in LOCKED sends the loop back to ACQUIRE 
 which realigns the divider and clears hold by lowering lock. ref_lost stays clear.
 
 STATUS bit 5, `ref_lost`, records each loss once the reference has returned. It is sticky, and a read of STATUS
-clears it (the read that clears it returns it set). ICP bits 5:4 read the tap pair that GAIN used.
+clears it (the read that clears it returns it set). STATUS bit 6, `trim_limit`, works the same way for a fine
+search that ended more than 2 counts off. ICP bits 5:4 read the tap pair that GAIN used.
 
 ## Registers
 
@@ -131,12 +169,14 @@ ignored.
 | Address | Register | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0x0 | CONTROL | read/write | 0 enable, 1 standby, 2 ratio (1: divide by 8), 3 auto_search, 4 manual band | 0x04 |
-| 0x1 | STATUS | read | 2:0 state, 3 lock (the registered flag), 4 cal_fail, 5 ref_lost (sticky, cleared by the read) | 0x00 |
+| 0x1 | STATUS | read | 2:0 state, 3 lock (the registered flag), 4 cal_fail, 5 ref_lost, 6 trim_limit (both sticky, cleared by the read) | 0x00 |
 | 0x2 | BAND | read/write | write 3:0: manual band, and search again. Read 3:0: band in use, 7:4: manual band | 0x00 |
 | 0x3 | ICP | read | 3:0 pump code from GAIN. 5:4 GAIN tap pair: 0 low and high, 1 bottom and mid, 2 mid and top | 0x00 |
 | 0x4, 0x5 | SEARCH_COUNT | read | kept band's own 256-cycle count, bits 7:0 and 11:8 | 0 |
 | 0x6, 0x7 | GAIN_LOW | read | 1024-cycle count at the pair's lower tap | 0 |
 | 0x8, 0x9 | GAIN_HIGH | read | 1024-cycle count at the pair's upper tap | 0 |
+| 0xA | TRIM | read | 7:0 trim code in use | 0x80 |
+| 0xB, 0xC | FINE_COUNT | read | the fine search's kept 256-cycle count, bits 7:0 and 11:8, 0 from the start of each band search | 0 |
 
 ## Logic flow
 
@@ -163,12 +203,16 @@ on one core, so that it does not crowd the transistor loops that run beside it i
 
 | Figure | Slow | Fast | Specification | Run |
 |---|---|---|---|---|
-| Worst setup slack | 0.2414 ns | 1.9000 ns | ≥ 0 | flow bench, CI run of 1c5a632 |
-| Worst hold slack | 0.5356 ns | 0.1388 ns | ≥ 0 | same run |
+| Worst setup slack | 0.0707 ns | 1.4234 ns | ≥ 0 | flow bench, development run with the fine search |
+| Worst hold slack | 0.5831 ns | 0.1413 ns | ≥ 0 | same run |
 | Route violations | 0 | | 0 | same run |
-| Cells and cell area | 1,506, 12,970 µm² | | | same run |
-| Core area | 27,026 µm² | | | same run |
-| Flow time | 1284 s wall, 21.1 CPU minutes | | 10 CPU minutes (plan) | same run |
+| Cells and cell area | 2,089, 18,288 µm² | | | same run |
+| Core area | 39,098 µm² | | | same run |
+| Flow time | 1437 s wall, 23.9 CPU minutes | | 10 CPU minutes (plan) | same run |
+
+The worst setup path of that run is the div_rst release from its falling-edge register, against its 3 ns bound,
+and the sequencer's worst path has more slack. The fine search first cost the sequencer its margin, as the failure
+note on the fine search's decisions in the flow describes.
 
 The release outputs leave the routed logic 0.71 ns (fast) to 2.62 ns (slow) after the ref_clk pin's edge
 (development run of the flow on the RTL before the counter change below), most of it in the clock tree and the set
