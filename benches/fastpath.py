@@ -17,7 +17,7 @@ from meas import edges, fastpath, ngspice, waves  # noqa: E402
 from model.holdpll_model import PRE_SEL  # noqa: E402
 
 # Pump code that GAIN keeps at N = 8 at each corner (product start on the extracted oscillator)
-WORKING_CODE = {"tt": 7, "ss_hot": 5, "ff_cold": 5}
+WORKING_CODE = {"tt": 11, "ss_hot": 11, "ff_cold": 10}
 
 PERIOD = 10e-9
 EDGE = 50e-12

@@ -27,6 +27,10 @@ from model import holdpll_model as model  # noqa: E402
 RATIOS = (6, 8)
 JITTER_RATIO = 8
 RELOCK_STANDBY = 100e-6
+DEAD_BAND = 0.05            # V either side of vmid, the window comparator's ladder taps
+HOLD_SUPPLIES = (1.71, 1.89)
+HOLD_PLAN_GAIN = 0.6        # share of frequency a volt of supply that plans the runs at the other supply
+FILTER_BAND = 5e7           # Hz, top of the filter fits
 BOLTZMANN = 1.380649e-23
 
 # Ring noise runs
@@ -164,7 +168,8 @@ def held_pump(cells, header, netlist, vdd, title, begin):
     """Bias and the pump on a held vctrl, with the stopped oscillator on it."""
     lines = head(title, header, netlist, vdd)
     lines += ["* bias and the pump on a held vctrl, with the stopped oscillator on it",
-              cells.bias(), cells.vreg(vdd=vdd), cells.keep(), *static("bias_en", vdd), *static("vco_en", 0.0),
+              cells.bias(), cells.vreg(code=begin.trim, vdd=vdd), cells.keep(), *static("bias_en", vdd),
+              *static("vco_en", 0.0),
               cells.cpump("cp", "vctrl"), cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
               *band_levels(begin.band, vdd), rail_nodeset(vdd)]
     for name in ("up", "upb", "dn", "dnb", "cp_en", "pre", "pre_sel2", "pre_sel1", "pre_sel0"):
@@ -247,7 +252,7 @@ def restart_deck(cells, header, netlist, vdd, begin):
                   f"X{name}_buf {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
     lines += ["", "* oscillator on the filter, divider and loads", *static("bias_en", vdd),
               *static("ratio", vdd if begin.ratio == 8 else 0.0), *band_levels(begin.band, vdd),
-              cells.bias(), cells.vreg(vdd=vdd), cells.keep(), rail_nodeset(vdd),
+              cells.bias(), cells.vreg(code=begin.trim, vdd=vdd), cells.keep(), rail_nodeset(vdd),
               cells.vco("vco", "vctrl", "vco_en", "outp", "outn"),
               cells.line("lpf", "lpf", vctrl="vctrl"), "Cw_vctrl vctrl 0 10f",
               *cells.output_loads("outp", "outn", "div_rst"),
@@ -296,11 +301,12 @@ def isf_deck(cells, header, netlist, vdd, begin):
     return "\n".join(lines) + "\n", centres
 
 
-def vreg_noise_deck(cells, header, netlist, vdd, load):
-    """Regulator's output noise with its rail loaded by the running ring's mean current."""
+def vreg_noise_deck(cells, header, netlist, vdd, load, code=model.TRIM_SEARCH_CODE):
+    """Regulator's output noise at a trim code with its rail loaded by the running ring's mean current."""
     lines = head("regulator noise", header, netlist, vdd)
     lines += ["* bias and regulator, the ring's mean current as the load, which is also the noise run's input",
-              *static("bias_en", vdd), cells.bias(), cells.vreg(vdd=vdd), f"Iring vring 0 dc {load:.6e} ac 1"]
+              *static("bias_en", vdd), cells.bias(), cells.vreg(code=code, vdd=vdd),
+              f"Iring vring 0 dc {load:.6e} ac 1"]
     control = [".control", "set num_threads=1", ngspice.OP_BY_TRANSIENT, "set wr_singlescale", "set wr_vecnames",
                "op", 'echo "RESULT vring rail 0 $&v(vring)"', "noise v(vring) iring dec 10 1e3 1e9", "setplot previous",
                "wrdata vreg_noise.txt onoise_spectrum", ".endc", ".end"]
@@ -490,8 +496,9 @@ def slew_at(t, v, level, edge_time):
 
 @dataclass
 class LockCase:
-    """One part the search can keep: the corner's own, or a band at the slow or fast edge."""
-    name: str                   # "kept", "slow" or "fast"
+    """One part the searches can leave: the corner's own, one at either end of the fine search's residual, or one
+    locked at either edge of the dead band."""
+    name: str                   # "kept", "slow", "fast", "below" or "above"
     ratio: int
     offset_counts: float        # vmid count off the target, slow below zero
     start: object = None        # the part's product start, None if it cannot lock inside the window
@@ -513,14 +520,18 @@ class LockCase:
 
 
 def lock_cases(begin):
-    """The kept part and parts at the slow and fast edge of what the search can keep."""
-    slow, fast = model.search_edges(begin.step_counts)
-    cases = [LockCase("kept", begin.ratio, begin.counts["search"] - model.SEARCH_CYCLES, begin)]
-    for name, offset in (("slow", -slow), ("fast", fast)):
+    """The kept part, parts at either end of the fine search's residual, and the kept part locked at either edge of
+    the dead band about vmid."""
+    cases = [LockCase("kept", begin.ratio, begin.residual_counts, begin)]
+    for name, offset in (("slow", -model.FINE_TOLERANCE_COUNTS), ("fast", model.FINE_TOLERANCE_COUNTS)):
         try:
             cases.append(LockCase(name, begin.ratio, offset, product.edge_start(begin, offset)))
         except model.OutOfWindow as error:
             cases.append(LockCase(name, begin.ratio, offset, failure=str(error)))
+    vmid = begin.taps["mid"]
+    for name, shift in (("below", -DEAD_BAND), ("above", DEAD_BAND)):
+        drifted = product.drifted_start(begin, vmid + shift)
+        cases.append(LockCase(name, begin.ratio, drifted.residual_counts, drifted))
     return cases
 
 
@@ -532,7 +543,9 @@ class Fit:
     oscillator: object
     pump: dict                  # code -> (I_up, I_dn) at vlock
     worst: dict = field(default_factory=dict)   # "low", "high" -> LoopParams at the worst counts
-    cases: list = field(default_factory=list)   # LockCase of the kept part and the search's edges
+    cases: list = field(default_factory=list)   # LockCase of the kept part, the residual's ends and the dead band
+    c2_bare: float = 0.0                        # the filter's own capacitance at vctrl, without the load
+    hold_ends: dict = field(default_factory=dict)   # other supply -> kept band's Hz at the window's ends
 
 
 def run_deck(workdir, name, text):
@@ -561,13 +574,48 @@ def measure_restart(folder, launch, vdd):
     return float(offset), slews
 
 
+def header_at_supply(header, vdd, path):
+    """Copy of the corner's header with its vdd parameter replaced."""
+    text = Path(header).read_text()
+    changed, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}", text,
+                             flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise ValueError(f"{header}: expected one .param vdd line, found {count}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(changed)
+    return Path(path)
+
+
+def hold_supplies(vdd):
+    """Supplies that the hold figure moves to from the corner's."""
+    return [supply for supply in HOLD_SUPPLIES if abs(supply - vdd) > 1e-6]
+
+
+def hold_ends(workdir, header, netlist, vdd, supply, starts):
+    """Each ratio's kept band at its kept code at the window's ends, at the corner's process and temperature and the
+    other supply."""
+    from benches import vco
+    folder = Path(workdir) / f"hold_{supply:g}"
+    moved = header_at_supply(header, supply, folder / "header.spice")
+    # Planned half way between a rail that follows vdd, 1.2 of frequency a volt, and one that does not
+    plan = {}
+    for begin in starts.values():
+        ends = dict(begin.curve)
+        plan.update({(begin.band, v, begin.trim): ends[v] * (1 + HOLD_PLAN_GAIN * (supply - vdd))
+                     for v in product.WINDOW})
+    say(f"running the kept bands at {supply:g} V (the corner's header with its vdd changed)")
+    found = vco.measure_planned(folder, moved, netlist, supply, plan)
+    return {ratio: tuple(found[begin.band, v, begin.trim] for v in product.WINDOW) for ratio, begin in starts.items()}
+
+
 def fit_corner(workdir, header, netlist, vdd, ratio, temp=27.0):
     """Loop parameters, oscillator and start at one ratio, for the loop bench."""
     return fit_ratios(workdir, header, netlist, vdd, [ratio], temp=temp)[0][ratio]
 
 
-def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
-    """Fit at each ratio; with noise, also the noise inputs at JITTER_RATIO."""
+def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0, hold=False):
+    """Fit at each ratio; with noise, also the noise inputs at JITTER_RATIO; with hold, the kept bands at the other
+    supplies."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     cells = Cells(netlist)
@@ -590,7 +638,10 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
         jobs[f"restart_n{ratio}"], launches[ratio] = restart_deck(cells, header, netlist, vdd, starts[ratio])
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_deck, workdir, name, text) for name, text in jobs.items()}
+        holds = {supply: pool.submit(hold_ends, workdir / "hold", header, netlist, vdd, supply, starts)
+                 for supply in (hold_supplies(vdd) if hold else [])}
         runs = {name: future.result() for name, future in futures.items()}
+        ends = {supply: future.result() for supply, future in holds.items()}
 
     # Pump and leakage
     results = parse_results(runs["pump"][1])
@@ -602,14 +653,16 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
 
     # Filter
     ac = waves.read_wrdata(runs["blocks"][0] / "filter_ac.txt")
-    # Fit below 100 MHz, five times the ripple pole. Above it the stopped oscillator's tail devices make
-    # the vctrl load frequency dependent at ss_hot, far outside anything the loop sees.
-    band_limit = ac["time"] <= 1e8
+    # Fit below 50 MHz, three times the ripple pole and ten times the highest crossover. Above it the stopped
+    # oscillator's tail devices make the vctrl load lossy and frequency dependent at ss_hot, and with no drawn C2
+    # that load is the whole ripple capacitor.
+    band_limit = ac["time"] <= FILTER_BAND
     freq = ac["time"][band_limit]
     r, c1, c2 = fit_filter(freq, (ac["bare_re"] + 1j * ac["bare_im"])[band_limit])
     _, _, c2_loaded = fit_filter(freq, (ac["load_re"] + 1j * ac["load_im"])[band_limit])
-    say(f"filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
-        f"with the vctrl load {c2_loaded * 1e12:.3f} pF")
+    say(f"filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, with the vctrl load "
+        f"{c2_loaded * 1e12:.3f} pF ({(c2_loaded - c2) * 1e12:.3f} pF of load), ripple pole "
+        f"{ripple_ratio(c1, c2_loaded):.1f} times the zero")
 
     fits = {}
     restart = {}
@@ -632,7 +685,8 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
         vpoints, table = product.band_table(begin.column, begin.band, begin.tuning)
         fits[ratio] = Fit(start=begin, params=params_at(begin.code), oscillator=model.Oscillator(vpoints, table),
                           pump=pump, worst={name: params_at(code) for name, code in begin.worst_codes.items()},
-                          cases=cases[ratio])
+                          cases=cases[ratio], c2_bare=c2,
+                          hold_ends={supply: found[ratio] for supply, found in ends.items()})
         say(f"N = {ratio}: Icp {fits[ratio].params.icp * 1e6:.2f} uA at code {begin.code}, mismatch "
             f"{fits[ratio].params.mismatch * 100:.2f}%, leakage {leakage[ratio] * 1e9:.4f} nA, "
             f"restart offset {offset * 1e9:.3f} ns")
@@ -643,7 +697,8 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
     begin = starts[JITTER_RATIO]
     gain = rail.measure_files(runs["rail"][0], rail_files, vdd)
     say(rail.describe(gain))
-    folder, log = run_deck(workdir, "vreg_noise", vreg_noise_deck(cells, header, netlist, vdd, gain.current))
+    deck = vreg_noise_deck(cells, header, netlist, vdd, gain.current, begin.trim)
+    folder, log = run_deck(workdir, "vreg_noise", deck)
     vring = parse_results(log)["vring", "rail", 0]
     spectrum = waves.read_wrdata(folder / "vreg_noise.txt")
     rail_freq, rail_density = spectrum["time"], spectrum["onoise_spectrum"]
@@ -694,6 +749,81 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0):
 
 # Figures
 
+def ripple_ratio(c1, c2):
+    """Ripple pole over the zero of the series R-C1 with C2 across, (C1 + C2) / C2."""
+    c1, c2 = float(c1), float(c2)
+    if not (math.isfinite(c1) and math.isfinite(c2) and c1 > 0 and c2 > 0):
+        raise ValueError(f"C1 {c1!r} and C2 {c2!r} must be positive")
+    return (c1 + c2) / c2
+
+
+def hold_factors(curve, ratio, vmid, tolerance=model.FINE_TOLERANCE_COUNTS, dead_band=DEAD_BAND):
+    """Scale of the kept band's curve for each part that the hold figures take.
+
+    The kept part as measured, the part at either end of the fine search's residual (its vmid count `tolerance`
+    slow or fast), and the kept part locked at either edge of the dead band about vmid.
+    """
+    target = ratio * model.F_REF
+    f_mid = curve.frequency(vmid)
+    return {"kept": 1.0,
+            "slow": (model.SEARCH_CYCLES - tolerance) / model.SEARCH_CYCLES * target / f_mid,
+            "fast": (model.SEARCH_CYCLES + tolerance) / model.SEARCH_CYCLES * target / f_mid,
+            "below": target / curve.frequency(vmid - dead_band),
+            "above": target / curve.frequency(vmid + dead_band)}
+
+
+def supply_reach(factors, ends, f_target):
+    """Least frequency reach left in the window after the supply moves, over the parts and the supplies.
+
+    factors maps each part to the scale of the kept band's curve that makes it (hold_factors); ends maps each
+    supply to the kept band's frequencies at the window's low and high end at that supply and the kept code. No
+    tracking is counted, so a part keeps its scale. Returns (reach %, supply, part, up %, down %) of the worst.
+    """
+    if not factors or not ends:
+        raise ValueError("need parts and supplies")
+    f_target = float(f_target)
+    if not (math.isfinite(f_target) and f_target > 0):
+        raise ValueError(f"target {f_target!r} must be positive")
+    rows = []
+    for supply, pair in ends.items():
+        low, high = (float(value) for value in pair)
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+            raise ValueError(f"window ends at {supply} V must rise and be positive, got {pair!r}")
+        for name, factor in factors.items():
+            if not (math.isfinite(factor) and factor > 0):
+                raise ValueError(f"scale of the {name} part must be positive, got {factor!r}")
+            up = 100 * (factor * high / f_target - 1)
+            down = 100 * (1 - factor * low / f_target)
+            rows.append((min(up, down), supply, name, up, down))
+    return min(rows, key=lambda row: row[0])
+
+
+def supply_hold(fits):
+    """Worst reach over the ratios, printing each ratio's worst; None where no supply was run."""
+    worst = None
+    for ratio, fit in sorted(fits.items()):
+        if not fit.hold_ends:
+            return None
+        begin = fit.start
+        factors = hold_factors(begin.tuning, ratio, begin.taps["mid"])
+        reach, supply, part, up, down = supply_reach(factors, fit.hold_ends, ratio * model.F_REF)
+        ends = "; ".join(f"{supply:g} V {low / 1e9:.4f} to {high / 1e9:.4f} GHz"
+                         for supply, (low, high) in sorted(fit.hold_ends.items()))
+        say(f"N = {ratio}: band {begin.band} at code {begin.trim} over the window: {begin.vdd:g} V "
+            f"{begin.curve[0][1] / 1e9:.4f} to {begin.curve[-1][1] / 1e9:.4f} GHz; {ends}. Worst after the supply "
+            f"moves: the {CASE_TEXT[part]} at {supply:g} V, reach {up:+.2f}% up and {down:+.2f}% down")
+        if worst is None or reach < worst:
+            worst = reach
+    return worst
+
+
+CASE_TEXT = {"kept": "kept part",
+             "slow": f"part the fine search leaves {model.FINE_TOLERANCE_COUNTS} counts slow",
+             "fast": f"part the fine search leaves {model.FINE_TOLERANCE_COUNTS} counts fast",
+             "below": f"part locked {DEAD_BAND * 1e3:.0f} mV below vmid",
+             "above": f"part locked {DEAD_BAND * 1e3:.0f} mV above vmid"}
+
+
 def worst_bandwidth(values):
     """The bandwidth farther from the window's geometric centre, in log terms."""
     centre = math.sqrt(2e6 * 6e6)
@@ -712,8 +842,8 @@ class CaseFigure:
     margin: float
 
     def describe(self):
-        return (f"N = {self.ratio}, {self.case} part, {self.end} stack (code {self.code}): "
-                f"{self.crossover / 1e6:.3f} MHz, {self.margin:.1f} deg")
+        return (f"N = {self.ratio}, {CASE_TEXT.get(self.case, self.case + ' part')}, {self.end} stack "
+                f"(code {self.code}): {self.crossover / 1e6:.3f} MHz, {self.margin:.1f} deg")
 
 
 def worst_cases(rows):
@@ -739,8 +869,9 @@ def case_figures(fits):
     rows, unlocked = [], []
     for ratio in RATIOS:
         for case in fits[ratio].cases:
+            text = CASE_TEXT.get(case.name, f"{case.name} part")
             if case.start is None:
-                say(f"N = {ratio}, {case.name} part: vmid {case.offset_counts:+.1f} counts, cannot lock inside "
+                say(f"N = {ratio}, {text}: vmid {case.offset_counts:+.1f} counts, cannot lock inside "
                     f"the window: {case.failure}")
                 unlocked.append(case)
                 continue
@@ -753,7 +884,7 @@ def case_figures(fits):
                                      model.phase_margin_deg(params))
                     found[rule, end] = row
                     rows.append(row)
-            say(f"N = {ratio}, {case.name} part: vmid {case.offset_counts:+.1f} counts, pair "
+            say(f"N = {ratio}, {text}: vmid {case.offset_counts:+.1f} counts, pair "
                 f"{begin.pair[0]}/{begin.pair[1]}, codes {begin.worst_codes['low']}/{begin.worst_codes['high']} "
                 f"(outer taps {case.outer_codes['low']}/{case.outer_codes['high']}), vlock {begin.vlock:.3f} V, "
                 f"slope {begin.kvco / 1e6:.1f} MHz/V, {begin.kvco / begin.pair_slope:.3f} of the pair's "
@@ -780,7 +911,7 @@ def main():
 
     try:
         fits, noise = fit_ratios(args.workdir, args.header, args.netlist, args.vdd, RATIOS, noise=True,
-                                 temp=args.temp)
+                                 temp=args.temp, hold=True)
         figures = figures_of(fits, noise, Path(args.workdir) / "phase_noise.png")
     except (ngspice.SimulationError, ValueError, RuntimeError, OSError, IndexError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr, flush=True)
@@ -804,14 +935,28 @@ def figures_of(fits, noise, plot_path=None):
         say(f"worst crossover by the {text}: {worst[rule][0].describe()}")
         say(f"worst margin by the {text}: {worst[rule][1].describe()}")
 
-    # Give no bandwidth or margin while a part the search keeps cannot lock
+    # Give no bandwidth or margin while a part the searches can leave cannot lock
     if unlocked:
-        say(f"no loop bandwidth or phase margin: {len(unlocked)} part(s) the search can keep cannot lock")
+        say(f"no loop bandwidth or phase margin: {len(unlocked)} part(s) the searches can leave cannot lock")
     else:
         figures += [("bw_mhz", worst["pair"][0].crossover / 1e6), ("pm_deg", worst["pair"][1].margin)]
     figures.append(("unlocked_cases", len(unlocked)))
 
+    # Filter, hold after a supply move, and the fine search
     fit = fits[JITTER_RATIO]
+    figures += [("ripple_ratio", ripple_ratio(fit.params.c1, fit.params.c2)),
+                ("vctrl_load_pf", (fit.params.c2 - fit.c2_bare) * 1e12)]
+    hold = supply_hold(fits)
+    if hold is None:
+        say("no supply_hold_pct: the kept bands were not run at the other supplies")
+    else:
+        figures.append(("supply_hold_pct", hold))
+    for ratio in RATIOS:
+        suffix = "" if ratio == JITTER_RATIO else f"_n{ratio}"
+        begin = fits[ratio].start
+        figures += [(f"trim_code{suffix}", begin.trim), (f"count_fine{suffix}", begin.counts.get("fine", -1)),
+                    (f"count_vmid{suffix}", begin.vmid_count), (f"residual_counts{suffix}", begin.residual_counts)]
+
     params = fit.params
     budget = model.noise_budget(params, noise_sources(params, noise))
     if plot_path is not None:
@@ -823,7 +968,7 @@ def figures_of(fits, noise, plot_path=None):
     figures += [("jitter_ps", budget["total"] * 1e12), ("relock_us", relock * 1e6),
                 ("relock_cycles_beyond_floor", beyond)]
 
-    # Before the pair rule, and the search's edges
+    # Before the pair rule, and the band search's edges
     slow, fast = model.search_edges(fit.start.step_counts)
     if not unlocked:
         figures += [("bw_mhz_outer_taps", worst["outer"][0].crossover / 1e6),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from meas import edges, ngspice, relock, supply, waves
 
-RAIL_FRACTION = 6 / 7       # the regulator's reference divider, so its nominal rail
+RAIL_LEVEL = 1.485          # the regulator's rail at the search code, which does not follow vdd
 RAIL_STEP = 10e-3
 ENABLE_AT = 0.5e-9
 SETTLE = 5e-9
@@ -68,7 +68,8 @@ class RailGain:
 
 
 def nominal_rail(vdd):
-    return RAIL_FRACTION * vdd
+    """Rail at the search code; the regulator's reference does not follow vdd, which is kept for the callers."""
+    return RAIL_LEVEL
 
 
 def rails_of(vdd):

@@ -27,7 +27,7 @@ PERIOD = 1 / F_REF
 # Droop of the held filter node
 STANDBY_TIME = 100e-6
 DROOP_TEMP = 125.0
-FILTER_BAND = 1e8           # fit below five times the ripple pole, as the model bench does
+FILTER_BAND = 5e7           # fit below the ripple pole's 13 to 18 MHz times three, as the model bench does
 
 # Supply step in lock, and the supply change in standby with the reference's filtered share of it
 STEP_EDGE = 16              # the step comes a quarter cycle after this edge, 16 cycles into the locked start

@@ -100,12 +100,14 @@ def trim_block(code=model.TRIM_SEARCH_CODE):
 
 
 def write_deck(path, header, netlist, vdd, points):
-    """Write one deck that runs each (band, vctrl, file, stop, step) point in turn."""
+    """Write one deck that runs each (band, vctrl, file, stop, step, trim code) point in turn."""
     lines = []
-    for band, vctrl, name, stop, max_step in points:
+    for band, vctrl, name, stop, max_step, code in points:
         for bit in range(4):
             level = vdd if band >> bit & 1 else 0.0
             lines.append(f"alter vband{bit} dc = {level:g}")
+        lines += [f"alter v{port}_src dc = {level:g}" for port, level in product.trim_levels(code, vdd).items()
+                  if port != "trim_fast"]
         lines.append(f"alter vvctrl dc = {vctrl:g}")
         lines.append(f"tran {max_step:.4g} {stop:.4g} 0 {max_step:.4g}")
         lines.append(f"wrdata {name} clkout")
@@ -143,11 +145,20 @@ def simulate(workdir, name, header, netlist, vdd, points):
     return [measure_point(workdir / point[2], vdd) for point in points]
 
 
-def run_plan(band, index, vctrl, expected):
+def run_plan(band, index, vctrl, expected, code=model.TRIM_SEARCH_CODE):
     """Length and step of one point from the frequency it is expected to run at."""
     stop = SETTLE + (HOLD_PERIODS + 1.05) / (PLAN_LOW * expected)
     return (band, vctrl, f"point_b{band:02d}_{index:02d}.txt", stop,
-            1 / (STEPS_PER_PERIOD * PLAN_HIGH * expected))
+            1 / (STEPS_PER_PERIOD * PLAN_HIGH * expected), code)
+
+
+def point_key(key):
+    """(band, vctrl, trim code) of a point's key, which may leave out the code for the search code."""
+    if len(key) == 2:
+        return (*key, model.TRIM_SEARCH_CODE)
+    if len(key) != 3:
+        raise ValueError(f"a point is (band, vctrl) or (band, vctrl, trim code), got {key!r}")
+    return tuple(key)
 
 
 def measure_points(workdir, header, netlist, vdd, pairs):
@@ -158,9 +169,10 @@ def measure_points(workdir, header, netlist, vdd, pairs):
     # Probe three corners of the band set with a coarse step
     probe_stop = SETTLE + PROBE_PERIODS / F_SLOWEST_GUESS
     probe_step = 1 / (PROBE_STEPS_PER_PERIOD * F_FASTEST_GUESS)
-    probe = [(0, VPOINTS[0], "probe_slowest.txt", probe_stop, probe_step),
-             (0, VPOINTS[-1], "probe_tuned.txt", probe_stop, probe_step),
-             (BANDS - 1, VPOINTS[-1], "probe_fastest.txt", probe_stop, probe_step)]
+    code = model.TRIM_SEARCH_CODE
+    probe = [(0, VPOINTS[0], "probe_slowest.txt", probe_stop, probe_step, code),
+             (0, VPOINTS[-1], "probe_tuned.txt", probe_stop, probe_step, code),
+             (BANDS - 1, VPOINTS[-1], "probe_fastest.txt", probe_stop, probe_step, code)]
     (low, _), (tuned, _), (high, _) = simulate(workdir, "probe", header, netlist, vdd, probe)
 
     # Expect a geometric spread over bands and over vctrl
@@ -172,7 +184,8 @@ def measure_points(workdir, header, netlist, vdd, pairs):
 
 
 def measure_planned(workdir, header, netlist, vdd, expected):
-    """Frequency in Hz of each (band, vctrl) pair, planned from a dict of expected frequencies."""
+    """Frequency in Hz of each (band, vctrl) or (band, vctrl, trim code) point, planned from a dict of expected
+    frequencies. A point without a code runs at the search code."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     expected = dict(expected)
@@ -181,8 +194,10 @@ def measure_planned(workdir, header, netlist, vdd, expected):
     found = {}
     todo = list(expected)
     for attempt in range(2):
-        points = [run_plan(band, index, vctrl, expected[band, vctrl])
-                  for index, (band, vctrl) in enumerate(todo)]
+        points = []
+        for index, key in enumerate(todo):
+            band, vctrl, code = point_key(key)
+            points.append(run_plan(band, index, vctrl, expected[key], code))
         results = simulate(workdir, "vco" if attempt == 0 else "vco_again", header, netlist, vdd, points)
         again = []
         for pair, point, (frequency, periods) in zip(todo, points, results):
@@ -209,18 +224,53 @@ def sweep(workdir, header, netlist, vdd):
     return freqs
 
 
-def at_taps(workdir, header, netlist, vdd, freqs):
-    """Search reach and the lock point at the preset taps of this supply.
+VMID_NEAR = 0.02     # bands whose swept vmid frequencies lie this share of the target apart are both run at vmid
 
-    Runs the kept band (the one reaching F_TARGET nearest vmid on the window sweep) at the three
-    taps, and bands 0 and 15 at vmid. Returns a dict of figures.
+
+def vmid_candidates(freqs, vpoints, vmid, f_target=F_TARGET):
+    """Bands that may run nearest f_target at vmid: the nearest on the window sweep, read between its points, and the
+    runner-up where the two lie within VMID_NEAR of the target of each other."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.shape != (BANDS, len(vpoints)) or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError(f"need {BANDS} bands of positive frequencies at {len(vpoints)} points")
+    if not vpoints[0] <= vmid <= vpoints[-1]:
+        raise ValueError(f"vmid {vmid} V lies outside the sweep")
+    distance = np.abs(np.array([np.interp(vmid, vpoints, row) for row in freqs]) - f_target)
+    order = np.argsort(distance, kind="stable")
+    nearest, runner = int(order[0]), int(order[1])
+    return [nearest, runner] if distance[runner] - distance[nearest] < VMID_NEAR * f_target else [nearest]
+
+
+def vmid_gain(curves, vmid, f_target=F_TARGET):
+    """Band whose vmid frequency lies nearest f_target, and its Kvco/f in %/V at vmid, the slope of its tuning curve
+    (a monotone cubic) over its frequency there. curves maps band -> (vctrl points, frequencies), vmid among them."""
+    if not curves:
+        raise ValueError("no band to take the gain at vmid from")
+    at_vmid = {}
+    for band, (vpoints, row) in curves.items():
+        index = [k for k, v in enumerate(vpoints) if abs(v - vmid) < 1e-9]
+        if len(index) != 1:
+            raise ValueError(f"band {band} has no point at vmid {vmid:.4f} V")
+        at_vmid[band] = float(row[index[0]])
+    band = min(sorted(at_vmid), key=lambda k: abs(at_vmid[k] - f_target))
+    curve = model.TuningCurve(*curves[band])
+    return band, at_vmid[band], 100 * curve.slope(vmid) / at_vmid[band]
+
+
+def at_taps(workdir, header, netlist, vdd, freqs):
+    """Search reach, the lock point at the preset taps of this supply, and the gain at vmid.
+
+    Runs the band that reaches F_TARGET nearest vmid on the window sweep, and the band or two that run nearest
+    F_TARGET at vmid, at the three taps, and bands 0 and 15 at vmid. Returns a dict of figures.
     """
     taps = tuning.tap_voltages(vdd)
     vmid = taps["mid"]
     band, _ = tuning.pick_band(freqs, VPOINTS, F_TARGET, centre=vmid)
+    candidates = vmid_candidates(freqs, VPOINTS, vmid)
+    runs = list(dict.fromkeys([band, *candidates]))
 
     # Plan the tap points from the window sweep, skipping any that the sweep already holds
-    wanted = [(band, taps[name]) for name in ("low", "mid", "high")] + [(0, vmid), (BANDS - 1, vmid)]
+    wanted = [(k, taps[name]) for k in runs for name in ("low", "mid", "high")] + [(0, vmid), (BANDS - 1, vmid)]
     known = {}
     expected = {}
     for pair in dict.fromkeys(wanted):
@@ -233,22 +283,30 @@ def at_taps(workdir, header, netlist, vdd, freqs):
     if expected:
         known.update(measure_planned(Path(workdir) / "taps", header, netlist, vdd, expected))
 
-    # Merge the kept band's taps into its window curve
-    merged = {v: f for v, f in zip(VPOINTS, freqs[band])}
-    for name in ("low", "mid", "high"):
-        if min(abs(v - taps[name]) for v in VPOINTS) >= 1e-9:
-            merged[taps[name]] = known[band, taps[name]]
-    vpoints = np.array(sorted(merged))
-    row = np.array([merged[v] for v in vpoints])
+    # Merge each run band's taps into its window curve
+    curves = {}
+    for k in runs:
+        merged = {v: f for v, f in zip(VPOINTS, freqs[k])}
+        for name in ("low", "mid", "high"):
+            if min(abs(v - taps[name]) for v in VPOINTS) >= 1e-9:
+                merged[taps[name]] = known[k, taps[name]]
+        vpoints = sorted(merged)
+        curves[k] = (vpoints, [merged[v] for v in vpoints])
+    vpoints, row = (np.array(values) for values in curves[band])
     vlock = tuning.lock_point(row, vpoints, F_TARGET, vmid)
-    for name in ("low", "mid", "high"):
-        print(f"vco: band {band} at the {name} tap {taps[name]:.4f} V: {known[band, taps[name]] / 1e9:.4f} GHz",
-              file=sys.stderr, flush=True)
+    for k in runs:
+        for name in ("low", "mid", "high"):
+            print(f"vco: band {k} at the {name} tap {taps[name]:.4f} V: {known[k, taps[name]] / 1e9:.4f} GHz",
+                  file=sys.stderr, flush=True)
+    gain_band, gain_frequency, gain = vmid_gain({k: curves[k] for k in candidates}, vmid)
     return {
         "vmid": vmid,
         "band": band,
         "vctrl": vlock,
-        "gain": tuning.row_gain_pct_per_v(row, vpoints, vlock),
+        "gain_lock_vctrl": tuning.row_gain_pct_per_v(row, vpoints, vlock),
+        "gain_band": gain_band,
+        "gain_frequency": gain_frequency,
+        "gain": gain,
         "slowest": known[0, vmid],
         "fastest": known[BANDS - 1, vmid],
     }
@@ -294,7 +352,14 @@ def main():
     print(f"f_vmid_fastest_ghz = {lock['fastest'] / 1e9:.4f}")
     print(f"lock_band = {lock['band']}")
     print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
-    print(f"kvco_pct_per_v = {lock['gain']:.2f}")
+    print(f"vco: at code {model.TRIM_SEARCH_CODE}, band {lock['band']} reaches {F_TARGET / 1e9:g} GHz at "
+          f"{lock['vctrl']:.3f} V with Kvco/f {lock['gain_lock_vctrl']:.2f} %/V (kvco_pct_per_v, the rows' figure). "
+          f"The fine trim brings a part to the target at vmid, where band {lock['gain_band']}, the band that runs "
+          f"nearest the target there ({lock['gain_frequency'] / 1e9:.4f} GHz), has {lock['gain']:.2f} %/V "
+          f"(kvco_vmid_pct_per_v)", file=sys.stderr)
+    print(f"kvco_pct_per_v = {lock['gain_lock_vctrl']:.2f}")
+    print(f"kvco_vmid_pct_per_v = {lock['gain']:.2f}")
+    print(f"kvco_vmid_band = {lock['gain_band']}")
     print(f"vco: {rail.describe(ring)}", file=sys.stderr)
     print(f"kring_ghz_per_v = {ring.gain / 1e9:.4f}")
     print(f"vco_seconds = {time.monotonic() - started:.1f}")

@@ -6,7 +6,9 @@ Liberty tables. Each row below is a fault that the review could show with a fail
 plan, and the test or run that covers it. A second review of the plan and the specification added the rows R1 to R3.
 A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. The drawn
 oscillator added R14 and R15. A review of the built design added R16 to R20, and a review of the plan's revision
-for them added R21 to R25. "Not yet built" means the part that carries the test does not exist yet, and the item
+for them added R21 to R25. A review of the ring on its own rail added R26 to R31, and a review of the revision for
+drift after the search added R32 to R37. The rows R27 to R31 belong to the work on the rail's costs and the fast
+path and are not in this table yet. "Not yet built" means the part that carries the test does not exist yet, and the item
 is listed in ``signoff/pending``.
 
 .. list-table::
@@ -312,3 +314,66 @@ is listed in ``signoff/pending``.
        variants.
      - Not yet built. The bench times and the whole-run time of each CI run, recorded in the README, will carry
        it. Listed in ``signoff/pending``.
+   * - R26
+     - The loop loses lock when the supply or the temperature moves after its search. The rail follows vdd at DC
+       through the 6/7 reference, and the ring moves 142.6% of its frequency per volt of rail at tt, so a 56 mV
+       sag from the tt lock point takes vctrl to 1.20 V. At a fixed band and vctrl the ring runs 21.8% faster at
+       125 °C than at −40 °C at ss, so a part searched at 27 °C loses lock near 95 °C and searches again.
+     - high
+     - A rail reference that does not follow vdd at DC, a fine trim of the rail with its own search after the
+       band search, and a window comparator on vctrl whose tracking steps the trim in LOCKED.
+     - Row hold_supply (model bench, every corner, from tuning curves at the other supply). The row
+       hold_temperature and the logic bench's temperature ramp come with the tracking path, which is not built
+       yet and is listed in ``signoff/pending``.
+   * - R32
+     - A 6-bit trim in 0.6% steps cannot cover the drift. A part searched at 125 °C and half a band step slow
+       needs +30.7% once at −40 °C, and one searched cold and fast needs −23.7% once hot, about 282 mV of rail
+       in all. A slope of the reference cannot take it, since the drift is 22% at ss and 3.6% at ff.
+     - high
+     - An 8-bit trim in steps of at most 1.25 mV over at least 290 mV. The trim takes the drift, and any slope
+       of the reference is only a help.
+     - Rows on the trim's largest step, its span and its monotonicity (vreg bench, every corner). The row
+       hold_temperature at ss in both directions comes with the tracking path.
+   * - R33
+     - Centring at vmid does not restore the margin. vctrl carries 1.21 to 1.30 pF against the 0.45 pF the
+       filter was sized for, so the ripple pole sits about 8 times above the zero, where 50° over the
+       crossover's spread needs about 16. GAIN runs once while Icp·R is PTAT, so a crossover calibrated hot
+       falls by about a third once cold.
+     - high
+     - The filter is sized again with the measured load, or the load comes down, so that the ripple pole sits at
+       least 16 times above the zero. The bandwidth and margin after the temperature has moved are printed.
+     - Rows loop_bandwidth and phase_margin (model bench, every corner and ratio, worst over the fine search's
+       residual, 50 mV either side of vmid and both ends of the GAIN count error). The model bench prints the
+       ripple pole's ratio to the zero. The figures after a temperature move come with the tracking path.
+   * - R34
+     - The top trim code falls into the regulator's dropout. Slow and cold at 1.71 V the part of R32 needs a rail
+       0.135 to 0.142 V under vdd, against a dropout of 0.16 to 0.20 V. In dropout the rail follows vdd at
+       240 %/V.
+     - high
+     - The headroom is budgeted as the dropout plus the top code's trim at 1.71 V and −40 °C.
+     - The vreg bench at the top code, with the ring's full current at that rail, and a row on it at the
+       slow-cold crossing.
+   * - R35
+     - The regulator misses the specification's jitter slow and cold: its noise reaches 59.9 nV/√Hz and its
+       share 14.0 ps of a 14.2 ps total. Cutting the rail gain instead would multiply the trim's span.
+     - high
+     - The regulator's noise comes down, or moves below the loop's crossover, and the slow-cold crossing keeps a
+       jitter row.
+     - Not yet built. The locked row jitter_regulator (model bench, every corner) is listed in
+       ``signoff/pending`` with its figures.
+   * - R36
+     - A ±0.1 V dead band uses up the window. Slow and cold, band 13 at N = 6 has 1.9% of reach left below
+       vmid − 0.12 V, and a supply move with 1% of line regulation leaves 0.9%.
+     - medium
+     - A dead band of ±50 mV (the ladder's 16/36 and 18/36 taps), trim steps of at most 0.3%, and both hold rows
+       worst over the dead band's edges and the comparator's offset.
+     - Row hold_supply worst over lock points 50 mV either side of vmid (model bench, every corner). The
+       comparator and its offset come with the tracking path.
+   * - R37
+     - A temperature ramp across the range in 100 ms would take the logic bench about an hour, and a reference
+       slope cannot come from one PTAT or CTAT source.
+     - medium
+     - The tracking wait and the model's reference time constant become parameters and the ramp runs scaled.
+       A sloped reference is a weighted sum of a CTAT and a PTAT term, and the relock row at ss_hot runs once.
+     - The reference's level at −40, 27 and 125 °C (vreg bench). The rows relock and relock_ss_hot (model
+       bench). The scaled ramp comes with the tracking path.

@@ -4,7 +4,6 @@ import numpy as np
 
 from meas import edges
 
-RATIO = 6 / 7
 
 
 def _curve(x, y, name):
@@ -17,15 +16,17 @@ def _curve(x, y, name):
     return x, y
 
 
-def dropout(vdd, vring, ratio=RATIO, tolerance=0.01):
-    """vdd - vring at the first point, going down in vdd, where vring is tolerance below ratio * vdd.
+def dropout(vdd, vring, target, tolerance=0.01):
+    """vdd - vring at the first point, going down in vdd, where vring is a share tolerance below target volts.
 
     Raises when the first point already fails or when no point fails, since then the sweep does not bound it.
     """
     vdd, vring = _curve(vdd, vring, "dropout")
+    if not (np.isfinite(target) and target > 0):
+        raise ValueError(f"dropout: target {target} V is not a positive level")
     order = np.argsort(vdd)[::-1]
     vdd, vring = vdd[order], vring[order]
-    low = vring < (1 - tolerance) * ratio * vdd
+    low = vring < (1 - tolerance) * target
     if low[0]:
         raise ValueError(f"dropout: out of regulation already at the top of the sweep, {vdd[0]:.3f} V")
     if not low.any():
@@ -119,3 +120,73 @@ def rail_state(t, v, rises, early, late, moving_limit):
     moving_late, ripple = windows["late"]
     unsettled = moving_late > moving_limit or (moving_late > moving_limit / 10 and moving_late > moving_early)
     return {"moving_early": moving_early, "moving_late": moving_late, "ripple": ripple, "unsettled": unsettled}
+
+
+def regulation_edge(vdd, vring, fit_low, fit_high, tolerance):
+    """Highest supply, going down from the fit window, where vring falls tolerance volts under its line.
+
+    The line is the least-squares fit of vring against vdd over fit_low to fit_high, where the regulator is
+    taken to hold. Raises when the fit window holds under three points, when the rail already leaves the line
+    inside the window, or when the sweep never leaves it, since then the sweep does not bound the edge.
+    """
+    vdd, vring = _curve(vdd, vring, "regulation_edge")
+    inside = (vdd >= fit_low) & (vdd <= fit_high)
+    if inside.sum() < 3:
+        raise ValueError(f"regulation_edge: {int(inside.sum())} points from {fit_low:g} to {fit_high:g} V, need 3")
+    line = np.polyfit(vdd[inside], vring[inside], 1)
+    under = np.polyval(line, vdd) - vring
+    if np.any(under[inside] > tolerance):
+        raise ValueError("regulation_edge: the rail leaves its line inside the fit window")
+    below = vdd < fit_low
+    order = np.argsort(vdd[below])[::-1]
+    supplies, gaps = vdd[below][order], under[below][order]
+    out = np.nonzero(gaps > tolerance)[0]
+    if out.size == 0:
+        raise ValueError(f"regulation_edge: still on its line at the bottom of the sweep, {vdd.min():.3f} V")
+    first = int(out[0])
+    if first == 0:
+        return float(supplies[0])
+    # Interpolate between the last point on the line and the first one off it
+    return float(np.interp(tolerance, [gaps[first - 1], gaps[first]], [supplies[first - 1], supplies[first]]))
+
+
+def trim_steps(codes, rails):
+    """Smallest and largest step, span and monotonic flag of a trim sweep over every code in order.
+
+    codes must be the whole range 0 to N - 1 with no gap, in any order, and rails finite.
+    """
+    codes = np.asarray(codes, dtype=float)
+    codes, rails = _curve(codes, rails, "trim_steps")
+    order = np.argsort(codes)
+    codes, rails = codes[order], rails[order]
+    if not np.array_equal(codes, np.arange(codes.size)):
+        raise ValueError(f"trim_steps: codes are not 0 to {codes.size - 1} without a gap")
+    steps = np.diff(rails)
+    return {"step_min": float(steps.min()), "step_max": float(steps.max()),
+            "span": float(rails[-1] - rails[0]), "monotonic": int(bool(np.all(steps > 0))),
+            "worst_code": int(np.argmax(steps))}
+
+
+def settle_within(t, v, start, stop, band):
+    """Time from start until v last leaves band volts about its final value, inside start to stop.
+
+    The final value is the mean over the last tenth of the window. Raises when v is still outside the band in that
+    last tenth, since then it has not settled, or when the window lies outside the run.
+    """
+    t, v = edges._check_wave(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"settle_within: window {start:g} to {stop:g} s outside the run")
+    if not band > 0:
+        raise ValueError(f"settle_within: band {band} must be positive")
+    window = (t >= start) & (t <= stop)
+    tail = window & (t >= stop - 0.1 * (stop - start))
+    if tail.sum() < 2:
+        raise ValueError("settle_within: under two samples in the last tenth of the window")
+    final = float(v[tail].mean())
+    outside = window & (np.abs(v - final) > band)
+    if (outside & tail).any():
+        raise ValueError(f"settle_within: still outside {band * 1e3:.2f} mV of {final:.4f} V at {stop:g} s")
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    return float(t[last + 1] - start)

@@ -32,7 +32,7 @@ PUMP_RATIO = tuple(2.5 * 1.4 ** (k >> 2) * (1 + 0.1 * (k & 3)) for k in range(16
 #     diff = GAIN_CYCLES * (Kvco / N) * (V_high - V_low) / F_REF,
 # so Icp * diff = Icp * Kvco / N * GAIN_CYCLES * dV / F_REF. Holding Icp * diff holds Icp * Kvco / N,
 # which sets the crossover, so both ratios get the same bandwidth. At tt (Kvco/f 26 %/V at 0.8 GHz,
-# 1.8 V) diff is 53.2 and 2100 uA*count asks for 39.4 uA, a crossover of 3.3 MHz.
+# 1.8 V) diff is 53.2 and 3300 uA*count asks for 62.0 uA, a crossover of about 3 MHz with R = 12 kOhm.
 GAIN_TARGET = 3300
 
 # Change code where both neighbouring currents are equally far in log from GAIN_TARGET / diff

@@ -5,27 +5,61 @@
 XMeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic size
 XMeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic size
 
-* reference divider, 6/7 of vdd
-* The divider stays on while en is low, about 1 uA, so the filter needs no settling when en rises.
-XRtop vdd tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=35  $ 257 kOhm unit, one above the tap
-XRbot1 tap div1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=35  $ unit, six below the tap
-XRbot2 div1 div2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=35  $ unit, six below the tap
-XRbot3 div2 div3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=35  $ unit, six below the tap
-XRbot4 div3 div4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=35  $ unit, six below the tap
-XRbot5 div4 div5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=35  $ unit, six below the tap
-XRbot6 div5 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35  $ unit, six below the tap
+* bandgap leg
+* The bias current through a resistor of the bias's own type gives the PTAT term and the pnp the CTAT one. The
+* bias current rises 23 to 38 %/V with vdd, so a current that rises with vdd through XRline is taken back out.
+XMbg bg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the unit at its W/L, about 2 uA, whose ratio to ibp holds over the corners
+XRbg bg be vss sky130_fd_pr__res_high_po w=1.41 l=1130  $ about 260 kOhm of the bias resistor's width, sets the zero slope near 1.11 V
+XQbg vss vss be sky130_fd_pr__pnp_05v5_W0p68L0p68  $ the kit's unit pnp, base and collector to vss
+XRline vdd lm vss sky130_fd_pr__res_xhigh_po w=0.35 l=244  $ about 1.8 MOhm, sized so vring moves under 3 mV from 1.71 to 1.89 V
+XMlinediode lm lm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so its vgs moves little against the resistor's drop
+XMline bg lm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1 with the line diode, about 0.7 uA out of the leg
 
-* reference low-pass
-XRflt1 tap flt1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XRflt2 flt1 flt2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XRflt3 flt2 flt3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XRflt4 flt3 flt4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XRflt5 flt4 flt5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XRflt6 flt5 flt6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XRflt7 flt6 flt7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XRflt8 flt7 vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=101  $ 750 kOhm segment, eight set 6 MOhm
-XCref vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6 mult=6  $ six units of 3.3 pF of gate set 20 pF and a 120 us filter; m for the simulator, mult for the mismatch of six
-XMbypass tap en vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ shorts the low-pass while en is low, 0.1 us into 20 pF
+* reference amplifier, two stages, gain set by the trim chain
+XMrtail rtail nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 uA, a quarter of the nref diode
+XMrfb ra fb rtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow, so its vgs leaves the pair drain voltage at 1.71 V slow and cold
+XMrbg rb bg rtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMrfb
+XMrla ra ra vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide and short for a low vsg, so the pair keeps its drain voltage
+XMrlb rb ra vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 with XMrla
+XMrout dac rb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ about three load units for the 3 uA it carries, still in weak inversion 70 mV under vdd at the top code
+XCc rb dac sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62  $ 2 pF Miller capacitor
+XMdacbias dac nref vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ 3 uA into the output stage for its transconductance
+XMfast dac trim_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ some uA more while trim_fast is high, so the filter capacitor is also pulled down quickly
+
+* trim chain
+* dac = fb * (1 + (R0 + the segments left in) / Rgain), fb held at bg. A pfet shorts each segment while its bit is
+* low. The chain is res_high_po, whose model is linear: with res_xhigh_po the operating point search found states
+* with kilovolts inside the chain. Each segment is 2^k units of about 8.97 kOhm plus 300 Ohm for the switch that
+* shorts it, and each switch has its own well at its source, so it leaks nothing into the chain when hot.
+XRzero dac top vss sky130_fd_pr__res_high_po w=0.35 l=1698.594  $ 1.69 MOhm, sets code 0 at about 1.33 V
+XRseg7 top d7 vss sky130_fd_pr__res_high_po w=0.35 l=1153.070  $ 128 units
+XMsw7 d7 trim7 top top sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRseg6 d7 d6 vss sky130_fd_pr__res_high_po w=0.35 l=576.202  $ 64 units
+XMsw6 d6 trim6 d7 d7 sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRseg5 d6 d5 vss sky130_fd_pr__res_high_po w=0.35 l=287.768  $ 32 units
+XMsw5 d5 trim5 d6 d6 sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRseg4 d5 d4 vss sky130_fd_pr__res_high_po w=0.35 l=143.551  $ 16 units
+XMsw4 d4 trim4 d5 d5 sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRseg3 d4 d3 vss sky130_fd_pr__res_high_po w=0.35 l=71.442  $ 8 units
+XMsw3 d3 trim3 d4 d4 sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRseg2 d3 d2 vss sky130_fd_pr__res_high_po w=0.35 l=35.388  $ 4 units
+XMsw2 d2 trim2 d3 d3 sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRseg1 d2 d1 vss sky130_fd_pr__res_high_po w=0.35 l=17.361  $ 2 units
+XMsw1 d1 trim1 d2 d2 sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRseg0 d1 fb vss sky130_fd_pr__res_high_po w=0.35 l=8.347  $ 1 units
+XMsw0 fb trim0 d1 d1 sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 to 300 Ohm on, small against the 8.97 kOhm unit
+XRgain fb vss vss sky130_fd_pr__res_high_po w=0.35 l=8391.5  $ 8.35 MOhm, about 130 nA through the chain
+
+* reference low-pass and its bypass
+* XMbypass shorts the 6 MOhm while en has been high for under about 1.5 us (the RC of XRd and XCd) and while trim_fast
+* is high. When trim_fast falls, the capacitor already holds the amplifier's output and dly rises slowly, so the
+* release takes little charge from it.
+XRd en dly vss sky130_fd_pr__res_xhigh_po w=0.35 l=271  $ 2 MOhm
+XCd vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.9 pF of gate
+XMdly dly trim_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic size, draws 1 uA from en through XRd during the fine search
+XMbypass dac dly vref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ a few kOhm, so 20 pF follows the amplifier in well under 1 us
+XRflt dac vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=808  $ 6 MOhm into 20 pF, a 120 us low-pass against the chain's and the amplifier's noise
+XCref vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6 mult=6  $ six units of 3.3 pF of gate set 20 pF; m for the simulator, mult for the mismatch of six
 
 * bias from ibp
 XMtailref nref ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ interface unit, 8 uA
@@ -60,21 +94,22 @@ XMintoff vint enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * pass gate drive
 * The gate sits on a diode and a resistor to vdd, so it follows a fast vdd step and the pass holds its vgs.
 XMdrive gate vint vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ sinks the gate diode's and XRg's current, long for flicker, narrow so the 1:80 gate keeps the loop's crossover
-XMgatediode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.3 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 1:80 with the pass, at its length, so its share of the pass current keeps the power within budget at ff_cold
+XMgatediode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.3 ad=3.2625 as=3.2625 pd=23.08 ps=23.08  $ 1:80 with the pass, at its length, so its share of the pass current keeps the power within budget at ff_cold
 XRg vdd gate vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 120 kOhm to vdd, holds the gate pole up at light load, no lower so the drive keeps 0.2 V dropout at ff_cold
 XMoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the pass off while en is low
 
 * pass device
-XMpass vring gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.3 ad=87 as=87 pd=600.58 ps=600.58  $ 0.3 um for four times the output resistance of the shortest, 300 um carries the ring's 1.1 to 2.0 mA in 0.25 V
+XMpass vring gate vdd vdd sky130_fd_pr__pfet_01v8 w=900 l=0.3 ad=261 as=261 pd=1800.58 ps=1800.58  $ 0.3 um for four times the output resistance of the shortest, 900 um so the top trim code keeps out of dropout at 1.71 V slow and cold
 
 * decoupling on vring
 XCring vss vring vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 m=48 mult=48  $ 48 units of 16.6 pF of gate set 800 pF, and 180 pF of MIM above them, the dominant pole
 XCmim vring vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=100 mult=100  $ 100 units of 1.8 pF over the gate capacitors
 
 * wiring
-Cw_gate gate vss 30f  $ 300 um of met2 along the pass fingers and to the gate diode
+Cw_gate gate vss 90f  $ 900 um of met2 along the pass fingers and to the gate diode
 Cw_vint vint vss 5f  $ 50 um of met1 from the fold to the gate driver
 Cw_folda folda vss 5f  $ 50 um of met1 across the pair
 Cw_foldb foldb vss 5f  $ 50 um of met1 across the pair
 Cw_vref vref vss 10f  $ 100 um of met1 from the filter to the pair
+Cw_dac dac vss 10f  $ 100 um of met1 from the reference amplifier to the filter and the trim chain
 .ends vreg

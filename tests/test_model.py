@@ -26,7 +26,8 @@ def second_order(params):
 
 
 def nominal():
-    return LoopParams(icp=hm.target_icp(hm.gain_count_difference(0.26, 1.8)))
+    """The plan's loop at tt: the filter of the loop filter's netlist on the measured vctrl load, Icp from GAIN."""
+    return LoopParams(icp=hm.target_icp(hm.gain_count_difference(0.26, 1.8)), r=12e3, c1=20.4e-12, c2=0.93e-12)
 
 
 # Frequency domain against the closed-form loop
@@ -65,9 +66,9 @@ def test_nominal_loop_near_the_plan():
         params = replace(nominal(), ratio=ratio, kvco=0.26 * ratio * hm.F_REF)
         figures = hm.loop_figures(params)
         print(f"N = {ratio}: {figures}")
-        assert 3.2e6 < figures["crossover_hz"] < 3.4e6
+        assert 2.85e6 < figures["crossover_hz"] < 3.05e6
         assert 59 < figures["phase_margin_deg"] < 64
-        assert 5.0e6 < figures["closed_loop_3db_hz"] < 6.0e6
+        assert 4.6e6 < figures["closed_loop_3db_hz"] < 5.1e6
 
 
 def test_gain_error_extremes_bracket_nominal():
@@ -268,7 +269,11 @@ def test_gain_code_picks_nearest_current_in_log():
     assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
     assert gain_code(1000, 1000) == 15 and gain_code(1000, 990) == 15
     assert gain_code(0, 1000) == 0
-    for difference in range(35, 78):
+    # Every difference whose current lies on the ladder (20 to 71.3 uA), 47 to 165 counts at the target
+    low, high = math.ceil(hm.GAIN_TARGET / 71.344), math.floor(hm.GAIN_TARGET / 20.0)
+    assert (low, high) == (47, 165)
+    assert gain_code(1000, 1000 + low - 1) == 15 and gain_code(1000, 1000 + high + 1) == 0
+    for difference in range(low, high + 1):
         ideal = hm.GAIN_TARGET / difference
         chosen = hm.PUMP_RATIO[gain_code(1000, 1000 + difference)] * 8
         assert abs(math.log(chosen / ideal)) <= math.log(1 + hm.PUMP_HALF_STEP) + 1e-9
@@ -295,7 +300,7 @@ def test_pump_ladder():
     ladder = hm.pump_ladder()
     assert ladder(0) == near(20e-6) and ladder(4) == near(28e-6) and ladder(15) == near(71.344e-6)
     assert hm.pump_ladder(10e-6)(4) == near(35e-6)
-    assert hm.target_icp(53.248) == near(2100e-6 / 53.248)
+    assert hm.target_icp(53.248) == near(3300e-6 / 53.248)
     assert hm.gain_count_difference(0.26, 1.8) == near(1024 * 0.26 * 0.2)
     with pytest.raises(ValueError):
         ladder(16)
@@ -487,7 +492,7 @@ def test_preset_time_constant():
     tau = 1e-6 / math.log(remaining[0] / remaining[1])
     print(f"preset time constant {tau * 1e6:.3f} us")
     assert remaining[1] > 0
-    assert 0.32e-6 < tau < 0.36e-6
+    assert 0.43e-6 < tau < 0.47e-6
 
 
 def test_phase_across_a_kink_in_the_band_table():

@@ -30,7 +30,7 @@ def test_deck_runs_each_rail_on_an_ideal_source(tmp_path):
     assert files == ["rail_0.txt", "rail_1.txt", "rail_2.txt"]
     for value in rail.rails_of(VDD):
         assert f"alter vring dc = {value:.5f}" in text
-    assert rail.rails_of(VDD)[1] == pytest.approx(1.542857, abs=1e-6)
+    assert rail.rails_of(VDD)[1] == pytest.approx(1.485, abs=1e-6)
     assert "Vring vring 0" in text and "Xvreg" not in text
     assert "Vband3 band3_in 0 1.8" in text and "Vband2 band2_in 0 0" in text and "Vband0 band0_in 0 1.8" in text
     assert "set num_threads=1" in text

@@ -68,7 +68,7 @@ def test_finish_gives_known_code_at_both_ratios(ratio):
     assert begin.pair == ("low", "high")
     assert begin.counts["low"] == 992 and begin.counts["high"] == 1045
     assert begin.counts["bottom"] == 965 and begin.counts["top"] == 1072
-    assert begin.code == 8
+    assert begin.code == 13
     assert begin.vlock == pytest.approx(0.85 + 0.005 / 0.26, abs=1e-6)
     assert begin.kvco == pytest.approx(0.26 * target, rel=1e-6)
     assert begin.pair_slope == pytest.approx(0.26 * target, rel=1e-6)
@@ -96,8 +96,9 @@ def test_finish_counts_on_the_pair_the_search_count_picks(share, pair):
 
 
 def test_worst_codes_straddle_threshold():
-    print("counts 1000 and 1056: code 7, the high stack reads 54 and picks 8")
-    assert start.worst_codes(1000, 1056) == {"low": 7, "high": 8}
+    print("counts 1000 and 1059: code 12, the high stack reads 57 and picks 13")
+    assert hm.gain_code(1000, 1059) == 12
+    assert start.worst_codes(1000, 1059) == {"low": 12, "high": 13}
 
 
 def test_gain_counts_reject_bad_frequency():
@@ -170,7 +171,8 @@ def test_edge_start_lands_on_its_count(offset, pair):
     begin = curved_start()
     edge = start.edge_start(begin, offset)
     assert edge.freqs["mid"] == pytest.approx(target * (256 + offset) / 256, rel=1e-12)
-    assert edge.counts["search"] == round(256 + offset)
+    assert edge.counts["fine"] == round(256 + offset)
+    assert edge.counts["search"] == begin.counts["search"]
     assert edge.pair == pair
     factor = edge.freqs["mid"] / begin.freqs["mid"]
     assert edge.tuning.frequency(edge.vlock) == pytest.approx(target, rel=1e-9)
@@ -373,18 +375,23 @@ def test_worst_cases_either_order(order):
         bench.worst_cases([])
 
 
-def test_lock_cases_sit_on_the_search_edges():
-    print("kept part and both edges from a 28.4-count band step, each with its own pair and codes")
+def test_lock_cases_cover_the_residual_and_the_dead_band():
+    print("kept part, both ends of the fine search's residual, and the kept part locked 50 mV either side of vmid")
     begin = curved_start()
     cases = bench.lock_cases(begin)
-    assert [case.name for case in cases] == ["kept", "slow", "fast"]
-    assert [case.offset_counts for case in cases] == pytest.approx([-2, -16.4, 12.0])
-    assert [case.start.pair for case in cases] == [("low", "high"), ("mid", "top"), ("bottom", "mid")]
+    assert [case.name for case in cases] == ["kept", "slow", "fast", "below", "above"]
+    assert [case.offset_counts for case in cases[:3]] == pytest.approx([256 * 0.995 - 256, -2, 2])
+    assert [case.start.pair for case in cases] == [("low", "high")] * 5
+    assert [case.start.vlock for case in cases[3:]] == pytest.approx([0.80, 0.90], abs=1e-6)
 
-    # The slow part locks high on the curve where it is steep, the fast part low where it is flat
+    # The slow part locks higher on the curve where it is steeper, the fast part lower
     assert cases[1].start.kvco > cases[0].start.kvco > cases[2].start.kvco
-    assert cases[2].start.worst_codes["low"] > cases[2].outer_codes["low"]
-    assert cases[1].start.worst_codes["high"] < cases[1].outer_codes["high"]
+    assert cases[4].start.kvco > cases[0].start.kvco > cases[3].start.kvco
+
+    # GAIN ran at the search, so a part that drifted keeps the kept part's codes
+    for case in cases[3:]:
+        assert case.start.code == begin.code and case.start.worst_codes == begin.worst_codes
+        assert case.start.tuning.frequency(case.start.vlock) == pytest.approx(F_TARGET[8], rel=1e-9)
     assert set(cases[1].codes) >= {cases[1].start.code, *cases[1].outer_codes.values()}
 
 
@@ -444,6 +451,7 @@ def test_case_figures_follow_each_part_and_name_the_unlocked():
     fits[6].cases[2] = bench.LockCase("fast", 6, 12.0, failure="never at 0.6000 GHz")
     rows, unlocked = bench.case_figures(fits)
     assert [(case.ratio, case.name) for case in unlocked] == [(6, "fast")]
-    assert len(rows) == 5 * 4
+    assert len(rows) == 9 * 4
     by_case = {(row.ratio, row.case): row.crossover for row in rows if row.rule == "pair" and row.end == "low"}
     assert by_case[8, "slow"] > by_case[8, "kept"] > by_case[8, "fast"]
+    assert by_case[8, "above"] > by_case[8, "kept"] > by_case[8, "below"]

@@ -6,30 +6,35 @@ import pytest
 from meas import vreg
 
 
+LEVEL = 1.485
+
+
 def rail_under_supply(vdd, dropout):
-    """6/7 of vdd down to where the pass runs out, then vdd less the dropout."""
-    return np.minimum(vreg.RATIO * vdd, vdd - dropout)
+    """A fixed 1.485 V rail down to where the pass runs out, then vdd less the dropout."""
+    return np.minimum(LEVEL, vdd - dropout)
 
 
 def test_dropout_known_answer():
-    print("dropout: a rail that leaves 6/7 of vdd 0.2 V under the supply")
+    print("dropout: a 1.485 V rail that the pass holds down to 0.2 V under the supply")
     vdd = np.linspace(1.85, 0.5, 1351)
     rail = rail_under_supply(vdd, 0.2)
-    # The rail is 1% low where vdd - 0.2 = 0.99 * 6/7 * vdd, about 0.21 V under vdd
-    assert vreg.dropout(vdd, rail) == pytest.approx(0.2, abs=0.002)
-    assert vreg.dropout(vdd[::-1], rail[::-1]) == pytest.approx(0.2, abs=0.002)
-    assert vreg.dropout(vdd, rail_under_supply(vdd, 0.1)) == pytest.approx(0.1, abs=0.002)
+    # The rail is 1% low where vdd - 0.2 = 0.99 * 1.485, so vdd - vring is 0.2 V there
+    assert vreg.dropout(vdd, rail, LEVEL) == pytest.approx(0.2, abs=0.002)
+    assert vreg.dropout(vdd[::-1], rail[::-1], LEVEL) == pytest.approx(0.2, abs=0.002)
+    assert vreg.dropout(vdd, rail_under_supply(vdd, 0.1), LEVEL) == pytest.approx(0.1, abs=0.002)
 
 
 def test_dropout_unbounded_sweep_fails():
     print("dropout: a sweep that never leaves regulation, or starts out of it, must fail")
     vdd = np.linspace(1.85, 1.6, 126)
     with pytest.raises(ValueError):
-        vreg.dropout(vdd, vreg.RATIO * vdd)
+        vreg.dropout(vdd, np.full_like(vdd, LEVEL), LEVEL)
     with pytest.raises(ValueError):
-        vreg.dropout(vdd, 0.5 * vdd)
+        vreg.dropout(vdd, 0.5 * vdd, LEVEL)
     with pytest.raises(ValueError):
-        vreg.dropout(vdd, vdd[:-1])
+        vreg.dropout(vdd, vdd[:-1], LEVEL)
+    with pytest.raises(ValueError):
+        vreg.dropout(vdd, rail_under_supply(vdd, 0.2), float("nan"))
 
 
 def test_slope_sign_and_size():
@@ -111,3 +116,81 @@ def test_rail_state_missing_edges_fail():
                         (0.35e-6, 0.45e-6), 1e-3)
     with pytest.raises(ValueError):
         vreg.period_means(t, np.full_like(t, 1.54), np.array([0.1e-6]))
+
+
+def sloped_rail(vdd, edge, slope=0.002):
+    """A rail on a line of 2 mV/V that falls 50 mV per 10 mV of supply under edge volts."""
+    return 1.62 + slope * (vdd - 1.8) - np.maximum(edge - vdd, 0.0) * 5.0
+
+
+def test_regulation_edge_known_answer():
+    print("regulation edge: a sloped rail that leaves its line at 1.68 V, and one at 1.65 V")
+    vdd = np.linspace(1.95, 1.5, 451)
+    # 1.25 mV under the line is 0.25 mV of supply under the edge
+    assert vreg.regulation_edge(vdd, sloped_rail(vdd, 1.68), 1.8, 1.95, 1.25e-3) == pytest.approx(1.68 - 0.25e-3, abs=1e-4)
+    assert vreg.regulation_edge(vdd[::-1], sloped_rail(vdd[::-1], 1.65), 1.8, 1.95, 1.25e-3) == pytest.approx(
+        1.65 - 0.25e-3, abs=1e-4)
+    # The line's own slope is not counted as a fall
+    assert vreg.regulation_edge(vdd, sloped_rail(vdd, 1.68, slope=0.03), 1.8, 1.95, 1.25e-3) == pytest.approx(
+        1.68 - 0.25e-3, abs=1e-4)
+
+
+def test_regulation_edge_unbounded_fails():
+    print("regulation edge: a rail that never leaves its line, one that leaves it in the fit window, or too few points")
+    vdd = np.linspace(1.95, 1.5, 451)
+    with pytest.raises(ValueError):
+        vreg.regulation_edge(vdd, sloped_rail(vdd, 1.0), 1.8, 1.95, 1.25e-3)
+    with pytest.raises(ValueError):
+        vreg.regulation_edge(vdd, sloped_rail(vdd, 1.9), 1.8, 1.95, 1.25e-3)
+    with pytest.raises(ValueError):
+        vreg.regulation_edge(vdd, sloped_rail(vdd, 1.68), 1.951, 1.96, 1.25e-3)
+
+
+def test_trim_steps_known_answer():
+    print("trim: 256 codes of 1.19 mV with one step of 1.30 mV at 127 to 128, in both orders")
+    codes = np.arange(256)
+    rails = 1.333 + 1.19e-3 * codes + np.where(codes >= 128, 0.11e-3, 0.0)
+    found = vreg.trim_steps(codes, rails)
+    assert found["step_max"] == pytest.approx(1.30e-3, rel=1e-6)
+    assert found["step_min"] == pytest.approx(1.19e-3, rel=1e-6)
+    assert found["span"] == pytest.approx(255 * 1.19e-3 + 0.11e-3, rel=1e-9)
+    assert found["monotonic"] == 1
+    assert found["worst_code"] == 127
+    shuffled = np.random.default_rng(1).permutation(256)
+    assert vreg.trim_steps(codes[shuffled], rails[shuffled]) == found
+
+
+def test_trim_steps_reversed_bits_and_gaps():
+    print("trim: two bits wired in the wrong order make the rail step down; a missing code must fail")
+    codes = np.arange(256)
+    swapped = (codes & ~0b11000000) | ((codes >> 7 & 1) << 6) | ((codes >> 6 & 1) << 7)
+    rails = 1.333 + 1.19e-3 * swapped
+    found = vreg.trim_steps(codes, rails)
+    assert found["monotonic"] == 0
+    assert found["step_min"] == pytest.approx(-127 * 1.19e-3, rel=1e-6)
+    assert found["step_max"] == pytest.approx(65 * 1.19e-3, rel=1e-6)
+    with pytest.raises(ValueError):
+        vreg.trim_steps(codes[1:], rails[1:])
+    with pytest.raises(ValueError):
+        vreg.trim_steps(codes, rails * np.nan)
+
+
+def test_settle_within_known_answer():
+    print("trim step: a rise of 76 mV with a 0.1 us time constant, then a fall with 0.3 us, to within 0.5 mV")
+    t = np.linspace(0, 6e-6, 60001)
+    up = 0.076 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 0.1e-6))
+    down = 0.076 * np.exp(-np.clip(t - 3e-6, 0, None) / 0.3e-6)
+    rail = 1.485 + np.where(t < 3e-6, up, down)
+    assert vreg.settle_within(t, rail, 1e-6, 3e-6, 0.5e-3) == pytest.approx(0.1e-6 * np.log(76 / 0.5), rel=0.01)
+    assert vreg.settle_within(t, rail, 3e-6, 6e-6, 0.5e-3) == pytest.approx(0.3e-6 * np.log(76 / 0.5), rel=0.01)
+
+
+def test_settle_within_unsettled_fails():
+    print("trim step: a rail still ramping at the end of its window, or a window outside the run, must fail")
+    t = np.linspace(0, 6e-6, 6001)
+    with pytest.raises(ValueError):
+        vreg.settle_within(t, 1.485 + 1e4 * t, 1e-6, 3e-6, 0.5e-3)
+    with pytest.raises(ValueError):
+        vreg.settle_within(t, np.full_like(t, 1.485), 1e-6, 7e-6, 0.5e-3)
+    with pytest.raises(ValueError):
+        vreg.settle_within(t, np.full_like(t, 1.485), 1e-6, 3e-6, 0.0)

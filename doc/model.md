@@ -39,13 +39,42 @@ noise. The plot below is the model bench's at tt in the CI run of b8802e7.
 
 ## Gain target and count error
 
-The GAIN target is 2,100 µA·count, which puts the tt crossover near 3.3 MHz, the geometric mean of the window.
-Code rounding (up to ±4.9% between codes), two counts in a difference of 35 to 77 and the tap span's ±5% with vdd
-stack to about +17/−14% of Icp·Kvco/N (figures for the low and high taps).
+The GAIN target is 3,300 µA·count. With R at 12 kΩ it puts the tt crossover near 3.0 MHz for a part at 26 %/V, and
+the crossover moves with Icp·R, which is PTAT, from about 0.78 of that at −40 °C to 1.33 at 125 °C. Code rounding
+(up to ±4.9% between codes), two counts in the difference and the tap span's ±5% with vdd stack to about +17/−14%
+of Icp·Kvco/N. The ladder's 20 to 71.3 µA serve count differences of 47 to 165, so GAIN calibrates every part
+whose Kvco/f at vmid is at least about 23 %/V. A smaller difference takes code 15 and a lower crossover.
 
-GAIN counts at the pair of preset taps that the kept search count picks. The model's `gain_taps` returns the same
-pair as the logic (see the GAIN tap pair in [Control logic](logic.md#gain-tap-pair)), and `TAP_FRACTIONS` and
-`PRE_SEL` hold all five taps.
+GAIN counts at the pair of preset taps that the last count at vmid picks, which after the fine search is the low
+and high pair. The model's `gain_taps` returns the same pair as the logic (see the GAIN tap pair in
+[Control logic](logic.md#gain-tap-pair)), and `TAP_FRACTIONS` and `PRE_SEL` hold all five taps.
+
+## Band search in the product start
+
+The product start runs bands 0 and 15 at vmid, then each bit's trial band of both ratios in one run, MSB first as
+the logic sets the bits, and last the kept bands' neighbours. It runs at most eleven bands for both ratios rather
+than all sixteen, and the counts and the kept bands are those of the logic on the whole column. The bands that did
+not run are read in log between those that did, for the model's table of other bands, which no figure uses.
+`band_step_counts` is the largest step between neighbouring bands that ran.
+
+## Fine search in the product start
+
+After the band search at trim code 128, the logic searches the 8-bit rail trim with 256-cycle counts at vmid,
+MSB first, until the vmid count lies within two counts of the target (`fine_search` in the model). A frequency run
+for each of its nine counts would cost too much in every model, loop and standby run, so the product start runs
+the kept band at vmid at three codes and reads the counts at the other codes from the line through them. The
+line is piecewise linear in log frequency and carries on along its end pieces.
+
+| Code | Why it runs |
+|---|---|
+| 128 | The search code, from the vmid column |
+| 192 or 64 | The fine search's second trial, up when the count at 128 is not over 256 |
+| Where the line through the first two meets the target | The code the search ends near, so that its last choices rest on a measured point. If the trim moves the band by less than 2% over 64 codes, the other side of 128 runs instead |
+
+The kept band's seven-point tuning curve then runs at the kept code. The output prints the measured codes, the
+interpolated counts that the search visited, the curve's vmid count and its residual against the target
+(`count_fine`, `count_vmid`, `residual_counts`), so you can see how far the interpolation was off. `trim_code` is
+the kept code. The GAIN counts and the slope at the lock point come from that curve.
 
 ## Gain at the lock point
 
@@ -53,17 +82,65 @@ The kept band's tuning curve is a monotone cubic (`TuningCurve`) through seven p
 1.20 V) and the five preset taps, so it shows the curvature of a lightly starved ring. The model takes Kvco at the
 lock voltage from the slope of that curve, not from the slope between the GAIN taps.
 
-A part can keep a band that runs off the target at vmid by up to the search's tolerance, so the model bench
-evaluates three parts at each ratio: the band the corner keeps, and bands at the slow and fast edges of what the
-search can keep (`search_edges`, from the largest band step at vmid and the keep rule). Each part picks its own GAIN
-pair from its count. For every part at both ratios and both ends of the count error, the model bench computes the
-crossover and the margin. It prints as `bw_mhz` the crossover farthest from the window's geometric centre and as
-`pm_deg` the least margin. If a part that the search can keep cannot lock inside the window, it prints no
-bandwidth or margin, so both rows fail, and counts such parts in `unlocked_cases`.
+The fine search leaves a part within two counts of the target at vmid, and the tracking comparator that follows
+lets its lock point drift up to 50 mV either side of vmid before the trim steps. The model bench therefore
+evaluates five parts at each ratio.
 
-The same worst figures with the codes that GAIN would pick at the low and high taps, as before the tap pair, are
-printed as `bw_mhz_outer_taps` and `pm_deg_outer_taps`, so that you can compare the two rules. `relock_us` comes
-with `relock_cycles_beyond_floor`, the relock in cycles beyond the least that the lock counter allows.
+| Part | How it is made from the kept band's curve |
+|---|---|
+| kept | The curve as measured at the kept code |
+| slow, fast | The curve scaled so that its vmid count is two counts slow or fast. Each part counts GAIN on its own curve |
+| below, above | The curve scaled so that it runs at the target 50 mV below or above vmid. GAIN ran at the search, so the part keeps the kept part's codes, with the slope and the pump current of its new lock point |
+
+For every part at both ratios and both ends of the count error, the model bench computes the crossover and the
+margin. It prints as `bw_mhz` the crossover farthest from the window's geometric centre and as `pm_deg` the least
+margin. If a part cannot lock inside the window, it prints no bandwidth or margin, so both rows fail, and counts
+such parts in `unlocked_cases`.
+
+The same worst figures with the codes that GAIN would pick at the low and high taps are printed as
+`bw_mhz_outer_taps` and `pm_deg_outer_taps`. After the fine search both rules count at the same taps.
+`relock_us` comes with `relock_cycles_beyond_floor`, the relock in cycles beyond the least that the lock counter
+allows. `band_step_counts`, `edge_slow_counts` and `edge_fast_counts` still give the band search's own acceptance.
+
+## Loop filter
+
+The loop filter is R in series with C1, and the vctrl load is its ripple capacitor. The oscillator's six tail gates
+(16 by 2 µm each), the rail keeper's copy of them and the pump put 0.89 to 0.95 pF on vctrl, so a drawn C2 would
+only lower the ripple pole. The pole sits near 1/(2π·R·C_load) whatever C1 is, and with the 21 kΩ of the first
+filter it lay at 5.7 to 8.4 MHz, under twice the highest crossover. R is now 12 kΩ, which puts the pole at 13 to
+18 MHz, and the GAIN target rose from 2,100 to 3,300 µA·count to keep the crossover. C1 is 20.4 pF, so the ripple
+pole lies at least 20 times above the zero.
+
+| Device | Value | Reason |
+|---|---|---|
+| R | 12 kΩ, two 6 kΩ res_high_po segments 1.41 µm wide | Ripple pole at 13 to 18 MHz on the load; same width as the bias resistor, so Icp·R stays PTAT |
+| C1 | 20.4 pF, thirteen cap_mim_m3_1 units of 27.88 µm | Ripple pole at least 20 times the zero, at the low cap corner |
+| C2 | none drawn | The vctrl load is 0.89 to 0.95 pF |
+
+The model bench fits R, C1 and C2 to the filter's admittance alone and with the pump, the stopped oscillator and
+the rail keeper on it, below 50 MHz. Above that the stopped oscillator's tail devices make the load lossy at ss_hot,
+and with no drawn C2 the fit there would miss the R-C1-C2 form by more than its 5%. It prints the load as
+`vctrl_load_pf` and the ripple pole over the zero, (C1 + C2)/C2 with the load, as `ripple_ratio`.
+
+## Hold after a supply move
+
+`supply_hold_pct` is the frequency reach left in the 0.50 to 1.20 V window after the supply moves from the corner's
+vdd to 1.71 V and to 1.89 V after the search, the smaller of the reach up and down, with no tracking counted. The
+bench runs each ratio's kept band at its kept code at the window's ends, at the corner's process and temperature
+and the other supply, from a copy of the corner's header with its `.param vdd` line changed. At ss_hot only 1.89 V
+is a move and at ff_cold only 1.71 V. A part keeps the scale of its curve across the move, so the figure is the worst
+over the kept part, the parts two counts slow and fast, and the parts locked 50 mV either side of vmid
+(`hold_factors` and `supply_reach`), and over both ratios.
+
+## Gain at vmid in the vco bench
+
+The rows `kvco_lock` and the crossings' Kvco rows read `kvco_pct_per_v`, Kvco/f where the band that reaches 0.8 GHz
+nearest vmid does so at the search code. With the fine trim a part locks at vmid instead, so the bench also prints
+`kvco_vmid_pct_per_v`, Kvco/f at vmid of the band whose vmid frequency lies nearest 0.8 GHz, from the slope of that
+band's monotone cubic curve through the window sweep and the three taps, and `kvco_vmid_band` names the band. The
+rows stay on the first figure, because slow and cold the line is steepest at vmid (failure note on the gain at vmid
+slow and cold), and `signoff/pending` gives both. The model bench takes the loop's gain from the slope at each lock
+case's own lock point either way.
 
 ## Relock
 
