@@ -352,14 +352,14 @@ def main():
     print(f"f_vmid_fastest_ghz = {lock['fastest'] / 1e9:.4f}")
     print(f"lock_band = {lock['band']}")
     print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
-    print(f"vco: at code {model.TRIM_SEARCH_CODE}, band {lock['band']} reaches {F_TARGET / 1e9:g} GHz at "
-          f"{lock['vctrl']:.3f} V with Kvco/f {lock['gain_lock_vctrl']:.2f} %/V (kvco_pct_per_v, the rows' figure). "
-          f"The fine trim brings a part to the target at vmid, where band {lock['gain_band']}, the band that runs "
-          f"nearest the target there ({lock['gain_frequency'] / 1e9:.4f} GHz), has {lock['gain']:.2f} %/V "
-          f"(kvco_vmid_pct_per_v)", file=sys.stderr)
-    print(f"kvco_pct_per_v = {lock['gain_lock_vctrl']:.2f}")
-    print(f"kvco_vmid_pct_per_v = {lock['gain']:.2f}")
-    print(f"kvco_vmid_band = {lock['gain_band']}")
+    print(f"vco: Kvco/f at vmid on band {lock['gain_band']}, the band that runs nearest {F_TARGET / 1e9:g} GHz "
+          f"there ({lock['gain_frequency'] / 1e9:.4f} GHz): {lock['gain']:.2f} %/V. The fine trim brings the kept "
+          f"band to the target at vmid, so this is the gain at the lock point; at code {model.TRIM_SEARCH_CODE}, "
+          f"band {lock['band']} reaches the target at {lock['vctrl']:.3f} V with {lock['gain_lock_vctrl']:.2f} %/V",
+          file=sys.stderr)
+    print(f"kvco_pct_per_v = {lock['gain']:.2f}")
+    print(f"kvco_band = {lock['gain_band']}")
+    print(f"kvco_lock_vctrl_pct_per_v = {lock['gain_lock_vctrl']:.2f}")
     print(f"vco: {rail.describe(ring)}", file=sys.stderr)
     print(f"kring_ghz_per_v = {ring.gain / 1e9:.4f}")
     print(f"vco_seconds = {time.monotonic() - started:.1f}")

@@ -134,13 +134,11 @@ over the kept part, the parts two counts slow and fast, and the parts locked 50 
 
 ## Gain at vmid in the vco bench
 
-The rows `kvco_lock` and the crossings' Kvco rows read `kvco_pct_per_v`, Kvco/f where the band that reaches 0.8 GHz
-nearest vmid does so at the search code. With the fine trim a part locks at vmid instead, so the bench also prints
-`kvco_vmid_pct_per_v`, Kvco/f at vmid of the band whose vmid frequency lies nearest 0.8 GHz, from the slope of that
-band's monotone cubic curve through the window sweep and the three taps, and `kvco_vmid_band` names the band. The
-rows stay on the first figure, because slow and cold the line is steepest at vmid (failure note on the gain at vmid
-slow and cold), and `signoff/pending` gives both. The model bench takes the loop's gain from the slope at each lock
-case's own lock point either way.
+With the fine trim a part locks at vmid, so the vco bench's `kvco_pct_per_v` is Kvco/f at vmid of the band whose
+vmid frequency lies nearest 0.8 GHz, from the slope of that band's monotone cubic curve through the window sweep
+and the three taps. `kvco_band` names the band. The older figure, the gain where the band that reaches 0.8 GHz
+nearest vmid at the search code does so, is printed as `kvco_lock_vctrl_pct_per_v`. Slow and cold the line is
+steepest at vmid (failure note on the gain at vmid slow and cold).
 
 ## Relock
 

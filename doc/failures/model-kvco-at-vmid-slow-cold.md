@@ -18,7 +18,9 @@ ss_hot (band 14) and 34.11 %/V at ff_cold (band 6) at vmid.
 
 ## Fix
 
-None yet. The rows keep their figure at the 0.8 GHz point at the search code, where the crossing reads 23.41 %/V,
-and the bench prints the gain at vmid beside it. A straighter tuning line (the failure note on the tuning line) would
-take it, or a band bank centred so that the slow-cold band at vmid lies above the tails' turn-on. GAIN still holds
-Icp·Kvco/N at this gain, and the model bench judges the bandwidth and margin at the slope of the lock point.
+None yet, so `cross_slow_cold_kvco` fails with the gain at the lock point. Keeping the rows on the older figure is
+no way out: on the new rail that figure reads 37.09 %/V at tt (band 12 reaches 0.8 GHz at 0.814 V at the search
+code, vco bench of the clean-clone run of fde376b), where it read 28.5 %/V on the 6/7 rail. A straighter tuning line
+(the failure note on the tuning line) would take it, or a band bank centred so that the slow-cold band at vmid lies
+above the tails' turn-on. GAIN still holds Icp·Kvco/N at this gain, and the model bench judges the bandwidth and
+margin at the slope of the lock point.
