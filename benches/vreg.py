@@ -41,13 +41,13 @@ TRIM_BITS = 8
 LINE_LOW, LINE_HIGH = 1.71, 1.89
 OTHER_TEMPS = (-40, 125)
 NODESET_GUESS = 1.485       # the rail near the search code, where the operating point search starts
-TOP_FIT = (0.05, 0.2)       # the top code's line, fitted this far above the corner's vdd
+TOP_FIT = (0.05, 0.2)       # the top code's sweep reaches this far above the corner's vdd
 TOP_SWEEP_DOWN = 0.3
 STEP_TOLERANCE = 1.25e-3    # one trim step
 FAST_BIT = 6                # the search's first step, 64 codes
 FAST_STEP_AT = 1e-6
-FAST_STEP_BACK = 4e-6
-FAST_STOP = 7e-6
+FAST_STEP_BACK = 11e-6
+FAST_STOP = 21e-6
 FAST_BAND = 0.5e-3          # under half a trim step
 
 DC_DECK = """\
@@ -276,18 +276,22 @@ def trim_sweep(workdir, args, gate, name, header=None):
 
 
 def top_code_margin(workdir, args, load, ring_current):
-    """Supply margin at the top code out of the point where the rail leaves its line by one trim step."""
+    """Supply margin at the top code out of the point where the full load pulls the rail one trim step further down."""
     vdd = args.vdd
     # The load sweep ran at the search code; the pass current at no load hardly depends on the code
     at_full, full, _ = full_load_gate(load, ring_current)
     low, high = vdd - TOP_SWEEP_DOWN, vdd + TOP_FIT[1]
     run_deck(workdir, "top", dc_deck(args, "vreg top code headroom",
-        f"alter vgate dc = {at_full:.5f}\ndc vdd {low:.4f} {high:.4f} 0.002\nwrdata top.txt v(vring)", code=TOP_CODE))
-    wave = waves.read_wrdata(workdir / "top.txt")
-    edge = vreg.regulation_edge(wave["time"], wave["v(vring)"], vdd + TOP_FIT[0], high, STEP_TOLERANCE)
-    rail = float(np.interp(vdd, wave["time"], wave["v(vring)"]))
-    log(f"top code: {full * 1e3:.3f} mA load, rail {rail:.4f} V at {vdd:.2f} V, leaves its line by one step at "
-        f"{edge:.4f} V")
+        f"dc vdd {low:.4f} {high:.4f} 0.002\nwrdata top_light.txt v(vring)\nalter vgate dc = {at_full:.5f}\n"
+        f"dc vdd {low:.4f} {high:.4f} 0.002\nwrdata top_full.txt v(vring)", code=TOP_CODE))
+    light = waves.read_wrdata(workdir / "top_light.txt")
+    loaded = waves.read_wrdata(workdir / "top_full.txt")
+    if not np.allclose(light["time"], loaded["time"]):
+        raise RuntimeError("top code: the two supply sweeps differ")
+    edge = vreg.load_edge(light["time"], light["v(vring)"], loaded["v(vring)"], STEP_TOLERANCE)
+    rail = float(np.interp(vdd, loaded["time"], loaded["v(vring)"]))
+    log(f"top code: {full * 1e3:.3f} mA load, rail {rail:.4f} V at {vdd:.2f} V, one trim step further down under "
+        f"load at {edge:.4f} V")
     return (vdd - edge) * 1e3, rail
 
 
@@ -337,7 +341,11 @@ def main():
     ring = ring_cases(workdir, args)
     full_band = CASES[0][0]
     figures, gate = dc_figures(workdir, args, load, ring[(full_band, SEARCH_CODE)]["current"], no_load_rail)
-    figures["startup_us"] = startup(workdir, args, gate)
+    # A rail that does not settle leaves its rows unmeasured, and the rest of the bench still runs
+    try:
+        figures["startup_us"] = startup(workdir, args, gate)
+    except ValueError as error:
+        log(f"no startup_us: {error}")
     for (band, code), state in ring.items():
         suffix = f"b{band:02d}" if code == SEARCH_CODE else f"b{band:02d}_top"
         figures[f"ripple_{suffix}_mv"] = state["ripple"] * 1e3
@@ -365,8 +373,11 @@ def main():
 
     figures["top_margin_mv"], figures["top_rail_v"] = top_code_margin(
         workdir, args, load, ring[(full_band, TOP_CODE)]["current"])
-    figures["fast_settle_up_us"], figures["fast_settle_down_us"] = trim_settling(workdir, args, gate)
-    figures["fast_settle_us"] = max(figures["fast_settle_up_us"], figures["fast_settle_down_us"])
+    try:
+        figures["fast_settle_up_us"], figures["fast_settle_down_us"] = trim_settling(workdir, args, gate)
+        figures["fast_settle_us"] = max(figures["fast_settle_up_us"], figures["fast_settle_down_us"])
+    except ValueError as error:
+        log(f"no fast_settle_us: {error}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

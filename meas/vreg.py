@@ -122,32 +122,24 @@ def rail_state(t, v, rises, early, late, moving_limit):
     return {"moving_early": moving_early, "moving_late": moving_late, "ripple": ripple, "unsettled": unsettled}
 
 
-def regulation_edge(vdd, vring, fit_low, fit_high, tolerance):
-    """Highest supply, going down from the fit window, where vring falls tolerance volts under its line.
+def load_edge(vdd, light, full, tolerance):
+    """Highest supply, going down a sweep, where the loaded rail falls tolerance volts further under the light one.
 
-    The line is the least-squares fit of vring against vdd over fit_low to fit_high, where the regulator is
-    taken to hold. Raises when the fit window holds under three points, when the rail already leaves the line
-    inside the window, or when the sweep never leaves it, since then the sweep does not bound the edge.
+    light and full are the rail against vdd with a light and with a full load. Their difference at the top of the
+    sweep is the load regulation, which is taken out, so the rail's own line does not count. Raises when the sweep
+    leaves regulation within its first two points or never leaves it, since then it does not bound the edge.
     """
-    vdd, vring = _curve(vdd, vring, "regulation_edge")
-    inside = (vdd >= fit_low) & (vdd <= fit_high)
-    if inside.sum() < 3:
-        raise ValueError(f"regulation_edge: {int(inside.sum())} points from {fit_low:g} to {fit_high:g} V, need 3")
-    line = np.polyfit(vdd[inside], vring[inside], 1)
-    under = np.polyval(line, vdd) - vring
-    if np.any(under[inside] > tolerance):
-        raise ValueError("regulation_edge: the rail leaves its line inside the fit window")
-    below = vdd < fit_low
-    order = np.argsort(vdd[below])[::-1]
-    supplies, gaps = vdd[below][order], under[below][order]
-    out = np.nonzero(gaps > tolerance)[0]
-    if out.size == 0:
-        raise ValueError(f"regulation_edge: still on its line at the bottom of the sweep, {vdd.min():.3f} V")
-    first = int(out[0])
-    if first == 0:
-        return float(supplies[0])
-    # Interpolate between the last point on the line and the first one off it
-    return float(np.interp(tolerance, [gaps[first - 1], gaps[first]], [supplies[first - 1], supplies[first]]))
+    vdd, light = _curve(vdd, light, "load_edge")
+    _, full = _curve(vdd, full, "load_edge")
+    order = np.argsort(vdd)[::-1]
+    vdd, gap = vdd[order], (light - full)[order]
+    out = gap > gap[0] + tolerance
+    if not out.any():
+        raise ValueError(f"load_edge: still in regulation at the bottom of the sweep, {vdd[-1]:.3f} V")
+    first = int(np.argmax(out))
+    if first < 2:
+        raise ValueError("load_edge: out of regulation at the top of the sweep")
+    return float(np.interp(gap[0] + tolerance, [gap[first - 1], gap[first]], [vdd[first - 1], vdd[first]]))
 
 
 def trim_steps(codes, rails):

@@ -118,32 +118,31 @@ def test_rail_state_missing_edges_fail():
         vreg.period_means(t, np.full_like(t, 1.54), np.array([0.1e-6]))
 
 
-def sloped_rail(vdd, edge, slope=0.002):
-    """A rail on a line of 2 mV/V that falls 50 mV per 10 mV of supply under edge volts."""
-    return 1.62 + slope * (vdd - 1.8) - np.maximum(edge - vdd, 0.0) * 5.0
+def loaded_rails(vdd, edge):
+    """A rail on a line of 30 mV/V, light, and 0.1 mV lower with a load that falls 5 mV per mV of supply under edge."""
+    light = 1.62 + 0.03 * (vdd - 1.8)
+    return light, light - 0.1e-3 - np.maximum(edge - vdd, 0.0) * 5.0
 
 
-def test_regulation_edge_known_answer():
-    print("regulation edge: a sloped rail that leaves its line at 1.68 V, and one at 1.65 V")
+def test_load_edge_known_answer():
+    print("load edge: a loaded rail that leaves the light one at 1.68 V, and one at 1.65 V, in both orders")
     vdd = np.linspace(1.95, 1.5, 451)
-    # 1.25 mV under the line is 0.25 mV of supply under the edge
-    assert vreg.regulation_edge(vdd, sloped_rail(vdd, 1.68), 1.8, 1.95, 1.25e-3) == pytest.approx(1.68 - 0.25e-3, abs=1e-4)
-    assert vreg.regulation_edge(vdd[::-1], sloped_rail(vdd[::-1], 1.65), 1.8, 1.95, 1.25e-3) == pytest.approx(
-        1.65 - 0.25e-3, abs=1e-4)
-    # The line's own slope is not counted as a fall
-    assert vreg.regulation_edge(vdd, sloped_rail(vdd, 1.68, slope=0.03), 1.8, 1.95, 1.25e-3) == pytest.approx(
-        1.68 - 0.25e-3, abs=1e-4)
+    # 1.25 mV more than the load regulation is 0.25 mV of supply under the edge; the line's slope does not count
+    assert vreg.load_edge(vdd, *loaded_rails(vdd, 1.68), 1.25e-3) == pytest.approx(1.68 - 0.25e-3, abs=1e-4)
+    light, full = loaded_rails(vdd[::-1], 1.65)
+    assert vreg.load_edge(vdd[::-1], light, full, 1.25e-3) == pytest.approx(1.65 - 0.25e-3, abs=1e-4)
 
 
-def test_regulation_edge_unbounded_fails():
-    print("regulation edge: a rail that never leaves its line, one that leaves it in the fit window, or too few points")
+def test_load_edge_unbounded_fails():
+    print("load edge: a sweep that never leaves regulation, one that starts out of it, or garbled input")
     vdd = np.linspace(1.95, 1.5, 451)
     with pytest.raises(ValueError):
-        vreg.regulation_edge(vdd, sloped_rail(vdd, 1.0), 1.8, 1.95, 1.25e-3)
+        vreg.load_edge(vdd, *loaded_rails(vdd, 1.0), 1.25e-3)
     with pytest.raises(ValueError):
-        vreg.regulation_edge(vdd, sloped_rail(vdd, 1.9), 1.8, 1.95, 1.25e-3)
+        vreg.load_edge(vdd, *loaded_rails(vdd, 2.5), 1.25e-3)
+    light, full = loaded_rails(vdd, 1.68)
     with pytest.raises(ValueError):
-        vreg.regulation_edge(vdd, sloped_rail(vdd, 1.68), 1.951, 1.96, 1.25e-3)
+        vreg.load_edge(vdd, light, full[:-1], 1.25e-3)
 
 
 def test_trim_steps_known_answer():
