@@ -57,7 +57,7 @@ def write_deck(path, header, netlist, vdd, runs):
         lines.append(f"tran {max_step:.4g} {stop:.4g} 0 {max_step:.4g}")
         lines.append(f"wrdata {name} dcout clkout outp outn vco_en vring")
         lines.append("destroy all")
-    Path(path).write_text(vco.DECK.format(
+    Path(path).write_text(vco.DECK.format(rail=f"{vco.rail.nominal_rail(1.8):.4f}", 
         title="output duty bench", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
         enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}",
         vctrl=f"{VMID_SHARE * vdd:.6g}", trims=vco.trim_block(), points="\n".join(lines)))

@@ -43,7 +43,7 @@ DECK = """\
 .options method=trap
 * Start the operating point from the rail. With the rail keeper on, the regulator carries the ring's current near
 * dropout at ff_cold, where gmin and source stepping fail from ngspice's own start.
-.nodeset v(vring)={{vdd*6/7}} v(xvreg.vref)={{vdd*6/7}}
+.nodeset v(vring)={rail} v(xvreg.vref)={rail}
 
 * supplies, the link driver on its own
 Vdd vdd 0 {{vdd}}
@@ -114,7 +114,7 @@ def write_deck(path, header, netlist, vdd, points):
         lines.append("destroy all")
     Path(path).write_text(DECK.format(
         title="vco tuning bench", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-        enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}", vctrl="0.85", trims=trim_block(),
+        enable_at=f"{ENABLE_AT:g}", enable_edge=f"{ENABLE_AT + 50e-12:g}", vctrl="0.85", rail=f"{rail.nominal_rail(vdd):.4f}", trims=trim_block(),
         points="\n".join(lines)))
 
 

@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import cli, vco  # noqa: E402
+from benches.standby import header_at  # noqa: E402
 from meas import edges, ngspice, vreg, waves  # noqa: E402
 
 # Ring cases at the corners of the band and vctrl window; the first sets the full current
@@ -135,7 +136,7 @@ def ring_cases(workdir, args):
         lines.append(f"tran {step:.4g} {RING_STOP:.4g} 0 {step:.4g}")
         lines.append(f"wrdata ring_b{band:02d}_c{code}.txt vring outp {PASS_CURRENT}")
         lines.append("destroy all")
-    run_deck(workdir, "ring", vco.DECK.format(
+    run_deck(workdir, "ring", vco.DECK.format(rail=f"{vco.rail.nominal_rail(1.8):.4f}", 
         title="vreg ring bench", header=Path(args.header).resolve(), netlist=Path(args.netlist).resolve(),
         enable_at=f"{RING_START:g}", enable_edge=f"{RING_START + 50e-12:g}", vctrl="0.85",
         trims=vco.trim_block(), points="\n".join(lines)))
@@ -245,16 +246,6 @@ def dc_figures(workdir, args, load, ring_current, no_load_rail):
     figures["noise_nv"] = vreg.band_max(noise["time"], density, 1e5, 5e7) * 1e9
     figures["noise_1m_nv"] = vreg.at_frequency(noise["time"], density, 1e6) * 1e9
     return figures, at_full
-
-
-def header_at(header, temp, path):
-    """Copy of the corner's header with its one .temp line changed."""
-    text = Path(header).read_text()
-    changed, count = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise ValueError(f"{header}: expected one .temp line, found {count}")
-    Path(path).write_text(changed)
-    return Path(path)
 
 
 def trim_sweep(workdir, args, gate, name, header=None):
