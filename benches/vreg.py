@@ -307,13 +307,19 @@ def trim_settling(workdir, args, gate):
     return up * 1e6, down * 1e6
 
 
-def startup(workdir, args, gate):
+def startup(workdir, args, gate, rail):
+    """en to the rail's last entry within 1% of its operating point at the same load, rail.
+
+    The reference's bypass opens some microseconds after the run ends and leaves the rail where it is for the filter's
+    120 us, so a slow tail is measured against the operating point rather than against the end of the run.
+    """
     run_deck(workdir, "start", START_DECK.format(trims=vco.trim_block(),
         title="vreg start-up", header=Path(args.header).resolve(), netlist=Path(args.netlist).resolve(),
         vdd=args.vdd, start=START_AT, edge=START_AT + 50e-12, gate=gate, stop=START_STOP))
     wave = waves.read_wrdata(workdir / "start.txt")
     enable = edges.first_crossing(wave["time"], wave["v(bias_en)"], args.vdd / 2, "rise", 0.0)
-    return vreg.settle_time(wave["time"], wave["v(vring)"], enable) * 1e6
+    log(f"start: rail {wave['v(vring)'][-1]:.4f} V at the end of the run, {rail:.4f} V at the operating point")
+    return vreg.settle_time(wave["time"], wave["v(vring)"], enable, final=rail) * 1e6
 
 
 def main():
@@ -334,7 +340,7 @@ def main():
     figures, gate = dc_figures(workdir, args, load, ring[(full_band, SEARCH_CODE)]["current"], no_load_rail)
     # A rail that does not settle leaves its rows unmeasured, and the rest of the bench still runs
     try:
-        figures["startup_us"] = startup(workdir, args, gate)
+        figures["startup_us"] = startup(workdir, args, gate, figures["rail_v"])
     except ValueError as error:
         log(f"no startup_us: {error}")
     for (band, code), state in ring.items():

@@ -62,17 +62,18 @@ def band_max(frequency, value, low, high):
     return float(max(ends + list(value[inside])))
 
 
-def settle_time(t, v, start, tolerance=0.01, final_window=0.1):
+def settle_time(t, v, start, tolerance=0.01, final_window=0.1, final=None):
     """Time from start until v last enters tolerance of its final value.
 
-    The final value is the mean over the last final_window of the run. Raises when v is still outside the band in
-    that window, since then it has not settled.
+    The final value is final when given, such as the operating point the run heads for, else the mean over the last
+    final_window of the run. Raises when v is still outside the band in that window, since then it has not settled.
     """
     t, v = edges._check_wave(t, v)
     if not t[0] <= start < t[-1]:
         raise ValueError(f"settle_time: start {start:g} s outside the run")
     tail = t >= t[-1] - final_window * (t[-1] - start)
-    final = float(v[tail].mean())
+    if final is None:
+        final = float(v[tail].mean())
     outside = np.abs(v - final) > tolerance * abs(final)
     if outside[tail].any():
         raise ValueError(f"settle_time: still outside {tolerance:.0%} of {final:.4f} V at the end of the run")

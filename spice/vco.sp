@@ -27,60 +27,60 @@ XMselp3 sel3 band3 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMseln3 sel3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static level
 
 * Tail of stage pair 0
-XMctl0 tail0 vctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ sets Kvco/f. The 2 um channel conducts more near threshold at ss and -40 C, where the ring on vring tunes least
+XMctl0 tail0 vctrl vss vss sky130_fd_pr__nfet_01v8 w=10 l=3.2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ weak and long, so the tail turns on across the whole window and the line stays straight slow and cold. 32 um2 of gate, the vctrl load that the loop filter is sized on
 XMflr0 tail0 ibv vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ about 2 uA, a quarter of the ibv unit, so vctrl owns the tail at every corner
 XMbrk0 tail0 vctrl vring vring sky130_fd_pr__pfet_01v8 w=1.2 l=0.4 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ widens each band below vmid where it conducts, which on vring is never slow and cold
 
 * Tail of stage pair 1
-XMctl1 tail1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as XMctl0
+XMctl1 tail1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=10 l=3.2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as XMctl0
 XMflr1 tail1 ibv vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ as XMflr0
 XMbrk1 tail1 vctrl vring vring sky130_fd_pr__pfet_01v8 w=1.2 l=0.4 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as XMbrk0
 
 * Tail of stage pair 2
-XMctl2 tail2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as XMctl0
+XMctl2 tail2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=10 l=3.2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as XMctl0
 XMflr2 tail2 ibv vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ as XMflr0
 XMbrk2 tail2 vctrl vring vring sky130_fd_pr__pfet_01v8 w=1.2 l=0.4 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as XMbrk0
 
 * Ring a, stage 0: tristate inverter, pull-up switch on en_b, pull-down switches on en_t
 XMpa0en a0_u en_b vring vring sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide so the series switch costs little delay
-XMpa0 a0 a2 a0_u vring sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ minimum length, width recovers the speed lost on vring, set by band 15 at vmid slow and cold
-XMna0 a0 a2 a0_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ starved part about 53%, sets the tuning span slow and cold against the top band step
+XMpa0 a0 a2 a0_u vring sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ minimum length, width keeps band 15 at vmid slow and cold over 0.768 GHz with the weak tails
+XMna0 a0 a2 a0_s vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ starved part about 61%, sets the tuning span slow and cold against the top band step
 XMna0en a0_s en_t tail0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide so the series switch costs little delay
-XMda0 a0 a2 a0_d vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48  $ direct part, the rest of the pull-down
+XMda0 a0 a2 a0_d vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ direct part, the rest of the pull-down
 XMda0en a0_d en_t vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as XMna0en
 XMhpa0 a0 en_t vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds a0 high when stopped, off while running
 XMhna0 a0 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always off, mirrors ring b's holder on a0
 
 * Ring a, stages 1 and 2
-XMpa1 a1 a0 vring vring sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ as XMpa0
-XMna1 a1 a0 tail1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ as XMna0
-XMda1 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48  $ as XMda0
-XMpa2 a2 a1 vring vring sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ as XMpa0
-XMna2 a2 a1 tail2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ as XMna0
-XMda2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48  $ as XMda0
+XMpa1 a1 a0 vring vring sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ as XMpa0
+XMna1 a1 a0 tail1 vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ as XMna0
+XMda1 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ as XMda0
+XMpa2 a2 a1 vring vring sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ as XMpa0
+XMna2 a2 a1 tail2 vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ as XMna0
+XMda2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ as XMda0
 
 * Ring b, stage 0: the same tristate inverter
 XMpb0en b0_u en_b vring vring sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as XMpa0en
-XMpb0 b0 b2 b0_u vring sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ as XMpa0
-XMnb0 b0 b2 b0_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ as XMna0
+XMpb0 b0 b2 b0_u vring sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ as XMpa0
+XMnb0 b0 b2 b0_s vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ as XMna0
 XMnb0en b0_s en_t tail0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as XMna0en
-XMdb0 b0 b2 b0_d vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48  $ as XMda0
+XMdb0 b0 b2 b0_d vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ as XMda0
 XMdb0en b0_d en_t vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as XMna0en
 XMhpb0 b0 vring vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always off, mirrors ring a's holder on b0
 XMhnb0 b0 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds b0 low when stopped, the same size as XMhpa0
 
 * Ring b, stages 1 and 2
-XMpb1 b1 b0 vring vring sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ as XMpa0
-XMnb1 b1 b0 tail1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ as XMna0
-XMdb1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48  $ as XMda0
-XMpb2 b2 b1 vring vring sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ as XMpa0
-XMnb2 b2 b1 tail2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ as XMna0
-XMdb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48  $ as XMda0
+XMpb1 b1 b0 vring vring sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ as XMpa0
+XMnb1 b1 b0 tail1 vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ as XMna0
+XMdb1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ as XMda0
+XMpb2 b2 b1 vring vring sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ as XMpa0
+XMnb2 b2 b1 tail2 vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ as XMna0
+XMdb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ as XMda0
 
 * Couple the rings in antiphase at every stage
 * The stop state is antiphase, so the stage-0 pair agrees with the holders and only slows the first
 * transitions of a0 and b0 alike.
-XMxpa0 b0 a0 vring vring sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ about 25% of a ring stage, locks antiphase without stalling
+XMxpa0 b0 a0 vring vring sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ about 20% of a ring stage, locks antiphase without stalling
 XMxna0 b0 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ 0.4 of the pfet, about its strength
 XMxpb0 a0 b0 vring vring sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88  $ as XMxpa0
 XMxnb0 a0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ as XMxna0
@@ -94,129 +94,129 @@ XMxpb2 a2 b2 vring vring sky130_fd_pr__pfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.76
 XMxnb2 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ as XMxna0
 
 * Band bank on every ring node
-* Build each bit from 2.4 x 2.4 um units (about 13 fF) so the binary ratio holds
-* over the MIM edge bias at every corner. The unit sets both ends of the search reach: it keeps the
-* slowest band at ff_cold under 0.624 GHz at vmid while band 15 still reaches 0.768 GHz slow and cold,
-* which on vring are only about 27% apart. A 2.25 um unit with narrower ring devices left band 15 at
-* 0.738 GHz at vmid slow and cold on the extracted ring.
-XCa0_0_0 a0 a0_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4  $ unit, sets the band step against the node load
-XMswa0_0 a0_bit0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ scaled with the bit, on-resistance time constant about 28 ps
-XCa0_1_0 a0 a0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_1_1 a0 a0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XMswa0_1 a0_bit1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86  $ scaled with the bit, on-resistance time constant about 28 ps
-XCa0_2_0 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_2_1 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_2_2 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_2_3 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XMswa0_2 a0_bit2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14  $ scaled with the bit, on-resistance time constant about 28 ps
-XCa0_3_0 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_3_1 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_3_2 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_3_3 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_3_4 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_3_5 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_3_6 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa0_3_7 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XMswa0_3 a0_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=6.55 l=0.15 ad=1.8995 as=1.8995 pd=13.68 ps=13.68  $ scaled with the bit, on-resistance time constant about 28 ps
+* Build each bit from 2.2 x 2.2 um units (about 11 fF) so the binary ratio holds
+* over the MIM edge bias at every corner. The unit sets the top band step, 11.6% slow and cold, which
+* the straight tuning line has to overlap there. A 2.4 um unit gave a 14% step, which only the steep
+* line of the 2 um tails could overlap. The slowest band at vmid runs at 0.58 GHz fast and hot, under
+* the 0.624 GHz of the search reach.
+XCa0_0_0 a0 a0_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ unit, sets the band step against the node load
+XMswa0_0 a0_bit0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ scaled with the bit, on-resistance time constant about 24 ps
+XCa0_1_0 a0 a0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_1_1 a0 a0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XMswa0_1 a0_bit1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86  $ scaled with the bit, on-resistance time constant about 24 ps
+XCa0_2_0 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_2_1 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_2_2 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_2_3 a0 a0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XMswa0_2 a0_bit2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14  $ scaled with the bit, on-resistance time constant about 24 ps
+XCa0_3_0 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_3_1 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_3_2 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_3_3 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_3_4 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_3_5 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_3_6 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa0_3_7 a0 a0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XMswa0_3 a0_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=6.55 l=0.15 ad=1.8995 as=1.8995 pd=13.68 ps=13.68  $ scaled with the bit, on-resistance time constant about 24 ps
 
-XCa1_0_0 a1 a1_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa1_0_0 a1 a1_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa1_0 a1_bit0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
-XCa1_1_0 a1 a1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_1_1 a1 a1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa1_1_0 a1 a1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_1_1 a1 a1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa1_1 a1_bit1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
-XCa1_2_0 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_2_1 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_2_2 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_2_3 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa1_2_0 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_2_1 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_2_2 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_2_3 a1 a1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa1_2 a1_bit2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
-XCa1_3_0 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_3_1 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_3_2 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_3_3 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_3_4 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_3_5 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_3_6 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa1_3_7 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa1_3_0 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_3_1 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_3_2 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_3_3 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_3_4 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_3_5 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_3_6 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa1_3_7 a1 a1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa1_3 a1_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=6.55 l=0.15 ad=1.8995 as=1.8995 pd=13.68 ps=13.68
 
-XCa2_0_0 a2 a2_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa2_0_0 a2 a2_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa2_0 a2_bit0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
-XCa2_1_0 a2 a2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_1_1 a2 a2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa2_1_0 a2 a2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_1_1 a2 a2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa2_1 a2_bit1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
-XCa2_2_0 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_2_1 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_2_2 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_2_3 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa2_2_0 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_2_1 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_2_2 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_2_3 a2 a2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa2_2 a2_bit2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
-XCa2_3_0 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_3_1 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_3_2 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_3_3 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_3_4 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_3_5 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_3_6 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCa2_3_7 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCa2_3_0 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_3_1 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_3_2 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_3_3 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_3_4 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_3_5 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_3_6 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCa2_3_7 a2 a2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswa2_3 a2_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=6.55 l=0.15 ad=1.8995 as=1.8995 pd=13.68 ps=13.68
 
-XCb0_0_0 b0 b0_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb0_0_0 b0 b0_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb0_0 b0_bit0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
-XCb0_1_0 b0 b0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_1_1 b0 b0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb0_1_0 b0 b0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_1_1 b0 b0_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb0_1 b0_bit1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
-XCb0_2_0 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_2_1 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_2_2 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_2_3 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb0_2_0 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_2_1 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_2_2 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_2_3 b0 b0_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb0_2 b0_bit2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
-XCb0_3_0 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_3_1 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_3_2 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_3_3 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_3_4 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_3_5 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_3_6 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb0_3_7 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb0_3_0 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_3_1 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_3_2 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_3_3 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_3_4 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_3_5 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_3_6 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb0_3_7 b0 b0_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb0_3 b0_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=6.55 l=0.15 ad=1.8995 as=1.8995 pd=13.68 ps=13.68
 
-XCb1_0_0 b1 b1_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb1_0_0 b1 b1_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb1_0 b1_bit0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
-XCb1_1_0 b1 b1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_1_1 b1 b1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb1_1_0 b1 b1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_1_1 b1 b1_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb1_1 b1_bit1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
-XCb1_2_0 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_2_1 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_2_2 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_2_3 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb1_2_0 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_2_1 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_2_2 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_2_3 b1 b1_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb1_2 b1_bit2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
-XCb1_3_0 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_3_1 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_3_2 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_3_3 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_3_4 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_3_5 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_3_6 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb1_3_7 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb1_3_0 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_3_1 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_3_2 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_3_3 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_3_4 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_3_5 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_3_6 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb1_3_7 b1 b1_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb1_3 b1_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=6.55 l=0.15 ad=1.8995 as=1.8995 pd=13.68 ps=13.68
 
-XCb2_0_0 b2 b2_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb2_0_0 b2 b2_bit0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb2_0 b2_bit0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
-XCb2_1_0 b2 b2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_1_1 b2 b2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb2_1_0 b2 b2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_1_1 b2 b2_bit1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb2_1 b2_bit1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
-XCb2_2_0 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_2_1 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_2_2 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_2_3 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb2_2_0 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_2_1 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_2_2 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_2_3 b2 b2_bit2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb2_2 b2_bit2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.28 l=0.15 ad=0.9512 as=0.9512 pd=7.14 ps=7.14
-XCb2_3_0 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_3_1 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_3_2 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_3_3 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_3_4 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_3_5 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_3_6 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCb2_3_7 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCb2_3_0 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_3_1 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_3_2 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_3_3 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_3_4 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_3_5 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_3_6 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCb2_3_7 b2 b2_bit3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XMswb2_3 b2_bit3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=6.55 l=0.15 ad=1.8995 as=1.8995 pd=13.68 ps=13.68
 
 * Tie each off bit node to its ring node

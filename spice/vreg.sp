@@ -16,15 +16,15 @@ XMlinediode lm lm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMline bg lm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1 with the line diode, about 0.7 uA out of the leg
 
 * reference amplifier, two stages, gain set by the trim chain
-XMrtail rtail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 uA, half the nref diode, for the slew into the filter capacitor at the start
+XMrtail rtail nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 6 uA, three quarters of the nref diode, for the slew into Cc and the filter capacitor at the start
 XMrfb ra fb rtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow, so its vgs leaves the pair drain voltage at 1.71 V slow and cold
 XMrbg rb bg rtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMrfb
 XMrla ra ra vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide and short for a low vsg, so the pair keeps its drain voltage
 XMrlb rb ra vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 with XMrla
-XMrout dac rb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ about three load units for the 3 uA it carries, still in weak inversion 70 mV under vdd at the top code
+XMrout dac rb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ about three load units for the 6 uA it carries, still in weak inversion 70 mV under vdd at the top code
 XCc rb dac sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF Miller capacitor
-XCf dac fb sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF across the chain against the 0.75 pF on fb, so fb follows dac without the chain's delay
-XMdacbias dac nref vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ 3 uA into the output stage for its transconductance
+XCf dac fb sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.92 pF, the chain's ratio to the switches' and Rgain's capacitance on fb at the search code, so the start leaves no tail
+XMdacbias dac nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 6 uA into the output stage, so it pulls the filter capacitor back after the start's overshoot
 XMfast dac trim_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ some uA more while trim_fast is high, so the filter capacitor is also pulled down quickly
 
 * trim chain
@@ -54,13 +54,14 @@ XRgain fb vss vss sky130_fd_pr__res_high_po w=0.35 l=8391.5  $ 8.35 MOhm, about 
 * reference low-pass and its bypass
 * XMbypass shorts the 6 MOhm while en is low, for about 7 us after en rises (hold, the RC of XRd and XCd, falls to
 * the inverter's threshold) and while trim_fast is high. When it opens, the capacitor already holds the amplifier's
-* output.
+* output. XRbypass isolates the 20 pF from the amplifier's output, which rang on it through the switch alone.
 XRd enb hold vss sky130_fd_pr__res_xhigh_po w=0.35 l=271  $ 2 MOhm
 XCd vss hold vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 3.5 pF of gate, a 7 us RC
 XMholdp dly hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, so XMdly overrides it
 XMholdn dly hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic size
 XMdly dly trim_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the bypass on during the fine search
-XMbypass dac dly vref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ a few kOhm, so 20 pF follows the amplifier in well under 1 us
+XRbypass dac bypass vss sky130_fd_pr__res_high_po w=0.35 l=10  $ about 11 kOhm, a 0.25 us RC with the 20 pF, 5 kOhm rang and 20 kOhm lagged
+XMbypass bypass dly vref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ a few kOhm on, in series with XRbypass
 XRflt dac vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=808  $ 6 MOhm into 20 pF, a 120 us low-pass against the chain's and the amplifier's noise
 XCref vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6 mult=6  $ six units of 3.3 pF of gate set 20 pF; m for the simulator, mult for the mismatch of six
 
@@ -82,8 +83,8 @@ XMcga mirror vcg folda vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 XMcgb vint vcg foldb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as XMcga
 XMmirrordiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrow for a low gm and noise, short enough that its pole stays well above the crossover, wide enough for vint's range
 XMmirror vint mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 with the mirror diode
-XRz vint zc vss sky130_fd_pr__res_high_po w=0.35 l=4  $ about 5 kOhm, sets the proportional gain
-XCint vss zc vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=4 mult=4  $ four units of 5 pF of gate set 20 pF and the zero near 1.7 MHz
+XRz vint zc vss sky130_fd_pr__res_high_po w=0.35 l=5  $ about 6 kOhm, sets the proportional gain
+XCint vss zc vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=3 mult=3  $ three units of 5 pF of gate set 15 pF and the zero near 1.8 MHz, small for a quick tail near dropout, 10 pF peaked the noise
 
 * supply feedforward into the integrator
 * A vdd step raises the pass current through the pass device's output resistance, and only a new charge on XCint

@@ -71,6 +71,16 @@ def test_settle_time_known_answer():
     assert vreg.settle_time(t, slower, 0.1e-6) == pytest.approx(0.4e-6 * np.log(100), rel=0.01)
 
 
+def test_settle_time_against_operating_point():
+    print("start-up: a rail that stops 2% short of its operating point within the run has not settled")
+    t = np.linspace(0, 4e-6, 40001)
+    short = np.where(t < 0.1e-6, 0.0, 1.47 * (1 - np.exp(-(t - 0.1e-6) / 0.2e-6)))
+    assert vreg.settle_time(t, short, 0.1e-6) == pytest.approx(0.2e-6 * np.log(100), rel=0.01)
+    with pytest.raises(ValueError):
+        vreg.settle_time(t, short, 0.1e-6, final=1.5)
+    assert vreg.settle_time(t, short, 0.1e-6, final=1.475) == pytest.approx(0.2e-6 * np.log(1.47 / (1.47 - 0.99 * 1.475)), rel=0.01)
+
+
 def test_settle_time_unsettled_fails():
     print("start-up: a rail still ramping at the end of the run must fail")
     t = np.linspace(0, 4e-6, 4001)

@@ -105,7 +105,7 @@ allows. `band_step_counts`, `edge_slow_counts` and `edge_fast_counts` still give
 ## Loop filter
 
 The loop filter is R in series with C1, and the vctrl load is its ripple capacitor. The oscillator's six tail gates
-(16 by 2 µm each), the rail keeper's copy of them and the pump put 0.89 to 0.95 pF on vctrl, so a drawn C2 would
+(10 by 3.2 µm each), the rail keeper's copy of them and the pump put 0.89 to 0.95 pF on vctrl, so a drawn C2 would
 only lower the ripple pole. The pole sits near 1/(2π·R·C_load) whatever C1 is, and with the 21 kΩ of the first
 filter it lay at 5.7 to 8.4 MHz, under twice the highest crossover. R is now 12 kΩ, which puts the pole at 13 to
 18 MHz, and the GAIN target rose from 2,100 to 3,300 µA·count to keep the crossover. C1 is 20.4 pF, so the ripple
