@@ -6,6 +6,7 @@ from pathlib import Path
 
 from benches import rail
 from benches import start as product
+from meas import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "benches" / "loop_ctrl.sv"
@@ -212,6 +213,9 @@ def _loop(seq, vdd, saved, data, stops=()):
         "* ngspice drops trtol to 1 once an XSPICE device is present, which cost 1.6 times the CPU; keep the",
         "* default of the loop without the logic",
         "set xtrtol=7",
+        "* Let the operating point's last fallback charge the reference filter, as in the oscillator decks: in a",
+        "* deck started in lock at ff_cold, gmin and source stepping fail and the default 10 us left vring at 0.59 V",
+        ngspice.OP_BY_TRANSIENT,
         f"save {' '.join(saved)}",
         "* stop a run whose control voltage has left for a rail",
         f"stop when v(xpll.vctrl) > {vdd - RAIL_MARGIN:.3f}",

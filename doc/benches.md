@@ -114,11 +114,11 @@ by the droop. It leaves on the request's release and relocks. Five locked cycles
 after the exit without it, the reference stops, and the run goes on for 160 ns.
 
 Four edges into standby the IP supply changes by another 10 mV over 20 ns, in the direction of the droop's
-frequency error (up when the leakage raises vctrl). The regulator's reference is 6/7 of vdd through a low-pass, so
-in 100 µs of standby it would pass only part of that change. A bench current into the filtered node (`xvreg.vref`)
-adds that part, 6/7 of the change times 1 − exp(−100 µs/τ), with the charge set by the node's capacitance. A short
-run of the bias unit and the regulator at the corner gives the fraction, and the node's conductance and
-capacitance from its admittance, so τ is theirs. The run treats the supply at standby entry as settled, so the
+frequency error (up when the leakage raises vctrl). The regulator's reference follows only a small fraction of a
+vdd change (−1.5% at ff_cold), and through a low-pass, so in 100 µs of standby it would pass only part of that.
+A bench current into the filtered node (`xvreg.vref`) adds that part, the fraction of the change times
+1 − exp(−100 µs/τ), with the charge set by the node's capacitance. A short run of the bias unit and the regulator
+at the corner gives the fraction, and the node's conductance and capacitance from its admittance, so τ is theirs. The run treats the supply at standby entry as settled, so the
 slow part of the step in lock is left out of the held interval.
 
 The supply-step figure is the largest move of the feedback phase error (reference against feedback) over the 20

@@ -19,51 +19,74 @@ Each block is one file, and the reason for each device size is given beside the 
 
 ## Ring supply regulator
 
-`vreg` (`spice/vreg.sp`) makes the oscillator's rail `vring` at 6/7 of vdd.
+`vreg` (`spice/vreg.sp`) makes the oscillator's rail `vring` from a trimmed reference that does not follow vdd. At
+the search code, 128, the rail is about 1.49 V at every corner.
 
 | Port | Direction | Function |
 |---|---|---|
 | en | in | The logic's bias_en. Low turns the pass device off, empties the integrator and closes the reference filter's bypass |
 | ibp | in | The bias unit's pfet gate line, one 8 µA unit |
+| trim7 to trim0 | in | Rail trim code from the logic's fine search, about 1.2 mV a step over 301 to 305 mV, code 128 in the band search |
+| trim_fast | in | High bypasses the reference's low-pass, so that a new trim code settles within the fine search's count |
 | vdd | supply | IP supply |
 | vss | ground | |
-| vring | out | Regulated rail of the oscillator, 1.466, 1.543 and 1.620 V at ss_hot, tt and ff_cold |
+| vring | out | Regulated rail of the oscillator |
 
-The reference is a divider of seven 257 kΩ xhigh_po units, whose 6/7 tap reaches the node `vref` through 6 MΩ into
-20 pF (about 120 µs). A pfet on en shorts the 6 MΩ while en is low, so `vref` is already settled when en rises. The
-divider draws about 1 µA and stays on while en is low. The error amplifier is a folded nfet pair (W = 200 µm, L = 2 µm,
-44 µA tail) whose output `vint` carries about 5 kΩ in series with 20 pF, a zero that gives the rail its DC accuracy
-without a second pole. `vint` drives an nfet that pulls the pass gate down against a 1:80 pfet diode and about
-120 kΩ to vdd, so the gate follows a fast vdd step. The pass pfet is W = 300 µm, L = 0.3 µm. A vdd step raises the
-pass current through the pass device's output resistance, and a 0.5 pF MIM from vdd to the fold's reference side
-puts the charge that corrects it into the integrator at the step, with a matching 0.5 pF on the other side to vss.
-A 15 µA sink keeps the pass current off zero with the ring stopped, and 800 pF of nfet gate with 180 pF of MIM above
-it decouple vring and set the loop's dominant pole.
+### Reference
 
-You should expect the following from the vreg bench, run on the schematic with `signoff sim` at each corner
-(development runs of the built tree). The ring's full current is measured on band 15 at vctrl = 1.2 V with the
-oscillator itself, without wiring on the ring. PSRR is vring over vdd, and noise is the output density of vring.
+A quarter of the bias unit (about 2 µA) flows through 260 kΩ of the bias resistor's own res_high_po into the kit's
+pnp. The current is PTAT through its own resistor type and the pnp's base-emitter voltage is CTAT, so the sum, `bg`,
+sits near 1.11 V with little slope against temperature. The bias current still rises with vdd, so a 1.8 MΩ
+xhigh_po resistor from vdd sets a current that a 1:1 mirror takes back out of the leg. A two-stage amplifier with
+a 6 µA tail holds the chain's foot `fb` at `bg`, so its output `dac` is bg·(1 + R/Rgain). R is 1.69 MΩ plus eight
+binary segments of 8.97 kΩ units, each shorted by a 60 µm pfet while its bit is low, and Rgain is 8.35 MΩ. A
+1.92 pF MIM across the chain matches the 0.75 pF on `fb`, so `dac` follows a code step without the chain's own
+5.5 µs tail.
+
+`dac` reaches the amplifier's reference input `vref` through 6 MΩ of xhigh_po into 20 pF of nfet gate, a 120 µs
+low-pass against the chain's and the amplifier's noise. A pfet in series with 11 kΩ bypasses the 6 MΩ while en is
+low, for about 7 µs after en rises (the RC of 2 MΩ and 3.5 pF of gate), and while trim_fast is high. The 11 kΩ keeps
+the amplifier from ringing on the 20 pF, and the 7 µs cover the rail's start, so `vref` holds the amplifier's
+output when the bypass opens.
+
+### Loop
+
+The error amplifier is a folded nfet pair (W = 200 µm, L = 2 µm, 44 µA tail) whose output `vint` carries about
+6 kΩ in series with 15 pF, a zero near 1.8 MHz that gives the rail its DC accuracy without a second pole. `vint`
+drives an nfet that pulls the pass gate down against a 1:80 pfet diode and about 120 kΩ to vdd, so the gate follows
+a fast vdd step. The pass pfet is W = 900 µm, L = 0.3 µm, wide enough that the top trim code stays out of dropout at
+1.71 V slow and cold. A vdd step raises the pass current through the pass device's output resistance, and a 0.5 pF
+MIM from vdd to the fold's reference side puts the charge that corrects it into the integrator at the step, with a
+matching 0.5 pF on the other side to vss. A 15 µA sink keeps the pass current off zero with the ring stopped, and
+800 pF of nfet gate with 180 pF of MIM above it decouple vring and set the loop's dominant pole.
+
+### Figures
+
+You should expect the following from the vreg bench, run on the schematic with the extracted oscillator as its
+load, with `signoff sim` at each corner (development runs of the built tree). The ring's full current is measured
+on band 15 at vctrl = 1.2 V. PSRR is vring over vdd, and noise is the output density of vring.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
-| ring's full current (mA) | 1.10 | 1.43 | 1.93 |
-| dropout (V), row ≤ 0.2 | 0.161 | 0.183 | 0.198 |
-| headroom at the corner's vdd (V) | 0.244 | 0.257 | 0.270 |
-| load regulation, no load to full (mV) | 0.31 | 0.10 | 0.09 |
-| line regulation (%/V) | 85.7 | 85.7 | 85.7 |
-| PSRR at 100 kHz, 1 MHz, 10 MHz (dB) | -40.5, -47.6, -33.6 | -39.1, -52.8, -34.5 | -37.7, -52.6, -34.3 |
-| PSRR worst from 100 kHz to 10 MHz (dB) | -33.5 | -34.5 | -34.3 |
-| noise, largest from 100 kHz to 50 MHz (nV/√Hz), row ≤ 20 | 23.9 | 19.0 | 16.8 |
-| noise at 1 MHz (nV/√Hz) | 19.2 | 15.1 | 12.3 |
-| start-up from en (µs), row ≤ 2.5 | 0.71 | 0.71 | 0.68 |
-| own power at full load (mW), row ≤ 0.3 | 0.249 | 0.253 | 0.278 |
-| ripple under the ring, worst band (mV) | 0.074 | 0.071 | 0.068 |
-| band cases not settled, row 0 | 0 | 0 | 0 |
+| rail at code 128 (V) | 1.4931 | 1.4875 | 1.4821 |
+| ring's full current (mA) | 1.156 | 1.279 | 1.455 |
+| error at no load (mV), row ±15 | 0.66 | 0.25 | 0.15 |
+| dropout (V), row ≤ 0.2 | 0.068 | 0.058 | 0.051 |
+| move from vdd 1.71 to 1.89 V (mV), row ≤ 5 | 3.11 | 1.52 | 0.12 |
+| PSRR worst from 100 kHz to 10 MHz (dB) | −36.2 | −39.3 | −43.9 |
+| noise, largest from 100 kHz to 50 MHz (nV/√Hz), row ≤ 20 | 31.0 | 29.1 | 29.1 |
+| noise at 1 MHz (nV/√Hz) | 18.8 | 15.0 | 12.3 |
+| start-up from en (µs), row ≤ 2.5 | 1.88 | 1.75 | 1.57 |
+| own power at full load (mW), row ≤ 0.3 | 0.271 | 0.267 | 0.278 |
+| trim step, largest (mV), row ≤ 1.25 | 1.22 | 1.22 | 1.21 |
+| trim span, smallest over −40, the corner and 125 °C (mV), row ≥ 290 | 303.2 | 303.0 | 301.2 |
+| top code's margin to dropout at 1.71 V and −40 °C (mV), row ≥ 0 | 50.8 | 146.6 | 238.0 |
+| band cases not settled under the ring, row 0 | 0 | 0 | 0 |
 
-One row is missed. At ss_hot the noise is above its budget: the flat part (about 19 nV/√Hz at 1 MHz) is mostly
-the pair's, and the peak near 4 MHz is the loop's crossover. The 1:80 gate diode keeps the regulator's own power
-within its budget at ff_cold, where the ring draws 1.93 mA. The line regulation is the reference's 6/7 of vdd,
-which the 120 µs low-pass keeps off the rail at the frequencies of supply ripple.
+The start-up is measured from en to the last time vring leaves 1% of its operating point at the same load, so a
+tail longer than the run counts against it. One row is missed. The noise peak lies at 100 kHz, the lower end of
+the row's band, where the reference's own 3 µV/√Hz at `dac` is only about 40 dB down through the one-pole 1.3 kHz
+low-pass (failure note on the trim reference).
 
 ## Ring rail keeper
 

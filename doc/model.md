@@ -27,9 +27,9 @@ The ring runs from the regulator's rail, so the regulator's output noise is a so
 density S_v(f) comes from `.noise` of vring with the regulator loaded by the ring's mean current. The ring's gain
 from its rail, kring, turns it into frequency noise kring²·S_v(f), and into phase noise
 L(f) = kring²·S_v(f)/(2f²), which the loop high-passes as it does the ring's own noise. The model bench measures
-kring at the lock point, with vring on an ideal source at 6/7 of vdd and at ±10 mV, and the ring's mean current in
+kring at the lock point, with vring on an ideal source at its nominal value and at ±10 mV, and the ring's mean current in
 the same runs. The ring's own `.noise` runs with vring on an ideal source at the regulator's value, so that the
-regulator's noise is counted once, and the kick run holds vring at 6/7 of vdd, since the rail's droop after the
+regulator's noise is counted once, and the kick run holds vring at its nominal value, since the rail's droop after the
 ring starts would move the period more than the phase fit takes up.
 
 The model's tests include a second-order type-II loop with a closed-form crossover, step response and integrated

@@ -16,3 +16,12 @@ standby deck, which starts in lock, did not.
 
 The loop decks use ngspice's default solver. KLU saved about 10% of the loop's CPU in the trial that chose it (the
 failure note on the loop bench's time limits).
+
+With the regulator's faster reference stages and the resistor in its bypass, the same standby deck at ff_cold
+failed again, now with the default solver: gmin stepping and source stepping both gave up ("singular matrix"
+at the bypass timer's node), and ngspice's last fallback, a transient from zero, ran its default 10 µs. That left
+the 120 µs reference filter at 0.57 V and vring at 0.59 V, and vctrl reached 1.740 V at 0.347 µs. An operating
+point of the same deck without the `.ic` on vctrl converged directly at vring = 1.471 V. The loop decks now give
+the fallback 2 ms in 5 µs steps, as the oscillator decks do (`OP_BY_TRANSIENT`), and the deck's first point has
+vring at 1.4712 V and vctrl at the lock voltage (development run of the standby deck's operating point). Decks
+whose operating point converges by stepping never reach the fallback, so they run as before.
