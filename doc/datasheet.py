@@ -32,8 +32,11 @@ SOURCES = {
             "ring_first_edge", "ring_start_antiphase", "cross_slow_cold_first_edge", "cross_slow_cold_start_antiphase",
             "cross_fast_hot_first_edge", "cross_fast_hot_start_antiphase",
             "vreg_regulation", "vreg_dropout", "vreg_startup", "vreg_noise", "vreg_power", "vreg_stable",
+            "vreg_line", "vreg_trim_step", "vreg_trim_span", "vreg_trim_monotonic", "cross_slow_cold_vreg_top_code",
+            "standby_power",
         ],
-        "model": ["loop_bandwidth", "phase_margin", "jitter", "jitter_stretch", "relock"],
+        "model": ["loop_bandwidth", "phase_margin", "jitter", "jitter_stretch", "relock", "relock_ss_hot",
+                  "hold_supply", "hold_temperature", "jitter_regulator"],
         "schematic": [
             "pump_code_error", "pump_monotonic", "pump_mismatch", "pump_enable", "pump_enable_ibp",
             "pump_enable_ibn", "pump_taps", "pump_leakage",

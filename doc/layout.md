@@ -61,29 +61,24 @@ fault, `tests/faults/bank_tab_row.patch`, draws every bit tab on the lower capac
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 120.2 µm by 108.9 µm, 13,086 µm² (`vco.area_um2`) | drawn layout, `signoff run signoff/vco.toml --only drc,lvs,pex` |
-| DRC and LVS | clean, 207 schematic devices matched | the same run |
-| Extracted devices | 229 (wide devices as fingers) | `signoff extract signoff/vco.toml vco` |
-| Wiring capacitance | 1,137 fF in 563 capacitors (`vco.wiring_fF`) | capacitance-only extraction, the same run |
+| Size | 119.4 µm by 107.7 µm, 12,856 µm² (`vco.area_um2`) | drawn layout, `signoff run signoff/vco.toml` in the CI run of 0fc11c1 |
+| DRC and LVS | clean, netlists match uniquely | the same run |
+| Extracted devices | 229 (wide devices as fingers) | the same run's extracted netlist |
+| Wiring capacitance | 1,141 fF in 654 capacitors | capacitance-only extraction, the same run |
 
 The vco_alone bench reads each ring node's wiring from the extracted netlist and prints it with the largest pair
-difference (`wiring_a0_ff` to `wiring_b2_ff`, `wiring_pair_diff_ff`). The table gives its figures from a
-development run at tt (`signoff sim signoff/vco.toml vco_alone --corner tt`) on this layout.
+difference (`wiring_a0_ff` to `wiring_b2_ff`, `wiring_pair_diff_ff`). The table gives its figures at tt in the CI
+run of 0fc11c1.
 
 | Pair | Ring a | Ring b | Difference |
 |---|---|---|---|
-| a0/b0 | 40.72 fF | 40.88 fF | 0.16 fF |
-| a1/b1 | 39.77 fF | 39.93 fF | 0.16 fF |
-| a2/b2 | 42.20 fF | 42.28 fF | 0.08 fF |
+| a0/b0 | 40.02 fF | 40.18 fF | 0.16 fF |
+| a1/b1 | 39.03 fF | 39.19 fF | 0.16 fF |
+| a2/b2 | 41.41 fF | 41.49 fF | 0.08 fF |
 
-Of each node's wiring, 13.2 fF is the top plate's coupling to the bit plates, 10.8 to 12.4 fF goes to the substrate
-and vss, and 2.1 fF couples the node to its partner, where the couplers and the crossing bring them together. The
-previous drawing had 30 to 42 fF on each node, with ring b's nodes 3 to 6 fF heavier than ring a's.
-
-The figures are those of the drawing for the ring's sizes of 10.5 µm pfets and 2.4 µm bank units. In the same
-run, band 15 at 1.2 V ran at 1.255 GHz in the first half of its hold window and 1.241 GHz in the second, so the
-bench took the point as still settling and reported no `fmax_ghz`. The wiring grows with the ring. The drawing for
-4.68 µm pfets and 2.05 µm units carried 33.4 to 35.8 fF on each node, and there the bench measured 0.891 GHz.
+The first drawing, whose rings were not mirror images, had 30 to 42 fF on each node, with ring b's nodes 3 to 6 fF heavier. The
+figures are those of the drawing for 14 µm ring pfets and 2.2 µm bank units. The drawing for 10.5 µm pfets and
+2.4 µm units carried 39.8 to 42.3 fF, and the one for 4.68 µm pfets and 2.05 µm units 33.4 to 35.8 fF.
 
 ## What extraction moved
 
