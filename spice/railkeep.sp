@@ -16,7 +16,7 @@ XMdirect vring en_b vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0
 
 * tail copy on vctrl behind its switch
 XMtailsw tail_d en vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so the tail copy keeps its drain near vring
-XMtail tail_d vctrl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58  $ the tails' length, width from the ring's current slope against vctrl, about 0.2 mA from 0.5 to 1.2 V at tt
+XMtail tail_d vctrl vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58  $ width from the ring's current slope against vctrl, fitted on the ring's earlier 2 um tails, which the 3.2 um tails still follow within -8.5 to +4%
 
 * wiring
 Cw_en_b en_b vss 2f  $ 20 um of met1 to the direct copy

@@ -194,8 +194,8 @@ duty, vreg, model, standby and loop benches simulate the extracted oscillator.
 | flow (OpenROAD, one core) | 669 s | | | | 10 min |
 
 The clean-clone `.ci/run` of 0fc11c1 exited 0 in 2,653 s (44 minutes): 1,612 s of benches in the holdpll
-configuration, 997 s for its seven faults, which signoff runs one after another (the swapped-pump fault reruns
-the loop bench at tt, and the reversed trim bits rerun the vreg bench at every corner), and under a minute each
+configuration, 997 s for its seven faults (the swapped-pump fault reruns the loop bench at tt, and the
+reversed trim bits rerun the vreg bench at every corner), and under a minute each
 for the set-up, the unit tests and the vco configuration. signoff starts the runs in the order of the rows of the
 locked limits file, so the standby and loop runs start first, and those at ff_cold set the length of the
 benches. The transistor part of each loop and standby run takes 402 to 665 s. The model bench at ff_cold, a duty

@@ -63,7 +63,7 @@ matching 0.5 pF on the other side to vss. A 15 µA sink keeps the pass current o
 ### Figures
 
 You should expect the following from the vreg bench, run on the schematic with the extracted oscillator as its
-load, with `signoff sim` at each corner (development runs of the built tree). The ring's full current is measured
+load (CI run of 0fc11c1). The ring's full current is measured
 on band 15 at vctrl = 1.2 V. PSRR is vring over vdd, and noise is the output density of vring.
 
 | Figure | ss_hot | tt | ff_cold |
@@ -88,6 +88,11 @@ tail longer than the run counts against it. One row is missed. The noise peak li
 the row's band, where the reference's own 3 µV/√Hz at `dac` is only about 40 dB down through the one-pole 1.3 kHz
 low-pass (failure note on the trim reference).
 
+Slow and cold (ss_hot at −40 °C), where no row judges the start or the settling, the same bench finds all three
+band cases under the running ring still moving 2.5 to 3.7 mV late in the run, the start still 16 mV under the
+operating point at the end of its 4 µs run, and a noise peak of 58.8 nV/√Hz (CI run of 0fc11c1). The tree of
+419ccfd showed the unsettled cases there as well (failure note on the regulator's slow start).
+
 ## Ring rail keeper
 
 `railkeep` (`spice/railkeep.sp`) holds the regulator's load steady when the ring starts. The ring draws almost
@@ -111,8 +116,13 @@ current against vctrl. The three widths come from a fit of unit device currents 
 and ff_cold. The keeper's gate on vctrl adds about 0.15 pF to the loop filter node, against 11 pF in the filter.
 
 The ring's current hardly depends on the band, because a band with more capacitance runs slower in proportion, so
-one keeper serves every band. The figures below come from development runs on the schematic (bias unit, regulator,
-keeper and oscillator with 40 fF of wiring on each ring node, dcbuf and div2 loads, en rising at 0.5 ns). The
+one keeper serves every band. The keeper was fitted to the ring with 10.5 µm pfets and 16 µm by 2 µm tails, and
+the figures below come from development runs on that ring's schematic (bias unit, regulator, keeper and
+oscillator with 40 fF of wiring on each ring node, dcbuf and div2 loads, en rising at 0.5 ns). The ring now has
+14 µm pfets and 10 µm by 3.2 µm tails, and the keeper's tail copy keeps its 2 µm length. In a development deck on
+the extracted oscillator, the keeper draws −8.5 to +4.0% of the ring's current on band 15 at 0.5 and 1.2 V at
+ss_hot, tt and ff_cold, against −7.7 to +6.7% for the earlier ring, and no band case under the running ring is
+left unsettled at the three corners (vreg bench, CI run of 0fc11c1). The
 ring's current is its mean from 10 to 20 ns, the keeper's is its current just before en rises, and the rail is
 vring against its value before en rises.
 

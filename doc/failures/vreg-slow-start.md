@@ -36,7 +36,7 @@ quicker, but it moves the zero up and peaks the noise near the crossover unless 
 Start-up here is measured against the rail's operating point at the same load, in 20 µs runs of the bench's start
 deck (development runs on the schematic). The figures in the ring columns are the ss_hot top-code case.
 
-| Change from the committed tree | Start-up tt, ss_hot, ff_cold (µs) | Notes |
+| Change from 419ccfd | Start-up tt, ss_hot, ff_cold (µs) | Notes |
 |---|---|---|
 | 10 kΩ bypass resistor, XCf 1.8 pF | 2.89, 6.16, 2.51 | rail 7, 14, 7 mV high after the bypass opens |
 | 10 kΩ, XCf 2.2 pF, XCint 10 pF (earlier attempt) | more than 20 at every corner | rail 21 to 30 mV low at 4 µs |
@@ -60,7 +60,8 @@ XRbypass, about 11 kΩ, isolates the filter capacitor from the amplifier. XCf is
 3 mV at the three corners. The first-stage tail and the output stage run at 6 µA, which speeds the slew and pulls
 the overshoot back. XCint is 15 pF with XRz at about 6 kΩ, which keeps the zero near 1.8 MHz and makes the tail near
 dropout quicker. The vreg bench now measures the start against the rail's operating point at the same load, so a
-tail longer than its run counts. The bench reads (`signoff sim`, schematic):
+tail longer than its run counts. The bench reads (`signoff sim` on the schematic, with the oscillator of 419ccfd as the load; the CI run of 0fc11c1
+with the new oscillator gives the same start-up):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -70,7 +71,14 @@ tail longer than its run counts. The bench reads (`signoff sim`, schematic):
 | own power (mW), row ≤ 0.3 | 0.266 | 0.272 | 0.277 |
 
 XCf matches the chain at the search code and the three corners only. At tt and -40 °C the rail is still 11 mV under
-its operating point when the bypass opens and enters the 1% band 4.5 µs after en (4.8 µs for the committed tree,
+its operating point when the bypass opens and enters the 1% band 4.5 µs after en (4.8 µs for 419ccfd,
 never for the earlier attempt). A smaller XCf (1.86 pF) brings that to 2.25 µs but takes ss_hot to 2.8 µs, so the
 tail's spread over process and temperature is wider than one XCf can cover. A chain of lower impedance or smaller
 switches would shorten the tail itself.
+
+Slow and cold (ss_hot at −40 °C) the fix leaves the regulator unsettled. In the CI run of 0fc11c1 the three band
+cases under the running ring still move 2.5 to 3.7 mV late in the run, more than early, the start-up ends 16 mV
+under the operating point at 4 µs, and the noise peaks at 58.8 nV/√Hz. 419ccfd showed two of those cases unsettled.
+No row judges the start or the settling at that crossing, so nothing fails, but the logic's BIAS wait of 5.12 µs
+is the only margin there. Its cause has not been looked for yet. The pass device has about 0.21 V across it at
+code 128 there, and the next work on the ring rail's costs has to take it.
