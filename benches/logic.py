@@ -18,6 +18,11 @@ CASES_MODULE = "ctrl_cases"
 RESET_BENCH = TESTS / "reset_tb.sv"
 HARNESS = TESTS / "ctrl_harness.sv"
 
+# The main build runs the tracking wait at 1/100 of the logic's default, and the cases named unscaled_ run on a
+# second build with the default itself
+TRACK_SCALE = 100
+UNSCALED = re.compile(r"unscaled_\w+")
+
 
 class BenchError(Exception):
     pass
@@ -39,6 +44,32 @@ def expected_cases(module_path):
     if not names:
         raise BenchError(f"no cocotb tests found in {module_path}")
     return names
+
+
+def scaled_wait(text):
+    """The main build's tracking wait, from the logic's default TRACK_WAIT_CYCLES."""
+    found = re.findall(r"parameter int TRACK_WAIT_CYCLES = (\d+)\b", text)
+    if len(found) != 1:
+        raise BenchError("the logic gives no single default for TRACK_WAIT_CYCLES")
+    wait = int(found[0])
+    if wait % TRACK_SCALE or wait < 2 * TRACK_SCALE:
+        raise BenchError(f"TRACK_WAIT_CYCLES {wait} does not scale by 1/{TRACK_SCALE}")
+    return wait // TRACK_SCALE
+
+
+def case_builds(names, wait, whole=True):
+    """(build name, defines, cases) of each build; with `whole`, each build must have a case."""
+    builds = [("scaled", {"TRACK_WAIT_CYCLES": wait}, [name for name in names if not UNSCALED.fullmatch(name)]),
+              ("unscaled", {}, [name for name in names if UNSCALED.fullmatch(name)])]
+    for build, _, cases in builds:
+        if whole and not cases:
+            raise BenchError(f"no case for the {build} build")
+    return [build for build in builds if build[2]]
+
+
+def case_filter(names):
+    """cocotb's test filter for exactly these cases, which it matches against module.name."""
+    return r"\.(?:" + "|".join(re.escape(name) for name in names) + r")$"
 
 
 def parse_results(results_xml, expected):
@@ -98,24 +129,30 @@ def run_cases(work, testcase=None):
     expected = expected_cases(TESTS / f"{CASES_MODULE}.py")
     if testcase:
         expected = [name for name in expected if re.fullmatch(testcase, name)]
-    progress(f"cocotb: {len(expected)} cases on Icarus")
+    wait = scaled_wait(RTL.read_text())
     runner = get_runner("icarus")
-    build = work / "cocotb"
-    try:
-        runner.build(sources=[RTL, HARNESS], hdl_toplevel="ctrl_harness", build_dir=build, timescale=("1ns", "1ps"),
-                     always=True, log_file=work / "cocotb_build.log")
-    except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
-        raise BenchError(f"cocotb build failed: {error}") from error
-    results = work / "results.xml"
-    results.unlink(missing_ok=True)
-    (work / "cocotb.log").unlink(missing_ok=True)
-    try:
-        runner.test(test_module=CASES_MODULE, hdl_toplevel="ctrl_harness", build_dir=build, test_dir=TESTS,
-                    results_xml=str(results), timescale=("1ns", "1ps"), seed=1,
-                    test_filter=testcase, log_file=work / "cocotb.log")
-    except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
-        raise BenchError(f"cocotb run failed: {error}") from error
-    return parse_results(results, expected)
+    failing = []
+    for name, defines, cases in case_builds(expected, wait, whole=not testcase):
+        wait_text = f"a wait of {defines['TRACK_WAIT_CYCLES']} cycles" if defines else "the logic's own wait"
+        progress(f"cocotb: {len(cases)} cases on Icarus, {name} build with {wait_text}")
+        build = work / f"cocotb_{name}"
+        try:
+            runner.build(sources=[RTL, HARNESS], hdl_toplevel="ctrl_harness", build_dir=build, defines=defines,
+                         timescale=("1ns", "1ps"), always=True, log_file=work / f"cocotb_build_{name}.log")
+        except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
+            raise BenchError(f"cocotb {name} build failed: {error}") from error
+        results = work / f"results_{name}.xml"
+        log = work / f"cocotb_{name}.log"
+        results.unlink(missing_ok=True)
+        log.unlink(missing_ok=True)
+        try:
+            runner.test(test_module=CASES_MODULE, hdl_toplevel="ctrl_harness", build_dir=build, test_dir=TESTS,
+                        results_xml=str(results), timescale=("1ns", "1ps"), seed=1, test_filter=case_filter(cases),
+                        log_file=log)
+        except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
+            raise BenchError(f"cocotb {name} run failed: {error}") from error
+        failing += parse_results(results, cases)
+    return failing
 
 
 def main():

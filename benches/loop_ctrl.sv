@@ -40,7 +40,7 @@ module loop_ctrl #(
   logic [7:0] pwdata = 8'h00;
 
   holdpll_ctrl dut (
-      .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .slip(slip), .hold(hold),
+      .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .slip(slip), .hold(hold), .above(1'b0), .below(1'b0),
       .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
       .prdata(prdata), .pready(pready),
       .bias_en(bias_en), .vco_en(vco_en), .cp_en(cp_en), .pfd_rst(pfd_rst), .div_rst(div_rst),
@@ -102,9 +102,9 @@ module loop_ctrl #(
       dut.slip_run = '0;
       dut.pre = 1'b0;
       dut.lock_clocked = 1'b1;
-      dut.div_rst_rise = 1'b0;
-      dut.div_rst_hold = 1'b0;
-      dut.div_rst_fall = 1'b1;
+      dut.div_run_rise = 1'b1;
+      dut.div_run_hold = 1'b1;
+      dut.div_run_fall = 1'b0;
     end else begin
       // One cycle of GAIN at the vmid tap before ACQUIRE
       dut.state = dut.GAIN;
@@ -112,9 +112,9 @@ module loop_ctrl #(
       dut.tap = dut.TAP_MID;
       dut.timer = 10'd1;
       dut.pre = 1'b1;
-      dut.div_rst_rise = 1'b0;
-      dut.div_rst_hold = 1'b0;
-      dut.div_rst_fall = 1'b0;
+      dut.div_run_rise = 1'b1;
+      dut.div_run_hold = 1'b1;
+      dut.div_run_fall = 1'b1;
     end
     #1 ready = 1'b1;
   end

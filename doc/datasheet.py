@@ -82,6 +82,8 @@ LOGIC_PORTS = {
     "fb": "Feedback from the analog top level",
     "slip": "Slip flag from the phase detector, sampled on the falling reference edge",
     "hold": "Fast-path trip from the phase detector, synchronised to the reference",
+    "above": "Window comparator: vctrl over 18/36 of vdd, sampled on the rising reference edge",
+    "below": "Window comparator: vctrl under 16/36 of vdd, sampled on the rising reference edge",
     "psel": "APB select",
     "penable": "APB enable",
     "pwrite": "APB write",
@@ -491,7 +493,7 @@ def rtl_text():
 
 
 def logic_ports(rtl):
-    header = re.search(r"module holdpll_ctrl\s*\((.*?)\);", rtl, flags=re.DOTALL).group(1)
+    header = re.search(r"module holdpll_ctrl\s*(?:#\s*\([^)]*\)\s*)?\((.*?)\);", rtl, flags=re.DOTALL).group(1)
     lines = []
     for direction, high, low, name in re.findall(r"(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header):
         if name not in LOGIC_PORTS:

@@ -50,6 +50,12 @@ set_input_delay {*}$outside -min 0.1 $apb_inputs
 set_output_delay {*}$outside -max 2.0 $steady_outputs
 set_output_delay {*}$outside -min 0.0 $steady_outputs
 
+# The window comparator's latch moves above and below within 2 ns of the falling reference edge and holds them
+# through the next rising edge, which samples them.
+set window_inputs [get_ports {above below}]
+set_input_delay {*}$outside -max 7.0 $window_inputs
+set_input_delay {*}$outside -min 5.0 $window_inputs
+
 # Release outputs, against the ref_clk pin
 # The PFD's reference leaves the same pin through a clkbuf_4, taken as 0.2 ns, so each release must
 # follow the pin's edge by more than 0.2 ns, with 0.1 ns for the PFD's reset removal. It must also come

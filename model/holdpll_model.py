@@ -25,6 +25,20 @@ TRIM_TOP_CODE = (1 << TRIM_BITS) - 1
 TRIM_SETTLE_CYCLES = 64
 FINE_TOLERANCE_COUNTS = 2
 
+# Rail reference: XRflt's 6 MOhm into 20 pF, and with trim_fast high XRbypass's 11 kOhm and its switch
+REFERENCE_TIME_CONSTANT = 120e-6
+BYPASS_TIME_CONSTANT = 0.25e-6
+
+# Window comparator on vctrl: the pump ladder's 16/36 and 18/36 taps, 50 mV either side of vmid at 1.8 V
+WINDOW_FRACTIONS = (16 / 36, 18 / 36)
+
+# Tracking in LOCKED: one trim code after this many samples outside the window on one side, three of the rail
+# reference's time constants
+TRACK_WAIT_CYCLES = 36_000
+
+# Ring drift from -40 to 125 C at a fixed band, vctrl and rail (vco bench), per degree
+DRIFT_PER_C = {"ss": 0.218 / 165, "ff": 0.036 / 165}
+
 # Pump ladder: segment k >> 2 steps by 1.4, fine code k & 3 by a tenth of the segment
 PUMP_RATIO = tuple(2.5 * 1.4 ** (k >> 2) * (1 + 0.1 * (k & 3)) for k in range(16))
 
@@ -181,6 +195,46 @@ def fine_search_edges():
     return float(FINE_TOLERANCE_COUNTS), float(FINE_TOLERANCE_COUNTS)
 
 
+def window_compare(vctrl, vdd, offset=0.0):
+    """above and below of the window comparator: vctrl over the 18/36 tap, and under the 16/36 tap.
+
+    offset is the comparator's input offset, which moves both thresholds up when positive.
+    """
+    vctrl = _finite(vctrl, "vctrl")
+    vdd = _finite(vdd, "vdd")
+    _require(vdd > 0, f"vdd must be positive, got {vdd}")
+    offset = _finite(offset, "window offset")
+    low, high = (fraction * vdd + offset for fraction in WINDOW_FRACTIONS)
+    return vctrl > high, vctrl < low
+
+
+class TrackingWait:
+    """The logic's tracking wait: a trim step of +1 or -1 once `wait` samples in a row in LOCKED lie outside the
+    window on one side. A sample inside the window, both flags at once, or a cycle out of LOCKED clears the count,
+    a sample on the other side starts it again at one, and each step starts it again at zero."""
+
+    def __init__(self, wait=TRACK_WAIT_CYCLES):
+        self.wait = _whole(wait, "tracking wait", 2)
+        self.count = 0
+        self.side = 0
+
+    def sample(self, locked, above, below):
+        for name, value in (("locked", locked), ("above", above), ("below", below)):
+            _require(isinstance(value, (bool, np.bool_)) or value in (0, 1) and not isinstance(value, float),
+                     f"{name} must be a flag, got {value!r}")
+        side = 0 if not locked or bool(above) == bool(below) else (1 if above else -1)
+        if side == 0 or (self.count and side != self.side):
+            self.count = 0
+        self.side = side
+        if side == 0:
+            return 0
+        self.count += 1
+        if self.count < self.wait:
+            return 0
+        self.count = 0
+        return side
+
+
 def gain_taps(search_count):
     """Tap pair GAIN counts on, from the kept SEARCH count at vmid.
 
@@ -268,14 +322,21 @@ class LoopParams:
     reset_delay: float = 250e-12
     preset_resistance: float = 10e3
     temperature: float = 300.15
+    reference_time_constant: float = REFERENCE_TIME_CONSTANT
+    bypass_time_constant: float = BYPASS_TIME_CONSTANT
+    window_offset: float = 0.0
 
     def check(self, time_domain=False):
         _whole(self.ratio, "ratio", 1)
-        for name in ("f_ref", "icp", "r", "c1", "kvco", "vdd", "preset_resistance", "temperature"):
+        for name in ("f_ref", "icp", "r", "c1", "kvco", "vdd", "preset_resistance", "temperature",
+                     "reference_time_constant", "bypass_time_constant"):
             value = _finite(getattr(self, name), name)
             _require(value > 0, f"{name} must be positive, got {value}")
-        for name in ("mismatch", "leakage", "restart_offset", "reset_delay"):
+        for name in ("mismatch", "leakage", "restart_offset", "reset_delay", "window_offset"):
             _finite(getattr(self, name), name)
+        _require(self.bypass_time_constant <= self.reference_time_constant,
+                 f"bypass time constant {self.bypass_time_constant} is longer than the reference's "
+                 f"{self.reference_time_constant}")
         c2 = _finite(self.c2, "c2")
         _require(c2 > 0 if time_domain else c2 >= 0, f"c2 must be positive, got {c2}")
         _require(abs(self.mismatch) < 2, f"mismatch {self.mismatch} leaves a pump direction without current")
@@ -387,9 +448,14 @@ def gain_error_extremes(params, count_difference, counts=2, span=0.05, rounding=
 # Oscillator band table
 
 class Oscillator:
-    """Band table at the search's trim code; each trim code scales the whole table by trim_step."""
+    """Band table at the search's trim code and at table_celsius.
 
-    def __init__(self, vpoints, freqs, trim_step=0.003):
+    Each trim code of the rail scales the whole table by trim_step, and each degree of die temperature by
+    drift_per_c, both about the table's own point:
+        f(band, vctrl, rail, T) = f_table(band, vctrl) * (1 + trim_step (rail - 128)) * (1 + drift_per_c (T - T_table))
+    """
+
+    def __init__(self, vpoints, freqs, trim_step=0.003, drift_per_c=0.0, table_celsius=27.0):
         vpoints = np.asarray(vpoints, dtype=float)
         freqs = np.asarray(freqs, dtype=float)
         _require(vpoints.ndim == 1 and vpoints.size >= 2, "need at least two vctrl points")
@@ -400,10 +466,16 @@ class Oscillator:
         _require(0 <= trim_step < 1 / TRIM_SEARCH_CODE,
                  f"trim step must be at least 0 and under {1 / TRIM_SEARCH_CODE}, got {trim_step}")
         self.trim_step = trim_step
+        self.drift_per_c = _finite(drift_per_c, "drift per degree")
+        _require(abs(self.drift_per_c) < 1 / 200, f"drift per degree must be under 0.5%, got {self.drift_per_c}")
+        self.table_celsius = _finite(table_celsius, "table temperature")
         self.vpoints = vpoints
         self.freqs = freqs
         self.slopes = np.diff(freqs, axis=1) / np.diff(vpoints)
         self.breaks = vpoints.tolist()
+
+        # Bands whose points lie on one line, where the phase needs no correction at the breakpoints
+        self.straight = np.all(np.abs(self.slopes - self.slopes[:, :1]) <= 1e-9 * np.abs(self.slopes[:, :1]), axis=1)
 
     def _piece(self, band, vctrl):
         _whole(band, "band", 0, 15)
@@ -411,48 +483,71 @@ class Oscillator:
             return min(max(bisect.bisect_right(self.breaks, vctrl) - 1, 0), len(self.breaks) - 2)
         return np.clip(np.searchsorted(self.vpoints, vctrl, side="right") - 1, 0, self.vpoints.size - 2)
 
+    def rail_scale(self, level):
+        """Scale at a rail level in codes, which the reference's low-pass leaves between codes."""
+        level = _finite(level, "rail level")
+        _require(0 <= level <= TRIM_TOP_CODE, f"rail level must lie in 0 to {TRIM_TOP_CODE}, got {level}")
+        return 1 + self.trim_step * (level - TRIM_SEARCH_CODE)
+
     def trim_scale(self, trim):
-        trim = _whole(trim, "trim code", 0, TRIM_TOP_CODE)
-        return 1 + self.trim_step * (trim - TRIM_SEARCH_CODE)
+        return self.rail_scale(_whole(trim, "trim code", 0, TRIM_TOP_CODE))
 
-    def frequency(self, band, vctrl, trim=TRIM_SEARCH_CODE):
+    def temperature_scale(self, celsius):
+        celsius = _finite(celsius, "die temperature")
+        _require(-273.15 < celsius < 400, f"die temperature {celsius} C out of range")
+        return 1 + self.drift_per_c * (celsius - self.table_celsius)
+
+    def scale(self, trim=TRIM_SEARCH_CODE, celsius=None):
+        """Scale at a settled trim code and a die temperature, the table's own when None."""
+        return self.trim_scale(trim) * (1.0 if celsius is None else self.temperature_scale(celsius))
+
+    def scaled_frequency(self, band, vctrl, scale):
         piece = self._piece(band, vctrl)
-        value = (self.freqs[band, piece] + self.slopes[band, piece] * (vctrl - self.vpoints[piece])) \
-            * self.trim_scale(trim)
+        value = (self.freqs[band, piece] + self.slopes[band, piece] * (vctrl - self.vpoints[piece])) * scale
         return float(value) if np.ndim(value) == 0 else value
 
-    def kvco(self, band, vctrl, trim=TRIM_SEARCH_CODE):
-        value = self.slopes[band, self._piece(band, vctrl)] * self.trim_scale(trim)
+    def scaled_kvco(self, band, vctrl, scale):
+        value = self.slopes[band, self._piece(band, vctrl)] * scale
         return float(value) if np.ndim(value) == 0 else value
 
-    def lock_vctrl(self, band, frequency, trim=TRIM_SEARCH_CODE):
+    def frequency(self, band, vctrl, trim=TRIM_SEARCH_CODE, celsius=None):
+        return self.scaled_frequency(band, vctrl, self.scale(trim, celsius))
+
+    def kvco(self, band, vctrl, trim=TRIM_SEARCH_CODE, celsius=None):
+        return self.scaled_kvco(band, vctrl, self.scale(trim, celsius))
+
+    def lock_vctrl(self, band, frequency, trim=TRIM_SEARCH_CODE, celsius=None):
         """vctrl at which a band runs at `frequency`, on the extrapolated table."""
+        scale = self.scale(trim, celsius)
         low, high = self.vpoints[0] - 1, self.vpoints[-1] + 1
-        rising = self.frequency(band, high, trim) > self.frequency(band, low, trim)
-        _require((self.frequency(band, low, trim) - frequency) * (self.frequency(band, high, trim) - frequency) <= 0,
+        rising = self.scaled_frequency(band, high, scale) > self.scaled_frequency(band, low, scale)
+        _require((self.scaled_frequency(band, low, scale) - frequency)
+                 * (self.scaled_frequency(band, high, scale) - frequency) <= 0,
                  f"band {band} does not reach {frequency:.4g} Hz")
         for _ in range(100):
             middle = (low + high) / 2
-            if (self.frequency(band, middle, trim) < frequency) == rising:
+            if (self.scaled_frequency(band, middle, scale) < frequency) == rising:
                 low = middle
             else:
                 high = middle
         return (low + high) / 2
 
 
-def ideal_oscillator(frequency, kvco, vctrl, trim_step=0.003):
+def ideal_oscillator(frequency, kvco, vctrl, trim_step=0.003, drift_per_c=0.0, table_celsius=27.0):
     """Every band the same straight line through (vctrl, frequency) with slope kvco."""
     line = [frequency - kvco, frequency + kvco]
-    return Oscillator([vctrl - 1, vctrl + 1], [line] * 16, trim_step)
+    return Oscillator([vctrl - 1, vctrl + 1], [line] * 16, trim_step, drift_per_c, table_celsius)
 
 
 def banded_oscillator(f_slowest=0.430e9, f_fastest=0.977e9, gain=0.26, vdd=1.8,
-                      vpoints=(0.50, 0.675, 0.85, 1.025, 1.20), trim_step=0.003):
+                      vpoints=(0.50, 0.675, 0.85, 1.025, 1.20), trim_step=0.003, drift_per_c=0.0,
+                      table_celsius=27.0):
     """Synthetic table: bands geometric at the vmid tap, each with Kvco/f = gain there (not a fit)."""
     vmid = tap_voltage("mid", vdd)
     centres = f_slowest * (f_fastest / f_slowest) ** (np.arange(16) / 15)
     vpoints = np.asarray(vpoints, dtype=float)
-    return Oscillator(vpoints, centres[:, None] * (1 + gain * (vpoints[None, :] - vmid)), trim_step)
+    return Oscillator(vpoints, centres[:, None] * (1 + gain * (vpoints[None, :] - vmid)), trim_step, drift_per_c,
+                      table_celsius)
 
 
 # Tuning curve of one band
@@ -545,6 +640,7 @@ class Controls:
     ratio: int = 8
     lock: bool = False
     trim: int = TRIM_SEARCH_CODE
+    trim_fast: bool = False
 
 
 @dataclass
@@ -556,6 +652,8 @@ class CycleResult:
     lock_window: bool = False
     hold: bool = False
     hold_at: float = None
+    above: bool = False
+    below: bool = False
 
 
 def _grow(rate, time):
@@ -597,7 +695,7 @@ class _FilterModes:
 class _Segment:
     """Filter state and oscillator phase over an interval of constant pump current and preset."""
 
-    def __init__(self, modes, state, current, v_tap, oscillator, band, running, trim=TRIM_SEARCH_CODE):
+    def __init__(self, modes, state, current, v_tap, oscillator, band, running, scale=1.0):
         self.modes = modes
         drive = np.array([(current + modes.g_preset * v_tap) / modes.c2, 0.0])
         self.z0 = (modes.inverse @ state).tolist()
@@ -605,13 +703,13 @@ class _Segment:
         self.row = modes.vectors[0].tolist()
         self.oscillator = oscillator
         self.band = band
-        self.trim = trim
+        self.scale = scale
         self.running = running
         v0 = state[0]
         self.v0 = v0
-        self.f0 = max(oscillator.frequency(band, v0, trim), 0.0)
-        self.slope = oscillator.kvco(band, v0, trim)
-        self.straight = oscillator.vpoints.size == 2 and self.f0 > 0
+        self.f0 = max(oscillator.scaled_frequency(band, v0, scale), 0.0)
+        self.slope = oscillator.scaled_kvco(band, v0, scale)
+        self.straight = bool(oscillator.straight[band]) and self.f0 > 0
 
     def modal(self, time):
         """Modal coordinates and their integrals over [0, time]."""
@@ -663,7 +761,7 @@ class _Segment:
             middle = (start + end) / 2
             return self._correction(start, middle, depth + 1) + self._correction(middle, end, depth + 1)
         tangent = self.f0 + self.slope * (vctrl - self.v0)
-        actual = np.maximum(self.oscillator.frequency(self.band, vctrl, self.trim), 0.0)
+        actual = np.maximum(self.oscillator.scaled_frequency(self.band, vctrl, self.scale), 0.0)
         return (end - start) / 2 * float(weights @ (actual - tangent))
 
     def crossing(self, cycles, duration):
@@ -704,6 +802,13 @@ class CycleLoop:
     A PFD released in a step therefore misses that step's reference edge, as the product's release
     timing intends. A positive phase error means the feedback edge is late, so UP raises vctrl and the
     oscillator speeds up.
+
+    The trim reaches the ring through the rail reference's first-order low-pass, of reference_time_constant, or
+    of bypass_time_constant while trim_fast is high. Over a step of period T from rail level r0 towards code c,
+        r(T) = c + (r0 - c) exp(-T / tau),
+    and the step runs at the mean level c + (r0 - c) (tau / T) (1 - exp(-T / tau)). The rail starts settled at
+    the first code it is given. The die temperature `celsius` starts at the table's and can be set or ramped, and
+    the window comparator samples vctrl half a period after the reference edge.
     """
 
     def __init__(self, params, oscillator, vctrl=None, pump_current=None):
@@ -720,6 +825,11 @@ class CycleLoop:
         self.controls = Controls()
         self.time = 0.0
         self.phase = 0.0
+        self.rail = None
+        self.scale = 1.0
+        self.celsius = oscillator.table_celsius
+        self.ramp_target = None
+        self.ramp_steps = 0
         self.running = False
         self.next_edge = None
         self.edges_left = None
@@ -749,6 +859,7 @@ class CycleLoop:
         _require(controls.vco_en and not controls.div_rst and not controls.pfd_rst,
                  "start_in_lock needs vco_en high and div_rst, pfd_rst low")
         self.controls = controls
+        self.rail = float(controls.trim)
         self.running = True
         self.phase = 0.0
         self.next_edge = 0.0
@@ -762,11 +873,48 @@ class CycleLoop:
         """Delay the oscillator phase by `seconds` half-way through the next step."""
         self.pending_delay += _finite(seconds, "delay")
 
+    def set_temperature(self, celsius):
+        """Set the die temperature at once and stop any ramp."""
+        self.oscillator.temperature_scale(celsius)
+        self.celsius = float(celsius)
+        self.ramp_target = None
+        self.ramp_steps = 0
+
+    def ramp_temperature(self, celsius, seconds):
+        """Ramp the die temperature in a straight line to `celsius` over `seconds`, in whole steps from the next."""
+        self.oscillator.temperature_scale(celsius)
+        seconds = _finite(seconds, "ramp time")
+        _require(seconds > 0, f"ramp time must be positive, got {seconds}")
+        self.ramp_target = float(celsius)
+        self.ramp_steps = max(math.ceil(seconds / self.period - 1e-9), 1)
+
+    def _advance(self, controls):
+        """Move the rail and the die temperature across one step; returns the ring's scale at their means."""
+        period = self.period
+        if self.rail is None:
+            self.rail = float(controls.trim)
+        tau = self.params.bypass_time_constant if controls.trim_fast else self.params.reference_time_constant
+        settled = -math.expm1(-period / tau)
+        start = self.rail
+        self.rail = controls.trim + (start - controls.trim) * (1 - settled)
+        rail_mean = controls.trim + (start - controls.trim) * settled * tau / period
+
+        # Temperature along its ramp, an equal share of what is left each step
+        before = self.celsius
+        if self.ramp_steps:
+            self.celsius += (self.ramp_target - self.celsius) / self.ramp_steps
+            self.ramp_steps -= 1
+        self.scale = self.oscillator.rail_scale(rail_mean) * self.oscillator.temperature_scale(
+            (before + self.celsius) / 2)
+        return self.scale
+
     def _checked(self, controls):
         _require(isinstance(controls, Controls), "controls must be a Controls")
         _whole(controls.band, "band", 0, 15)
         _whole(controls.icp_code, "icp_code", 0, 15)
         _whole(controls.trim, "trim", 0, TRIM_TOP_CODE)
+        _require(isinstance(controls.trim_fast, (bool, np.bool_)),
+                 f"trim_fast must be a flag, got {controls.trim_fast!r}")
         _require(controls.ratio in (6, 8), f"ratio must be 6 or 8, got {controls.ratio!r}")
         if controls.pre:
             tap_name(controls.pre_sel)
@@ -791,7 +939,7 @@ class CycleLoop:
     def _segment(self, controls):
         v_tap = tap_voltage(tap_name(controls.pre_sel), self.params.vdd) if controls.pre else 0.0
         return _Segment(self.modes[bool(controls.pre)], self.state, self._current(controls), v_tap,
-                        self.oscillator, controls.band, self.running, controls.trim)
+                        self.oscillator, controls.band, self.running, self.scale)
 
     def _hold_trip(self, controls):
         """Time at which the running UP or DN pulse trips the fast path, or None."""
@@ -826,7 +974,7 @@ class CycleLoop:
         elif controls.vco_en and not self.running:
             self.running = True
             self.phase = -self.params.restart_offset * max(
-                self.oscillator.frequency(controls.band, self.vctrl, controls.trim), 0.0)
+                self.oscillator.scaled_frequency(controls.band, self.vctrl, self.scale), 0.0)
             if self.edges_left is not None:
                 self.next_edge = float(self.edges_left)
                 self.edges_left = None
@@ -850,10 +998,15 @@ class CycleLoop:
         """One reference period; with `reference` false the period starts without its reference edge."""
         controls = self._checked(controls)
         period = self.period
+        self._advance(controls)
         seen = self._clock_registers(controls, bool(reference))
         edges = []
         delay_at = period / 2 if self.pending_delay else None
         hold_at = None
+
+        # The window comparator's sample on the falling reference edge
+        falling = period / 2
+        window_vctrl = None
 
         # Walk the period from event to event
         now = 0.0
@@ -872,6 +1025,10 @@ class CycleLoop:
                 edge = segment.crossing(self.next_edge - self.phase, end - now)
                 if edge is not None and now + edge >= period:
                     edge = None
+
+            span = edge if edge is not None else end - now
+            if window_vctrl is None and now <= falling <= now + span:
+                window_vctrl = segment.vctrl(falling - now)
 
             if edge is not None:
                 self.state = segment.state(edge)
@@ -901,7 +1058,7 @@ class CycleLoop:
             if delay_at is not None and now >= delay_at:
                 if self.running:
                     self.phase -= self.pending_delay * max(
-                        self.oscillator.frequency(controls.band, self.vctrl, controls.trim), 0.0)
+                        self.oscillator.scaled_frequency(controls.band, self.vctrl, self.scale), 0.0)
                 self.pending_delay = 0.0
                 delay_at = None
 
@@ -922,8 +1079,9 @@ class CycleLoop:
         self.late_edges = [edge for edge in edges if edge >= period / 2]
         error = min(candidates, key=abs) if candidates and reference else None
         inside = error is not None and abs(error) < LOCK_WINDOW
+        above, below = window_compare(window_vctrl, self.params.vdd, self.params.window_offset)
         return CycleResult(fb_edges=edges, phase_error=error, slip=seen and not inside, vctrl=self.vctrl,
-                           lock_window=seen and inside, hold=self.hold, hold_at=hold_at)
+                           lock_window=seen and inside, hold=self.hold, hold_at=hold_at, above=above, below=below)
 
 
 class LockCounter:

@@ -1,11 +1,16 @@
 // holdpll control logic
 
-module holdpll_ctrl (
+// TRACK_WAIT_CYCLES is three of the rail reference's 120 us time constants at 100 MHz. Benches may scale it.
+module holdpll_ctrl #(
+    parameter int TRACK_WAIT_CYCLES = 36000
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       fb,
     input  logic       slip,
     input  logic       hold,
+    input  logic       above,
+    input  logic       below,
 
     input  logic       psel,
     input  logic       penable,
@@ -49,6 +54,7 @@ module holdpll_ctrl (
   localparam int TRIM_SEARCH_CODE = 128;
   localparam int TRIM_SETTLE_CYCLES = 64;  // the rail with its reference's low-pass bypassed, under 1024 for the timer
   localparam int FINE_TOLERANCE_COUNTS = 2;
+  localparam int TRACK_BITS = $clog2(TRACK_WAIT_CYCLES + 1);
   localparam logic [2:0] PRE_SEL_MID = 3'b000;
   localparam logic [2:0] PRE_SEL_LOW = 3'b001;
   localparam logic [2:0] PRE_SEL_HIGH = 3'b010;
@@ -219,6 +225,57 @@ module holdpll_ctrl (
   // Act once on each loss
   assign loss = gone_seen && !gone_taken;
 
+  // Window comparator, latched on the falling reference edge and held through the rising edge
+  logic above_seen;
+  logic below_seen;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      above_seen <= 1'b0;
+      below_seen <= 1'b0;
+    end else begin
+      above_seen <= above;
+      below_seen <= below;
+    end
+  end
+
+  // Tracking wait in LOCKED
+  // Count the samples outside the window on one side, and ask for a trim step once TRACK_WAIT_CYCLES of them have
+  // come in a row. A sample inside the window or with both flags, and any state but LOCKED, clear the count, and
+  // a sample on the other side starts it again at one.
+  state_t                state;
+  logic                  track_above;
+  logic [TRACK_BITS-1:0] track_count;
+  logic                  track_up;
+  logic                  track_down;
+  logic                  track_outside;
+
+  assign track_outside = state == LOCKED && above_seen != below_seen;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      track_above <= 1'b0;
+      track_count <= '0;
+      track_up <= 1'b0;
+      track_down <= 1'b0;
+    end else begin
+      track_up <= 1'b0;
+      track_down <= 1'b0;
+      track_above <= above_seen;
+      if (!track_outside) begin
+        track_count <= '0;
+      end else if (track_count != '0 && above_seen != track_above) begin
+        track_count <= TRACK_BITS'(1);
+      end else if (track_count == TRACK_BITS'(TRACK_WAIT_CYCLES - 1)) begin
+        track_count <= '0;
+        track_up <= above_seen;
+        track_down <= below_seen;
+      end else begin
+        track_count <= track_count + TRACK_BITS'(1);
+      end
+    end
+  end
+
   // Feedback counter
   // Step the low nibble on every edge and the top byte on a carry registered one edge earlier, which
   // keeps the all-ones test and the low nibble's carry out of the top byte's path at the feedback rate.
@@ -382,7 +439,7 @@ module holdpll_ctrl (
   endfunction
 
   // Sequencer state
-  state_t      state, state_next;
+  state_t      state_next;
   step_t       step, step_next;
   tap_t        tap, tap_next;
   pair_t       gain_pair, gain_pair_next;
@@ -406,6 +463,7 @@ module holdpll_ctrl (
   logic [11:0] fine_count, fine_count_next;
   logic [11:0] fine_distance, fine_distance_next;
   logic        fine_limit;
+  logic        track_limit_next;
   logic [3:0]  neighbour;
   logic        neighbour_nearer;
   logic        neighbour_faster;
@@ -478,6 +536,7 @@ module holdpll_ctrl (
     fine_count_next = fine_count;
     fine_distance_next = fine_distance;
     fine_limit = 1'b0;
+    track_limit_next = 1'b0;
     count_start = 1'b0;
     count_long = 1'b0;
 
@@ -703,6 +762,15 @@ module holdpll_ctrl (
         end else if (standby_request) begin
           state_next = STANDBY;
           step_next = STEP_RUN;
+        end else if (!loss) begin
+          // Track the drift by one code, and flag a step that reaches or presses against either end
+          if (track_up) begin
+            if (trim != 8'hFF) trim_next = trim + 8'd1;
+            track_limit_next = trim >= 8'hFE;
+          end else if (track_down) begin
+            if (trim != 8'h00) trim_next = trim - 8'd1;
+            track_limit_next = trim <= 8'h01;
+          end
         end
       end
 
@@ -909,6 +977,7 @@ module holdpll_ctrl (
   // Sticky loss and trim flags, cleared by a read of STATUS
   logic ref_lost;
   logic trim_limit;
+  logic track_limit;
   logic status_read;
 
   assign status_read = psel && penable && !pwrite && paddr == ADDR_STATUS;
@@ -917,19 +986,23 @@ module holdpll_ctrl (
     if (!reset_n) begin
       ref_lost <= 1'b0;
       trim_limit <= 1'b0;
+      track_limit <= 1'b0;
     end else begin
       ref_lost <= loss || (ref_lost && !status_read);
       trim_limit <= (fine_limit && state_next == GAIN) || (trim_limit && !status_read);
+      track_limit <= (track_limit_next && state_next == LOCKED) || (track_limit && !status_read);
     end
   end
 
   // Outputs from the next state, so that each leaves a flip-flop
-  logic div_rst_rise;
-  logic div_rst_hold;
-  logic div_rst_fall;
+  // The reset outputs are stored inverted, as run levels, because the kit's set flip-flops take about 0.3 ns longer
+  // from the clock than its reset ones, and the release outputs must leave within 3 ns of the ref_clk pin.
+  logic div_run_rise;
+  logic div_run_hold;
+  logic div_run_fall;
   logic divider_held;
   logic cp_en_clocked;
-  logic pfd_rst_clocked;
+  logic pfd_run_clocked;
   logic lock_clocked;
 
   assign divider_held = state_next == OFF || state_next == BIAS || state_next == FAULT
@@ -940,9 +1013,9 @@ module holdpll_ctrl (
       bias_en <= 1'b0;
       vco_en <= 1'b0;
       cp_en_clocked <= 1'b0;
-      pfd_rst_clocked <= 1'b1;
-      div_rst_rise <= 1'b1;
-      div_rst_hold <= 1'b1;
+      pfd_run_clocked <= 1'b0;
+      div_run_rise <= 1'b0;
+      div_run_hold <= 1'b0;
       pre <= 1'b0;
       pre_sel <= PRE_SEL_MID;
       ratio <= 1'b1;
@@ -952,32 +1025,33 @@ module holdpll_ctrl (
       bias_en <= state_next != OFF;
       vco_en <= state_next == SEARCH || state_next == GAIN || state_next == ACQUIRE || state_next == LOCKED;
       cp_en_clocked <= (state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED;
-      pfd_rst_clocked <= !((state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED);
-      div_rst_hold <= divider_held;
-      div_rst_rise <= divider_held || (state_next == ACQUIRE && step_next == STEP_RESET);
+      pfd_run_clocked <= (state_next == ACQUIRE && step_next == STEP_RUN) || state_next == LOCKED;
+      div_run_hold <= !divider_held;
+      div_run_rise <= !(divider_held || (state_next == ACQUIRE && step_next == STEP_RESET));
       pre <= state_next == SEARCH || state_next == GAIN;
       pre_sel <= (state_next == GAIN) ? tap_select(gain_pair_next, tap_next) : PRE_SEL_MID;
       ratio <= ratio_eight;
       lock_clocked <= state_next == LOCKED;
-      trim_fast <= state_next == SEARCH
-                && (step_next == STEP_SETTLE || step_next == STEP_TRIM_SETTLE || step_next == STEP_TRIM_COUNT);
+      trim_fast <= (state_next == SEARCH
+                    && (step_next == STEP_SETTLE || step_next == STEP_TRIM_SETTLE || step_next == STEP_TRIM_COUNT))
+                || (state_next == GAIN && step_next == STEP_SETTLE && tap_next == TAP_LOWER);
     end
   end
 
   // Standby exit releases the divider on the falling edge
   always_ff @(negedge ref_clk or negedge reset_n) begin
-    if (!reset_n) div_rst_fall <= 1'b1;
-    else div_rst_fall <= div_rst_hold;
+    if (!reset_n) div_run_fall <= 1'b0;
+    else div_run_fall <= div_run_hold;
   end
 
-  assign div_rst = div_rst_rise || div_rst_fall;
+  assign div_rst = !(div_run_rise && div_run_fall);
 
   // Hold over at once on the watchdog's fast trip, without waiting for the reference
   // Each output is one gate after its register and the trip flag, so it cannot glitch on a decode. A trip at the
   // instant of ACQUIRE's release or lock edge can still leave a pulse of a gate delay before the trip holds it off.
   assign lock = lock_clocked && !ref_gone_fast;
   assign cp_en = cp_en_clocked && !ref_gone_fast;
-  assign pfd_rst = pfd_rst_clocked || ref_gone_fast;
+  assign pfd_rst = !pfd_run_clocked || ref_gone_fast;
 
   // Register reads
   logic [7:0] search_count_low, search_count_high;
@@ -999,7 +1073,7 @@ module holdpll_ctrl (
     if (psel) begin
       case (paddr)
         ADDR_CONTROL: prdata = {3'b000, manual, auto_search, ratio_eight, standby_request, enable};
-        ADDR_STATUS: prdata = {1'b0, trim_limit, ref_lost, cal_fail, lock_clocked, state};
+        ADDR_STATUS: prdata = {track_limit, trim_limit, ref_lost, cal_fail, lock_clocked, state};
         ADDR_BAND: prdata = {manual_band, band};
         ADDR_ICP: prdata = {2'b00, gain_pair, icp};
         ADDR_SEARCH_COUNT_LOW: prdata = search_count_low;

@@ -111,8 +111,9 @@ def test_registers_and_plot_links(case):
     out = case / "doc" / "datasheet.md"
     text = generate(case, out)
     assert re.search(r"^\| 0x0 \| CONTROL \| .*0 enable.* \| read/write \|$", text, flags=re.MULTILINE)
-    assert re.search(r"^\| 0x1 \| STATUS \| 7 0, 6 trim_limit, 5 ref_lost, 4 cal_fail, 3 lock_clocked, 2:0 state \| read \|$", text,
-                     flags=re.MULTILINE)
+    status = r"7 track_limit, 6 trim_limit, 5 ref_lost, 4 cal_fail, 3 lock_clocked, 2:0 state"
+    assert re.search(rf"^\| 0x1 \| STATUS \| {status} \| read \|$", text, flags=re.MULTILINE)
+    assert "| `above` | input | 1 |" in text and "| `below` | input | 1 |" in text
     assert "| `icp[3:0]` | input | 4 |" in text
     for link in re.findall(r"!\[[^]]*\]\(([^)]+)\)", text):
         assert (out.parent / link).resolve().is_file()

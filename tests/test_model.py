@@ -715,3 +715,183 @@ def test_relock_floor():
     assert round(relock * hm.F_REF) == hm.relock_floor_cycles() == 2 + 1 + hm.LOCK_CYCLES
     late = hm.relock_time(replace(params, restart_offset=2.6e-9), oscillator, 0, 0.85, standby_s=0.0)
     assert round(late * hm.F_REF) > hm.relock_floor_cycles()
+
+
+# Rail reference low-pass, die temperature and the window comparator
+
+def held_at_vmid(trim, trim_fast=False):
+    """Controls that run the oscillator with vctrl held at the vmid tap and the pump off."""
+    return Controls(pre=True, pre_sel=hm.PRE_SEL["mid"], vco_en=True, div_rst=False, trim=trim, trim_fast=trim_fast)
+
+
+def feedback_period(loop, controls, steps):
+    """Mean feedback period over `steps` reference periods."""
+    times = []
+    for step in range(steps):
+        times += [loop.time + edge for edge in loop.step(controls).fb_edges]
+    return float(np.mean(np.diff(times)))
+
+
+@pytest.mark.parametrize("trim_fast, tau", [(False, 1e-6), (True, 0.25e-6)])
+def test_trim_low_pass_step_known_answer(trim_fast, tau):
+    print(f"trim 128 to 228 through a first-order low-pass of {tau * 1e6:.2f} us")
+    params = LoopParams(reference_time_constant=1e-6, bypass_time_constant=0.25e-6)
+    vmid = hm.tap_voltage("mid", params.vdd)
+    loop = CycleLoop(params, hm.ideal_oscillator(0.8e9, 0.2e9, vmid), vctrl=vmid)
+    loop.step(held_at_vmid(128))
+    assert loop.rail == 128
+    levels = []
+    for step in range(100):
+        loop.step(held_at_vmid(228, trim_fast))
+        levels.append(loop.rail)
+    expected = 228 - 100 * np.exp(-np.arange(1, 101) * PERIOD / tau)
+    assert np.array(levels) == near(expected, rel=1e-9)
+    assert loop.rail == near(228 - 100 * math.exp(-1e-6 / tau), rel=1e-9)
+
+    # The step's frequency follows the rail's mean over the step
+    start = loop.rail
+    loop.step(held_at_vmid(228, trim_fast))
+    mean = 228 + (start - 228) * tau / PERIOD * -math.expm1(-PERIOD / tau)
+    assert loop.scale == near(1 + 0.003 * (mean - 128), rel=1e-12)
+
+
+def test_trim_low_pass_sets_the_frequency():
+    print("feedback period a time constant after a code step, against the rail at the step and at none")
+    params = LoopParams(reference_time_constant=2e-6)
+    vmid = hm.tap_voltage("mid", params.vdd)
+    loop = CycleLoop(params, hm.ideal_oscillator(0.8e9, 0.2e9, vmid), vctrl=vmid)
+    loop.step(held_at_vmid(128))
+    for _ in range(195):
+        loop.step(held_at_vmid(228))
+    period = feedback_period(loop, held_at_vmid(228), 10)
+    rail = 228 - 100 * math.exp(-1)
+    assert period == near(8 / (0.8e9 * (1 + 0.003 * (rail - 128))), rel=2e-3)
+    assert abs(period - 8 / (0.8e9 * 1.3)) > 5e-12 and abs(period - 8 / 0.8e9) > 5e-12
+
+
+def test_rail_starts_settled_at_the_first_code():
+    params = LoopParams()
+    vmid = hm.tap_voltage("mid", params.vdd)
+    loop = CycleLoop(params, hm.ideal_oscillator(0.8e9, 0.2e9, vmid), vctrl=vmid)
+    for _ in range(10):
+        loop.step(held_at_vmid(93))
+    assert loop.rail == 93
+    assert feedback_period(loop, held_at_vmid(93), 20) == near(8 / (0.8e9 * (1 + 0.003 * (93 - 128))), rel=1e-6)
+
+
+def test_temperature_scale_known_answer():
+    drift = hm.DRIFT_PER_C["ss"]
+    assert drift * 165 == near(0.218, rel=1e-12) and hm.DRIFT_PER_C["ff"] * 165 == near(0.036, rel=1e-12)
+    oscillator = hm.banded_oscillator(drift_per_c=drift, table_celsius=-40.0)
+    vmid = hm.tap_voltage("mid", 1.8)
+    cold = oscillator.frequency(7, vmid)
+    assert oscillator.frequency(7, vmid, celsius=-40.0) == near(cold, rel=1e-12)
+    assert oscillator.frequency(7, vmid, celsius=125.0) == near(1.218 * cold, rel=1e-12)
+    assert oscillator.frequency(7, vmid, 138, celsius=27.0) == near(cold * 1.03 * (1 + drift * 67), rel=1e-12)
+    assert oscillator.kvco(7, vmid, celsius=125.0) == near(1.218 * oscillator.kvco(7, vmid), rel=1e-12)
+    assert hm.banded_oscillator().frequency(7, vmid, celsius=125.0) == near(hm.banded_oscillator().frequency(7, vmid))
+
+
+def test_temperature_ramp_runs_the_ring_faster():
+    print("ring at a fixed vctrl and rail, ramped from -40 to 125 C with the ss drift")
+    params = LoopParams()
+    vmid = hm.tap_voltage("mid", params.vdd)
+    oscillator = hm.ideal_oscillator(0.8e9, 0.2e9, vmid, drift_per_c=hm.DRIFT_PER_C["ss"], table_celsius=-40.0)
+    loop = CycleLoop(params, oscillator, vctrl=vmid)
+    assert loop.celsius == -40.0
+    cold = feedback_period(loop, held_at_vmid(128), 20)
+    loop.ramp_temperature(125.0, 400 * PERIOD)
+    temperatures = []
+    for _ in range(400):
+        loop.step(held_at_vmid(128))
+        temperatures.append(loop.celsius)
+    assert temperatures[199] == near(-40 + 165 / 2, rel=1e-12) and temperatures[-1] == 125.0
+    hot = feedback_period(loop, held_at_vmid(128), 20)
+    assert cold / hot == near(1.218, rel=1e-6)
+    loop.set_temperature(27.0)
+    assert feedback_period(loop, held_at_vmid(128), 20) == near(cold / (1 + hm.DRIFT_PER_C["ss"] * 67), rel=1e-6)
+
+
+def test_window_polarity():
+    vdd = 1.8
+    low, high = 16 / 36 * vdd, 18 / 36 * vdd
+    assert hm.window_compare(high + 0.001, vdd) == (True, False)
+    assert hm.window_compare(low - 0.001, vdd) == (False, True)
+    assert hm.window_compare(hm.tap_voltage("mid", vdd), vdd) == (False, False)
+    assert hm.window_compare(high + 0.010, vdd, offset=0.020) == (False, False)
+    assert hm.window_compare(low + 0.010, vdd, offset=0.020) == (False, True)
+    assert hm.window_compare(high - 0.010, vdd, offset=-0.020) == (True, False)
+
+
+@pytest.mark.parametrize("tap, flags", [("high", (True, False)), ("low", (False, True)), ("mid", (False, False))])
+def test_window_in_the_loop(tap, flags):
+    params = LoopParams()
+    vctrl = hm.tap_voltage(tap, params.vdd)
+    loop = CycleLoop(params, hm.banded_oscillator(), vctrl=vctrl)
+    result = loop.step(Controls(pre=True, pre_sel=hm.PRE_SEL[tap]))
+    assert (result.above, result.below) == flags
+
+
+@pytest.mark.parametrize("before, above", [(0.011, False), (0.006, True)])
+def test_window_samples_on_the_falling_edge(before, above):
+    print("a constant current moves vctrl across 18/36 of vdd after or before the falling edge")
+    params = LoopParams(leakage=1e-6)
+    threshold = 18 / 36 * params.vdd
+    loop = CycleLoop(params, hm.banded_oscillator(), vctrl=threshold - before)
+
+    # Current into C2 beside R in series with C1, both from the same voltage
+    total = params.c1 + params.c2
+    tau = params.r * params.series_capacitance
+
+    def moved(t):
+        return params.leakage * (t / total + params.r * (params.c1 / total) ** 2 * -math.expm1(-t / tau))
+
+    assert (moved(PERIOD / 2) > before) == above and moved(PERIOD) > before
+    result = loop.step(Controls())
+    assert result.vctrl - (threshold - before) == near(moved(PERIOD), rel=1e-6)
+    assert (result.above, result.below) == (above, False)
+
+
+def test_tracking_wait_known_answer():
+    on, above, below, inside, both = True, (True, False), (False, True), (False, False), (True, True)
+    wait = hm.TrackingWait(3)
+    assert [wait.sample(on, *levels) for levels in [above] * 7] == [0, 0, 1, 0, 0, 1, 0]
+    wait = hm.TrackingWait(3)
+    pattern = [above, above, inside, above, above, below, below, both, below, below, below, above, above, above]
+    assert [wait.sample(on, *levels) for levels in pattern] == [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, -1, 0, 0, 1]
+    wait = hm.TrackingWait(3)
+    assert [wait.sample(locked, *above) for locked in (True, True, False, True, True, True)] == [0, 0, 0, 0, 0, 1]
+    assert hm.TrackingWait().wait == hm.TRACK_WAIT_CYCLES == round(3 * hm.REFERENCE_TIME_CONSTANT * hm.F_REF)
+
+
+def test_garbled_tracking_inputs_raise():
+    vmid = hm.tap_voltage("mid", 1.8)
+    for bad in (float("nan"), "high", None):
+        with pytest.raises(ValueError):
+            hm.window_compare(bad, 1.8)
+        with pytest.raises(ValueError):
+            hm.window_compare(vmid, 1.8, offset=bad)
+        with pytest.raises(ValueError):
+            hm.banded_oscillator().temperature_scale(bad)
+        with pytest.raises(ValueError):
+            hm.banded_oscillator(drift_per_c=bad)
+    with pytest.raises(ValueError):
+        hm.window_compare(vmid, 0.0)
+    for name, value in (("reference_time_constant", 0.0), ("bypass_time_constant", -1e-9),
+                        ("reference_time_constant", float("inf")), ("window_offset", float("nan")),
+                        ("bypass_time_constant", 200e-6)):
+        with pytest.raises(ValueError):
+            replace(LoopParams(), **{name: value}).check()
+    loop = CycleLoop(LoopParams(), hm.banded_oscillator())
+    with pytest.raises(ValueError):
+        loop.step(Controls(trim_fast="yes"))
+    with pytest.raises(ValueError):
+        loop.ramp_temperature(125.0, 0.0)
+    with pytest.raises(ValueError):
+        loop.set_temperature(None)
+    with pytest.raises(ValueError):
+        hm.banded_oscillator().rail_scale(256.5)
+    with pytest.raises(ValueError):
+        hm.TrackingWait(1)
+    with pytest.raises(ValueError):
+        hm.TrackingWait(3).sample(True, "above", False)

@@ -25,8 +25,8 @@ CONTROL, STATUS, BAND, ICP = 0x0, 0x1, 0x2, 0x3
 SEARCH_COUNT, GAIN_LOW, GAIN_HIGH = 0x4, 0x6, 0x8
 TRIM, FINE_COUNT = 0xA, 0xB
 ENABLE, STANDBY_BIT, RATIO_EIGHT, AUTO_SEARCH, MANUAL = 0x01, 0x02, 0x04, 0x08, 0x10
-LOCK_BIT, REF_LOST, TRIM_LIMIT = 0x08, 0x20, 0x40
-STEP_SETTLE, STEP_TRIAL, STEP_TRIM_SETTLE, STEP_TRIM_COUNT = 0, 1, 8, 9
+LOCK_BIT, REF_LOST, TRIM_LIMIT, TRACK_LIMIT = 0x08, 0x20, 0x40, 0x80
+STEP_SETTLE, STEP_TRIAL, STEP_COUNT, STEP_TRIM_SETTLE, STEP_TRIM_COUNT = 0, 1, 4, 8, 9
 
 # Cold start from enable to the lock flag, with a generous margin
 COLD_START_CYCLES = 12_000
@@ -46,6 +46,11 @@ CORNERS = {
     "ff_cold": dict(vdd=1.89, f_slowest=0.5883e9, f_fastest=1.2902e9, gain=0.3223),
 }
 
+# Tracking wait and rail reference of the logic bench's main build, 1/100 of the product's, so that a ramp of the
+# temperature across its range runs in 1 ms rather than 100 ms
+TRACK_SCALE = 100
+RAMP_SECONDS = 1e-3
+
 # Pump leakage budget at 125 C, drooping vctrl during standby
 STANDBY_LEAKAGE = -2e-9
 
@@ -57,9 +62,22 @@ TAP_NINTHS = {"mid": 17, "low": 15, "high": 19, "bottom": 13, "top": 21}
 PAIR_CODES = {("low", "high"): 0, ("bottom", "mid"): 1, ("mid", "top"): 2}
 
 
-def corner_oscillator(corner):
+def corner_oscillator(corner, **options):
     figures = CORNERS[corner]
-    return model.banded_oscillator(figures["f_slowest"], figures["f_fastest"], figures["gain"], figures["vdd"])
+    return model.banded_oscillator(figures["f_slowest"], figures["f_fastest"], figures["gain"], figures["vdd"],
+                                   **options)
+
+
+def built_wait(dut):
+    """The tracking wait that this build of the logic runs with."""
+    return int(dut.ctrl.TRACK_WAIT_CYCLES.value)
+
+
+def product_wait():
+    """TRACK_WAIT_CYCLES as the logic gives it by default."""
+    found = re.search(r"parameter int TRACK_WAIT_CYCLES = (\d+)\b", (ROOT / "rtl" / "holdpll_ctrl.sv").read_text())
+    check(found is not None, "TRACK_WAIT_CYCLES has no default in the logic")
+    return int(found.group(1))
 
 
 def vmid(vdd):
@@ -83,11 +101,16 @@ class Rig:
         self.dut = dut
         self.oscillator = oscillator
         self.vdd = vdd
-        params = model.LoopParams(vdd=vdd, leakage=leakage)
+
+        # The rail reference's time constant scaled with the build's tracking wait
+        self.wait = built_wait(dut)
+        reference = model.REFERENCE_TIME_CONSTANT * self.wait / model.TRACK_WAIT_CYCLES
+        params = model.LoopParams(vdd=vdd, leakage=leakage, reference_time_constant=reference)
         self.loop = model.CycleLoop(params, oscillator, vctrl=vctrl, pump_current=model.pump_ladder())
         self.cycle = 0
         self.dead = False
         self.slip_force = None
+        self.window_force = None
         self.slip_delay_ps = SLIP_DELAY_PS
         self.trace = []
         self.last = None
@@ -98,9 +121,13 @@ class Rig:
         self.strobe = 0
         self.slip_level = 0
         self.hold_level = 0
+        self.window_level = (0, 0)
         self.settled = []
         self.steps = []
         self.counts = []
+        self.window_seen = []
+        self.window_driven = []
+        self.present = []
 
     async def start(self):
         dut = self.dut
@@ -127,22 +154,26 @@ class Rig:
         controls = model.Controls(band=word & 0xF, icp_code=word >> 4 & 0xF, pre=bool(word >> 8 & 1),
                                   pre_sel=word >> 9 & 7, vco_en=bool(word >> 12 & 1), cp_en=bool(word >> 13 & 1),
                                   div_rst=bool(word >> 14 & 1), pfd_rst=bool(word >> 15 & 1),
-                                  ratio=8 if word >> 16 & 1 else 6, lock=bool(lock), trim=word >> 22 & 0xFF)
+                                  ratio=8 if word >> 16 & 1 else 6, lock=bool(lock), trim=word >> 22 & 0xFF,
+                                  trim_fast=bool(word >> 30 & 1))
         step, count = word >> 31 & 0xF, word >> 35 & 0xFFF if word >> 47 & 1 else None
-        return controls, word >> 18 & 7, lock, bool(word >> 21 & 1), bool(word >> 30 & 1), step, count
+        window = (word >> 48 & 1, word >> 49 & 1)
+        return controls, word >> 18 & 7, lock, bool(word >> 21 & 1), step, count, window
 
     async def _run(self):
         dut = self.dut
         while self.running:
             await ValueChange(dut.sample)
-            controls, state, lock, present, trim_fast, step, count = self.read_observed()
+            controls, state, lock, present, step, count, window = self.read_observed()
             began = time.process_time()
             result = self.loop.step(controls, reference=present)
             self.model_seconds += time.process_time() - began
             self.controls = controls
             self.last = result
             self.trace.append((state, lock, controls, result))
-            self.steps.append((step, trim_fast))
+            self.steps.append((step, controls.trim_fast))
+            self.window_seen.append(window)
+            self.present.append(present)
             if count is not None:
                 self.counts.append((self.cycle, state, step, controls.trim, count))
             self.settled.append(self.loop.settled_vctrl)
@@ -150,23 +181,27 @@ class Rig:
             if self.watch is not None and self.watch[0](state, step):
                 self.watch[1].set()
 
-            # Hand this cycle's hold and slip levels and feedback pulses to the harness
+            # Hand this cycle's window, hold and slip levels and feedback pulses to the harness
             slip = int(result.slip if self.slip_force is None else self.slip_force(self))
             hold = int(result.hold)
             hold_delay = 0 if result.hold_at is None else max(int(round(result.hold_at * 1e12)) - 1, 0)
+            above, below = (result.above, result.below) if self.window_force is None else self.window_force(self)
+            window = (int(above), int(below))
+            self.window_driven.append(window)
             edges = [] if self.dead else [max(0, int(round(edge * 1e12)) - 1) for edge in result.fb_edges]
-            if not edges and slip == self.slip_level and hold == self.hold_level:
+            if not edges and slip == self.slip_level and hold == self.hold_level and window == self.window_level:
                 continue
             if len(edges) > 3:
                 raise RuntimeError(f"{len(edges)} feedback edges in one cycle")
             edges += [0xFFFF] * (3 - len(edges))
             self.strobe ^= 1
-            word = self.strobe << 78 | hold << 77 | hold_delay << 63
+            word = window[1] << 80 | window[0] << 79 | self.strobe << 78 | hold << 77 | hold_delay << 63
             word |= slip << 62 | max(self.slip_delay_ps - 1, 0) << 48
             word |= edges[0] << 32 | edges[1] << 16 | edges[2]
             self.events.value = word
             self.slip_level = slip
             self.hold_level = hold
+            self.window_level = window
 
     def state(self):
         return int(self.dut.ctrl.state.value)
@@ -368,23 +403,51 @@ async def check_fine_result(rig, ratio, codes=3):
     return replayed, expected
 
 
-def check_trim_trace(rig, start=0):
-    """trim_fast, and the trim and the band, over the trace from `start`.
+def tracking_steps(rig):
+    """Trace index at which each tracking step of the trim is due, with its direction, from the model's wait, and
+    the wait as the trace leaves it.
 
-    trim_fast is high in the band search's settle and the fine search only. The band search counts at the search
-    code, and the trim and the band stay put from the end of the fine search on.
+    The logic samples the window on each rising edge, counts a sample on the next edge while its state is LOCKED,
+    and steps the trim on the edge after that, when it stays in LOCKED.
     """
+    wait = model.TrackingWait(rig.wait)
+    due = {}
+    for index, ((state, _, _, _), (above, below)) in enumerate(zip(rig.trace, rig.window_seen)):
+        side = wait.sample(state == LOCKED, bool(above), bool(below))
+        if side:
+            due[index + 2] = side
+    return due, wait
+
+
+def check_trim_trace(rig, start=0):
+    """trim_fast, the trim, the band and the window's samples, over the trace from `start`.
+
+    trim_fast is high in the band search's settle, the fine search and the settle before GAIN's first count only. The band search counts at the search
+    code. The band stays put in LOCKED, and from the end of the fine search on the trim moves only by the tracking
+    steps that the model's wait gives on the logic's samples, one code each and never past either end.
+    """
+    due, _ = tracking_steps(rig)
+    gain_counted = False
     for index in range(max(start, 1), len(rig.trace)):
         state, _, controls, _ = rig.trace[index]
         step, trim_fast = rig.steps[index]
         before_state, _, before, _ = rig.trace[index - 1]
-        fast = state == SEARCH and step in (STEP_SETTLE, STEP_TRIM_SETTLE, STEP_TRIM_COUNT)
+        gain_counted = state == GAIN and (gain_counted or step == STEP_COUNT)
+        fast = (state == SEARCH and step in (STEP_SETTLE, STEP_TRIM_SETTLE, STEP_TRIM_COUNT)) \
+            or (state == GAIN and step == STEP_SETTLE and not gain_counted)
         where = f"cycle {index} in {STATE_NAMES[state]} step {step}"
         check(trim_fast == fast, f"trim_fast {int(trim_fast)} at {where}")
+        if state == LOCKED and rig.present[index]:
+            seen, driven = rig.window_seen[index], rig.window_driven[index - 1]
+            check(seen == driven, f"window sampled as {seen} at {where}, driven {driven}")
         if state == SEARCH and step < STEP_TRIM_SETTLE:
             check(controls.trim == model.TRIM_SEARCH_CODE, f"trim {controls.trim} in the band search at {where}")
         if state in (GAIN, ACQUIRE, LOCKED, STANDBY) and before_state != SEARCH:
-            check(controls.trim == before.trim, f"trim moved from {before.trim} to {controls.trim} at {where}")
+            expected = before.trim
+            if state == LOCKED and before_state == LOCKED and index in due:
+                expected = min(max(before.trim + due[index], 0), model.TRIM_TOP_CODE)
+            check(controls.trim == expected, f"trim moved from {before.trim} to {controls.trim} at {where}, "
+                  f"tracking gives {expected}")
         if state == LOCKED and before_state == LOCKED:
             check(controls.band == before.band, f"band moved in LOCKED at {where}")
 
@@ -635,11 +698,11 @@ async def band_edge_faster_too_far_keeps_slower(dut):
 
 # Fine search of the trim
 
-def edge_band_oscillator(ratio, own_offset, trim_step=0.003):
+def edge_band_oscillator(ratio, own_offset, trim_step=0.003, **options):
     """Band 6 at own_offset of N f_ref at vmid, its neighbours 20% away and outside the search's tolerance."""
     step = 1.2
     slowest = ratio * model.F_REF * own_offset / step ** 6
-    return model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8, trim_step=trim_step)
+    return model.banded_oscillator(slowest, slowest * step ** 15, 0.26, 1.8, trim_step=trim_step, **options)
 
 
 async def fine_landing_case(rig, ratio, offset_counts):
@@ -692,7 +755,13 @@ async def trim_limit_set_and_lock_kept(dut):
     waited = await rig.cold_start(8)
     check(waited is not None, f"no lock within {COLD_START_CYCLES} cycles, state {STATE_NAMES[rig.state()]}")
     replayed, fine = await check_fine_result(rig, 8)
-    check(fine.trim_limit and replayed.trim_limit and replayed.code == 0, f"model keeps code {replayed.code}")
+
+    # Every trial is too fast, so the search clears every bit. Codes 0 and 1 lie only 0.05 counts apart, so the
+    # handshake's count of each decides which of them the recount keeps.
+    trials = [count for _, count in replayed.visited[:model.TRIM_BITS]]
+    check(all(count > model.SEARCH_CYCLES for count in trials), f"trial counts {trials}")
+    check(fine.trim_limit and replayed.trim_limit and fine.code == 0 and replayed.code in (0, 1),
+          f"model keeps code {replayed.code} on the logic's counts and {fine.code} on the part")
     count = await rig.read_count(FINE_COUNT)
     check(count - model.SEARCH_CYCLES > 10, f"fine count {count}")
     check(await rig.read(ICP) >> 4 == PAIR_CODES[("bottom", "mid")], "GAIN tap pair not from the fine count")
@@ -706,6 +775,283 @@ async def trim_limit_set_and_lock_kept(dut):
     status = await rig.read(STATUS)
     check(status == LOCKED | LOCK_BIT, f"STATUS {status:#x} after the read")
     check(int(dut.lock.value) == 1 and int(dut.cal_fail.value) == 0, "lock low or cal_fail high")
+
+    # vctrl sits under the window, so the tracking takes the trim to code 0 and presses there
+    check(rig.window_seen[-1] == (0, 1), f"window {rig.window_seen[-1]} with the part fast at the bottom code")
+    await after_press(rig)
+    status = await rig.read(STATUS)
+    check(status == LOCKED | LOCK_BIT | TRACK_LIMIT and int(dut.trim.value) == 0,
+          f"STATUS {status:#x}, trim {int(dut.trim.value)} once the tracking presses at code 0")
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "track_limit not cleared by the read")
+    await after_press(rig)
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT | TRACK_LIMIT, "track_limit not set again while pressing")
+    check_trim_trace(rig)
+
+
+# Tracking in lock
+
+def trim_changes(rig, start=0):
+    """(trace index, step) of each change of the trim from `start`."""
+    changes = []
+    for index in range(max(start, 1), len(rig.trace)):
+        step = rig.trace[index][2].trim - rig.trace[index - 1][2].trim
+        if step:
+            changes.append((index, step))
+    return changes
+
+
+def tracked_code(oscillator, band, ratio, vdd, celsius, falling):
+    """Code at which the tracking stops at a temperature, the first code from the top whose lock point is not under
+    the window when the code falls, or the first from the bottom whose lock point is not over it when it rises."""
+    low, high = (fraction * vdd for fraction in model.WINDOW_FRACTIONS)
+    codes = range(model.TRIM_TOP_CODE, -1, -1) if falling else range(model.TRIM_TOP_CODE + 1)
+    for code in codes:
+        try:
+            vctrl = oscillator.lock_vctrl(band, ratio * model.F_REF, code, celsius)
+        except ValueError:
+            continue
+        if (vctrl >= low) if falling else (vctrl <= high):
+            return code
+    return None
+
+
+def check_locked_through(rig, start, what):
+    """LOCKED with lock high, no slip, no hold and the phase error in the lock window over the trace from `start`."""
+    for index in range(start, len(rig.trace)):
+        state, lock, _, result = rig.trace[index]
+        where = f"cycle {index} {what}"
+        check(state == LOCKED and lock, f"{STATE_NAMES[state]}, lock {lock} at {where}")
+        check(not result.slip and not result.hold, f"slip or hold at {where}")
+        check(result.phase_error is not None and abs(result.phase_error) < model.LOCK_WINDOW,
+              f"phase error {result.phase_error} at {where}")
+
+
+def window_pattern(*runs):
+    """Window flags a cycle for the harness to force, from (above, below, cycles) runs, then inside."""
+    levels = iter([(above, below) for above, below, cycles in runs for _ in range(cycles)])
+    return lambda rig: next(levels, (False, False))
+
+
+@cocotb.test()
+async def temperature_ramp_tracked_in_lock(dut):
+    # The tt band table with the ss corner's drift, 21.8% from -40 to 125 C, searched at -40 C, then ramped to
+    # 125 C and back in lock. The ramps, the tracking wait and the rail reference's low-pass all run 100 times
+    # faster than the product's, and the unscaled case below checks the product's own constants.
+    wait = built_wait(dut)
+    check(wait * TRACK_SCALE == product_wait(), f"this build waits {wait} cycles, not 1/{TRACK_SCALE} of the logic's")
+    oscillator = corner_oscillator("tt", drift_per_c=model.DRIFT_PER_C["ss"], table_celsius=-40.0)
+    rig = await make_rig(dut, "tt", oscillator)
+    reference = rig.loop.params.reference_time_constant
+    check(abs(reference * TRACK_SCALE / model.REFERENCE_TIME_CONSTANT - 1) < 1e-9,
+          f"model reference time constant {reference * 1e6:.3f} us")
+    check(await rig.cold_start(8) is not None, f"no lock at -40 C, state {STATE_NAMES[rig.state()]}")
+    await rig.cycles(2 * wait)
+    band, first = int(dut.band.value), int(dut.trim.value)
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "STATUS before the ramp")
+
+    # Up to 125 C and back to -40 C, 1 ms each way, then two waits at -40 C
+    ramp_cycles = round(RAMP_SECONDS * model.F_REF)
+    start = len(rig.trace)
+    rig.loop.ramp_temperature(125.0, RAMP_SECONDS)
+    await rig.cycles(ramp_cycles)
+    check(rig.loop.celsius == 125.0, f"die at {rig.loop.celsius} C after the ramp up")
+    rig.loop.ramp_temperature(-40.0, RAMP_SECONDS)
+    await rig.cycles(ramp_cycles + 2 * wait)
+    check(rig.loop.celsius == -40.0, f"die at {rig.loop.celsius} C after the ramp down")
+    check_locked_through(rig, start, "of the ramp")
+
+    # The trim falls while the die heats and rises while it cools, to the codes where the window stops it
+    changes = trim_changes(rig, start)
+    steps = [step for _, step in changes]
+    turned = steps.index(1) if 1 in steps else len(steps)
+    check(steps and set(steps[:turned]) == {-1} and set(steps[turned:]) <= {1},
+          f"trim steps {steps} are not one code down at a time, then one code up")
+    codes = [controls.trim for _, _, controls, _ in rig.trace[start:]]
+    lowest, last = min(codes), codes[-1]
+    hot = tracked_code(oscillator, band, 8, rig.vdd, 125.0, falling=True)
+    cold = tracked_code(oscillator, band, 8, rig.vdd, -40.0, falling=False)
+    offsets = [settled - vmid(rig.vdd) for settled in rig.settled[start:]]
+    dut._log.info("band %d: trim %d at -40 C, %d at 125 C (model %d), %d back at -40 C (model %d), %d codes down "
+                  "and %d up, vctrl %+.1f to %+.1f mV from vmid", band, first, lowest, hot, last, cold, first - lowest,
+                  last - lowest, min(offsets) * 1e3, max(offsets) * 1e3)
+    check(abs(lowest - hot) <= 1 and abs(last - cold) <= 1,
+          f"trim {lowest} at 125 C and {last} back at -40 C, model {hot} and {cold}")
+    check(first - lowest >= 50 and last - lowest >= 50, "the drift moved the trim by fewer than 50 codes")
+    check(max(abs(offset) for offset in offsets) < 0.065, "vctrl left the window by more than a step and a half")
+    check(int(dut.band.value) == band, "band changed")
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "STATUS after the ramp")
+    check_trim_trace(rig)
+
+
+@cocotb.test()
+async def unscaled_tracking_wait(dut):
+    # The product's wait against three of the model's rail reference time constants, and a build with the logic's
+    # own default stepping on exactly that many samples outside the window, forced by the harness
+    wait = product_wait()
+    reference = model.LoopParams().reference_time_constant
+    dut._log.info("TRACK_WAIT_CYCLES %d, three reference time constants of %.1f us: %.0f cycles", wait,
+                  reference * 1e6, 3 * reference * model.F_REF)
+    check(reference == model.REFERENCE_TIME_CONSTANT == 120e-6, f"model reference time constant {reference}")
+    check(wait == model.TRACK_WAIT_CYCLES and wait >= round(3 * reference * model.F_REF),
+          f"TRACK_WAIT_CYCLES {wait}, model {model.TRACK_WAIT_CYCLES}, three time constants "
+          f"{3 * reference * model.F_REF:.0f} cycles")
+    check(built_wait(dut) == wait, f"this build waits {built_wait(dut)} cycles, not the logic's default {wait}")
+
+    rig = await make_rig(dut, "tt")
+    check(rig.loop.params.reference_time_constant == reference, "model not at its own reference time constant")
+    check(await rig.cold_start(8) is not None, "no lock")
+    await rig.cycles(20)
+    code = int(dut.trim.value)
+    start = len(rig.trace)
+    rig.window_force = window_pattern((True, False, wait + 20))
+    await rig.cycles(wait + 40)
+    rig.window_force = None
+
+    # The first sample above is taken at index `seen`, and the wait-th a wait later
+    seen = next(index for index in range(start, len(rig.trace)) if rig.window_seen[index] == (1, 0))
+    check(all(rig.window_seen[index] == (1, 0) for index in range(seen, seen + wait)), "samples above broken")
+    codes = [rig.trace[index][2].trim for index in (seen + wait, seen + wait + 1)]
+    changes = trim_changes(rig, start)
+    dut._log.info("first sample above at cycle %d, trim %d and %d after %d and %d cycles, changes %s", seen - start,
+                  codes[0], codes[1], wait, wait + 1, [(index - seen, step) for index, step in changes])
+    check(codes == [code, code + 1], f"trim {codes} one and two cycles after the {wait}th sample, from {code}")
+    check(changes == [(seen + wait + 1, 1)], f"trim changes {changes}")
+    check_locked_through(rig, start, "with the window forced")
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "STATUS after one step inside the range")
+    check_trim_trace(rig)
+
+
+@cocotb.test()
+async def tracking_wait_starts_again(dut):
+    # A sample inside the window, on the other side, or with both flags starts the wait again, and so does each step
+    rig = await make_rig(dut, "tt")
+    wait = rig.wait
+    check(await rig.cold_start(8) is not None, "no lock")
+    await rig.cycles(20)
+    code = int(dut.trim.value)
+    above, below, inside, both = (True, False), (False, True), (False, False), (True, True)
+    runs = [(above, wait - 1), (inside, 1), (above, wait - 1), (below, 1), (below, wait - 2), (both, 1),
+            (below, wait - 1), (above, 1), (above, wait - 1), (inside, 5), (above, 2 * wait), (below, wait)]
+    pattern = [levels for levels, cycles in runs for _ in range(cycles)]
+    model_wait = model.TrackingWait(wait)
+    expected = [(index + 2, side) for index, levels in enumerate(pattern) if (side := model_wait.sample(True, *levels))]
+    check([side for _, side in expected] == [1, 1, 1, -1], f"the model steps {expected} on the pattern")
+
+    start = len(rig.trace)
+    forced = iter(pattern)
+    rig.window_force = lambda rig: next(forced, inside)
+    await rig.cycles(len(pattern) + 20)
+    rig.window_force = None
+    seen = next(index for index in range(start, len(rig.trace)) if rig.window_seen[index] != (0, 0))
+    found = [(index - seen, step) for index, step in trim_changes(rig, start)]
+    dut._log.info("trim changes %s cycles after the first forced sample, model %s", found, expected)
+    check(found == expected, f"trim changes {found}, model {expected}")
+    check(int(dut.trim.value) == code + 2, f"trim {int(dut.trim.value)} from {code}")
+    check_locked_through(rig, start, "with the window forced")
+    check_trim_trace(rig)
+
+
+async def wait_code(rig, code, limit):
+    for _ in range(limit):
+        if int(rig.dut.trim.value) == code:
+            return True
+        await RisingEdge(rig.dut.ref_clk)
+    return False
+
+
+async def after_press(rig):
+    """Wait until a few cycles after the tracking's next step or press, so that no other comes for a wait."""
+    _, wait = tracking_steps(rig)
+    check(wait.count > 0, "the window is not outside, so no step or press is coming")
+    await rig.cycles(rig.wait - wait.count + 6)
+
+
+async def trim_end_case(rig, cooler):
+    """A part whose fine search keeps a code near one end, then a drift that the tracking takes to that end."""
+    dut = rig.dut
+    wait = rig.wait
+    end = model.TRIM_TOP_CODE if cooler else 0
+    check(await rig.cold_start(8) is not None, f"no lock, state {STATE_NAMES[rig.state()]}")
+    await rig.cycles(2 * wait)
+    band, first = int(dut.band.value), int(dut.trim.value)
+    check(0 < abs(first - end) <= 20, f"fine search kept code {first}, not near {end}")
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "STATUS before the drift")
+
+    # Drift 40 C in 0.1 ms, to where the window needs codes past the end
+    start = len(rig.trace)
+    table = rig.oscillator.table_celsius
+    rig.loop.ramp_temperature(table + (-40.0 if cooler else 40.0), 1e-4)
+    check(await wait_code(rig, end, 40 * wait), f"trim {int(dut.trim.value)} never reached {end}")
+    reached = len(rig.trace) - start
+    await rig.cycles(round(1e-4 * model.F_REF) + 2 * wait)
+    settled = rig.settled[-1]
+    await after_press(rig)
+    status = await rig.read(STATUS)
+    dut._log.info("band %d, code %d to %d in %d cycles, STATUS %#x, vctrl %.3f V with the die at %.0f C", band, first,
+                  end, reached, status, settled, rig.loop.celsius)
+    check(status == LOCKED | LOCK_BIT | TRACK_LIMIT, f"STATUS {status:#x} at code {end}")
+    past = settled > vmid(rig.vdd) + 0.05 if cooler else settled < vmid(rig.vdd) - 0.05
+    check(past and 0.50 < settled < 1.20, f"vctrl {settled:.3f} V not past the window or not inside its range")
+    check(rig.window_seen[-1] == ((1, 0) if cooler else (0, 1)), f"window {rig.window_seen[-1]} at the end")
+
+    # Cleared by the read and set again while the tracking presses on, then clear once the window is met
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "track_limit not cleared by the read")
+    await after_press(rig)
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT | TRACK_LIMIT, "track_limit not set again while pressing")
+    rig.loop.ramp_temperature(table, 1e-4)
+    await rig.cycles(round(1e-4 * model.F_REF) + 2 * wait)
+    await rig.read(STATUS)
+    await rig.cycles(2 * wait)
+    check(await rig.read(STATUS) == LOCKED | LOCK_BIT, "track_limit set again inside the window")
+    check(int(dut.band.value) == band and int(dut.trim.value) == end, "band or trim moved inside the window")
+    check_locked_through(rig, start, "at the end of the trim")
+    check_trim_trace(rig)
+
+
+@cocotb.test()
+async def trim_reaches_either_end_in_lock(dut):
+    # Band 6 counts 20 under or over the target at the search code, and the trim moves 0.07 or 0.06% a code, so that
+    # the fine search keeps a code near the top or the bottom. A 40 C drift of the ss corner then asks for codes
+    # past the end, and vctrl takes the rest inside its range.
+    rig = None
+    for own_offset, trim_step, cooler in ((236.5 / 256, 0.0007, True), (275.5 / 256, 0.0006, False)):
+        oscillator = edge_band_oscillator(8, own_offset, trim_step, drift_per_c=model.DRIFT_PER_C["ss"])
+        if rig is None:
+            rig = await make_rig(dut, "tt", oscillator)
+        else:
+            await use_oscillator(rig, oscillator)
+        await trim_end_case(rig, cooler)
+
+
+@cocotb.test()
+async def tracked_code_kept_through_standby(dut):
+    # Two steps up, then a wait cut short by standby, with the window forced above throughout. Standby and its
+    # exit keep the code, and the wait starts again in LOCKED.
+    rig = await make_rig(dut, "tt")
+    wait = rig.wait
+    check(await rig.cold_start(8) is not None, "no lock")
+    await rig.cycles(20)
+    code = int(dut.trim.value)
+    start = len(rig.trace)
+    rig.window_force = lambda rig: (True, False)
+    await rig.cycles(3 * wait - 10)
+    check(int(dut.trim.value) == code + 2, f"trim {int(dut.trim.value)} after two waits from {code}")
+    await rig.write(CONTROL, ENABLE | RATIO_EIGHT | STANDBY_BIT)
+    check(await rig.wait_state(STANDBY, 4) is not None, "no STANDBY")
+    entered = len(rig.trace)
+    await rig.cycles(2 * wait)
+    check(int(dut.trim.value) == code + 2, "trim moved in STANDBY")
+    await rig.write(CONTROL, ENABLE | RATIO_EIGHT)
+    check(await rig.wait_state(LOCKED, RELOCK_CYCLES) is not None, "no relock after standby")
+    relocked = next(index for index in range(entered, len(rig.trace)) if rig.trace[index][0] == LOCKED)
+    check(int(dut.trim.value) == code + 2, "trim moved across the standby exit")
+    await rig.cycles(wait + 10)
+    rig.window_force = None
+    changes = trim_changes(rig, start)
+    found = [(index - relocked, step) for index, step in changes if index >= relocked]
+    dut._log.info("trim %d, %d and %d, steps after the relock %s", code, code + 2, int(dut.trim.value), found)
+    check(found == [(wait + 1, 1)], f"trim steps {found} after the relock, expected one at {wait + 1}")
+    check(not any(fast for _, fast in rig.steps[start:]), "trim_fast rose")
     check_trim_trace(rig)
 
 

@@ -28,15 +28,19 @@ module ctrl_harness (
     output logic       trim_fast
 );
 
-  // One cycle's events from Python in one word: a toggle, the hold level and its delay, the slip level and its
-  // delay, and up to three feedback edges, each in ps after the word is written (all ones for none)
+  // One cycle's events from Python in one word: the window's two flags, a toggle, the hold level and its delay, the
+  // slip level and its delay, and up to three feedback edges, each in ps after the word is written (all ones for
+  // none). The window's flags change just after the falling edge, as the comparator's latch moves them.
   localparam int FB_PULSE = 1000;
+  localparam int WINDOW_DELAY = 5200;
   localparam logic [15:0] NONE = 16'hFFFF;
 
-  logic [78:0] cycle_events = {2'b00, 14'd0, 1'b0, 14'd0, NONE, NONE, NONE};
+  logic [80:0] cycle_events = {4'b0000, 14'd0, 1'b0, 14'd0, NONE, NONE, NONE};
   logic        fb = 1'b0;
   logic        slip = 1'b0;
   logic        hold_set = 1'b0;
+  logic        above = 1'b0;
+  logic        below = 1'b0;
 
   // Gate the reference while ref_clk is low, so that Python can stop and restart it without a short pulse
   logic ref_present = 1'b1;
@@ -54,12 +58,17 @@ module ctrl_harness (
 
   always @(posedge ref_clk) sample <= #1 !sample;
 
+  // The logic with a scaled tracking wait, or with its own default
+`ifdef TRACK_WAIT_CYCLES
+  holdpll_ctrl #(.TRACK_WAIT_CYCLES(`TRACK_WAIT_CYCLES)) ctrl (.ref_clk(ref_gated), .*);
+`else
   holdpll_ctrl ctrl (.ref_clk(ref_gated), .*);
+`endif
 
   // Everything the model reads, in one word for one read a cycle
-  logic [47:0] observed;
-  assign observed = {ctrl.count_done, ctrl.count_value, ctrl.step, trim_fast, trim, ref_present, ctrl.state, lock, ratio, pfd_rst, div_rst, cp_en, vco_en, pre_sel,
-                     pre, icp, band};
+  logic [49:0] observed;
+  assign observed = {ctrl.below_seen, ctrl.above_seen, ctrl.count_done, ctrl.count_value, ctrl.step, trim_fast, trim,
+                     ref_present, ctrl.state, lock, ratio, pfd_rst, div_rst, cp_en, vco_en, pre_sel, pre, icp, band};
 
   // Play one cycle's events without waking Python for each edge
   task automatic pulse(input logic [15:0] at);
@@ -77,6 +86,12 @@ module ctrl_harness (
     #(delay) hold_set = level;
   endtask
 
+  task automatic settle_window(input logic above_level, input logic below_level);
+    #(WINDOW_DELAY);
+    above = above_level;
+    below = below_level;
+  endtask
+
   // Words are at least a reference cycle apart, so each fork reads settled values
   always @(cycle_events) begin
     fork
@@ -85,6 +100,7 @@ module ctrl_harness (
       pulse(cycle_events[15:0]);
       settle_slip(cycle_events[61:48], cycle_events[62]);
       settle_hold(cycle_events[76:63], cycle_events[77]);
+      settle_window(cycle_events[79], cycle_events[80]);
     join_none
   end
 

@@ -11,6 +11,8 @@ module reset_tb;
   logic       fb = 1'b0;
   logic       slip = 1'b0;
   logic       hold = 1'bx;
+  logic       above = 1'bx;
+  logic       below = 1'bx;
   logic       psel = 1'b0;
   logic       penable = 1'b0;
   logic       pwrite = 1'b0;
@@ -112,6 +114,8 @@ module reset_tb;
     check_reads("power-up reset");
 
     hold = 1'b0;
+    above = 1'b0;
+    below = 1'b0;
     rst_n = 1'b1;
     repeat (8) @(posedge ref_clk);
     #1;
@@ -186,6 +190,43 @@ module reset_tb;
     #1;
     check("after third release");
     check_reads("after third release");
+
+    // Track one code down in lock, then reset while vctrl is above the window
+    $display("# reset test: reset while tracking");
+    write_register(4'h0, 8'h05);
+    wait_lock("lock before tracking");
+    begin
+      logic [7:0] locked_trim;
+      int waited;
+      locked_trim = trim;
+      @(negedge ref_clk);
+      below = 1'b1;
+      waited = 0;
+      while (trim === locked_trim && waited < 36100) begin
+        @(posedge ref_clk);
+        waited++;
+      end
+      #1;
+      check("trim step in lock");
+      if (trim !== locked_trim - 8'd1) $fatal(1, "tracking did not step the trim from %0d", locked_trim);
+    end
+    @(negedge ref_clk);
+    below = 1'b0;
+    above = 1'b1;
+    repeat (100) @(posedge ref_clk);
+    #2.1;
+    rst_n = 1'b0;
+    #0.5;
+    check("reset asserted while tracking");
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check_reads("reset while tracking");
+    if (trim !== 8'd128) $fatal(1, "trim not at the search code in reset");
+    above = 1'b0;
+    rst_n = 1'b1;
+    repeat (8) @(posedge ref_clk);
+    #1;
+    check("after fourth release");
 
     $display("# reset test: %0d checks", checks);
     $display("reset_unknowns = %0d", unknowns);

@@ -1,5 +1,7 @@
 """Tests of the logic bench's result reading"""
 
+import re
+
 import pytest
 
 from benches import logic
@@ -114,3 +116,46 @@ def test_clean_run_prints_both_figures(monkeypatch, tmp_path, capsys):
     assert run_main(monkeypatch, tmp_path, lambda work, case: [], lambda work: 3) == 0
     out = capsys.readouterr().out
     assert "failures = 0" in out and "reset_unknowns = 3" in out
+
+
+# Two builds of the logic
+
+def test_scaled_wait_known_answer():
+    assert logic.scaled_wait("  parameter int TRACK_WAIT_CYCLES = 36000\n") == 360
+    assert logic.scaled_wait(logic.RTL.read_text()) * logic.TRACK_SCALE == 36000
+
+
+@pytest.mark.parametrize("text", ["", "parameter int TRACK_WAIT_CYCLES = 36050\n",
+                                  "parameter int TRACK_WAIT_CYCLES = 100\n",
+                                  "parameter int TRACK_WAIT_CYCLES = 36000\nparameter int TRACK_WAIT_CYCLES = 36000\n"])
+def test_scaled_wait_garbled_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.scaled_wait(text)
+
+
+def test_cases_split_between_the_builds():
+    names = ["cold_start", "unscaled_tracking_wait", "ramp", "unscaled_other"]
+    builds = logic.case_builds(names, 360)
+    assert builds == [("scaled", {"TRACK_WAIT_CYCLES": 360}, ["cold_start", "ramp"]),
+                      ("unscaled", {}, ["unscaled_tracking_wait", "unscaled_other"])]
+    assert logic.case_builds(["ramp"], 360, whole=False) == [("scaled", {"TRACK_WAIT_CYCLES": 360}, ["ramp"])]
+
+
+def test_a_build_without_cases_fails():
+    with pytest.raises(logic.BenchError, match="unscaled"):
+        logic.case_builds(["cold_start", "ramp"], 360)
+    with pytest.raises(logic.BenchError, match="scaled"):
+        logic.case_builds(["unscaled_tracking_wait"], 360)
+
+
+def test_case_filter_matches_exact_names():
+    pattern = re.compile(logic.case_filter(["ramp", "unscaled_tracking_wait"]))
+    assert pattern.search("ctrl_cases.ramp") and pattern.search("ctrl_cases.unscaled_tracking_wait")
+    assert not pattern.search("ctrl_cases.ramp_two") and not pattern.search("ctrl_cases.temperature_ramp")
+    assert not pattern.search("ctrl_cases.cold_start")
+
+
+def test_bench_declares_both_builds():
+    names = logic.expected_cases(logic.TESTS / f"{logic.CASES_MODULE}.py")
+    builds = logic.case_builds(names, logic.scaled_wait(logic.RTL.read_text()))
+    assert [build for build, _, _ in builds] == ["scaled", "unscaled"]

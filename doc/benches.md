@@ -12,7 +12,7 @@ prints the figures that the rows judge. You can run one bench at one corner with
 | duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid, each run started from the enable: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz`, and over both runs the worst `first_edge_ps` (en to outp's first rise, the run farthest from 150 ps) and `start_skew_ps` (outp's first rise less outn's first fall, the run of largest magnitude) |
 | model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg`, each the worst over both ratios, both ends of the count error, and the kept band and bands at the slow and fast edges of what the search can keep (see [Loop model](model.md#gain-at-the-lock-point)), `jitter_ps`, `relock_us` and the unbound figures, among them the ring's gain from its rail `kring_ghz_per_v` and the regulator's share of the jitter `jitter_vreg_ps` |
 | loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop with `holdpll_ctrl` in d_cosim from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges`, `logic_lock`, `logic_lock_cycles`, `logic_release_order`, `bridge_error_ps`, `logic_reversals` |
-| logic | `benches/logic.py` | The cocotb cases around the model on Icarus and the Icarus reset test: `failures`, `reset_unknowns` |
+| logic | `benches/logic.py` | The cocotb cases around the model on Icarus, on a build with the tracking wait at 1/100 of the logic's default and, for the cases named `unscaled_`, on one with the default, and the Icarus reset test: `failures`, `reset_unknowns` |
 | flow | `benches/flow.py` | The logic through the OpenROAD flow (see [Control logic](logic.md#logic-flow)) |
 | fastpath | `benches/fastpath.py` | PFD, pump and filter with the lock flag from a source: `false_trips` with the feedback 1 ns late and 1 ns early in lock, then with the reference stopped in lock `trip_ns`, `move_mv`, `held_pulses` and `stuck_holds` |
 | standby | `benches/standby.py` | The transistor loop with `holdpll_ctrl` in d_cosim, started in lock: a 10 mV step of the IP supply in lock, then standby for at least 20 cycles with the droop of 100 µs at 125 °C and a 10 mV supply change, the exit and relock, then the reference stops. `supply_step_ps`, `relock_us`, `cycles_beyond_floor`, `first_error_ps`, `largest_error_ps`, `holdover_mv`, `lock_fall_cycles`, `tristate_ns` |

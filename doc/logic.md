@@ -1,8 +1,9 @@
 # Control logic
 
 `holdpll_ctrl` (`rtl/holdpll_ctrl.sv`) starts the bias, searches the band at the vmid tap, trims the ring's rail
-in a fine search, measures the gain, acquires and then holds lock. It is clocked by the reference, except for the feedback counter and the
-reference-loss watchdog, which run on the feedback clock. You control it through an APB port on ref_clk.
+in a fine search, measures the gain, acquires and then holds lock, and in lock it tracks the drift with the trim.
+It is clocked by the reference, except for the feedback counter and the reference-loss watchdog, which run on the
+feedback clock. You control it through an APB port on ref_clk.
 
 ## Ports
 
@@ -13,6 +14,7 @@ reference-loss watchdog, which run on the feedback clock. You control it through
 | `fb` | input | 1 | Feedback from div34, which clocks the counter and the watchdog |
 | `slip` | input | 1 | Slip flag from the PFD, sampled on the falling reference edge |
 | `hold` | input | 1 | The PFD's fast-path flag, synchronised to the reference |
+| `above`, `below` | input | 1 each | The window comparator's flags, vctrl over 18/36 or under 16/36 of vdd, latched on the falling reference edge and sampled on the next rising edge |
 | `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]` | input | | APB request |
 | `prdata[7:0]`, `pready` | output | | APB response. pready is always high, and prdata reads 0 while psel is low |
 | `bias_en`, `vco_en`, `cp_en`, `pfd_rst`, `div_rst`, `pre` | output | 1 each | Block controls of the analog top level |
@@ -21,7 +23,10 @@ reference-loss watchdog, which run on the feedback clock. You control it through
 | `lock` | output | 1 | Loop locked. It also arms the PFD's fast path |
 | `cal_fail` | output | 1 | Band search failed, kept until enable is cleared |
 | `trim[7:0]` | output | 8 | Trim code of the ring rail's reference, a higher code a higher rail and a faster ring. 128 through the band search |
-| `trim_fast` | output | 1 | Bypasses the low-pass of the rail's reference, high through the band search's settle and the fine search |
+| `trim_fast` | output | 1 | Bypasses the low-pass of the rail's reference, high through the band search's settle, the fine search and GAIN's first settle |
+
+The parameter `TRACK_WAIT_CYCLES` (default 36,000) sets the tracking's wait. Benches may scale it, and the product
+uses the default.
 
 ## Start-up and lock
 
@@ -39,7 +44,7 @@ lock (see GAIN tap pair below).
 
 The feedback-domain counter is started and stopped by a two-flop handshake, and every count has a timeout that
 returns zero. slip is sampled on the falling reference edge. Verilator lint with `-Wall` is clean, and Yosys maps
-the logic to 1,969 generic cells, 262 of them flip-flops, with no latch.
+the logic to 2,149 generic cells, 284 of them flip-flops, with no latch.
 
 | Code | State | Outputs | Leaves when |
 |---|---|---|---|
@@ -48,7 +53,7 @@ the logic to 1,969 generic cells, 262 of them flip-flops, with no latch.
 | 2 | SEARCH | oscillator and divider running, pre high at vmid, pump off, PFD in reset; trim at 128 and trim_fast high in the settle, trim_fast low in the band search, high in the fine search | after a 300-cycle settle, four binary steps and the neighbour compare, then the fine search of the trim (below); FAULT with cal_fail if the kept band's count is 0 or more than 20 from 256, before the fine search. Reference lost and back: SEARCH again |
 | 3 | GAIN | as SEARCH, at the lower tap of the pair, then the upper tap, then vmid | after a 300-cycle wait before each 1024-cycle count and before leaving. Reference lost and back: SEARCH |
 | 4 | ACQUIRE | pre low, one cycle of divider reset (not after STANDBY), then PFD released and pump on | 16 cycles without slip: LOCKED. 512 cycles: SEARCH once, then FAULT. Reference lost and back: STANDBY exit |
-| 5 | LOCKED | lock high | hold from the PFD: ACQUIRE. 4 slip cycles in a row: ACQUIRE (SEARCH with auto_search). Standby request: STANDBY. Reference lost and back: STANDBY exit |
+| 5 | LOCKED | lock high, the trim tracks the window (below) | hold from the PFD: ACQUIRE. 4 slip cycles in a row: ACQUIRE (SEARCH with auto_search). Standby request: STANDBY. Reference lost and back: STANDBY exit |
 | 6 | STANDBY | oscillator and pump off, div_rst and pfd_rst high, band, pump code and trim held | standby cleared: div_rst falls on the falling edge, then ACQUIRE with vco_en, cp_en and the PFD release on the next rising edge |
 | 7 | FAULT | bias on, oscillator and pump off, cal_fail kept | enable cleared; the next enable starts again from BIAS |
 
@@ -67,8 +72,9 @@ With `trim_fast` high, it sets the trim bits MSB first from code 0. Each trial w
 and keeps its bit when the count is at most 256. The kept code and the code above it are then counted again, and
 the nearer to 256 is kept, the lower on a tie. At code 255 only the kept code is counted again. A kept count more
 than 2 from 256 (`FINE_TOLERANCE_COUNTS`) sets the sticky STATUS bit `trim_limit`, and the logic goes on to GAIN
-anyway, because vctrl can still take the residual. trim_fast falls as GAIN starts, and GAIN's 300-cycle wait
-before its first count covers the reference's hand-over to its low-pass.
+anyway, because vctrl can still take the residual. trim_fast stays high through GAIN's 300-cycle wait before
+its first count, so the last step back to the kept code settles through the bypass and not through the 120 µs
+low-pass, and falls when that count starts.
 
 The band search counts its kept band again too. Here the recount also gives code 0 a count of its own, which it
 would otherwise lack when every trial is too fast.
@@ -82,12 +88,53 @@ would otherwise lack when every trial is too fast.
 
 The cycle counts are from the logic bench's cold start and GAIN tap pair cases (development run).
 
-The trim register holds its code through GAIN, ACQUIRE, LOCKED and STANDBY, so a standby exit or a return of the
-reference never searches again. It returns to 128 (`TRIM_SEARCH_CODE`) when the logic is off and whenever a band
-search starts: on enable, on a ratio change or a BAND write, after ACQUIRE fails, with auto_search after a loss of
-lock, and when the reference returns to a search. trim_fast is also high through the band search's 300-cycle
-settle, so that a search that follows a fine search starts from a rail back at code 128 and not from its
-low-pass. The band never changes in LOCKED.
+The trim register holds its code through GAIN, ACQUIRE and STANDBY, and in LOCKED only the tracking moves it, so a
+standby exit or a return of the reference never searches again. It returns to 128 (`TRIM_SEARCH_CODE`) when the
+logic is off and whenever a band search starts: on enable, on a ratio change or a BAND write, after ACQUIRE fails,
+with auto_search after a loss of lock, and when the reference returns to a search. trim_fast is also high through
+the band search's 300-cycle settle, so that a search that follows a fine search starts from a rail back at code 128
+and not from its low-pass. The band never changes in LOCKED.
+
+## Tracking
+
+In LOCKED the trim keeps vctrl near vmid while the die's temperature drifts. The window comparator `vwin` compares
+vctrl with the pump ladder's 16/36 and 18/36 taps, 50 mV either side of vmid at 1.8 V, on each falling reference
+edge, and the logic samples `above` and `below` into flip-flops on the next rising edge. When the samples fall on
+the same side of the window for `TRACK_WAIT_CYCLES` cycles in a row, the trim steps one code, up when vctrl lies
+above the window (the ring is slow) and down when it lies below, and the wait starts again. A sample inside the
+window or with both flags, a sample on the other side, and any state but LOCKED start the wait again. The trim
+steps on the second rising edge after the one that takes the last sample. The band never changes in LOCKED.
+
+The default wait is three time constants of the reference's 120 µs low-pass, so each code has settled on the rail
+before the next decision, and the tracking cannot hunt.
+
+| Figure | Value |
+|---|---|
+| Wait, `TRACK_WAIT_CYCLES` | 36,000 cycles, 360 µs |
+| Step | one code, about 0.3% of frequency |
+| Fastest drift it follows | 0.83% a millisecond |
+| Drift of the ss corner over the whole range in 100 ms | 0.22% a millisecond |
+
+A step that reaches code 0 or 255, or a wait that ends while the code is already there, sets the sticky STATUS bit
+7, `track_limit`, and a read of STATUS clears it. While the tracking still presses against the end, each wait sets
+it again. vctrl then takes the rest of the drift, and the loop holds lock as far as its window reaches. STANDBY and
+its exit, and a return of the reference, keep the code, and the wait starts again in LOCKED.
+
+### Tracking in the logic bench
+
+A ramp across the temperature range in 100 ms would take about an hour in the logic bench, so its main build sets
+`TRACK_WAIT_CYCLES` to 360 and the model's reference time constant to 1.2 µs, both 1/100 of their defaults, and
+ramps the model's die 100 times faster too. The ramp case searches at −40 °C and ramps to 125 °C and back, 1 ms
+each way, with the ss corner's drift of 21.8%. A second build keeps the default and runs `unscaled_tracking_wait`,
+which checks the default against three of the model's default 120 µs time constants at 100 MHz, and that the trim
+steps on exactly the 36,000th sample outside the window and not one before.
+
+| Case | Result (logic bench, development run) |
+|---|---|
+| Ramp −40 to 125 °C and back, tt band table with the ss drift, band 11 at N = 8 | LOCKED and lock high throughout, no slip. Trim 134 to 77 and back to 129 (model 76 and 129), 57 codes down and 52 up, vctrl within 52.5 mV of vmid |
+| Default build, window forced above | trim unchanged 36,000 cycles after the first sample above, one code up a cycle later |
+| Trim at either end, 40 °C of ss drift on a part kept near code 255 or 0 | `track_limit` set, set again while pressing, band kept, lock kept with vctrl at 1.041 and 0.681 V |
+| Standby with the window forced above | code kept through STANDBY and its exit, the next step a full wait after the relock |
 
 ## GAIN tap pair
 
@@ -159,7 +206,8 @@ which realigns the divider and clears hold by lowering lock. ref_lost stays clea
 
 STATUS bit 5, `ref_lost`, records each loss once the reference has returned. It is sticky, and a read of STATUS
 clears it (the read that clears it returns it set). STATUS bit 6, `trim_limit`, works the same way for a fine
-search that ended more than 2 counts off. ICP bits 5:4 read the tap pair that GAIN used.
+search that ended more than 2 counts off, and bit 7, `track_limit`, for the tracking at either end of the trim.
+ICP bits 5:4 read the tap pair that GAIN used.
 
 ## Registers
 
@@ -169,7 +217,7 @@ ignored.
 | Address | Register | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0x0 | CONTROL | read/write | 0 enable, 1 standby, 2 ratio (1: divide by 8), 3 auto_search, 4 manual band | 0x04 |
-| 0x1 | STATUS | read | 2:0 state, 3 lock (the registered flag), 4 cal_fail, 5 ref_lost, 6 trim_limit (both sticky, cleared by the read) | 0x00 |
+| 0x1 | STATUS | read | 2:0 state, 3 lock (the registered flag), 4 cal_fail, 5 ref_lost, 6 trim_limit, 7 track_limit (5 to 7 sticky, cleared by the read) | 0x00 |
 | 0x2 | BAND | read/write | write 3:0: manual band, and search again. Read 3:0: band in use, 7:4: manual band | 0x00 |
 | 0x3 | ICP | read | 3:0 pump code from GAIN. 5:4 GAIN tap pair: 0 low and high, 1 bottom and mid, 2 mid and top | 0x00 |
 | 0x4, 0x5 | SEARCH_COUNT | read | kept band's own 256-cycle count, bits 7:0 and 11:8 | 0 |
@@ -197,21 +245,23 @@ on one core, so that it does not crowd the transistor loops that run beside it i
 | fb | 3.2 ns, asynchronous to ref_clk | Band 15 at the top of the window at ff_cold, 1.692 GHz (extracted, CI run of 1c5a632), divided by 6, with 10% margin |
 | fb domain (counter and watchdog) | 3.2 ns | The watchdog's reset release is timed in fb from its synchroniser's second flop |
 | slip, rst_n, hold | Not timed | slip is sampled on the falling reference edge, rst_n is released through the reset synchroniser, and hold passes two reference flip-flops |
+| above, below | 5 to 7 ns after the tree's mean arrival | The window comparator's latch moves them within 2 ns of the falling edge and holds them through the rising edge |
 | lock, cp_en, pfd_rst from the watchdog's trip | within 2 ns of the mean fb arrival, in the fb clock | The trip flag gates these outputs after their reference registers, asynchronously to ref_clk |
 | pfd_rst, vco_en, cp_en, div_rst | 0.3 to 3 ns after the ref_clk pin's edge, div_rst from its own register's edge | After the reference reaches the PFD through its clkbuf_4, and at least 5 ns before the first feedback edge |
 | APB inputs, other outputs | 2 ns, against the tree's mean arrival | |
 
 | Figure | Slow | Fast | Specification | Run |
 |---|---|---|---|---|
-| Worst setup slack | 0.0707 ns | 1.4234 ns | ≥ 0 | flow bench, development run with the fine search |
-| Worst hold slack | 0.5831 ns | 0.1413 ns | ≥ 0 | same run |
+| Worst setup slack | 0.0017 ns | 1.4303 ns | ≥ 0 | flow bench, development run with the tracking |
+| Worst hold slack | 0.4532 ns | 0.1348 ns | ≥ 0 | same run |
 | Route violations | 0 | | 0 | same run |
-| Cells and cell area | 2,089, 18,288 µm² | | | same run |
-| Core area | 39,098 µm² | | | same run |
-| Flow time | 1437 s wall, 23.9 CPU minutes | | 10 CPU minutes (plan) | same run |
+| Cells and cell area | 2,257, 19,772 µm² | | | same run |
+| Core area | 42,134 µm² | | | same run |
+| Flow time | 792 s, 13.1 CPU minutes | | 10 CPU minutes (plan) | same run |
 
-The worst setup path of that run is the div_rst release from its falling-edge register, against its 3 ns bound,
-and the sequencer's worst path has more slack. The fine search first cost the sequencer its margin, as the failure
+The worst setup path of that run is the div_rst release from its rising-edge register, against its 3 ns bound
+from the ref_clk pin, most of which the clock tree takes. The sequencer's worst path and the tracking's have more
+slack. The fine search first cost the sequencer its margin, as the failure
 note on the fine search's decisions in the flow describes.
 
 The release outputs leave the routed logic 0.71 ns (fast) to 2.62 ns (slow) after the ref_clk pin's edge

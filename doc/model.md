@@ -14,6 +14,24 @@ of the specification), the phase margin and the closed-loop −3 dB frequency fo
 The cycle-by-cycle loop steps the PFD, the filter states, the oscillator phase, the divider, the lock counter,
 standby droop and the restart offset. The logic's cocotb bench closes its loops around it.
 
+## Rail trim, temperature and window
+
+The trim reaches the ring through the rail reference's first-order low-pass. Over each reference period T the rail
+level r moves towards the code c as r ← c + (r − c)·e^(−T/τ), and the period runs at the level's mean over it.
+τ is `reference_time_constant`, 120 µs from XRflt's 6 MΩ into 20 pF, or `bypass_time_constant`, 0.25 µs from
+XRbypass and its switch into the same 20 pF, while `trim_fast` is high. The rail starts settled at the first code
+the loop is given. Each code scales the band table by `trim_step` about code 128, and the die temperature scales it
+by 1 + `drift_per_c`·(T − `table_celsius`). `DRIFT_PER_C` gives 21.8% over −40 to 125 °C for ss and 3.6% for ff,
+from the vco bench at a fixed band, vctrl and rail. A bench sets the temperature with `set_temperature` or ramps it
+in equal steps of a reference period with `ramp_temperature`.
+
+The window comparator samples vctrl half a period after each reference edge, against 16/36 and 18/36 of vdd, both
+moved by `window_offset`, and each step's result carries `above` and `below`. `TrackingWait` is the logic's wait on
+those flags (see Tracking in [Control logic](logic.md#tracking)).
+
+A band whose table points lie on one line needs no phase correction at its breakpoints, which keeps a locked loop
+that drifts as fast to step as one that stands still.
+
 ## Noise budget
 
 The noise budget fits the oscillator's form N0/f²·(1 + fc/f) from its impulse sensitivity (20 charge kicks on one
