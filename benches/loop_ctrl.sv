@@ -13,7 +13,8 @@ module loop_ctrl #(
     parameter int RELEASE_EDGE = 0,
     parameter int STOP_LOCKED_EDGES = 0,
     parameter int STOP_EDGE = 0,
-    parameter int HOLDOVER_PS = 0
+    parameter int HOLDOVER_PS = 0,
+    parameter int TRIM_STEP_EDGE = 0
 ) (
     input  logic [3:0]  in,
     output logic [29:0] out
@@ -147,6 +148,9 @@ module loop_ctrl #(
         penable <= #(HOST_DELAY_PS) 1'b0;
         pwrite <= #(HOST_DELAY_PS) 1'b0;
       end
+
+      // One trim code up in lock, 1 ps after the edge so that the register's own update can't overwrite it
+      if (TRIM_STEP_EDGE > 0 && edge_index == TRIM_STEP_EDGE) dut.trim <= #1 TRIM + 8'd1;
 
       // Count locked edges after the release
       if (edge_index > RELEASE_EDGE) locked_edges <= lock ? locked_edges + 1 : 0;

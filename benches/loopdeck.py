@@ -52,6 +52,8 @@ class Sequence:
     stop_edge: int = 0          # or after this edge whatever the lock flag (0: it never stops)
     holdover: float = 0.0       # run after the last reference edge
     droop: tuple = ()           # (start, stop, amperes into vctrl) during standby
+    trim_step_edge: int = 0     # reference edge on which the logic steps the trim up by one code (0: none)
+    max_step: float = MAX_STEP  # largest time step of the transient
 
 
 def pfd_release_edge(seq):
@@ -100,7 +102,7 @@ def compile_logic(workdir, seq, name="loop_ctrl.vvp"):
                   "LOGIC_DELAY_PS": round(LOGIC_DELAY * 1e12), "START_LOCKED": int(seq.locked),
                   "STANDBY_EDGE": seq.standby_edge, "RELEASE_EDGE": seq.release_edge,
                   "STOP_LOCKED_EDGES": seq.stop_locked_edges, "STOP_EDGE": seq.stop_edge,
-                  "HOLDOVER_PS": holdover_ps(seq)}
+                  "HOLDOVER_PS": holdover_ps(seq), "TRIM_STEP_EDGE": seq.trim_step_edge}
     command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", name]
     for key, value in parameters.items():
         command += ["-P", f"loop_ctrl.{key}={value}"]
@@ -206,7 +208,7 @@ def _loop(seq, vdd, saved, data, stops=()):
         "* ngspice's default solver: with KLU the operating point at ff_cold found no solution through the",
         "* regulator's pnp, and the run went on from a rail of 0.69 V",
         ".options method=trap",
-        f".tran 10p {seq.stop:.6e} 0 {MAX_STEP:g}",
+        f".tran 10p {seq.stop:.6e} 0 {seq.max_step:g}",
         "",
         ".control",
         "set num_threads=1",

@@ -53,3 +53,24 @@ def plot_lock(time, vctrl, ref_times, errors, path, title, model_errors=None):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def plot_difference(time, phase, rail, path, title):
+    """Phase error and rail differences between two runs against the time after a step, in two panels."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    rail = np.asarray(rail, dtype=float)
+    if not time.shape == phase.shape == rail.shape:
+        raise ValueError("time and difference arrays differ in length")
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    upper.plot(time * 1e6, phase * 1e12, marker=".", linestyle="-")
+    upper.set_ylabel("phase error difference (ps)")
+    upper.set_title(title)
+    upper.grid(True, alpha=0.3)
+    lower.plot(time * 1e6, rail * 1e6, marker=".", linestyle="-")
+    lower.set_xlabel("time after the step (us)")
+    lower.set_ylabel("vring difference (uV)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -1,5 +1,6 @@
 """Control logic preset and host writes for the transistor loop"""
 
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -25,7 +26,7 @@ def run_wrapper(tmp_path, seq):
     parameters = {"BAND": seq.band, "ICP": seq.icp, "TRIM": seq.trim, "START_LOCKED": int(seq.locked),
                   "STANDBY_EDGE": seq.standby_edge, "RELEASE_EDGE": seq.release_edge,
                   "STOP_LOCKED_EDGES": seq.stop_locked_edges, "STOP_EDGE": seq.stop_edge,
-                  "HOLDOVER_PS": loopdeck.holdover_ps(seq)}
+                  "HOLDOVER_PS": loopdeck.holdover_ps(seq), "TRIM_STEP_EDGE": seq.trim_step_edge}
     command = ["iverilog", "-g2012", "-s", "loop_ctrl_tb", "-o", "tb.vvp"]
     for key, value in parameters.items():
         command += ["-P", f"loop_ctrl_tb.{key}={value}"]
@@ -141,6 +142,33 @@ def test_standby_exit_and_reference_stop(tmp_path):
     # The run ends the holdover's length after the last rising edge
     done = changes(times, levels, "done")
     assert done == [pytest.approx((edge[50] + 250e-9 + 0.3e-9, 1), abs=0.11e-9)]
+
+
+@pytest.mark.parametrize("trim", [121, 127])
+def test_trim_step_in_lock(tmp_path, trim):
+    seq = dataclasses.replace(standby_sequence(), standby_edge=0, release_edge=0, stop_locked_edges=0, stop_edge=0,
+                              holdover=0.0, trim=trim, trim_step_edge=8)
+    times, levels = run_wrapper(tmp_path, seq)
+    print(f"trim step from {trim} in lock")
+    edge = loopdeck.logic_ref_edge(8, seq)
+
+    # Every trim bit that differs between the codes moves once, 300 ps after edge 8, and nothing else moves
+    assert code(at(times, levels, edge), "trim", 8) == trim
+    assert code(at(times, levels, edge + 0.5e-9), "trim", 8) == trim + 1
+    assert code(at(times, levels, times[-1]), "trim", 8) == trim + 1
+    for bit in range(8):
+        moved = changes(times, levels, f"trim{bit}")
+        if (trim ^ (trim + 1)) >> bit & 1:
+            assert moved == [pytest.approx((edge + 0.3e-9, (trim + 1) >> bit & 1), abs=0.11e-9)]
+        else:
+            assert moved == []
+    assert code(at(times, levels, times[-1]), "band") == 9 and levels["lock"][-1] == 1
+    assert [level for _, level in changes(times, levels, "vco_en")] == [1]
+
+    # Without a step edge the code holds
+    held = dataclasses.replace(seq, trim_step_edge=0)
+    times, levels = run_wrapper(tmp_path, held)
+    assert all(changes(times, levels, f"trim{bit}") == [] for bit in range(8))
 
 
 def test_deck_sequence_guards():

@@ -10,7 +10,8 @@ module loop_ctrl_tb #(
     parameter int RELEASE_EDGE = 0,
     parameter int STOP_LOCKED_EDGES = 0,
     parameter int STOP_EDGE = 0,
-    parameter int HOLDOVER_PS = 0
+    parameter int HOLDOVER_PS = 0,
+    parameter int TRIM_STEP_EDGE = 0
 );
   logic [3:0] in = 4'b0000;
   logic [29:0] out;
@@ -18,7 +19,7 @@ module loop_ctrl_tb #(
 
   loop_ctrl #(.BAND(BAND), .ICP(ICP), .TRIM(TRIM), .START_LOCKED(START_LOCKED), .STANDBY_EDGE(STANDBY_EDGE),
               .RELEASE_EDGE(RELEASE_EDGE), .STOP_LOCKED_EDGES(STOP_LOCKED_EDGES), .STOP_EDGE(STOP_EDGE),
-              .HOLDOVER_PS(HOLDOVER_PS)) dut (.in(in), .out(out));
+              .HOLDOVER_PS(HOLDOVER_PS), .TRIM_STEP_EDGE(TRIM_STEP_EDGE)) dut (.in(in), .out(out));
 
   // Reference at 100 MHz, rising edge 0 at 1 ns, or at 6 ns after a high start for the locked start
   // The feedback follows it 100 ps late, and the reference stops low once the wrapper gates it.

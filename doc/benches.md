@@ -16,6 +16,7 @@ prints the figures that the rows judge. You can run one bench at one corner with
 | flow | `benches/flow.py` | The logic through the OpenROAD flow (see [Control logic](logic.md#logic-flow)) |
 | fastpath | `benches/fastpath.py` | PFD, pump and filter with the lock flag from a source: `false_trips` with the feedback 1 ns late and 1 ns early in lock, then with the reference stopped in lock `trip_ns`, `move_mv`, `held_pulses` and `stuck_holds` |
 | standby | `benches/standby.py` | The transistor loop with `holdpll_ctrl` in d_cosim, started in lock: a 10 mV step of the IP supply in lock, then standby for at least 20 cycles with the droop of 100 µs at 125 °C and a 10 mV supply change, the exit and relock, then the reference stops. `supply_step_ps`, `relock_us`, `cycles_beyond_floor`, `first_error_ps`, `largest_error_ps`, `holdover_mv`, `lock_fall_cycles`, `tristate_ns` |
+| trimstep | `benches/trimstep.py` | The transistor loop with `holdpll_ctrl` in d_cosim, started in lock, twice: once with one trim code up on reference edge 8 and once without. `phase_ps`, the largest difference of the feedback phase error between the two runs after the step, and the rail's, the reference's and the DAC's moves in both runs |
 
 The oscillator is drawn, and every bench that holds it (vco, duty, model, standby and loop) simulates its extracted netlist
 (capacitance only), with the other blocks as schematics with estimated wire loads.
@@ -165,6 +166,56 @@ which sets the largest error there.
 | Cycles until 16 consecutive cycles are inside ±0.5 ns | 0 | 0 | 0 | 0 |
 | vctrl change over the standby | −1.18 mV | +0.84 mV | +0.17 mV | +1.08 mV |
 | Run time (wall, with other runs sharing the machine) | 2,142 s | 2,398 s | 2,153 s | 1,488 s |
+
+## Trim step bench
+
+The trim step bench measures what one code of the rail trim costs the locked loop. It takes the product start
+at N = 8 and starts the transistor loop in lock with the logic preset to LOCKED, as the standby bench does, then
+runs it twice from the same start, one thread each. In one run the logic loads its trim register with the next
+code up on reference edge 8 (the wrapper's `TRIM_STEP_EDGE`), 80 ns into the locked start. In the other the code
+holds. Both runs go on for 100 cycles after the step.
+
+The locked start still settles by tens of ps from the ring's start at that time, so the figure is the difference
+between the two runs, edge by edge. Before the step the runs agree exactly. The reference's 120 µs low-pass
+turns the code's step into a slow ramp of the rail. The loop's phase error follows the ramp's slope and comes
+within 1% of its plateau in about 0.8 µs at a 2.8 MHz crossover. The bench compares the mean difference over the
+last 20 cycles with that of the 20 before, and prints `phase_settled` false and a line in its log if the
+difference still grows by 5% of its peak or more.
+
+The runs take a largest time step of 10 ps, against 25 ps in the other loop decks. At 25 ps, two runs that
+differ only by an edge into an isolated RC at the step's time differed by up to 0.26 ps, because the extra time
+point moves the ring's computed phase and the loop then pulls it back. At 10 ps the same pair agreed within
+0.006 ps. A pair costs about 2,700 CPU s.
+
+| Figure | Meaning |
+|---|---|
+| `phase_ps`, `phase_signed_ps` | Largest difference of the phase error (feedback minus reference), stepped run less held run, after the step |
+| `phase_peak_ns`, `phase_final_ps` | Its time after the step, and the mean difference over the last 20 cycles |
+| `phase_growth_ps`, `phase_settled` | Magnitude of that mean less that of the 20 cycles before, and whether it stays under 5% of the peak |
+| `phase_before_ps` | Largest difference before the step, which must be 0 |
+| `step_ns`, `step_after_edge_ns` | When the first trim port crosses half the supply, and how long after edge 8 |
+| `reference_skew_ps` | Largest difference of the reference edges between the runs, the resolution of the edge times |
+| `rail_move_held_uv`, `rail_move_stepped_uv`, `rail_difference_uv` | vring's move from the cycle before the step to the last cycle of the window in each run, and the stepped run's less the held run's |
+| `reference_*_uv`, `dac_*_mv` | The same for the filtered reference and for the DAC output before the filter, with the largest difference over any cycle |
+
+The bench also writes `trimstep_difference.csv`, with each cycle's differences, and `trimstep.png`.
+
+A development run at tt (schematic blocks with the drawn oscillator's extracted netlist, as in every loop bench)
+stepped the code from 121 to 122:
+
+| Figure | tt |
+|---|---|
+| Largest phase difference after the step | −0.105 ps, 260 ns after it |
+| Mean difference over the last 20 cycles, and its growth | −0.067 ps, −0.014 ps |
+| vring difference over the window | +4.68 µV (held run +394.1 µV, stepped run +398.7 µV, both still recovering from the ring's start) |
+| DAC output difference, largest cycle and window's end | +7.50 mV, +0.47 mV |
+| CPU and wall time of the pair | 2,698 s, 1,647 s |
+
+The code's step reaches the rail more slowly than the filter alone would give, about 4.7 µV in the first µs
+against 10 µV for a 1.2 mV step through 120 µs, because the DAC output itself was only 0.47 mV up after 1 µs.
+Its switching first pulls the DAC output 97 mV down, back within about 3 ns, then up to 14 mV above the held run
+for about 20 ns. That overshoot puts about 0.8 µV on the reference within 60 ns, and the rail's quick rise of about
+1.2 µV gives the difference's first dip.
 
 ## Behavioural development loop
 
