@@ -234,7 +234,7 @@ def synthetic_runs(seq, peak, rail_slope, dac_step, stepped_trim=True):
               "v(xpll.xvreg.vref)": np.full_like(t, 1.25), "v(xpll.xvreg.dac)": np.full_like(t, 1.25),
               "v(trim0)": np.full_like(t, VDD), "v(trim1)": np.zeros_like(t)}
     held = dict(common, **{"v(fb)": square(t, rises + settling(k))})
-    stepped = dict(common, **{"v(fb)": square(t, rises + settling(k) + response(k, trimstep.STEP_EDGE, peak))})
+    stepped = dict(common, **{"v(fb)": square(t, rises + settling(k) + response(k, trimstep.STEP_EDGE, peak, cycles=8))})
     stepped["v(xpll.vring)"] = common["v(xpll.vring)"] + rail_slope * ramp
     stepped["v(xpll.xvreg.vref)"] = common["v(xpll.xvreg.vref)"] + rail_slope * ramp
     stepped["v(xpll.xvreg.dac)"] = common["v(xpll.xvreg.dac)"] + dac_step * (t > step)
