@@ -7,8 +7,9 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -30,6 +31,14 @@ RELOCK_STANDBY = 100e-6
 DEAD_BAND = 0.05            # V either side of vmid, the window comparator's ladder taps
 HOLD_SUPPLIES = (1.71, 1.89)
 HOLD_PLAN_GAIN = 0.6        # share of frequency a volt of supply that plans the runs at the other supply
+HOLD_TEMPERATURES = (-40.0, 125.0)
+HOLD_MOVES = tuple((searched, moved) for searched in HOLD_TEMPERATURES for moved in HOLD_TEMPERATURES
+                   if searched != moved)    # search temperature, temperature after the move
+# Offset of the window comparator, the budget that the vwin bench's offset row bounds
+COMPARATOR_OFFSET = 0.02
+DRIFT_CURVE = (-0.10, -0.05, 0.0, 0.05, 0.10)  # V about vmid of the curve at the code the tracking keeps
+TRACK_SPAN = 32             # codes either side of the planned code that run at vmid after the move
+BENCH_THREADS = 3           # ngspice runs at once
 FILTER_BAND = 5e7           # Hz, top of the filter fits
 BOLTZMANN = 1.380649e-23
 
@@ -546,6 +555,7 @@ class Fit:
     cases: list = field(default_factory=list)   # LockCase of the kept part, the residual's ends and the dead band
     c2_bare: float = 0.0                        # the filter's own capacitance at vctrl, without the load
     hold_ends: dict = field(default_factory=dict)   # other supply -> kept band's Hz at the window's ends
+    drifts: dict = field(default_factory=dict)      # (search, moved) temperature -> Drift
 
 
 def run_deck(workdir, name, text):
@@ -608,6 +618,210 @@ def hold_ends(workdir, header, netlist, vdd, supply, starts):
     return {ratio: tuple(found[begin.band, v, begin.trim] for v in product.WINDOW) for ratio, begin in starts.items()}
 
 
+def header_at_temperature(header, temp, path):
+    """Copy of the corner's header with its .temp line replaced."""
+    text = Path(header).read_text()
+    changed, count = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise ValueError(f"{header}: expected one .temp line, found {count}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(changed)
+    return Path(path)
+
+
+def search_temperatures(temp):
+    """Ends of the temperature range whose searches the hold figure runs; the corner's own is the corner's start."""
+    return [end for end in HOLD_TEMPERATURES if abs(end - temp) > 1e-6]
+
+
+def vmid_plan(after, band):
+    """A band's vmid frequency against the trim code at another temperature, planned from the searches there (a
+    product.Searched or Start).
+
+    The band runs at the search code as in that search's column, and the code moves it as the search's trim line
+    moves its own kept band.
+    """
+    line = product.TrimLine(after.trim_runs)
+    scale = after.column[band] / line.frequency(model.TRIM_SEARCH_CODE)
+    return lambda code: scale * line.frequency(code)
+
+
+@dataclass
+class PumpPoint:
+    """A lock point of pump_deck: the start holds vctrl, codes are the pump codes run there."""
+    label: str
+    start: object
+    codes: list
+
+
+@dataclass
+class Drift:
+    """A ratio's kept band from the search at one end of the temperature range, run at the other end."""
+    move: tuple                 # search temperature, temperature after the move
+    start: object               # product start at the search temperature
+    ends: tuple                 # Hz after the move: code 0 at the window's low end, the top code at its high end
+    vmid: float                 # vmid tap after the move
+    code: int                   # trim code whose vmid frequency lies nearest the target after the move
+    curve: object               # TuningCurve about vmid at that code after the move
+    pump: dict                  # vctrl off vmid -> (I_up, I_dn) at the kept pump code after the move
+    filter: tuple               # R, C1, and C2 with the vctrl load, after the move
+
+
+def move_runs(workdir, cells, header, netlist, vdd, move, before, after):
+    """Each ratio's kept band from the search at move[0], run at move[1] from the header of that temperature.
+
+    before is the start at the search temperature, after the searches (product.Searched) or the start at the other
+    end, whose taps and planning the runs take. The band runs at code 0 at the window's low end and at the top code
+    at its high end, and at vmid at the code planned from the searches after the move and TRACK_SPAN codes either
+    side of it. The code nearest the target on the line through those is the one that the tracking keeps, and the
+    curve about vmid runs at it, beside the pump deck at the kept pump codes and the filter's run.
+    """
+    from benches import vco
+    searched, moved = move
+    folder = Path(workdir) / f"from_{searched:g}_to_{moved:g}"
+    vmid = after[next(iter(after))].taps["mid"]
+    low, high = product.WINDOW
+    top = model.TRIM_TOP_CODE
+    plan, trials = {}, {}
+    for ratio, begin in before.items():
+        at_vmid = vmid_plan(after[ratio], begin.band)
+        planned = tracked_code(at_vmid, ratio * model.F_REF)
+        trials[ratio] = sorted({max(planned - TRACK_SPAN, 0), planned, min(planned + TRACK_SPAN, top)})
+        for vctrl, code in ((low, 0), (high, top), *((vmid, code) for code in trials[ratio])):
+            plan[begin.band, vctrl, code] = at_vmid(code) * (1 + product.PLAN_GAIN * (vctrl - vmid))
+    say(f"running the kept bands of the search at {searched:g} C at {moved:g} C, from the header of {moved:g} C")
+    found = vco.measure_planned(folder / "ends", header, netlist, vdd, plan)
+
+    lines, codes = {}, {}
+    for ratio, begin in before.items():
+        lines[ratio] = product.TrimLine({code: found[begin.band, vmid, code] for code in trials[ratio]})
+        codes[ratio] = tracked_code(lines[ratio].frequency, ratio * model.F_REF)
+    volts = [vmid + offset for offset in DRIFT_CURVE]
+    plan = {(begin.band, v, codes[ratio]): lines[ratio].frequency(codes[ratio]) * (1 + product.PLAN_GAIN * (v - vmid))
+            for ratio, begin in before.items() for v in volts}
+    plan = {key: value for key, value in plan.items() if key not in found}
+
+    # Pump and filter at the kept codes, with the trim where the tracking keeps it
+    held = {ratio: replace(begin, trim=codes[ratio], vlock=vmid) for ratio, begin in before.items()}
+    offsets = (-DEAD_BAND, 0.0, DEAD_BAND)
+    labels = {(ratio, offset): f"n{ratio}_{offset * 1e3:+.0f}mv" for ratio in before for offset in offsets}
+    points = [PumpPoint(labels[ratio, offset], replace(begin, vlock=vmid + offset), [begin.code])
+              for ratio, begin in before.items() for offset in offsets]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump = pool.submit(run_deck, folder, "pump", pump_deck(cells, header, netlist, vdd, held, points))
+        blocks = pool.submit(run_deck, folder, "blocks", blocks_deck(cells, header, netlist, vdd, held))
+        if plan:
+            found.update(vco.measure_planned(folder / "curve", header, netlist, vdd, plan))
+        results = parse_results(pump.result()[1])
+        r, c1, _, c2 = filter_fit(blocks.result()[0])
+    say(f"filter at {moved:g} C: R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 with the vctrl load "
+        f"{c2 * 1e12:.3f} pF")
+
+    drifts = {}
+    for ratio, begin in before.items():
+        curve = model.TuningCurve(volts, [found[begin.band, v, codes[ratio]] for v in volts], points=len(volts))
+        pump = {offset: (results["up", labels[ratio, offset], begin.code],
+                         -results["dn", labels[ratio, offset], begin.code]) for offset in offsets}
+        drifts[ratio] = Drift(move=move, start=begin, ends=(found[begin.band, low, 0], found[begin.band, high, top]),
+                              vmid=vmid, code=codes[ratio], curve=curve, pump=pump, filter=(r, c1, c2))
+        measured = ", ".join(f"code {code} {found[begin.band, vmid, code] / 1e9:.4f}" for code in trials[ratio])
+        residual = 100 * (curve.frequency(vmid) / (ratio * model.F_REF) - 1)
+        say(f"N = {ratio}: band {begin.band} from the search at {searched:g} C runs at {moved:g} C at vmid at "
+            f"{measured} GHz, codes planned from the search there; the tracking keeps code {codes[ratio]}, where "
+            f"vmid runs {residual:+.2f}% off the target and the curve is " +
+            " ".join(f"{v:.3f} V {curve.frequency(v) / 1e9:.4f}" for v in volts) +
+            f" GHz; Icp at pump code {begin.code} " +
+            "/".join(f"{0.5 * sum(pump[offset]) * 1e6:.2f}" for offset in offsets) +
+            f" uA at vmid {offsets[0] * 1e3:+.0f}/0/{offsets[-1] * 1e3:+.0f} mV")
+    return drifts
+
+
+class TemperatureMoves:
+    """Searches at the ends of the temperature range, and each search's kept bands at the other end.
+
+    They run in the background of the corner's fit, each search from the corner's header with its .temp line changed.
+    The search at the corner's own temperature is the corner's start. A move runs once the start at its search
+    temperature and the searches at the other end are done, since it takes only the taps and the planning from those.
+    """
+
+    def __init__(self, workdir, cells, header, netlist, vdd, temp, ratios):
+        self.workdir = Path(workdir)
+        self.cells, self.netlist, self.vdd, self.temp, self.ratios = cells, netlist, vdd, temp, list(ratios)
+        others = search_temperatures(temp)
+        # A worker for every task, since tasks wait on others
+        self.pool = ThreadPoolExecutor(max_workers=2 * len(others) + len(HOLD_MOVES))
+        self.headers = {end: header for end in HOLD_TEMPERATURES}
+        self.searched, self.starts, self.moves = {}, {}, {}
+        for end in others:
+            folder = self.workdir / f"at_{end:g}"
+            self.headers[end] = header_at_temperature(header, end, folder / "header.spice")
+            say(f"running the searches at {end:g} C (the corner's header with its .temp changed)")
+            self.searched[end] = self.pool.submit(self._noted, end, product.product_searches, folder / "start",
+                                                  self.headers[end], netlist, vdd, self.ratios)
+            self.starts[end] = self.pool.submit(self._curves, end, folder / "start")
+
+    def _noted(self, end, function, *args):
+        product.NOTE.where = f"at {end:g} C: "
+        try:
+            return function(*args)
+        finally:
+            product.NOTE.where = ""
+
+    def _curves(self, end, folder):
+        searched = self.searched[end].result()
+        return self._noted(end, product.curve_starts, folder, self.headers[end], self.netlist, self.vdd, searched)
+
+    def _own(self, move):
+        return abs(move[0] - self.temp) <= 1e-6
+
+    def follow_searches(self, searched):
+        """Moves from the other ends, once the corner's own searches are done."""
+        for move in HOLD_MOVES:
+            if not self._own(move):
+                after = self.searched[move[1]] if move[1] in self.searched else searched
+                self.moves[move] = self.pool.submit(self._move, move, self.starts[move[0]], after)
+
+    def follow_starts(self, starts):
+        """The move from the corner's own temperature, once the corner's start is done."""
+        for move in HOLD_MOVES:
+            if self._own(move):
+                self.moves[move] = self.pool.submit(self._move, move, starts, self.searched[move[1]])
+
+    def _move(self, move, before, after):
+        before, after = (value.result() if isinstance(value, Future) else value for value in (before, after))
+        return move_runs(self.workdir, self.cells, self.headers[move[1]], self.netlist, self.vdd, move, before, after)
+
+    def result(self):
+        """ratio -> {move: Drift}, once every run is done."""
+        try:
+            found = {move: future.result() for move, future in self.moves.items()}
+        finally:
+            self.pool.shutdown(wait=True, cancel_futures=True)
+        return {ratio: {move: found[move][ratio] for move in HOLD_MOVES} for ratio in self.ratios}
+
+
+def with_moves(fits, moves):
+    if moves is not None:
+        for ratio, drifts in moves.result().items():
+            fits[ratio].drifts = drifts
+    return fits
+
+
+def filter_fit(folder):
+    """R, C1 and C2 of the filter alone, and C2 with the vctrl load, from a blocks run.
+
+    The fit runs below 50 MHz, three times the ripple pole and ten times the highest crossover. Above it the stopped
+    oscillator's tail devices make the vctrl load lossy and frequency dependent at ss_hot, and with no drawn C2 that
+    load is the whole ripple capacitor.
+    """
+    ac = waves.read_wrdata(Path(folder) / "filter_ac.txt")
+    band_limit = ac["time"] <= FILTER_BAND
+    freq = ac["time"][band_limit]
+    r, c1, c2 = fit_filter(freq, (ac["bare_re"] + 1j * ac["bare_im"])[band_limit])
+    _, _, c2_loaded = fit_filter(freq, (ac["load_re"] + 1j * ac["load_im"])[band_limit])
+    return r, c1, c2, c2_loaded
+
+
 def fit_corner(workdir, header, netlist, vdd, ratio, temp=27.0):
     """Loop parameters, oscillator and start at one ratio, for the loop bench."""
     return fit_ratios(workdir, header, netlist, vdd, [ratio], temp=temp)[0][ratio]
@@ -615,13 +829,21 @@ def fit_corner(workdir, header, netlist, vdd, ratio, temp=27.0):
 
 def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0, hold=False):
     """Fit at each ratio; with noise, also the noise inputs at JITTER_RATIO; with hold, the kept bands at the other
-    supplies."""
+    supplies and the searches at the ends of the temperature range with their kept bands at the other end. Those
+    run from threads of their own beside the corner's runs, so the caller bounds the ngspice runs with
+    ngspice.SLOTS."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     cells = Cells(netlist)
     if len(cells.code_bits) < 4:
         say(f"warning: cpump has {len(cells.code_bits)} code bits, codes take the low bits")
-    starts = product.product_starts(workdir / "start", header, netlist, vdd, ratios)
+    moves = TemperatureMoves(workdir / "temperature", cells, header, netlist, vdd, temp, ratios) if hold else None
+    searched = product.product_searches(workdir / "start", header, netlist, vdd, ratios)
+    if moves is not None:
+        moves.follow_searches(searched)
+    starts = product.curve_starts(workdir / "start", header, netlist, vdd, searched)
+    if moves is not None:
+        moves.follow_starts(starts)
     cases = {ratio: lock_cases(starts[ratio]) for ratio in ratios}
 
     # Block runs, two at a time, the longest first
@@ -652,14 +874,7 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0, ho
     leakage = {ratio: results["leak", f"n{ratio}", 0] for ratio in ratios}
 
     # Filter
-    ac = waves.read_wrdata(runs["blocks"][0] / "filter_ac.txt")
-    # Fit below 50 MHz, three times the ripple pole and ten times the highest crossover. Above it the stopped
-    # oscillator's tail devices make the vctrl load lossy and frequency dependent at ss_hot, and with no drawn C2
-    # that load is the whole ripple capacitor.
-    band_limit = ac["time"] <= FILTER_BAND
-    freq = ac["time"][band_limit]
-    r, c1, c2 = fit_filter(freq, (ac["bare_re"] + 1j * ac["bare_im"])[band_limit])
-    _, _, c2_loaded = fit_filter(freq, (ac["load_re"] + 1j * ac["load_im"])[band_limit])
+    r, c1, c2, c2_loaded = filter_fit(runs["blocks"][0])
     say(f"filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, with the vctrl load "
         f"{c2_loaded * 1e12:.3f} pF ({(c2_loaded - c2) * 1e12:.3f} pF of load), ripple pole "
         f"{ripple_ratio(c1, c2_loaded):.1f} times the zero")
@@ -691,7 +906,7 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0, ho
             f"{fits[ratio].params.mismatch * 100:.2f}%, leakage {leakage[ratio] * 1e9:.4f} nA, "
             f"restart offset {offset * 1e9:.3f} ns")
     if not noise:
-        return fits, None
+        return with_moves(fits, moves), None
 
     # Ring's gain from its rail, and the regulator's noise under the ring's mean current
     begin = starts[JITTER_RATIO]
@@ -744,7 +959,7 @@ def fit_ratios(workdir, header, netlist, vdd, ratios, noise=False, temp=27.0, ho
     }
     say(f"ring: ISF rms {noise_inputs['isf_rms']:.3g} rad/C, dc {noise_inputs['isf_dc']:.3g} rad/C, "
         f"n0 {n0:.3g} Hz^2, 1/f^3 corner {corner / 1e3:.1f} kHz")
-    return fits, noise_inputs
+    return with_moves(fits, moves), noise_inputs
 
 
 # Figures
@@ -822,6 +1037,131 @@ CASE_TEXT = {"kept": "kept part",
              "fast": f"part the fine search leaves {model.FINE_TOLERANCE_COUNTS} counts fast",
              "below": f"part locked {DEAD_BAND * 1e3:.0f} mV below vmid",
              "above": f"part locked {DEAD_BAND * 1e3:.0f} mV above vmid"}
+TRACKED_EDGE = DEAD_BAND + COMPARATOR_OFFSET
+TRACKED_TEXT = {**CASE_TEXT,
+                "below": f"part locked {TRACKED_EDGE * 1e3:.0f} mV below vmid, the dead band's edge and the offset",
+                "above": f"part locked {TRACKED_EDGE * 1e3:.0f} mV above vmid, the dead band's edge and the offset"}
+
+
+def temperature_reach(factors, ends):
+    """Least frequency reach left after the temperature moves, for each move, worst over the ratios and the parts.
+
+    Keys of both mappings are (ratio, move), move being (search temperature, temperature after it). factors maps
+    each key to the scale of each part's curve (hold_factors, with the comparator's offset on the dead band). ends
+    maps it to the kept band's frequencies after the move at trim code 0 at the window's low end and at the top code
+    at its high end, since the tracking takes the whole trim range. Returns {move: (reach %, ratio, part, up %,
+    down %)} of each move's worst.
+    """
+    if not ends or set(factors) != set(ends):
+        raise ValueError(f"need the parts and the window ends of the same runs, got {sorted(factors)} and "
+                         f"{sorted(ends)}")
+    for ratio in {ratio for ratio, _ in ends}:
+        missing = [move for move in HOLD_MOVES if (ratio, move) not in ends]
+        if missing:
+            raise ValueError(f"N = {ratio}: no run after the move {missing}")
+    worst = {}
+    for (ratio, move), pair in ends.items():
+        if move not in HOLD_MOVES:
+            raise ValueError(f"N = {ratio}: {move!r} is not a move between {HOLD_TEMPERATURES} C")
+        if len(pair) != 2:
+            raise ValueError(f"N = {ratio} after {move}: need the low and high ends, got {pair!r}")
+        low, high = (float(value) for value in pair)
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+            raise ValueError(f"N = {ratio} after {move}: window ends must rise and be positive, got {pair!r}")
+        if not factors[ratio, move]:
+            raise ValueError(f"N = {ratio} after {move}: no parts")
+        target = ratio * model.F_REF
+        for name, factor in factors[ratio, move].items():
+            if not (math.isfinite(factor) and factor > 0):
+                raise ValueError(f"scale of the {name} part must be positive, got {factor!r}")
+            up = 100 * (factor * high / target - 1)
+            down = 100 * (1 - factor * low / target)
+            row = (min(up, down), ratio, name, up, down)
+            if move not in worst or row[0] < worst[move][0]:
+                worst[move] = row
+    return worst
+
+
+def temperature_hold(fits):
+    """Worst reach over the moves, printing each move's worst; None where no move was run."""
+    factors, ends = {}, {}
+    for ratio, fit in sorted(fits.items()):
+        if not fit.drifts:
+            return None
+        for move, drift in sorted(fit.drifts.items()):
+            begin = drift.start
+            factors[ratio, move] = hold_factors(begin.tuning, ratio, begin.taps["mid"], dead_band=TRACKED_EDGE)
+            ends[ratio, move] = drift.ends
+            say(f"N = {ratio}: band {begin.band} at code {begin.trim} from the search at {move[0]:g} C runs at "
+                f"{move[1]:g} C {drift.ends[0] / 1e9:.4f} GHz at code 0 and {product.WINDOW[0]:.2f} V, "
+                f"{drift.ends[1] / 1e9:.4f} GHz at code {model.TRIM_TOP_CODE} and {product.WINDOW[1]:.2f} V")
+    worst = temperature_reach(factors, ends)
+    for move, (_, ratio, part, up, down) in sorted(worst.items()):
+        say(f"worst after the search at {move[0]:g} C and the move to {move[1]:g} C: N = {ratio}, the "
+            f"{TRACKED_TEXT[part]}, reach {up:+.2f}% up and {down:+.2f}% down")
+    return min(row[0] for row in worst.values())
+
+
+def tracked_code(frequency_of, f_target):
+    """Trim code whose vmid frequency lies nearest f_target in log, the lower on a tie; frequency_of maps a code to
+    its vmid frequency."""
+    f_target = float(f_target)
+    if not (math.isfinite(f_target) and f_target > 0):
+        raise ValueError(f"target {f_target!r} must be positive")
+    distance = {}
+    for code in range(model.TRIM_TOP_CODE + 1):
+        frequency = float(frequency_of(code))
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"frequency at trim code {code} must be positive, got {frequency!r}")
+        distance[code] = abs(math.log(frequency / f_target))
+    return min(distance, key=distance.get)
+
+
+def tracked_kvco(curve, vctrl, f_target):
+    """Slope at vctrl of a part whose curve is this one scaled to run at f_target there."""
+    f_target = float(f_target)
+    if not (math.isfinite(f_target) and f_target > 0):
+        raise ValueError(f"target {f_target!r} must be positive")
+    return f_target * curve.slope(vctrl) / curve.frequency(vctrl)
+
+
+@dataclass
+class DriftFigure:
+    """Crossover and margin of the kept part after the temperature moves, with the codes of its search."""
+    ratio: int
+    move: tuple                 # search temperature, temperature after the move
+    offset: float               # vctrl off vmid after the move, V
+    code: int                   # pump code from GAIN at the search
+    crossover: float
+    margin: float
+
+    def describe(self):
+        return (f"N = {self.ratio}, searched at {self.move[0]:g} C and moved to {self.move[1]:g} C, vctrl "
+                f"{self.offset * 1e3:+.0f} mV about vmid (pump code {self.code}): {self.crossover / 1e6:.3f} MHz, "
+                f"{self.margin:.1f} deg")
+
+
+def drift_figures(fits):
+    """Crossover and margin after each move at each ratio, with the lock point at vmid and either edge of the dead
+    band, from the pump current, the filter and the tuning curve at the code the tracking keeps after the move."""
+    rows = []
+    for ratio, fit in sorted(fits.items()):
+        for move, drift in sorted(fit.drifts.items()):
+            r, c1, c2 = drift.filter
+            for offset in (-DEAD_BAND, 0.0, DEAD_BAND):
+                if offset not in drift.pump:
+                    raise ValueError(f"N = {ratio} after {move}: no pump current at vmid {offset * 1e3:+.0f} mV")
+                up, down = drift.pump[offset]
+                icp = 0.5 * (up + down)
+                if not icp > 0:
+                    raise ValueError(f"N = {ratio} after {move}: pump code {drift.start.code} gives no current "
+                                     f"({up:g}, {down:g})")
+                kvco = tracked_kvco(drift.curve, drift.vmid + offset, ratio * model.F_REF)
+                params = replace(fit.params, icp=icp, mismatch=(up - down) / icp, r=r, c1=c1, c2=c2, kvco=kvco,
+                                 temperature=move[1] + 273.15)
+                rows.append(DriftFigure(ratio, move, offset, drift.start.code, model.crossover_hz(params),
+                                        model.phase_margin_deg(params)))
+    return rows
 
 
 def worst_bandwidth(values):
@@ -909,6 +1249,7 @@ def main():
         if not getattr(args, name) or not Path(getattr(args, name)).is_file():
             parser.error(f"--{name} (or SIGNOFF_{name.upper()}) must name a file")
 
+    ngspice.SLOTS = threading.BoundedSemaphore(BENCH_THREADS)
     try:
         fits, noise = fit_ratios(args.workdir, args.header, args.netlist, args.vdd, RATIOS, noise=True,
                                  temp=args.temp, hold=True)
@@ -951,6 +1292,16 @@ def figures_of(fits, noise, plot_path=None):
         say("no supply_hold_pct: the kept bands were not run at the other supplies")
     else:
         figures.append(("supply_hold_pct", hold))
+    hold = temperature_hold(fits)
+    if hold is None:
+        say("no temperature_hold_pct, bw_mhz_after_drift or pm_deg_after_drift: the searches at the ends of the "
+            "temperature range were not run")
+    else:
+        bandwidth, margin = worst_cases(drift_figures(fits))
+        say(f"worst crossover after the temperature moves: {bandwidth.describe()}")
+        say(f"worst margin after the temperature moves: {margin.describe()}")
+        figures += [("temperature_hold_pct", hold), ("bw_mhz_after_drift", bandwidth.crossover / 1e6),
+                    ("pm_deg_after_drift", margin.margin)]
     for ratio in RATIOS:
         suffix = "" if ratio == JITTER_RATIO else f"_n{ratio}"
         begin = fits[ratio].start

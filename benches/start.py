@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+import threading
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -72,8 +73,12 @@ class Start:
         return (self.freqs[high] - self.freqs[low]) / (self.taps[high] - self.taps[low])
 
 
+# Words that begin this thread's lines, so that a start run beside another can be told apart in the log
+NOTE = threading.local()
+
+
 def say(text):
-    print(f"start: {text}", file=sys.stderr, flush=True)
+    print(f"start: {getattr(NOTE, 'where', '')}{text}", file=sys.stderr, flush=True)
 
 
 # Netlist ports
@@ -518,9 +523,21 @@ def fine_searches(workdir, header, netlist, vdd, vmid, column, results):
     return searches
 
 
-def product_starts(workdir, header, netlist, vdd, ratios):
-    """Start at each ratio from the band searches at vmid, the fine searches and one run of the kept bands' tuning
-    curves."""
+@dataclass
+class Searched:
+    """A ratio's band search and fine search, before its kept band's curve runs."""
+    ratio: int
+    taps: dict                  # tap name -> V
+    column: list                # every band at vmid at the search code, those that did not run read between the rest
+    step_counts: float          # largest band step at vmid, in SEARCH counts
+    result: object              # the band search's SearchResult
+    fine: object                # the fine search's FineResult
+    fine_visited: list          # (code, interpolated count) in the fine search's order
+    trim_runs: dict             # trim code -> Hz of the kept band at vmid, measured
+
+
+def product_searches(workdir, header, netlist, vdd, ratios):
+    """Preset taps, then the band search at vmid and the fine search at each ratio."""
     workdir = Path(workdir)
     taps = preset_taps(workdir / "preset", header, netlist, vdd)
     runs, results = vmid_searches(workdir, header, netlist, vdd, taps["mid"], ratios)
@@ -531,30 +548,44 @@ def product_starts(workdir, header, netlist, vdd, ratios):
         say(f"N = {ratio}: band {results[ratio].band}, visited {results[ratio].visited}, "
             f"cal_fail {results[ratio].cal_fail}")
     fines = fine_searches(workdir / "fine", header, netlist, vdd, taps["mid"], column, results)
+    return {ratio: Searched(ratio, dict(taps), list(column), step, results[ratio], *fines[ratio]) for ratio in ratios}
+
+
+def curve_starts(workdir, header, netlist, vdd, searched):
+    """Start at each ratio from its searches and one run of the kept bands' tuning curves."""
+    workdir = Path(workdir)
 
     # Seven points on each kept band at its kept code, planned with a typical Kvco/f
+    taps = next(iter(searched.values())).taps
     volts = curve_volts(taps)
     expected = {}
-    for ratio in ratios:
-        band, (found, _, runs) = results[ratio].band, fines[ratio]
-        f_mid = TrimLine(runs).frequency(found.code)
-        expected.update({(band, v, found.code): f_mid * (1 + PLAN_GAIN * (v - taps["mid"])) for v in volts})
+    for found in searched.values():
+        f_mid = TrimLine(found.trim_runs).frequency(found.fine.code)
+        expected.update({(found.result.band, v, found.fine.code): f_mid * (1 + PLAN_GAIN * (v - taps["mid"]))
+                         for v in volts})
     points = tap_points(workdir / "curve", header, netlist, vdd, list(expected), expected)
 
     starts = {}
-    for ratio in ratios:
-        band, (found, visited, runs) = results[ratio].band, fines[ratio]
-        freqs = [float(points[band, v, found.code]) for v in volts]
-        starts[ratio] = start = finish(ratio, vdd, column, results[ratio], taps, volts, freqs, step, trim=found.code,
-                                       fine_count=found.count, fine_visited=visited, trim_runs=runs)
+    for ratio, found in searched.items():
+        band, fine = found.result.band, found.fine
+        freqs = [float(points[band, v, fine.code]) for v in volts]
+        starts[ratio] = start = finish(ratio, vdd, found.column, found.result, found.taps, volts, freqs,
+                                       found.step_counts, trim=fine.code, fine_count=fine.count,
+                                       fine_visited=found.fine_visited, trim_runs=found.trim_runs)
         say(f"N = {ratio}: band {band} at trim code {start.trim} curve " +
             " ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in start.curve) +
             f" GHz; its vmid point counts {start.vmid_count}, a residual of {start.residual_counts:+.2f} counts (not "
-            f"floored), where the fine search's interpolated count was {found.count}; pair {start.pair[0]}/"
+            f"floored), where the fine search's interpolated count was {fine.count}; pair {start.pair[0]}/"
             f"{start.pair[1]}, counts {start.counts}, "
             f"code {start.code}, vlock {start.vlock:.3f} V, Kvco {start.kvco / 1e6:.1f} MHz/V "
             f"({start.kvco / start.pair_slope:.2f} of the pair's)")
     return starts
+
+
+def product_starts(workdir, header, netlist, vdd, ratios):
+    """Start at each ratio from the band searches at vmid, the fine searches and one run of the kept bands' tuning
+    curves."""
+    return curve_starts(workdir, header, netlist, vdd, product_searches(workdir, header, netlist, vdd, ratios))
 
 
 def product_start(workdir, header, netlist, vdd, ratio):

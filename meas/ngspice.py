@@ -1,5 +1,6 @@
 """ngspice runs"""
 
+import contextlib
 import re
 import subprocess
 import sys
@@ -8,6 +9,10 @@ from pathlib import Path
 # Stop only a hung run. The bench limits of the sign-off configuration are shorter, so this never ends a run that
 # signoff would wait for.
 SAFETY_TIMEOUT = 6 * 3600
+
+# Runs at once in this process. A bench that runs decks from several threads sets a semaphore here, and None leaves
+# the runs unbounded.
+SLOTS = None
 
 FAILURES = [
     re.compile(r"^\s*Error\b"),
@@ -126,8 +131,9 @@ def run(deck, workdir, log, timeout=SAFETY_TIMEOUT, tolerate=(), prime_key=None)
         else:
             PRIMED[prime_key] = prime(deck, workdir, Path(log).with_name(f"{deck.stem}_op.log"))
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True,
-                                text=True, timeout=timeout)
+        with SLOTS if SLOTS is not None else contextlib.nullcontext():
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True,
+                                    text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         partial = error.stdout or ""
         if isinstance(partial, bytes):

@@ -132,6 +132,39 @@ is a move and at ff_cold only 1.71 V. A part keeps the scale of its curve across
 over the kept part, the parts two counts slow and fast, and the parts locked 50 mV either side of vmid
 (`hold_factors` and `supply_reach`), and over both ratios.
 
+## Hold after a temperature move
+
+`temperature_hold_pct` is the reach left after the temperature moves from −40 to 125 °C after a search at −40 °C,
+and from 125 to −40 °C after a search at 125 °C, at the corner's process and supply, with the trim's range counted.
+The bench runs the band search and the fine search at each end, from a copy of the corner's header with its `.temp`
+line changed, and takes the corner's own start at the end that is the corner's temperature. At the other end it runs
+each ratio's kept band at code 0 at 0.50 V and at code 255 at 1.20 V, since the tracking may take the trim over its
+whole range. Reach up is the part's scale times the code-255 frequency over the target, less one, and reach down is
+one less the scale times the code-0 frequency over the target. The parts are those of the supply figure, except that
+the dead band's edges are widened by the comparator's 20 mV offset budget to 70 mV either side of vmid
+(`temperature_reach`). The figure is the worst over the parts, the ratios and both moves.
+
+The same runs give the loop after the move with the codes kept. The band and the pump code are GAIN's at the search
+temperature. At the other end the bench runs the band at vmid at the code planned from the search there and 32 codes
+either side, takes the code whose frequency on the line through those lies nearest the target, runs the band at that
+code from vmid − 100 mV to vmid + 100 mV, and runs the model bench's pump deck and filter run from that end's
+header. `bw_mhz_after_drift` and `pm_deg_after_drift` are the worst crossover and the least margin over both moves,
+both ratios and lock points at vmid and 50 mV either side of it, where the tracking holds vctrl. No row judges them.
+The searches and the runs after the moves run beside the corner's own runs, with at most three ngspice runs at once.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `temperature_hold_pct` | 12.46% | 15.24% | 15.11% |
+| Worst part, −40 to 125 °C | N = 6, 70 mV below vmid, +48.94% up, +12.46% down | N = 6, 70 mV below vmid, +50.18% up, +15.24% down | N = 6, 70 mV below vmid, +38.23% up, +15.11% down |
+| Worst part, 125 to −40 °C | N = 8, 70 mV above vmid, +20.65% up, +43.56% down | N = 6, 70 mV above vmid, +27.57% up, +43.92% down | N = 6, 70 mV above vmid, +19.01% up, +39.45% down |
+| `bw_mhz_after_drift` | 2.19 MHz | 1.76 MHz | 2.68 MHz |
+| `pm_deg_after_drift` | 58.3° | 56.5° | 58.4° |
+
+These come from development runs of `signoff sim signoff/holdpll.toml model --corner CORNER -j 3` at each corner,
+with the schematic blocks and the extracted oscillator, on the change before its commit. After the search at 125 °C
+and the move to −40 °C, the ss_hot crossover falls to 1.76 MHz at N = 6 with vctrl 50 mV below vmid, under the 2 MHz
+of the bandwidth row, because Icp·R falls with the temperature while the pump code stays GAIN's.
+
 ## Gain at vmid in the vco bench
 
 With the fine trim a part locks at vmid, so the vco bench's `kvco_pct_per_v` is Kvco/f at vmid of the band whose
