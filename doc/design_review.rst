@@ -322,9 +322,10 @@ is listed in ``signoff/pending``.
      - high
      - A rail reference that does not follow vdd at DC, a fine trim of the rail with its own search after the
        band search, and a window comparator on vctrl whose tracking steps the trim in LOCKED.
-     - Row hold_supply (model bench, every corner, from tuning curves at the other supply). The row
-       hold_temperature and the logic bench's temperature ramp come with the tracking path, which is not built
-       yet and is listed in ``signoff/pending``.
+     - Row hold_supply (model bench, every corner, from tuning curves at the other supply). Row
+       hold_temperature (model bench, every corner, from searches at −40 and 125 °C and tuning curves at the
+       other end, with the trim's range counted). The logic bench's case that ramps the model's temperature from
+       −40 to 125 °C and back in lock, with no slip, lock high and the trim code moving (row logic_bench).
    * - R32
      - A 6-bit trim in 0.6% steps cannot cover the drift. A part searched at 125 °C and half a band step slow
        needs +30.7% once at −40 °C, and one searched cold and fast needs −23.7% once hot, about 282 mV of rail
@@ -332,8 +333,8 @@ is listed in ``signoff/pending``.
      - high
      - An 8-bit trim in steps of at most 1.25 mV over at least 290 mV. The trim takes the drift, and any slope
        of the reference is only a help.
-     - Rows on the trim's largest step, its span and its monotonicity (vreg bench, every corner). The row
-       hold_temperature at ss in both directions comes with the tracking path.
+     - Rows on the trim's largest step, its span and its monotonicity (vreg bench, every corner). Row
+       hold_temperature at ss_hot in both directions, worst over both ends of the fine search's residual.
    * - R33
      - Centring at vmid does not restore the margin. vctrl carries 1.21 to 1.30 pF against the 0.45 pF the
        filter was sized for, so the ripple pole sits about 8 times above the zero, where 50° over the
@@ -344,7 +345,8 @@ is listed in ``signoff/pending``.
        least 16 times above the zero. The bandwidth and margin after the temperature has moved are printed.
      - Rows loop_bandwidth and phase_margin (model bench, every corner and ratio, worst over the fine search's
        residual, 50 mV either side of vmid and both ends of the GAIN count error). The model bench prints the
-       ripple pole's ratio to the zero. The figures after a temperature move come with the tracking path.
+       ripple pole's ratio to the zero and the bandwidth and margin after the temperature has moved across its
+       range with the codes kept, which the README gives.
    * - R34
      - The top trim code falls into the regulator's dropout. Slow and cold at 1.71 V the part of R32 needs a rail
        0.135 to 0.142 V under vdd, against a dropout of 0.16 to 0.20 V. In dropout the rail follows vdd at
@@ -367,8 +369,10 @@ is listed in ``signoff/pending``.
      - medium
      - A dead band of ±50 mV (the ladder's 16/36 and 18/36 taps), trim steps of at most 0.3%, and both hold rows
        worst over the dead band's edges and the comparator's offset.
-     - Row hold_supply worst over lock points 50 mV either side of vmid (model bench, every corner). The
-       comparator and its offset come with the tracking path.
+     - Row hold_supply worst over lock points 50 mV either side of vmid (model bench, every corner). Row
+       hold_temperature worst over lock points 70 mV either side of vmid, the dead band's edges with the
+       comparator's 20 mV offset. Rows vwin_offset, vwin_load and vwin_power (vwin bench, every corner, 20
+       mismatch samples).
    * - R37
      - A temperature ramp across the range in 100 ms would take the logic bench about an hour, and a reference
        slope cannot come from one PTAT or CTAT source.
@@ -376,4 +380,5 @@ is listed in ``signoff/pending``.
      - The tracking wait and the model's reference time constant become parameters and the ramp runs scaled.
        A sloped reference is a weighted sum of a CTAT and a PTAT term, and the relock row at ss_hot runs once.
      - The reference's level at −40, 27 and 125 °C (vreg bench). The rows relock and relock_ss_hot (model
-       bench). The scaled ramp comes with the tracking path.
+       bench). The logic bench's temperature ramp, scaled by 1/100, its case on the unscaled wait, and its time
+       in the README's bench table.
