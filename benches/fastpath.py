@@ -79,7 +79,7 @@ Cw_up up 0 2f
 Cw_upb upb 0 2f
 Cw_dn dn 0 2f
 Cw_dnb dnb 0 2f
-Xcp up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd 0 cpump
+Xcp up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vhi vlo vdd 0 cpump
 Xlpf vctrl 0 lpf
 
 * slip and hold into logic inputs

@@ -126,7 +126,8 @@ class Cells:
     def cpump(self, name, vctrl, suffix=""):
         nodes = {port: f"{port}{suffix}" for port in
                  ("up", "upb", "dn", "dnb", "pre", "pre_sel2", "pre_sel1", "pre_sel0", *self.code_bits)}
-        return self.line(name, "cpump", en=f"cp_en{suffix}", ibp="ibp", ibn="ibn", vctrl=vctrl, **nodes)
+        return self.line(name, "cpump", en=f"cp_en{suffix}", ibp="ibp", ibn="ibn", vctrl=vctrl, vhi=f"vhi{suffix}",
+                         vlo=f"vlo{suffix}", **nodes)
 
     def output_loads(self, outp, outn, rst):
         """dcbuf into the link driver, div2 on outp and its dummy on outn, as in the top level."""
@@ -202,12 +203,17 @@ def blocks_deck(cells, header, netlist, vdd, starts):
     lines = held_pump(cells, header, netlist, vdd, "pump noise and filter", jitter)
     lines += ["Hsense pump_noise 0 Vvctrl 1", ""]
 
-    # Filter alone, and filter with a second idle pump and stopped oscillator
+    # Filter alone, and filter with a second idle pump, stopped oscillator and the window comparator
+    # The comparator's clk is held low. It then puts about 8 fF on vctrl, half of what it holds over a clocked cycle,
+    # and the difference is under 1% of vctrl's load.
     lines += ["* filter admittance", "Xlpfbare fbare 0 lpf", f"Vfbare fbare 0 dc {jitter.vlock:.4f} ac 1",
               "Xlpfload fload 0 lpf", f"Vfload fload 0 dc {jitter.vlock:.4f} ac 1",
               cells.cpump("cpload", "fload", "_l"), cells.vco("vcoload", "fload", "vco_en", "outp_l", "outn_l"),
               cells.keep("keepload", "fload"),
-              *static("cp_en_l", vdd), *pump_bits(cells, jitter.code, vdd, "_l")]
+              product.instance("winload", "vwin", product.subckt_ports(netlist, "vwin"),
+                               {"clk": "clk_l", "vctrl": "fload", "vhi": "vhi_l", "vlo": "vlo_l", "above": "above_l",
+                                "below": "below_l", "vdd": "vdd", "vss": "0"}),
+              *static("cp_en_l", vdd), *static("clk_l", 0.0), *pump_bits(cells, jitter.code, vdd, "_l")]
     for name in ("up", "dn", "pre", "pre_sel2", "pre_sel1", "pre_sel0"):
         lines += static(f"{name}_l", 0.0)
     lines += static("upb_l", vdd) + static("dnb_l", vdd)

@@ -71,6 +71,8 @@ ANALOG_PORTS = {
     "fb": ("output", "100 MHz feedback from div34"),
     "slip": ("output", "High for a reference cycle whose phase error leaves the lock window"),
     "hold": ("output", "High once an UP or DN pulse of over about 2 ns in lock has tristated the pump, until lock falls"),
+    "above": ("output", "High while vctrl is over the ladder's 18/36 tap, decided on the reference's falling edge"),
+    "below": ("output", "High while vctrl is under the ladder's 16/36 tap, decided on the reference's falling edge"),
     "vdd": ("supply", "1.8 V"),
     "vss": ("ground", ""),
 }

@@ -1,5 +1,5 @@
 * holdpll charge pump
-.subckt cpump up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss
+.subckt cpump up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vhi vlo vdd vss
 
 * invert enable and preset selects
 Xinvenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static logic, minimum size
@@ -152,10 +152,10 @@ XRl12 ladder11 ladder12 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl13 ladder12 tap065 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl14 tap065 ladder14 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl15 ladder14 tap075 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl16 tap075 ladder16 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl17 ladder16 tap085 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl18 tap085 ladder18 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
-XRl19 ladder18 tap095 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl16 tap075 vlo vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl17 vlo tap085 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl18 tap085 vhi vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
+XRl19 vhi tap095 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl20 tap095 ladder20 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl21 ladder20 tap105 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl22 tap105 ladder22 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
@@ -174,11 +174,16 @@ XRl34 ladder33 ladder34 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl35 ladder34 ladder35 vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 XRl36 ladder35 vdd vss sky130_fd_pr__res_high_po w=1.41 l=2.27  $ unit
 
-* switch the ladder off while pre is low
+* switch the ladder on while pre or en is high
 Xladderon1 ladderbottom pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ four in parallel, 60 Ohm moves vmid by under 4 mV
 Xladderon2 ladderbottom pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ parallel copy
 Xladderon3 ladderbottom pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ parallel copy
 Xladderon4 ladderbottom pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ parallel copy
+* The window comparator's taps vlo and vhi need the ladder in lock, so en turns it on as well.
+Xladderen1 ladderbottom en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as the preset switch, so the taps in lock sit where the preset put vmid
+Xladderen2 ladderbottom en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ parallel copy
+Xladderen3 ladderbottom en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ parallel copy
+Xladderen4 ladderbottom en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ parallel copy
 
 * select tap
 Xtap075n presetnode presetlo tap075 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nfet carries the 0.75 to 0.95 V taps, pfet helps at the fast corner

@@ -1,15 +1,18 @@
 * holdpll top level
 .subckt holdpll ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0
 + ratio band3 band2 band1 band0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast lock clk_out fb slip
-+ hold vdd vss
++ hold above below vdd vss
 
 * bias
 Xbias bias_en ibp ibn ibv vdd vss bias
 
 * phase detector and pump
 Xpfd ref fb pfd_rst lock up upb dn dnb slip hold vdd vss pfd
-Xcp up upb dn dnb cp_en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss cpump
+Xcp up upb dn dnb cp_en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vhi vlo vdd vss cpump
 Xlpf vctrl vss lpf
+
+* window comparator on vctrl against the ladder's 16/36 and 18/36 taps, for the logic's trim tracking
+Xwin ref vctrl vhi vlo above below vdd vss vwin
 
 * ring rail, oscillator and output buffer
 Xvreg bias_en ibp trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_fast vdd vss vring vreg

@@ -9,6 +9,7 @@ prints the figures that the rows judge. You can run one bench at one corner with
 | vco | `benches/vco.py` | 16 bands by 5 vctrl points (0.50 to 1.20 V) through dcbuf into the clkbuf_16 and 200 fF: `fmin_ghz`, `fmax_ghz`, `overlap_pct`, the largest band step. Then at the preset taps of the corner's supply: the slowest and fastest band at vmid, and Kvco/f at the 0.8 GHz lock point |
 | vco_alone | `benches/vco_alone.py` | Band 15 at vctrl 1.2 V on the drawn oscillator alone, in `signoff/vco.toml`: `fmax_ghz` |
 | pump | `benches/pump.py` | Every code over the window: `icp_error_pct` against its ratio times the bias unit, `icp_monotonic`, `mismatch_pct`. The first cycle after enable against settled, `ibp_step_mv`, `ibn_step_mv`, the five preset taps and the unused selects 5 to 7 against their ladder fractions (`tap_error_mv`), `leakage_na` in tristate |
+| vwin | `benches/vwin.py` | For each mismatch sample, the window comparator against the pump's ladder taps in lock: `offset_mv`, the larger trip point less its own tap of the two comparators from a slow vctrl ramp up and down through each tap, `load_ff`, the charge vctrl holds on it per volt as a cycle average, `kickback_fc`, the largest charge it moves on vctrl within a cycle of a decision, `power_uw` at vmid and outside the window, and `ladder_ua`, the ladder's current in lock (see [Window comparator](blocks.md#window-comparator)) |
 | duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid, each run started from the enable: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz`, and over both runs the worst `first_edge_ps` (en to outp's first rise, the run farthest from 150 ps) and `start_skew_ps` (outp's first rise less outn's first fall, the run of largest magnitude) |
 | model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg`, each the worst over both ratios, both ends of the count error, and the kept band and bands at the slow and fast edges of what the search can keep (see [Loop model](model.md#gain-at-the-lock-point)), `jitter_ps`, `relock_us` and the unbound figures, among them the ring's gain from its rail `kring_ghz_per_v` and the regulator's share of the jitter `jitter_vreg_ps` |
 | loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop with `holdpll_ctrl` in d_cosim from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges`, `logic_lock`, `logic_lock_cycles`, `logic_release_order`, `bridge_error_ps`, `logic_reversals` |
@@ -99,6 +100,30 @@ tristate (`move_mv`, the holdover figure defined below), the UP and DN pulses be
 The holdover figure is the settled vctrl after the trip, taken where the lock flag falls or 100 ns after the trip
 with the pump tristated, minus vctrl averaged over the last reference cycle before the last reference edge. The
 standby bench uses the same figure.
+
+## Window comparator bench
+
+The vwin bench first takes the pump's ladder in lock from operating points of the bias and the pump with en high
+and pre low. They give each tap's voltage, its source resistance from 1 µA into it, and the ladder's current as the
+pump's supply with en high less en low. Its two transient decks hold the taps as those Thevenin sources, drive clk through a kit
+clkbuf_4 with 50 ps edges from a source through 1 kΩ, load above and below with a buf_2 input each, and give the
+comparator its own supply.
+
+The offset deck drives vctrl through the filter's 12 kΩ with 0.9 pF on it, so the comparator's own charge moves
+vctrl as it would in the loop. vctrl sits at vmid, then at 0.5 and 1.2 V, then ramps by 2 mV a cycle from 24 mV
+under each tap to 24 mV over it and back. Each decision is read at the next rising edge as a full level from 0.2 ns
+before the edge to 0.1 ns after it, and judged against vctrl and the tap 50 ps before its falling edge. Decisions
+where vctrl moves 4 mV or more by the next falling edge are left out, since the first stage integrates for up to a
+few nanoseconds after the edge. Where the decisions agree with one trip point, the trip is the middle of the gap
+between them. Where they overlap, the offset is the end of the overlap farther from the tap, so an output of the
+wrong polarity reads as an offset as large as the farthest wrong decision.
+
+The load deck holds vctrl from an ideal source through a sense source, in holds of four cycles: 50 mV steps about
+vmid and beyond each tap by 60 mV, up and back, then the taps themselves. `load_ff` is the mean charge over two
+whole cycles after the step less that before it, per volt, the step up and the step back averaged so that a slow
+drift of the held charge cancels, and the worst of the three points. `kickback_fc` is the largest change of the
+charge drawn from vctrl within a period of any of the first two sampling edges of each hold. `power_uw` is the
+comparator's supply power over the same two cycles, the largest of the holds about vmid and those outside the window.
 
 ## Standby bench
 

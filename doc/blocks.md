@@ -6,7 +6,8 @@ Each block is one file, and the reason for each device size is given beside the 
 |---|---|---|---|
 | bias | `spice/bias.sp` | en ibp ibn ibv vdd vss | Weak-inversion beta multiplier on res_high_po with a start-up branch. A pfet W = 4 µm, L = 1 µm on ibp sources the 8 µA unit, an nfet W = 2 µm, L = 1 µm on ibn or ibv sinks it (tt, 27 °C). ibv is the oscillator's own leg from the core |
 | pfd | `spice/pfd.sp` | ref fb rst lock up upb dn dnb slip hold vdd vss | Three-state PFD of TSPC flip-flops, 250 ps reset delay through a balanced NAND pair, complementary outputs, slip flag with a 0.49 ns window at tt. In its fast path an RC ramp (res_high_po and cap_mim_m3_1) charges while exactly one flip-flop is set and is cleared when the lagging edge arrives, so it reaches the set level only after an unmatched pulse of 1.8 to 3.6 ns over the corners (fast-path bench, development runs). With lock high that sets a latch, which holds the PFD in reset and raises hold until lock falls |
-| cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vdd vss | Single-ended pump. Code k gives 2.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (19.8 to 70.6 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to one of five ladder taps (see [Control logic](logic.md#gain-tap-pair)) |
+| cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vhi vlo vdd vss | Single-ended pump. Code k gives 2.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (19.8 to 70.6 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to one of five ladder taps (see [Control logic](logic.md#gain-tap-pair)). The ladder is on while pre or en is high, and its 18/36 and 16/36 nodes leave as vhi and vlo for the window comparator |
+| vwin | `spice/vwin.sp` | clk vctrl vhi vlo above below vdd vss | Window comparator. On each falling edge of clk it decides whether vctrl is above vhi and below vlo, and holds both outputs through the next rising edge (see [Window comparator](#window-comparator)) |
 | lpf | `spice/lpf.sp` | vctrl vss | 12 kΩ in series with 20.4 pF. No capacitor is drawn across it, because the 0.89 to 0.95 pF that the tail gates, the rail keeper and the pump put on vctrl is already the ripple capacitor |
 | vco | `spice/vco.sp`, drawn by `layout/vco.py` | vctrl band3 band2 band1 band0 en ibv outp outn vring vss | Two cross-coupled three-stage rings on the regulated rail vring, with the same devices on every node pair and couplers at all three stages. They are lightly starved from vctrl with a small floor mirrored from ibv and a pfet brake, and a 4-bit MIM band bank sits on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. A small local driver makes both enable phases from en, so en carries about 35 fF. en low stops it in antiphase (a0 held high, b0 low) with outp low, and outp and outn swing from 0 to vring |
 | vreg | `spice/vreg.sp` | en ibp trim7 to trim0 trim_fast vdd vss vring | Low-dropout regulator that makes the ring's rail from a trimmed, filtered reference that does not follow vdd (see [Ring supply regulator](#ring-supply-regulator)) |
@@ -14,7 +15,7 @@ Each block is one file, and the reason for each device size is given beside the 
 | dcbuf | `spice/dcbuf.sp` | inp inn out vdd vss | Differential-to-CMOS converter into the link's clkbuf_16 |
 | div2 | `spice/div2.sp` | clk rst q qb vdd vss | Resettable TSPC divide-by-2. qb drives div34 |
 | div34 | `spice/div34.sp` | clk rst sel out vdd vss | Static divide-by-3 or 4 (sel high: 4). After reset the chain's first fb edge comes on the N-th oscillator edge |
-| holdpll | `spice/holdpll.sp` | ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio band3 band2 band1 band0 trim7 to trim0 trim_fast lock clk_out fb slip hold vdd vss | Top level that joins the blocks, included by the loop decks |
+| holdpll | `spice/holdpll.sp` | ref bias_en vco_en cp_en pfd_rst div_rst pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ratio band3 band2 band1 band0 trim7 to trim0 trim_fast lock clk_out fb slip hold above below vdd vss | Top level that joins the blocks, included by the loop decks |
 | holdpll_ctrl | `rtl/holdpll_ctrl.sv` | ref_clk rst_n fb slip hold, APB (psel penable pwrite paddr pwdata prdata pready), bias_en vco_en cp_en pfd_rst div_rst pre pre_sel[2:0] band icp ratio lock cal_fail trim[7:0] trim_fast | Control logic clocked by the reference, with its feedback counter and watchdog on fb |
 
 ## Ring supply regulator
@@ -164,3 +165,70 @@ cold crossing. At the fast and hot crossing all but Kvco are met, which comes ou
 
 You pay for this in standby, where the keeper draws what the ring would, about 1.2 mA from vring at tt (2.2 mW
 from vdd). In OFF it draws nothing, since the regulator is off.
+
+## Window comparator
+
+`vwin` (`spice/vwin.sp`) tells the control logic, while the loop is locked, whether vctrl has left a dead band of
+about ±50 mV around vmid, so that the logic can step the rail trim. It compares vctrl with the pump ladder's 18/36
+and 16/36 taps once each reference cycle. It needs no bias input.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | The reference. Each falling edge starts a decision |
+| vctrl | in | Loop filter node |
+| vhi | in | The ladder's 18/36 tap, 50 mV above vmid at 1.8 V |
+| vlo | in | The ladder's 16/36 tap |
+| above | out | High when vctrl was above vhi at the last falling edge of clk, held through the next rising edge |
+| below | out | High when vctrl was below vlo at the last falling edge of clk, held through the next rising edge |
+| vdd | supply | |
+| vss | ground | |
+
+Two copies of one clocked comparator (`vwin_half`) make the window. `above` compares vctrl with vhi, `below`
+compares vlo with vctrl. Each is a double tail. While clk is high both stages are reset. On the falling edge the
+first stage's nfet pair starts to discharge its two precharged nodes through a tail of about 6.6 µA at tt, mirrored
+from a long pfet and a diode that the two comparators share. The node that falls faster turns on a pfet that feeds
+one side of a cross-coupled latch from vdd, and the latch resolves within 1.3 to 4.6 ns of the edge, the longest
+near the trip point slow and cold. Its decision opens two series switches in the first stage's tail, so the input pair stops with its channels
+near weak inversion. Inverters put the same load on both latch nodes, whatever the output latch holds, and that
+NAND latch keeps the decision while clk is high.
+
+The input pairs are 1.8 µm by 0.8 µm, enough area for about 5 mV of offset at one sigma while each puts about 7 fF
+on vctrl over a cycle. The small tail keeps the charge that each pair takes from its inputs near 2 fC, and the long
+bias pfet gives it enough current slow and cold, where the below comparator's inputs sit lowest. Each tap carries
+0.5 pF of MIM, about the capacitance on vctrl, so that both inputs of a comparator move alike while it decides. The
+ladder's 7.2 kΩ settles that in 3.6 ns at tt.
+
+The pump keeps its ladder on while en is high, so the taps exist in lock. The ladder then draws 62 µA at tt (50 µA at
+ss_hot, 77 µA at ff_cold), about 0.11 mW from vdd at tt that the loop's power did not carry before. The model bench's
+loaded-filter deck holds a vwin on vctrl with clk low, where it puts about 8 fF on vctrl against the 15 to 17 fF of
+a clocked cycle, under 1% of vctrl's load.
+
+### Figures
+
+These are from development runs of the vwin bench on the schematic, `signoff sim signoff/holdpll.toml vwin
+--corner CORNER --samples 20 -j 3`, and with `--at temp=-40` at ss_hot for slow and cold and with `--at temp=125
+--at vdd=1.71` at ff_cold for fast and hot. Offset is the largest of the 20 mismatch samples, the other figures are
+those of the run without mismatch, with the range over the samples in parentheses.
+
+| Figure | tt | ss_hot | ff_cold | Slow and cold | Fast and hot | Row |
+|---|---|---|---|---|---|---|
+| Offset, largest of either comparator over 20 samples (mV) | 9.38 | 11.17 | 9.74 | 9.47 | 11.16 | ≤ 20 |
+| Offset without mismatch (mV) | 0.36 | 0.54 | 0.51 | 0.31 | 0.58 | |
+| Load on vctrl, a cycle's average (fF) | 15.7 (15.1 to 16.4) | 14.9 (14.3 to 15.2) | 16.1 (15.6 to 17.3) | 16.7 (16.0 to 17.0) | 14.9 (14.3 to 15.2) | ≤ 20 |
+| Kickback, largest within a cycle (fC) | 4.4 (4.0 to 4.7) | 3.9 (3.5 to 4.2) | 4.9 (4.4 to 5.4) | 4.4 (3.9 to 4.9) | 3.9 (3.6 to 4.2) | |
+| Power at 100 MHz (µW) | 14.5 (14.0 to 14.8) | 13.3 (13.0 to 13.7) | 16.2 (15.6 to 16.7) | 12.0 (11.6 to 12.4) | 14.0 (13.6 to 14.3) | ≤ 20 |
+| Latest output edge after the falling edge (ns) | 1.97 (1.73 to 2.37) | 2.66 (2.30 to 2.90) | 1.46 (1.30 to 1.78) | 3.49 (2.82 to 4.60) | 1.89 (1.65 to 2.17) | |
+| Taps vhi and vlo in lock (V) | 0.901, 0.801 | 0.856, 0.761 | 0.946, 0.841 | 0.856, 0.761 | 0.856, 0.761 | |
+| Ladder's current in lock (µA) | 62.4 | 50.4 | 77.3 | 53.8 | 65.8 | |
+| Wall time of one run (s) | 23.9 | 21.7 | 24.3 | 22.5 | 23.7 | |
+
+The bench reads each decision at the logic's rising edge, as a full level from 0.2 ns before it to 0.1 ns after it,
+and a decision still open there counts against the offset. Slow and cold the latest decision comes 4.6 ns after the
+falling edge, 0.2 ns before that read. The power is the largest over vctrl 25 mV either side of vmid and 60 to 110 mV
+outside either tap, and it comes inside the window at every corner. One run takes 22 to 26 s of wall time on one core,
+three runs at a time.
+
+In the transistor loop at tt with the comparator in the top level, the reference spur reads −55.9 dBc, against −85.7
+dBc in the CI run of 0fc11c1 without it, and the power 3.30 mW against 3.17 mW (`signoff sim signoff/holdpll.toml loop
+--corner tt`, development run). Of what changed, only the comparator moves charge on vctrl each cycle, and the −35 dBc
+row still covers the spur by 21 dB.
