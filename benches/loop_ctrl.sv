@@ -16,13 +16,13 @@ module loop_ctrl #(
     parameter int HOLDOVER_PS = 0,
     parameter int TRIM_STEP_EDGE = 0
 ) (
-    input  logic [3:0]  in,
+    input  logic [5:0]  in,
     output logic [29:0] out
 );
 
   // Bridge bits, first ngspice node first
-  logic ref_clk, fb, slip, hold;
-  assign {ref_clk, fb, slip, hold} = in;
+  logic above, below, ref_clk, fb, slip, hold;
+  assign {above, below, ref_clk, fb, slip, hold} = in;
 
   logic       bias_en, vco_en, cp_en, pfd_rst, div_rst, pre, ratio, lock, cal_fail;
   logic [2:0] pre_sel;
@@ -41,7 +41,7 @@ module loop_ctrl #(
   logic [7:0] pwdata = 8'h00;
 
   holdpll_ctrl dut (
-      .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .slip(slip), .hold(hold), .above(1'b0), .below(1'b0),
+      .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .slip(slip), .hold(hold), .above(above), .below(below),
       .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
       .prdata(prdata), .pready(pready),
       .bias_en(bias_en), .vco_en(vco_en), .cp_en(cp_en), .pfd_rst(pfd_rst), .div_rst(div_rst),

@@ -25,8 +25,7 @@ FIRST_EDGE = 1e-9
 RELEASE_EDGE = 2        # the preset leaves one GAIN cycle, one ACQUIRE reset cycle, then the release
 BRIDGE_DELAY = 1e-12    # adc_bridge and d_cosim, so that the logic's own clock-to-output is the delay
 BRIDGE_EDGE = 50e-12    # dac_bridge ramps
-INPUTS = ["ref", "fb", "slip", "hold"]
-WINDOW_OUTPUTS = ["above", "below"]
+INPUTS = ["above", "below", "ref", "fb", "slip", "hold"]
 TIMED = ["vco_en", "cp_en", "pfd_rst", "div_rst", "pre", "lock"]
 OUTPUTS = (["bias_en", "vco_en", "cp_en", "pfd_rst", "div_rst", "pre", "pre_sel2", "pre_sel1", "pre_sel0",
             "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "ratio", "lock",
@@ -201,14 +200,9 @@ def _loop(seq, vdd, saved, data, stops=()):
         product.instance("pll", "holdpll", ports, nodes),
         "Cslip slip 0 2f",
         "Chold hold 0 2f",
+        "Cabove above 0 2f",
+        "Cbelow below 0 2f",
         "",
-    ]
-    window = [port for port in WINDOW_OUTPUTS if port in ports]
-    if window:
-        lines += ["* window comparator outputs into logic inputs"]
-        lines += [f"X{port}_load {port} 0 0 vdrv vdrv {port}_sink sky130_fd_sc_hd__buf_2" for port in window]
-        lines.append("")
-    lines += [
         "* link clock driver on its own supply",
         "Xlink clk_out 0 0 vlink vlink clk_link sky130_fd_sc_hd__clkbuf_16",
         "Clink clk_link 0 200f",

@@ -252,7 +252,8 @@ def test_move_runs_keep_the_nearest_code(monkeypatch, tmp_path):
                         "trim4 trim3 trim2 trim1 trim0 trim_fast vdd vss vring", ".ends",
                         ".subckt railkeep en vctrl vring vss", ".ends",
                         ".subckt cpump up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn "
-                        "vctrl vdd vss", ".ends", ".subckt lpf vctrl vss", ".ends",
+                        "vctrl vhi vlo vdd vss", ".ends", ".subckt lpf vctrl vss", ".ends",
+                        ".subckt vwin clk vctrl vhi vlo above below vdd vss", ".ends",
                         ".subckt vco vctrl band3 band2 band1 band0 en ibv outp outn vring vss", ".ends",
                         ".subckt dcbuf inp inn out vdd vss", ".ends", ".subckt div2 clk rst q qb vdd vss", ".ends",
                         ".subckt div34 clk rst sel out vdd vss", ".ends"])

@@ -227,11 +227,12 @@ def test_load_schedule_steps_inside_and_outside_the_window():
     assert cycles == 1 + bench.LOAD_HOLD * len(starts) + 1
 
 
-def test_loop_deck_loads_the_window_outputs():
-    print("the transistor loop gives holdpll's above and below their own nodes, each into a kit buffer input")
+def test_loop_deck_bridges_the_window_outputs():
+    print("the transistor loop gives holdpll's above and below their own nodes, each into the logic's bridge")
     from benches import loopdeck
     lines = loopdeck._loop(loopdeck.Sequence(band=11, icp=6), 1.8, loopdeck.SAVED, "loop.txt")
     pll = next(line for line in lines if line.startswith("Xpll "))
     assert " above below vdd 0 holdpll" in pll
     for port in ("above", "below"):
-        assert f"X{port}_load {port} 0 0 vdrv vdrv {port}_sink sky130_fd_sc_hd__buf_2" in lines
+        assert f"C{port} {port} 0 2f" in lines
+    assert loopdeck.INPUTS[:2] == ["above", "below"]

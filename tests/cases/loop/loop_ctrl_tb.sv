@@ -13,7 +13,7 @@ module loop_ctrl_tb #(
     parameter int HOLDOVER_PS = 0,
     parameter int TRIM_STEP_EDGE = 0
 );
-  logic [3:0] in = 4'b0000;
+  logic [5:0] in = 6'b000000;
   logic [29:0] out;
   logic reference_on = 1'b1;
 
