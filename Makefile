@@ -7,7 +7,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/holdpll.sim
 
-.PHONY: test unit lint synth layout layout-plot signoff flow loop vco standby phase-noise datasheet clean
+.PHONY: test unit lint synth layout layout-plot signoff flow loop vco standby trimstep phase-noise datasheet clean
 
 # Run the tests, build the logic and the layout, then sign off every configuration
 test: unit lint synth layout signoff
@@ -69,6 +69,11 @@ standby:
 	signoff sim signoff/holdpll.toml standby --corner tt
 	@mkdir -p doc/plots
 	cp $(SIM).standby/spec/standby/tt/standby_exit.png doc/plots/standby_exit_tt.png
+
+# One trim code up in lock on the transistor loop at the typical corner, against a run without it
+# Its two runs take about 15 minutes on two cores, so CI leaves it out and the README records its result.
+trimstep:
+	signoff sim signoff/holdpll.toml trimstep --corner tt -j 2
 
 # Datasheet from the last sign-off run
 datasheet:

@@ -33,7 +33,7 @@ SOURCES = {
             "cross_fast_hot_first_edge", "cross_fast_hot_start_antiphase",
             "vreg_regulation", "vreg_dropout", "vreg_startup", "vreg_noise", "vreg_power", "vreg_stable",
             "vreg_line", "vreg_trim_step", "vreg_trim_span", "vreg_trim_monotonic", "cross_slow_cold_vreg_top_code",
-            "standby_power", "trim_step_phase",
+            "standby_power",
         ],
         "model": ["loop_bandwidth", "phase_margin", "jitter", "jitter_stretch", "relock", "relock_ss_hot",
                   "hold_supply", "hold_temperature", "jitter_regulator"],
