@@ -24,6 +24,7 @@ two rings are mirror images, so that outp and outn differ only by mismatch.
      │  │ holdpll_ctrl   │                       └──────┘                                   │
      │  │                │ band, icp, pre, pre_sel[2:0], vco_en, cp_en, trim[7:0],          │
      │  │ (SV, ref_clk)  │ trim_fast, div_rst, pfd_rst, ratio, bias_en                      │
+     │  │ tracking ◄─────┼── above, below from vwin: vctrl against the taps at vmid ± 50 mV │
      │  │ fb watchdog ◄──┼──┐                                                               │
      │  └────────────────┘  │                                                               │
      └──────────────────────┴───────────────────────────────────────────────────────────────┘
@@ -37,7 +38,11 @@ preset taps, and GAIN counts on the pair that the search's kept count picks. The
 from a pnp and the bias's PTAT current, so the rail does not follow vdd, and an 8-bit DAC trims it in steps of
 about 1.2 mV over 300 mV. After the band search the logic searches the trim code until the kept band runs at the
 target at the vmid tap, so every part locks near vmid. A 120 µs low-pass keeps the reference's noise off the rail,
-and `trim_fast` bypasses it while the trim is searched. A rail keeper (`keep` in the diagram, `railkeep`) draws
+and `trim_fast` bypasses it while the trim is searched. While the loop is locked, a clocked window comparator
+(`vwin`) compares vctrl with the ladder's taps 50 mV either side of vmid once a reference cycle, and the logic steps
+the trim by one code when vctrl has stayed outside that window for 360 µs, three of the low-pass's time constants.
+That keeps vctrl near vmid as the die's temperature moves, so the loop holds lock from −40 to 125 °C after one
+search and never steps the band in operation. A rail keeper (`keep` in the diagram, `railkeep`) draws
 the ring's current from vring while the ring is stopped and hands it to the ring as it starts, so the start and
 the standby exit are no load step for the regulator.
 
@@ -56,7 +61,9 @@ count is within 2 of the target, measures the gain with two 1024-cycle counts at
 and the pump, and raises `lock` after 16 reference cycles without a slip. A standby request in LOCKED stops the
 oscillator and tristates the pump with every code kept, and its release relocks the loop without a search. When the
 reference stops in lock, the fast path and the watchdog hold vctrl, STATUS bit 5 (`ref_lost`) records it, and the
-loop relocks through the same exit once the reference returns. The states, sequences and registers are in
+loop relocks through the same exit once the reference returns. In LOCKED the trim follows vctrl's window, and the
+code is kept through standby like the band. STATUS bit 7 (`track_limit`) is set when the tracking reaches either
+end of the trim's range, and the band never moves. The states, sequences and registers are in
 [Control logic](doc/logic.md), and every block's ports in [Blocks](doc/blocks.md).
 
 ## Results
