@@ -9,6 +9,7 @@ import resource
 import sys
 import threading
 import time
+import tomllib
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -1242,6 +1243,26 @@ def case_figures(fits):
     return rows, unlocked
 
 
+CORNERS_FILE = ROOT / "signoff" / "holdpll.limits.toml"
+
+
+def at_corner_point(corner, vdd, temp, corners_file=CORNERS_FILE):
+    """Whether a run is at its corner's own supply and temperature, where the hold rows are judged.
+
+    A run that a row moves to another supply or temperature (a crossing or the relock at 125 C) gives the same hold
+    figures as its corner, so it leaves them out.
+    """
+    try:
+        table = tomllib.loads(Path(corners_file).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the corners from {corners_file}: {error}") from error
+    found = [entry for entry in table.get("corner", []) if entry.get("name") == corner]
+    if len(found) != 1:
+        raise ValueError(f"{corners_file} has {len(found)} corners named {corner!r}")
+    own = found[0]
+    return abs(float(own["vdd"]) - float(vdd)) < 1e-6 and abs(float(own["temp"]) - float(temp)) < 1e-6
+
+
 def main():
     began = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__)
@@ -1257,8 +1278,13 @@ def main():
 
     ngspice.SLOTS = threading.BoundedSemaphore(BENCH_THREADS)
     try:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        hold = corner is None or at_corner_point(corner, args.vdd, args.temp)
+        if not hold:
+            say(f"{corner} at {args.vdd:g} V and {args.temp:g} C is not the corner's own supply and temperature, so "
+                f"the hold figures, which the corner's own run gives, are left out")
         fits, noise = fit_ratios(args.workdir, args.header, args.netlist, args.vdd, RATIOS, noise=True,
-                                 temp=args.temp, hold=True)
+                                 temp=args.temp, hold=hold)
         figures = figures_of(fits, noise, Path(args.workdir) / "phase_noise.png")
     except (ngspice.SimulationError, ValueError, RuntimeError, OSError, IndexError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr, flush=True)

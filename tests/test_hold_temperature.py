@@ -367,3 +367,51 @@ def test_temperature_moves_take_each_end_from_its_own_search(monkeypatch, tmp_pa
         assert found[8][first, second] == ((first, second), f"{second:g}", f"start at {first:g}",
                                            f"searches at {second:g}")
     assert sorted(found) == [6, 8]
+
+
+# Runs at the corner's own point
+
+CORNERS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.71
+temp = 125
+"""
+
+
+def test_hold_figures_only_at_the_corners_own_point(tmp_path):
+    print("the hold figures run at the corner's own supply and temperature, and not in a run moved off it")
+    path = tmp_path / "limits.toml"
+    path.write_text(CORNERS)
+    assert bench.at_corner_point("tt", 1.8, 27, path)
+    assert not bench.at_corner_point("tt", 1.8, 125, path)
+    assert bench.at_corner_point("ss_hot", 1.71, 125, path)
+    assert not bench.at_corner_point("ss_hot", 1.71, -40, path)
+    assert not bench.at_corner_point("ss_hot", 1.8, 125, path)
+
+
+def test_unknown_corner_or_garbled_corners_fail(tmp_path):
+    print("an unknown corner, a missing file or a garbled file raise")
+    path = tmp_path / "limits.toml"
+    path.write_text(CORNERS)
+    with pytest.raises(ValueError, match="nokit"):
+        bench.at_corner_point("nokit", 1.8, 27, path)
+    with pytest.raises(ValueError, match="cannot read"):
+        bench.at_corner_point("tt", 1.8, 27, tmp_path / "absent.toml")
+    path.write_text("[[corner]\nname = ")
+    with pytest.raises(ValueError, match="cannot read"):
+        bench.at_corner_point("tt", 1.8, 27, path)
+
+
+def test_project_corners_are_read():
+    print("the project's own corners file names tt, ss_hot and ff_cold at their own points")
+    assert bench.at_corner_point("tt", 1.8, 27)
+    assert bench.at_corner_point("ss_hot", 1.71, 125)
+    assert bench.at_corner_point("ff_cold", 1.89, -40)
