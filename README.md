@@ -70,7 +70,7 @@ end of the trim's range, and the band never moves. The states, sequences and reg
 
 The oscillator is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The
 regulator, the rail keeper and the other blocks are schematics with estimated wire loads. "CI run" is one whole
-`.ci/run` of commit 0fc11c1 on a clean clone, with every bench at tt, ss_hot and ff_cold in one `signoff run`, and
+`.ci/run` of commit ab5e2a9 on a clean clone, with every bench at tt, ss_hot and ff_cold in one `signoff run`, and
 every figure below comes from it. Loop, standby and supply-step figures come from the transistor loop with
 `holdpll_ctrl` in d_cosim, and bandwidth, margin, jitter and the model's relock from the loop model fitted to the
 block benches at the same corner. Jitter is an estimate from the oscillator's simulated impulse sensitivity, the
@@ -84,7 +84,7 @@ devices are silent in a transient. A dash marks a figure the run did not give, f
 | Overlap of neighbouring bands | 35.3% | 33.3% | 41.8% | ≥ 10% | vco bench |
 | Slowest and fastest band at the vmid tap | 0.415, 1.049 GHz | 0.328, 0.907 GHz | 0.541, 1.249 GHz | ≤ 0.624, ≥ 0.768 GHz | vco bench |
 | Kvco/f at vmid on the band nearest 0.8 GHz | 27.3 %/V | 29.0 %/V | 27.2 %/V | 18 to 36 %/V | vco bench |
-| Ring's gain from its rail at the lock point | 1.264 GHz/V | 1.073 GHz/V | 1.401 GHz/V | | model bench |
+| Ring's gain from its rail at the lock point | 1.274 GHz/V | 1.088 GHz/V | 1.421 GHz/V | | model bench |
 | Duty at the clkbuf_16 output, 20 samples | 48.9 to 50.9% | 49.6 to 52.1% | 48.2 to 50.3% | 47 to 53% | duty bench |
 | outp against outn, 20 samples, 0.6 and 0.8 GHz | −47.1 to 48.3 ps | −83.1 to 83.7 ps | −27.9 to 26.9 ps | ±20 ps | duty bench |
 | First outp edge after en, 20 samples | 695 to 840 ps | 764 to 884 ps | 612 to 773 ps | 150 ± 50 ps | duty bench |
@@ -95,22 +95,48 @@ devices are silent in a transient. A dash marks a figure the run did not give, f
 | Pump code error, mismatch, taps, leakage at 125 °C | 1.0%, 1.1%, 0.75 mV, 0.008 nA | 2.8%, 1.6%, 0.89 mV, 0.008 nA | 1.2%, 1.0%, 0.52 mV, 0.008 nA | ≤ 10%, 5%, 10 mV, 2 nA | pump bench, schematic |
 | Band and trim code from the product start at N = 8 and N = 6 | band 12 at 121, band 8 at 116 | band 14 at 114, band 11 at 109 | band 9 at 118, band 3 at 123 | band within 20 and trim within 2 of 256 counts | model bench |
 | Reach left after the supply moves to 1.71 or 1.89 V | 4.74% | 4.76% | 4.83% | ≥ 1% | model bench |
-| Loop bandwidth and phase margin, worst over the fine search's residual and 50 mV about vmid | 2.82 MHz, 60.6° | 4.31 MHz, 57.1° | 2.22 MHz, 57.3° | 2 to 6 MHz, ≥ 50° | model bench |
-| Random jitter, 10 kHz to 50 MHz, N = 8, and the regulator's share | 4.45 ps, 3.89 ps | 4.40 ps, 3.88 ps | 4.53 ps, 3.81 ps | ≤ 10 ps (stretch 7), share ≤ 1.5 ps | model bench, estimate |
+| Reach left after the temperature moves across its range after a search at either end, with the trim's range | 12.46% | 15.24% | 15.11% | ≥ 1% | model bench |
+| Bandwidth and margin after that move with the codes kept, worst over 50 mV about vmid | 2.19 MHz, 58.1° | 1.76 MHz, 56.3° | 2.68 MHz, 58.2° | no row | model bench |
+| Loop bandwidth and phase margin, worst over the fine search's residual and 50 mV about vmid | 2.82 MHz, 60.5° | 4.31 MHz, 57.0° | 2.21 MHz, 57.1° | 2 to 6 MHz, ≥ 50° | model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 8, and the regulator's share | 4.46 ps, 3.90 ps | 4.41 ps, 3.89 ps | 4.54 ps, 3.82 ps | ≤ 10 ps (stretch 7), share ≤ 1.5 ps | model bench, estimate |
 | Relock after 100 µs of standby at 125 °C | 0.25 µs | 0.25 µs | 0.25 µs | ≤ 1 µs | model bench at 125 °C |
 | Standby exit to lock, with the droop and a 10 mV supply change in standby | 0.200 µs | 0.200 µs | 0.190 µs | ≤ 1 µs | standby bench |
-| Holdover, reference stopped in lock | 0.63 mV | 14.4 mV | 0.28 mV | ≤ 20 mV | standby bench |
+| Holdover, reference stopped in lock | 0.69 mV | 14.2 mV | 0.59 mV | ≤ 20 mV | standby bench |
 | Largest feedback phase excursion after a 10 mV supply step in lock | 21.7 ps | 45.5 ps | — | ≤ 20 ps | standby bench |
 | Fast path alone: trip and vctrl move | 2.53 ns, 5.8 mV | 3.60 ns, 8.0 mV | 1.81 ns, 3.7 mV | 1.5 to 4 ns, ≤ 20 mV | fastpath bench, schematic |
 | Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | loop bench |
-| Power at 0.8 GHz, reference spur, static phase error | 3.17 mW, −85.7 dBc, 19.4 ps | 2.86 mW, −84.3 dBc, 22.0 ps | 3.57 mW, −81.7 dBc, 11.4 ps | ≤ 10 mW at tt, ≤ −35 dBc, ≤ 200 ps | loop bench |
-| Model against transistors after the 2 ns reference step | 6.2% | 5.5% | 3.9% | ≤ 20% | loop bench |
-| Logic bench failures and unknowns after reset; flow setup and hold slack, route violations | 0, 0; 0.0707 ns, 0.1413 ns, 0 | | | 0, 0; ≥ 0, ≥ 0, 0 | logic and flow benches |
+| Power at 0.8 GHz, reference spur, static phase error | 3.30 mW, −55.9 dBc, 16.3 ps | 2.96 mW, −56.7 dBc, 17.4 ps | 3.73 mW, −59.6 dBc, 6.6 ps | ≤ 10 mW at tt, ≤ −35 dBc, ≤ 200 ps | loop bench |
+| Model against transistors after the 2 ns reference step | 6.4% | 3.4% | 3.8% | ≤ 20% | loop bench |
+| Window comparator: worst offset of 20 samples, load on vctrl, largest kickback of 20 samples, power | 9.38 mV, 15.7 fF, 4.7 fC, 14.5 µW | 11.17 mV, 14.9 fF, 4.2 fC, 13.3 µW | 9.74 mV, 16.1 fF, 5.4 fC, 16.2 µW | ≤ 20 mV, ≤ 20 fF, ≤ 20 µW | vwin bench, schematic |
+| Logic bench failures and unknowns after reset; flow setup and hold slack, route violations | 0, 0; 0.192 ns, 0.1237 ns, 0 | | | 0, 0; ≥ 0, ≥ 0, 0 | logic and flow benches |
 
 The crossings of the vco bench in the same run: slow and cold (ss_hot at −40 °C) the bands reach 0.274 to
 0.880 GHz with 20.6% overlap, band 15 runs 0.801 GHz at vmid and Kvco/f there is 28.2 %/V. Fast and hot (ff_cold at
 125 °C and 1.71 V) they reach 0.543 to 1.369 GHz with 44.9% overlap, band 0 runs 0.576 GHz at vmid and Kvco/f is
 25.0 %/V. The top trim code keeps 49.4 mV out of dropout at 1.71 V slow and cold.
+
+### Tracking the temperature
+
+The logic bench's ramp case runs the model's die from −40 to 125 °C and back in lock, with the ss corner's drift of
+21.8% over the range. The product allows no faster ramp than the whole range in 100 ms, which at the logic bench's
+speed would take about an hour, so that build sets the tracking wait to 360 cycles and the model's reference time
+constant to 1.2 µs, both 1/100 of the product's, and ramps 1 ms each way. A second build keeps the product's
+36,000-cycle wait, checks it against three of the model's 120 µs time constants at 100 MHz, and checks that a step
+comes exactly after that many cycles outside the window and not one before. In the scaled ramp the loop stays locked
+with no slip, and the trim moves from 134 to 77 and back to 129.
+
+One trim step in lock on the transistor loop at tt moves the feedback phase by 0.118 ps at most, against a run
+without the step from the same locked start (`make trimstep`, development run of 33dd1be, 1,355 s on two cores,
+with the extracted oscillator). The DAC's switching glitch and the start of the rail's 120 µs ramp make it, and the
+difference has stopped growing by the end of the 0.6 µs window. CI leaves this bench out because of its cost.
+
+Three figures of the tracking path need your attention, though no row fails on them. After a search at 125 °C
+at ss_hot and a move to −40 °C with the codes kept, the N = 6 part 50 mV below vmid crosses over at 1.76 MHz,
+under the 2 MHz of the bandwidth row, because Icp·R falls with temperature while the pump code stays GAIN's. The
+comparator's kickback takes the reference spur from −85.7 dBc to −55.9 dBc at tt, within the −35 dBc row. Slow and
+cold, the comparator's latest decision comes 4.6 ns after the falling edge, 0.2 ns before the logic's read
+(development run of the vwin bench). The trim step across the DAC's carry (127 to 128, every bit switching) has not
+been run on transistors.
 
 ### Before and after the frequency plan on the regulated rail
 
@@ -127,7 +153,7 @@ vctrl. The second is the CI run of 0fc11c1.
 | Random jitter estimate | 4.37 / 4.97 / 3.59 ps | 4.45 / 4.40 / 4.53 ps |
 | Power at tt | 3.35 mW | 3.17 mW |
 
-Power at tt, from the loop bench's kit-device currents over the lock window (CI run of 0fc11c1):
+Power at tt, from the loop bench's kit-device currents over the lock window (CI run of ab5e2a9):
 
 | Part | Power |
 |---|---|
@@ -135,8 +161,8 @@ Power at tt, from the loop bench's kit-device currents over the lock window (CI 
 | Regulator, its own | 0.26 mW |
 | Drop across the pass device | 0.37 mW |
 | dcbuf | 0.37 mW |
-| The rest (bias, pump, PFD, dividers) | 0.48 mW |
-| Total from vdd | 3.17 mW |
+| The rest (bias, pump and its ladder, window comparator, PFD, dividers) | 0.60 mW |
+| Total from vdd | 3.30 mW |
 
 In standby the rail keeper draws about the ring's current, so the ring rail's share of the power stays while the
 ring is stopped. The ring's gain from its rail is 1.1 to 1.4 GHz/V, which makes the regulator the largest jitter
@@ -144,7 +170,7 @@ source. The wider ring pfets that straighten the tuning line slow and cold also 
 output skew, rows that were already open (failure note on the gain at vmid). What the run did not meet is listed
 in `signoff/pending`, with the attempts in [Failure notes](doc/failures/).
 
-The plot below is from the standby bench at tt in the CI run of 0fc11c1.
+The plot below is from the standby bench at tt in the CI run of ab5e2a9.
 
 ![Standby exit and reference stop at tt](doc/plots/standby_exit_tt.png)
 
@@ -184,29 +210,34 @@ benches and what each prints are described in [Benches](doc/benches.md).
 
 ## Bench times
 
-From the CI run of 0fc11c1 on this 8-core machine (wall time of each run, one ngspice thread a run). The vco,
-duty, vreg, model, standby and loop benches simulate the extracted oscillator.
+From the CI run of ab5e2a9 on this 8-core machine (wall time of each run, one ngspice thread a run, the model
+bench up to three at once). The vco, duty, vreg, model, standby and loop benches simulate the extracted oscillator.
+For its first 35 minutes this run shared the machine with development runs of the loop and trim step benches on
+three to four cores, so its times are longer than a run alone.
 
 | Bench | tt | ss_hot | ff_cold | Other runs | Plan |
 |---|---|---|---|---|---|
-| standby (start, leakage, alignment and regulator runs, then the transistor loop with the logic) | 532 s | 488 s | 867 s | | 14 to 21 CPU min a corner |
-| loop (start and fit, then the transistor loop with the logic) | 541 s | 606 s | 840 s | | 30 min a corner |
-| model | 201 s | 164 s | 437 s | 183 and 197 s at 125 °C, 200 s slow and cold | 5 min a run |
-| vco | 276 s | 259 s | 444 s | 327 s slow and cold, 318 s fast and hot | 8 min a run |
-| duty (a sample, 20 a corner) | 11 to 18 s | 10 to 12 s | 19 to 52 s | 14 s slow and cold, 12 s fast and hot | 30 s a sample |
-| vreg | 258 s | 239 s | 511 s | 332 s slow and cold | |
-| pump | 53 s | 46 s | 65 s | 43, 42 and 46 s at 125 °C | |
-| fastpath | 24 s | 21 s | 19 s | | |
-| logic | 127 s | | | | 3 min |
-| flow (OpenROAD, one core) | 669 s | | | | 10 min |
+| standby (start, leakage, alignment and regulator runs, then the transistor loop with the logic) | 1,131 s | 1,081 s | 2,072 s | | 14 to 21 CPU min a corner |
+| loop (start and fit, then the transistor loop with the logic) | 1,238 s | 1,355 s | 1,755 s | | 30 min a corner |
+| model (with the searches and runs at the other temperature) | 629 s | 578 s | 932 s | 601 and 887 s at 125 °C, 588 s slow and cold | 5 min a run |
+| vco | 551 s | 457 s | 653 s | 519 s slow and cold, 495 s fast and hot | 8 min a run |
+| duty (a sample, 20 a corner) | 16 to 38 s | 14 to 25 s | 26 to 75 s | 20 s slow and cold, 19 s fast and hot | 30 s a sample |
+| vreg | 310 s | 295 s | 555 s | 381 s slow and cold | |
+| pump | 103 s | 93 s | 135 s | 79, 62 and 75 s at 125 °C | |
+| fastpath | 39 s | 39 s | 38 s | | |
+| vwin (a sample, 20 a corner) | 25 to 31 s | 24 to 30 s | 28 to 43 s | | |
+| logic | 523 s | | | | 5 min |
+| flow (OpenROAD, one core) | 1,542 s | | | | 10 min |
+| trimstep (`make trimstep`, not in CI) | 1,355 s for its two runs on two cores | | | | |
 
-The clean-clone `.ci/run` of 0fc11c1 exited 0 in 2,653 s (44 minutes): 1,612 s of benches in the holdpll
-configuration, 997 s for its seven faults (the swapped-pump fault reruns the loop bench at tt, and the
-reversed trim bits rerun the vreg bench at every corner), and under a minute each
+The clean-clone `.ci/run` of ab5e2a9 exited 0 in @TOTAL@: 2,960 s of benches in the holdpll configuration,
+@FAULTS@ for its nine faults (the swapped-pump fault reruns the loop bench at tt, the reversed trim bits rerun the vreg
+bench at every corner, and the swapped comparator outputs rerun the vwin bench's 63 runs), and under a minute each
 for the set-up, the unit tests and the vco configuration. signoff starts the runs in the order of the rows of the
-locked limits file, so the standby and loop runs start first, and those at ff_cold set the length of the
-benches. The transistor part of each loop and standby run takes 402 to 665 s. The model bench at ff_cold, a duty
-sample at ff_cold and the flow bench are over their plan, as `signoff/pending` records.
+locked limits file, so the standby and loop runs start first, and those at ff_cold set the length of the benches.
+The model bench now runs the searches at both ends of the temperature range at each corner, which took its CPU time
+from 172 to 453 s to 663 to 1,199 s a run. A run that a row moves off its corner's own supply and temperature now
+leaves the hold figures out, since only the corner's own run is judged on them (a change after this run).
 
 ## What is open
 

@@ -63,7 +63,7 @@ Locked means all of the following:
 
 Power and spur are taken over the same 32 cycles. step_error_pct is the largest difference between the
 transistors' and the model's phase error, cycle by cycle from the release, as a share of the 2 ns step, with the
-model's first error matched to the transistors'. The plot is from the CI run of 0fc11c1.
+model's first error matched to the transistors'. The plot is from the CI run of ab5e2a9.
 
 ![Lock at tt](plots/lock_tt.png)
 

@@ -51,7 +51,7 @@ regulator's noise is counted once, and the kick run holds vring at its nominal v
 ring starts would move the period more than the phase fit takes up.
 
 The model's tests include a second-order type-II loop with a closed-form crossover, step response and integrated
-noise. The plot below is the model bench's at tt in the CI run of 0fc11c1.
+noise. The plot below is the model bench's at tt in the CI run of ab5e2a9.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
