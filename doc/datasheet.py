@@ -41,7 +41,7 @@ SOURCES = {
             "pump_code_error", "pump_monotonic", "pump_mismatch", "pump_enable", "pump_enable_ibp",
             "pump_enable_ibn", "pump_taps", "pump_leakage",
             "fastpath_trip", "fastpath_move", "fastpath_no_false_trip", "fastpath_held", "fastpath_release",
-            "vwin_offset", "vwin_load", "vwin_power",
+            "vwin_offset", "vwin_offset_no_mismatch", "vwin_load", "vwin_power",
         ],
         "RTL": ["logic_bench", "reset_unknowns"],
         "flow": ["setup_slack", "hold_slack", "route_violations"],

@@ -107,7 +107,7 @@ devices are silent in a transient. A dash marks a figure the run did not give, f
 | Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | loop bench |
 | Power at 0.8 GHz, reference spur, static phase error | 3.30 mW, −55.9 dBc, 16.3 ps | 2.96 mW, −56.7 dBc, 17.4 ps | 3.73 mW, −59.6 dBc, 6.6 ps | ≤ 10 mW at tt, ≤ −35 dBc, ≤ 200 ps | loop bench |
 | Model against transistors after the 2 ns reference step | 6.4% | 3.4% | 3.8% | ≤ 20% | loop bench |
-| Window comparator: worst offset of 20 samples, load on vctrl, largest kickback of 20 samples, power | 9.38 mV, 15.7 fF, 4.7 fC, 14.5 µW | 11.17 mV, 14.9 fF, 4.2 fC, 13.3 µW | 9.74 mV, 16.1 fF, 5.4 fC, 16.2 µW | ≤ 20 mV, ≤ 20 fF, ≤ 20 µW | vwin bench, schematic |
+| Window comparator: worst offset of 20 samples (0.36, 0.54, 0.51 mV without mismatch), load on vctrl, largest kickback of 20 samples, power | 9.38 mV, 15.7 fF, 4.7 fC, 14.5 µW | 11.17 mV, 14.9 fF, 4.2 fC, 13.3 µW | 9.74 mV, 16.1 fF, 5.4 fC, 16.2 µW | ≤ 20 mV, ≤ 20 fF, ≤ 20 µW | vwin bench, schematic |
 | Logic bench failures and unknowns after reset; flow setup and hold slack, route violations | 0, 0; 0.192 ns, 0.1237 ns, 0 | | | 0, 0; ≥ 0, ≥ 0, 0 | logic and flow benches |
 
 The crossings of the vco bench in the same run: slow and cold (ss_hot at −40 °C) the bands reach 0.274 to
@@ -230,14 +230,16 @@ three to four cores, so its times are longer than a run alone.
 | flow (OpenROAD, one core) | 1,542 s | | | | 10 min |
 | trimstep (`make trimstep`, not in CI) | 1,355 s for its two runs on two cores | | | | |
 
-The clean-clone `.ci/run` of ab5e2a9 exited 0 in @TOTAL@: 2,960 s of benches in the holdpll configuration,
-@FAULTS@ for its nine faults (the swapped-pump fault reruns the loop bench at tt, the reversed trim bits rerun the vreg
-bench at every corner, and the swapped comparator outputs rerun the vwin bench's 63 runs), and under a minute each
-for the set-up, the unit tests and the vco configuration. signoff starts the runs in the order of the rows of the
-locked limits file, so the standby and loop runs start first, and those at ff_cold set the length of the benches.
-The model bench now runs the searches at both ends of the temperature range at each corner, which took its CPU time
-from 172 to 453 s to 663 to 1,199 s a run. A run that a row moves off its corner's own supply and temperature now
-leaves the hold figures out, since only the corner's own run is judged on them (a change after this run).
+The clean-clone `.ci/run` of ab5e2a9 exited 0 in 4,728 s (79 minutes), over the 60 minutes that CI must stay
+under: 2,960 s of benches in the holdpll configuration, 1,707 s for its eight faults, and under a minute each for the
+set-up, the unit tests and the vco configuration. signoff runs the faults side by side but each fault's runs one
+after another, so the swapped comparator outputs, which reran the vwin bench's 63 runs on its sampled offset row,
+took about 1,700 s, and the reversed trim bits, which rerun the vreg bench at every corner, 1,100 s. The model bench
+now runs the searches at both ends of the temperature range at each corner, which took its CPU time from 172 to
+453 s to 663 to 1,199 s a run. Two changes after this run cut the time, and no whole run has measured them yet. The
+comparator fault now fails the offset row without mismatch, three runs. A model run that a row moves off its
+corner's own supply and temperature leaves the hold figures out, since only the corner's own run is judged on them
+(194.6 CPU s at tt and 125 °C in a development run, against 733 s in this run).
 
 ## What is open
 
