@@ -110,65 +110,28 @@ devices are silent in a transient. A dash marks a figure the run did not give, f
 | Window comparator: worst offset of 20 samples (0.36, 0.54, 0.51 mV without mismatch), load on vctrl, largest kickback of 20 samples, power | 9.38 mV, 15.7 fF, 4.7 fC, 14.5 µW | 11.17 mV, 14.9 fF, 4.2 fC, 13.3 µW | 9.74 mV, 16.1 fF, 5.4 fC, 16.2 µW | ≤ 20 mV, ≤ 20 fF, ≤ 20 µW | vwin bench, schematic |
 | Logic bench failures and unknowns after reset; flow setup and hold slack, route violations | 0, 0; 0.192 ns, 0.1237 ns, 0 | | | 0, 0; ≥ 0, ≥ 0, 0 | logic and flow benches |
 
-The crossings of the vco bench in the same run: slow and cold (ss_hot at −40 °C) the bands reach 0.274 to
-0.880 GHz with 20.6% overlap, band 15 runs 0.801 GHz at vmid and Kvco/f there is 28.2 %/V. Fast and hot (ff_cold at
-125 °C and 1.71 V) they reach 0.543 to 1.369 GHz with 44.9% overlap, band 0 runs 0.576 GHz at vmid and Kvco/f is
-25.0 %/V. The top trim code keeps 49.4 mV out of dropout at 1.71 V slow and cold.
-
 ### Tracking the temperature
 
-The logic bench's ramp case runs the model's die from −40 to 125 °C and back in lock, with the ss corner's drift of
-21.8% over the range. The product allows no faster ramp than the whole range in 100 ms, which at the logic bench's
-speed would take about an hour, so that build sets the tracking wait to 360 cycles and the model's reference time
-constant to 1.2 µs, both 1/100 of the product's, and ramps 1 ms each way. A second build keeps the product's
-36,000-cycle wait, checks it against three of the model's 120 µs time constants at 100 MHz, and checks that a step
-comes exactly after that many cycles outside the window and not one before. In the scaled ramp the loop stays locked
-with no slip, and the trim moves from 134 to 77 and back to 129.
+The logic bench's ramp runs the model's die from −40 to 125 °C and back in lock with the ss drift of 21.8%. The
+product's fastest ramp, the whole range in 100 ms, would take the bench about an hour, so that build scales the
+tracking wait to 360 cycles and the model's reference time constant to 1.2 µs, both 1/100 of the product's, and
+ramps 1 ms each way. A second build keeps the product's 36,000-cycle wait and checks that a step comes exactly after
+that many cycles outside the window. In the scaled ramp the loop stays locked and the trim goes 134, 77, 129.
 
-One trim step in lock on the transistor loop at tt moves the feedback phase by 0.118 ps at most, against a run
-without the step from the same locked start (`make trimstep`, development run of 33dd1be, 1,355 s on two cores,
-with the extracted oscillator). The DAC's switching glitch and the start of the rail's 120 µs ramp make it, and the
-difference has stopped growing by the end of the 0.6 µs window. CI leaves this bench out because of its cost.
+One trim step in lock on the transistor loop at tt moves the feedback phase by at most 0.118 ps, against a run
+without the step (`make trimstep`, development run of 33dd1be). The step across the DAC's carry has not been run.
 
-Three figures of the tracking path need your attention, though no row fails on them. After a search at 125 °C
-at ss_hot and a move to −40 °C with the codes kept, the N = 6 part 50 mV below vmid crosses over at 1.76 MHz,
-under the 2 MHz of the bandwidth row, because Icp·R falls with temperature while the pump code stays GAIN's. The
-comparator's kickback takes the reference spur from −85.7 dBc to −55.9 dBc at tt, within the −35 dBc row. Slow and
-cold, the comparator's latest decision comes 4.6 ns after the falling edge, 0.2 ns before the logic's read
-(development run of the vwin bench). The trim step across the DAC's carry (127 to 128, every bit switching) has not
-been run on transistors.
+No row fails on the following, but you should know them. After a search at 125 °C at ss_hot and a move to −40 °C
+with the codes kept, the N = 6 part 50 mV below vmid crosses over at 1.76 MHz, because Icp·R falls while GAIN's
+pump code stays. The comparator's kickback takes the spur at tt from −85.7 to −55.9 dBc. Slow and cold, its latest
+decision comes 0.2 ns before the logic's read (development run of the vwin bench).
 
-### Before and after the frequency plan on the regulated rail
+How the figures moved with each revision of the plan is in [Revisions](doc/revisions.md).
 
-The first column is the CI run of b8802e7, whose rail was 6/7 of vdd and whose filter was sized for 0.45 pF on
-vctrl. The second is the CI run of 0fc11c1.
+The power at tt by part is in [Benches](doc/benches.md#power-by-part).
 
-| Figure | Before, tt / ss_hot / ff_cold | After, tt / ss_hot / ff_cold |
-|---|---|---|
-| Loop bandwidth and phase margin, worst over the search's acceptance | —, — / —, — / 1.74 MHz, 47.0° | 2.82 MHz, 60.6° / 4.31 MHz, 57.1° / 2.22 MHz, 57.3° |
-| Kvco/f at the lock point | 28.5 / 38.0 / 35.2 %/V | 27.3 / 29.0 / 27.2 %/V |
-| Rail move for vdd from 1.71 to 1.89 V | 85.7%/V of vdd, about 154 mV | 1.52 / 3.11 / 0.12 mV |
-| Feedback phase excursion after a 10 mV supply step in lock | 45.0 / 58.4 / 13.7 ps (built tree of b8802e7) | 21.7 / 45.5 / — ps |
-| outp against outn over the 60 duty samples | −33.2 to +37.9 ps | −83.1 to +83.7 ps |
-| Random jitter estimate | 4.37 / 4.97 / 3.59 ps | 4.45 / 4.40 / 4.53 ps |
-| Power at tt | 3.35 mW | 3.17 mW |
-
-Power at tt, from the loop bench's kit-device currents over the lock window (CI run of ab5e2a9):
-
-| Part | Power |
-|---|---|
-| Ring (its current from vring, times vring) | 1.70 mW |
-| Regulator, its own | 0.26 mW |
-| Drop across the pass device | 0.37 mW |
-| dcbuf | 0.37 mW |
-| The rest (bias, pump and its ladder, window comparator, PFD, dividers) | 0.60 mW |
-| Total from vdd | 3.30 mW |
-
-In standby the rail keeper draws about the ring's current, so the ring rail's share of the power stays while the
-ring is stopped. The ring's gain from its rail is 1.1 to 1.4 GHz/V, which makes the regulator the largest jitter
-source. The wider ring pfets that straighten the tuning line slow and cold also moved the ring's start and its
-output skew, rows that were already open (failure note on the gain at vmid). What the run did not meet is listed
-in `signoff/pending`, with the attempts in [Failure notes](doc/failures/).
+The rail keeper draws about the ring's current through standby, and the regulator is the largest jitter source.
+What the run did not meet is listed in `signoff/pending`, with the attempts in [Failure notes](doc/failures/).
 
 The plot below is from the standby bench at tt in the CI run of ab5e2a9.
 
@@ -212,8 +175,7 @@ benches and what each prints are described in [Benches](doc/benches.md).
 
 From the CI run of ab5e2a9 on this 8-core machine (wall time of each run, one ngspice thread a run, the model
 bench up to three at once). The vco, duty, vreg, model, standby and loop benches simulate the extracted oscillator.
-For its first 35 minutes this run shared the machine with development runs of the loop and trim step benches on
-three to four cores, so its times are longer than a run alone.
+Development runs shared three to four cores for this run's first 35 minutes, so its times are long.
 
 | Bench | tt | ss_hot | ff_cold | Other runs | Plan |
 |---|---|---|---|---|---|
@@ -228,18 +190,14 @@ three to four cores, so its times are longer than a run alone.
 | vwin (a sample, 20 a corner) | 25 to 31 s | 24 to 30 s | 28 to 43 s | | |
 | logic | 523 s | | | | 5 min |
 | flow (OpenROAD, one core) | 1,542 s | | | | 10 min |
-| trimstep (`make trimstep`, not in CI) | 1,355 s for its two runs on two cores | | | | |
+| trimstep (`make trimstep`, not in CI) | 1,355 s, two runs on two cores | | | | |
 
 The clean-clone `.ci/run` of ab5e2a9 exited 0 in 4,728 s (79 minutes), over the 60 minutes that CI must stay
-under: 2,960 s of benches in the holdpll configuration, 1,707 s for its eight faults, and under a minute each for the
-set-up, the unit tests and the vco configuration. signoff runs the faults side by side but each fault's runs one
-after another, so the swapped comparator outputs, which reran the vwin bench's 63 runs on its sampled offset row,
-took about 1,700 s, and the reversed trim bits, which rerun the vreg bench at every corner, 1,100 s. The model bench
-now runs the searches at both ends of the temperature range at each corner, which took its CPU time from 172 to
-453 s to 663 to 1,199 s a run. Two changes after this run cut the time, and no whole run has measured them yet. The
-comparator fault now fails the offset row without mismatch, three runs. A model run that a row moves off its
-corner's own supply and temperature leaves the hold figures out, since only the corner's own run is judged on them
-(194.6 CPU s at tt and 125 °C in a development run, against 733 s in this run).
+under: 2,960 s of benches and 1,707 s for the eight faults, whose runs signoff takes one after another within each
+fault. Two changes after that run cut its time and are not yet measured by a whole run. The comparator fault now
+fails the offset row without mismatch (3 runs in place of 63, about 1,700 s), and a model run moved off its corner's
+own supply and temperature leaves out the hold figures that only the corner's own run is judged on (195 CPU s at tt
+and 125 °C in a development run, against 733 s).
 
 ## What is open
 
@@ -257,6 +215,7 @@ stands there.
 | [Loop model](doc/model.md) | Transfer functions, cycle-by-cycle loop, noise budget, gain target and relock |
 | [Oscillator layout](doc/layout.md) | How the oscillator is drawn and checked, and what extraction moved |
 | [Crossings](doc/crossings.md) | Every block bench at the four crossings of supply, temperature and passives |
+| [Revisions](doc/revisions.md) | How the main figures moved with each revision of the plan |
 | [Datasheet](doc/datasheet.md) | Every row at every corner of the last sign-off run, generated |
 | [Design review](doc/design_review.rst) | Review findings with the test or run that covers each |
 | [Failure notes](doc/failures/) | Each design failure met so far, with its cause and fix |

@@ -265,3 +265,16 @@ outp and outn swing from 0 to the ring's rail, so the duty bench judges them at 
 after settling for `skew_ps`, and its value at each time point for the start), while dcbuf's output and the
 clkbuf_16 output are judged at half of vdd. The start is timed from the enable crossing half of vdd at the
 oscillator's en pin, after the kit buffer that drives it.
+
+## Power by part
+
+Power at tt, from the loop bench's kit-device currents over the lock window (CI run of ab5e2a9):
+
+| Part | Power |
+|---|---|
+| Ring (its current from vring, times vring) | 1.70 mW |
+| Regulator, its own | 0.26 mW |
+| Drop across the pass device | 0.37 mW |
+| dcbuf | 0.37 mW |
+| The rest (bias, pump and its ladder, window comparator, PFD, dividers) | 0.60 mW |
+| Total from vdd | 3.30 mW |
