@@ -14,6 +14,7 @@ sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benche
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import cli  # noqa: E402
 from meas import ngspice, power, vwin  # noqa: E402
 
 PERIOD = 10e-9
@@ -365,14 +366,9 @@ def measure_load(workdir, header, netlist, vdd, taps):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not all((header, netlist, workdir, vdd_text)):
-        raise SystemExit("vwin: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    vdd = float(vdd_text)
-    workdir = Path(workdir)
+    args = cli.parse(__doc__)
+    header, netlist, vdd = args.header, args.netlist, args.vdd
+    workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
     began = time.monotonic()
