@@ -72,7 +72,7 @@ XMtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.
 XMfolda folda ibp vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58  $ 46 uA, above the whole tail, so neither side empties in a load step
 XMfoldb foldb ibp vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58  $ 46 uA, above the whole tail, so neither side empties in a load step
 XMcgref vcg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 4 uA
-XMcgbias vcg vcg vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ wide diode, about 0.5 V on the fold gates
+XRcg vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=66  $ about 80 kOhm, 0.23 to 0.39 V on the fold gates, low enough that the fold sources stay saturated at 1.71 V and -40 C
 XMbleed vring nref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 15 uA floor on the pass current, keeps the loop quick with the ring stopped
 
 * error amplifier, folded, vring on the side that drives vint
@@ -91,8 +91,8 @@ XCint vss zc vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps
 * takes it back. Without XCff the rail carries the error until the pair has integrated that charge, up to 0.4 mV
 * for about 50 ns after a 10 mV step. XCff puts the charge in at the step through the mirror, with the sign that lowers
 * vint. XCbal loads foldb alike, so the fold's common-mode currents still cancel at vint.
-XCff folda vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1 mult=1  $ 0.5 pF, sized on the rail's response to a 10 mV step at the three corners
-XCbal foldb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1 mult=1  $ as XCff, to vss
+XCff folda vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1 mult=1  $ 0.3 pF, sized on the rail's response to a 10 mV step at the four corners
+XCbal foldb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1 mult=1  $ as XCff, to vss
 XMintoff vint enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ empties vint while en is low
 
 * pass gate drive
