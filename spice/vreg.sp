@@ -91,8 +91,8 @@ XCint vss zc vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps
 * takes it back. Without XCff the rail carries the error until the pair has integrated that charge, up to 0.4 mV
 * for about 50 ns after a 10 mV step. XCff puts the charge in at the step through the mirror, with the sign that lowers
 * vint. XCbal loads foldb alike, so the fold's common-mode currents still cancel at vint.
-XCff folda vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1 mult=1  $ 0.3 pF, sized on the rail's response to a 10 mV step at the four corners
-XCbal foldb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1 mult=1  $ as XCff, to vss
+XCff folda vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1 mult=1  $ 0.5 pF, sized on the rail's response to a 10 mV step at the three corners
+XCbal foldb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1 mult=1  $ as XCff, to vss
 XMintoff vint enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ empties vint while en is low
 
 * pass gate drive
