@@ -7,7 +7,7 @@ plan, and the test or run that covers it. A second review of the plan and the sp
 A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. The drawn
 oscillator added R14 and R15. A review of the built design added R16 to R20, and a review of the plan's revision
 for them added R21 to R25. A review of the ring on its own rail added R26 to R31, and a review of the revision for
-drift after the search added R32 to R37. The rows R27 to R31 belong to the work on the rail's costs and the fast
+drift after the search added R32 to R37, and the slow-cold loop rows added R38. The rows R27 to R31 belong to the work on the rail's costs and the fast
 path and are not in this table yet. "Not yet built" means the part that carries the test does not exist yet, and the item
 is listed in ``signoff/pending``.
 
@@ -382,3 +382,9 @@ is listed in ``signoff/pending``.
      - The reference's level at −40, 27 and 125 °C (vreg bench). The rows relock and relock_ss_hot (model
        bench). The logic bench's temperature ramp, scaled by 1/100, its case on the unscaled wait, and its time
        in the README's bench table.
+   * - R38
+     - Slow and cold the regulator's fold sources sit in triode, its loop crosses at 2 MHz, and jitter reaches
+       11.85 ps.
+     - high
+     - Fold gates on 80 kΩ to vss.
+     - Row cross_slow_cold_jitter (model bench).
