@@ -94,10 +94,11 @@ tail longer than the run counts against it. One row is missed. The noise peak li
 the row's band, where the reference's own 3 µV/√Hz at `dac` is only about 40 dB down through the one-pole 1.3 kHz
 low-pass (failure note on the trim reference).
 
-Slow and cold (ss_hot at −40 °C), where no row judges the start or the settling, the same bench finds all three
-band cases under the running ring still moving 2.5 to 3.7 mV late in the run, the start still 16 mV under the
-operating point at the end of its 4 µs run, and a noise peak of 58.8 nV/√Hz (CI run of 0fc11c1). The tree of
-419ccfd showed the unsettled cases there as well (failure note on the regulator's slow start).
+Slow and cold (ss_hot at −40 °C), where no row judges the start or the settling, the same bench (development run of
+026f060) finds every band case settled under the running ring, the start 32 mV under the operating point at the end
+of its 4 µs run, and a noise peak of 28.4 nV/√Hz. The start is late because the bias starts about 1.8 µs after en
+there, and the rail then creeps up as the reference settles behind its filter (failure note on the regulator's slow
+start).
 
 ## Ring rail keeper
 
