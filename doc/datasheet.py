@@ -36,7 +36,8 @@ SOURCES = {
             "standby_power",
         ],
         "model": ["loop_bandwidth", "phase_margin", "jitter", "jitter_stretch", "relock", "relock_ss_hot",
-                  "hold_supply", "hold_temperature", "jitter_regulator"],
+                  "hold_supply", "hold_temperature", "jitter_regulator", "cross_slow_cold_loop_bandwidth",
+                  "cross_slow_cold_phase_margin", "cross_slow_cold_jitter"],
         "schematic": [
             "pump_code_error", "pump_monotonic", "pump_mismatch", "pump_enable", "pump_enable_ibp",
             "pump_enable_ibn", "pump_taps", "pump_leakage",

@@ -70,7 +70,7 @@ end of the trim's range, and the band never moves. The states, sequences and reg
 
 The oscillator is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The
 regulator, the rail keeper and the other blocks are schematics with estimated wire loads. "CI run" is one whole
-`.ci/run` of commit ab5e2a9 on a clean clone, with every bench at tt, ss_hot and ff_cold in one `signoff run`, and
+`.ci/run` of commit 3214a9e on a clean clone, with every bench at tt, ss_hot and ff_cold in one `signoff run`, and
 every figure below comes from it. Loop, standby and supply-step figures come from the transistor loop with
 `holdpll_ctrl` in d_cosim, and bandwidth, margin, jitter and the model's relock from the loop model fitted to the
 block benches at the same corner. Jitter is an estimate from the oscillator's simulated impulse sensitivity, the
@@ -80,33 +80,34 @@ devices are silent in a transient. A dash marks a figure the run did not give, f
 
 | Figure | tt | ss_hot | ff_cold | Specification | Source |
 |---|---|---|---|---|---|
-| Lowest and highest frequency | 0.392, 1.126 GHz | 0.309, 0.978 GHz | 0.508, 1.330 GHz | ≤ 0.6, ≥ 0.8 GHz | vco bench |
-| Overlap of neighbouring bands | 35.3% | 33.3% | 41.8% | ≥ 10% | vco bench |
+| Lowest and highest frequency | 0.392, 1.125 GHz | 0.309, 0.978 GHz | 0.508, 1.330 GHz | ≤ 0.6, ≥ 0.8 GHz | vco bench |
+| Overlap of neighbouring bands | 35.3% | 33.3% | 41.7% | ≥ 10% | vco bench |
 | Slowest and fastest band at the vmid tap | 0.415, 1.049 GHz | 0.328, 0.907 GHz | 0.541, 1.249 GHz | ≤ 0.624, ≥ 0.768 GHz | vco bench |
-| Kvco/f at vmid on the band nearest 0.8 GHz | 27.3 %/V | 29.0 %/V | 27.2 %/V | 18 to 36 %/V | vco bench |
-| Ring's gain from its rail at the lock point | 1.274 GHz/V | 1.088 GHz/V | 1.421 GHz/V | | model bench |
-| Duty at the clkbuf_16 output, 20 samples | 48.9 to 50.9% | 49.6 to 52.1% | 48.2 to 50.3% | 47 to 53% | duty bench |
-| outp against outn, 20 samples, 0.6 and 0.8 GHz | −47.1 to 48.3 ps | −83.1 to 83.7 ps | −27.9 to 26.9 ps | ±20 ps | duty bench |
-| First outp edge after en, 20 samples | 695 to 840 ps | 764 to 884 ps | 612 to 773 ps | 150 ± 50 ps | duty bench |
-| First outp rise against first outn fall | 48.6 to 90.7 ps | 64.3 to 103.0 ps | 28.3 to 62.5 ps | ±20 ps | duty bench |
-| Regulator: error at no load, dropout at the ring's full current, start-up | 0.25 mV, 0.058 V, 1.75 µs | 0.66 mV, 0.068 V, 1.88 µs | 0.15 mV, 0.051 V, 1.57 µs | ±15 mV, ≤ 0.2 V, ≤ 2.5 µs | vreg bench |
-| Regulator: noise peak 100 kHz to 50 MHz, own power, rail move from 1.71 to 1.89 V | 29.1 nV/√Hz, 0.267 mW, 1.52 mV | 31.0 nV/√Hz, 0.271 mW, 3.11 mV | 29.1 nV/√Hz, 0.278 mW, 0.12 mV | ≤ 20 nV/√Hz, ≤ 0.3 mW, ≤ 5 mV | vreg bench |
+| Kvco/f at vmid on the band nearest 0.8 GHz | 27.3 %/V | 29.0 %/V | 27.1 %/V | 18 to 36 %/V | vco bench |
+| Ring's gain from its rail at the lock point | 1.274 GHz/V | 1.088 GHz/V | 1.422 GHz/V | | model bench |
+| Duty at the clkbuf_16 output, 20 samples | 47.99 to 51.69% | 48.25 to 52.98% | 48.01 to 50.72% | 47 to 53% | duty bench |
+| outp against outn, 20 samples, 0.6 and 0.8 GHz | −42.9 to 52.4 ps | −78.9 to 87.7 ps | −21.6 to 30.5 ps | ±20 ps | duty bench |
+| First outp edge after en, 20 samples | 694 to 841 ps | 762 to 878 ps | 612 to 776 ps | 150 ± 50 ps | duty bench |
+| First outp rise against first outn fall | 50.1 to 92.0 ps | 65.3 to 107.2 ps | 33.7 to 61.6 ps | ±20 ps | duty bench |
+| Regulator: error at no load, dropout at the ring's full current, start-up | 0.20 mV, 0.055 V, 1.75 µs | 0.65 mV, 0.068 V, 1.88 µs | 0.12 mV, 0.049 V, 1.57 µs | ±15 mV, ≤ 0.2 V, ≤ 2.5 µs | vreg bench |
+| Regulator: noise peak 100 kHz to 50 MHz, own power, rail move from 1.71 to 1.89 V | 29.1 nV/√Hz, 0.272 mW, 1.58 mV | 30.9 nV/√Hz, 0.273 mW, 3.09 mV | 29.2 nV/√Hz, 0.286 mW, 0.07 mV | ≤ 20 nV/√Hz, ≤ 0.3 mW, ≤ 5 mV | vreg bench |
 | Rail trim: largest step, span, monotonic | 1.22 mV, 303.0 mV, yes | 1.22 mV, 303.2 mV, yes | 1.21 mV, 301.2 mV, yes | ≤ 1.25 mV, ≥ 290 mV | vreg bench, at −40 °C, the corner and 125 °C |
 | Pump code error, mismatch, taps, leakage at 125 °C | 1.0%, 1.1%, 0.75 mV, 0.008 nA | 2.8%, 1.6%, 0.89 mV, 0.008 nA | 1.2%, 1.0%, 0.52 mV, 0.008 nA | ≤ 10%, 5%, 10 mV, 2 nA | pump bench, schematic |
 | Band and trim code from the product start at N = 8 and N = 6 | band 12 at 121, band 8 at 116 | band 14 at 114, band 11 at 109 | band 9 at 118, band 3 at 123 | band within 20 and trim within 2 of 256 counts | model bench |
-| Reach left after the supply moves to 1.71 or 1.89 V | 4.74% | 4.76% | 4.83% | ≥ 1% | model bench |
-| Reach left after the temperature moves across its range after a search at either end, with the trim's range | 12.46% | 15.24% | 15.11% | ≥ 1% | model bench |
-| Bandwidth and margin after that move with the codes kept, worst over 50 mV about vmid | 2.19 MHz, 58.1° | 1.76 MHz, 56.3° | 2.68 MHz, 58.2° | no row | model bench |
-| Loop bandwidth and phase margin, worst over the fine search's residual and 50 mV about vmid | 2.82 MHz, 60.5° | 4.31 MHz, 57.0° | 2.21 MHz, 57.1° | 2 to 6 MHz, ≥ 50° | model bench |
-| Random jitter, 10 kHz to 50 MHz, N = 8, and the regulator's share | 4.46 ps, 3.90 ps | 4.41 ps, 3.89 ps | 4.54 ps, 3.82 ps | ≤ 10 ps (stretch 7), share ≤ 1.5 ps | model bench, estimate |
+| Reach left after the supply moves to 1.71 or 1.89 V | 4.71% | 4.76% | 4.81% | ≥ 1% | model bench |
+| Reach left after the temperature moves across its range after a search at either end, with the trim's range | 12.43% | 15.27% | 15.11% | ≥ 1% | model bench |
+| Bandwidth and margin after that move with the codes kept, worst over 50 mV about vmid | 2.19 MHz, 58.1° | 1.77 MHz, 56.3° | 2.65 MHz, 58.2° | no row | model bench |
+| Loop bandwidth and phase margin, worst over the fine search's residual and 50 mV about vmid | 2.82 MHz, 60.5° | 4.31 MHz, 57.0° | 2.26 MHz, 57.3° | 2 to 6 MHz, ≥ 50° | model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 8, and the regulator's share | 4.44 ps, 3.89 ps | 4.42 ps, 3.89 ps | 4.48 ps, 3.77 ps | ≤ 10 ps (stretch 7), share ≤ 1.5 ps | model bench, estimate |
+| Slow and cold (ss_hot at −40 °C): bandwidth, margin, random jitter and the regulator's share | | 1.90 MHz, 62.9°, 6.07 ps, 5.47 ps | | 2 to 6 MHz, ≥ 50°, ≤ 10 ps | model bench, jitter an estimate |
 | Relock after 100 µs of standby at 125 °C | 0.25 µs | 0.25 µs | 0.25 µs | ≤ 1 µs | model bench at 125 °C |
 | Standby exit to lock, with the droop and a 10 mV supply change in standby | 0.200 µs | 0.200 µs | 0.190 µs | ≤ 1 µs | standby bench |
-| Holdover, reference stopped in lock | 0.69 mV | 14.2 mV | 0.59 mV | ≤ 20 mV | standby bench |
-| Largest feedback phase excursion after a 10 mV supply step in lock | 21.7 ps | 45.5 ps | — | ≤ 20 ps | standby bench |
+| Holdover, reference stopped in lock | 1.06 mV | 14.2 mV | 0.26 mV | ≤ 20 mV | standby bench |
+| Largest feedback phase excursion after a 10 mV supply step in lock | 21.5 ps | 45.7 ps | — | ≤ 20 ps | standby bench |
 | Fast path alone: trip and vctrl move | 2.53 ns, 5.8 mV | 3.60 ns, 8.0 mV | 1.81 ns, 3.7 mV | 1.5 to 4 ns, ≤ 20 mV | fastpath bench, schematic |
 | Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | loop bench |
-| Power at 0.8 GHz, reference spur, static phase error | 3.30 mW, −55.9 dBc, 16.3 ps | 2.96 mW, −56.7 dBc, 17.4 ps | 3.73 mW, −59.6 dBc, 6.6 ps | ≤ 10 mW at tt, ≤ −35 dBc, ≤ 200 ps | loop bench |
-| Model against transistors after the 2 ns reference step | 6.4% | 3.4% | 3.8% | ≤ 20% | loop bench |
+| Power at 0.8 GHz, reference spur, static phase error | 3.31 mW, −55.7 dBc, 16.1 ps | 2.96 mW, −56.7 dBc, 17.4 ps | 3.74 mW, −57.8 dBc, 7.1 ps | ≤ 10 mW at tt, ≤ −35 dBc, ≤ 200 ps | loop bench |
+| Model against transistors after the 2 ns reference step | 6.6% | 3.3% | 2.8% | ≤ 20% | loop bench |
 | Window comparator: worst offset of 20 samples (0.36, 0.54, 0.51 mV without mismatch), load on vctrl, largest kickback of 20 samples, power | 9.38 mV, 15.7 fF, 4.7 fC, 14.5 µW | 11.17 mV, 14.9 fF, 4.2 fC, 13.3 µW | 9.74 mV, 16.1 fF, 5.4 fC, 16.2 µW | ≤ 20 mV, ≤ 20 fF, ≤ 20 µW | vwin bench, schematic |
 | Logic bench failures and unknowns after reset; flow setup and hold slack, route violations | 0, 0; 0.192 ns, 0.1237 ns, 0 | | | 0, 0; ≥ 0, ≥ 0, 0 | logic and flow benches |
 
@@ -122,8 +123,8 @@ One trim step in lock on the transistor loop at tt moves the feedback phase by a
 without the step (`make trimstep`, development run of 33dd1be). The step across the DAC's carry has not been run.
 
 No row fails on the following, but you should know them. After a search at 125 °C at ss_hot and a move to −40 °C
-with the codes kept, the N = 6 part 50 mV below vmid crosses over at 1.76 MHz, because Icp·R falls while GAIN's
-pump code stays. The comparator's kickback takes the spur at tt from −85.7 to −55.9 dBc. Slow and cold, its latest
+with the codes kept, the N = 6 part 50 mV below vmid crosses over at 1.77 MHz, because Icp·R falls while GAIN's
+pump code stays. The comparator's kickback takes the spur at tt from −85.7 to −55.7 dBc. Slow and cold, its latest
 decision comes 0.2 ns before the logic's read (development run of the vwin bench).
 
 How the figures moved with each revision of the plan is in [Revisions](doc/revisions.md).
@@ -133,7 +134,7 @@ The power at tt by part is in [Benches](doc/benches.md#power-by-part).
 The rail keeper draws about the ring's current through standby, and the regulator is the largest jitter source.
 What the run did not meet is listed in `signoff/pending`, with the attempts in [Failure notes](doc/failures/).
 
-The plot below is from the standby bench at tt in the CI run of ab5e2a9.
+The plot below is from the standby bench at tt in the CI run of 3214a9e.
 
 ![Standby exit and reference stop at tt](doc/plots/standby_exit_tt.png)
 
@@ -173,31 +174,26 @@ benches and what each prints are described in [Benches](doc/benches.md).
 
 ## Bench times
 
-From the CI run of ab5e2a9 on this 8-core machine (wall time of each run, one ngspice thread a run, the model
+From the CI run of 3214a9e on this 8-core machine (wall time of each run, one ngspice thread a run, the model
 bench up to three at once). The vco, duty, vreg, model, standby and loop benches simulate the extracted oscillator.
-Development runs shared three to four cores for this run's first 35 minutes, so its times are long.
 
 | Bench | tt | ss_hot | ff_cold | Other runs | Plan |
 |---|---|---|---|---|---|
-| standby (start, leakage, alignment and regulator runs, then the transistor loop with the logic) | 1,131 s | 1,081 s | 2,072 s | | 14 to 21 CPU min a corner |
-| loop (start and fit, then the transistor loop with the logic) | 1,238 s | 1,355 s | 1,755 s | | 30 min a corner |
-| model (with the searches and runs at the other temperature) | 629 s | 578 s | 932 s | 601 and 887 s at 125 °C, 588 s slow and cold | 5 min a run |
-| vco | 551 s | 457 s | 653 s | 519 s slow and cold, 495 s fast and hot | 8 min a run |
-| duty (a sample, 20 a corner) | 16 to 38 s | 14 to 25 s | 26 to 75 s | 20 s slow and cold, 19 s fast and hot | 30 s a sample |
-| vreg | 310 s | 295 s | 555 s | 381 s slow and cold | |
-| pump | 103 s | 93 s | 135 s | 79, 62 and 75 s at 125 °C | |
-| fastpath | 39 s | 39 s | 38 s | | |
-| vwin (a sample, 20 a corner) | 25 to 31 s | 24 to 30 s | 28 to 43 s | | |
-| logic | 523 s | | | | 5 min |
-| flow (OpenROAD, one core) | 1,542 s | | | | 10 min |
+| standby (start, leakage, alignment and regulator runs, then the transistor loop with the logic) | 756 s | 701 s | 1,206 s | | 14 to 21 CPU min a corner |
+| loop (start and fit, then the transistor loop with the logic) | 805 s | 898 s | 1,139 s | | 30 min a corner |
+| model (with the searches at the other temperature) | 407 s | 379 s | 514 s | 277 and 300 s at 125 °C, 274 s slow and cold | 5 min a run |
+| vco | 329 s | 296 s | 413 s | 429 s slow and cold, 374 s fast and hot | 8 min a run |
+| duty (a sample, 20 a corner) | 13 to 15 s | 12 to 20 s | 20 to 96 s | 15 s slow and cold, 19 s fast and hot | 30 s a sample |
+| vreg | 290 s | 238 s | 514 s | 322 s slow and cold | |
+| pump | 58 s | 49 s | 95 s | 62, 53 and 61 s at 125 °C | |
+| fastpath | 36 s | 30 s | 25 s | | |
+| vwin (a sample, 20 a corner) | 24 to 31 s | 24 to 27 s | 25 to 29 s | | |
+| logic | 341 s | | | | 5 min |
+| flow (OpenROAD, one core) | 1,117 s | | | | 10 min |
 | trimstep (`make trimstep`, not in CI) | 1,355 s, two runs on two cores | | | | |
 
-The clean-clone `.ci/run` of ab5e2a9 exited 0 in 4,728 s (79 minutes), over the 60 minutes that CI must stay
-under: 2,960 s of benches and 1,707 s for the eight faults, whose runs signoff takes one after another within each
-fault. Two changes after that run cut its time and are not yet measured by a whole run. The comparator fault now
-fails the offset row without mismatch (3 runs in place of 63, about 1,700 s), and a model run moved off its corner's
-own supply and temperature leaves out the hold figures that only the corner's own run is judged on (195 CPU s at tt
-and 125 °C in a development run, against 733 s).
+The clean-clone `.ci/run` of 3214a9e exited 0 in 3,193 s (53 minutes): 2,060 s of benches and 1,075 s for the eight
+faults, whose runs signoff takes one after another within each fault.
 
 ## What is open
 

@@ -69,24 +69,24 @@ dominant pole.
 ### Figures
 
 You should expect the following from the vreg bench, run on the schematic with the extracted oscillator as its
-load (CI run of 0fc11c1). The ring's full current is measured
+load (CI run of 3214a9e). The ring's full current is measured
 on band 15 at vctrl = 1.2 V. PSRR is vring over vdd, and noise is the output density of vring.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
 | rail at code 128 (V) | 1.4931 | 1.4875 | 1.4821 |
 | ring's full current (mA) | 1.156 | 1.279 | 1.455 |
-| error at no load (mV), row ±15 | 0.66 | 0.25 | 0.15 |
-| dropout (V), row ≤ 0.2 | 0.068 | 0.058 | 0.051 |
-| move from vdd 1.71 to 1.89 V (mV), row ≤ 5 | 3.11 | 1.52 | 0.12 |
-| PSRR worst from 100 kHz to 10 MHz (dB) | −36.2 | −39.3 | −43.9 |
-| noise, largest from 100 kHz to 50 MHz (nV/√Hz), row ≤ 20 | 31.0 | 29.1 | 29.1 |
-| noise at 1 MHz (nV/√Hz) | 18.8 | 15.0 | 12.3 |
+| error at no load (mV), row ±15 | 0.65 | 0.20 | 0.12 |
+| dropout (V), row ≤ 0.2 | 0.068 | 0.055 | 0.049 |
+| move from vdd 1.71 to 1.89 V (mV), row ≤ 5 | 3.09 | 1.58 | 0.07 |
+| PSRR worst from 100 kHz to 10 MHz (dB), at 10 MHz | −27.9 | −26.2 | −30.1 |
+| noise, largest from 100 kHz to 50 MHz (nV/√Hz), row ≤ 20 | 30.9 | 29.1 | 29.2 |
+| noise at 1 MHz (nV/√Hz) | 18.5 | 14.8 | 12.2 |
 | start-up from en (µs), row ≤ 2.5 | 1.88 | 1.75 | 1.57 |
-| own power at full load (mW), row ≤ 0.3 | 0.271 | 0.267 | 0.278 |
+| own power at full load (mW), row ≤ 0.3 | 0.273 | 0.272 | 0.286 |
 | trim step, largest (mV), row ≤ 1.25 | 1.22 | 1.22 | 1.21 |
 | trim span, smallest over −40, the corner and 125 °C (mV), row ≥ 290 | 303.2 | 303.0 | 301.2 |
-| top code's margin to dropout at 1.71 V and −40 °C (mV), row ≥ 0 | 50.8 | 146.6 | 238.0 |
+| top code's margin to dropout at 1.71 V and −40 °C (mV), row ≥ 0 | 50.5 | 147.8 | 241.3 |
 | band cases not settled under the ring, row 0 | 0 | 0 | 0 |
 
 The start-up is measured from en to the last time vring leaves 1% of its operating point at the same load, so a
@@ -129,7 +129,7 @@ oscillator with 40 fF of wiring on each ring node, dcbuf and div2 loads, en risi
 14 µm pfets and 10 µm by 3.2 µm tails, and the keeper's tail copy keeps its 2 µm length. In a development deck on
 the extracted oscillator, the keeper draws −8.5 to +4.0% of the ring's current on band 15 at 0.5 and 1.2 V at
 ss_hot, tt and ff_cold, against −7.7 to +6.7% for the earlier ring, and no band case under the running ring is
-left unsettled at the three corners (vreg bench, CI run of 0fc11c1). The
+left unsettled at the three corners (vreg bench, CI run of 3214a9e). The
 ring's current is its mean from 10 to 20 ns, the keeper's is its current just before en rises, and the rail is
 vring against its value before en rises.
 

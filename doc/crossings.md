@@ -2,9 +2,9 @@
 
 With the ring on its regulated rail, the crossing rows give the following (extracted oscillator). Slow and cold
 comes from the vco bench's development run of the built tree, the CI run of b8802e7 for the start and the model
-bench's development run of 026f060 for the search, and fast and hot from the CI run of b8802e7. The rest of this
-page is from the design before the regulated rail, except the model bench's slow-cold line and the paragraph on the
-edge parts.
+bench in the CI run of 3214a9e for the search, and fast and hot from the CI run of b8802e7. The rest of this page
+is from the design before the regulated rail, except the model bench's slow-cold line and the paragraph on the edge
+parts.
 
 | Crossing | Range | Overlap | Slowest, fastest band at vmid | Kvco/f | First edge, start skew | Band search |
 |---|---|---|---|---|---|---|
@@ -19,11 +19,12 @@ resistors and capacitors high.
 
 The vco bench at slow and cold and at fast and hot is a row of the project's own configuration, so its figures come
 from the CI run of 1c5a632 (see the results table of the [README](../README.md#results)). The pump bench slow and
-cold was run once before the oscillator was drawn, and the model bench slow and cold names its own run. Every other
-line below is one development run of commit f1cc5f9, made with `signoff sim` on a configuration that gives the four
-crossings as corners and holds the same rows. The vco, duty and model benches simulate the extracted oscillator,
-and the other blocks are schematics. The duty bench ran once without mismatch, not 20 samples. Run times are wall
-and CPU seconds of one run, with up to three ngspice threads sharing the machine with other work.
+cold was run once before the oscillator was drawn, and the model bench slow and cold comes from the CI run of
+3214a9e. Every other line below is one development run of commit f1cc5f9, made with `signoff sim` on a
+configuration that gives the four crossings as corners and holds the same rows. The vco, duty and model benches
+simulate the extracted oscillator, and the other blocks are schematics. The duty bench ran once without mismatch,
+not 20 samples. Run times are wall and CPU seconds of one run, with up to three ngspice threads sharing the machine
+with other work.
 
 Leakage and relock rows hold at 125 °C. At the two crossings at −40 °C their figures are printed for information
 only.
@@ -42,7 +43,7 @@ only.
 | pump | fast and hot | code error 2.86%, monotonic, mismatch 2.67%, enable 1.35%, ibp and ibn steps 0.003 and 0.005 mV, taps 0.96 mV, leakage 0.008 nA at 125 °C | every row met | 89 s, 90 s CPU |
 | pump | ss, resistors and capacitors low | code error 2.90%, monotonic, mismatch 1.88%, enable 1.50%, steps 0.004 and 0.007 mV, taps 1.07 mV, leakage 0.008 nA at 125 °C | every row met | 101 s, 101 s CPU |
 | pump | ff, resistors and capacitors high | code error 2.61%, monotonic, mismatch 1.10%, enable 1.05%, steps 0.001 and 0.002 mV, taps 0.36 mV, leakage 0.002 nA at −40 °C | every row met (leakage not judged) | 146 s, 143 s CPU |
-| model | slow and cold | Development run of 026f060: bands 15 and 12 at trim codes 129 and 135 at N = 8 and N = 6, kept parts crossing over at 2.20 and 2.07 MHz, worst 1.90 MHz and 62.9° over the fine search's residual and 50 mV about vmid (N = 6, 50 mV below vmid), jitter 6.07 ps with 5.47 ps from the regulator, relock 0.28 µs at −40 °C | bandwidth missed (listed in `signoff/pending`), every other bound row met | 155 s, 205 s CPU |
+| model | slow and cold | CI run of 3214a9e: bands 15 and 12 at trim codes 129 and 135 at N = 8 and N = 6, kept parts crossing over at 2.20 and 2.07 MHz, worst 1.90 MHz and 62.9° over the fine search's residual and 50 mV about vmid (N = 6, 50 mV below vmid), jitter 6.07 ps with 5.47 ps from the regulator, relock 0.28 µs at −40 °C | bandwidth missed (listed in `signoff/pending`), every other bound row met | 274 s, 218 s CPU |
 | model | fast and hot | 4.71 and 4.47 MHz, 57.3 and 57.8°, jitter 2.05 ps, relock 0.19 µs | every row met | 227 s, 251 s CPU |
 | model | ss, resistors and capacitors low | 4.55 and 4.57 MHz, 56.9 and 56.9°, jitter 2.17 ps, relock 0.19 µs | every row met | 231 s, 251 s CPU |
 | model | ff, resistors and capacitors high | 2.40 and 2.70 MHz, 62.4 and 62.0°, jitter 1.98 ps, relock 0.19 µs at −40 °C | every row met | 327 s, 355 s CPU |
@@ -64,10 +65,10 @@ therefore keeps the slower band when the faster one is more than 12 counts fast 
 tolerance. In every search of the CI run and of the crossing runs the two rules keep the same band, so only the
 model's tests and one logic bench case exercise the keep rule (failure note on the slow-cold search).
 
-The model bench also judges parts at the slow and fast edges of what the search can keep (see
-[Loop model](model.md#gain-at-the-lock-point)). Its development run of 026f060 at the slow-cold crossing locks
-every case (`unlocked_cases = 0`), with a band step of 29.5 counts, the slow edge at 17.5 counts and the fast edge
-at 12 counts. The failure note on the fast edge slow and cold gives the earlier case that could not lock.
+The model bench also judges parts at the slow and fast edges of what the search can keep (see [Loop
+model](model.md#gain-at-the-lock-point)). Its run at the slow-cold crossing in the CI run of 3214a9e locks every
+case (`unlocked_cases = 0`), with a band step of 29.5 counts, the slow edge at 17.5 counts and the fast edge at 12
+counts. The failure note on the fast edge slow and cold gives the earlier case that could not lock.
 
 ## Passives against transistors
 
