@@ -39,3 +39,5 @@ phase excursion after the 10 mV step is 24.8 ps with 0.3 pF, 22.8 ps with 0.39 p
 
 The model bench at the slow-cold crossing (development run of 026f060) gives 6.07 ps of random jitter, 5.47 ps of it
 from the regulator, whose noise now peaks at 27.7 nV/√Hz near 9 MHz, well above the loop's crossover.
+In the CI run of 3214a9e the supply step is 21.5 ps at tt and 45.7 ps at ss_hot, against 21.7 and 45.5 ps in the CI
+run of ab5e2a9, and ff_cold still gives no figure because the excursion still grows at the window's end.
