@@ -386,5 +386,5 @@ is listed in ``signoff/pending``.
      - Slow and cold the regulator's fold sources sit in triode, its loop crosses at 2 MHz, and jitter reaches
        11.85 ps.
      - high
-     - Fold gates on 80 kΩ to vss.
+     - Fold gates on 67 kΩ to vss.
      - Row cross_slow_cold_jitter (model bench).

@@ -72,7 +72,7 @@ XMtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.
 XMfolda folda ibp vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58  $ 46 uA, above the whole tail, so neither side empties in a load step
 XMfoldb foldb ibp vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58  $ 46 uA, above the whole tail, so neither side empties in a load step
 XMcgref vcg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 4 uA
-XRcg vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=66  $ about 80 kOhm, 0.23 to 0.39 V on the fold gates, low enough that the fold sources stay saturated at 1.71 V and -40 C
+XRcg vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=66  $ about 67 kOhm at tt, 0.23 to 0.39 V on the fold gates, low enough that the fold sources stay saturated at 1.71 V and -40 C
 XMbleed vring nref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 15 uA floor on the pass current, keeps the loop quick with the ring stopped
 
 * error amplifier, folded, vring on the side that drives vint

@@ -54,14 +54,14 @@ output when the bypass opens.
 
 The error amplifier is a folded nfet pair (W = 200 µm, L = 2 µm, 44 µA tail) whose output `vint` carries about 6 kΩ
 in series with 15 pF, a zero near 1.8 MHz that gives the rail its DC accuracy without a second pole. The fold's
-common-gate pfets take their gate from 4 µA into about 80 kΩ to vss (0.23 to 0.39 V over the corners), so the fold
-sources keep at least 0.1 V above their saturation voltage at every corner and at 1.71 V and −40 °C, where the
-cascodes' vsg is largest. Its loop crosses over at 6.3 to 10 MHz with 30 to 36° of margin at the three corners and
-slow and cold (development AC runs of the regulator alone, broken at the pair's vring gate, under the ring's mean
-current). `vint` drives an nfet that pulls the pass gate down against a 1:80 pfet diode and about 120 kΩ to vdd, so
-the gate follows a fast vdd step. The pass pfet is W = 900 µm, L = 0.3 µm, wide enough that the top trim code stays
-out of dropout at 1.71 V slow and cold. A vdd step raises the pass current through the pass device's output
-resistance, and a 0.5 pF MIM from vdd to the fold's reference side puts the charge that corrects it into the
+common-gate pfets take their gate from about 4.6 µA into about 67 kΩ to vss (0.23 to 0.39 V over the corners), so
+the fold sources keep at least 0.1 V above their saturation voltage at every corner and at 1.71 V and −40 °C, where
+the cascodes' vsg is largest. Its loop crosses over at 6.3 to 10 MHz with 30 to 36° of margin at the three corners
+and slow and cold (development AC runs of the regulator alone, broken at the pair's vring gate, under the ring's
+mean current). `vint` drives an nfet that pulls the pass gate down against a 1:80 pfet diode and about 120 kΩ to
+vdd, so the gate follows a fast vdd step. The pass pfet is W = 900 µm, L = 0.3 µm, wide enough that the top trim
+code stays out of dropout at 1.71 V slow and cold. A vdd step raises the pass current through the pass device's
+output resistance, and a 0.5 pF MIM from vdd to the fold's reference side puts the charge that corrects it into the
 integrator at the step, with a matching 0.5 pF on the other side to vss. A 15 µA sink keeps the pass current off
 zero with the ring stopped, and 800 pF of nfet gate with 180 pF of MIM above it decouple vring and set the loop's
 dominant pole.

@@ -25,8 +25,8 @@ broken at the pair's vring gate, and the PSRR. Slow and cold and tt are shown.
 | None | 59.3 nV/√Hz at 1.78 MHz | 2.0 MHz, 31.5° | −41.4 dB | |
 | Larger Rz (9 kΩ) | 41.1 at 1.88 MHz | 2.4 MHz, 43.1°, and 29.7° at tt with a 33.7 nV/√Hz peak at 11.9 MHz | | no |
 | Fold gates a pfet replica's vsg and 0.26 to 0.43 V of resistor drop under vdd | 26.6 to 31.8 at 7.9 to 9.4 MHz | 7.1 to 7.9 MHz, 31 to 34° | −24.5 dB, and −48 dB at 100 kHz against −55 | no |
-| Fold gates on a resistor to vss, 80 to 120 kΩ, feedforward capacitors kept at 0.5 pF | 27.4 to 27.9 at 9.4 MHz | 7.9 to 8.4 MHz, 30 to 31° | −26.3 to −26.9 dB | 80 kΩ, which leaves the fold sources 0.11 V above saturation at ss_hot |
-| Fold gates on 80 kΩ to vss, feedforward capacitors 0.13 to 1.15 pF | | | −13.2 to −34.0 dB, best at 0.3 pF | see below |
+| Fold gates on a resistor to vss, 67 to 100 kΩ, feedforward capacitors kept at 0.5 pF | 27.4 to 27.9 at 9.4 MHz | 7.9 to 8.4 MHz, 30 to 31° | −26.3 to −26.9 dB | 67 kΩ, which leaves the fold sources 0.11 V above saturation at ss_hot |
+| Fold gates on 67 or 84 kΩ to vss, feedforward capacitors 0.13 to 1.15 pF | | | −13.2 to −34.0 dB, best at 0.3 pF | see below |
 
 With the fold saturated, 0.3 pF in the feedforward capacitors gave the best PSRR at 10 MHz and 33.7° of margin
 slow and cold. The standby bench at tt (development runs of 185443d and of copies with other capacitors, extracted
