@@ -7,7 +7,7 @@ plan, and the test or run that covers it. A second review of the plan and the sp
 A review of the first transistor loop and a review of the revised plan added the rows R4 to R13. The drawn
 oscillator added R14 and R15. A review of the built design added R16 to R20, and a review of the plan's revision
 for them added R21 to R25. A review of the ring on its own rail added R26 to R31, and a review of the revision for
-drift after the search added R32 to R37, and the slow-cold loop rows added R38. The rows R27 to R31 belong to the work on the rail's costs and the fast
+drift after the search added R32 to R37, and the slow-cold loop rows added R38 and R39. The rows R27 to R31 belong to the work on the rail's costs and the fast
 path and are not in this table yet. "Not yet built" means the part that carries the test does not exist yet, and the item
 is listed in ``signoff/pending``.
 
@@ -388,3 +388,9 @@ is listed in ``signoff/pending``.
      - high
      - Fold gates on 67 kΩ to vss.
      - Row cross_slow_cold_jitter (model bench).
+   * - R39
+     - Slow and cold the crossover falls to 1.90 MHz: Icp·R is PTAT, GAIN does not follow it, and codes sat near
+       the ladder's top.
+     - medium
+     - GAIN target 3,800 µA·count, pump ladder 1.4 times higher.
+     - Row cross_slow_cold_loop_bandwidth.

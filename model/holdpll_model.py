@@ -40,14 +40,16 @@ TRACK_WAIT_CYCLES = 36_000
 DRIFT_PER_C = {"ss": 0.218 / 165, "ff": 0.036 / 165}
 
 # Pump ladder: segment k >> 2 steps by 1.4, fine code k & 3 by a tenth of the segment
-PUMP_RATIO = tuple(2.5 * 1.4 ** (k >> 2) * (1 + 0.1 * (k & 3)) for k in range(16))
+PUMP_RATIO = tuple(3.5 * 1.4 ** (k >> 2) * (1 + 0.1 * (k & 3)) for k in range(16))
 
 # The GAIN count difference between the high and low taps is
 #     diff = GAIN_CYCLES * (Kvco / N) * (V_high - V_low) / F_REF,
 # so Icp * diff = Icp * Kvco / N * GAIN_CYCLES * dV / F_REF. Holding Icp * diff holds Icp * Kvco / N,
 # which sets the crossover, so both ratios get the same bandwidth. At tt (Kvco/f 26 %/V at 0.8 GHz,
-# 1.8 V) diff is 53.2 and 3300 uA*count asks for 62.0 uA, a crossover of about 3 MHz with R = 12 kOhm.
-GAIN_TARGET = 3300
+# 1.8 V) diff is 53.2 and 3800 uA*count asks for 71.4 uA, a crossover of about 3.4 MHz with R = 12 kOhm.
+# The code does not follow Icp * R, which is PTAT: at one code it runs from 0.71 of its tt value slow and
+# cold to 1.32 at ss_hot, so the target sits near the window's geometric centre of 3.46 MHz.
+GAIN_TARGET = 3800
 
 # Change code where both neighbouring currents are equally far in log from GAIN_TARGET / diff
 PUMP_NOMINAL_UA = tuple(ratio * BIAS_UNIT_NOMINAL * 1e6 for ratio in PUMP_RATIO)

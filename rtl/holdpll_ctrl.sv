@@ -62,8 +62,8 @@ module holdpll_ctrl #(
   localparam logic [2:0] PRE_SEL_TOP = 3'b100;
   localparam int THRESHOLD_COUNT = 15;
   localparam logic [12*THRESHOLD_COUNT-1:0] GAIN_THRESHOLDS = {
-      12'd158, 12'd144, 12'd133, 12'd123, 12'd113, 12'd103, 12'd95, 12'd88,
-      12'd81, 12'd74, 12'd68, 12'd63, 12'd58, 12'd53, 12'd49
+      12'd130, 12'd119, 12'd109, 12'd101, 12'd93, 12'd85, 12'd78, 12'd72,
+      12'd67, 12'd61, 12'd56, 12'd52, 12'd48, 12'd44, 12'd40
   };
 
   // Register addresses

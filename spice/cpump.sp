@@ -48,38 +48,38 @@ Xcasbiasp ncas pfine vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=
 Xcasbiasn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak long diode puts ncas about 0.3 V above the mirror gate at tt
 
 * down source
-Xsrcdn xnc nseg vss vss sky130_fd_pr__nfet_01v8 w=38.8 l=1 ad=11.252 as=11.252 pd=78.18 ps=78.18  $ 2.5 times the diode less 3%, trimmed on the pump bench at tt to match the up source
-Xcasdn xn ncas xnc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 2.5 times the diode's cascode, about 0.2 V across it at vctrl = 0.5 V at tt
+Xsrcdn xnc nseg vss vss sky130_fd_pr__nfet_01v8 w=54.32 l=1 ad=15.7528 as=15.7528 pd=109.22 ps=109.22  $ 3.5 times the diode less 3%, trimmed on the pump bench at tt to match the up source
+Xcasdn xn ncas xnc vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ 3.5 times the diode's cascode, about 0.2 V across it at vctrl = 0.5 V at tt
 
 * up source
 Xcopy pgatec nseg vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:1 with the segment diode
 Xcascopy pgate ncas pgatec vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same cascode as the diode
 Xpgatediode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=17.4 l=1 ad=5.046 as=5.046 pd=35.38 ps=35.38  $ 8 to 28.5 uA, wide enough that its density matches the source's
-Xsrcup xp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=44.2 l=1 ad=12.818 as=12.818 pd=88.98 ps=88.98  $ 2.5 times the diode and 2%, trimmed on the pump bench at tt
+Xsrcup xp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=61.88 l=1 ad=17.9452 as=17.9452 pd=124.34 ps=124.34  $ 3.5 times the diode and 2%, trimmed on the pump bench at tt
 
 * drive switches
-Xuponpa uponb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand sized to switch the 8 um pfet gate in about 30 ps
-Xuponpb uponb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand sized to switch the 8 um pfet gate in about 30 ps
-Xuponna uponb up uponmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ data input next to the output for the faster edge
-Xuponnb uponmid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand sized to switch the 8 um pfet gate in about 30 ps
-Xupdumppa updumpmid enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nor with double pull-up to match the nand edges
-Xupdumppb updumpb upb updumpmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nor with double pull-up to match the nand edges
-Xupdumpna updumpb upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ nor with double pull-up to match the nand edges
-Xupdumpnb updumpb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ nor with double pull-up to match the nand edges
-Xdnonpa dnonmid enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nor with double pull-up to match the nand edges
-Xdnonpb dnon dnb dnonmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nor with double pull-up to match the nand edges
-Xdnonna dnon dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ nor with double pull-up to match the nand edges
-Xdnonnb dnon enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ nor with double pull-up to match the nand edges
-Xdndumppa dndump dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand sized to switch the 4 um nfet gate in about 30 ps
-Xdndumppb dndump en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand sized to switch the 4 um nfet gate in about 30 ps
-Xdndumpna dndump dn dndumpmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ data input next to the output for the faster edge
-Xdndumpnb dndumpmid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand sized to switch the 4 um nfet gate in about 30 ps
+Xuponpa uponb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ nand sized to switch the 11.2 um pfet gate in about 30 ps
+Xuponpb uponb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ nand sized to switch the 11.2 um pfet gate in about 30 ps
+Xuponna uponb up uponmid vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ data input next to the output for the faster edge
+Xuponnb uponmid en vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ nand sized to switch the 11.2 um pfet gate in about 30 ps
+Xupdumppa updumpmid enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ nor with double pull-up to match the nand edges
+Xupdumppb updumpb upb updumpmid vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ nor with double pull-up to match the nand edges
+Xupdumpna updumpb upb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ nor with double pull-up to match the nand edges
+Xupdumpnb updumpb enb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ nor with double pull-up to match the nand edges
+Xdnonpa dnonmid enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ nor with double pull-up to match the nand edges
+Xdnonpb dnon dnb dnonmid vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ nor with double pull-up to match the nand edges
+Xdnonna dnon dnb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ nor with double pull-up to match the nand edges
+Xdnonnb dnon enb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ nor with double pull-up to match the nand edges
+Xdndumppa dndump dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ nand sized to switch the 5.6 um nfet gate in about 30 ps
+Xdndumppb dndump en vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ nand sized to switch the 5.6 um nfet gate in about 30 ps
+Xdndumpna dndump dn dndumpmid vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ data input next to the output for the faster edge
+Xdndumpnb dndumpmid en vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ nand sized to switch the 5.6 um nfet gate in about 30 ps
 
 * steering switches
-Xswup vctrl uponb xp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ minimum length for speed, 8 um drops 0.04 V at 40 uA
-Xdumpup dump updumpb xp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the switch so the source sees the same drop
-Xswdn vctrl dnon xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ minimum length for speed, 4 um drops 0.04 V at 40 uA
-Xdumpdn dump dndump xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the switch
+Xswup vctrl uponb xp vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98  $ minimum length for speed, 11.2 um drops 0.04 V at 56 uA
+Xdumpup dump updumpb xp vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98  $ same as the switch so the source sees the same drop
+Xswdn vctrl dnon xn vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ minimum length for speed, 5.6 um drops 0.04 V at 56 uA
+Xdumpdn dump dndump xn vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ same as the switch
 
 * decode preset tap
 Xdeclopa declom1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static decode, four in series

@@ -66,9 +66,9 @@ def test_nominal_loop_near_the_plan():
         params = replace(nominal(), ratio=ratio, kvco=0.26 * ratio * hm.F_REF)
         figures = hm.loop_figures(params)
         print(f"N = {ratio}: {figures}")
-        assert 2.85e6 < figures["crossover_hz"] < 3.05e6
+        assert 3.25e6 < figures["crossover_hz"] < 3.45e6
         assert 59 < figures["phase_margin_deg"] < 64
-        assert 4.6e6 < figures["closed_loop_3db_hz"] < 5.1e6
+        assert 5.4e6 < figures["closed_loop_3db_hz"] < 5.9e6
 
 
 def test_gain_error_extremes_bracket_nominal():
@@ -252,8 +252,8 @@ def test_band_search_garbled_count():
 
 def test_threshold_table_from_gain_target():
     currents = [ratio * 8 for ratio in hm.PUMP_RATIO]
-    assert currents[0] == near(20) and currents[4] == near(28)
-    assert currents[15] == near(71.344)
+    assert currents[0] == near(28) and currents[4] == near(39.2)
+    assert currents[15] == near(99.8816)
     assert len(hm.GAIN_THRESHOLDS) == 15
     assert all(isinstance(value, int) for value in hm.GAIN_THRESHOLDS)
     assert list(hm.GAIN_THRESHOLDS) == sorted(hm.GAIN_THRESHOLDS, reverse=True)
@@ -269,9 +269,9 @@ def test_gain_code_picks_nearest_current_in_log():
     assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
     assert gain_code(1000, 1000) == 15 and gain_code(1000, 990) == 15
     assert gain_code(0, 1000) == 0
-    # Every difference whose current lies on the ladder (20 to 71.3 uA), 47 to 165 counts at the target
-    low, high = math.ceil(hm.GAIN_TARGET / 71.344), math.floor(hm.GAIN_TARGET / 20.0)
-    assert (low, high) == (47, 165)
+    # Every difference whose current lies on the ladder (28 to 99.9 uA), 39 to 135 counts at the target
+    low, high = math.ceil(hm.GAIN_TARGET / 99.8816), math.floor(hm.GAIN_TARGET / 28.0)
+    assert (low, high) == (39, 135)
     assert gain_code(1000, 1000 + low - 1) == 15 and gain_code(1000, 1000 + high + 1) == 0
     for difference in range(low, high + 1):
         ideal = hm.GAIN_TARGET / difference
@@ -298,9 +298,9 @@ def test_gain_code_same_at_both_ratios():
 
 def test_pump_ladder():
     ladder = hm.pump_ladder()
-    assert ladder(0) == near(20e-6) and ladder(4) == near(28e-6) and ladder(15) == near(71.344e-6)
-    assert hm.pump_ladder(10e-6)(4) == near(35e-6)
-    assert hm.target_icp(53.248) == near(3300e-6 / 53.248)
+    assert ladder(0) == near(28e-6) and ladder(4) == near(39.2e-6) and ladder(15) == near(99.8816e-6)
+    assert hm.pump_ladder(10e-6)(4) == near(49e-6)
+    assert hm.target_icp(53.248) == near(3800e-6 / 53.248)
     assert hm.gain_count_difference(0.26, 1.8) == near(1024 * 0.26 * 0.2)
     with pytest.raises(ValueError):
         ladder(16)

@@ -15,12 +15,12 @@ def code_table(scale=1.0, unit=8e-6, points=3):
 def test_pump_ratio_values():
     print("checking the nominal code ratios")
     assert len(pump.PUMP_RATIO) == 16
-    assert pump.PUMP_RATIO[0] == pytest.approx(2.5)
-    assert pump.PUMP_RATIO[1] == pytest.approx(2.75)
-    assert pump.PUMP_RATIO[4] == pytest.approx(3.5)
-    assert pump.PUMP_RATIO[15] == pytest.approx(2.5 * 1.4 ** 3 * 1.3)
-    assert pump.nominal(8e-6)[5] == pytest.approx(30.8e-6)
-    assert pump.nominal(8e-6)[15] == pytest.approx(71.344e-6)
+    assert pump.PUMP_RATIO[0] == pytest.approx(3.5)
+    assert pump.PUMP_RATIO[1] == pytest.approx(3.85)
+    assert pump.PUMP_RATIO[4] == pytest.approx(4.9)
+    assert pump.PUMP_RATIO[15] == pytest.approx(3.5 * 1.4 ** 3 * 1.3)
+    assert pump.nominal(8e-6)[5] == pytest.approx(43.12e-6)
+    assert pump.nominal(8e-6)[15] == pytest.approx(99.8816e-6)
 
 
 def test_pump_ratio_steps():

@@ -68,7 +68,7 @@ def test_finish_gives_known_code_at_both_ratios(ratio):
     assert begin.pair == ("low", "high")
     assert begin.counts["low"] == 992 and begin.counts["high"] == 1045
     assert begin.counts["bottom"] == 965 and begin.counts["top"] == 1072
-    assert begin.code == 13
+    assert begin.code == 11
     assert begin.vlock == pytest.approx(0.85 + 0.005 / 0.26, abs=1e-6)
     assert begin.kvco == pytest.approx(0.26 * target, rel=1e-6)
     assert begin.pair_slope == pytest.approx(0.26 * target, rel=1e-6)
@@ -96,9 +96,9 @@ def test_finish_counts_on_the_pair_the_search_count_picks(share, pair):
 
 
 def test_worst_codes_straddle_threshold():
-    print("counts 1000 and 1059: code 12, the high stack reads 57 and picks 13")
-    assert hm.gain_code(1000, 1059) == 12
-    assert start.worst_codes(1000, 1059) == {"low": 12, "high": 13}
+    print("counts 1000 and 1062: code 9, the high stack reads 60 and picks 10")
+    assert hm.gain_code(1000, 1062) == 9
+    assert start.worst_codes(1000, 1062) == {"low": 9, "high": 10}
 
 
 def test_gain_counts_reject_bad_frequency():

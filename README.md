@@ -4,7 +4,7 @@ holdpll is an integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies a 100 
 the 0.6 or 0.8 GHz forwarded transmit clock of a chiplet die-to-die link. A 4-bit band bank sets the ring
 oscillator's range, and the loop tunes it within the band. After a band search the control logic measures the
 oscillator gain at a pair of preset taps around the expected lock voltage and picks the pump current that holds
-the loop bandwidth near 3.3 MHz at either ratio. In standby the oscillator is stopped, the pump is tristated, and
+the loop bandwidth near 3.4 MHz at either ratio. In standby the oscillator is stopped, the pump is tristated, and
 the band code, the pump code and the filter voltage are kept, so the loop relocks within about a microsecond of
 standby exit instead of searching the bands again. If the reference stops in lock, the loop holds its filter
 voltage and so its frequency, and it relocks the same way when the reference returns. The ring runs from its own
@@ -122,10 +122,9 @@ that many cycles outside the window. In the scaled ramp the loop stays locked an
 One trim step in lock on the transistor loop at tt moves the feedback phase by at most 0.118 ps, against a run
 without the step (`make trimstep`, development run of 33dd1be). The step across the DAC's carry has not been run.
 
-No row fails on the following, but you should know them. After a search at 125 °C at ss_hot and a move to −40 °C
-with the codes kept, the N = 6 part 50 mV below vmid crosses over at 1.77 MHz, because Icp·R falls while GAIN's
-pump code stays. The comparator's kickback takes the spur at tt from −85.7 to −55.7 dBc. Slow and cold, its latest
-decision comes 0.2 ns before the logic's read (development run of the vwin bench).
+No row fails on the following, but you should know them. The comparator's kickback takes the spur at tt from
+−85.7 to −55.7 dBc. Slow and cold, its latest decision comes 0.2 ns before the logic's read (development run of the
+vwin bench).
 
 How the figures moved with each revision of the plan is in [Revisions](doc/revisions.md).
 

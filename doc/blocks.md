@@ -6,7 +6,7 @@ Each block is one file, and the reason for each device size is given beside the 
 |---|---|---|---|
 | bias | `spice/bias.sp` | en ibp ibn ibv vdd vss | Weak-inversion beta multiplier on res_high_po with a start-up branch. A pfet W = 4 µm, L = 1 µm on ibp sources the 8 µA unit, an nfet W = 2 µm, L = 1 µm on ibn or ibv sinks it (tt, 27 °C). ibv is the oscillator's own leg from the core |
 | pfd | `spice/pfd.sp` | ref fb rst lock up upb dn dnb slip hold vdd vss | Three-state PFD of TSPC flip-flops, 250 ps reset delay through a balanced NAND pair, complementary outputs, slip flag with a 0.49 ns window at tt. In its fast path an RC ramp (res_high_po and cap_mim_m3_1) charges while exactly one flip-flop is set and is cleared when the lagging edge arrives, so it reaches the set level only after an unmatched pulse of 1.8 to 3.6 ns over the corners (fast-path bench, development runs). With lock high that sets a latch, which holds the PFD in reset and raises hold until lock falls |
-| cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vhi vlo vdd vss | Single-ended pump. Code k gives 2.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (19.8 to 70.6 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to one of five ladder taps (see [Control logic](logic.md#gain-tap-pair)). The ladder is on while pre or en is high, and its 18/36 and 16/36 nodes leave as vhi and vlo for the window comparator |
+| cpump | `spice/cpump.sp` | up upb dn dnb en pre pre_sel2 pre_sel1 pre_sel0 icp3 icp2 icp1 icp0 ibp ibn vctrl vhi vlo vdd vss | Single-ended pump. Code k gives 3.5·1.4^(k>>2)·(1 + 0.1·(k&3)) bias units (27.7 to 98.8 µA at tt) from a local mirror on one ibp unit, with a cascoded down path. The sources stay biased, and en low steers both into the dump node held at vctrl by a follower. pre ties vctrl through a switch to one of five ladder taps (see [Control logic](logic.md#gain-tap-pair)). The ladder is on while pre or en is high, and its 18/36 and 16/36 nodes leave as vhi and vlo for the window comparator |
 | vwin | `spice/vwin.sp` | clk vctrl vhi vlo above below vdd vss | Window comparator. On each falling edge of clk it decides whether vctrl is above vhi and below vlo, and holds both outputs through the next rising edge (see [Window comparator](#window-comparator)) |
 | lpf | `spice/lpf.sp` | vctrl vss | 12 kΩ in series with 20.4 pF. No capacitor is drawn across it, because the 0.89 to 0.95 pF that the tail gates, the rail keeper and the pump put on vctrl is already the ripple capacitor |
 | vco | `spice/vco.sp`, drawn by `layout/vco.py` | vctrl band3 band2 band1 band0 en ibv outp outn vring vss | Two cross-coupled three-stage rings on the regulated rail vring, with the same devices on every node pair and couplers at all three stages. They are lightly starved from vctrl with a small floor mirrored from ibv and a pfet brake, and a 4-bit MIM band bank sits on all six nodes, each bit node tied to its ring node while its switch is off. Band 15 is fastest. A small local driver makes both enable phases from en, so en carries about 35 fF. en low stops it in antiphase (a0 held high, b0 low) with outp low, and outp and outn swing from 0 to vring |

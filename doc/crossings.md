@@ -18,9 +18,9 @@ the transistors: ss at 125 °C and 1.71 V with resistors and capacitors low, and
 resistors and capacitors high.
 
 The vco bench at slow and cold and at fast and hot is a row of the project's own configuration, so its figures come
-from the CI run of 1c5a632 (see the results table of the [README](../README.md#results)). The pump bench slow and
-cold was run once before the oscillator was drawn, and the model bench slow and cold comes from the CI run of
-3214a9e. Every other line below is one development run of commit f1cc5f9, made with `signoff sim` on a
+from the CI run of 1c5a632 (see the results table of the [README](../README.md#results)). The pump's four lines
+are development runs of the pump with its output stage 1.4 times wider, and the model bench slow and cold comes from
+the CI run of 3214a9e. Every other line below is one development run of commit f1cc5f9, made with `signoff sim` on a
 configuration that gives the four crossings as corners and holds the same rows. The vco, duty and model benches
 simulate the extracted oscillator, and the other blocks are schematics. The duty bench ran once without mismatch,
 not 20 samples. Run times are wall and CPU seconds of one run, with up to three ngspice threads sharing the machine
@@ -39,12 +39,12 @@ only.
 | duty | fast and hot | 50.10% at 0.609 GHz, 50.17% at 0.836 GHz | met | 26 s, 26 s CPU |
 | duty | ss, resistors and capacitors low | 50.23% at 0.598 GHz, 50.52% at 0.833 GHz | met | 24 s, 24 s CPU |
 | duty | ff, resistors and capacitors high | 50.05% at 0.609 GHz, 49.98% at 0.843 GHz | met | 44 s, 44 s CPU |
-| pump | slow and cold | code error 8.8% | met | one run before the oscillator was drawn |
-| pump | fast and hot | code error 2.86%, monotonic, mismatch 2.67%, enable 1.35%, ibp and ibn steps 0.003 and 0.005 mV, taps 0.96 mV, leakage 0.008 nA at 125 °C | every row met | 89 s, 90 s CPU |
-| pump | ss, resistors and capacitors low | code error 2.90%, monotonic, mismatch 1.88%, enable 1.50%, steps 0.004 and 0.007 mV, taps 1.07 mV, leakage 0.008 nA at 125 °C | every row met | 101 s, 101 s CPU |
-| pump | ff, resistors and capacitors high | code error 2.61%, monotonic, mismatch 1.10%, enable 1.05%, steps 0.001 and 0.002 mV, taps 0.36 mV, leakage 0.002 nA at −40 °C | every row met (leakage not judged) | 146 s, 143 s CPU |
+| pump | slow and cold | code error 9.27%, monotonic, mismatch 3.45%, enable 1.35%, steps 0.003 and 0.004 mV, taps 0.60 mV, leakage 0.001 nA at −40 °C | every row met (leakage not judged) | 57 s CPU |
+| pump | fast and hot | code error 2.47%, monotonic, mismatch 2.39%, enable 2.13%, ibp and ibn steps 0.049 and 0.085 mV, taps 1.05 mV, leakage 0.014 nA at 125 °C | every row met | 47 s CPU |
+| pump | ss, resistors and capacitors low | code error 3.10%, monotonic, mismatch 1.43%, enable 2.56%, steps 0.003 and 0.005 mV, taps 1.17 mV, leakage 0.014 nA at 125 °C | every row met | 41 s CPU |
+| pump | ff, resistors and capacitors high | code error 2.14%, monotonic, mismatch 1.82%, enable 1.66%, steps 0.001 and 0.001 mV, taps 0.39 mV, leakage 0.002 nA at −40 °C (0.015 nA and code error 8.99% at 125 °C) | every row met (leakage not judged) | 91 s CPU |
 | model | slow and cold | CI run of 3214a9e: bands 15 and 12 at trim codes 129 and 135 at N = 8 and N = 6, kept parts crossing over at 2.20 and 2.07 MHz, worst 1.90 MHz and 62.9° over the fine search's residual and 50 mV about vmid (N = 6, 50 mV below vmid), jitter 6.07 ps with 5.47 ps from the regulator, relock 0.28 µs at −40 °C | bandwidth missed (listed in `signoff/pending`), every other bound row met | 274 s, 218 s CPU |
-| model | fast and hot | 4.71 and 4.47 MHz, 57.3 and 57.8°, jitter 2.05 ps, relock 0.19 µs | every row met | 227 s, 251 s CPU |
+| model | fast and hot | development run of the pump with its 1.4 times output stage and the GAIN target of 3,800 µA·count: worst 5.11 MHz and 54.6° (N = 6, the part the fine search leaves 2 counts fast, pump code 14 at the high stack), jitter 3.28 ps with 2.80 ps from the regulator, relock 0.24 µs | every row met | about 900 s with three threads, sharing the machine |
 | model | ss, resistors and capacitors low | 4.55 and 4.57 MHz, 56.9 and 56.9°, jitter 2.17 ps, relock 0.19 µs | every row met | 231 s, 251 s CPU |
 | model | ff, resistors and capacitors high | 2.40 and 2.70 MHz, 62.4 and 62.0°, jitter 1.98 ps, relock 0.19 µs at −40 °C | every row met | 327 s, 355 s CPU |
 

@@ -57,11 +57,13 @@ noise. The plot below is the model bench's at tt in the CI run of ab5e2a9.
 
 ## Gain target and count error
 
-The GAIN target is 3,300 µA·count. With R at 12 kΩ it puts the tt crossover near 3.0 MHz for a part at 26 %/V, and
-the crossover moves with Icp·R, which is PTAT, from about 0.78 of that at −40 °C to 1.33 at 125 °C. Code rounding
-(up to ±4.9% between codes), two counts in the difference and the tap span's ±5% with vdd stack to about +17/−14%
-of Icp·Kvco/N. The ladder's 20 to 71.3 µA serve count differences of 47 to 165, so GAIN calibrates every part
-whose Kvco/f at vmid is at least about 23 %/V. A smaller difference takes code 15 and a lower crossover.
+The GAIN target is 3,800 µA·count. With R at 12 kΩ it puts the tt crossover near 3.4 MHz for a part at 26 %/V, near
+the window's geometric centre of 3.46 MHz. The code does not follow the pump's own current, and the crossover moves
+with Icp·R, which is PTAT: at one code it runs from 0.71 of its tt value slow and cold to 1.32 at ss_hot. Code
+rounding (up to ±4.9% between codes), two counts in the difference and the tap span's ±5% with vdd stack to about
++17/−14% of Icp·Kvco/N. The ladder's 28 to 99.9 µA serve count differences of 39 to 135, so GAIN calibrates every
+part whose Kvco/f at vmid is at least about 19 %/V. A smaller difference takes code 15 and a lower crossover. The
+rail trim holds the lock point's gain to 25 to 29 %/V, so the corners pick codes 9 to 12.
 
 GAIN counts at the pair of preset taps that the last count at vmid picks, which after the fine search is the low
 and high pair. The model's `gain_taps` returns the same pair as the logic (see the GAIN tap pair in
@@ -126,7 +128,7 @@ The loop filter is R in series with C1, and the vctrl load is its ripple capacit
 (10 by 3.2 µm each), the rail keeper's copy of them and the pump put 0.89 to 0.95 pF on vctrl, so a drawn C2 would
 only lower the ripple pole. The pole sits near 1/(2π·R·C_load) whatever C1 is, and with the 21 kΩ of the first
 filter it lay at 5.7 to 8.4 MHz, under twice the highest crossover. R is now 12 kΩ, which puts the pole at 13 to
-18 MHz, and the GAIN target rose from 2,100 to 3,300 µA·count to keep the crossover. C1 is 20.4 pF, so the ripple
+18 MHz, and the GAIN target was raised with it to keep the crossover. C1 is 20.4 pF, so the ripple
 pole lies at least 20 times above the zero.
 
 | Device | Value | Reason |
