@@ -70,7 +70,7 @@ end of the trim's range, and the band never moves. The states, sequences and reg
 
 The oscillator is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The
 regulator, the rail keeper and the other blocks are schematics with estimated wire loads. "CI run" is one whole
-`.ci/run` of commit 3214a9e on a clean clone, with every bench at tt, ss_hot and ff_cold in one `signoff run`, and
+`.ci/run` of commit 26b5c23 on a clean clone, with every bench at tt, ss_hot and ff_cold in one `signoff run`, and
 every figure below comes from it. Loop, standby and supply-step figures come from the transistor loop with
 `holdpll_ctrl` in d_cosim, and bandwidth, margin, jitter and the model's relock from the loop model fitted to the
 block benches at the same corner. Jitter is an estimate from the oscillator's simulated impulse sensitivity, the
@@ -92,24 +92,24 @@ devices are silent in a transient. A dash marks a figure the run did not give, f
 | Regulator: error at no load, dropout at the ring's full current, start-up | 0.20 mV, 0.055 V, 1.75 µs | 0.65 mV, 0.068 V, 1.88 µs | 0.12 mV, 0.049 V, 1.57 µs | ±15 mV, ≤ 0.2 V, ≤ 2.5 µs | vreg bench |
 | Regulator: noise peak 100 kHz to 50 MHz, own power, rail move from 1.71 to 1.89 V | 29.1 nV/√Hz, 0.272 mW, 1.58 mV | 30.9 nV/√Hz, 0.273 mW, 3.09 mV | 29.2 nV/√Hz, 0.286 mW, 0.07 mV | ≤ 20 nV/√Hz, ≤ 0.3 mW, ≤ 5 mV | vreg bench |
 | Rail trim: largest step, span, monotonic | 1.22 mV, 303.0 mV, yes | 1.22 mV, 303.2 mV, yes | 1.21 mV, 301.2 mV, yes | ≤ 1.25 mV, ≥ 290 mV | vreg bench, at −40 °C, the corner and 125 °C |
-| Pump code error, mismatch, taps, leakage at 125 °C | 1.0%, 1.1%, 0.75 mV, 0.008 nA | 2.8%, 1.6%, 0.89 mV, 0.008 nA | 1.2%, 1.0%, 0.52 mV, 0.008 nA | ≤ 10%, 5%, 10 mV, 2 nA | pump bench, schematic |
+| Pump code error, mismatch, taps, leakage at 125 °C | 0.7%, 1.1%, 0.75 mV, 0.015 nA | 2.4%, 1.1%, 0.89 mV, 0.014 nA | 1.6%, 1.5%, 0.52 mV, 0.015 nA | ≤ 10%, 5%, 10 mV, 2 nA | pump bench, schematic |
 | Band and trim code from the product start at N = 8 and N = 6 | band 12 at 121, band 8 at 116 | band 14 at 114, band 11 at 109 | band 9 at 118, band 3 at 123 | band within 20 and trim within 2 of 256 counts | model bench |
 | Reach left after the supply moves to 1.71 or 1.89 V | 4.71% | 4.76% | 4.81% | ≥ 1% | model bench |
 | Reach left after the temperature moves across its range after a search at either end, with the trim's range | 12.43% | 15.27% | 15.11% | ≥ 1% | model bench |
-| Bandwidth and margin after that move with the codes kept, worst over 50 mV about vmid | 2.19 MHz, 58.1° | 1.77 MHz, 56.3° | 2.65 MHz, 58.2° | no row | model bench |
-| Loop bandwidth and phase margin, worst over the fine search's residual and 50 mV about vmid | 2.82 MHz, 60.5° | 4.31 MHz, 57.0° | 2.26 MHz, 57.3° | 2 to 6 MHz, ≥ 50° | model bench |
-| Random jitter, 10 kHz to 50 MHz, N = 8, and the regulator's share | 4.44 ps, 3.89 ps | 4.42 ps, 3.89 ps | 4.48 ps, 3.77 ps | ≤ 10 ps (stretch 7), share ≤ 1.5 ps | model bench, estimate |
-| Slow and cold (ss_hot at −40 °C): bandwidth, margin, random jitter and the regulator's share | | 1.90 MHz, 62.9°, 6.07 ps, 5.47 ps | | 2 to 6 MHz, ≥ 50°, ≤ 10 ps | model bench, jitter an estimate |
-| Relock after 100 µs of standby at 125 °C | 0.25 µs | 0.25 µs | 0.25 µs | ≤ 1 µs | model bench at 125 °C |
+| Bandwidth and margin after that move with the codes kept, worst over 50 mV about vmid | 2.33 MHz, 56.7° | 2.05 MHz, 53.2° | 2.83 MHz, 57.2° | 2 to 6 MHz, ≥ 50° (no row of its own) | model bench |
+| Loop bandwidth and phase margin, worst over the fine search's residual and 50 mV about vmid | 3.16 MHz, 59.5° | 4.82 MHz, 54.6° | 2.55 MHz, 58.1° | 2 to 6 MHz, ≥ 50° | model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 8, and the regulator's share | 4.34 ps, 3.81 ps | 4.21 ps, 3.72 ps | 4.21 ps, 3.58 ps | ≤ 10 ps (stretch 7), share ≤ 1.5 ps | model bench, estimate |
+| Slow and cold (ss_hot at −40 °C): bandwidth, margin, random jitter and the regulator's share | | 2.20 MHz, 62.1°, 5.79 ps, 5.27 ps | | 2 to 6 MHz, ≥ 50°, ≤ 10 ps | model bench, jitter an estimate |
+| Relock after 100 µs of standby at 125 °C | 0.24 µs | 0.24 µs | 0.24 µs | ≤ 1 µs | model bench at 125 °C |
 | Standby exit to lock, with the droop and a 10 mV supply change in standby | 0.200 µs | 0.200 µs | 0.190 µs | ≤ 1 µs | standby bench |
-| Holdover, reference stopped in lock | 1.06 mV | 14.2 mV | 0.26 mV | ≤ 20 mV | standby bench |
-| Largest feedback phase excursion after a 10 mV supply step in lock | 21.5 ps | 45.7 ps | — | ≤ 20 ps | standby bench |
-| Fast path alone: trip and vctrl move | 2.53 ns, 5.8 mV | 3.60 ns, 8.0 mV | 1.81 ns, 3.7 mV | 1.5 to 4 ns, ≤ 20 mV | fastpath bench, schematic |
+| Holdover, reference stopped in lock | 5.28 mV | 5.16 mV | 6.61 mV | ≤ 20 mV | standby bench |
+| Largest feedback phase excursion after a 10 mV supply step in lock | 20.9 ps | 38.2 ps | — | ≤ 20 ps | standby bench |
+| Fast path alone: trip and vctrl move | 2.53 ns, 6.9 mV | 3.60 ns, 9.7 mV | 1.81 ns, 4.5 mV | 1.5 to 4 ns, ≤ 20 mV | fastpath bench, schematic |
 | Loop locked at 0.8 GHz from the product start | yes | yes | yes | locked | loop bench |
-| Power at 0.8 GHz, reference spur, static phase error | 3.31 mW, −55.7 dBc, 16.1 ps | 2.96 mW, −56.7 dBc, 17.4 ps | 3.74 mW, −57.8 dBc, 7.1 ps | ≤ 10 mW at tt, ≤ −35 dBc, ≤ 200 ps | loop bench |
-| Model against transistors after the 2 ns reference step | 6.6% | 3.3% | 2.8% | ≤ 20% | loop bench |
+| Power at 0.8 GHz, reference spur, static phase error | 3.30 mW, −55.6 dBc, 10.1 ps | 2.98 mW, −57.5 dBc, 15.6 ps | 3.76 mW, −52.2 dBc, 1.4 ps | ≤ 10 mW at tt, ≤ −35 dBc, ≤ 200 ps | loop bench |
+| Model against transistors after the 2 ns reference step | 7.2% | 3.8% | 4.1% | ≤ 20% | loop bench |
 | Window comparator: worst offset of 20 samples (0.36, 0.54, 0.51 mV without mismatch), load on vctrl, largest kickback of 20 samples, power | 9.38 mV, 15.7 fF, 4.7 fC, 14.5 µW | 11.17 mV, 14.9 fF, 4.2 fC, 13.3 µW | 9.74 mV, 16.1 fF, 5.4 fC, 16.2 µW | ≤ 20 mV, ≤ 20 fF, ≤ 20 µW | vwin bench, schematic |
-| Logic bench failures and unknowns after reset; flow setup and hold slack, route violations | 0, 0; 0.192 ns, 0.1237 ns, 0 | | | 0, 0; ≥ 0, ≥ 0, 0 | logic and flow benches |
+| Logic bench failures and unknowns after reset; flow setup and hold slack, route violations | 0, 0; 0.1108 ns, 0.1438 ns, 0 | | | 0, 0; ≥ 0, ≥ 0, 0 | logic and flow benches |
 
 ### Tracking the temperature
 
@@ -123,7 +123,7 @@ One trim step in lock on the transistor loop at tt moves the feedback phase by a
 without the step (`make trimstep`, development run of 33dd1be). The step across the DAC's carry has not been run.
 
 No row fails on the following, but you should know them. The comparator's kickback takes the spur at tt from
-−85.7 to −55.7 dBc. Slow and cold, its latest decision comes 0.2 ns before the logic's read (development run of the
+−85.7 to −55.6 dBc. Slow and cold, its latest decision comes 0.2 ns before the logic's read (development run of the
 vwin bench).
 
 How the figures moved with each revision of the plan is in [Revisions](doc/revisions.md).
@@ -133,7 +133,7 @@ The power at tt by part is in [Benches](doc/benches.md#power-by-part).
 The rail keeper draws about the ring's current through standby, and the regulator is the largest jitter source.
 What the run did not meet is listed in `signoff/pending`, with the attempts in [Failure notes](doc/failures/).
 
-The plot below is from the standby bench at tt in the CI run of 3214a9e.
+The plot below is from the standby bench at tt in the CI run of 26b5c23.
 
 ![Standby exit and reference stop at tt](doc/plots/standby_exit_tt.png)
 
@@ -173,25 +173,25 @@ benches and what each prints are described in [Benches](doc/benches.md).
 
 ## Bench times
 
-From the CI run of 3214a9e on this 8-core machine (wall time of each run, one ngspice thread a run, the model
+From the CI run of 26b5c23 on this 8-core machine (wall time of each run, one ngspice thread a run, the model
 bench up to three at once). The vco, duty, vreg, model, standby and loop benches simulate the extracted oscillator.
 
 | Bench | tt | ss_hot | ff_cold | Other runs | Plan |
 |---|---|---|---|---|---|
-| standby (start, leakage, alignment and regulator runs, then the transistor loop with the logic) | 756 s | 701 s | 1,206 s | | 14 to 21 CPU min a corner |
-| loop (start and fit, then the transistor loop with the logic) | 805 s | 898 s | 1,139 s | | 30 min a corner |
-| model (with the searches at the other temperature) | 407 s | 379 s | 514 s | 277 and 300 s at 125 °C, 274 s slow and cold | 5 min a run |
-| vco | 329 s | 296 s | 413 s | 429 s slow and cold, 374 s fast and hot | 8 min a run |
-| duty (a sample, 20 a corner) | 13 to 15 s | 12 to 20 s | 20 to 96 s | 15 s slow and cold, 19 s fast and hot | 30 s a sample |
-| vreg | 290 s | 238 s | 514 s | 322 s slow and cold | |
-| pump | 58 s | 49 s | 95 s | 62, 53 and 61 s at 125 °C | |
-| fastpath | 36 s | 30 s | 25 s | | |
-| vwin (a sample, 20 a corner) | 24 to 31 s | 24 to 27 s | 25 to 29 s | | |
-| logic | 341 s | | | | 5 min |
-| flow (OpenROAD, one core) | 1,117 s | | | | 10 min |
+| standby (start, leakage, alignment and regulator runs, then the transistor loop with the logic) | 877 s | 776 s | 1,201 s | | 14 to 21 CPU min a corner |
+| loop (start and fit, then the transistor loop with the logic) | 927 s | 906 s | 1,501 s | | 30 min a corner |
+| model (with the searches at the other temperature) | 529 s | 477 s | 660 s | 346 and 415 s at 125 °C, 404 s slow and cold | 5 min a run |
+| vco | 359 s | 292 s | 478 s | 451 s slow and cold, 424 s fast and hot | 8 min a run |
+| duty (a sample, 20 a corner) | 13 to 19 s | 12 to 17 s | 21 to 74 s | 21 s slow and cold, 16 s fast and hot | 30 s a sample |
+| vreg | 309 s | 259 s | 551 s | 329 s slow and cold | |
+| pump | 80 s | 60 s | 110 s | 62, 60 and 67 s at 125 °C | |
+| fastpath | 38 s | 38 s | 37 s | | |
+| vwin (a sample, 20 a corner) | 25 to 33 s | 23 to 29 s | 27 to 32 s | | |
+| logic | 417 s | | | | 5 min |
+| flow (OpenROAD, one core) | 747 s | | | | 10 min |
 | trimstep (`make trimstep`, not in CI) | 1,355 s, two runs on two cores | | | | |
 
-The clean-clone `.ci/run` of 3214a9e exited 0 in 3,193 s (53 minutes): 2,060 s of benches and 1,075 s for the eight
+The clean-clone `.ci/run` of 26b5c23 exited 0 in 3,475 s (58 minutes): 2,249 s of benches and 1,170 s for the eight
 faults, whose runs signoff takes one after another within each fault.
 
 ## What is open

@@ -2,7 +2,7 @@
 
 With the ring on its regulated rail, the crossing rows give the following (extracted oscillator). Slow and cold
 comes from the vco bench's development run of the built tree, the CI run of b8802e7 for the start and the model
-bench in the CI run of 3214a9e for the search, and fast and hot from the CI run of b8802e7. The rest of this page
+bench in the CI run of 26b5c23 for the search, and fast and hot from the CI run of b8802e7. The rest of this page
 is from the design before the regulated rail, except the model bench's slow-cold line and the paragraph on the edge
 parts.
 
@@ -20,7 +20,7 @@ resistors and capacitors high.
 The vco bench at slow and cold and at fast and hot is a row of the project's own configuration, so its figures come
 from the CI run of 1c5a632 (see the results table of the [README](../README.md#results)). The pump's four lines
 are development runs of the pump with its output stage 1.4 times wider, and the model bench slow and cold comes from
-the CI run of 3214a9e. Every other line below is one development run of commit f1cc5f9, made with `signoff sim` on a
+the CI run of 26b5c23. Every other line below is one development run of commit f1cc5f9, made with `signoff sim` on a
 configuration that gives the four crossings as corners and holds the same rows. The vco, duty and model benches
 simulate the extracted oscillator, and the other blocks are schematics. The duty bench ran once without mismatch,
 not 20 samples. Run times are wall and CPU seconds of one run, with up to three ngspice threads sharing the machine
@@ -43,7 +43,7 @@ only.
 | pump | fast and hot | code error 2.47%, monotonic, mismatch 2.39%, enable 2.13%, ibp and ibn steps 0.049 and 0.085 mV, taps 1.05 mV, leakage 0.014 nA at 125 °C | every row met | 47 s CPU |
 | pump | ss, resistors and capacitors low | code error 3.10%, monotonic, mismatch 1.43%, enable 2.56%, steps 0.003 and 0.005 mV, taps 1.17 mV, leakage 0.014 nA at 125 °C | every row met | 41 s CPU |
 | pump | ff, resistors and capacitors high | code error 2.14%, monotonic, mismatch 1.82%, enable 1.66%, steps 0.001 and 0.001 mV, taps 0.39 mV, leakage 0.002 nA at −40 °C (0.015 nA and code error 8.99% at 125 °C) | every row met (leakage not judged) | 91 s CPU |
-| model | slow and cold | CI run of 3214a9e: bands 15 and 12 at trim codes 129 and 135 at N = 8 and N = 6, kept parts crossing over at 2.20 and 2.07 MHz, worst 1.90 MHz and 62.9° over the fine search's residual and 50 mV about vmid (N = 6, 50 mV below vmid), jitter 6.07 ps with 5.47 ps from the regulator, relock 0.28 µs at −40 °C | bandwidth missed (listed in `signoff/pending`), every other bound row met | 274 s, 218 s CPU |
+| model | slow and cold | CI run of 26b5c23: bands 15 and 12 at trim codes 129 and 135 at N = 8 and N = 6, kept parts crossing over at 2.37 and 2.40 MHz, worst 2.20 MHz (N = 6, 50 mV below vmid, pump code 11) and 62.1° over the fine search's residual and 50 mV about vmid, jitter 5.79 ps with 5.27 ps from the regulator, relock 0.27 µs at −40 °C | every bound row met | 404 s |
 | model | fast and hot | development run of the pump with its 1.4 times output stage and the GAIN target of 3,800 µA·count: worst 5.11 MHz and 54.6° (N = 6, the part the fine search leaves 2 counts fast, pump code 14 at the high stack), jitter 3.28 ps with 2.80 ps from the regulator, relock 0.24 µs | every row met | about 900 s with three threads, sharing the machine |
 | model | ss, resistors and capacitors low | 4.55 and 4.57 MHz, 56.9 and 56.9°, jitter 2.17 ps, relock 0.19 µs | every row met | 231 s, 251 s CPU |
 | model | ff, resistors and capacitors high | 2.40 and 2.70 MHz, 62.4 and 62.0°, jitter 1.98 ps, relock 0.19 µs at −40 °C | every row met | 327 s, 355 s CPU |
@@ -66,7 +66,7 @@ tolerance. In every search of the CI run and of the crossing runs the two rules 
 model's tests and one logic bench case exercise the keep rule (failure note on the slow-cold search).
 
 The model bench also judges parts at the slow and fast edges of what the search can keep (see [Loop
-model](model.md#gain-at-the-lock-point)). Its run at the slow-cold crossing in the CI run of 3214a9e locks every
+model](model.md#gain-at-the-lock-point)). Its run at the slow-cold crossing in the CI run of 26b5c23 locks every
 case (`unlocked_cases = 0`), with a band step of 29.5 counts, the slow edge at 17.5 counts and the fast edge at 12
 counts. The failure note on the fast edge slow and cold gives the earlier case that could not lock.
 

@@ -49,7 +49,8 @@ Development runs of the model bench (`signoff sim signoff/holdpll.toml model --c
 | ss_hot searched at −40 °C, moved to 125 °C | 5.13 MHz, 53.2° | 12 |
 
 The pump bench gave code errors of 2.4, 0.7 and 1.6% at ss_hot, tt and ff_cold, and 9.3% slow and cold (8.8%
-before), all a uniform offset of the whole ladder.
+before), all a uniform offset of the whole ladder. The clean-clone CI run of 26b5c23 gave the same figures at tt, ss_hot, ff_cold and
+slow and cold.
 
 Development runs of the loop and standby benches at tt, ss_hot and ff_cold on the same tree met every row they met
 before. The supply step read 20.9 and 38.2 ps at tt and ss_hot (21.5 and 45.7 ps in the CI run of 3214a9e), and the
