@@ -52,6 +52,11 @@ SOURCES = {
     },
 }
 
+# Where a bench takes a row's figure, where the row's words leave it open
+MEASURED_AT = {
+    "holdpll": {"duty_cycle": "at the clkbuf_16 output with 200 fF on it"},
+}
+
 # Top-level ports of the analog subcircuit
 ANALOG_PORTS = {
     "ref": ("input", "100 MHz reference, also ref_clk of holdpll_ctrl"),
@@ -69,7 +74,8 @@ ANALOG_PORTS = {
     "band": ("input", "Oscillator band, band 15 is the fastest"),
     "trim": ("input", "Ring rail trim code, a higher code a higher rail and a faster ring"),
     "trim_fast": ("input", "Bypasses the low-pass of the rail's reference while the fine search runs"),
-    "clk_out": ("output", "0.6 or 0.8 GHz clock into the link's clkbuf_16"),
+    "clk_out": ("output", "0.6 or 0.8 GHz clock into the link's clkbuf_16; the duty after the link's clkbuf_16 "
+                          "depends on what it drives"),
     "fb": ("output", "100 MHz feedback from div34"),
     "slip": ("output", "High for a reference cycle whose phase error leaves the lock window"),
     "hold": ("output", "High once an UP or DN pulse of over about 2 ns in lock has tristated the pump, until lock falls"),
@@ -298,6 +304,7 @@ def build_rows(config, table, values, specs):
         if name is None:
             fail(f"{config} spec/table.md:{line['line']}: row {line['Row']!r} is not a row of signoff/{config}.toml")
         entries = [entry for entry in values if entry["row"] == name]
+        measured_at = MEASURED_AT.get(config, {}).get(name)
         status = status_text(line["Status"])
         if status == "not measured" and entries:
             fail(f"{config}: row {name} is not measured in table.md but has values in values.csv")
@@ -306,7 +313,7 @@ def build_rows(config, table, values, specs):
         rows.append({
             "config": config,
             "name": name,
-            "about": line["Row"],
+            "about": f"{line['Row']}, {measured_at}" if measured_at else line["Row"],
             "limit": limit_text(line["Limit"]),
             "unit": line["Unit"] or (entries[0]["unit"] if entries else ""),
             "source": source_of(config, name),

@@ -95,6 +95,15 @@ def test_samples(case):
     assert "| 2 | 50.5, 48.5 | 51.5, 50 |  |" in text
 
 
+def test_measuring_point_beside_the_row_words(case):
+    print("checking that the duty row names where the bench takes it, and that other rows keep their words")
+    text = generate(case)
+    assert row_cells(text, "duty_cycle")["row"] == \
+        "Output duty cycle, at the clkbuf_16 output with 200 fF on it (`duty_cycle`)"
+    assert "### Output duty cycle, at the clkbuf_16 output with 200 fF on it (`duty_cycle`), each sample" in text
+    assert row_cells(text, "range_low")["row"] == "Lowest band reaches down to 0.6 GHz (`range_low`)"
+
+
 def test_not_measured_power_and_area(case):
     print("checking the pending reason, power per corner and the missing areas")
     text = generate(case)

@@ -85,7 +85,7 @@ devices are silent in a transient. A dash marks a figure the run did not give, f
 | Slowest and fastest band at the vmid tap | 0.415, 1.049 GHz | 0.328, 0.907 GHz | 0.541, 1.249 GHz | ≤ 0.624, ≥ 0.768 GHz | vco bench |
 | Kvco/f at vmid on the band nearest 0.8 GHz | 27.3 %/V | 29.0 %/V | 27.1 %/V | 18 to 36 %/V | vco bench |
 | Ring's gain from its rail at the lock point | 1.274 GHz/V | 1.088 GHz/V | 1.422 GHz/V | | model bench |
-| Duty at the clkbuf_16 output, 20 samples | 47.99 to 51.69% | 48.25 to 52.98% | 48.01 to 50.72% | 47 to 53% | duty bench |
+| Duty at the clkbuf_16 output with 200 fF on it, 20 samples | 47.99 to 51.69% | 48.25 to 52.98% | 48.01 to 50.72% | 47 to 53% | duty bench |
 | outp against outn, 20 samples, 0.6 and 0.8 GHz | −42.9 to 52.4 ps | −78.9 to 87.7 ps | −21.6 to 30.5 ps | ±20 ps | duty bench |
 | First outp edge after en, 20 samples | 694 to 841 ps | 762 to 878 ps | 612 to 776 ps | 150 ± 50 ps | duty bench |
 | First outp rise against first outn fall | 50.1 to 92.0 ps | 65.3 to 107.2 ps | 33.7 to 61.6 ps | ±20 ps | duty bench |

@@ -10,7 +10,7 @@ prints the figures that the rows judge. You can run one bench at one corner with
 | vco_alone | `benches/vco_alone.py` | Band 15 at vctrl 1.2 V on the drawn oscillator alone, in `signoff/vco.toml`: `fmax_ghz` |
 | pump | `benches/pump.py` | Every code over the window: `icp_error_pct` against its ratio times the bias unit, `icp_monotonic`, `mismatch_pct`. The first cycle after enable against settled, `ibp_step_mv`, `ibn_step_mv`, the five preset taps and the unused selects 5 to 7 against their ladder fractions (`tap_error_mv`), `leakage_na` in tristate |
 | vwin | `benches/vwin.py` | For each mismatch sample, the window comparator against the pump's ladder taps in lock: `offset_mv`, the larger trip point less its own tap of the two comparators from a slow vctrl ramp up and down through each tap, `load_ff`, the charge vctrl holds on it per volt as a cycle average, `kickback_fc`, the largest charge it moves on vctrl within a cycle of a decision, `power_uw` at vmid and outside the window, and `ladder_ua`, the ladder's current in lock (see [Window comparator](blocks.md#window-comparator)) |
-| duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid, each run started from the enable: `duty_pct` at the clkbuf_16 output, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz`, and over both runs the worst `first_edge_ps` (en to outp's first rise, the run farthest from 150 ps) and `start_skew_ps` (outp's first rise less outn's first fall, the run of largest magnitude) |
+| duty | `benches/duty.py` | For each mismatch sample, the bands nearest 0.6 and 0.8 GHz at vmid, each run started from the enable: `duty_pct` at the clkbuf_16 output with 200 fF on it, `duty_dcbuf_pct`, `skew_ps` of outp against outn, `f_ghz`, and over both runs the worst `first_edge_ps` (en to outp's first rise, the run farthest from 150 ps) and `start_skew_ps` (outp's first rise less outn's first fall, the run of largest magnitude) |
 | model | `benches/model.py` | Product start, pump current and mismatch at the lock vctrl, filter values, leakage, restart offset, ISF and `.noise`; then `bw_mhz` and `pm_deg`, each the worst over both ratios, both ends of the count error, and the kept band and bands at the slow and fast edges of what the search can keep (see [Loop model](model.md#gain-at-the-lock-point)), `jitter_ps`, `relock_us`, the hold figures `supply_hold_pct` and `temperature_hold_pct` with the bandwidth and margin after the temperature moves (see [Loop model](model.md#hold-after-a-temperature-move)), and the unbound figures, among them the ring's gain from its rail `kring_ghz_per_v` and the regulator's share of the jitter `jitter_vreg_ps` |
 | loop | `benches/loop.py` | The model bench's fit at N = 8, then the transistor loop with `holdpll_ctrl` in d_cosim from that start, then the model on the same start: `locked`, `power_mw`, `spur_dbc`, `static_phase_error_ps`, `step_error_pct`, the window, `clk_out_ghz`, `missing_fb_edges`, `logic_lock`, `logic_lock_cycles`, `logic_release_order`, `bridge_error_ps`, `logic_reversals` |
 | logic | `benches/logic.py` | The cocotb cases around the model on Icarus, on a build with the tracking wait at 1/100 of the logic's default and, for the cases named `unscaled_`, on one with the default, and the Icarus reset test: `failures`, `reset_unknowns` |
