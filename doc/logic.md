@@ -111,13 +111,14 @@ before the next decision, and the tracking cannot hunt.
 | Figure | Value |
 |---|---|
 | Wait, `TRACK_WAIT_CYCLES` | 36,000 cycles, 360 µs |
-| Step | one code, 0.17 to 0.22% of frequency (trim step times the ring's gain from its rail) |
-| Fastest drift it follows | 0.46 to 0.60% a millisecond |
+| Step | one code, 0.16 to 0.21% of frequency (trim step times the ring's gain from its rail) |
+| Fastest drift it follows | 0.46 to 0.58% a millisecond |
 | Drift of the ss corner over the whole range in 100 ms | 0.22% a millisecond |
 
 The step is the largest trim step of the vreg bench (1.22, 1.22 and 1.21 mV) times the ring's gain from its rail at
-the 0.8 GHz lock point in the model bench (1.274, 1.088 and 1.422 GHz/V), at tt, ss_hot and ff_cold, both on the
-extracted oscillator in the CI run of 26b5c23. The tracking follows one step a 360 µs wait.
+the lock point near 0.81 GHz in the model bench (158, 134 and 173 %/V, which is 1.274, 1.088 and 1.422 GHz/V), at
+tt, ss_hot and ff_cold, both on the extracted oscillator in the CI run of 630e297, whose figures are those of the
+run of 26b5c23. The tracking follows one step a 360 µs wait.
 
 A step that reaches code 0 or 255, or a wait that ends while the code is already there, sets the sticky STATUS bit
 7, `track_limit`, and a read of STATUS clears it. While the tracking still presses against the end, each wait sets
